@@ -1,0 +1,600 @@
+// ----------------------------------------------------------------------------
+// test_tools.cpp  --  known-answer tests of the lane measurement library
+// ----------------------------------------------------------------------------
+
+#include "../tools/lanelib.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace lane;
+
+namespace {
+
+std::string cases_dir = "tests/cases/tools";
+
+int passed = 0;
+int failed = 0;
+
+void run(const std::string& name, const std::function<bool()>& test)
+{
+    bool ok = false;
+    try {
+        ok = test();
+    } catch (const std::exception& error) {
+        std::cerr << name << ": " << error.what() << "\n";
+    }
+    std::cout << (ok ? "PASS " : "FAIL ") << name << "\n";
+    (ok ? passed : failed)++;
+}
+
+bool throws(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
+}
+
+bool near(double value, double expected, double tolerance)
+{
+    bool ok = std::fabs(value - expected) <= tolerance;
+    if (!ok)
+        std::cerr << "  got " << value << ", expected " << expected << " +- " << tolerance << "\n";
+    return ok;
+}
+
+std::string path(const std::string& name) { return cases_dir + "/" + name; }
+
+// ============================================================================
+// Synthetic slicer bus
+// ============================================================================
+
+// Symbol k holds A * shape(s_k) * h(phase) + B * s_(k-1) over its UI, where h
+// is a triangle rising from 0 at the UI start to 1 at the level's peak phase
+// and falling back to 0 at the UI end.
+struct BusShape {
+    double amplitude = 0.050;
+    double isi       = 0.005;
+    double start     = 300e-12;
+    std::array<double, 4> scale{-3, -1, 1, 3};          // levels -3, -1, +1, +3
+    std::array<double, 4> peak{30e-12, 30e-12, 30e-12, 30e-12};
+};
+
+int level_index(int level) { return (level + 3) / 2; }
+
+Waveform synthetic_bus(const std::vector<int>& symbols, const BusShape& shape)
+{
+    const double T     = symbol_period_s;
+    const double guard = 1e-16;
+    Waveform wave;
+    wave.time.push_back(0);
+    wave.value.push_back(0);
+
+    for (std::size_t k = 0; k < symbols.size(); ++k) {
+        int    index    = level_index(symbols[k]);
+        double peak     = shape.peak[index];
+        double height   = shape.amplitude * shape.scale[index];
+        double previous = k > 0 ? shape.isi * symbols[k - 1] : 0.0;
+        double begin    = shape.start + k * T;
+
+        wave.time.push_back(begin);
+        wave.value.push_back(previous);
+        wave.time.push_back(begin + peak);
+        wave.value.push_back(height + previous);
+        wave.time.push_back(begin + T - guard);
+        wave.value.push_back(height * guard / (T - peak) + previous);
+    }
+    return wave;
+}
+
+std::vector<int> prbs7_symbols(std::size_t count)
+{
+    return bits_to_symbols(prbs_bits(PrbsKind::prbs7, 0x7f, 2 * count));
+}
+
+Waveform scaled(Waveform wave, double factor)
+{
+    for (auto& v : wave.value)
+        v *= factor;
+    return wave;
+}
+
+// ============================================================================
+// PWL text parser
+// ============================================================================
+
+struct ParsedPwl {
+    std::string header;
+    std::vector<PwlPoint> points;
+    std::size_t longest_line = 0;
+    std::size_t lines = 0;
+    bool continuation_ok = true;
+};
+
+double parse_spice_number(const std::string& token)
+{
+    std::size_t used = 0;
+    double value = std::stod(token, &used);
+    std::string suffix = token.substr(used);
+    if (suffix == "p")
+        return value * 1e-12;
+    if (!suffix.empty())
+        throw std::runtime_error("unexpected suffix in " + token);
+    return value;
+}
+
+ParsedPwl parse_pwl(const std::string& text)
+{
+    ParsedPwl parsed;
+    std::istringstream lines(text);
+    std::string line, joined;
+    while (std::getline(lines, line)) {
+        parsed.longest_line = std::max(parsed.longest_line, line.size());
+        if (parsed.lines++ > 0) {
+            if (line.rfind("+ ", 0) != 0)
+                parsed.continuation_ok = false;
+            line = line.substr(1);
+        }
+        joined += line + " ";
+    }
+
+    auto open  = joined.find("PWL(");
+    auto close = joined.find(')');
+    if (open == std::string::npos || close == std::string::npos || close < open)
+        throw std::runtime_error("no PWL(...) in source text");
+    parsed.header = joined.substr(0, open);
+
+    std::istringstream body(joined.substr(open + 4, close - open - 4));
+    std::string time, value;
+    while (body >> time) {
+        if (!(body >> value))
+            throw std::runtime_error("odd token count in PWL");
+        parsed.points.push_back({parse_spice_number(time), parse_spice_number(value)});
+    }
+    return parsed;
+}
+
+double pwl_at(const std::vector<PwlPoint>& points, double t)
+{
+    Waveform wave;
+    for (const auto& point : points) {
+        wave.time.push_back(point.time);
+        wave.value.push_back(point.value);
+    }
+    if (t > wave.time.back())
+        return wave.value.back();
+    return sample(wave, t);
+}
+
+std::vector<std::string> split_lines(const std::string& text)
+{
+    std::vector<std::string> out;
+    std::istringstream stream(text);
+    std::string line;
+    while (std::getline(stream, line))
+        out.push_back(line);
+    return out;
+}
+
+// Two sources written by write_pwl, split at the second source name
+std::pair<std::string, std::string> split_sources(const std::string& text, const std::string& second)
+{
+    auto at = text.find("\n" + second + " ");
+    if (at == std::string::npos)
+        throw std::runtime_error("second source not found");
+    return {text.substr(0, at + 1), text.substr(at + 1)};
+}
+
+}  // namespace
+
+// ============================================================================
+// Tests
+// ============================================================================
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        cases_dir = argv[1];
+
+    const double T = symbol_period_s;
+
+    // PRBS
+    run("prbs7_first_bits_all_ones", [] {
+        std::vector<int> expected{0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0};
+        return prbs_bits(PrbsKind::prbs7, 0x7f, 16) == expected;
+    });
+
+    run("prbs7_period_127", [] {
+        Prbs generator(PrbsKind::prbs7, 0x7f);
+        int ones = 0;
+        for (int n = 1; n <= 127; ++n) {
+            ones += generator.next();
+            if (n < 127 && generator.state() == 0x7f)
+                return false;
+        }
+        return generator.state() == 0x7f && ones == 64 && generator.period() == 127;
+    });
+
+    run("prbs7_recurrence_other_seed", [] {
+        auto bits = prbs_bits(PrbsKind::prbs7, 0x2a, 300);
+        for (std::size_t n = 7; n < bits.size(); ++n)
+            if (bits[n] != (bits[n - 6] ^ bits[n - 7]))
+                return false;
+        return true;
+    });
+
+    run("prbs15_first_bits_all_ones", [] {
+        std::vector<int> expected(14, 0);
+        expected.push_back(1);
+        expected.push_back(0);
+        return prbs_bits(PrbsKind::prbs15, 0x7fff, 16) == expected;
+    });
+
+    run("prbs15_period_and_recurrence", [] {
+        Prbs generator(PrbsKind::prbs15, 0x1234);
+        std::vector<int> bits;
+        for (int n = 1; n <= 32767; ++n) {
+            bits.push_back(generator.next());
+            if (n < 32767 && generator.state() == 0x1234)
+                return false;
+        }
+        for (std::size_t n = 15; n < bits.size(); ++n)
+            if (bits[n] != (bits[n - 14] ^ bits[n - 15]))
+                return false;
+        return generator.state() == 0x1234;
+    });
+
+    run("prbs_bad_seed_rejected", [] {
+        return throws([] { Prbs(PrbsKind::prbs7, 0); }) && throws([] { Prbs(PrbsKind::prbs7, 0x80); }) &&
+               throws([] { Prbs(PrbsKind::prbs15, 0x8000); });
+    });
+
+    // Gray map and thermometer decode
+    run("gray_map_levels", [] {
+        return bits_to_symbols({0, 0, 0, 1, 1, 1, 1, 0}) == std::vector<int>{-3, -1, 1, 3} &&
+               symbols_to_bits({3, 1, -1, -3}) == std::vector<int>{1, 0, 1, 1, 0, 1, 0, 0};
+    });
+
+    run("gray_round_trip_and_decode", [] {
+        const int levels[4]          = {-3, -1, 1, 3};
+        const bool thermometer[4][3] = {{0, 0, 0}, {1, 0, 0}, {1, 1, 0}, {1, 1, 1}};
+        for (int i = 0; i < 4; ++i) {
+            auto bits = level_bits(levels[i]);
+            if (gray_level(bits[0], bits[1]) != levels[i])
+                return false;
+            auto d = decode_thermometer(thermometer[i][0], thermometer[i][1], thermometer[i][2]);
+            if (d.illegal || d.level != levels[i] || d.msb != bits[0] || d.lsb != bits[1])
+                return false;
+        }
+        return true;
+    });
+
+    run("thermometer_illegal_flagged", [] {
+        int flagged = 0;
+        for (int code = 0; code < 8; ++code) {
+            bool t0 = code & 1, t1 = code & 2, t2 = code & 4;
+            bool legal = code == 0 || code == 1 || code == 3 || code == 7;
+            auto d = decode_thermometer(t0, t1, t2);
+            if (d.illegal == legal)
+                return false;
+            flagged += d.illegal;
+        }
+        return flagged == 4 && decode_thermometer(false, false, true).illegal;
+    });
+
+    run("gray_bad_input_rejected", [] {
+        return throws([] { bits_to_symbols({0, 1, 1}); }) && throws([] { bits_to_symbols({0, 2}); }) &&
+               throws([] { level_bits(2); }) && throws([] { symbols_to_bits({1, 0}); });
+    });
+
+    run("rx_word_bit_order", [] {
+        // even p0 = +3 (bits 0..2), odd p0 = -1 (bit 12), odd p3 = +1 (bits 21, 22),
+        // error slicer bits 24..27 set and ignored
+        uint32_t rx = 0x7u | (1u << 12) | (1u << 21) | (1u << 22) | (0xfu << 24);
+        auto symbols = decode_rx_word(rx);
+        const int expected[8] = {3, -1, -3, -3, -3, -3, -3, 1};
+        for (int m = 0; m < 8; ++m)
+            if (symbols[m].level != expected[m] || symbols[m].illegal)
+                return false;
+
+        auto bad = decode_rx_word(1u << 17);
+        return bad[3].illegal && !bad[2].illegal;
+    });
+
+    // PWL
+    PwlDrive drive;
+    drive.common_mode = 0.35;
+    drive.start_delay = 100e-12;
+    PwlSide side_p{"Vdatp", "datp_src", "0"};
+    PwlSide side_n{"Vdatn", "datn_src", "0"};
+
+    run("pwl_short_pattern_values", [&] {
+        std::vector<int> pattern{-3, 1, 3, -1, -1, -3};
+        std::ostringstream text;
+        write_pwl(text, pattern, drive, side_p, side_n);
+        auto sources = split_sources(text.str(), "Vdatn");
+        auto p = parse_pwl(sources.first);
+        auto n = parse_pwl(sources.second);
+        if (p.header != "Vdatp datp_src 0 " || n.header != "Vdatn datn_src 0 ")
+            return false;
+
+        auto diff = [&](double t) { return pwl_at(p.points, t) - pwl_at(n.points, t); };
+        auto mean = [&](double t) { return 0.5 * (pwl_at(p.points, t) + pwl_at(n.points, t)); };
+
+        bool ok = p.points.front().time == 0 && near(diff(0), 0, 1e-12) && near(mean(0), 0.35, 1e-12) &&
+                  near(diff(99e-12), 0, 1e-12) && near(diff(110e-12), -0.15, 1e-9);
+        for (std::size_t k = 0; k < pattern.size(); ++k) {
+            double mid = 100e-12 + (k + 0.5) * 62.5e-12;
+            ok = ok && near(diff(mid), 0.1 * pattern[k], 1e-9) && near(mean(mid), 0.35, 1e-9);
+        }
+
+        // 0 to 100 % in 20 ps from the boundary
+        ok = ok && near(diff(162.5e-12 - 1e-12), -0.3, 1e-9) && near(diff(172.5e-12), -0.1, 1e-9) &&
+             near(diff(182.5e-12), 0.1, 1e-9) && near(diff(360e-12), -0.1, 1e-9);
+        return ok;
+    });
+
+    run("pwl_long_pattern_continuation", [&] {
+        auto pattern = prbs7_symbols(3000);
+        std::ostringstream text;
+        write_pwl(text, pattern, drive, side_p, side_n);
+        auto sources = split_sources(text.str(), "Vdatn");
+        auto p = parse_pwl(sources.first);
+        auto n = parse_pwl(sources.second);
+        double last = 100e-12 + (pattern.size() - 0.5) * T;
+        double diff = pwl_at(p.points, last) - pwl_at(n.points, last);
+        for (std::size_t i = 1; i < p.points.size(); ++i)
+            if (!(p.points[i].time > p.points[i - 1].time))
+                return false;
+        return p.lines > 10 && p.longest_line < 1000 && n.longest_line < 1000 && p.continuation_ok &&
+               n.continuation_ok && near(diff, 0.1 * pattern.back(), 1e-9) &&
+               split_lines(text.str()).front().rfind("Vdatp ", 0) == 0;
+    });
+
+    run("pwl_bad_input_rejected", [&] {
+        PwlDrive unset;
+        PwlDrive slow_edge = drive;
+        slow_edge.edge_time = 62.5e-12;
+        std::ostringstream sink;
+        return throws([&] { pwl_points({-3, 0, 3}, drive, 1); }) &&
+               throws([&] { pwl_points({-3, 1}, unset, 1); }) &&
+               throws([&] { pwl_points({-3, 1}, slow_edge, 1); }) &&
+               throws([&] { pwl_points({}, drive, 1); }) &&
+               throws([&] { write_pwl(sink, {1, 3}, drive, {"", "a", "0"}, side_n); });
+    });
+
+    // Waveform reader
+    run("wrdata_pairs_read", [] {
+        auto table = read_wrdata(path("wrdata_pairs.txt"), 2);
+        auto diff  = difference(table.signal(0), table.signal(1));
+        return table.time.size() == 4 && near(table.time[2], 20e-12, 1e-24) &&
+               near(table.signals[1][2], 0.37, 1e-12) && near(sample(diff, 15e-12), 0.2, 1e-12) &&
+               near(sample(diff, 25e-12), 0.15, 1e-12);
+    });
+
+    run("wrdata_single_scale_with_names", [] {
+        auto table = read_wrdata(path("wrdata_single_names.txt"), 3, WrdataLayout::single_scale);
+        return table.time.size() == 3 && near(table.signals[2][1], -1.2e-3, 1e-15) &&
+               near(table.signals[0][2], 0.67, 1e-12);
+    });
+
+    run("wrdata_missing_file_rejected", [] { return throws([] { read_wrdata(path("wrdata_missing.txt"), 2); }); });
+    run("wrdata_empty_file_rejected", [] { return throws([] { read_wrdata(path("wrdata_empty.txt"), 2); }); });
+    run("wrdata_garbled_value_rejected", [] { return throws([] { read_wrdata(path("wrdata_garbled.txt"), 2); }); });
+    run("wrdata_nan_rejected", [] { return throws([] { read_wrdata(path("wrdata_nan.txt"), 2); }); });
+    run("wrdata_short_row_rejected", [] { return throws([] { read_wrdata(path("wrdata_short_row.txt"), 2); }); });
+    run("wrdata_backwards_time_rejected", [] { return throws([] { read_wrdata(path("wrdata_backwards.txt"), 2); }); });
+    run("wrdata_time_mismatch_rejected",
+        [] { return throws([] { read_wrdata(path("wrdata_time_mismatch.txt"), 2); }); });
+    run("wrdata_wrong_signal_count_rejected", [] {
+        return throws([] { read_wrdata(path("wrdata_pairs.txt"), 3); }) &&
+               throws([] { read_wrdata(path("wrdata_pairs.txt"), 2, WrdataLayout::single_scale); });
+    });
+
+    // Eye
+    const auto symbols = prbs7_symbols(400);
+    const std::size_t warmup = 8;
+
+    // Heights at the 30 ps peak are 2 A - 6 B = 70 mV, or 1.6 A - 6 B = 50 mV
+    // for a compressed outer level. Edges sit where h = 0.3 (0.375 compressed).
+    run("eye_equal_levels_known_answer", [&] {
+        BusShape shape;
+        auto eye = measure_eye(synthetic_bus(symbols, shape), symbols, T, shape.start, warmup);
+        bool ok = near(eye.common_phase, 30e-12, 1e-15) && near(eye.height_min, 0.070, 1e-6);
+        for (int e = 0; e < 3; ++e)
+            ok = ok && near(eye.height[e], 0.070, 1e-6) && near(eye.best_height[e], 0.070, 1e-6) &&
+                 near(eye.width[e], (52.75 - 9.0) / 62.5, 1e-4) && near(eye.centre[e], 30.875e-12, 1e-16);
+        return ok && eye.phases.size() == 63 && eye.symbols_used > 300;
+    });
+
+    run("eye_upper_smaller", [&] {
+        BusShape shape;
+        shape.scale[3] = 2.6;
+        auto eye = measure_eye(synthetic_bus(symbols, shape), symbols, T, shape.start, warmup);
+        return near(eye.height[2], 0.050, 1e-6) && near(eye.height[0], 0.070, 1e-6) &&
+               near(eye.height_min, 0.050, 1e-6) && near(eye.width[2], (50.3125 - 11.25) / 62.5, 1e-4) &&
+               near(eye.width[0], 0.7, 1e-4) && near(eye.width_min, 0.625, 1e-4);
+    });
+
+    run("eye_lower_smaller", [&] {
+        BusShape shape;
+        shape.scale[0] = -2.6;
+        auto eye = measure_eye(synthetic_bus(symbols, shape), symbols, T, shape.start, warmup);
+        return near(eye.height[0], 0.050, 1e-6) && near(eye.height[2], 0.070, 1e-6) &&
+               near(eye.height_min, 0.050, 1e-6) && near(eye.width[0], 0.625, 1e-4) &&
+               near(eye.width[2], 0.7, 1e-4);
+    });
+
+    // A late +3 peak (40 ps, no ISI) pulls the common phase to 35 ps, where the
+    // lower and middle eyes are 2 A (27.5 / 32.5) and the upper 3 A (35 / 40) - A (27.5 / 32.5).
+    // The upper eye alone peaks at 40 ps with 3 A - A (22.5 / 32.5).
+    auto late_outer = [&](int outer) {
+        BusShape shape;
+        shape.isi         = 0;
+        shape.peak[outer] = 40e-12;
+        auto eye   = measure_eye(synthetic_bus(symbols, shape), symbols, T, shape.start, warmup);
+        int  outer_eye = outer == 3 ? 2 : 0;
+        int  inner_eye = outer == 3 ? 0 : 2;
+        double a = shape.amplitude;
+        return near(eye.common_phase, 35e-12, 1e-15) && near(eye.height_min, 2 * a * 27.5 / 32.5, 1e-6) &&
+               near(eye.height[inner_eye], 2 * a * 27.5 / 32.5, 1e-6) &&
+               near(eye.height[outer_eye], 3 * a * 35 / 40 - a * 27.5 / 32.5, 1e-6) &&
+               near(eye.best_height[outer_eye], 3 * a - a * 22.5 / 32.5, 1e-6) &&
+               near(eye.best_phase[outer_eye], 40e-12, 1e-15) && near(eye.best_phase[inner_eye], 30e-12, 1e-15) &&
+               near(eye.best_height[inner_eye], 2 * a, 1e-6);
+    };
+    run("eye_common_phase_late_upper", [&] { return late_outer(3); });
+    run("eye_common_phase_late_lower", [&] { return late_outer(0); });
+
+    run("eye_halved_waveform_halves", [&] {
+        BusShape shape;
+        auto eye = measure_eye(scaled(synthetic_bus(symbols, shape), 0.5), symbols, T, shape.start, warmup);
+        return near(eye.height_min, 0.035, 1e-6) && near(eye.width_min, 0.7, 1e-4);
+    });
+
+    // Inverted, the best the eyes reach is -6 B at the UI start
+    run("eye_inverted_waveform_closed", [&] {
+        BusShape shape;
+        auto eye = measure_eye(scaled(synthetic_bus(symbols, shape), -1), symbols, T, shape.start, warmup);
+        return near(eye.height_min, -0.030, 1e-6) && eye.width_min == 0;
+    });
+
+    // One symbol late, only the 5 mV postcursor is left to open the eye (2 B)
+    run("eye_wrong_latency_detected", [&] {
+        BusShape shape;
+        auto late = measure_eye(synthetic_bus(symbols, shape), symbols, T, shape.start + T, warmup);
+        auto far  = measure_eye(synthetic_bus(symbols, shape), symbols, T, shape.start + 2 * T, warmup);
+        return near(late.height_min, 0.010, 1e-6) && far.height_min < 0;
+    });
+
+    run("eye_straddling_window_edge", [&] {
+        BusShape shape;
+        auto eye = measure_eye(synthetic_bus(symbols, shape), symbols, T, shape.start + 25e-12, warmup);
+        return near(eye.common_phase, 5e-12, 1e-15) && near(eye.height_min, 0.070, 1e-6) &&
+               near(eye.width_min, 0.7, 1e-4) && near(eye.centre[1], 5.875e-12, 1e-16);
+    });
+
+    run("eye_bad_input_rejected", [&] {
+        BusShape shape;
+        auto wave = synthetic_bus(symbols, shape);
+        std::vector<int> no_upper(symbols.size(), -1);
+        no_upper[20] = -3;
+        std::vector<int> bad_level = symbols;
+        bad_level[30] = 2;
+        return throws([&] { measure_eye(Waveform{}, symbols, T, shape.start, warmup); }) &&
+               throws([&] { measure_eye(wave, symbols, T, 1e-6, warmup); }) &&
+               throws([&] { measure_eye(wave, no_upper, T, shape.start, warmup); }) &&
+               throws([&] { measure_eye(wave, bad_level, T, shape.start, warmup); }) &&
+               throws([&] { measure_eye(wave, symbols, T, shape.start, symbols.size()); });
+    });
+
+    run("latency_search_finds_peak", [&] {
+        BusShape shape;
+        shape.start = 237e-12;
+        auto wave = synthetic_bus(symbols, shape);
+        auto fit  = find_latency(wave, symbols, T, 100e-12, 420e-12, warmup);
+        auto eye  = measure_eye(wave, symbols, T, fit.latency, warmup);
+        return near(fit.centre, 267e-12, 0.5e-12) && near(fit.latency, fit.centre - 31.25e-12, 1e-18) &&
+               fit.correlation > 0.99 && eye.height_min > 0.069 && eye.height_min <= 0.070 + 1e-9;
+    });
+
+    run("latency_search_bad_input_rejected", [&] {
+        BusShape shape;
+        auto wave = synthetic_bus(symbols, shape);
+        return throws([&] { find_latency(wave, symbols, T, 1e-6, 2e-6, warmup); }) &&
+               throws([&] { find_latency(wave, symbols, T, 400e-12, 100e-12, warmup); });
+    });
+
+    // Compare
+    const auto pattern = prbs_bits(PrbsKind::prbs7, 0x7f, 127);
+
+    run("compare_periodic_offset_and_errors", [&] {
+        std::vector<int> received(640);
+        for (std::size_t i = 0; i < received.size(); ++i)
+            received[i] = pattern[(i + 37) % 127];
+        for (std::size_t at : {5, 100, 101, 300, 555, 639})
+            received[at] ^= 1;
+        auto result = compare_periodic(received, pattern, 20);
+        return result.offset == 37 && result.bit_errors == 5 && result.bits_compared == 620;
+    });
+
+    run("compare_periodic_clean_and_inverted", [&] {
+        std::vector<int> received(640), inverted(640);
+        for (std::size_t i = 0; i < received.size(); ++i) {
+            received[i] = pattern[(i + 90) % 127];
+            inverted[i] = 1 - received[i];
+        }
+        auto clean = compare_periodic(received, pattern, 0);
+        auto wrong = compare_periodic(inverted, pattern, 0);
+        return clean.offset == 90 && clean.bit_errors == 0 && clean.bits_compared == 640 &&
+               wrong.bit_errors > 250;
+    });
+
+    run("compare_symbols_delay_and_errors", [&] {
+        auto sent = prbs7_symbols(300);
+        std::vector<int> received(sent.size() + 3, -3);
+        for (std::size_t j = 3; j < received.size(); ++j)
+            received[j] = sent[j - 3];
+        received[2] = 3;
+        auto one = level_bits(received[50]);
+        received[50] = gray_level(one[0], 1 - one[1]);
+        auto two = level_bits(received[120]);
+        received[120] = gray_level(1 - two[0], 1 - two[1]);
+
+        auto result = compare_symbols(received, sent, 0, 8, 10);
+        return result.offset == 3 && result.bit_errors == 3 && result.bits_compared == 2 * (300 - 10);
+    });
+
+    run("compare_bad_input_rejected", [&] {
+        std::vector<int> garbled(200, 0);
+        garbled[50] = 2;
+        return throws([&] { compare_periodic({}, pattern, 0); }) &&
+               throws([&] { compare_periodic(garbled, pattern, 0); }) &&
+               throws([&] { compare_periodic(std::vector<int>(100, 1), pattern, 100); }) &&
+               throws([&] { compare_symbols({1, 3, 0}, {1, 3, 1}, 0, 0, 0); }) &&
+               throws([&] { compare_symbols({1, 3}, {1, 3}, 0, 5, 0); });
+    });
+
+    // Energy
+    Waveform constant{{0, 1e-9, 2e-9, 5e-9, 10e-9}, {1e-3, 1e-3, 1e-3, 1e-3, 1e-3}};
+
+    run("energy_constant_1ma", [&] {
+        double power = average_power(constant, CurrentSense::drawn, 0.7, 1e-9, 9e-9);
+        return near(power, 0.7e-3, 1e-12) && near(energy_pj_per_bit(power), 0.021875, 1e-9);
+    });
+
+    run("energy_source_branch_sign", [&] {
+        Waveform branch = scaled(constant, -1);
+        double power = average_power(branch, CurrentSense::source_branch, 0.7, 0, 10e-9);
+        return near(energy_pj_per_bit(power), 0.021875, 1e-9) &&
+               throws([&] { average_power(branch, CurrentSense::drawn, 0.7, 0, 10e-9); }) &&
+               throws([&] { average_power(constant, CurrentSense::source_branch, 0.7, 0, 10e-9); });
+    });
+
+    run("energy_ramp_window", [] {
+        Waveform ramp{{0, 3e-9, 4e-9, 10e-9}, {0, 0.6e-3, 0.8e-3, 2e-3}};
+        double late   = average_power(ramp, CurrentSense::drawn, 0.7, 5e-9, 10e-9);
+        double middle = average_power(ramp, CurrentSense::drawn, 0.7, 2.5e-9, 7.5e-9);
+        return near(energy_pj_per_bit(late), 1.5e-3 * 0.7 / 32e9 * 1e12, 1e-9) &&
+               near(middle, 0.7e-3, 1e-12);
+    });
+
+    run("energy_bad_window_rejected", [&] {
+        return throws([&] { average_power(constant, CurrentSense::drawn, 0.7, 5e-9, 11e-9); }) &&
+               throws([&] { average_power(constant, CurrentSense::drawn, 0.7, 6e-9, 5e-9); }) &&
+               throws([&] { average_power(Waveform{}, CurrentSense::drawn, 0.7, 0, 1e-9); }) &&
+               throws([&] { average_power(constant, CurrentSense::drawn, 0, 0, 1e-9); }) &&
+               throws([] { energy_pj_per_bit(0); });
+    });
+
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

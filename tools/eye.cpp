@@ -1,0 +1,199 @@
+// ----------------------------------------------------------------------------
+// eye.cpp  --  PAM4 eye height and width at the slicer inputs
+// ----------------------------------------------------------------------------
+
+#include "lanelib.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace lane {
+
+namespace {
+
+constexpr int    eye_count       = 3;
+constexpr double eye_boundary[3] = {-2.0, 0.0, 2.0};
+
+void check_inputs(const Waveform& wave, const std::vector<int>& symbols, double symbol_time, double step)
+{
+    if (wave.time.size() < 2 || wave.value.size() != wave.time.size())
+        throw std::invalid_argument("eye waveform is empty or malformed");
+    if (!(symbol_time > 0) || !(step > 0) || !(step < symbol_time))
+        throw std::invalid_argument("eye needs a positive symbol time and a finer phase step");
+    if (symbols.empty())
+        throw std::invalid_argument("eye needs the sent symbols");
+    for (int level : symbols)
+        level_bits(level);
+}
+
+}  // namespace
+
+// ============================================================================
+// Eye opening
+// ============================================================================
+
+EyeResult measure_eye(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
+                      double latency, std::size_t warmup, double phase_step)
+{
+    check_inputs(wave, symbols, symbol_time, phase_step);
+    if (!std::isfinite(latency))
+        throw std::invalid_argument("eye latency is not finite");
+
+    // Phases run from -1 to +2 UI so that an eye which straddles the window
+    // edge is still walked whole. Samples outside the symbol's own window keep
+    // its label, which is what the slicer sees when sampled that late or early.
+    const int    per_ui = int(std::ceil(symbol_time / phase_step - 1e-9));
+    const int    grid   = 3 * per_ui;
+    auto phase_of = [&](int index) { return (index - per_ui) * phase_step; };
+
+    const double huge = std::numeric_limits<double>::infinity();
+    std::vector<std::array<double, 3>> above_min(grid, {huge, huge, huge});
+    std::vector<std::array<double, 3>> below_max(grid, {-huge, -huge, -huge});
+
+    EyeResult result;
+    for (std::size_t k = warmup; k < symbols.size(); ++k) {
+        double start = latency + k * symbol_time;
+        if (start + phase_of(0) < wave.time.front() || start + phase_of(grid - 1) > wave.time.back())
+            continue;
+        ++result.symbols_used;
+
+        for (int j = 0; j < grid; ++j) {
+            double v = sample(wave, start + phase_of(j));
+            for (int e = 0; e < eye_count; ++e) {
+                if (symbols[k] > eye_boundary[e])
+                    above_min[j][e] = std::min(above_min[j][e], v);
+                else
+                    below_max[j][e] = std::max(below_max[j][e], v);
+            }
+        }
+    }
+
+    if (result.symbols_used == 0)
+        throw std::runtime_error("eye has no symbol inside the waveform after warm-up");
+    for (int e = 0; e < eye_count; ++e)
+        if (above_min[0][e] == huge || below_max[0][e] == -huge)
+            throw std::runtime_error("eye " + std::to_string(e) + " lacks symbols on one side");
+
+    std::vector<std::array<double, 3>> opening(grid);
+    for (int j = 0; j < grid; ++j)
+        for (int e = 0; e < eye_count; ++e)
+            opening[j][e] = above_min[j][e] - below_max[j][e];
+
+    // Common phase and own best phases, within one UI
+    double best_common = -huge;
+    int    common      = per_ui;
+    std::array<int, 3> own{per_ui, per_ui, per_ui};
+    for (int j = per_ui; j < 2 * per_ui; ++j) {
+        double smallest = std::min({opening[j][0], opening[j][1], opening[j][2]});
+        if (smallest > best_common) {
+            best_common = smallest;
+            common      = j;
+        }
+        for (int e = 0; e < eye_count; ++e)
+            if (opening[j][e] > opening[own[e]][e])
+                own[e] = j;
+    }
+
+    result.common_phase = phase_of(common);
+    for (int e = 0; e < eye_count; ++e) {
+        result.height[e]      = opening[common][e];
+        result.best_height[e] = opening[own[e]][e];
+        result.best_phase[e]  = phase_of(own[e]);
+    }
+    result.height_min = std::min({result.height[0], result.height[1], result.height[2]});
+
+    // Width between interpolated zero crossings
+    for (int e = 0; e < eye_count; ++e) {
+        int b = own[e];
+        if (opening[b][e] <= 0) {
+            result.width[e]  = 0;
+            result.centre[e] = phase_of(b);
+            continue;
+        }
+
+        int right = b;
+        while (right + 1 < grid && opening[right + 1][e] > 0)
+            ++right;
+        double right_edge = phase_of(right);
+        if (right + 1 < grid)
+            right_edge += phase_step * opening[right][e] / (opening[right][e] - opening[right + 1][e]);
+
+        int left = b;
+        while (left > 0 && opening[left - 1][e] > 0)
+            --left;
+        double left_edge = phase_of(left);
+        if (left > 0)
+            left_edge -= phase_step * opening[left][e] / (opening[left][e] - opening[left - 1][e]);
+
+        result.width[e]  = std::min(1.0, (right_edge - left_edge) / symbol_time);
+        result.centre[e] = 0.5 * (left_edge + right_edge);
+    }
+    result.width_min = std::min({result.width[0], result.width[1], result.width[2]});
+
+    for (int j = per_ui; j < 2 * per_ui; ++j) {
+        result.phases.push_back(phase_of(j));
+        result.opening.push_back(opening[j]);
+    }
+    return result;
+}
+
+// ============================================================================
+// Latency search
+// ============================================================================
+
+LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
+                        double first, double last, std::size_t warmup, double step)
+{
+    check_inputs(wave, symbols, symbol_time, step);
+    if (!std::isfinite(first) || !std::isfinite(last) || last < first)
+        throw std::invalid_argument("latency search range is empty");
+
+    constexpr std::size_t minimum_samples = 16;
+
+    LatencyFit best;
+    bool found = false;
+    std::size_t candidates = std::size_t(std::floor((last - first) / step + 1e-9)) + 1;
+
+    for (std::size_t i = 0; i < candidates; ++i) {
+        double centre = first + i * step;
+
+        double n = 0, sum_s = 0, sum_v = 0, sum_ss = 0, sum_vv = 0, sum_sv = 0;
+        for (std::size_t k = warmup; k < symbols.size(); ++k) {
+            double t = centre + k * symbol_time;
+            if (t < wave.time.front())
+                continue;
+            if (t > wave.time.back())
+                break;
+            double s = symbols[k];
+            double v = sample(wave, t);
+            n      += 1;
+            sum_s  += s;
+            sum_v  += v;
+            sum_ss += s * s;
+            sum_vv += v * v;
+            sum_sv += s * v;
+        }
+        if (n < minimum_samples)
+            continue;
+
+        double var_s = sum_ss - sum_s * sum_s / n;
+        double var_v = sum_vv - sum_v * sum_v / n;
+        if (var_s <= 0 || var_v <= 0)
+            continue;
+        double correlation = (sum_sv - sum_s * sum_v / n) / std::sqrt(var_s * var_v);
+
+        if (!found || correlation > best.correlation) {
+            found            = true;
+            best.correlation = correlation;
+            best.centre      = centre;
+        }
+    }
+
+    if (!found)
+        throw std::runtime_error("latency search found no candidate with enough samples");
+    best.latency = best.centre - 0.5 * symbol_time;
+    return best;
+}
+
+}  // namespace lane

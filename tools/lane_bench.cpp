@@ -1,0 +1,509 @@
+// ----------------------------------------------------------------------------
+// lane_bench.cpp  --  transistor lane bench: characterise, run, measure
+// ----------------------------------------------------------------------------
+
+#include "lanelib.hpp"
+
+#include <algorithm>
+#include <array>
+#include <climits>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+// ============================================================================
+// Run conditions
+// ============================================================================
+
+constexpr double ui             = lane::symbol_period_s;
+constexpr double clock_period   = 2 * ui;
+constexpr double clock_edge     = 20e-12;
+constexpr double pattern_start  = 100e-12;
+constexpr double pattern_length = 20e-9;
+constexpr double rtl_latency    = 1.7e-9;
+constexpr double word_period    = 8 * ui;
+constexpr double chain_run      = 6e-9;
+constexpr double clock_run      = 1.5e-9;
+constexpr int    slicers        = 7;
+constexpr int    warmup_symbols = 16;
+constexpr double lsb            = 2e-3;
+
+// thr_code slots: even data lower, middle, upper, odd data lower, middle, upper, error
+constexpr std::array<const char*, slicers> slot_names = {"e0", "e1", "e2", "o0", "o1", "o2", "err"};
+
+struct Corner {
+    std::string name;
+    std::string header;
+    std::string netlist;
+    std::string root;
+    std::string folder;
+    double      vdd = 0;
+};
+
+std::string need_env(const char* name) {
+    const char* value = std::getenv(name);
+    if (!value || !*value)
+        throw std::runtime_error(std::string("environment variable ") + name + " is not set");
+    return value;
+}
+
+std::string absolute(const std::string& path) {
+    char resolved[PATH_MAX];
+    if (!realpath(path.c_str(), resolved))
+        throw std::runtime_error(path + " not found");
+    return resolved;
+}
+
+Corner read_corner() {
+    Corner corner;
+    corner.name    = need_env("SIGNOFF_CORNER");
+    corner.header  = absolute(need_env("SIGNOFF_HEADER"));
+    corner.netlist = absolute(need_env("SIGNOFF_NETLIST"));
+    corner.folder  = absolute(need_env("SIGNOFF_DIR"));
+    corner.vdd     = std::stod(need_env("SIGNOFF_VDD"));
+    corner.root    = absolute(".");
+    return corner;
+}
+
+// Codes and clock placement: what training hands to the lane
+struct Settings {
+    int                           gain_code = 32;
+    std::array<int, slicers>      thr_code{78, 128, 178, 78, 128, 178, 203};
+    double                        clock_delay = 0;   // s, bench CK8P crossing, first rising edge
+    double                        sample_delay = 0;  // s, CK8P crossing to the even bank's sampling edge
+    double                        sample_delay_odd = 0;
+};
+
+std::string fmt(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+int to_code(double threshold) {
+    const int code = 128 + static_cast<int>(std::lround(threshold / lsb));
+    if (code < 0 || code > 255)
+        throw std::runtime_error("threshold " + fmt(threshold * 1e3) + " mV lies outside the DAC range");
+    return code;
+}
+
+// ============================================================================
+// ngspice
+// ============================================================================
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// Runs a deck in the corner's folder. The deck echoes LANE_DONE as its last
+// act, because an aborted ngspice run can still exit with 0.
+std::string run_ngspice(const Corner& corner, const std::string& name, const std::string& deck) {
+    const std::string deck_path = corner.folder + "/" + name + ".sp";
+    const std::string log_path  = corner.folder + "/" + name + ".log";
+    {
+        std::ofstream out(deck_path);
+        out << deck;
+        if (!out)
+            throw std::runtime_error("cannot write " + deck_path);
+    }
+    const std::string command = "cd '" + corner.folder + "' && ngspice -b '" + name + ".sp' > '" + name + ".log' 2>&1";
+    const int status = std::system(command.c_str());
+    const std::string log = read_text(log_path);
+    for (const char* bad : {"Error", "ERROR", "error:", "aborted", "Timestep too small", "singular matrix"}) {
+        if (log.find(bad) != std::string::npos)
+            throw std::runtime_error("ngspice run " + name + " failed (" + bad + "); see " + log_path);
+    }
+    if (status != 0)
+        throw std::runtime_error("ngspice run " + name + " exited with " + std::to_string(status) + "; see " + log_path);
+    if (log.find("LANE_DONE") == std::string::npos)
+        throw std::runtime_error("ngspice run " + name + " did not reach its end; see " + log_path);
+    return log;
+}
+
+std::string deck_head(const Corner& corner, const std::string& title) {
+    std::ostringstream out;
+    out << "* lane bench: " << title << "\n"
+        << ".include '" << corner.header << "'\n"
+        << ".include '" << corner.netlist << "'\n"
+        << ".include '" << corner.root << "/circuits/rx_lane.sp'\n"
+        << ".include '" << corner.root << "/bench/trace.sp'\n\n"
+        << "Vdd     vsupply 0  {vdd}\n"
+        << "Vbench  vbench  0  {vdd}\n"
+        << "Vlo     lo      0  0\n"
+        << "Iref    vbench  iref  {10u/rfactor}\n";
+    return out.str();
+}
+
+// Code bits as the nets vbench and lo, MSB first
+std::string code_nets(int code, int bits) {
+    std::string text;
+    for (int bit = bits - 1; bit >= 0; --bit)
+        text += ((code >> bit) & 1) ? " vbench" : " lo";
+    return text;
+}
+
+std::string pattern_driver(const std::vector<int>& symbols, double vdd) {
+    lane::PwlDrive drive;
+    drive.common_mode = vdd - 0.2;
+    drive.start_delay = pattern_start;
+    std::ostringstream out;
+    lane::write_pwl(out, symbols, drive, {"Vdrvp", "drvp", "0"}, {"Vdrvn", "drvn", "0"});
+    return out.str();
+}
+
+std::string channel_lines() {
+    return "Rdrvp   drvp  chp  50\n"
+           "Rdrvn   drvn  chn  50\n"
+           "Xtrace  chp chn padp padn  trace\n";
+}
+
+std::string clock_lines(double crossing) {
+    const double start = crossing - clock_edge / 2;
+    const double high  = clock_period / 2 - clock_edge;
+    const std::string timing = fmt(start) + " " + fmt(clock_edge) + " " + fmt(clock_edge) + " " + fmt(high) + " " + fmt(clock_period);
+    return "Vck8p   cks_p  0  PULSE(0 {vdd} " + timing + ")\n"
+           "Vck8n   cks_n  0  PULSE({vdd} 0 " + timing + ")\n"
+           "Rck8p   cks_p  ck8p  50\n"
+           "Rck8n   cks_n  ck8n  50\n";
+}
+
+std::string lane_instance(const Settings& settings) {
+    std::ostringstream out;
+    out << "Xlane   padp padn ck8p ck8n iref\n+" << code_nets(settings.gain_code, 6) << "\n";
+    for (int code : settings.thr_code)
+        out << "+" << code_nets(code, 8) << "\n";
+    out << "+ lo vbench lo\n+";
+    for (int bit = 0; bit < 28; ++bit)
+        out << " rx" << bit;
+    out << "\n+ clk2g vsupply lo  rx_lane\n";
+    for (int bit = 0; bit < 28; ++bit)
+        out << "Crx" << bit << " rx" << bit << " 0 1f\n";
+    out << "Cclk2g clk2g 0 2f\n";
+    return out.str();
+}
+
+// ============================================================================
+// Characterisation
+// ============================================================================
+
+// The gain chain of rx_lane alone, loaded by its seven slicers held in
+// precharge with their references at the bus common mode. Gain bits are
+// sources so that one run can step the code.
+std::string chain_deck(const Corner& corner, const std::string& driver, const std::string& analysis) {
+    std::ostringstream out;
+    out << deck_head(corner, "gain chain")
+        << "Vref    vref  0  {vdd-0.18}\n";
+    for (int bit = 5; bit >= 0; --bit)
+        out << "Vg" << bit << " g" << bit << " 0 {vdd*gbit" << bit << "}\n.param gbit" << bit << "=0\n";
+    out << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr vsupply lo  rx_bias\n"
+        << "Xterm   padp padn vcm acp acn vsupply lo  rx_term\n"
+        << "Xctle   acp acn lo c1p c1n vcm ib_ctle vsupply lo  rx_ctle\n"
+        << "Xvga1   c1p c1n vgain v1p v1n ib_vga1 vsupply lo  rx_vga\n"
+        << "Xvga2   v1p v1n vgain v2p v2n ib_vga2 vsupply lo  rx_vga\n"
+        << "Xvga3   v2p v2n vgain busp busn ib_vga3 vsupply lo  rx_vga\n"
+        << "Xgain   g5 g4 g3 g2 g1 g0 vgain ib_gain vsupply lo  rx_gain_dac\n"
+        << "Xbal    busp busn vbench lo c1p c1n ib_bal vsupply lo  rx_balance\n"
+        << "Xladder thr_hi thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
+    for (int slot = 0; slot < slicers; ++slot)
+        out << "Xsl" << slot << "    busp busn vref vref lo q" << slot << " qb" << slot << " vsupply lo  rx_slicer\n";
+    for (const char* net : {"padp", "padn", "acp", "acn", "c1p", "c1n", "v1p", "v1n", "v2p", "v2n", "busp", "busn", "vgain", "vcm"})
+        out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
+    out << driver << channel_lines() << analysis << ".end\n";
+    return out.str();
+}
+
+std::string gain_params(int code) {
+    std::string text;
+    for (int bit = 5; bit >= 0; --bit)
+        text += "alterparam gbit" + std::to_string(bit) + "=" + std::to_string((code >> bit) & 1) + "\n";
+    return text + "reset\n";
+}
+
+// Low-frequency gain in dB from the loaded launch to the slicer bus
+std::map<int, double> gain_curve(const Corner& corner) {
+    const std::vector<int> codes = {0, 8, 16, 24, 32, 40, 48, 56, 63};
+    std::ostringstream analysis;
+    analysis << ".control\n";
+    for (int code : codes)
+        analysis << gain_params(code) << "ac lin 1 100meg 100meg\n"
+                 << "let gain = vdb(busp, busn) - db(0.5)\n"
+                 << "let gain0 = mean(gain)\n"
+                 << "echo LANE_GAIN_" << code << " = $&gain0\n";
+    analysis << "echo LANE_DONE\n.endc\n";
+    const std::string driver = "Vdrvp   drvp  0  DC {vdd-0.2} AC 0.5\nVdrvn   drvn  0  DC {vdd-0.2} AC -0.5\n";
+    const std::string log = run_ngspice(corner, "gain_curve", chain_deck(corner, driver, analysis.str()));
+    std::map<int, double> curve;
+    for (int code : codes) {
+        const std::string key = "LANE_GAIN_" + std::to_string(code) + " = ";
+        const auto at = log.find(key);
+        if (at == std::string::npos)
+            throw std::runtime_error("gain_curve printed no gain at code " + std::to_string(code));
+        curve[code] = std::stod(log.substr(at + key.size()));
+    }
+    return curve;
+}
+
+// Gain at any code, by linear interpolation in dB between characterised codes
+double gain_at(const std::map<int, double>& curve, int code) {
+    auto upper = curve.lower_bound(code);
+    if (upper == curve.end())
+        return std::prev(upper)->second;
+    if (upper->first == code || upper == curve.begin())
+        return upper->second;
+    auto lower = std::prev(upper);
+    return lower->second + (upper->second - lower->second) * (code - lower->first) / double(upper->first - lower->first);
+}
+
+int code_for_gain(const std::map<int, double>& curve, double wanted_db) {
+    int best = 0;
+    for (int code = 1; code < 64; ++code)
+        if (std::abs(gain_at(curve, code) - wanted_db) < std::abs(gain_at(curve, best) - wanted_db))
+            best = code;
+    return best;
+}
+
+struct ChainEye {
+    std::array<double, 4> level{};   // mean at the eye centre, V
+    double                centre = 0; // s, arrival of symbol 0 at its best sampling instant
+    lane::EyeResult       eye;
+};
+
+ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& symbols) {
+    std::ostringstream analysis;
+    analysis << ".control\nset wr_singlescale\n" << gain_params(gain_code)
+             << "tran 1p " << fmt(chain_run) << " 0 1p\n"
+             << "wrdata chain_wave.txt v(busp) v(busn)\necho LANE_DONE\n.endc\n";
+    run_ngspice(corner, "chain_" + std::to_string(gain_code), chain_deck(corner, pattern_driver(symbols, corner.vdd), analysis.str()));
+    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/chain_wave.txt", 2, lane::WrdataLayout::single_scale);
+    const lane::Waveform bus = lane::difference(table.signal(0), table.signal(1));
+    const std::size_t count = static_cast<std::size_t>((chain_run - pattern_start - 0.6e-9) / ui);
+    const std::vector<int> sent(symbols.begin(), symbols.begin() + count);
+    const lane::LatencyFit fit = lane::find_latency(bus, sent, ui, pattern_start, pattern_start + 0.5e-9, warmup_symbols);
+    ChainEye result;
+    result.centre = fit.centre;
+    result.eye = lane::measure_eye(bus, sent, ui, fit.latency, warmup_symbols);
+    std::array<double, 4> sum{};
+    std::array<int, 4> count_level{};
+    const double phase = fit.latency + result.eye.common_phase;
+    for (std::size_t k = warmup_symbols; k < sent.size(); ++k) {
+        const int index = (sent[k] + 3) / 2;
+        sum[index] += lane::sample(bus, phase + k * ui);
+        ++count_level[index];
+    }
+    for (int index = 0; index < 4; ++index) {
+        if (!count_level[index])
+            throw std::runtime_error("chain run saw no symbol of level " + std::to_string(2 * index - 3));
+        result.level[index] = sum[index] / count_level[index];
+    }
+    result.centre = phase;
+    return result;
+}
+
+// Clock path delay from the bench CK8P crossing to the ck and ckb rising
+// crossings at the slicers, with rx_lane's own loads
+void clock_delays(const Corner& corner, Settings& settings) {
+    std::ostringstream deck;
+    deck << deck_head(corner, "clock path")
+         << "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n" << channel_lines()
+         << clock_lines(clock_period) << lane_instance(settings)
+         << ".control\nset wr_singlescale\ntran 1p " << fmt(clock_run) << " 0 1p\n"
+         << "meas tran ck_rise when v(xlane.ck)=" << fmt(corner.vdd / 2) << " rise=4\n"
+         << "meas tran ckb_rise when v(xlane.ckb)=" << fmt(corner.vdd / 2) << " rise=4\n"
+         << "echo LANE_CK = $&ck_rise\necho LANE_CKB = $&ckb_rise\necho LANE_DONE\n.endc\n.end\n";
+    const std::string log = run_ngspice(corner, "clock_path", deck.str());
+    auto value = [&](const std::string& key) {
+        const auto at = log.find(key + " = ");
+        if (at == std::string::npos)
+            throw std::runtime_error("clock_path measured no " + key);
+        return std::stod(log.substr(at + key.size() + 3));
+    };
+    if (log.find("failed") != std::string::npos)
+        throw std::runtime_error("a clock_path measure failed; see " + corner.folder + "/clock_path.log");
+    // Bench crossings fall on whole clock periods, so the delay is the edge time modulo the period
+    settings.sample_delay = std::fmod(value("LANE_CK"), clock_period);
+    settings.sample_delay_odd = std::fmod(value("LANE_CKB"), clock_period);
+}
+
+// Stand-in for training: the codes and clock phase that the logic will find
+// on the model, chosen here from the chain's own characterisation
+Settings characterise(const Corner& corner, const std::vector<int>& symbols, std::ostream& report) {
+    Settings settings;
+    clock_delays(corner, settings);
+
+    const std::map<int, double> curve = gain_curve(corner);
+    const int first_code = code_for_gain(curve, 0.0);
+    const ChainEye first = chain_eye(corner, first_code, symbols);
+    if (first.level[3] <= 0.01)
+        throw std::runtime_error("chain characterisation found a top level of " + fmt(first.level[3] * 1e3) + " mV");
+    settings.gain_code = code_for_gain(curve, gain_at(curve, first_code) + 20 * std::log10(0.150 / first.level[3]));
+    const ChainEye chosen = settings.gain_code == first_code ? first : chain_eye(corner, settings.gain_code, symbols);
+
+    const std::array<double, 3> thresholds = {
+        (chosen.level[0] + chosen.level[1]) / 2, (chosen.level[1] + chosen.level[2]) / 2, (chosen.level[2] + chosen.level[3]) / 2};
+    for (int bank = 0; bank < 2; ++bank)
+        for (int slicer = 0; slicer < 3; ++slicer)
+            settings.thr_code[3 * bank + slicer] = to_code(thresholds[slicer]);
+    settings.thr_code[6] = to_code(chosen.level[3]);
+
+    // Even sampling edge on the eye centre of an even symbol
+    const double arrival = std::fmod(chosen.centre - settings.sample_delay + 100 * clock_period, clock_period);
+    settings.clock_delay = arrival + 2 * clock_period;
+
+    report << "gain_code = " << settings.gain_code << "\n";
+    for (int slot = 0; slot < slicers; ++slot)
+        report << "thr_code_" << slot_names[slot] << " = " << settings.thr_code[slot] << "\n";
+    report << "chain_top_level_mv = " << fmt(chosen.level[3] * 1e3) << "\n"
+           << "chain_eye_min_mv = " << fmt(chosen.eye.height_min * 1e3) << "\n"
+           << "ck_delay_ps = " << fmt(settings.sample_delay * 1e12) << "\n"
+           << "ckb_delay_ps = " << fmt(settings.sample_delay_odd * 1e12) << "\n";
+    return settings;
+}
+
+// ============================================================================
+// Transistor lane
+// ============================================================================
+
+struct LaneResult {
+    lane::CompareResult compare;
+    lane::EyeResult     eye;
+    double              energy = 0;
+    double              phase_distance = 0;   // UI, worst bank
+    std::size_t         illegal = 0;
+    std::size_t         words = 0;
+};
+
+std::vector<double> rising_crossings(const lane::Waveform& wave, double level, double from) {
+    std::vector<double> times;
+    for (std::size_t k = 1; k < wave.time.size(); ++k) {
+        const double a = wave.value[k - 1] - level, b = wave.value[k] - level;
+        if (a < 0 && b >= 0 && wave.time[k] >= from)
+            times.push_back(wave.time[k - 1] + (wave.time[k] - wave.time[k - 1]) * (-a) / (b - a));
+    }
+    return times;
+}
+
+// Mean distance of a bank's sampling edges from the common eye centre, in UI
+double phase_distance(const std::vector<double>& edges, const lane::EyeResult& eye, double latency) {
+    if (edges.empty())
+        throw std::runtime_error("no sampling edge was found at the slicers");
+    double sum = 0;
+    for (double edge : edges) {
+        double phase = std::fmod(edge - latency, ui);
+        if (phase < 0)
+            phase += ui;
+        double distance = phase - eye.common_phase;
+        distance -= ui * std::round(distance / ui);
+        sum += distance;
+    }
+    return std::abs(sum / edges.size()) / ui;
+}
+
+LaneResult run_lane(const Corner& corner, const Settings& settings, const std::vector<int>& symbols,
+                    const std::vector<int>& pattern) {
+    const double stop = pattern_start + pattern_length + rtl_latency;
+    std::ostringstream deck;
+    deck << deck_head(corner, "transistor lane")
+         << pattern_driver(symbols, corner.vdd) << channel_lines()
+         << clock_lines(settings.clock_delay) << lane_instance(settings)
+         << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 1p\n"
+         << "wrdata lane_wave.txt v(xlane.busp) v(xlane.busn) v(xlane.ck) v(xlane.ckb) v(clk2g) i(vdd)";
+    for (int bit = 0; bit < 28; ++bit)
+        deck << " v(rx" << bit << ")";
+    deck << "\necho LANE_DONE\n.endc\n.end\n";
+    run_ngspice(corner, "lane", deck.str());
+
+    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/lane_wave.txt", 34, lane::WrdataLayout::single_scale);
+    if (table.time.empty() || table.time.back() < stop * 0.999)
+        throw std::runtime_error("the lane run stopped before " + fmt(stop * 1e9) + " ns");
+    LaneResult result;
+
+    // Words at the RTL boundary, read mid-way between clk2g rising edges
+    const double half = corner.vdd / 2;
+    const std::vector<double> word_edges = rising_crossings(table.signal(4), half, 0);
+    std::vector<int> received;
+    std::size_t warmup_words = 0;
+    for (double edge : word_edges) {
+        const double at = edge + word_period / 2;
+        if (at > table.time.back())
+            break;
+        uint32_t word = 0;
+        for (int bit = 0; bit < 28; ++bit)
+            if (lane::sample(table.signal(6 + bit), at) > half)
+                word |= uint32_t(1) << bit;
+        for (const lane::SlicerDecision& decision : lane::decode_rx_word(word)) {
+            received.push_back(decision.msb);
+            received.push_back(decision.lsb);
+            result.illegal += decision.illegal;
+        }
+        if (edge < pattern_start + rtl_latency)
+            ++warmup_words;
+        ++result.words;
+    }
+    result.compare = lane::compare_periodic(received, pattern, 16 * warmup_words);
+
+    // Eyes at the slicer inputs
+    const lane::Waveform bus = lane::difference(table.signal(0), table.signal(1));
+    const std::size_t sent = static_cast<std::size_t>((stop - pattern_start - 0.6e-9) / ui);
+    const std::vector<int> shown(symbols.begin(), symbols.begin() + std::min(sent, symbols.size()));
+    const lane::LatencyFit fit = lane::find_latency(bus, shown, ui, pattern_start, pattern_start + 0.5e-9, warmup_symbols);
+    result.eye = lane::measure_eye(bus, shown, ui, fit.latency, warmup_symbols);
+    const double from = pattern_start + 1e-9;
+    result.phase_distance = std::max(phase_distance(rising_crossings(table.signal(2), half, from), result.eye, fit.latency),
+                                     phase_distance(rising_crossings(table.signal(3), half, from), result.eye, fit.latency));
+
+    // Supply energy over the pattern
+    result.energy = lane::energy_pj_per_bit(
+        lane::average_power(table.signal(5), lane::CurrentSense::source_branch, corner.vdd, pattern_start + 2e-9, stop));
+    return result;
+}
+
+}  // namespace
+
+int main() {
+    try {
+        const Corner corner = read_corner();
+        const double stop = pattern_start + pattern_length + rtl_latency;
+        const std::size_t count = static_cast<std::size_t>(stop / ui) + 8;
+        const std::vector<int> bits = lane::prbs_bits(lane::PrbsKind::prbs7, 0x7f, 2 * count);
+        const std::vector<int> symbols = lane::bits_to_symbols(bits);
+        const std::vector<int> pattern(bits.begin(), bits.begin() + 127);
+
+        std::ostringstream report;
+        const Settings settings = characterise(corner, symbols, report);
+        std::cout << report.str() << std::flush;
+
+        const LaneResult lane_result = run_lane(corner, settings, symbols, pattern);
+        const lane::EyeResult& eye = lane_result.eye;
+        std::cout << "bit_errors = " << lane_result.compare.bit_errors << "\n"
+                  << "bits_compared = " << lane_result.compare.bits_compared << "\n"
+                  << "illegal_thermometer_codes = " << lane_result.illegal << "\n"
+                  << "words_read = " << lane_result.words << "\n"
+                  << "eye_height_lower_mv = " << fmt(eye.height[0] * 1e3) << "\n"
+                  << "eye_height_middle_mv = " << fmt(eye.height[1] * 1e3) << "\n"
+                  << "eye_height_upper_mv = " << fmt(eye.height[2] * 1e3) << "\n"
+                  << "eye_width_lower_ui = " << fmt(eye.width[0]) << "\n"
+                  << "eye_width_middle_ui = " << fmt(eye.width[1]) << "\n"
+                  << "eye_width_upper_ui = " << fmt(eye.width[2]) << "\n"
+                  << "eye_height_min_mv = " << fmt(eye.height_min * 1e3) << "\n"
+                  << "energy_pj_per_bit = " << fmt(lane_result.energy) << "\n"
+                  << "phase_distance_ui = " << fmt(lane_result.phase_distance) << "\n";
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "lane_bench: " << error.what() << "\n";
+        return 1;
+    }
+}

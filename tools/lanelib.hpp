@@ -1,0 +1,201 @@
+// ----------------------------------------------------------------------------
+// lanelib.hpp  --  measurement library of the PAM4 receive lane
+// ----------------------------------------------------------------------------
+
+#pragma once
+
+#include <array>
+#include <cstddef>
+#include <cstdint>
+#include <limits>
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace lane {
+
+// Input that is missing, malformed or too short to measure throws a
+// std::exception. No function returns a zero or a default in its place.
+
+// ============================================================================
+// Lane constants
+// ============================================================================
+
+constexpr double symbol_period_s = 62.5e-12;
+constexpr double bit_rate_bps    = 32e9;
+
+// ============================================================================
+// PRBS and symbol mapping
+// ============================================================================
+
+enum class PrbsKind { prbs7, prbs15 };
+
+// Fibonacci LFSR, x^7 + x^6 + 1 or x^15 + x^14 + 1. Bit 0 of the state holds
+// the newest bit. Every call emits the new feedback bit, so from the all-ones
+// seed PRBS7 starts 0000001000001100.
+class Prbs {
+public:
+    Prbs(PrbsKind kind, uint32_t seed);
+
+    int              next();
+    std::vector<int> bits(std::size_t count);
+    uint32_t         state() const { return state_; }
+    int              order() const { return order_; }
+    std::size_t      period() const { return (std::size_t(1) << order_) - 1; }
+
+private:
+    int      order_;
+    int      tap_;
+    uint32_t mask_;
+    uint32_t state_;
+};
+
+std::vector<int> prbs_bits(PrbsKind kind, uint32_t seed, std::size_t count);
+
+// Gray map 00 -> -3, 01 -> -1, 11 -> +1, 10 -> +3 with (MSB, LSB)
+int              gray_level(int msb, int lsb);
+std::array<int, 2> level_bits(int level);
+
+// Symbol k takes bits 2k (MSB) and 2k+1 (LSB)
+std::vector<int> bits_to_symbols(const std::vector<int>& bits);
+std::vector<int> symbols_to_bits(const std::vector<int>& symbols);
+
+// Thermometer decisions t0 (lower), t1 (middle), t2 (upper)
+struct SlicerDecision {
+    int  msb     = 0;
+    int  lsb     = 0;
+    int  level   = 0;
+    bool illegal = false;
+};
+
+SlicerDecision decode_thermometer(bool t0, bool t1, bool t2);
+
+// 28-bit word at the RTL boundary to its eight symbols, earliest first
+// (even p0, odd p0, even p1, ... odd p3). Error slicer bits are ignored.
+std::array<SlicerDecision, 8> decode_rx_word(uint32_t rx);
+
+// ============================================================================
+// PWL source for the bench driver
+// ============================================================================
+
+struct PwlDrive {
+    double symbol_time = symbol_period_s;
+    double edge_time   = 20e-12;    // 0 to 100 %
+    double amplitude   = 0.150;     // open circuit, outer level, per side
+    double common_mode = std::numeric_limits<double>::quiet_NaN();
+    double start_delay = std::numeric_limits<double>::quiet_NaN();
+};
+
+struct PwlSide {
+    std::string name;
+    std::string node_pos;
+    std::string node_neg;
+};
+
+struct PwlPoint {
+    double time;
+    double value;
+};
+
+// polarity +1 for the p side, -1 for the n side
+std::vector<PwlPoint> pwl_points(const std::vector<int>& symbols, const PwlDrive& drive, int polarity);
+std::string           pwl_source(const PwlSide& side, const std::vector<PwlPoint>& points);
+void                  write_pwl(std::ostream& out, const std::vector<int>& symbols, const PwlDrive& drive,
+                                const PwlSide& positive, const PwlSide& negative);
+
+// ============================================================================
+// Waveforms
+// ============================================================================
+
+struct Waveform {
+    std::vector<double> time;
+    std::vector<double> value;
+};
+
+struct WaveTable {
+    std::vector<double>              time;
+    std::vector<std::vector<double>> signals;
+
+    Waveform signal(std::size_t index) const;
+};
+
+// pairs:        time value time value ... (ngspice default)
+// single_scale: time value value ...     (set wr_singlescale)
+// Either may start with the wr_vecnames header line.
+enum class WrdataLayout { pairs, single_scale };
+
+WaveTable read_wrdata(const std::string& path, std::size_t signal_count,
+                      WrdataLayout layout = WrdataLayout::pairs);
+
+Waveform difference(const Waveform& positive, const Waveform& negative);
+double   sample(const Waveform& wave, double time);
+
+// ============================================================================
+// Eye at the slicer inputs
+// ============================================================================
+
+// Eyes are indexed 0 lower (-3 / -1), 1 middle (-1 / +1), 2 upper (+1 / +3).
+// Phases are measured from latency, the start of the UI of symbol 0.
+struct EyeResult {
+    double                common_phase = 0;   // s, maximises the smallest opening
+    std::array<double, 3> height{};           // V, at common_phase
+    std::array<double, 3> best_height{};      // V, each eye at its own best phase
+    std::array<double, 3> best_phase{};       // s
+    std::array<double, 3> width{};            // UI, around best_phase
+    std::array<double, 3> centre{};           // s, middle of that open interval
+    double                height_min = 0;     // V, smallest of height
+    double                width_min  = 0;     // UI
+    std::size_t           symbols_used = 0;
+    std::vector<double>               phases;   // s, one UI on the grid
+    std::vector<std::array<double, 3>> opening; // V, per phase
+};
+
+EyeResult measure_eye(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
+                      double latency, std::size_t warmup, double phase_step = 1e-12);
+
+// Correlation of the sent levels with the waveform sampled once a symbol, for
+// every candidate arrival time of symbol 0 in [first, last]. The best time is
+// taken as the eye centre and latency is half a symbol earlier.
+struct LatencyFit {
+    double latency     = 0;   // s, pass to measure_eye
+    double centre      = 0;   // s, best sampling time of symbol 0
+    double correlation = 0;
+};
+
+LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
+                        double first, double last, std::size_t warmup, double step = 1e-12);
+
+// ============================================================================
+// Bit comparison
+// ============================================================================
+
+struct CompareResult {
+    std::size_t bits_compared = 0;
+    std::size_t bit_errors    = 0;
+    long        offset        = 0;
+};
+
+// Received bit i is compared with pattern[(i + offset) mod period] for every
+// offset in the period, from bit warmup_bits on.
+CompareResult compare_periodic(const std::vector<int>& received_bits, const std::vector<int>& pattern,
+                               std::size_t warmup_bits);
+
+// Received symbol j is compared with sent symbol j - offset for every offset in
+// [min_delay, max_delay], over one window common to all offsets, from received
+// symbol warmup_symbols on. Bits are counted through the Gray map.
+CompareResult compare_symbols(const std::vector<int>& received, const std::vector<int>& sent,
+                              long min_delay, long max_delay, std::size_t warmup_symbols);
+
+// ============================================================================
+// Supply energy
+// ============================================================================
+
+// drawn:         the waveform is the current drawn from vdd, positive
+// source_branch: ngspice i(vsource) of the supply source, which flows from its
+//                positive node through the source and so is negative
+enum class CurrentSense { drawn, source_branch };
+
+double average_power(const Waveform& current, CurrentSense sense, double vdd, double t0, double t1);
+double energy_pj_per_bit(double power, double bit_rate = bit_rate_bps);
+
+}  // namespace lane
