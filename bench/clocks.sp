@@ -83,6 +83,7 @@ Vss     vss   0  0
 * Wire and logic loads
 * ============================================================================
 
+* clock nets, clk2g with the logic's clock input
 Cw_ck8p   ck8p   vss  {1f*wire}
 Cw_ck8n   ck8n   vss  {1f*wire}
 Cw_ck     ck     vss  {1f*wire}
@@ -92,6 +93,8 @@ Cw_ck4b   ck4b   vss  {1f*wire}
 Cw_ck2    ck2    vss  {1f*wire}
 Cw_clk2g  clk2g  vss  {1f*wire}
 Cl_clk2g  clk2g  vss  3f
+
+* slicer outputs
 Cw_d_e0   d_e0   vss  {1f*wire}
 Cw_d_e1   d_e1   vss  {1f*wire}
 Cw_d_e2   d_e2   vss  {1f*wire}
@@ -99,34 +102,36 @@ Cw_d_err  d_err  vss  {1f*wire}
 Cw_d_o0   d_o0   vss  {1f*wire}
 Cw_d_o1   d_o1   vss  {1f*wire}
 Cw_d_o2   d_o2   vss  {1f*wire}
-Cw_rx0    rx0    vss  {2f*wire}
-Cw_rx1    rx1    vss  {2f*wire}
-Cw_rx2    rx2    vss  {2f*wire}
-Cw_rx3    rx3    vss  {2f*wire}
-Cw_rx4    rx4    vss  {2f*wire}
-Cw_rx5    rx5    vss  {2f*wire}
-Cw_rx6    rx6    vss  {2f*wire}
-Cw_rx7    rx7    vss  {2f*wire}
-Cw_rx8    rx8    vss  {2f*wire}
-Cw_rx9    rx9    vss  {2f*wire}
-Cw_rx10   rx10   vss  {2f*wire}
-Cw_rx11   rx11   vss  {2f*wire}
-Cw_rx12   rx12   vss  {2f*wire}
-Cw_rx13   rx13   vss  {2f*wire}
-Cw_rx14   rx14   vss  {2f*wire}
-Cw_rx15   rx15   vss  {2f*wire}
-Cw_rx16   rx16   vss  {2f*wire}
-Cw_rx17   rx17   vss  {2f*wire}
-Cw_rx18   rx18   vss  {2f*wire}
-Cw_rx19   rx19   vss  {2f*wire}
-Cw_rx20   rx20   vss  {2f*wire}
-Cw_rx21   rx21   vss  {2f*wire}
-Cw_rx22   rx22   vss  {2f*wire}
-Cw_rx23   rx23   vss  {2f*wire}
-Cw_rx24   rx24   vss  {2f*wire}
-Cw_rx25   rx25   vss  {2f*wire}
-Cw_rx26   rx26   vss  {2f*wire}
-Cw_rx27   rx27   vss  {2f*wire}
+
+* outputs, wire and one logic input each
+Cw_rx0    rx0    vss  {1f*wire + 1f}
+Cw_rx1    rx1    vss  {1f*wire + 1f}
+Cw_rx2    rx2    vss  {1f*wire + 1f}
+Cw_rx3    rx3    vss  {1f*wire + 1f}
+Cw_rx4    rx4    vss  {1f*wire + 1f}
+Cw_rx5    rx5    vss  {1f*wire + 1f}
+Cw_rx6    rx6    vss  {1f*wire + 1f}
+Cw_rx7    rx7    vss  {1f*wire + 1f}
+Cw_rx8    rx8    vss  {1f*wire + 1f}
+Cw_rx9    rx9    vss  {1f*wire + 1f}
+Cw_rx10   rx10   vss  {1f*wire + 1f}
+Cw_rx11   rx11   vss  {1f*wire + 1f}
+Cw_rx12   rx12   vss  {1f*wire + 1f}
+Cw_rx13   rx13   vss  {1f*wire + 1f}
+Cw_rx14   rx14   vss  {1f*wire + 1f}
+Cw_rx15   rx15   vss  {1f*wire + 1f}
+Cw_rx16   rx16   vss  {1f*wire + 1f}
+Cw_rx17   rx17   vss  {1f*wire + 1f}
+Cw_rx18   rx18   vss  {1f*wire + 1f}
+Cw_rx19   rx19   vss  {1f*wire + 1f}
+Cw_rx20   rx20   vss  {1f*wire + 1f}
+Cw_rx21   rx21   vss  {1f*wire + 1f}
+Cw_rx22   rx22   vss  {1f*wire + 1f}
+Cw_rx23   rx23   vss  {1f*wire + 1f}
+Cw_rx24   rx24   vss  {1f*wire + 1f}
+Cw_rx25   rx25   vss  {1f*wire + 1f}
+Cw_rx26   rx26   vss  {1f*wire + 1f}
+Cw_rx27   rx27   vss  {1f*wire + 1f}
 
 * ============================================================================
 * Analysis
@@ -152,14 +157,14 @@ let nc2  = v(ck2)/vsup
 let ncg  = v(clk2g)/vsup
 
 * ---------------------------------------------------------------- slicer clocks
-* Four cycles from 2.5 ns; errors are the worst of the four.
+* worst of four cycles from 2.5 ns
 let ck_delay_ps = 0
 let ckb_delay_ps = 0
 let duty_error_ps = 0
 let skew_ps = 0
 let start = 2.5n
 let cycle = 0
-while cycle < 4
+while cycle lt 4
   meas tran tsp  when nsp=0.5  rise=1 td=$&start  > /dev/null
   meas tran tck  when nck=0.5  rise=1 td=$&tsp    > /dev/null
   meas tran tckf when nck=0.5  fall=1 td=$&tck    > /dev/null
@@ -182,14 +187,14 @@ print ck_delay_ps ckb_delay_ps duty_error_ps skew_ps phase_error_ps
 
 * ---------------------------------------------------------------- dividers
 * ck4b follows ck4, and clk2g follows ck2, half an 8 GHz period late.
-meas tran t4a  when nc4=0.5  rise=1 td=2.5n     > /dev/null
-meas tran t4b  when nc4=0.5  rise=1 td=$&t4a  > /dev/null
+meas tran t4a  when nc4=0.5  rise=1 td=2.5n   > /dev/null
+meas tran t4b  when nc4=0.5  rise=9 td=2.5n   > /dev/null
 meas tran t4o  when nc4b=0.5 rise=1 td=$&t4a  > /dev/null
-meas tran t2a  when nc2=0.5  rise=1 td=2.5n     > /dev/null
-meas tran t2b  when nc2=0.5  rise=1 td=$&t2a  > /dev/null
+meas tran t2a  when nc2=0.5  rise=1 td=2.5n   > /dev/null
+meas tran t2b  when nc2=0.5  rise=5 td=2.5n   > /dev/null
 meas tran t2o  when ncg=0.5  rise=1 td=$&t2a  > /dev/null
-let ck4_period_ps = (t4b - t4a)*1e12
-let ck2_period_ps = (t2b - t2a)*1e12
+let ck4_period_ps = (t4b - t4a)*1e12/8
+let ck2_period_ps = (t2b - t2a)*1e12/4
 let ck4b_lag_ps = (t4o - t4a)*1e12
 let clk2g_lag_ps = (t2o - t2a)*1e12
 let divider_ok = 1

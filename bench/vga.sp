@@ -1,7 +1,6 @@
-* vga.sp  --  VGA1..VGA3 with the gain DAC, gain over every code
-
+vga bench: VGA1 to VGA3 and the gain DAC on the slicer bus
 * ----------------------------------------------------------------------------
-* vga.sp  --  three VGA stages and gain DAC on the slicer bus
+* vga.sp  --  chain gain over every gain code
 * ----------------------------------------------------------------------------
 
 .include ../circuits/rx_vga.sp
@@ -14,13 +13,14 @@
 
 Vsupply vdd    0  {vdd}
 
-* The bias block is not part of this bench. Each ibias gets the current that
-* rx_bias would give it from an ideal source.
+* The bias block is not in this bench. Ideal sources give each ibias the
+* 10 uA/rfactor that rx_bias delivers.
 Ivga1   vdd    ibias1  {10u/rfactor}
 Ivga2   vdd    ibias2  {10u/rfactor}
 Ivga3   vdd    ibias3  {10u/rfactor}
 Igain   vdd    ibiasg  {10u/rfactor}
 
+* code pins, set by the loop below
 Vcode5  code5  0  0
 Vcode4  code4  0  0
 Vcode3  code3  0  0
@@ -42,29 +42,39 @@ Xvga2   out1p out1n vgain out2p out2n ibias2 vdd 0 rx_vga
 Xvga3   out2p out2n vgain busp  busn  ibias3 vdd 0 rx_vga
 
 * wire between blocks
-Cw_vgain vgain 0 {1f*wire}
-Cw_out1p out1p 0 {1f*wire}
-Cw_out1n out1n 0 {1f*wire}
-Cw_out2p out2p 0 {1f*wire}
-Cw_out2n out2n 0 {1f*wire}
-Cw_busp  busp  0 {1f*wire}
-Cw_busn  busn  0 {1f*wire}
+Cw_vgain vgain  0  {1f*wire}
+Cw_out1p out1p  0  {1f*wire}
+Cw_out1n out1n  0  {1f*wire}
+Cw_out2p out2p  0  {1f*wire}
+Cw_out2n out2n  0  {1f*wire}
+Cw_busp  busp   0  {1f*wire}
+Cw_busn  busn   0  {1f*wire}
 
 * ============================================================================
 * Slicer bus
 * ============================================================================
 
-* Thresholds sit at the bus common mode and every clock is low, so the
-* slicers load the bus in precharge.
-Vref    ref    0  {vdd-0.18}
-Vclk    clk    0  0
-Xslc0   busp busn ref ref clk q0 qb0 vdd 0 rx_slicer
-Xslc1   busp busn ref ref clk q1 qb1 vdd 0 rx_slicer
-Xslc2   busp busn ref ref clk q2 qb2 vdd 0 rx_slicer
-Xslc3   busp busn ref ref clk q3 qb3 vdd 0 rx_slicer
-Xslc4   busp busn ref ref clk q4 qb4 vdd 0 rx_slicer
-Xslc5   busp busn ref ref clk q5 qb5 vdd 0 rx_slicer
-Xslc6   busp busn ref ref clk q6 qb6 vdd 0 rx_slicer
+* The even bank is held in evaluation and the odd bank in precharge, the load
+* at an even sampling instant. Even thresholds are set away from zero so that
+* every latch settles in the operating point.
+Vck     ck     0  {vdd}
+Vckb    ckb    0  0
+Vthrp   thrp   0  {vdd-0.13}
+Vthrn   thrn   0  {vdd-0.23}
+Vthep   thep   0  {vdd-0.105}
+Vthen   then   0  {vdd-0.255}
+Vthr0   thr0   0  {vdd-0.18}
+
+* even bank, thresholds -100, +100, +100 and +150 mV
+Xeven0  busp busn thrn thrp ck  qe0 qbe0 vdd 0 rx_slicer
+Xeven1  busp busn thrp thrn ck  qe1 qbe1 vdd 0 rx_slicer
+Xeven2  busp busn thrp thrn ck  qe2 qbe2 vdd 0 rx_slicer
+Xerror  busp busn thep then ck  qe3 qbe3 vdd 0 rx_slicer
+
+* odd bank
+Xodd0   busp busn thr0 thr0 ckb qo0 qbo0 vdd 0 rx_slicer
+Xodd1   busp busn thr0 thr0 ckb qo1 qbo1 vdd 0 rx_slicer
+Xodd2   busp busn thr0 thr0 ckb qo2 qbo2 vdd 0 rx_slicer
 
 * ============================================================================
 * Gain over the code
@@ -108,7 +118,7 @@ echo gain_max_db = $&highest
 echo gain_span_db = $&span
 echo min_step_db = $&smallest
 
-* stage bandwidth at the top code, the code the loop left applied
+* stage bandwidth at code 63, the code the loop left applied
 ac dec 50 1g 300g
 let freq = real(frequency)
 let response1 = db((v(out1p) - v(out1n)) / (v(inp) - v(inn)))

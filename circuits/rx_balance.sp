@@ -31,7 +31,7 @@ N2     b1     ibias  vss    vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.
 * ============================================================================
 
 * No gain precedes this pair, so the loop stays linear for offsets of tens of
-* millivolts. Four-device stacks keep the slow setting's 30 nA a side well
+* millivolts. Four-device stacks keep the slow setting's 25 nA a side well
 * above the leakage of the large devices at 100 C.
 N3     x1     fn     a1p    vss  nmos_rvt   l=20n nfin=96  asej=88.32e-15 adej=88.32e-15 psej=6.528u pdej=6.528u  $ offset, 1.8 mV sigma for the pair
 N4     a1p    fn     a2p    vss  nmos_rvt   l=20n nfin=96  asej=88.32e-15 adej=88.32e-15 psej=6.528u pdej=6.528u  $ stack for offset and leakage
@@ -50,9 +50,9 @@ N16    m1n    x1     m2n    vdd  pmos_rvt   l=20n nfin=56  asej=51.52e-15 adej=5
 N17    m2n    x1     m3n    vdd  pmos_rvt   l=20n nfin=56  asej=51.52e-15 adej=51.52e-15 psej=3.808u pdej=3.808u  $ stack for offset and leakage
 N18    m3n    x1     vdd    vdd  pmos_rvt   l=20n nfin=56  asej=51.52e-15 adej=51.52e-15 psej=3.808u pdej=3.808u  $ stack for offset and leakage
 
-* tail, 5 uA fast and 60 nA slow
+* tail, 5 uA fast and 50 nA slow
 * Every current of the transconductor, the output stage and the reference
-* steps by the same 84:1 between the settings, so y follows the mirror
+* steps by the same 100:1 between the settings, so y follows the mirror
 * diode and vref follows vint. The integrator state, vint less vref, is
 * kept through the change.
 Xfast  fast   fastb  vdd vss  rx_balance_inverter
@@ -61,18 +61,18 @@ N20    ibias  fastb  vbf    vdd  pmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.
 N21    vbf    fastb  vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ holds the fast currents off
 N22    s1     vbf    f1     vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 5 uA fast tail
 N23    f1     vbf    vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 5 uA fast tail
-N24    s1     r3     u1     vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 60 nA slow tail
-N25    u1     r3     vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 60 nA slow tail
+N24    s1     r3     u1     vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 50 nA slow tail
+N25    u1     r3     vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 50 nA slow tail
 
-* slow bias, 0.03 uA a fin
+* slow bias, 0.025 uA a fin
 N27    pb     ibias  pbm    vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 2.5 uA into the pMOS diode
 N28    pbm    ibias  vss    vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 2.5 uA into the pMOS diode
 N29    pb     pb     pbk    vdd  pmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ pMOS diode
 N30    pbk    pb     vdd    vdd  pmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ pMOS diode
 N45    r3     pb     r3m    vdd  pmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 0.6 uA copy
 N46    r3m    pb     vdd    vdd  pmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 0.6 uA copy
-N47    r3     r3     r3b    vss  nmos_slvt  l=20n nfin=20  asej=18.4e-15 adej=18.4e-15 psej=1.36u pdej=1.36u  $ diode, 0.03 uA a fin
-N48    r3b    r3     vss    vss  nmos_slvt  l=20n nfin=20  asej=18.4e-15 adej=18.4e-15 psej=1.36u pdej=1.36u  $ diode, 0.03 uA a fin
+N47    r3     r3     r3b    vss  nmos_slvt  l=20n nfin=24  asej=22.08e-15 adej=22.08e-15 psej=1.632u pdej=1.632u  $ diode, 0.025 uA a fin
+N48    r3b    r3     vss    vss  nmos_slvt  l=20n nfin=24  asej=22.08e-15 adej=22.08e-15 psej=1.632u pdej=1.632u  $ diode, 0.025 uA a fin
 
 * ============================================================================
 * Miller integrator
@@ -85,14 +85,14 @@ N49    q2     y      q3     vdd  pmos_rvt   l=20n nfin=224 asej=206.1e-15 adej=2
 N50    q3     y      vdd    vdd  pmos_rvt   l=20n nfin=224 asej=206.1e-15 adej=206.1e-15 psej=15.232u pdej=15.232u  $ stack as in the mirror
 N33    vint   vbf    k4     vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 10 uA fast load
 N34    k4     vbf    vss    vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 10 uA fast load
-N51    vint   r3     k5     vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 0.12 uA slow load
-N52    k5     r3     vss    vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 0.12 uA slow load
+N51    vint   r3     k5     vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 0.1 uA slow load
+N52    k5     r3     vss    vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 0.1 uA slow load
 Cint   y      z      {8p*cfactor}
 
 * The series resistor, about 1/gm of the output stage in each setting,
 * cancels the Miller zero, which would otherwise sit near the crossover.
 Rfast  z      zs     {2k*rfactor}
-Rslow  zs     vint   {160k*rfactor}
+Rslow  zs     vint   {190k*rfactor}
 
 * Preset ties y to the mirror diode, where the output stage carries exactly
 * its load current, and vint to vref, where the injection pair is balanced.
@@ -117,8 +117,8 @@ N53    w3     vref   w4     vdd  pmos_rvt   l=20n nfin=4   asej=3.68e-15 adej=3.
 N54    w4     vref   vdd    vdd  pmos_rvt   l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ stack as in the mirror
 N39    vref   vbf    w2     vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 2.5 uA fast, quarter of the output stage
 N40    w2     vbf    vss    vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 2.5 uA fast, quarter of the output stage
-N55    vref   r3     w5     vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 0.03 uA slow
-N56    w5     r3     vss    vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 0.03 uA slow
+N55    vref   r3     w5     vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 0.025 uA slow
+N56    w5     r3     vss    vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 0.025 uA slow
 Cref   vref   vss    {1p*cfactor}
 
 * ============================================================================

@@ -2,6 +2,10 @@
 * rx_clk.sp  --  clock receiver, slicer clock drivers and dividers
 * ----------------------------------------------------------------------------
 
+* ============================================================================
+* TSPC flops, qn is the inverted sample
+* ============================================================================
+
 .subckt rx_clk_dffp d ck qn vdd vss
 Npd     x1     d      vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ input stage, follows d while ck is low
 Npc     a      ck     x1     vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ input stage, follows d while ck is low
@@ -45,66 +49,73 @@ Cw_x3      x3     vss  {0.15f*wire}
 * ============================================================================
 
 * even bank
-Nr1pp   r1p    ck8p   vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ receiver, small load on the 50 ohm line
-Nr1pn   r1p    ck8p   vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ receiver, small load on the 50 ohm line
+Nr1pp   r1p    ck8p   vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ full-swing input, light load on the 50 ohm source
+Nr1pn   r1p    ck8p   vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ full-swing input, light load on the 50 ohm source
 Nr2pp   r2p    r1p    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ fan-out of about three
 Nr2pn   r2p    r1p    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ fan-out of about three
-Nr3pp   r3p    r2p    vdd    vdd  pmos_slvt  l=20n nfin=5  asej=4.6e-15   adej=4.6e-15   psej=340n   pdej=340n   $ fan-out of about three
-Nr3pn   r3p    r2p    vss    vss  nmos_slvt  l=20n nfin=4  asej=3.68e-15  adej=3.68e-15  psej=272n   pdej=272n   $ fan-out of about three
-Nr4pp   ck     r3p    vdd    vdd  pmos_slvt  l=20n nfin=20 asej=1.84e-14  adej=1.84e-14  psej=1360n  pdej=1360n  $ drives four slicer clocks and the divider
-Nr4pn   ck     r3p    vss    vss  nmos_slvt  l=20n nfin=16 asej=1.47e-14  adej=1.47e-14  psej=1088n  pdej=1088n  $ drives four slicer clocks and the divider
+Nr3pp   r3p    r2p    vdd    vdd  pmos_slvt  l=20n nfin=7  asej=6.44e-15  adej=6.44e-15  psej=476n   pdej=476n   $ fan-out of about three
+Nr3pn   r3p    r2p    vss    vss  nmos_slvt  l=20n nfin=6  asej=5.52e-15  adej=5.52e-15  psej=408n   pdej=408n   $ fan-out of about three
+Nr4pp   ck     r3p    vdd    vdd  pmos_slvt  l=20n nfin=28 asej=2.58e-14  adej=2.58e-14  psej=1904n  pdej=1904n  $ fan-out of about five into four slicer clocks
+Nr4pn   ck     r3p    vss    vss  nmos_slvt  l=20n nfin=24 asej=2.21e-14  adej=2.21e-14  psej=1632n  pdej=1632n  $ fan-out of about five into four slicer clocks
 
 * odd bank
-Nr1np   r1n    ck8n   vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ receiver, small load on the 50 ohm line
-Nr1nn   r1n    ck8n   vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ receiver, small load on the 50 ohm line
+Nr1np   r1n    ck8n   vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ full-swing input, light load on the 50 ohm source
+Nr1nn   r1n    ck8n   vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ full-swing input, light load on the 50 ohm source
 Nr2np   r2n    r1n    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ fan-out of about three
 Nr2nn   r2n    r1n    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ fan-out of about three
-Nr3np   r3n    r2n    vdd    vdd  pmos_slvt  l=20n nfin=5  asej=4.6e-15   adej=4.6e-15   psej=340n   pdej=340n   $ fan-out of about three
-Nr3nn   r3n    r2n    vss    vss  nmos_slvt  l=20n nfin=4  asej=3.68e-15  adej=3.68e-15  psej=272n   pdej=272n   $ fan-out of about three
-Nr4np   ckb    r3n    vdd    vdd  pmos_slvt  l=20n nfin=20 asej=1.84e-14  adej=1.84e-14  psej=1360n  pdej=1360n  $ drives four slicer clocks and the divider
-Nr4nn   ckb    r3n    vss    vss  nmos_slvt  l=20n nfin=16 asej=1.47e-14  adej=1.47e-14  psej=1088n  pdej=1088n  $ drives four slicer clocks and the divider
+Nr3np   r3n    r2n    vdd    vdd  pmos_slvt  l=20n nfin=7  asej=6.44e-15  adej=6.44e-15  psej=476n   pdej=476n   $ fan-out of about three
+Nr3nn   r3n    r2n    vss    vss  nmos_slvt  l=20n nfin=6  asej=5.52e-15  adej=5.52e-15  psej=408n   pdej=408n   $ fan-out of about three
+Nr4np   ckb    r3n    vdd    vdd  pmos_slvt  l=20n nfin=28 asej=2.58e-14  adej=2.58e-14  psej=1904n  pdej=1904n  $ fan-out of about five into three slicer clocks and the dummy
+Nr4nn   ckb    r3n    vss    vss  nmos_slvt  l=20n nfin=24 asej=2.21e-14  adej=2.21e-14  psej=1632n  pdej=1632n  $ fan-out of about five into three slicer clocks and the dummy
 
-* cross-coupled pairs
-Nx2pp   r2n    r2p    vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ pulls the crossings together
-Nx2pn   r2n    r2p    vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ pulls the crossings together
-Nx2np   r2p    r2n    vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ pulls the crossings together
-Nx2nn   r2p    r2n    vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ pulls the crossings together
-Nx3pp   r3n    r3p    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ pulls the crossings together
-Nx3pn   r3n    r3p    vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ pulls the crossings together
-Nx3np   r3p    r3n    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ pulls the crossings together
-Nx3nn   r3p    r3n    vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ pulls the crossings together
+* Weak cross-coupled pairs tie each ck edge to the opposite ckb edge, so the
+* duty cycle follows the input and not the P/N ratio of the chain.
+Nx2pp   r2n    r2p    vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ weak against the chain, aligns crossings
+Nx2pn   r2n    r2p    vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ weak against the chain, aligns crossings
+Nx2np   r2p    r2n    vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ weak against the chain, aligns crossings
+Nx2nn   r2p    r2n    vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ weak against the chain, aligns crossings
+Nx3pp   r3n    r3p    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ weak against the chain, aligns crossings
+Nx3pn   r3n    r3p    vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ weak against the chain, aligns crossings
+Nx3np   r3p    r3n    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ weak against the chain, aligns crossings
+Nx3nn   r3p    r3n    vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ weak against the chain, aligns crossings
 
-* dummy slicer clock load on ckb
-Ndtail  vss    ckb    vss    vss  nmos_slvt  l=20n nfin=24 asej=2.21e-14  adej=2.21e-14  psej=1632n  pdej=1632n  $ copy of the slicer tail
-Ndpre   vdd    ckb    vdd    vdd  pmos_slvt  l=20n nfin=16 asej=1.47e-14  adej=1.47e-14  psej=1088n  pdej=1088n  $ copy of the four slicer precharge devices
+* The dummy copies the clock devices of one slicer, so ck and ckb each carry
+* four slicer loads. It must follow any resize of the slicer clock devices.
+Ndtail  vss    ckb    vss    vss  nmos_slvt  l=20n nfin=32 asej=2.94e-14  adej=2.94e-14  psej=2176n  pdej=2176n  $ copy of the slicer tail
+Ndpre   vdd    ckb    vdd    vdd  pmos_slvt  l=20n nfin=36 asej=3.31e-14  adej=3.31e-14  psej=2448n  pdej=2448n  $ copy of the slicer precharge devices
 
 * ============================================================================
 * Dividers
 * ============================================================================
 
-* 4 GHz pair
+* Each divider is a two-flop twisted ring. Its four states all lie on the count
+* sequence, so it divides correctly from any power-up state without a reset.
+
+* 4 GHz pair, ck4 from ckb and ck4b from ck
 X4e     o4raw  ckb    e4raw  vdd  vss  rx_clk_dffp
 X4o     e4mid  ck     o4raw  vdd  vss  rx_clk_dffp
-Nb4e1p  e4mid  e4raw  vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ buffer
-Nb4e1n  e4mid  e4raw  vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ buffer
+Nb4e1p  e4mid  e4raw  vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ light load on the flop output
+Nb4e1n  e4mid  e4raw  vss    vss  nmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ light load on the flop output
 Nb4e2p  ck4    e4mid  vdd    vdd  pmos_slvt  l=20n nfin=4  asej=3.68e-15  adej=3.68e-15  psej=272n   pdej=272n   $ drives four demultiplexers
 Nb4e2n  ck4    e4mid  vss    vss  nmos_slvt  l=20n nfin=3  asej=2.76e-15  adej=2.76e-15  psej=204n   pdej=204n   $ drives four demultiplexers
-Nb4o1p  o4mid  o4raw  vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ buffer
-Nb4o1n  o4mid  o4raw  vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ buffer
+Nb4o1p  o4mid  o4raw  vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ light load on the flop output
+Nb4o1n  o4mid  o4raw  vss    vss  nmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ light load on the flop output
 Nb4o2p  ck4b   o4mid  vdd    vdd  pmos_slvt  l=20n nfin=4  asej=3.68e-15  adej=3.68e-15  psej=272n   pdej=272n   $ drives three demultiplexers
 Nb4o2n  ck4b   o4mid  vss    vss  nmos_slvt  l=20n nfin=3  asej=2.76e-15  adej=2.76e-15  psej=204n   pdej=204n   $ drives three demultiplexers
 
-* 2 GHz pair
+* 2 GHz pair, ck2 at ck4b falling and clk2g at ck4 rising
+* Both flops are clocked from the inner buffer nodes, one or two stages ahead
+* of ck4b and ck4, so each 2 GHz edge lands mid-way in the first-rank window.
 X2e     o2raw  o4raw  e2raw  vdd  vss  rx_clk_dffn
 X2o     e2mid  e4mid  o2raw  vdd  vss  rx_clk_dffn
-Nb2e1p  e2mid  e2raw  vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ buffer
-Nb2e1n  e2mid  e2raw  vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ buffer
+Nb2e1p  e2mid  e2raw  vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ light load on the flop output
+Nb2e1n  e2mid  e2raw  vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ light load on the flop output
 Nb2e2p  ck2    e2mid  vdd    vdd  pmos_slvt  l=20n nfin=5  asej=4.6e-15   adej=4.6e-15   psej=340n   pdej=340n   $ drives four demultiplexers
 Nb2e2n  ck2    e2mid  vss    vss  nmos_slvt  l=20n nfin=4  asej=3.68e-15  adej=3.68e-15  psej=272n   pdej=272n   $ drives four demultiplexers
-Nb2o1p  o2mid  o2raw  vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ buffer
-Nb2o1n  o2mid  o2raw  vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ buffer
-Nb2o2p  clk2g  o2mid  vdd    vdd  pmos_slvt  l=20n nfin=5  asej=4.6e-15   adej=4.6e-15   psej=340n   pdej=340n   $ drives three demultiplexers and the logic
-Nb2o2n  clk2g  o2mid  vss    vss  nmos_slvt  l=20n nfin=4  asej=3.68e-15  adej=3.68e-15  psej=272n   pdej=272n   $ drives three demultiplexers and the logic
+Nb2o1p  o2mid  o2raw  vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ light load on the flop output
+Nb2o1n  o2mid  o2raw  vss    vss  nmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ light load on the flop output
+Nb2o2p  clk2g  o2mid  vdd    vdd  pmos_slvt  l=20n nfin=6  asej=5.52e-15  adej=5.52e-15  psej=408n   pdej=408n   $ drives three demultiplexers and the logic
+Nb2o2n  clk2g  o2mid  vss    vss  nmos_slvt  l=20n nfin=5  asej=4.6e-15   adej=4.6e-15   psej=340n   pdej=340n   $ drives three demultiplexers and the logic
 
 * local wire loads
 Cw_r1p     r1p    vss  {0.15f*wire}

@@ -59,15 +59,18 @@ Xsl_err  busp busn refp_err refn_err ck  d_err db_err vdd vss  rx_slicer
 * Clocks and demultiplexers
 * ============================================================================
 
+* ck4b and clk2g trail ck4 and ck2 by one symbol, so the odd bank's demuxes
+* run on them and every demux output changes in the same clk2g cycle.
+
 Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vdd vss  rx_clk
 
-Xdm_e0   d_e0 ck ck4 ck2 clk2g rx0 rx3 rx6 rx9 vdd vss  rx_demux
-Xdm_e1   d_e1 ck ck4 ck2 clk2g rx1 rx4 rx7 rx10 vdd vss  rx_demux
-Xdm_e2   d_e2 ck ck4 ck2 clk2g rx2 rx5 rx8 rx11 vdd vss  rx_demux
-Xdm_o0   d_o0 ckb ck4b ck2 clk2g rx12 rx15 rx18 rx21 vdd vss  rx_demux
-Xdm_o1   d_o1 ckb ck4b ck2 clk2g rx13 rx16 rx19 rx22 vdd vss  rx_demux
-Xdm_o2   d_o2 ckb ck4b ck2 clk2g rx14 rx17 rx20 rx23 vdd vss  rx_demux
-Xdm_err  d_err ck ck4 ck2 clk2g rx24 rx25 rx26 rx27 vdd vss  rx_demux
+Xdm_e0   d_e0 ck4 ck2 rx0 rx3 rx6 rx9 vdd vss  rx_demux
+Xdm_e1   d_e1 ck4 ck2 rx1 rx4 rx7 rx10 vdd vss  rx_demux
+Xdm_e2   d_e2 ck4 ck2 rx2 rx5 rx8 rx11 vdd vss  rx_demux
+Xdm_o0   d_o0 ck4b clk2g rx12 rx15 rx18 rx21 vdd vss  rx_demux
+Xdm_o1   d_o1 ck4b clk2g rx13 rx16 rx19 rx22 vdd vss  rx_demux
+Xdm_o2   d_o2 ck4b clk2g rx14 rx17 rx20 rx23 vdd vss  rx_demux
+Xdm_err  d_err ck4 ck2 rx24 rx25 rx26 rx27 vdd vss  rx_demux
 
 * ============================================================================
 * Wire loads between blocks

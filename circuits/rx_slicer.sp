@@ -9,33 +9,35 @@
 * ============================================================================
 
 * clocked tail
-Ntail   tail  clk   vss   vss  nmos_slvt  l=20n nfin=24  asej=2.208e-14 adej=2.208e-14 psej=1632n pdej=1632n  $ sets integration current
+Ntail   tail  clk   vss   vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ integration current, scaled with the pairs
 
 * signal pair
-Ninp    midn  inp   tail  vss  nmos_slvt  l=20n nfin=48  asej=4.416e-14 adej=4.416e-14 psej=3264n pdej=3264n  $ offset, 25 mV/sqrt(fin) on each of four devices
-Ninn    midp  inn   tail  vss  nmos_slvt  l=20n nfin=48  asej=4.416e-14 adej=4.416e-14 psej=3264n pdej=3264n  $ offset, 25 mV/sqrt(fin) on each of four devices
+Ninp    midn  inp   tail  vss  nmos_slvt  l=20n nfin=64  asej=5.888e-14 adej=5.888e-14 psej=4352n pdej=4352n  $ 3.1 mV sigma a device, four set most of the offset
+Ninn    midp  inn   tail  vss  nmos_slvt  l=20n nfin=64  asej=5.888e-14 adej=5.888e-14 psej=4352n pdej=4352n  $ 3.1 mV sigma a device, four set most of the offset
 
-* threshold pair, drains crossed
-Nrefp   midp  refp  tail  vss  nmos_slvt  l=20n nfin=48  asej=4.416e-14 adej=4.416e-14 psej=3264n pdej=3264n  $ equal to signal pair for unity threshold gain
-Nrefn   midn  refn  tail  vss  nmos_slvt  l=20n nfin=48  asej=4.416e-14 adej=4.416e-14 psej=3264n pdej=3264n  $ equal to signal pair for unity threshold gain
+* threshold pair
+* Its drains are crossed against the signal pair, so q is high when
+* inp - inn exceeds refp - refn.
+Nrefp   midp  refp  tail  vss  nmos_slvt  l=20n nfin=64  asej=5.888e-14 adej=5.888e-14 psej=4352n pdej=4352n  $ equal to the signal pair for unity threshold gain
+Nrefn   midn  refn  tail  vss  nmos_slvt  l=20n nfin=64  asej=5.888e-14 adej=5.888e-14 psej=4352n pdej=4352n  $ equal to the signal pair for unity threshold gain
 
 * cross-coupled latch
-Nlatp   outp  outn  midp  vss  nmos_slvt  l=20n nfin=8   asej=7.36e-15 adej=7.36e-15 psej=544n pdej=544n  $ regeneration, small load on outputs
-Nlatn   outn  outp  midn  vss  nmos_slvt  l=20n nfin=8   asej=7.36e-15 adej=7.36e-15 psej=544n pdej=544n  $ regeneration, small load on outputs
-Nldp    outp  outn  vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ regeneration, holds winning side high
-Nldn    outn  outp  vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ regeneration, holds winning side high
+Nlatp   outp  outn  midp  vss  nmos_lvt   l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ lvt and 32 fins hold its offset share near 4 mV
+Nlatn   outn  outp  midn  vss  nmos_lvt   l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ lvt and 32 fins hold its offset share near 4 mV
+Nldp    outp  outn  vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ restores the high side, small offset share
+Nldn    outn  outp  vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ restores the high side, small offset share
 
 * precharge
-Nprp    outp  clk   vdd   vdd  pmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ resets output within 62.5 ps at ss
-Nprn    outn  clk   vdd   vdd  pmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ resets output within 62.5 ps at ss
-Npmp    midp  clk   vdd   vdd  pmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ resets inner node, removes memory
-Npmn    midn  clk   vdd   vdd  pmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ resets inner node, removes memory
+Nprp    outp  clk   vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ resets output within the low phase at ss
+Nprn    outn  clk   vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ resets output within the low phase at ss
+Npmp    midp  clk   vdd   vdd  pmos_slvt  l=20n nfin=12  asej=1.104e-14 adej=1.104e-14 psej=816n pdej=816n  $ resets inner node within the low phase at ss
+Npmn    midn  clk   vdd   vdd  pmos_slvt  l=20n nfin=12  asej=1.104e-14 adej=1.104e-14 psej=816n pdej=816n  $ resets inner node within the low phase at ss
 
 * ============================================================================
 * SR latch
 * ============================================================================
 
-* set and reset drives
+* set and reset drivers
 Nsetn   setn  outn  vss   vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ inverts outn for the qb pull-down
 Nsetp   setn  outn  vdd   vdd  pmos_slvt  l=20n nfin=3   asej=2.76e-15 adej=2.76e-15 psej=204n pdej=204n  $ inverts outn for the qb pull-down
 Nrstn   rstn  outp  vss   vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ inverts outp for the q pull-down

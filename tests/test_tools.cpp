@@ -595,6 +595,59 @@ int main(int argc, char** argv)
                throws([] { energy_pj_per_bit(0); });
     });
 
+    // Edges, words and sampling phase
+    run("rising_crossings_known_times", [] {
+        Waveform wave{{0, 1e-9, 2e-9, 3e-9, 4e-9}, {0, 1, 0, 1, 0}};
+        auto all = rising_crossings(wave, 0.5, 0);
+        auto late = rising_crossings(wave, 0.5, 1e-9);
+        return all.size() == 2 && near(all[0], 0.5e-9, 1e-15) && near(all[1], 2.5e-9, 1e-15) &&
+               late.size() == 1 && near(late[0], 2.5e-9, 1e-15);
+    });
+
+    run("rising_crossings_ignore_falling", [] {
+        Waveform falling{{0, 1e-9, 2e-9}, {1, 0.5, 0}};
+        Waveform quarter{{0, 1e-9}, {0, 1}};
+        auto at = rising_crossings(quarter, 0.25, 0);
+        return rising_crossings(falling, 0.25, 0).empty() && at.size() == 1 && near(at[0], 0.25e-9, 1e-15);
+    });
+
+    run("rising_crossings_bad_input", [] {
+        return throws([] { rising_crossings(Waveform{{0}, {0}}, 0.5, 0); }) &&
+               throws([] { rising_crossings(Waveform{{0, 1e-9}, {0}}, 0.5, 0); });
+    });
+
+    run("sample_word_bit_order", [] {
+        WaveTable table;
+        table.time = {0, 1e-9};
+        table.signals = {{0.0, 0.0}, {0.7, 0.7}, {0.0, 0.7}, {0.7, 0.0}};
+        return sample_word(table, 0, 4, 0, 0.35) == 0xA && sample_word(table, 0, 4, 1e-9, 0.35) == 0x6 &&
+               sample_word(table, 1, 2, 0, 0.35) == 0x1;
+    });
+
+    run("sample_word_missing_signals", [] {
+        WaveTable table;
+        table.time = {0, 1e-9};
+        table.signals = {{0.0, 0.0}, {0.7, 0.7}};
+        return throws([&] { sample_word(table, 1, 2, 0, 0.35); }) && throws([&] { sample_word(table, 0, 33, 0, 0.35); });
+    });
+
+    run("phase_distance_sign_and_wrap", [&] {
+        const double latency = 1e-9, centre = 30e-12;
+        std::vector<double> late{latency + centre + 0.1 * T, latency + centre + 3.1 * T};
+        std::vector<double> early{latency + centre - 0.2 * T + 5 * T};
+        return near(phase_distance(late, latency, centre, T), 0.1, 1e-9) &&
+               near(phase_distance(early, latency, centre, T), -0.2, 1e-9);
+    });
+
+    run("worst_phase_distance_both_orders", [&] {
+        const double latency = 0, centre = 20e-12;
+        std::vector<double> small{centre + 0.1 * T}, large{centre - 0.3 * T + T};
+        return near(worst_phase_distance({small, large}, latency, centre, T), 0.3, 1e-9) &&
+               near(worst_phase_distance({large, small}, latency, centre, T), 0.3, 1e-9) &&
+               throws([&] { worst_phase_distance({small, {}}, latency, centre, T); }) &&
+               throws([&] { worst_phase_distance({}, latency, centre, T); });
+    });
+
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

@@ -196,4 +196,30 @@ LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, d
     return best;
 }
 
+double phase_distance(const std::vector<double>& edges, double latency, double common_phase, double symbol_time)
+{
+    if (edges.empty())
+        throw std::invalid_argument("phase_distance needs at least one sampling edge");
+    if (!(symbol_time > 0))
+        throw std::invalid_argument("phase_distance needs a positive symbol time");
+    double sum = 0;
+    for (double edge : edges) {
+        double distance = edge - latency - common_phase;
+        distance -= symbol_time * std::round(distance / symbol_time);
+        sum += distance;
+    }
+    return sum / edges.size() / symbol_time;
+}
+
+double worst_phase_distance(const std::vector<std::vector<double>>& banks, double latency, double common_phase,
+                            double symbol_time)
+{
+    if (banks.empty())
+        throw std::invalid_argument("worst_phase_distance needs at least one bank");
+    double worst = 0;
+    for (const auto& edges : banks)
+        worst = std::max(worst, std::fabs(phase_distance(edges, latency, common_phase, symbol_time)));
+    return worst;
+}
+
 }  // namespace lane

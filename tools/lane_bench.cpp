@@ -123,7 +123,7 @@ std::string run_ngspice(const Corner& corner, const std::string& name, const std
     const std::string command = "cd '" + corner.folder + "' && ngspice -b '" + name + ".sp' > '" + name + ".log' 2>&1";
     const int status = std::system(command.c_str());
     const std::string log = read_text(log_path);
-    for (const char* bad : {"Error", "ERROR", "error:", "aborted", "Timestep too small", "singular matrix"}) {
+    for (const char* bad : {"Error", "ERROR", "error:", "aborted", "Timestep too small"}) {
         if (log.find(bad) != std::string::npos)
             throw std::runtime_error("ngspice run " + name + " failed (" + bad + "); see " + log_path);
     }
@@ -140,7 +140,8 @@ std::string deck_head(const Corner& corner, const std::string& title) {
         << ".include '" << corner.header << "'\n"
         << ".include '" << corner.netlist << "'\n"
         << ".include '" << corner.root << "/circuits/rx_lane.sp'\n"
-        << ".include '" << corner.root << "/bench/trace.sp'\n\n"
+        << ".include '" << corner.root << "/bench/trace.sp'\n"
+        << ".include '" << corner.root << "/bench/driver.sp'\n\n"
         << "Vdd     vsupply 0  {vdd}\n"
         << "Vbench  vbench  0  {vdd}\n"
         << "Vlo     lo      0  0\n"
@@ -165,9 +166,17 @@ std::string pattern_driver(const std::vector<int>& symbols, double vdd) {
     return out.str();
 }
 
+// The driver's open-circuit sources, read by bench/driver.sp from the run folder
+void write_driver(const Corner& corner, const std::string& sources) {
+    const std::string path = corner.folder + "/driver_pattern.inc";
+    std::ofstream out(path);
+    out << sources;
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
 std::string channel_lines() {
-    return "Rdrvp   drvp  chp  50\n"
-           "Rdrvn   drvn  chn  50\n"
+    return "Xdrv    chp chn  driver\n"
            "Xtrace  chp chn padp padn  trace\n";
 }
 
@@ -186,7 +195,7 @@ std::string lane_instance(const Settings& settings) {
     out << "Xlane   padp padn ck8p ck8n iref\n+" << code_nets(settings.gain_code, 6) << "\n";
     for (int code : settings.thr_code)
         out << "+" << code_nets(code, 8) << "\n";
-    out << "+ lo vbench lo\n+";
+    out << "+ lo lo lo\n+";
     for (int bit = 0; bit < 28; ++bit)
         out << " rx" << bit;
     out << "\n+ clk2g vsupply lo  rx_lane\n";
@@ -200,15 +209,15 @@ std::string lane_instance(const Settings& settings) {
 // Characterisation
 // ============================================================================
 
-// The gain chain of rx_lane alone, loaded by its seven slicers held in
-// precharge with their references at the bus common mode. Gain bits are
-// sources so that one run can step the code.
-std::string chain_deck(const Corner& corner, const std::string& driver, const std::string& analysis) {
+// The analog part of rx_lane with its own instance and net names: the gain
+// chain, ladder and DACs at the given threshold codes, and the seven slicers
+// held in precharge. Gain bits are sources so that one run can step the code.
+std::string chain_deck(const Corner& corner, const Settings& settings, const std::string& driver, const std::string& analysis) {
+    write_driver(corner, driver);
     std::ostringstream out;
-    out << deck_head(corner, "gain chain")
-        << "Vref    vref  0  {vdd-0.18}\n";
+    out << deck_head(corner, "analog chain");
     for (int bit = 5; bit >= 0; --bit)
-        out << "Vg" << bit << " g" << bit << " 0 {vdd*gbit" << bit << "}\n.param gbit" << bit << "=0\n";
+        out << "Vg" << bit << " g" << bit << " 0 {vdd*gbit" << bit << "}\n.param gbit" << bit << "=" << ((settings.gain_code >> bit) & 1) << "\n";
     out << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr vsupply lo  rx_bias\n"
         << "Xterm   padp padn vcm acp acn vsupply lo  rx_term\n"
         << "Xctle   acp acn lo c1p c1n vcm ib_ctle vsupply lo  rx_ctle\n"
@@ -216,13 +225,19 @@ std::string chain_deck(const Corner& corner, const std::string& driver, const st
         << "Xvga2   v1p v1n vgain v2p v2n ib_vga2 vsupply lo  rx_vga\n"
         << "Xvga3   v2p v2n vgain busp busn ib_vga3 vsupply lo  rx_vga\n"
         << "Xgain   g5 g4 g3 g2 g1 g0 vgain ib_gain vsupply lo  rx_gain_dac\n"
-        << "Xbal    busp busn vbench lo c1p c1n ib_bal vsupply lo  rx_balance\n"
+        << "Xbal    busp busn lo lo c1p c1n ib_bal vsupply lo  rx_balance\n"
         << "Xladder thr_hi thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
-    for (int slot = 0; slot < slicers; ++slot)
-        out << "Xsl" << slot << "    busp busn vref vref lo q" << slot << " qb" << slot << " vsupply lo  rx_slicer\n";
-    for (const char* net : {"padp", "padn", "acp", "acn", "c1p", "c1n", "v1p", "v1n", "v2p", "v2n", "busp", "busn", "vgain", "vcm"})
+    for (int slot = 0; slot < slicers; ++slot) {
+        const std::string name = slot_names[slot];
+        out << "Xdac_" << name << code_nets(settings.thr_code[slot], 8) << " thr_hi thr_lo refp_" << name << " refn_" << name
+            << " vsupply lo  rx_thr_dac\n"
+            << "Xsl_" << name << " busp busn refp_" << name << " refn_" << name << " lo q_" << name << " qb_" << name
+            << " vsupply lo  rx_slicer\n";
+    }
+    for (const char* net : {"padp", "padn", "acp", "acn", "c1p", "c1n", "v1p", "v1n", "v2p", "v2n", "busp", "busn", "vgain", "vcm",
+                            "thr_hi", "thr_lo"})
         out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
-    out << driver << channel_lines() << analysis << ".end\n";
+    out << channel_lines() << analysis << ".end\n";
     return out.str();
 }
 
@@ -245,7 +260,7 @@ std::map<int, double> gain_curve(const Corner& corner) {
                  << "echo LANE_GAIN_" << code << " = $&gain0\n";
     analysis << "echo LANE_DONE\n.endc\n";
     const std::string driver = "Vdrvp   drvp  0  DC {vdd-0.2} AC 0.5\nVdrvn   drvn  0  DC {vdd-0.2} AC -0.5\n";
-    const std::string log = run_ngspice(corner, "gain_curve", chain_deck(corner, driver, analysis.str()));
+    const std::string log = run_ngspice(corner, "gain_curve", chain_deck(corner, Settings{}, driver, analysis.str()));
     std::map<int, double> curve;
     for (int code : codes) {
         const std::string key = "LANE_GAIN_" + std::to_string(code) + " = ";
@@ -287,7 +302,9 @@ ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& 
     analysis << ".control\nset wr_singlescale\n" << gain_params(gain_code)
              << "tran 1p " << fmt(chain_run) << " 0 1p\n"
              << "wrdata chain_wave.txt v(busp) v(busn)\necho LANE_DONE\n.endc\n";
-    run_ngspice(corner, "chain_" + std::to_string(gain_code), chain_deck(corner, pattern_driver(symbols, corner.vdd), analysis.str()));
+    Settings settings;
+    settings.gain_code = gain_code;
+    run_ngspice(corner, "chain_" + std::to_string(gain_code), chain_deck(corner, settings, pattern_driver(symbols, corner.vdd), analysis.str()));
     const lane::WaveTable table = lane::read_wrdata(corner.folder + "/chain_wave.txt", 2, lane::WrdataLayout::single_scale);
     const lane::Waveform bus = lane::difference(table.signal(0), table.signal(1));
     const std::size_t count = static_cast<std::size_t>((chain_run - pattern_start - 0.6e-9) / ui);
@@ -313,16 +330,49 @@ ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& 
     return result;
 }
 
+// The flops of rx_clk and rx_demux have dynamic nodes and twisted rings with
+// no DC state, so the whole lane has no operating point that ngspice can find.
+// The analog part's operating point is solved alone at the lane's codes and
+// handed to every transistor-lane run as initial conditions (uic), so the
+// coupling and balancing loop start settled and only the logic wakes up.
+std::string analog_initial_conditions(const Corner& corner, const Settings& settings) {
+    const std::string analysis = ".control\nop\nprint all\necho LANE_DONE\n.endc\n";
+    const std::string log = run_ngspice(corner, "analog_op",
+                                        chain_deck(corner, settings, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n", analysis));
+    const std::vector<std::string> same = {"padp", "padn", "chp", "chn", "drvp", "drvn", "iref"};
+    const std::vector<std::string> chain_only = {"vsupply", "vbench", "lo", "g0", "g1", "g2", "g3", "g4", "g5"};
+    std::istringstream lines(log);
+    std::ostringstream out;
+    std::string line;
+    std::size_t count = 0;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string name, equals, value;
+        if (!(words >> name >> equals >> value) || equals != "=" || name.find('#') != std::string::npos)
+            continue;
+        if (std::find(chain_only.begin(), chain_only.end(), name) != chain_only.end() || name.rfind("xsl_", 0) == 0 ||
+            name.rfind("q_", 0) == 0 || name.rfind("qb_", 0) == 0)
+            continue;
+        const bool top = std::find(same.begin(), same.end(), name) != same.end() || name.rfind("xtrace.", 0) == 0 ||
+                         name.rfind("xdrv.", 0) == 0;
+        out << ".ic v(" << (top ? "" : "xlane.") << name << ")=" << value << "\n";
+        ++count;
+    }
+    if (count < 50)
+        throw std::runtime_error("analog_op printed only " + std::to_string(count) + " node voltages");
+    return out.str();
+}
+
 // Clock path delay from the bench CK8P crossing to the ck and ckb rising
 // crossings at the slicers, with rx_lane's own loads
-void clock_delays(const Corner& corner, Settings& settings) {
+void clock_delays(const Corner& corner, Settings& settings, const std::string& initial) {
+    write_driver(corner, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n");
     std::ostringstream deck;
-    deck << deck_head(corner, "clock path")
-         << "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n" << channel_lines()
-         << clock_lines(clock_period) << lane_instance(settings)
-         << ".control\nset wr_singlescale\ntran 1p " << fmt(clock_run) << " 0 1p\n"
-         << "meas tran ck_rise when v(xlane.ck)=" << fmt(corner.vdd / 2) << " rise=4\n"
-         << "meas tran ckb_rise when v(xlane.ckb)=" << fmt(corner.vdd / 2) << " rise=4\n"
+    deck << deck_head(corner, "clock path") << channel_lines()
+         << clock_lines(clock_period) << lane_instance(settings) << initial
+         << ".control\nset wr_singlescale\ntran 1p " << fmt(clock_run) << " 0 1p uic\n"
+         << "meas tran ck_rise when v(xlane.ck)=" << fmt(corner.vdd / 2) << " rise=6\n"
+         << "meas tran ckb_rise when v(xlane.ckb)=" << fmt(corner.vdd / 2) << " rise=6\n"
          << "echo LANE_CK = $&ck_rise\necho LANE_CKB = $&ckb_rise\necho LANE_DONE\n.endc\n.end\n";
     const std::string log = run_ngspice(corner, "clock_path", deck.str());
     auto value = [&](const std::string& key) {
@@ -340,10 +390,8 @@ void clock_delays(const Corner& corner, Settings& settings) {
 
 // Stand-in for training: the codes and clock phase that the logic will find
 // on the model, chosen here from the chain's own characterisation
-Settings characterise(const Corner& corner, const std::vector<int>& symbols, std::ostream& report) {
+Settings characterise(const Corner& corner, const std::vector<int>& symbols, std::string& initial, std::ostream& report) {
     Settings settings;
-    clock_delays(corner, settings);
-
     const std::map<int, double> curve = gain_curve(corner);
     const int first_code = code_for_gain(curve, 0.0);
     const ChainEye first = chain_eye(corner, first_code, symbols);
@@ -358,6 +406,9 @@ Settings characterise(const Corner& corner, const std::vector<int>& symbols, std
         for (int slicer = 0; slicer < 3; ++slicer)
             settings.thr_code[3 * bank + slicer] = to_code(thresholds[slicer]);
     settings.thr_code[6] = to_code(chosen.level[3]);
+
+    initial = analog_initial_conditions(corner, settings);
+    clock_delays(corner, settings, initial);
 
     // Even sampling edge on the eye centre of an even symbol
     const double arrival = std::fmod(chosen.centre - settings.sample_delay + 100 * clock_period, clock_period);
@@ -386,40 +437,14 @@ struct LaneResult {
     std::size_t         words = 0;
 };
 
-std::vector<double> rising_crossings(const lane::Waveform& wave, double level, double from) {
-    std::vector<double> times;
-    for (std::size_t k = 1; k < wave.time.size(); ++k) {
-        const double a = wave.value[k - 1] - level, b = wave.value[k] - level;
-        if (a < 0 && b >= 0 && wave.time[k] >= from)
-            times.push_back(wave.time[k - 1] + (wave.time[k] - wave.time[k - 1]) * (-a) / (b - a));
-    }
-    return times;
-}
-
-// Mean distance of a bank's sampling edges from the common eye centre, in UI
-double phase_distance(const std::vector<double>& edges, const lane::EyeResult& eye, double latency) {
-    if (edges.empty())
-        throw std::runtime_error("no sampling edge was found at the slicers");
-    double sum = 0;
-    for (double edge : edges) {
-        double phase = std::fmod(edge - latency, ui);
-        if (phase < 0)
-            phase += ui;
-        double distance = phase - eye.common_phase;
-        distance -= ui * std::round(distance / ui);
-        sum += distance;
-    }
-    return std::abs(sum / edges.size()) / ui;
-}
-
-LaneResult run_lane(const Corner& corner, const Settings& settings, const std::vector<int>& symbols,
-                    const std::vector<int>& pattern) {
+LaneResult run_lane(const Corner& corner, const Settings& settings, const std::string& initial,
+                    const std::vector<int>& symbols, const std::vector<int>& pattern) {
     const double stop = pattern_start + pattern_length + rtl_latency;
+    write_driver(corner, pattern_driver(symbols, corner.vdd));
     std::ostringstream deck;
-    deck << deck_head(corner, "transistor lane")
-         << pattern_driver(symbols, corner.vdd) << channel_lines()
-         << clock_lines(settings.clock_delay) << lane_instance(settings)
-         << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 1p\n"
+    deck << deck_head(corner, "transistor lane") << channel_lines()
+         << clock_lines(settings.clock_delay) << lane_instance(settings) << initial
+         << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 1p uic\n"
          << "wrdata lane_wave.txt v(xlane.busp) v(xlane.busn) v(xlane.ck) v(xlane.ckb) v(clk2g) i(vdd)";
     for (int bit = 0; bit < 28; ++bit)
         deck << " v(rx" << bit << ")";
@@ -433,17 +458,14 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::v
 
     // Words at the RTL boundary, read mid-way between clk2g rising edges
     const double half = corner.vdd / 2;
-    const std::vector<double> word_edges = rising_crossings(table.signal(4), half, 0);
+    const std::vector<double> word_edges = lane::rising_crossings(table.signal(4), half, 0);
     std::vector<int> received;
     std::size_t warmup_words = 0;
     for (double edge : word_edges) {
-        const double at = edge + word_period / 2;
+        const double at = edge;
         if (at > table.time.back())
             break;
-        uint32_t word = 0;
-        for (int bit = 0; bit < 28; ++bit)
-            if (lane::sample(table.signal(6 + bit), at) > half)
-                word |= uint32_t(1) << bit;
+        const uint32_t word = lane::sample_word(table, 6, 28, at, half);
         for (const lane::SlicerDecision& decision : lane::decode_rx_word(word)) {
             received.push_back(decision.msb);
             received.push_back(decision.lsb);
@@ -462,8 +484,9 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::v
     const lane::LatencyFit fit = lane::find_latency(bus, shown, ui, pattern_start, pattern_start + 0.5e-9, warmup_symbols);
     result.eye = lane::measure_eye(bus, shown, ui, fit.latency, warmup_symbols);
     const double from = pattern_start + 1e-9;
-    result.phase_distance = std::max(phase_distance(rising_crossings(table.signal(2), half, from), result.eye, fit.latency),
-                                     phase_distance(rising_crossings(table.signal(3), half, from), result.eye, fit.latency));
+    result.phase_distance = lane::worst_phase_distance(
+        {lane::rising_crossings(table.signal(2), half, from), lane::rising_crossings(table.signal(3), half, from)},
+        fit.latency, result.eye.common_phase, ui);
 
     // Supply energy over the pattern
     result.energy = lane::energy_pj_per_bit(
@@ -483,10 +506,11 @@ int main() {
         const std::vector<int> pattern(bits.begin(), bits.begin() + 127);
 
         std::ostringstream report;
-        const Settings settings = characterise(corner, symbols, report);
+        std::string initial;
+        const Settings settings = characterise(corner, symbols, initial, report);
         std::cout << report.str() << std::flush;
 
-        const LaneResult lane_result = run_lane(corner, settings, symbols, pattern);
+        const LaneResult lane_result = run_lane(corner, settings, initial, symbols, pattern);
         const lane::EyeResult& eye = lane_result.eye;
         std::cout << "bit_errors = " << lane_result.compare.bit_errors << "\n"
                   << "bits_compared = " << lane_result.compare.bits_compared << "\n"

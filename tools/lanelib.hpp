@@ -130,6 +130,13 @@ WaveTable read_wrdata(const std::string& path, std::size_t signal_count,
 Waveform difference(const Waveform& positive, const Waveform& negative);
 double   sample(const Waveform& wave, double time);
 
+// Times at which the waveform rises through level, interpolated, from time from on
+std::vector<double> rising_crossings(const Waveform& wave, double level, double from);
+
+// Bits first .. first + count - 1 of a table, read at one instant against a level,
+// signal first as bit 0
+uint32_t sample_word(const WaveTable& table, std::size_t first, std::size_t count, double time, double level);
+
 // ============================================================================
 // Eye at the slicer inputs
 // ============================================================================
@@ -161,6 +168,14 @@ struct LatencyFit {
     double centre      = 0;   // s, best sampling time of symbol 0
     double correlation = 0;
 };
+
+// Mean signed distance, in UI, of sampling edges from the common eye phase:
+// positive when the edges come late
+double phase_distance(const std::vector<double>& edges, double latency, double common_phase, double symbol_time);
+
+// Largest magnitude of phase_distance over the banks' edge lists
+double worst_phase_distance(const std::vector<std::vector<double>>& banks, double latency, double common_phase,
+                            double symbol_time);
 
 LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
                         double first, double last, std::size_t warmup, double step = 1e-12);

@@ -162,4 +162,32 @@ double sample(const Waveform& wave, double time)
     return wave.value[lower] + weight * (wave.value[upper] - wave.value[lower]);
 }
 
+std::vector<double> rising_crossings(const Waveform& wave, double level, double from)
+{
+    if (wave.time.size() < 2 || wave.time.size() != wave.value.size())
+        throw std::invalid_argument("rising_crossings needs a waveform of two points or more");
+    std::vector<double> times;
+    for (std::size_t k = 1; k < wave.time.size(); ++k) {
+        double before = wave.value[k - 1] - level;
+        double after  = wave.value[k] - level;
+        if (before >= 0 || after < 0)
+            continue;
+        double at = wave.time[k - 1] + (wave.time[k] - wave.time[k - 1]) * (-before) / (after - before);
+        if (at >= from)
+            times.push_back(at);
+    }
+    return times;
+}
+
+uint32_t sample_word(const WaveTable& table, std::size_t first, std::size_t count, double time, double level)
+{
+    if (count > 32 || first + count > table.signals.size())
+        throw std::invalid_argument("sample_word asks for signals the table does not hold");
+    uint32_t word = 0;
+    for (std::size_t bit = 0; bit < count; ++bit)
+        if (sample(table.signal(first + bit), time) > level)
+            word |= uint32_t(1) << bit;
+    return word;
+}
+
 }  // namespace lane

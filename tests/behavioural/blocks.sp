@@ -127,32 +127,31 @@ Cinp    inp   vss  1.5f
 Cinn    inn   vss  1.5f
 .ends rx_slicer
 
-* Toggle dividers from ck; clk2g trails ck2 by a quarter of the 8 GHz period
+* Twisted-ring dividers as in rx_clk: ck4b and clk2g trail ck4 and ck2 by one symbol
 .subckt rx_clk ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vdd vss
 Bd      d8    vss  V = v(ck8p) > v(ck8n) ? v(vdd) : 0
 Ain     [d8] [dck] bh_adc
 Ainv    dck dckb bh_inv
-Aff4    one dck null null dck4 dck4b bh_tff
-Aff2    one dck4 null null dck2 dck2b bh_tff
-Aone    one bh_one
-.model bh_one d_pullup
-Aout    [dck dckb dck4 dck4b dck2] [ck ckb ck4 ck4b ck2] bh_dac
-Adel    dck2 dclk2g bh_buf
-.model bh_buf d_buffer(rise_delay=31e-12 fall_delay=31e-12)
-Aout2   [dclk2g] [clk2g] bh_dac
+Ar4     dck4bn dckb  null null dck4  dck4n  bh_dff
+Ar4b    dck4   dck   null null dck4b dck4bn bh_dff
+Ai4b    dck4b  dck4bf bh_inv
+Ar2     dclkn  dck4bf null null dck2 dck2n bh_dff
+Ar2b    dck2   dck4  null null dclk dclkn bh_dff
+Aout    [dck dckb dck4 dck4b dck2 dclk] [ck ckb ck4 ck4b ck2 clk2g] bh_dac
 .ends rx_clk
 
-* Shift on the falling edge of the bank clock, load on clk2g; q0 is the earliest
-.subckt rx_demux d ck ck4 ck2 clk2g q0 q1 q2 q3 vdd vss
-Ain     [d ck clk2g] [dd dck dclk] bh_adc
-Ainv    dck dckn bh_inv
-As0     dd  dckn null null s0 s0b bh_dff
-As1     s0  dckn null null s1 s1b bh_dff
-As2     s1  dckn null null s2 s2b bh_dff
-As3     s2  dckn null null s3 s3b bh_dff
-Aq0     s3  dclk null null o0 o0b bh_dff
-Aq1     s2  dclk null null o1 o1b bh_dff
-Aq2     s1  dclk null null o2 o2b bh_dff
-Aq3     s0  dclk null null o3 o3b bh_dff
+* First rank on both ck4 edges, held on ck2 rising, output rank on ck2 falling
+.subckt rx_demux d ck4 ck2 q0 q1 q2 q3 vdd vss
+Ain     [d ck4 ck2] [dd dck4 dck2] bh_adc
+Ai4     dck4 dck4n bh_inv
+Ai2     dck2 dck2n bh_inv
+As0     dd  dck4  null null s0 s0b bh_dff
+As1     dd  dck4n null null s1 s1b bh_dff
+Ah0     s0  dck2  null null h0 h0b bh_dff
+Ah1     s1  dck2  null null h1 h1b bh_dff
+Aq0     h0  dck2n null null o0 o0b bh_dff
+Aq1     h1  dck2n null null o1 o1b bh_dff
+Aq2     s0  dck2n null null o2 o2b bh_dff
+Aq3     s1  dck2n null null o3 o3b bh_dff
 Aout    [o0 o1 o2 o3] [q0 q1 q2 q3] bh_dac
 .ends rx_demux

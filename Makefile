@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# Makefile  --  builds, tests and signs off the PAM4 receive lane
+# ----------------------------------------------------------------------------
+
+CXX      ?= g++
+CXXFLAGS ?= -O2 -std=c++17 -Wall
+SIGNOFF  ?= signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= tt
+
+include tools/tools.mk
+
+BINARIES := build/bin/lane_bench build/bin/pulse_fft build/bin/test_pulse_fft $(TEST_TOOLS)
+
+.PHONY: all test check lane signoff pending lane-behavioural review clean \
+        vga levels channel clocks slicer balance-settle chain-ac short-isolation short-release
+
+all: $(BINARIES)
+
+# ============================================================================
+# Programs
+# ============================================================================
+
+build/bin/lane_bench: tools/lane_bench.cpp tools/lanelib.hpp $(LANELIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< $(LANELIB) -o $@
+
+build/bin/pulse_fft: tools/pulse_fft.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< -o $@
+
+build/bin/test_pulse_fft: tests/test_pulse_fft.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< -o $@
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+
+test: all
+	$(TEST_TOOLS) tests/cases/tools
+	build/bin/test_pulse_fft build/bin/pulse_fft tests/cases/pulse_fft build/test/pulse_fft
+
+check: test signoff pending
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending: figures not met and parts not built"
+	@cat signoff/pending
+
+# ============================================================================
+# Benches at one corner (CORNER=tt|ss|ff)
+# ============================================================================
+
+lane: all
+	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
+
+vga levels channel clocks slicer: all
+	$(SIGNOFF) sim signoff/lane.toml $@ --corner $(CORNER)
+
+balance-settle chain-ac short-isolation short-release: all
+	$(SIGNOFF) sim signoff/lane.toml $(subst -,_,$@) --corner $(CORNER)
+
+# Design review runs: finding 4 at ss, 5 and 6 at ss and ff, 7 in the lane bench
+review: all
+	$(SIGNOFF) sim signoff/lane.toml balance_settle --corner ss
+	$(SIGNOFF) sim signoff/lane.toml chain_ac short_isolation --corner ss,ff
+	$(SIGNOFF) sim signoff/lane.toml short_release --corner tt
+
+# The lane flow on the behavioural stand-ins of tests/behavioural at tt, with
+# the blocks named in SWAP taken from circuits/ (the record of each swap)
+SWAP ?=
+RUN  ?= behavioural
+
+lane-behavioural: build/bin/lane_bench
+	@mkdir -p build/$(RUN)
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'osdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi' > build/$(RUN)/.spiceinit
+	printf '%s\n' '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm' '.temp 25' '.param vdd=0.7' \
+	    '.param rfactor=1.0' '.param cfactor=1.0' '.param wire=1' > build/$(RUN)/header.spice
+	tests/behavioural/swap.sh build/$(RUN)/netlist.spice $(SWAP)
+	SPICE_USERINIT_DIR=$(CURDIR)/build/$(RUN) SIGNOFF_CORNER=tt SIGNOFF_VDD=0.7 \
+	    SIGNOFF_HEADER=build/$(RUN)/header.spice SIGNOFF_NETLIST=build/$(RUN)/netlist.spice \
+	    SIGNOFF_DIR=build/$(RUN) build/bin/lane_bench
+
+clean:
+	rm -rf build

@@ -1,0 +1,126 @@
+* short_isolation.sp  --  chain input short, isolation at 8 GHz
+
+* ----------------------------------------------------------------------------
+* short_isolation.sp  --  dummy-pair isolation seen at the chain output
+* ----------------------------------------------------------------------------
+
+.include ../circuits/rx_bias.sp
+.include ../circuits/rx_term.sp
+.include ../circuits/rx_ctle.sp
+.include ../circuits/rx_vga.sp
+.include ../circuits/rx_gain_dac.sp
+.include ../circuits/rx_balance.sp
+.include ../circuits/rx_slicer.sp
+
+.param code=63 fast=1 preset=0 short=0
+
+* ============================================================================
+* Supply, bias and controls
+* ============================================================================
+
+Vsupply vdd     0  {vdd}
+Iref    vdd     iref  {10u/rfactor}
+
+* gain code bits from the parameter code, MSB first
+Vcode5  code5   0  {vdd*(floor(code/32)-2*floor(code/64))}
+Vcode4  code4   0  {vdd*(floor(code/16)-2*floor(code/32))}
+Vcode3  code3   0  {vdd*(floor(code/8)-2*floor(code/16))}
+Vcode2  code2   0  {vdd*(floor(code/4)-2*floor(code/8))}
+Vcode1  code1   0  {vdd*(floor(code/2)-2*floor(code/4))}
+Vcode0  code0   0  {vdd*(code-2*floor(code/2))}
+
+Vshort  short   0  {short*vdd}
+Vfast   fast    0  {fast*vdd}
+Vpreset preset  0  {preset*vdd}
+
+* ============================================================================
+* Chain
+* ============================================================================
+
+Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr vdd 0  rx_bias
+Xterm   padp padn vcm acp acn vdd 0                                        rx_term
+Xctle   acp acn short c1p c1n vcm ib_ctle vdd 0                            rx_ctle
+Xvga1   c1p c1n vgain v1p v1n ib_vga1 vdd 0                                rx_vga
+Xvga2   v1p v1n vgain v2p v2n ib_vga2 vdd 0                                rx_vga
+Xvga3   v2p v2n vgain busp busn ib_vga3 vdd 0                              rx_vga
+Xgain   code5 code4 code3 code2 code1 code0 vgain ib_gain vdd 0            rx_gain_dac
+Xbal    busp busn fast preset c1p c1n ib_bal vdd 0                         rx_balance
+
+* The threshold ladder is not part of this bench. A diode stands for its
+* bias input, so the mirror output keeps its operating point.
+Nthr    ib_thr  ib_thr  0  0  nmos_slvt  l=20n nfin=2  asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n
+
+* wire between blocks
+Cw_padp     padp     0  {1f*wire}
+Cw_padn     padn     0  {1f*wire}
+Cw_vcm      vcm      0  {1f*wire}
+Cw_acp      acp      0  {1f*wire}
+Cw_acn      acn      0  {1f*wire}
+Cw_c1p      c1p      0  {1f*wire}
+Cw_c1n      c1n      0  {1f*wire}
+Cw_v1p      v1p      0  {1f*wire}
+Cw_v1n      v1n      0  {1f*wire}
+Cw_v2p      v2p      0  {1f*wire}
+Cw_v2n      v2n      0  {1f*wire}
+Cw_busp     busp     0  {1f*wire}
+Cw_busn     busn     0  {1f*wire}
+Cw_vgain    vgain    0  {1f*wire}
+Cw_ib_ctle  ib_ctle  0  {1f*wire}
+Cw_ib_vga1  ib_vga1  0  {1f*wire}
+Cw_ib_vga2  ib_vga2  0  {1f*wire}
+Cw_ib_vga3  ib_vga3  0  {1f*wire}
+Cw_ib_gain  ib_gain  0  {1f*wire}
+Cw_ib_bal   ib_bal   0  {1f*wire}
+Cw_ib_thr   ib_thr   0  {1f*wire}
+
+* ============================================================================
+* Slicer bus
+* ============================================================================
+
+* Thresholds sit at the bus common mode and every clock is low, so the
+* slicers load the bus in precharge.
+Vref    ref     0  {vdd-0.18}
+Vclk    clk     0  0
+Xslc0   busp busn ref ref clk q0 qb0 vdd 0 rx_slicer
+Xslc1   busp busn ref ref clk q1 qb1 vdd 0 rx_slicer
+Xslc2   busp busn ref ref clk q2 qb2 vdd 0 rx_slicer
+Xslc3   busp busn ref ref clk q3 qb3 vdd 0 rx_slicer
+Xslc4   busp busn ref ref clk q4 qb4 vdd 0 rx_slicer
+Xslc5   busp busn ref ref clk q5 qb5 vdd 0 rx_slicer
+Xslc6   busp busn ref ref clk q6 qb6 vdd 0 rx_slicer
+
+* ============================================================================
+* Bench driver
+* ============================================================================
+
+Vdrvp   drvp    0  dc 0 ac 0.5
+Vdrvn   drvn    0  dc 0 ac 0.5 180
+Rdrvp   drvp    padp  50
+Rdrvn   drvn    padn  50
+
+* ============================================================================
+* Isolation
+* ============================================================================
+
+.control
+ac dec 20 100meg 20g
+let open = db(v(busp) - v(busn))
+meas ac gain_off_8g find open at=8g
+set open_8g = "$&gain_off_8g"
+
+alterparam short = 1
+reset
+ac dec 20 100meg 20g
+let shorted = db(v(busp) - v(busn))
+meas ac gain_on_8g find shorted at=8g
+meas ac gain_on_max max shorted
+
+let gain_off_8g_db = $open_8g
+let isolation_db = gain_off_8g_db - gain_on_8g
+echo gain_off_8g_db = $&gain_off_8g_db
+echo gain_on_8g_db = $&gain_on_8g
+echo gain_on_max_db = $&gain_on_max
+echo isolation_db = $&isolation_db
+.endc
+
+.end

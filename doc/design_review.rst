@@ -1,0 +1,185 @@
+=======================================
+PAM4 receive lane: design review table
+=======================================
+
+1. Plan review
+==============
+
+The plan was read against the lane specification before any design work, by
+reviewers who had no part in it. Each finding was worked as a concrete case by
+reading and arithmetic, and the plan was changed before the first block was
+drawn. The table below gives each finding in short, its severity, the fix, and
+the test or run that covers it. A test that is not built yet says so, and its
+part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - After trim every data threshold sits at 0 mV, so at 300 mVppd the
+       middle-level trackers see no samples and LEVELS times out on a nominal
+       input.
+     - serious
+     - LEVELS presets the levels at error trim + (-75, -25, +25, +75) codes
+       and the data thresholds at own trim + (-50, 0, +50) before tracking.
+     - Logic bench training from reset with each tracker's sample count, and
+       the model bench at every corner. Not built yet (pending).
+   * - 2
+     - A 7-bit, 3 mV threshold DAC ends at +189 mV, so the AGC target plus a
+       two-sigma error-slicer offset pins the code with no flag.
+     - serious
+     - 8-bit DACs at 2 mV a code (+-256 mV) in ``rx_thr_dac``, a raw slicer
+       offset budget of 8 mV sigma, and a flag on any code held at an end.
+     - ``make slicer`` reads the threshold at five codes. The trim bench
+       (worst raw trim code) and the logic case with +40 mV on the error
+       slicer are not built yet (pending).
+   * - 3
+     - Levels are measured in the error slicer's codes, so adding only each
+       data slicer's trim leaves the error slicer's offset in every threshold.
+     - serious
+     - Data code = midpoint of the neighbouring levels - (error trim - 128) +
+       (own trim - 128), in the logic.
+     - Logic bench with +30 mV on the error slicer and -20/+20 mV on two data
+       slicers, then the signs swapped. Not built yet (pending).
+   * - 4
+     - The loop corner moves 12 dB with the gain and 1.83 with the RC spread,
+       so at ss and bottom gain 2,000 word clocks leave 7 mV of a 40 mV start,
+       and the integrator had no defined start.
+     - serious
+     - ``rx_balance`` has a preset input and fast and slow settings. The gain
+       code is held at 63 through SETTLE, TRIM and RELEASE in the fast setting.
+     - Bench ``balance_settle`` at ss: codes 0 and 63, integrator released
+       from each rail, time to 1 mV (``make review``).
+   * - 5
+     - 200 kohm and 1 pF with a 1 MHz loop wander by 15 mVpp on PRBS15, and
+       the PRBS7 lane never shows it.
+     - serious
+     - 1 Mohm bias in ``rx_term`` (0.22 MHz at ff) and a slow loop setting of
+       0.1 MHz or less in READY.
+     - Bench ``chain_ac`` at ss and ff, codes 0 and 63, both settings, prints
+       both low-frequency corners (``make review``). PRBS15 wander in the model
+       is not built yet (pending).
+   * - 6
+     - A switch that shorts the inputs needs thousands of fins for 40 dB and
+       leaves the coupling capacitors holding the pad voltage on release.
+     - serious
+     - The CTLE steers its tail to a dummy pair whose gates sit at vcm. No
+       switch touches the signal path.
+     - Bench ``short_isolation`` at ss and ff, and ``short_release`` at tt
+       (``make review``).
+   * - 7
+     - The sampling instant left out the 30 to 40 ps of the clock path, so the
+       transistor lane would sample far from the model's choice.
+     - serious
+     - The lane bench characterises the delay from the bench clock crossing
+       to each bank's sampling edge through ``rx_clk`` with its real loads.
+     - The lane bench prints ``ck_delay_ps``, ``ckb_delay_ps`` and
+       ``phase_distance_ui``. The +-0.5 UI phase sweep at ss is not built yet
+       (pending).
+   * - 8
+     - 500 simulated bits lose about 45 in flight and alignment, so fewer than
+       500 are compared.
+     - serious
+     - 20 ns of pattern (640 bits) and a printed count of bits compared.
+     - Rows ``prbs_tt_bits`` and ``prbs_corners_bits``.
+   * - 9
+     - A -2 to +10 dB plan is exactly 12 dB, and at ff a lower threshold
+       shrinks each stage's range.
+     - serious
+     - 15 dB planned at tt, the gain DAC's bottom tap from a replica triode,
+       and the vga bench on all three stages loaded by the slicer bus.
+     - Bench ``vga`` at every corner over all 64 codes (rows ``vga_span``,
+       ``vga_monotonic``).
+   * - 10
+     - With the loop closed there is no static transfer curve, and a plain
+       staircase reads 0.95 on an ideal chain because each level droops.
+     - serious
+     - Mirrored staircase (+1, -1, +3, -3, -3, +3, -1, +1) at 1 ns a level,
+       each level the mean of its two readings.
+     - Bench ``levels`` at ss (row ``level_ratio``).
+   * - 11
+     - A 5 mV sigma error amplifier alone puts 15 mV at three sigma, so the
+       worst of 20 seeds fails in about 5 % of seed sets.
+     - serious
+     - 4.3 mV sigma in all at the chain output, 3.5 mV for the error
+       amplifier.
+     - Offset bench with the sigma beside the worst. Not built yet (pending).
+   * - 12
+     - Characterising at every corner in both the model and the lane bench,
+       and faults that rerun the lane, push CI past 30 minutes.
+     - serious for CI
+     - Characterise once a bench run, and aim planted faults at short benches.
+     - Bench times in the sign-off report of a whole CI run.
+   * - 13
+     - 1.5 mV rms at the slicer alone takes 21 mV of a 30 mV eye at 1e-12.
+     - minor
+     - 1.5 mV rms for chain and slicer together, 40 mV eyes planned at ss.
+     - The model's margin with its stated noise and jitter. Not built yet
+       (pending).
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification found the cases below. Each
+is entered where it held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - TRIM switches to the dummy pair straight after SETTLE. The two pairs'
+       offsets differ by about 16 mV at the slicers, which the loop removes
+       only over 300 ns, so slicers can freeze on a moving offset.
+     - serious
+     - TRIM waits seven fast-loop time constants after input_short is
+       asserted before it steps any code, and the model's training case
+       carries a dummy-to-signal pair offset step.
+     - Logic and model benches. Not built yet (pending).
+   * - S2
+     - The trim bench reads the residual at zero threshold, where it is one
+       code by construction, while four data slicers work at +-100 mV where a
+       threshold gain mismatch adds an error that trim leaves.
+     - serious
+     - In each seed the trim bench trims all six data slicers at zero, applies
+       their -50, 0 and +50 code offsets and reports the worst difference
+       between actual and intended threshold.
+     - Trim bench. Not built yet (pending).
+   * - S3
+     - The bit order of the 28 demux bits and of thr_code was open, so the
+       analog and logic sides could each pass with their own order.
+     - serious
+     - Every bit is tabulated by slicer and phase with its time order in the
+       datasheet. ``rx_lane``, ``rx_demux`` and the lane bench's decode use
+       that table.
+     - The lane bench decodes the transistor lane's rx bits by the table and
+       compares them with the sent PRBS. Replaying them through the Verilated
+       RTL is not built yet (pending).
+   * - S4
+     - The demux output window (50 to 400 ps after clk2g) was not the RTL's
+       input constraint, so a generic input delay makes setup optimistic by up
+       to 300 ps.
+     - serious
+     - The flow constrains all 28 inputs to 50 ps minimum and 400 ps maximum
+       after clk2g with propagated clocks, and fails on any unconstrained
+       input.
+     - Flow bench. Not built yet (pending).
+   * - S5
+     - The integrator preset had no port, so a reset in READY left the loop
+       in whatever state it held, possibly railed.
+     - serious
+     - ``rx_balance`` and ``rx_lane`` have a preset input, which the logic
+       asserts in reset and releases on entering SETTLE.
+     - Bench ``balance_settle`` releases the integrator from each rail at ss.
+       The RTL output is not built yet (pending).
