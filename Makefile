@@ -12,7 +12,7 @@ include tools/tools.mk
 
 BINARIES := build/bin/lane_bench build/bin/pulse_fft build/bin/test_pulse_fft $(TEST_TOOLS)
 
-.PHONY: all test check lane signoff pending lane-behavioural review clean \
+.PHONY: all test check lane signoff pending lane-behavioural review plots clean \
         vga levels channel clocks slicer balance-settle chain-ac short-isolation short-release
 
 all: $(BINARIES)
@@ -62,6 +62,10 @@ vga levels channel clocks slicer: all
 
 balance-settle chain-ac short-isolation short-release: all
 	$(SIGNOFF) sim signoff/lane.toml $(subst -,_,$@) --corner $(CORNER)
+
+# Eye plots from the last lane run at CORNER, committed under doc/plots
+plots:
+	gnuplot -e "folder='build/signoff/lane.sim.lane/spec/lane/$(CORNER)'; run='lane, $(CORNER)'; stem='doc/plots/lane_$(CORNER)'" bench/eye.gp
 
 # Design review runs: finding 4 at ss, 5 and 6 at ss and ff, 7 in the lane bench
 review: all

@@ -30,12 +30,15 @@ constexpr double clock_edge     = 20e-12;
 constexpr double pattern_start  = 100e-12;
 constexpr double pattern_length = 20e-9;
 constexpr double rtl_latency    = 1.7e-9;
-constexpr double word_period    = 8 * ui;
 constexpr double chain_run      = 6e-9;
 constexpr double clock_run      = 1.5e-9;
 constexpr int    slicers        = 7;
 constexpr int    warmup_symbols = 16;
 constexpr double lsb            = 2e-3;
+
+// Largest time step of the transistor runs: a tenth of the 20 ps edges, at
+// about two thirds of the run time of 1 ps
+constexpr const char* max_step  = "2p";
 
 // thr_code slots: even data lower, middle, upper, odd data lower, middle, upper, error
 constexpr std::array<const char*, slicers> slot_names = {"e0", "e1", "e2", "o0", "o1", "o2", "err"};
@@ -142,6 +145,10 @@ std::string deck_head(const Corner& corner, const std::string& title) {
         << ".include '" << corner.root << "/circuits/rx_lane.sp'\n"
         << ".include '" << corner.root << "/bench/trace.sp'\n"
         << ".include '" << corner.root << "/bench/driver.sp'\n\n"
+        << "* The TSPC flops' dynamic nodes have no DC path of their own, so the whole\n"
+        << "* lane has no operating point without a 1 Gohm shunt on every node (0.7 nA\n"
+        << "* at most, a 200 ns time constant on a flop node).\n"
+        << ".option rshunt=1e9\n\n"
         << "Vdd     vsupply 0  {vdd}\n"
         << "Vbench  vbench  0  {vdd}\n"
         << "Vlo     lo      0  0\n"
@@ -300,7 +307,7 @@ struct ChainEye {
 ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& symbols) {
     std::ostringstream analysis;
     analysis << ".control\nset wr_singlescale\n" << gain_params(gain_code)
-             << "tran 1p " << fmt(chain_run) << " 0 1p\n"
+             << "tran 1p " << fmt(chain_run) << " 0 " << max_step << "\n"
              << "wrdata chain_wave.txt v(busp) v(busn)\necho LANE_DONE\n.endc\n";
     Settings settings;
     settings.gain_code = gain_code;
@@ -330,47 +337,14 @@ ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& 
     return result;
 }
 
-// The flops of rx_clk and rx_demux have dynamic nodes and twisted rings with
-// no DC state, so the whole lane has no operating point that ngspice can find.
-// The analog part's operating point is solved alone at the lane's codes and
-// handed to every transistor-lane run as initial conditions (uic), so the
-// coupling and balancing loop start settled and only the logic wakes up.
-std::string analog_initial_conditions(const Corner& corner, const Settings& settings) {
-    const std::string analysis = ".control\nop\nprint all\necho LANE_DONE\n.endc\n";
-    const std::string log = run_ngspice(corner, "analog_op",
-                                        chain_deck(corner, settings, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n", analysis));
-    const std::vector<std::string> same = {"padp", "padn", "chp", "chn", "drvp", "drvn", "iref"};
-    const std::vector<std::string> chain_only = {"vsupply", "vbench", "lo", "g0", "g1", "g2", "g3", "g4", "g5"};
-    std::istringstream lines(log);
-    std::ostringstream out;
-    std::string line;
-    std::size_t count = 0;
-    while (std::getline(lines, line)) {
-        std::istringstream words(line);
-        std::string name, equals, value;
-        if (!(words >> name >> equals >> value) || equals != "=" || name.find('#') != std::string::npos)
-            continue;
-        if (std::find(chain_only.begin(), chain_only.end(), name) != chain_only.end() || name.rfind("xsl_", 0) == 0 ||
-            name.rfind("q_", 0) == 0 || name.rfind("qb_", 0) == 0)
-            continue;
-        const bool top = std::find(same.begin(), same.end(), name) != same.end() || name.rfind("xtrace.", 0) == 0 ||
-                         name.rfind("xdrv.", 0) == 0;
-        out << ".ic v(" << (top ? "" : "xlane.") << name << ")=" << value << "\n";
-        ++count;
-    }
-    if (count < 50)
-        throw std::runtime_error("analog_op printed only " + std::to_string(count) + " node voltages");
-    return out.str();
-}
-
 // Clock path delay from the bench CK8P crossing to the ck and ckb rising
 // crossings at the slicers, with rx_lane's own loads
-void clock_delays(const Corner& corner, Settings& settings, const std::string& initial) {
+void clock_delays(const Corner& corner, Settings& settings) {
     write_driver(corner, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n");
     std::ostringstream deck;
     deck << deck_head(corner, "clock path") << channel_lines()
-         << clock_lines(clock_period) << lane_instance(settings) << initial
-         << ".control\nset wr_singlescale\ntran 1p " << fmt(clock_run) << " 0 1p uic\n"
+         << clock_lines(clock_period) << lane_instance(settings)
+         << ".control\nset wr_singlescale\ntran 1p " << fmt(clock_run) << " 0 " << max_step << "\n"
          << "meas tran ck_rise when v(xlane.ck)=" << fmt(corner.vdd / 2) << " rise=6\n"
          << "meas tran ckb_rise when v(xlane.ckb)=" << fmt(corner.vdd / 2) << " rise=6\n"
          << "echo LANE_CK = $&ck_rise\necho LANE_CKB = $&ckb_rise\necho LANE_DONE\n.endc\n.end\n";
@@ -390,7 +364,7 @@ void clock_delays(const Corner& corner, Settings& settings, const std::string& i
 
 // Stand-in for training: the codes and clock phase that the logic will find
 // on the model, chosen here from the chain's own characterisation
-Settings characterise(const Corner& corner, const std::vector<int>& symbols, std::string& initial, std::ostream& report) {
+Settings characterise(const Corner& corner, const std::vector<int>& symbols, std::ostream& report) {
     Settings settings;
     const std::map<int, double> curve = gain_curve(corner);
     const int first_code = code_for_gain(curve, 0.0);
@@ -407,8 +381,7 @@ Settings characterise(const Corner& corner, const std::vector<int>& symbols, std
             settings.thr_code[3 * bank + slicer] = to_code(thresholds[slicer]);
     settings.thr_code[6] = to_code(chosen.level[3]);
 
-    initial = analog_initial_conditions(corner, settings);
-    clock_delays(corner, settings, initial);
+    clock_delays(corner, settings);
 
     // Even sampling edge on the eye centre of an even symbol
     const double arrival = std::fmod(chosen.centre - settings.sample_delay + 100 * clock_period, clock_period);
@@ -437,14 +410,14 @@ struct LaneResult {
     std::size_t         words = 0;
 };
 
-LaneResult run_lane(const Corner& corner, const Settings& settings, const std::string& initial,
-                    const std::vector<int>& symbols, const std::vector<int>& pattern) {
+LaneResult run_lane(const Corner& corner, const Settings& settings, const std::vector<int>& symbols,
+                    const std::vector<int>& pattern) {
     const double stop = pattern_start + pattern_length + rtl_latency;
     write_driver(corner, pattern_driver(symbols, corner.vdd));
     std::ostringstream deck;
     deck << deck_head(corner, "transistor lane") << channel_lines()
-         << clock_lines(settings.clock_delay) << lane_instance(settings) << initial
-         << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 1p uic\n"
+         << clock_lines(settings.clock_delay) << lane_instance(settings)
+         << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
          << "wrdata lane_wave.txt v(xlane.busp) v(xlane.busn) v(xlane.ck) v(xlane.ckb) v(clk2g) i(vdd)";
     for (int bit = 0; bit < 28; ++bit)
         deck << " v(rx" << bit << ")";
@@ -488,6 +461,28 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::s
         {lane::rising_crossings(table.signal(2), half, from), lane::rising_crossings(table.signal(3), half, from)},
         fit.latency, result.eye.common_phase, ui);
 
+    // Eye data for the plots: opening against phase, and the bus folded on two UI
+    {
+        std::ofstream opening(corner.folder + "/eye_opening.txt");
+        opening << "# phase_ps lower_mv middle_mv upper_mv\n";
+        for (std::size_t k = 0; k < result.eye.phases.size(); ++k)
+            opening << fmt(result.eye.phases[k] * 1e12) << " " << fmt(result.eye.opening[k][0] * 1e3) << " "
+                    << fmt(result.eye.opening[k][1] * 1e3) << " " << fmt(result.eye.opening[k][2] * 1e3) << "\n";
+        std::ofstream folded(corner.folder + "/eye_folded.txt");
+        folded << "# time_ps bus_mv\n";
+        const double start = fit.latency + warmup_symbols * ui;
+        for (std::size_t k = 0; k < bus.time.size(); ++k) {
+            if (bus.time[k] < start)
+                continue;
+            const double phase = std::fmod(bus.time[k] - fit.latency, 2 * ui);
+            if (k > 0 && bus.time[k - 1] >= start && std::fmod(bus.time[k - 1] - fit.latency, 2 * ui) > phase)
+                folded << "\n";
+            folded << fmt(phase * 1e12) << " " << fmt(bus.value[k] * 1e3) << "\n";
+        }
+        if (!opening || !folded)
+            throw std::runtime_error("cannot write the eye data in " + corner.folder);
+    }
+
     // Supply energy over the pattern
     result.energy = lane::energy_pj_per_bit(
         lane::average_power(table.signal(5), lane::CurrentSense::source_branch, corner.vdd, pattern_start + 2e-9, stop));
@@ -506,11 +501,10 @@ int main() {
         const std::vector<int> pattern(bits.begin(), bits.begin() + 127);
 
         std::ostringstream report;
-        std::string initial;
-        const Settings settings = characterise(corner, symbols, initial, report);
+        const Settings settings = characterise(corner, symbols, report);
         std::cout << report.str() << std::flush;
 
-        const LaneResult lane_result = run_lane(corner, settings, initial, symbols, pattern);
+        const LaneResult lane_result = run_lane(corner, settings, symbols, pattern);
         const lane::EyeResult& eye = lane_result.eye;
         std::cout << "bit_errors = " << lane_result.compare.bit_errors << "\n"
                   << "bits_compared = " << lane_result.compare.bits_compared << "\n"

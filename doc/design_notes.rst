@@ -1,0 +1,239 @@
+==========================================
+PAM4 receive lane: design notes
+==========================================
+
+1. Failures and fixes
+=====================
+
+Each entry is a failure met while the lane was designed, with its cause and
+fix. Entries are grouped by block and kept in the order they were met.
+
+1.1 Channel and measurements
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Trace delay 153 ps and Z0 58 ohm at 1 GHz on the first fit.
+     - The skin-effect branches add 1 to 3 nH of internal inductance to the
+       external 6.8 nH.
+     - External inductance cut to 5.9 nH and capacitance to 2.6 pF: 140 ps
+       and about 50 ohm at 8 GHz.
+   * - An inverted S21 read 198 % against the transient instead of 200 %.
+     - The DC bin of the inverse FFT took the magnitude of the lowest S21
+       sample and lost its sign.
+     - The DC bin takes the real part of the delay-removed lowest sample. A
+       sign-flip case is in the pulse check's tests.
+   * - The channel bench printed its loss twice.
+     - A measure and an echo both wrote the figure.
+     - One measure, named as the figure.
+   * - A rising-edge search counted an edge that crossed before its window.
+     - The window was tested on the sample after the crossing.
+     - The interpolated crossing time is tested. Caught by the edge test with
+       a late window.
+
+1.2 Lane bench and decks
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The whole lane's supply read -2e8 V in the first run.
+     - ngspice took the net name vdd in the long instance line of rx_lane as
+       the parameter vdd, so the lane's supply port was a net of its own with
+       nothing on it.
+     - The bench decks name the supply net vsupply.
+   * - The operating point of the whole transistor lane was never found
+       (gmin, source stepping and the transient op all failed).
+     - The TSPC flops' dynamic nodes and the dividers' twisted rings have no
+       DC state.
+     - The lane bench solves the analog part alone at the lane's codes and
+       starts every transistor-lane run from it as initial conditions.
+   * - Words were read as the demux outputs changed.
+     - The demux outputs change 190 to 270 ps after the clk2g rising edge,
+       not just after it.
+     - Words are read at the clk2g rising edge, as the logic's flops take
+       them.
+   * - A one-point .ac result could not be indexed in the control script.
+     - ngspice holds it as a scalar.
+     - The script takes its mean.
+   * - The behavioural lane's operating point failed on pivoting.
+     - Many behavioural sources with discontinuous expressions.
+     - A 1 Tohm shunt on every node, in the behavioural stand-ins only.
+
+1.3 Termination, bias and CTLE
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ngspice rejected the pMOS instances.
+     - The kit's OSDI devices must be named from N.
+     - Every device is named from N.
+   * - Bias copies 7 % low at ss, and the vcm branch out of headroom.
+     - 2-fin pMOS stacks ran at too high a current density.
+     - 4-fin stacks, 2.7 % or less.
+   * - CTLE tails 6 to 7 % low.
+     - The bias diode sat at 0.33 V against 0.17 V on the tails.
+     - A replica of the pair in the bias stack puts the diode's drain where
+       the tails' drains sit.
+   * - Only 0.19 V across the CTLE tails.
+     - vcm at 0.45 V.
+     - vcm is one pair gate-source drop above 0.25 V, made by a replica and a
+       current in a resistor.
+
+1.4 Balancing loop
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Recovery from a large offset was slew-limited and the preset reached
+       only 0.57 V against 0.49 V.
+     - Three resistor preamplifiers ahead of a gm-C integrator clipped at
+       about 1 mV, and the reference node could only source current.
+     - A Miller integrator with no gain ahead of it.
+   * - The preamplifier pair was in triode at ss.
+     - A 192-fin slvt pair at 100 C had 48 mV of gate-source voltage.
+     - rvt and lvt pairs.
+   * - The slow setting's tail had no bias.
+     - Its bias branch had two nMOS sinks and nothing feeding it.
+     - A pMOS copy feeds it.
+   * - Mirror ratio 1.5 in the slow setting.
+     - 31 nA in a 112-fin slvt mirror gave 30 mV of source-gate voltage.
+     - rvt stacks, with at least about 1 nA a fin.
+   * - A shelf in the loop response in one of the settings.
+     - A fixed nulling resistor put the Miller zero near the fast crossover.
+     - The nulling resistor is switched, 2k fast and 190k slow.
+   * - Up to 5 mV of systematic offset at ss, depending on the setting.
+     - A fixed-current output stage sat away from the mirror diode.
+     - The output stage and its reference scale with the setting, and the
+       reference follows the integrator.
+   * - The integrator leaked at 100 C.
+     - slvt preset switches.
+     - rvt switches.
+   * - The loop railed.
+     - The transconductor's inputs were swapped.
+     - Sign restored, checked in the closed-chain .ac.
+   * - Loop DC gain 22.8 dB at ss in the slow setting, code 0.
+     - The integrator output sat 0.09 V below vdd and pushed the output stage
+       out of saturation.
+     - The reference moved down by a replica at 14 times the density, and a
+       larger injection pair: 34.6 dB. Still short of the 40 dB budget (three
+       attempts: 22.8, 35.9 and 34.1 dB), so it stands in ``signoff/pending``.
+
+1.5 VGA and gain DAC
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Gain steps alternating 2 and 6.5 mV of gate voltage, up to 1.4 dB.
+     - A 200 kohm R-2R ladder loaded the bottom node with a code-dependent
+       current.
+     - A 1 Mohm ladder, step error about 0.13 LSB.
+   * - Level ratio 0.979 for one stage at 300 mVppd.
+     - The slvt input pair's drain sat at the knee at the low output level.
+     - An lvt pair, 0.987.
+   * - Steps of 0.78 dB at the bottom of the code and a ratio of 0.81 at code
+       16 at ss.
+     - The triode device alone set code 0, just below threshold.
+     - A fixed resistor in parallel with a smaller triode device: steps of at
+       most 0.55 dB, ratio 0.917 at code 16.
+   * - Output common mode 6 mV high.
+     - The tails run at a lower drain voltage than their diode.
+     - 124-fin tails in place of 120.
+   * - VGA3 bandwidth 18.7 GHz on the slicer bus against 25 GHz planned.
+     - The slicer grew to 64-fin pairs (4 fF an input evaluating).
+     - Not met after three attempts (22.7 GHz with 192-fin pairs on the
+       earlier slicer, 24.6 GHz with 144 fins, 25.3 GHz with 270 ohm loads
+       at 1.8 dB less gain). Stands in ``signoff/pending``.
+
+1.6 Slicer, ladder and threshold DAC
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - q fell 48 ps after the clock at tt and 63 ps at ss.
+     - In a NAND SR latch q falls two stages after outp through a series nMOS
+       fighting a pMOS.
+     - Separate pull-up and pull-down drivers with a weak keeper.
+   * - Threshold gain about 0.95.
+     - Each clock edge kicked the high-impedance DAC outputs by about 38 mV
+       of common mode.
+     - 150 fF hold capacitors, R halved to 1 Mohm, ladder current doubled to
+       100 uA.
+   * - The ladder span moved with the codes.
+     - A voltage-mode R-2R draws a code-dependent current from thr_hi into
+       thr_lo.
+     - Mohm DAC resistors and a 100 uA ladder, 1.3 mV of span a DAC left.
+   * - Offset estimate 10.5 mV sigma.
+     - The latch nMOS have 0.6 to 0.7 input-referred sensitivity.
+     - 64-fin pairs and 32-fin lvt latch nMOS, about 7.7 mV estimated.
+   * - The slicer stopped toggling at ss after the resize.
+     - 4-fin precharge devices could not reset the larger nodes in the low
+       phase.
+     - 12-fin inner and 6-fin output precharge devices.
+   * - DNL of 0.44 code at mid-scale at ss.
+     - The nMOS leg switch has only 0.3 V of gate drive from thr_lo.
+     - Wider drivers for the two upper bits, 0.25 code.
+
+1.7 Clocks and demux
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Output-rank hold of 33 ps at tt, about 18 ps projected at ss.
+     - ck2 came from the buffered ck4b through a slow TSPC output edge.
+     - The 2 GHz flops take the inner buffer nodes, and phases 2 and 3 reach
+       the output rank through two inverters.
+   * - The odd bank 15 to 20 ps later than the even bank.
+     - One more inverter and the logic's 3 fF on the clk2g path.
+     - A larger clk2g driver and first 4 GHz buffers, 8 ps left.
+   * - ck to ckb phase error 0.65 ps after the slicer grew.
+     - The ckb dummy load no longer matched a slicer's clock devices.
+     - Dummy resized to 32 and 36 fins.
+   * - Comparisons in the clock bench's control script wrote files.
+     - In ngspice control lines, > and < redirect.
+     - gt and lt.
+
+2. Swapping behavioural blocks for transistors
+==============================================
+
+The lane was first closed with behavioural stand-ins for every block
+(``tests/behavioural/blocks.sp``), then each block was swapped for its
+transistors and the lane bench rerun at tt (``make lane-behavioural
+SWAP="..."``). Each run below is the lane bench's 20 ns of PRBS7, 640 bits,
+with the codes and phase from its own characterisation.
+
+SWAP_TABLE
