@@ -103,9 +103,13 @@ Rdrvn   drvn    padn  50
 * Settling from each rail
 * ============================================================================
 
-* The integrator output starts at the rail named by rail, and the time is
+* The integrator output starts at vss (rail = 0) or vdd (rail = 1), and the time is
 * taken from release until the bus stays within 1 mV of its operating point.
-.ic v(xbal.vint)={rail}
+.ic v(xbal.vint)={rail*vdd}
+
+* Gear integration, because trapezoidal steps stall on the bias mirror
+* when the integrator starts from vdd at ss
+.option method=gear
 
 .control
 
@@ -133,7 +137,7 @@ echo final_offset_mv_c0_low = $&final_mv
 destroy all
 
 alterparam code = 0
-alterparam rail = vdd
+alterparam rail = 1
 reset
 op
 let settled = v(busp) - v(busn)
@@ -179,7 +183,7 @@ echo final_offset_mv_c63_low = $&final_mv
 destroy all
 
 alterparam code = 63
-alterparam rail = vdd
+alterparam rail = 1
 reset
 op
 let settled = v(busp) - v(busn)

@@ -52,11 +52,28 @@ fix. Entries are grouped by block and kept in the order they were met.
        nothing on it.
      - The bench decks name the supply net vsupply.
    * - The operating point of the whole transistor lane was never found
-       (gmin, source stepping and the transient op all failed).
-     - The TSPC flops' dynamic nodes and the dividers' twisted rings have no
-       DC state.
-     - The lane bench solves the analog part alone at the lane's codes and
-       starts every transistor-lane run from it as initial conditions.
+       (gmin, source stepping and the transient op all failed after 5 to 7
+       minutes).
+     - The TSPC flops' dynamic nodes have no DC path when the clock stands
+       still, so the matrix is near singular.
+     - First attempt: the analog part's operating point as initial conditions
+       with uic. The devices' internal nodes still started at zero, the
+       start-up glitch moved the bias line, thr_lo by 150 mV and vgain by
+       0.2 V, and the tt lane read 81 bit errors with the lower eye closed.
+       Fix: a shunt on every node (ngspice rshunt) in the lane bench's decks.
+       With 1 Gohm the tt operating point converged in about 15 s, within
+       0.1 mV and 1 mV of the analog part's own on the bus and vgain, but the
+       ss one still failed. 100 Mohm converges at ss in about 25 s.
+   * - One bit error in 640 at tt, with eye heights of 28.5, 34.1 and
+       34.9 mV at the slicer bus.
+     - The thresholds sat midway between the level means of the chain run,
+       in which the slicers were held in precharge. The lane's ISI and
+       kickback are not symmetric about the means, and a run of the sampled
+       values showed the lower eye's threshold about 16 mV low and the upper
+       eye's 12 mV high against their vertical openings.
+     - The characterisation clocks the slicers through rx_clk, so their
+       kickback is on the bus, and places each threshold at the middle of its
+       eye's vertical opening at the sampling phase.
    * - Words were read as the demux outputs changed.
      - The demux outputs change 190 to 270 ps after the clk2g rising edge,
        not just after it.

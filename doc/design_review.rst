@@ -183,3 +183,48 @@ is entered where it held for the plan.
        asserts in reset and releases on entering SETTLE.
      - Bench ``balance_settle`` releases the integrator from each rail at ss.
        The RTL output is not built yet (pending).
+
+3. Recorded runs
+================
+
+The runs below were made with ``make review`` on the schematic netlists, one
+bench at one corner each, before the last sign-off run. Each figure is from
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Bench and corner
+     - Result
+     - Budget
+   * - 4
+     - ``balance_settle``, ss, fast setting
+     - To 1 mV from the low and high rail: 3.57 and 3.66 us at code 0,
+       0.86 and 0.99 us at code 63. Final offset -0.012 mV.
+     - 7 time constants (2.1 us) at code 63
+   * - 4, 5
+     - ``chain_ac``, ss
+     - Fast time constant 211 ns at code 63 and 1001 ns at code 0. Slow
+       corner 12.7 kHz at code 63 and 2.6 kHz at code 0. AC coupling corner
+       0.120 MHz. Loop DC gain 35.3 dB in the slow setting at code 0.
+     - 300 ns, 0.1 MHz, 40 dB (DC gain missed, in ``signoff/pending``)
+   * - 5
+     - ``chain_ac``, ff
+     - Fast time constant 32 ns at code 63. Slow corner 89 kHz at code 63.
+       AC coupling corner 0.220 MHz. Loop DC gain 61 dB or more.
+     - 0.1 MHz, 0.22 MHz, 40 dB
+   * - 6
+     - ``short_isolation``, ss and ff
+     - 54.5 dB at ss, 75.3 dB at ff, at 8 GHz at the chain output, code 63
+     - 40 dB
+   * - 6
+     - ``short_release``, tt
+     - Bus at most 0.37 mV while shorted. After a release in a top-level
+       symbol the bus differs from a run without the short by 4.9 mV at
+       0.5 ns and 2.1 mV at 1 ns.
+     - none set
+   * - 7
+     - ``lane``, every corner
+     - See the README's table (``phase_distance_ui``).
+     - 0.05 UI

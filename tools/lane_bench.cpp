@@ -146,9 +146,9 @@ std::string deck_head(const Corner& corner, const std::string& title) {
         << ".include '" << corner.root << "/bench/trace.sp'\n"
         << ".include '" << corner.root << "/bench/driver.sp'\n\n"
         << "* The TSPC flops' dynamic nodes have no DC path of their own, so the whole\n"
-        << "* lane has no operating point without a 1 Gohm shunt on every node (0.7 nA\n"
-        << "* at most, a 200 ns time constant on a flop node).\n"
-        << ".option rshunt=1e9\n\n"
+        << "* lane has no operating point without a 100 Mohm shunt on every node (7 nA\n"
+        << "* at most, a 20 ns time constant on a flop node). 1 Gohm was not enough at ss.\n"
+        << ".option rshunt=1e8\n\n"
         << "Vdd     vsupply 0  {vdd}\n"
         << "Vbench  vbench  0  {vdd}\n"
         << "Vlo     lo      0  0\n"
@@ -218,8 +218,11 @@ std::string lane_instance(const Settings& settings) {
 
 // The analog part of rx_lane with its own instance and net names: the gain
 // chain, ladder and DACs at the given threshold codes, and the seven slicers
-// held in precharge. Gain bits are sources so that one run can step the code.
-std::string chain_deck(const Corner& corner, const Settings& settings, const std::string& driver, const std::string& analysis) {
+// clocked through rx_clk from a bench clock crossing at clock_crossing, so that
+// their kickback is on the bus. Gain bits are sources so that one run can step
+// the code.
+std::string chain_deck(const Corner& corner, const Settings& settings, const std::string& driver, const std::string& analysis,
+                       double clock_crossing) {
     write_driver(corner, driver);
     std::ostringstream out;
     out << deck_head(corner, "analog chain");
@@ -233,16 +236,19 @@ std::string chain_deck(const Corner& corner, const Settings& settings, const std
         << "Xvga3   v2p v2n vgain busp busn ib_vga3 vsupply lo  rx_vga\n"
         << "Xgain   g5 g4 g3 g2 g1 g0 vgain ib_gain vsupply lo  rx_gain_dac\n"
         << "Xbal    busp busn lo lo c1p c1n ib_bal vsupply lo  rx_balance\n"
-        << "Xladder thr_hi thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
+        << "Xladder thr_hi thr_lo ib_thr vsupply lo  rx_thr_ladder\n"
+        << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n"
+        << clock_lines(clock_crossing);
     for (int slot = 0; slot < slicers; ++slot) {
         const std::string name = slot_names[slot];
+        const std::string clock = name[0] == 'o' ? "ckb" : "ck";
         out << "Xdac_" << name << code_nets(settings.thr_code[slot], 8) << " thr_hi thr_lo refp_" << name << " refn_" << name
             << " vsupply lo  rx_thr_dac\n"
-            << "Xsl_" << name << " busp busn refp_" << name << " refn_" << name << " lo q_" << name << " qb_" << name
+            << "Xsl_" << name << " busp busn refp_" << name << " refn_" << name << " " << clock << " q_" << name << " qb_" << name
             << " vsupply lo  rx_slicer\n";
     }
     for (const char* net : {"padp", "padn", "acp", "acn", "c1p", "c1n", "v1p", "v1n", "v2p", "v2n", "busp", "busn", "vgain", "vcm",
-                            "thr_hi", "thr_lo"})
+                            "thr_hi", "thr_lo", "ck", "ckb", "ck4", "ck4b", "ck2", "clk2g"})
         out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
     out << channel_lines() << analysis << ".end\n";
     return out.str();
@@ -267,7 +273,7 @@ std::map<int, double> gain_curve(const Corner& corner) {
                  << "echo LANE_GAIN_" << code << " = $&gain0\n";
     analysis << "echo LANE_DONE\n.endc\n";
     const std::string driver = "Vdrvp   drvp  0  DC {vdd-0.2} AC 0.5\nVdrvn   drvn  0  DC {vdd-0.2} AC -0.5\n";
-    const std::string log = run_ngspice(corner, "gain_curve", chain_deck(corner, Settings{}, driver, analysis.str()));
+    const std::string log = run_ngspice(corner, "gain_curve", chain_deck(corner, Settings{}, driver, analysis.str(), clock_period));
     std::map<int, double> curve;
     for (int code : codes) {
         const std::string key = "LANE_GAIN_" + std::to_string(code) + " = ";
@@ -299,19 +305,22 @@ int code_for_gain(const std::map<int, double>& curve, double wanted_db) {
 }
 
 struct ChainEye {
-    std::array<double, 4> level{};   // mean at the eye centre, V
-    double                centre = 0; // s, arrival of symbol 0 at its best sampling instant
+    std::array<double, 4> level{};       // mean at the eye centre, V
+    std::array<double, 3> lower_edge{};  // highest sample below each eye, V
+    std::array<double, 3> upper_edge{};  // lowest sample above each eye, V
+    double                centre = 0;    // s, best sampling instant of symbol 0
     lane::EyeResult       eye;
 };
 
-ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& symbols) {
+ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& symbols, double clock_crossing) {
     std::ostringstream analysis;
     analysis << ".control\nset wr_singlescale\n" << gain_params(gain_code)
              << "tran 1p " << fmt(chain_run) << " 0 " << max_step << "\n"
              << "wrdata chain_wave.txt v(busp) v(busn)\necho LANE_DONE\n.endc\n";
     Settings settings;
     settings.gain_code = gain_code;
-    run_ngspice(corner, "chain_" + std::to_string(gain_code), chain_deck(corner, settings, pattern_driver(symbols, corner.vdd), analysis.str()));
+    run_ngspice(corner, "chain_" + std::to_string(gain_code),
+                chain_deck(corner, settings, pattern_driver(symbols, corner.vdd), analysis.str(), clock_crossing));
     const lane::WaveTable table = lane::read_wrdata(corner.folder + "/chain_wave.txt", 2, lane::WrdataLayout::single_scale);
     const lane::Waveform bus = lane::difference(table.signal(0), table.signal(1));
     const std::size_t count = static_cast<std::size_t>((chain_run - pattern_start - 0.6e-9) / ui);
@@ -322,11 +331,20 @@ ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& 
     result.eye = lane::measure_eye(bus, sent, ui, fit.latency, warmup_symbols);
     std::array<double, 4> sum{};
     std::array<int, 4> count_level{};
+    result.lower_edge.fill(-1e9);
+    result.upper_edge.fill(1e9);
     const double phase = fit.latency + result.eye.common_phase;
     for (std::size_t k = warmup_symbols; k < sent.size(); ++k) {
         const int index = (sent[k] + 3) / 2;
-        sum[index] += lane::sample(bus, phase + k * ui);
+        const double value = lane::sample(bus, phase + k * ui);
+        sum[index] += value;
         ++count_level[index];
+        for (int eye = 0; eye < 3; ++eye) {
+            if (index <= eye)
+                result.lower_edge[eye] = std::max(result.lower_edge[eye], value);
+            else
+                result.upper_edge[eye] = std::min(result.upper_edge[eye], value);
+        }
     }
     for (int index = 0; index < 4; ++index) {
         if (!count_level[index])
@@ -366,26 +384,32 @@ void clock_delays(const Corner& corner, Settings& settings) {
 // on the model, chosen here from the chain's own characterisation
 Settings characterise(const Corner& corner, const std::vector<int>& symbols, std::ostream& report) {
     Settings settings;
+    clock_delays(corner, settings);
+
+    // Gain code for a +150 mV top level, from a first run at 0 dB
     const std::map<int, double> curve = gain_curve(corner);
     const int first_code = code_for_gain(curve, 0.0);
-    const ChainEye first = chain_eye(corner, first_code, symbols);
+    const ChainEye first = chain_eye(corner, first_code, symbols, clock_period);
     if (first.level[3] <= 0.01)
         throw std::runtime_error("chain characterisation found a top level of " + fmt(first.level[3] * 1e3) + " mV");
     settings.gain_code = code_for_gain(curve, gain_at(curve, first_code) + 20 * std::log10(0.150 / first.level[3]));
-    const ChainEye chosen = settings.gain_code == first_code ? first : chain_eye(corner, settings.gain_code, symbols);
 
-    const std::array<double, 3> thresholds = {
-        (chosen.level[0] + chosen.level[1]) / 2, (chosen.level[1] + chosen.level[2]) / 2, (chosen.level[2] + chosen.level[3]) / 2};
-    for (int bank = 0; bank < 2; ++bank)
-        for (int slicer = 0; slicer < 3; ++slicer)
-            settings.thr_code[3 * bank + slicer] = to_code(thresholds[slicer]);
+    // Second run with the even sampling edge on the first run's eye centre,
+    // so the slicers kick the bus where they will in the lane
+    auto crossing_for = [&](double centre) {
+        return std::fmod(centre - settings.sample_delay + 100 * clock_period, clock_period) + 2 * clock_period;
+    };
+    const ChainEye chosen = chain_eye(corner, settings.gain_code, symbols, crossing_for(first.centre));
+    settings.clock_delay = crossing_for(chosen.centre);
+
+    // Thresholds at the middle of each eye's vertical opening; the error
+    // slicer at the top level
+    for (int slicer = 0; slicer < 3; ++slicer) {
+        const int code = to_code((chosen.lower_edge[slicer] + chosen.upper_edge[slicer]) / 2);
+        settings.thr_code[slicer] = code;
+        settings.thr_code[3 + slicer] = code;
+    }
     settings.thr_code[6] = to_code(chosen.level[3]);
-
-    clock_delays(corner, settings);
-
-    // Even sampling edge on the eye centre of an even symbol
-    const double arrival = std::fmod(chosen.centre - settings.sample_delay + 100 * clock_period, clock_period);
-    settings.clock_delay = arrival + 2 * clock_period;
 
     report << "gain_code = " << settings.gain_code << "\n";
     for (int slot = 0; slot < slicers; ++slot)
