@@ -12,16 +12,18 @@ channel: S21 and pulse response of the 20 mm trace
 * Each side has its own 50 ohm source and load, so the differential ports are
 * 100 ohm. The ac drive is 1 V differential open circuit, so S21 = 2*vout.
 * The pulse is one top PAM4 symbol (+150 mV a side, open circuit) starting at
-* 50 ps, 62.5 ps wide at half height with 20 ps edges.
-Vsp   srcp  0     dc 0  ac  0.5    pwl(0 0  50p 0  70p  0.15  112.5p  0.15  132.5p 0)
-Vsn   srcn  0     dc 0  ac -0.5    pwl(0 0  50p 0  70p -0.15  112.5p -0.15  132.5p 0)
+* 50 ps, 62.5 ps wide at half height with 20 ps edges. Sources and loads sit
+* on the driver's common mode, vdd - 0.2 V as in the lane bench.
+Vcm   cm    0     {vdd-0.2}
+Vsp   srcp  cm    dc 0  ac  0.5    pwl(0 0  50p 0  70p  0.15  112.5p  0.15  132.5p 0)
+Vsn   srcn  cm    dc 0  ac -0.5    pwl(0 0  50p 0  70p -0.15  112.5p -0.15  132.5p 0)
 Rsp   srcp  inp   50
 Rsn   srcn  inn   50
 
 Xtrace inp inn outp outn trace
 
-Rlp   outp  0     50
-Rln   outn  0     50
+Rlp   outp  cm    50
+Rln   outn  cm    50
 
 * ============================================================================
 * Analyses

@@ -8,7 +8,7 @@ if (!exists("folder")) folder = "."
 if (!exists("run"))    run    = "lane"
 if (!exists("stem"))   stem   = "lane"
 
-set terminal pngcairo size 800,500 font ",11"
+set terminal png size 640,400
 set grid
 
 # ============================================================================

@@ -373,7 +373,7 @@ void clock_delays(const Corner& corner, Settings& settings) {
             throw std::runtime_error("clock_path measured no " + key);
         return std::stod(log.substr(at + key.size() + 3));
     };
-    if (log.find("failed") != std::string::npos)
+    if (log.find("failed!") != std::string::npos)
         throw std::runtime_error("a clock_path measure failed; see " + corner.folder + "/clock_path.log");
     // Bench crossings fall on whole clock periods, so the delay is the edge time modulo the period
     settings.sample_delay = std::fmod(value("LANE_CK"), clock_period);

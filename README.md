@@ -21,7 +21,39 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistor netlists with estimated wire
+loads, no layout); no figure comes from a model yet. Each names the run that
+made it: `lane` is the lane bench (`make lane CORNER=..`, 20 ns of PRBS7,
+640 bits simulated), `vga`, `levels` and `channel` are the benches of the same
+name (`make vga` and so on), `review` is `make review`. Rows marked pending
+stand in `signoff/pending`.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| bit errors in 640 bits | 4 | 1 | 0 | 0 | lane (pending) |
+| bits compared | 640 | 640 | 640 | 500 or more | lane |
+| eye height lower / middle / upper (mV) | 32.2 / 38.0 / 38.6 | 41.1 / 47.1 / 48.7 | 44.3 / 55.5 / 46.7 | 30 or more at ss | lane |
+| eye width lower / middle / upper (UI) | 0.46 / 0.48 / 0.43 | 0.43 / 0.45 / 0.45 | 0.56 / 0.60 / 0.57 | 0.30 or more at ss | lane |
+| energy (pJ/bit) | 0.168 | 0.137 | 0.211 | 0.6 or less at tt | lane |
+| sampling phase from the eye centre (UI) | 0.048 | 0.064 | 0.001 | under 0.05 (plan) | lane |
+| gain code chosen | 28 | 47 | 26 | | lane |
+| VGA gain span (dB) | 16.4 | 13.8 | 17.5 | 12 or more | vga |
+| smallest VGA gain step (dB) | 0.077 | 0.080 | 0.071 | 0.01 or more | vga |
+| level-spacing ratio at 300 mVppd | | 0.962 | | 0.90 or more at ss | levels |
+| trace loss at 8 GHz (dB) | 6.02 | 6.02 | 6.02 | 5.8 to 6.2 | channel |
+| pulse against FFT of S21 (%) | 0.05 | 0.05 | 0.05 | 5 or less | channel |
+| input short isolation at 8 GHz (dB) | | 54.5 | 75.3 | 40 or more (plan) | review |
+| balancing loop, fast time constant at code 63 (ns) | | 211 | 32 | 300 or less (plan) | review |
+
+A 640-bit run proves no low error rate. ngspice's devices carry no noise in
+transient, so the bit counts above are noiseless. The plots in `doc/plots/`
+are the trace's loss (bench channel) and the tt slicer-bus eye and its
+opening against sampling phase (bench lane, tt).
+
+Not built yet, and listed in `signoff/pending`: the logic, the link model and
+the training it drives (the lane bench picks its codes and phase from its own
+characterisation meanwhile), the offset and trim mismatch benches, the flow,
+the four planted faults, the eye-scan target and the wire-load study.
 
 ## Running
 
