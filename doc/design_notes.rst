@@ -78,14 +78,16 @@ fix. Entries are grouped by block and kept in the order they were met.
        bus eyes grew to 32, 38 and 39 mV at tt and 41, 47 and 49 mV at ss.
      - The errors are decisions of +1 as +3 and of -1 as -3, although the
        bus eyes at the eye centre leave 16 mV or more to each threshold. The
-       same lane with a behavioural rx_demux and everything else in
-       transistors reads 0 errors (section 2, run 9), so the errors come in
-       where rx_demux's first rank takes the slicers' outputs, not from the
-       bus eye. Its own bench had checked the demux with slicers on an ideal
-       bus, where the slicers resolve with large overdrive.
-     - Open. The first-rank capture must be timed against slicer outputs
-       that resolve slowly at small overdrive. prbs_tt and prbs_corners
-       stand in ``signoff/pending``.
+       opening against phase (``doc/plots/lane_tt_margin.png``) peaks at
+       about 30 ps and falls to 15 to 20 mV within 8 ps, where the slicers'
+       kickback (bumps of about 30 mV on the bus) arrives. The count moves
+       between runs that differ only in the clock and demux (section 2, runs
+       8, 9 and 10 read 2, 0 and 4), so the decisions sit on that edge.
+     - Open. The kickback of seven 64-fin StrongARM input pairs on a 300 ohm
+       bus must come down (smaller pairs, a lower-impedance VGA3 or a bus
+       buffer), and the demux's capture of slowly resolving slicer outputs
+       must be checked on the lane's own bus. prbs_tt and prbs_corners stand
+       in ``signoff/pending``.
 
 1.3 Termination, bias and CTLE
 ------------------------------
@@ -309,9 +311,9 @@ schematic figures from the lane bench as it stands.
      - 0.155
    * - 8
      - rx_balance
-     - RUN8_ERRORS
-     - RUN8_EYE
-     - RUN8_ENERGY
+     - 2
+     - 30.2
+     - 0.157
    * - 9
      - rx_clk
      - 0
@@ -326,4 +328,5 @@ schematic figures from the lane bench as it stands.
 The energy of the behavioural runs counts only the blocks already in
 transistors and the stand-ins' resistors. The eye falls with the real CTLE
 (run 7) because the behavioural CTLE equalised the trace better than the
-first-cut circuit. The first errors come with rx_demux (run 10).
+first-cut circuit. From run 8 on the decisions are marginal and the error
+count moves between runs (2, 0 and 4).
