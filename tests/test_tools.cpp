@@ -595,6 +595,41 @@ int main(int argc, char** argv)
                throws([] { energy_pj_per_bit(0); });
     });
 
+    // Levels read at one instant
+    run("read_levels_means_and_edges", [&] {
+        std::vector<int> symbols{-3, 3, -1, 1, -3, -1, 1, 3};
+        std::vector<double> offsets{-0.010, 0.004, 0.006, -0.002, 0.002, -0.006, 0.008, -0.004};
+        Waveform wave;
+        for (std::size_t k = 0; k < symbols.size(); ++k) {
+            double value = 0.05 * symbols[k] + offsets[k];
+            wave.time.push_back(k * T);
+            wave.value.push_back(value);
+            wave.time.push_back(k * T + 0.5 * T);
+            wave.value.push_back(value);
+        }
+        auto levels = read_levels(wave, symbols, T, 0.25 * T, 0);
+        return near(levels.mean[0], -0.154, 1e-12) && near(levels.mean[1], -0.050, 1e-12) &&
+               near(levels.mean[2], 0.053, 1e-12) && near(levels.mean[3], 0.150, 1e-12) &&
+               near(levels.lower_edge[0], -0.148, 1e-12) && near(levels.upper_edge[0], -0.056, 1e-12) &&
+               near(levels.lower_edge[1], -0.044, 1e-12) && near(levels.upper_edge[1], 0.048, 1e-12) &&
+               near(levels.lower_edge[2], 0.058, 1e-12) && near(levels.upper_edge[2], 0.146, 1e-12);
+    });
+
+    run("read_levels_sign_and_missing_level", [&] {
+        std::vector<int> symbols{-3, -1, 1, 3};
+        Waveform wave{{0, 4 * T}, {0, 0}};
+        for (int k = 0; k < 4; ++k) {
+            wave.time.insert(wave.time.end() - 1, k * T + 0.5 * T);
+            wave.value.insert(wave.value.end() - 1, -0.05 * symbols[k]);
+        }
+        auto inverted = read_levels(wave, symbols, T, 0.5 * T, 0);
+        std::vector<int> no_top{-3, -1, 1, -1};
+        return inverted.mean[3] < 0 && inverted.mean[0] > 0 &&
+               throws([&] { read_levels(wave, no_top, T, 0.5 * T, 0); }) &&
+               throws([&] { read_levels(wave, {-3, 2, 1, 3}, T, 0.5 * T, 0); }) &&
+               throws([&] { read_levels(wave, symbols, T, 0.5 * T, 4); });
+    });
+
     // Edges, words and sampling phase
     run("rising_crossings_known_times", [] {
         Waveform wave{{0, 1e-9, 2e-9, 3e-9, 4e-9}, {0, 1, 0, 1, 0}};

@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 namespace lane {
@@ -141,6 +142,39 @@ EyeResult measure_eye(const Waveform& wave, const std::vector<int>& symbols, dou
 // ============================================================================
 // Latency search
 // ============================================================================
+
+LevelReadout read_levels(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
+                         double first_sample, std::size_t warmup)
+{
+    if (!(symbol_time > 0) || symbols.size() <= warmup)
+        throw std::invalid_argument("read_levels needs a positive symbol time and symbols past the warm-up");
+    LevelReadout result;
+    std::array<double, 4> sum{};
+    std::array<int, 4> count{};
+    result.lower_edge.fill(-std::numeric_limits<double>::infinity());
+    result.upper_edge.fill(std::numeric_limits<double>::infinity());
+    for (std::size_t k = warmup; k < symbols.size(); ++k) {
+        int level = symbols[k];
+        if (level != -3 && level != -1 && level != 1 && level != 3)
+            throw std::invalid_argument("read_levels takes PAM4 levels -3, -1, +1, +3");
+        int index = (level + 3) / 2;
+        double value = sample(wave, first_sample + k * symbol_time);
+        sum[index] += value;
+        ++count[index];
+        for (int eye = 0; eye < 3; ++eye) {
+            if (index <= eye)
+                result.lower_edge[eye] = std::max(result.lower_edge[eye], value);
+            else
+                result.upper_edge[eye] = std::min(result.upper_edge[eye], value);
+        }
+    }
+    for (int index = 0; index < 4; ++index) {
+        if (!count[index])
+            throw std::runtime_error("read_levels saw no symbol of level " + std::to_string(2 * index - 3));
+        result.mean[index] = sum[index] / count[index];
+    }
+    return result;
+}
 
 LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
                         double first, double last, std::size_t warmup, double step)

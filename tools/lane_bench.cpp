@@ -329,28 +329,11 @@ ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& 
     ChainEye result;
     result.centre = fit.centre;
     result.eye = lane::measure_eye(bus, sent, ui, fit.latency, warmup_symbols);
-    std::array<double, 4> sum{};
-    std::array<int, 4> count_level{};
-    result.lower_edge.fill(-1e9);
-    result.upper_edge.fill(1e9);
     const double phase = fit.latency + result.eye.common_phase;
-    for (std::size_t k = warmup_symbols; k < sent.size(); ++k) {
-        const int index = (sent[k] + 3) / 2;
-        const double value = lane::sample(bus, phase + k * ui);
-        sum[index] += value;
-        ++count_level[index];
-        for (int eye = 0; eye < 3; ++eye) {
-            if (index <= eye)
-                result.lower_edge[eye] = std::max(result.lower_edge[eye], value);
-            else
-                result.upper_edge[eye] = std::min(result.upper_edge[eye], value);
-        }
-    }
-    for (int index = 0; index < 4; ++index) {
-        if (!count_level[index])
-            throw std::runtime_error("chain run saw no symbol of level " + std::to_string(2 * index - 3));
-        result.level[index] = sum[index] / count_level[index];
-    }
+    const lane::LevelReadout readout = lane::read_levels(bus, sent, ui, phase, warmup_symbols);
+    result.level = readout.mean;
+    result.lower_edge = readout.lower_edge;
+    result.upper_edge = readout.upper_edge;
     result.centre = phase;
     return result;
 }

@@ -177,6 +177,18 @@ double phase_distance(const std::vector<double>& edges, double latency, double c
 double worst_phase_distance(const std::vector<std::vector<double>>& banks, double latency, double common_phase,
                             double symbol_time);
 
+// The four PAM4 levels read once a symbol at one instant: each level's mean,
+// and for each eye the highest sample below it and the lowest above it
+struct LevelReadout {
+    std::array<double, 4> mean{};
+    std::array<double, 3> lower_edge{};
+    std::array<double, 3> upper_edge{};
+};
+
+// Symbol k is read at first_sample + k * symbol_time, from symbol warmup on
+LevelReadout read_levels(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
+                         double first_sample, std::size_t warmup);
+
 LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
                         double first, double last, std::size_t warmup, double step = 1e-12);
 
