@@ -11,7 +11,8 @@ Cw_m1  m1     vss    {0.15f*wire}
 Cw_m2  m2     vss    {0.15f*wire}
 .ends rx_bias_source
 
-.subckt rx_bias iref vcm ibias_ctle ibias_vga1 ibias_vga2 ibias_vga3 ibias_gain ibias_bal ibias_thr vdd vss
+.subckt rx_bias iref vcm ibias_ctle ibias_vga1 ibias_vga2 ibias_vga3 ibias_gain ibias_bal ibias_thr
++ ibias_bufe ibias_bufo vdd vss
 
 * ============================================================================
 * Reference input and nMOS mirror
@@ -42,6 +43,8 @@ Xvga3  ibias_vga3 pg vdd vss  rx_bias_source
 Xgain  ibias_gain pg vdd vss  rx_bias_source
 Xbal   ibias_bal  pg vdd vss  rx_bias_source
 Xthr   ibias_thr  pg vdd vss  rx_bias_source
+Xbufe  ibias_bufe pg vdd vss  rx_bias_source
+Xbufo  ibias_bufo pg vdd vss  rx_bias_source
 Xcm    vcm        pg vdd vss  rx_bias_source
 
 * ============================================================================

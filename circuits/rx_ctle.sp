@@ -16,8 +16,8 @@ Nn     out    in     vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.
 
 * The balancing loop sinks 100 uA a side into these nets, so the pair's
 * 900 uA and that current together drop 0.18 V.
-Rloadp vdd    outp   {180*rfactor}
-Rloadn vdd    outn   {180*rfactor}
+Rloadp vdd    outp   {180*rfactor}  $ 1 mA for 0.18 V
+Rloadn vdd    outn   {180*rfactor}  $ 1 mA for 0.18 V
 
 * ============================================================================
 * Signal pair with RC degeneration
@@ -25,8 +25,12 @@ Rloadn vdd    outn   {180*rfactor}
 
 N1     outp   inn    srcp   vss  nmos_slvt  l=20n nfin=160 asej=147.2e-15 adej=147.2e-15 psej=10.88u pdej=10.88u  $ gm/Id near 12 at 5.6 uA a fin
 N2     outn   inp    srcn   vss  nmos_slvt  l=20n nfin=160 asej=147.2e-15 adej=147.2e-15 psej=10.88u pdej=10.88u  $ gm/Id near 12 at 5.6 uA a fin
-Rdeg   srcp   srcn   {440*rfactor}
-Cdeg   srcp   srcn   {300f*cfactor}
+
+* Cdeg puts the zero near 3.3 GHz, about 5.7 dB at 8 GHz into VGA1. A larger
+* Cdeg over-equalises the 20 mm trace: at 300 fF (zero at 1.2 GHz, 8.7 dB) the
+* second post-cursor at the slicer bus is -18 % of the main cursor.
+Rdeg   srcp   srcn   {440*rfactor}   $ -4 dB at low frequency
+Cdeg   srcp   srcn   {110f*cfactor}  $ zero near 3.3 GHz
 
 * Gate-drain neutralisation
 * Each input also drives the opposite output through an off device of half
@@ -59,7 +63,7 @@ N12    td     vbd    vss    vss  nmos_slvt  l=20n nfin=360 asej=331.2e-15 adej=3
 N13    ibias  vcm    rs     vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ replica of the pair density
 N14    rs     ibias  bm     vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 10 uA tail replica
 N21    bm     ibias  vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 10 uA tail replica
-Cbias  ibias  vss    {1p*cfactor}
+Cbias  ibias  vss    {1p*cfactor}  $ quiet tail bias
 
 Xinv   short  shortb vdd vss  rx_ctle_inverter
 

@@ -20,7 +20,7 @@
 * Bias and termination
 * ============================================================================
 
-Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr vdd vss  rx_bias
+Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vdd vss  rx_bias
 Xterm   padp padn vcm acp acn vdd vss                                            rx_term
 
 * ============================================================================
@@ -38,7 +38,7 @@ Xbal    busp busn fast preset c1p c1n ib_bal vdd vss  rx_balance
 * Thresholds and slicers
 * ============================================================================
 
-Xladder thr_hi thr_lo ib_thr vdd vss  rx_thr_ladder
+Xladder thr_hi thr_mid thr_lo ib_thr vdd vss  rx_thr_ladder
 Xdac_e0  thr0_7 thr0_6 thr0_5 thr0_4 thr0_3 thr0_2 thr0_1 thr0_0 thr_hi thr_lo refp_e0 refn_e0 vdd vss  rx_thr_dac
 Xdac_e1  thr1_7 thr1_6 thr1_5 thr1_4 thr1_3 thr1_2 thr1_1 thr1_0 thr_hi thr_lo refp_e1 refn_e1 vdd vss  rx_thr_dac
 Xdac_e2  thr2_7 thr2_6 thr2_5 thr2_4 thr2_3 thr2_2 thr2_1 thr2_0 thr_hi thr_lo refp_e2 refn_e2 vdd vss  rx_thr_dac
@@ -47,13 +47,24 @@ Xdac_o1  thr4_7 thr4_6 thr4_5 thr4_4 thr4_3 thr4_2 thr4_1 thr4_0 thr_hi thr_lo r
 Xdac_o2  thr5_7 thr5_6 thr5_5 thr5_4 thr5_3 thr5_2 thr5_1 thr5_0 thr_hi thr_lo refp_o2 refn_o2 vdd vss  rx_thr_dac
 Xdac_err thr6_7 thr6_6 thr6_5 thr6_4 thr6_3 thr6_2 thr6_1 thr6_0 thr_hi thr_lo refp_err refn_err vdd vss  rx_thr_dac
 
-Xsl_e0   busp busn refp_e0 refn_e0 ck  d_e0 db_e0 vdd vss  rx_slicer
-Xsl_e1   busp busn refp_e1 refn_e1 ck  d_e1 db_e1 vdd vss  rx_slicer
-Xsl_e2   busp busn refp_e2 refn_e2 ck  d_e2 db_e2 vdd vss  rx_slicer
-Xsl_o0   busp busn refp_o0 refn_o0 ckb d_o0 db_o0 vdd vss  rx_slicer
-Xsl_o1   busp busn refp_o1 refn_o1 ckb d_o1 db_o1 vdd vss  rx_slicer
-Xsl_o2   busp busn refp_o2 refn_o2 ckb d_o2 db_o2 vdd vss  rx_slicer
-Xsl_err  busp busn refp_err refn_err ck  d_err db_err vdd vss  rx_slicer
+* ============================================================================
+* Bank buffers
+* ============================================================================
+
+* Each bank has its own buffer, so one bank's clock edges never land on the
+* other bank's input. The odd bank carries a clocked dummy slicer in place of
+* the error slicer, so both buffers see the same load and kickback.
+Xbuf_e   busp busn bep ben ib_bufe vdd vss  rx_slicer_buf
+Xbuf_o   busp busn bop bon ib_bufo vdd vss  rx_slicer_buf
+
+Xsl_e0   bep ben refp_e0 refn_e0 ck  d_e0 db_e0 vdd vss  rx_slicer
+Xsl_e1   bep ben refp_e1 refn_e1 ck  d_e1 db_e1 vdd vss  rx_slicer
+Xsl_e2   bep ben refp_e2 refn_e2 ck  d_e2 db_e2 vdd vss  rx_slicer
+Xsl_err  bep ben refp_err refn_err ck  d_err db_err vdd vss  rx_slicer
+Xsl_o0   bop bon refp_o0 refn_o0 ckb d_o0 db_o0 vdd vss  rx_slicer
+Xsl_o1   bop bon refp_o1 refn_o1 ckb d_o1 db_o1 vdd vss  rx_slicer
+Xsl_o2   bop bon refp_o2 refn_o2 ckb d_o2 db_o2 vdd vss  rx_slicer
+Xsl_dum  bop bon thr_mid thr_mid ckb d_dum db_dum vdd vss  rx_slicer
 
 * ============================================================================
 * Clocks and demultiplexers
@@ -89,6 +100,13 @@ Cw_v2p      v2p      vss  {1f*wire}
 Cw_v2n      v2n      vss  {1f*wire}
 Cw_busp     busp     vss  {1f*wire}
 Cw_busn     busn     vss  {1f*wire}
+Cw_bep      bep      vss  {1f*wire}
+Cw_ben      ben      vss  {1f*wire}
+Cw_bop      bop      vss  {1f*wire}
+Cw_bon      bon      vss  {1f*wire}
+Cw_ib_bufe  ib_bufe  vss  {1f*wire}
+Cw_ib_bufo  ib_bufo  vss  {1f*wire}
+Cw_d_dum    d_dum    vss  {1f*wire}
 Cw_vgain    vgain    vss  {1f*wire}
 Cw_ib_ctle  ib_ctle  vss  {1f*wire}
 Cw_ib_vga1  ib_vga1  vss  {1f*wire}
@@ -99,6 +117,7 @@ Cw_ib_bal   ib_bal   vss  {1f*wire}
 Cw_ib_thr   ib_thr   vss  {1f*wire}
 Cw_thr_hi   thr_hi   vss  {1f*wire}
 Cw_thr_lo   thr_lo   vss  {1f*wire}
+Cw_thr_mid  thr_mid  vss  {1f*wire}
 Cw_ck       ck       vss  {1f*wire}
 Cw_ckb      ckb      vss  {1f*wire}
 Cw_ck4      ck4      vss  {1f*wire}

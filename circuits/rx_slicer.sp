@@ -9,29 +9,47 @@
 * ============================================================================
 
 * clocked tail
-Ntail   tail  clk   vss   vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ integration current, scaled with the pairs
+Ntail   tail  clk   vss   vss  nmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ same density as the pairs, half the clock load
 
 * signal pair
-Ninp    midn  inp   tail  vss  nmos_slvt  l=20n nfin=64  asej=5.888e-14 adej=5.888e-14 psej=4352n pdej=4352n  $ 3.1 mV sigma a device, four set most of the offset
-Ninn    midp  inn   tail  vss  nmos_slvt  l=20n nfin=64  asej=5.888e-14 adej=5.888e-14 psej=4352n pdej=4352n  $ 3.1 mV sigma a device, four set most of the offset
+Ninp    midn  inp   tail  vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ kickback before offset, 4.4 mV sigma a device that the DAC trims
+Ninn    midp  inn   tail  vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ kickback before offset, 4.4 mV sigma a device that the DAC trims
+
+* kickback neutralisers
+* Each input also faces the opposite inner node through a device of the
+* pair's size, so the inner nodes' split during regeneration kicks both
+* inputs alike and the bus sees no differential kick from a decision.
+Nnup    midp  inp   midp  vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ equal to the pair's gate-drain coupling
+Nnun    midn  inn   midn  vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ equal to the pair's gate-drain coupling
+
+* common-mode kick compensation
+* The falling tail and inner nodes pull every input down at the clock edge.
+* On the bus, shared by four slicers behind 450 ohm, that kick is tens of
+* millivolts, while the DAC outputs sit on 150 fF. The pair's weight against
+* the threshold pair then follows the kick, so the clock lifts each input
+* back through a device whose overlap charge tracks the pairs'.
+Nkip    inp   clk   inp   vss  nmos_slvt  l=20n nfin=24  asej=2.208e-14 adej=2.208e-14 psej=1632n pdej=1632n  $ threshold gain 1.0 at tt on the bank buffer
+Nkin    inn   clk   inn   vss  nmos_slvt  l=20n nfin=24  asej=2.208e-14 adej=2.208e-14 psej=1632n pdej=1632n  $ threshold gain 1.0 at tt on the bank buffer
+Nkrp    refp  clk   refp  vss  nmos_slvt  l=20n nfin=24  asej=2.208e-14 adej=2.208e-14 psej=1632n pdej=1632n  $ same charge on the threshold side
+Nkrn    refn  clk   refn  vss  nmos_slvt  l=20n nfin=24  asej=2.208e-14 adej=2.208e-14 psej=1632n pdej=1632n  $ same charge on the threshold side
 
 * threshold pair
 * Its drains are crossed against the signal pair, so q is high when
 * inp - inn exceeds refp - refn.
-Nrefp   midp  refp  tail  vss  nmos_slvt  l=20n nfin=64  asej=5.888e-14 adej=5.888e-14 psej=4352n pdej=4352n  $ equal to the signal pair for unity threshold gain
-Nrefn   midn  refn  tail  vss  nmos_slvt  l=20n nfin=64  asej=5.888e-14 adej=5.888e-14 psej=4352n pdej=4352n  $ equal to the signal pair for unity threshold gain
+Nrefp   midp  refp  tail  vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ equal to the signal pair for unity threshold gain
+Nrefn   midn  refn  tail  vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ equal to the signal pair for unity threshold gain
 
 * cross-coupled latch
-Nlatp   outp  outn  midp  vss  nmos_lvt   l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ lvt and 32 fins hold its offset share near 4 mV
-Nlatn   outn  outp  midn  vss  nmos_lvt   l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ lvt and 32 fins hold its offset share near 4 mV
+Nlatp   outp  outn  midp  vss  nmos_lvt   l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ scaled with the pairs, keeps its offset share near 6 mV
+Nlatn   outn  outp  midn  vss  nmos_lvt   l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ scaled with the pairs, keeps its offset share near 6 mV
 Nldp    outp  outn  vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ restores the high side, small offset share
 Nldn    outn  outp  vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ restores the high side, small offset share
 
 * precharge
-Nprp    outp  clk   vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ resets output within the low phase at ss
-Nprn    outn  clk   vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ resets output within the low phase at ss
-Npmp    midp  clk   vdd   vdd  pmos_slvt  l=20n nfin=12  asej=1.104e-14 adej=1.104e-14 psej=816n pdej=816n  $ resets inner node within the low phase at ss
-Npmn    midn  clk   vdd   vdd  pmos_slvt  l=20n nfin=12  asej=1.104e-14 adej=1.104e-14 psej=816n pdej=816n  $ resets inner node within the low phase at ss
+Nprp    outp  clk   vdd   vdd  pmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ resets the output in the low phase, scaled with the pairs
+Nprn    outn  clk   vdd   vdd  pmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ resets the output in the low phase, scaled with the pairs
+Npmp    midp  clk   vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ inner node to within 20 mV of vdd at ss, about 2 mV of memory
+Npmn    midn  clk   vdd   vdd  pmos_slvt  l=20n nfin=6   asej=5.52e-15 adej=5.52e-15 psej=408n pdej=408n  $ inner node to within 20 mV of vdd at ss, about 2 mV of memory
 
 * ============================================================================
 * SR latch

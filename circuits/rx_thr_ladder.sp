@@ -2,7 +2,7 @@
 * rx_thr_ladder.sp  --  shared threshold reference hung from vdd
 * ----------------------------------------------------------------------------
 
-.subckt rx_thr_ladder thr_hi thr_lo ibias vdd vss
+.subckt rx_thr_ladder thr_hi thr_mid thr_lo ibias vdd vss
 
 * ============================================================================
 * Bias mirror
@@ -20,10 +20,14 @@ Nsnkb   smid   ibias  vss    vss  nmos_slvt  l=20n nfin=20  asej=1.84e-14 adej=1
 * Ladder
 * ============================================================================
 
+* thr_mid is the common mode of a DAC at code 128. It sets the odd bank's
+* dummy slicer, whose kickback then lands on no threshold DAC.
+
 * Every DAC draws up to 0.5 uA from thr_hi into thr_lo, which narrows the
 * span by 1.3 mV a DAC. The 100 uA ladder keeps that near 0.5 %.
 Rtop    vdd     thr_hi  {515*rfactor}
-Rmid    thr_hi  thr_lo  {2580*rfactor}
+Rmidh   thr_hi  thr_mid {1290*rfactor}
+Rmidl   thr_mid thr_lo  {1290*rfactor}
 
 * local wire loads
 Cw_dmid dmid    vss     {0.15f*wire}
