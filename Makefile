@@ -10,10 +10,11 @@ CORNER   ?= tt
 
 include tools/tools.mk
 
-BINARIES := build/bin/lane_bench build/bin/pulse_fft build/bin/test_pulse_fft $(TEST_TOOLS)
+BINARIES := build/bin/lane_bench build/bin/pulse_fft build/bin/kickback build/bin/test_pulse_fft build/bin/test_kickback $(TEST_TOOLS)
 
 .PHONY: all test check lane signoff pending lane-behavioural review plots clean \
-        vga levels channel clocks slicer balance-settle chain-ac short-isolation short-release
+        vga levels channel clocks slicer ctle kickback banks \
+        balance-settle chain-ac short-isolation short-release node-shunt
 
 all: $(BINARIES)
 
@@ -25,7 +26,15 @@ build/bin/lane_bench: tools/lane_bench.cpp tools/lanelib.hpp $(LANELIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< $(LANELIB) -o $@
 
+build/bin/kickback: tools/kickback.cpp tools/lanelib.hpp $(LANELIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< $(LANELIB) -o $@
+
 build/bin/pulse_fft: tools/pulse_fft.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< -o $@
+
+build/bin/test_kickback: tests/test_kickback.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< -o $@
 
@@ -40,6 +49,7 @@ build/bin/test_pulse_fft: tests/test_pulse_fft.cpp
 test: all
 	$(TEST_TOOLS) tests/cases/tools
 	build/bin/test_pulse_fft build/bin/pulse_fft tests/cases/pulse_fft build/test/pulse_fft
+	build/bin/test_kickback build/bin/kickback build/test/kickback
 
 check: test signoff pending
 
@@ -57,21 +67,24 @@ pending:
 lane: all
 	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
 
-vga levels channel clocks slicer: all
+vga levels channel clocks slicer ctle kickback banks: all
 	$(SIGNOFF) sim signoff/lane.toml $@ --corner $(CORNER)
 
-balance-settle chain-ac short-isolation short-release: all
+balance-settle chain-ac short-isolation short-release node-shunt: all
 	$(SIGNOFF) sim signoff/lane.toml $(subst -,_,$@) --corner $(CORNER)
 
 # Eye plots from the last lane run at CORNER, committed under doc/plots
 plots:
 	gnuplot -e "folder='build/signoff/lane.sim.lane/spec/lane/$(CORNER)'; run='lane, $(CORNER)'; stem='doc/plots/lane_$(CORNER)'" bench/eye.gp
 
-# Design review runs: finding 4 at ss, 5 and 6 at ss and ff, 7 in the lane bench
+# Design review runs: finding 4 at ss, 5 and 6 at ss and ff, 7 in the lane
+# bench, 15 at every corner, 16 and 17 at ss
 review: all
 	$(SIGNOFF) sim signoff/lane.toml balance_settle --corner ss
 	$(SIGNOFF) sim signoff/lane.toml chain_ac short_isolation --corner ss,ff
 	$(SIGNOFF) sim signoff/lane.toml short_release --corner tt
+	$(SIGNOFF) sim signoff/lane.toml ctle --corner tt,ss,ff
+	$(SIGNOFF) sim signoff/lane.toml slicer node_shunt --corner ss
 
 # The lane flow on the behavioural stand-ins of tests/behavioural at tt, with
 # the blocks named in SWAP taken from circuits/ (the record of each swap)

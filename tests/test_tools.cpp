@@ -4,6 +4,7 @@
 
 #include "../tools/lanelib.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <functional>
@@ -412,7 +413,15 @@ int main(int argc, char** argv)
         for (int e = 0; e < 3; ++e)
             ok = ok && near(eye.height[e], 0.070, 1e-6) && near(eye.best_height[e], 0.070, 1e-6) &&
                  near(eye.width[e], (52.75 - 9.0) / 62.5, 1e-4) && near(eye.centre[e], 30.875e-12, 1e-16);
-        return ok && eye.phases.size() == 63 && eye.symbols_used > 300;
+        return ok && eye.phases.size() == 63 && eye.symbols_used > 300 && near(eye.centre_phase, 30.875e-12, 1e-16);
+    });
+
+    // A bus that arrives 10 ps later moves the eye centre by 10 ps, while the
+    // phase grid keeps its 1 ps step
+    run("eye_centre_phase_follows_delay", [&] {
+        BusShape shape;
+        auto eye = measure_eye(synthetic_bus(symbols, shape), symbols, T, shape.start - 10e-12, warmup);
+        return near(eye.centre_phase, 40.875e-12, 1e-16) && near(eye.common_phase, 40e-12, 1e-15);
     });
 
     run("eye_upper_smaller", [&] {
@@ -464,7 +473,7 @@ int main(int argc, char** argv)
     run("eye_inverted_waveform_closed", [&] {
         BusShape shape;
         auto eye = measure_eye(scaled(synthetic_bus(symbols, shape), -1), symbols, T, shape.start, warmup);
-        return near(eye.height_min, -0.030, 1e-6) && eye.width_min == 0;
+        return near(eye.height_min, -0.030, 1e-6) && eye.width_min == 0 && eye.centre_phase == eye.common_phase;
     });
 
     // One symbol late, only the 5 mV postcursor is left to open the eye (2 B)
@@ -479,7 +488,8 @@ int main(int argc, char** argv)
         BusShape shape;
         auto eye = measure_eye(synthetic_bus(symbols, shape), symbols, T, shape.start + 25e-12, warmup);
         return near(eye.common_phase, 5e-12, 1e-15) && near(eye.height_min, 0.070, 1e-6) &&
-               near(eye.width_min, 0.7, 1e-4) && near(eye.centre[1], 5.875e-12, 1e-16);
+               near(eye.width_min, 0.7, 1e-4) && near(eye.centre[1], 5.875e-12, 1e-16) &&
+               near(eye.centre_phase, 5.875e-12, 1e-16);
     });
 
     run("eye_bad_input_rejected", [&] {
@@ -495,6 +505,26 @@ int main(int argc, char** argv)
                throws([&] { measure_eye(wave, bad_level, T, shape.start, warmup); }) &&
                throws([&] { measure_eye(wave, symbols, T, shape.start, symbols.size()); });
     });
+
+    // The bus carries inverted levels on one bank's symbols and no ISI, so the
+    // other bank alone opens to 2 A at 30 ps and the inverted bank never opens.
+    auto bank_eyes = [&](Bank good) {
+        BusShape shape;
+        shape.isi = 0;
+        std::vector<int> drawn = symbols;
+        for (std::size_t k = (good == Bank::even ? 1 : 0); k < drawn.size(); k += 2)
+            drawn[k] = -drawn[k];
+        auto wave   = synthetic_bus(drawn, shape);
+        Bank bad    = good == Bank::even ? Bank::odd : Bank::even;
+        auto open   = measure_eye(wave, symbols, T, shape.start, warmup, 1e-12, good);
+        auto closed = measure_eye(wave, symbols, T, shape.start, warmup, 1e-12, bad);
+        auto both   = measure_eye(wave, symbols, T, shape.start, warmup);
+        return near(open.height_min, 2 * shape.amplitude, 1e-6) && near(open.common_phase, 30e-12, 1e-15) &&
+               closed.height_min < 1e-9 && both.height_min < 1e-9 && closed.width_min == 0 &&
+               open.symbols_used + closed.symbols_used == both.symbols_used;
+    };
+    run("eye_even_bank_alone", [&] { return bank_eyes(Bank::even); });
+    run("eye_odd_bank_alone", [&] { return bank_eyes(Bank::odd); });
 
     run("latency_search_finds_peak", [&] {
         BusShape shape;
@@ -630,6 +660,27 @@ int main(int argc, char** argv)
                throws([&] { read_levels(wave, symbols, T, 0.5 * T, 4); });
     });
 
+    // Even symbols read 10 mV high and odd ones 10 mV low
+    run("read_levels_by_bank", [&] {
+        std::vector<int> symbols{-3, -3, -1, -1, 1, 1, 3, 3, -3, 3};
+        Waveform wave;
+        for (std::size_t k = 0; k < symbols.size(); ++k) {
+            double value = 0.05 * symbols[k] + (k % 2 ? -0.010 : 0.010);
+            wave.time.push_back(k * T);
+            wave.value.push_back(value);
+            wave.time.push_back(k * T + 0.5 * T);
+            wave.value.push_back(value);
+        }
+        auto even = read_levels(wave, symbols, T, 0.25 * T, 0, Bank::even);
+        auto odd  = read_levels(wave, symbols, T, 0.25 * T, 0, Bank::odd);
+        auto both = read_levels(wave, symbols, T, 0.25 * T, 0);
+        std::vector<int> odd_without_top{-3, -3, -1, -1, 1, 1, 3, 1};
+        return near(even.mean[0], -0.140, 1e-12) && near(even.mean[3], 0.160, 1e-12) &&
+               near(odd.mean[0], -0.160, 1e-12) && near(odd.mean[3], 0.140, 1e-12) &&
+               near(both.mean[1], -0.050, 1e-12) &&
+               throws([&] { read_levels(wave, odd_without_top, T, 0.25 * T, 0, Bank::odd); });
+    });
+
     // Edges, words and sampling phase
     run("rising_crossings_known_times", [] {
         Waveform wave{{0, 1e-9, 2e-9, 3e-9, 4e-9}, {0, 1, 0, 1, 0}};
@@ -674,13 +725,74 @@ int main(int argc, char** argv)
                near(phase_distance(early, latency, centre, T), -0.2, 1e-9);
     });
 
-    run("worst_phase_distance_both_orders", [&] {
-        const double latency = 0, centre = 20e-12;
-        std::vector<double> small{centre + 0.1 * T}, large{centre - 0.3 * T + T};
-        return near(worst_phase_distance({small, large}, latency, centre, T), 0.3, 1e-9) &&
-               near(worst_phase_distance({large, small}, latency, centre, T), 0.3, 1e-9) &&
-               throws([&] { worst_phase_distance({small, {}}, latency, centre, T); }) &&
-               throws([&] { worst_phase_distance({}, latency, centre, T); });
+    // Kickback: a 3 mV bump 2 ps after each edge and a -4 mV one 8 ps after
+    run("disturbance_aperture_and_sign", [] {
+        Waveform wave;
+        for (int k = 0; k <= 4000; ++k) {
+            double t = k * 0.25e-12, v = 0.010;
+            for (double edge : {200e-12, 325e-12}) {
+                v += 0.003 * std::max(0.0, 1 - std::fabs(t - edge - 2e-12) / 1e-12);
+                v -= 0.004 * std::max(0.0, 1 - std::fabs(t - edge - 8e-12) / 1e-12);
+            }
+            wave.time.push_back(t);
+            wave.value.push_back(v);
+        }
+        auto narrow = disturbance_at_edges(wave, 0.010, {200e-12, 325e-12}, 5e-12);
+        auto wide = disturbance_at_edges(wave, 0.010, {200e-12, 325e-12}, 10e-12);
+        auto none = disturbance_at_edges(wave, 0.010, {200e-12}, 0);
+        return near(narrow.worst, 0.003, 1e-9) && near(narrow.time, 202e-12, 1e-15) && narrow.edges == 2 &&
+               near(wide.worst, -0.004, 1e-9) && near(none.worst, 0, 1e-12);
+    });
+
+    run("disturbance_worst_edge_either_order", [] {
+        Waveform wave{{0, 99e-12, 100e-12, 101e-12, 199e-12, 200e-12, 201e-12, 300e-12},
+                      {0, 0, 0.002, 0, 0, -0.005, 0, 0}};
+        auto forward = disturbance_at_edges(wave, 0, {100e-12, 200e-12}, 0);
+        auto backward = disturbance_at_edges(wave, 0, {200e-12, 100e-12}, 0);
+        return near(forward.worst, -0.005, 1e-12) && near(backward.worst, -0.005, 1e-12) &&
+               near(backward.time, 200e-12, 1e-18);
+    });
+
+    run("disturbance_bad_input_rejected", [] {
+        Waveform wave{{0, 1e-9}, {0, 0}};
+        return throws([&] { disturbance_at_edges(wave, 0, {}, 5e-12); }) &&
+               throws([&] { disturbance_at_edges(wave, 0, {0.999e-9}, 5e-12); }) &&
+               throws([&] { disturbance_at_edges(Waveform{}, 0, {0.5e-9}, 5e-12); }) &&
+               throws([&] { disturbance_at_edges(wave, std::nan(""), {0.5e-9}, 5e-12); }) &&
+               throws([&] { disturbance_at_edges(wave, 0, {0.5e-9}, -1e-12); });
+    });
+
+    // Main cursor: baseline -50 mV, a pulse of 120 mV peaking at 1 ns, read
+    // at edges 125 ps apart with one edge 10 ps after the peak
+    run("main_cursor_known_answer", [] {
+        Waveform wave;
+        for (int k = 0; k <= 2000; ++k) {
+            double t = k * 1e-12;
+            wave.time.push_back(t);
+            wave.value.push_back(-0.050 + 0.120 * std::max(0.0, 1 - std::fabs(t - 1e-9) / 50e-12));
+        }
+        std::vector<double> edges;
+        for (double edge = 135e-12; edge < 2e-9; edge += 125e-12)
+            edges.push_back(edge);
+        auto cursor = main_cursor(wave, edges, 0.9e-9, 1.1e-9, 0.1e-9, 0.8e-9);
+        auto inverted = main_cursor(scaled(wave, -1), edges, 0.9e-9, 1.1e-9, 0.1e-9, 0.8e-9);
+        return near(cursor.height, 0.120 * 0.8, 1e-9) && near(cursor.baseline, -0.050, 1e-12) &&
+               near(cursor.time, 1.01e-9, 1e-18) && near(inverted.height, -0.120 * 0.8, 1e-9);
+    });
+
+    run("main_cursor_bad_input_rejected", [] {
+        Waveform wave{{0, 2e-9}, {0, 0}};
+        return throws([&] { main_cursor(wave, {0.5e-9}, 0.9e-9, 1.1e-9, 0.1e-9, 0.8e-9); }) &&
+               throws([&] { main_cursor(wave, {1e-9}, 0.9e-9, 1.1e-9, 0.1e-9, 0.8e-9); }) &&
+               throws([&] { main_cursor(wave, {0.5e-9, 1e-9}, 1.1e-9, 0.9e-9, 0.1e-9, 0.8e-9); });
+    });
+
+    run("cursor_mismatch_known_and_order", [] {
+        return near(cursor_mismatch_pct(0.100, 0.101), 1.0, 1e-9) &&
+               near(cursor_mismatch_pct(0.100, 0.095), 5.0, 1e-9) &&
+               near(cursor_mismatch_pct(0.101, 0.100), 100.0 / 101.0, 1e-9) &&
+               near(cursor_mismatch_pct(0.100, 0.200), 100.0, 1e-9) && throws([] { cursor_mismatch_pct(0, 0.1); }) &&
+               throws([] { cursor_mismatch_pct(0.1, -0.1); }) && throws([] { cursor_mismatch_pct(0.1, std::nan("")); });
     });
 
     std::cout << passed << " passed, " << failed << " failed\n";

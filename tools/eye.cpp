@@ -28,6 +28,15 @@ void check_inputs(const Waveform& wave, const std::vector<int>& symbols, double 
         level_bits(level);
 }
 
+bool in_bank(std::size_t symbol, Bank bank)
+{
+    switch (bank) {
+    case Bank::even: return symbol % 2 == 0;
+    case Bank::odd:  return symbol % 2 == 1;
+    default:         return true;
+    }
+}
+
 }  // namespace
 
 // ============================================================================
@@ -35,7 +44,7 @@ void check_inputs(const Waveform& wave, const std::vector<int>& symbols, double 
 // ============================================================================
 
 EyeResult measure_eye(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
-                      double latency, std::size_t warmup, double phase_step)
+                      double latency, std::size_t warmup, double phase_step, Bank bank)
 {
     check_inputs(wave, symbols, symbol_time, phase_step);
     if (!std::isfinite(latency))
@@ -54,6 +63,8 @@ EyeResult measure_eye(const Waveform& wave, const std::vector<int>& symbols, dou
 
     EyeResult result;
     for (std::size_t k = warmup; k < symbols.size(); ++k) {
+        if (!in_bank(k, bank))
+            continue;
         double start = latency + k * symbol_time;
         if (start + phase_of(0) < wave.time.front() || start + phase_of(grid - 1) > wave.time.back())
             continue;
@@ -104,6 +115,27 @@ EyeResult measure_eye(const Waveform& wave, const std::vector<int>& symbols, dou
     }
     result.height_min = std::min({result.height[0], result.height[1], result.height[2]});
 
+    // Centre of the phases around the common phase where every eye is open.
+    // On a flat-topped eye the common phase can sit anywhere on the top, so
+    // the sampling edge is placed on this centre instead.
+    auto smallest = [&](int j) { return std::min({opening[j][0], opening[j][1], opening[j][2]}); };
+    result.centre_phase = result.common_phase;
+    if (smallest(common) > 0) {
+        int right = common;
+        while (right + 1 < grid && smallest(right + 1) > 0)
+            ++right;
+        double right_edge = phase_of(right);
+        if (right + 1 < grid)
+            right_edge += phase_step * smallest(right) / (smallest(right) - smallest(right + 1));
+        int left = common;
+        while (left > 0 && smallest(left - 1) > 0)
+            --left;
+        double left_edge = phase_of(left);
+        if (left > 0)
+            left_edge -= phase_step * smallest(left) / (smallest(left) - smallest(left - 1));
+        result.centre_phase = 0.5 * (left_edge + right_edge);
+    }
+
     // Width between interpolated zero crossings
     for (int e = 0; e < eye_count; ++e) {
         int b = own[e];
@@ -144,7 +176,7 @@ EyeResult measure_eye(const Waveform& wave, const std::vector<int>& symbols, dou
 // ============================================================================
 
 LevelReadout read_levels(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
-                         double first_sample, std::size_t warmup)
+                         double first_sample, std::size_t warmup, Bank bank)
 {
     if (!(symbol_time > 0) || symbols.size() <= warmup)
         throw std::invalid_argument("read_levels needs a positive symbol time and symbols past the warm-up");
@@ -154,6 +186,8 @@ LevelReadout read_levels(const Waveform& wave, const std::vector<int>& symbols, 
     result.lower_edge.fill(-std::numeric_limits<double>::infinity());
     result.upper_edge.fill(std::numeric_limits<double>::infinity());
     for (std::size_t k = warmup; k < symbols.size(); ++k) {
+        if (!in_bank(k, bank))
+            continue;
         int level = symbols[k];
         if (level != -3 && level != -1 && level != 1 && level != 3)
             throw std::invalid_argument("read_levels takes PAM4 levels -3, -1, +1, +3");
@@ -230,7 +264,7 @@ LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, d
     return best;
 }
 
-double phase_distance(const std::vector<double>& edges, double latency, double common_phase, double symbol_time)
+double phase_distance(const std::vector<double>& edges, double latency, double eye_phase, double symbol_time)
 {
     if (edges.empty())
         throw std::invalid_argument("phase_distance needs at least one sampling edge");
@@ -238,22 +272,11 @@ double phase_distance(const std::vector<double>& edges, double latency, double c
         throw std::invalid_argument("phase_distance needs a positive symbol time");
     double sum = 0;
     for (double edge : edges) {
-        double distance = edge - latency - common_phase;
+        double distance = edge - latency - eye_phase;
         distance -= symbol_time * std::round(distance / symbol_time);
         sum += distance;
     }
     return sum / edges.size() / symbol_time;
-}
-
-double worst_phase_distance(const std::vector<std::vector<double>>& banks, double latency, double common_phase,
-                            double symbol_time)
-{
-    if (banks.empty())
-        throw std::invalid_argument("worst_phase_distance needs at least one bank");
-    double worst = 0;
-    for (const auto& edges : banks)
-        worst = std::max(worst, std::fabs(phase_distance(edges, latency, common_phase, symbol_time)));
-    return worst;
 }
 
 }  // namespace lane

@@ -13,6 +13,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -145,15 +146,53 @@ std::string deck_head(const Corner& corner, const std::string& title) {
         << ".include '" << corner.root << "/circuits/rx_lane.sp'\n"
         << ".include '" << corner.root << "/bench/trace.sp'\n"
         << ".include '" << corner.root << "/bench/driver.sp'\n\n"
-        << "* The TSPC flops' dynamic nodes have no DC path of their own, so the whole\n"
-        << "* lane has no operating point without a 100 Mohm shunt on every node (7 nA\n"
-        << "* at most, a 20 ns time constant on a flop node). 1 Gohm was not enough at ss.\n"
-        << ".option rshunt=1e8\n\n"
         << "Vdd     vsupply 0  {vdd}\n"
         << "Vbench  vbench  0  {vdd}\n"
         << "Vlo     lo      0  0\n"
         << "Iref    vbench  iref  {10u/rfactor}\n";
     return out.str();
+}
+
+// The TSPC flops of rx_clk and rx_demux have no DC path on their dynamic
+// nodes, so a deck that holds them has no operating point of its own. A first
+// operating point with a 1 Mohm shunt on every node gives the flops' state,
+// which the deck then holds with .ic while it finds the analog part's own
+// operating point without the shunt. A 100 Mohm shunt left in the decks moved
+// the chain offset by 4 mV at ss through the balancing loop's nanoampere
+// branches, and at 100 Mohm this first operating point failed at tt on some
+// codes. Only the flop nodes are kept from it.
+std::string digital_state(const Corner& corner, const std::string& name, const std::string& circuit) {
+    const std::string state = name + "_state.txt";
+    run_ngspice(corner, name + "_state",
+                circuit + ".option rshunt=1e6\n.control\nop\nset width=1000\nprint all > " + state +
+                    "\necho LANE_DONE\n.endc\n.end\n");
+    std::ifstream in(corner.folder + "/" + state);
+    if (!in)
+        throw std::runtime_error("the operating point of " + name + " wrote no " + state);
+    const std::regex flop_node(R"(^(xlane\.)?(xclk|xdm_[a-z0-9]+)\.[a-z0-9_.]+$|^rx[0-9]+$)");
+    std::ostringstream out;
+    std::string line;
+    std::size_t held = 0;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string node, equals, value;
+        if (!(fields >> node >> equals >> value) || equals != "=")
+            continue;
+        if (!std::regex_match(node, flop_node))
+            continue;
+        std::stod(value);
+        out << ".ic v(" << node << ")=" << value << "\n";
+        ++held;
+    }
+    if (held == 0)
+        throw std::runtime_error("the operating point of " + name + " holds no flop node");
+    return out.str();
+}
+
+// Circuit, the flops' state, analysis
+std::string settled_deck(const Corner& corner, const std::string& name, const std::string& circuit,
+                         const std::string& analysis) {
+    return circuit + digital_state(corner, name, circuit) + analysis + ".end\n";
 }
 
 // Code bits as the nets vbench and lo, MSB first
@@ -217,18 +256,19 @@ std::string lane_instance(const Settings& settings) {
 // ============================================================================
 
 // The analog part of rx_lane with its own instance and net names: the gain
-// chain, ladder and DACs at the given threshold codes, and the seven slicers
-// clocked through rx_clk from a bench clock crossing at clock_crossing, so that
-// their kickback is on the bus. Gain bits are sources so that one run can step
-// the code.
-std::string chain_deck(const Corner& corner, const Settings& settings, const std::string& driver, const std::string& analysis,
-                       double clock_crossing) {
+// chain, bank buffers, ladder and DACs at the given threshold codes, and the
+// eight slicers clocked through rx_clk from a bench clock crossing at
+// clock_crossing, so that their kickback is on the buffers. Unclocked, the
+// slicers rest in precharge and rx_clk is left out. Gain bits are sources so
+// that one run can step the code.
+std::string chain_circuit(const Corner& corner, const Settings& settings, const std::string& driver, bool clocked,
+                          double clock_crossing) {
     write_driver(corner, driver);
     std::ostringstream out;
     out << deck_head(corner, "analog chain");
     for (int bit = 5; bit >= 0; --bit)
         out << "Vg" << bit << " g" << bit << " 0 {vdd*gbit" << bit << "}\n.param gbit" << bit << "=" << ((settings.gain_code >> bit) & 1) << "\n";
-    out << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr vsupply lo  rx_bias\n"
+    out << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vsupply lo  rx_bias\n"
         << "Xterm   padp padn vcm acp acn vsupply lo  rx_term\n"
         << "Xctle   acp acn lo c1p c1n vcm ib_ctle vsupply lo  rx_ctle\n"
         << "Xvga1   c1p c1n vgain v1p v1n ib_vga1 vsupply lo  rx_vga\n"
@@ -236,21 +276,31 @@ std::string chain_deck(const Corner& corner, const Settings& settings, const std
         << "Xvga3   v2p v2n vgain busp busn ib_vga3 vsupply lo  rx_vga\n"
         << "Xgain   g5 g4 g3 g2 g1 g0 vgain ib_gain vsupply lo  rx_gain_dac\n"
         << "Xbal    busp busn lo lo c1p c1n ib_bal vsupply lo  rx_balance\n"
-        << "Xladder thr_hi thr_lo ib_thr vsupply lo  rx_thr_ladder\n"
-        << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n"
-        << clock_lines(clock_crossing);
+        << "Xbuf_e  busp busn bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
+        << "Xbuf_o  busp busn bop bon ib_bufo vsupply lo  rx_slicer_buf\n"
+        << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
+        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
+    if (clocked)
+        out << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n" << clock_lines(clock_crossing);
+    else
+        out << "Vck     ck   0  0\nVckb    ckb  0  0\n";
     for (int slot = 0; slot < slicers; ++slot) {
         const std::string name = slot_names[slot];
-        const std::string clock = name[0] == 'o' ? "ckb" : "ck";
+        const bool odd = name[0] == 'o';
+        const std::string clock = odd ? "ckb" : "ck";
+        const std::string bus = odd ? "bop bon" : "bep ben";
         out << "Xdac_" << name << code_nets(settings.thr_code[slot], 8) << " thr_hi thr_lo refp_" << name << " refn_" << name
             << " vsupply lo  rx_thr_dac\n"
-            << "Xsl_" << name << " busp busn refp_" << name << " refn_" << name << " " << clock << " q_" << name << " qb_" << name
+            << "Xsl_" << name << " " << bus << " refp_" << name << " refn_" << name << " " << clock << " q_" << name << " qb_" << name
             << " vsupply lo  rx_slicer\n";
     }
-    for (const char* net : {"padp", "padn", "acp", "acn", "c1p", "c1n", "v1p", "v1n", "v2p", "v2n", "busp", "busn", "vgain", "vcm",
-                            "thr_hi", "thr_lo", "ck", "ckb", "ck4", "ck4b", "ck2", "clk2g"})
+    for (const char* net : {"padp", "padn", "acp", "acn", "c1p", "c1n", "v1p", "v1n", "v2p", "v2n", "busp", "busn", "bep", "ben",
+                            "bop", "bon", "vgain", "vcm", "thr_hi", "thr_mid", "thr_lo", "ck", "ckb"})
         out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
-    out << channel_lines() << analysis << ".end\n";
+    if (clocked)
+        for (const char* net : {"ck4", "ck4b", "ck2", "clk2g"})
+            out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
+    out << channel_lines();
     return out.str();
 }
 
@@ -273,7 +323,8 @@ std::map<int, double> gain_curve(const Corner& corner) {
                  << "echo LANE_GAIN_" << code << " = $&gain0\n";
     analysis << "echo LANE_DONE\n.endc\n";
     const std::string driver = "Vdrvp   drvp  0  DC {vdd-0.2} AC 0.5\nVdrvn   drvn  0  DC {vdd-0.2} AC -0.5\n";
-    const std::string log = run_ngspice(corner, "gain_curve", chain_deck(corner, Settings{}, driver, analysis.str(), clock_period));
+    const std::string log = run_ngspice(corner, "gain_curve",
+                                        chain_circuit(corner, Settings{}, driver, false, 0) + analysis.str() + ".end\n");
     std::map<int, double> curve;
     for (int code : codes) {
         const std::string key = "LANE_GAIN_" + std::to_string(code) + " = ";
@@ -309,28 +360,36 @@ struct ChainEye {
     std::array<double, 3> lower_edge{};  // highest sample below each eye, V
     std::array<double, 3> upper_edge{};  // lowest sample above each eye, V
     double                centre = 0;    // s, best sampling instant of symbol 0
-    lane::EyeResult       eye;
+    lane::EyeResult       eye;           // on the even buffer's output
+    lane::EyeResult       odd_eye;       // odd symbols on the odd buffer's output
 };
 
-ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& symbols, double clock_crossing) {
+// The levels and thresholds come from the even bank alone, as the error
+// slicer sees them, and the odd bank shares them. With bank both, every symbol
+// is read on the even buffer, for a first run whose clock is not yet placed.
+ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& symbols, double clock_crossing,
+                   lane::Bank bank) {
     std::ostringstream analysis;
     analysis << ".control\nset wr_singlescale\n" << gain_params(gain_code)
              << "tran 1p " << fmt(chain_run) << " 0 " << max_step << "\n"
-             << "wrdata chain_wave.txt v(busp) v(busn)\necho LANE_DONE\n.endc\n";
+             << "wrdata chain_wave.txt v(bep) v(ben) v(bop) v(bon)\necho LANE_DONE\n.endc\n";
     Settings settings;
     settings.gain_code = gain_code;
-    run_ngspice(corner, "chain_" + std::to_string(gain_code),
-                chain_deck(corner, settings, pattern_driver(symbols, corner.vdd), analysis.str(), clock_crossing));
-    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/chain_wave.txt", 2, lane::WrdataLayout::single_scale);
-    const lane::Waveform bus = lane::difference(table.signal(0), table.signal(1));
+    const std::string name = "chain_" + std::to_string(gain_code);
+    run_ngspice(corner, name,
+                settled_deck(corner, name, chain_circuit(corner, settings, pattern_driver(symbols, corner.vdd), true, clock_crossing),
+                             analysis.str()));
+    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/chain_wave.txt", 4, lane::WrdataLayout::single_scale);
+    const lane::Waveform even = lane::difference(table.signal(0), table.signal(1));
+    const lane::Waveform odd = lane::difference(table.signal(2), table.signal(3));
     const std::size_t count = static_cast<std::size_t>((chain_run - pattern_start - 0.6e-9) / ui);
     const std::vector<int> sent(symbols.begin(), symbols.begin() + count);
-    const lane::LatencyFit fit = lane::find_latency(bus, sent, ui, pattern_start, pattern_start + 0.5e-9, warmup_symbols);
+    const lane::LatencyFit fit = lane::find_latency(even, sent, ui, pattern_start, pattern_start + 0.5e-9, warmup_symbols);
     ChainEye result;
-    result.centre = fit.centre;
-    result.eye = lane::measure_eye(bus, sent, ui, fit.latency, warmup_symbols);
-    const double phase = fit.latency + result.eye.common_phase;
-    const lane::LevelReadout readout = lane::read_levels(bus, sent, ui, phase, warmup_symbols);
+    result.eye = lane::measure_eye(even, sent, ui, fit.latency, warmup_symbols, 1e-12, bank);
+    result.odd_eye = lane::measure_eye(odd, sent, ui, fit.latency, warmup_symbols, 1e-12, lane::Bank::odd);
+    const double phase = fit.latency + result.eye.centre_phase;
+    const lane::LevelReadout readout = lane::read_levels(even, sent, ui, phase, warmup_symbols, bank);
     result.level = readout.mean;
     result.lower_edge = readout.lower_edge;
     result.upper_edge = readout.upper_edge;
@@ -342,14 +401,13 @@ ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& 
 // crossings at the slicers, with rx_lane's own loads
 void clock_delays(const Corner& corner, Settings& settings) {
     write_driver(corner, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n");
-    std::ostringstream deck;
-    deck << deck_head(corner, "clock path") << channel_lines()
-         << clock_lines(clock_period) << lane_instance(settings)
-         << ".control\nset wr_singlescale\ntran 1p " << fmt(clock_run) << " 0 " << max_step << "\n"
-         << "meas tran ck_rise when v(xlane.ck)=" << fmt(corner.vdd / 2) << " rise=6\n"
-         << "meas tran ckb_rise when v(xlane.ckb)=" << fmt(corner.vdd / 2) << " rise=6\n"
-         << "echo LANE_CK = $&ck_rise\necho LANE_CKB = $&ckb_rise\necho LANE_DONE\n.endc\n.end\n";
-    const std::string log = run_ngspice(corner, "clock_path", deck.str());
+    std::ostringstream analysis;
+    analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(clock_run) << " 0 " << max_step << "\n"
+             << "meas tran ck_rise when v(xlane.ck)=" << fmt(corner.vdd / 2) << " rise=6\n"
+             << "meas tran ckb_rise when v(xlane.ckb)=" << fmt(corner.vdd / 2) << " rise=6\n"
+             << "echo LANE_CK = $&ck_rise\necho LANE_CKB = $&ckb_rise\necho LANE_DONE\n.endc\n";
+    const std::string circuit = deck_head(corner, "clock path") + channel_lines() + clock_lines(clock_period) + lane_instance(settings);
+    const std::string log = run_ngspice(corner, "clock_path", settled_deck(corner, "clock_path", circuit, analysis.str()));
     auto value = [&](const std::string& key) {
         const auto at = log.find(key + " = ");
         if (at == std::string::npos)
@@ -372,7 +430,7 @@ Settings characterise(const Corner& corner, const std::vector<int>& symbols, std
     // Gain code for a +150 mV top level, from a first run at 0 dB
     const std::map<int, double> curve = gain_curve(corner);
     const int first_code = code_for_gain(curve, 0.0);
-    const ChainEye first = chain_eye(corner, first_code, symbols, clock_period);
+    const ChainEye first = chain_eye(corner, first_code, symbols, clock_period, lane::Bank::both);
     if (first.level[3] <= 0.01)
         throw std::runtime_error("chain characterisation found a top level of " + fmt(first.level[3] * 1e3) + " mV");
     settings.gain_code = code_for_gain(curve, gain_at(curve, first_code) + 20 * std::log10(0.150 / first.level[3]));
@@ -382,7 +440,7 @@ Settings characterise(const Corner& corner, const std::vector<int>& symbols, std
     auto crossing_for = [&](double centre) {
         return std::fmod(centre - settings.sample_delay + 100 * clock_period, clock_period) + 2 * clock_period;
     };
-    const ChainEye chosen = chain_eye(corner, settings.gain_code, symbols, crossing_for(first.centre));
+    const ChainEye chosen = chain_eye(corner, settings.gain_code, symbols, crossing_for(first.centre), lane::Bank::even);
     settings.clock_delay = crossing_for(chosen.centre);
 
     // Thresholds at the middle of each eye's vertical opening; the error
@@ -398,7 +456,9 @@ Settings characterise(const Corner& corner, const std::vector<int>& symbols, std
     for (int slot = 0; slot < slicers; ++slot)
         report << "thr_code_" << slot_names[slot] << " = " << settings.thr_code[slot] << "\n";
     report << "chain_top_level_mv = " << fmt(chosen.level[3] * 1e3) << "\n"
-           << "chain_eye_min_mv = " << fmt(chosen.eye.height_min * 1e3) << "\n"
+           << "chain_eye_min_mv = " << fmt(std::min(chosen.eye.height_min, chosen.odd_eye.height_min) * 1e3) << "\n"
+           << "chain_eye_even_min_mv = " << fmt(chosen.eye.height_min * 1e3) << "\n"
+           << "chain_eye_odd_min_mv = " << fmt(chosen.odd_eye.height_min * 1e3) << "\n"
            << "ck_delay_ps = " << fmt(settings.sample_delay * 1e12) << "\n"
            << "ckb_delay_ps = " << fmt(settings.sample_delay_odd * 1e12) << "\n";
     return settings;
@@ -410,7 +470,10 @@ Settings characterise(const Corner& corner, const std::vector<int>& symbols, std
 
 struct LaneResult {
     lane::CompareResult compare;
-    lane::EyeResult     eye;
+    lane::EyeResult     even_eye;
+    lane::EyeResult     odd_eye;
+    std::array<double, 3> height{};          // V, smaller of the two banks
+    std::array<double, 3> width{};           // UI, smaller of the two banks
     double              energy = 0;
     double              phase_distance = 0;   // UI, worst bank
     std::size_t         illegal = 0;
@@ -421,17 +484,17 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::v
                     const std::vector<int>& pattern) {
     const double stop = pattern_start + pattern_length + rtl_latency;
     write_driver(corner, pattern_driver(symbols, corner.vdd));
-    std::ostringstream deck;
-    deck << deck_head(corner, "transistor lane") << channel_lines()
-         << clock_lines(settings.clock_delay) << lane_instance(settings)
-         << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
-         << "wrdata lane_wave.txt v(xlane.busp) v(xlane.busn) v(xlane.ck) v(xlane.ckb) v(clk2g) i(vdd)";
+    std::ostringstream analysis;
+    analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
+             << "wrdata lane_wave.txt v(xlane.bep) v(xlane.ben) v(xlane.ck) v(xlane.ckb) v(clk2g) i(vdd)";
     for (int bit = 0; bit < 28; ++bit)
-        deck << " v(rx" << bit << ")";
-    deck << "\necho LANE_DONE\n.endc\n.end\n";
-    run_ngspice(corner, "lane", deck.str());
+        analysis << " v(rx" << bit << ")";
+    analysis << " v(xlane.bop) v(xlane.bon)\necho LANE_DONE\n.endc\n";
+    const std::string circuit =
+        deck_head(corner, "transistor lane") + channel_lines() + clock_lines(settings.clock_delay) + lane_instance(settings);
+    run_ngspice(corner, "lane", settled_deck(corner, "lane", circuit, analysis.str()));
 
-    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/lane_wave.txt", 34, lane::WrdataLayout::single_scale);
+    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/lane_wave.txt", 36, lane::WrdataLayout::single_scale);
     if (table.time.empty() || table.time.back() < stop * 0.999)
         throw std::runtime_error("the lane run stopped before " + fmt(stop * 1e9) + " ns");
     LaneResult result;
@@ -457,36 +520,53 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::v
     }
     result.compare = lane::compare_periodic(received, pattern, 16 * warmup_words);
 
-    // Eyes at the slicer inputs
-    const lane::Waveform bus = lane::difference(table.signal(0), table.signal(1));
+    // Eyes at the slicer inputs, each bank on its own buffer's output
+    const lane::Waveform even = lane::difference(table.signal(0), table.signal(1));
+    const lane::Waveform odd = lane::difference(table.signal(34), table.signal(35));
     const std::size_t sent = static_cast<std::size_t>((stop - pattern_start - 0.6e-9) / ui);
     const std::vector<int> shown(symbols.begin(), symbols.begin() + std::min(sent, symbols.size()));
-    const lane::LatencyFit fit = lane::find_latency(bus, shown, ui, pattern_start, pattern_start + 0.5e-9, warmup_symbols);
-    result.eye = lane::measure_eye(bus, shown, ui, fit.latency, warmup_symbols);
+    const lane::LatencyFit fit = lane::find_latency(even, shown, ui, pattern_start, pattern_start + 0.5e-9, warmup_symbols);
+    result.even_eye = lane::measure_eye(even, shown, ui, fit.latency, warmup_symbols, 1e-12, lane::Bank::even);
+    result.odd_eye = lane::measure_eye(odd, shown, ui, fit.latency, warmup_symbols, 1e-12, lane::Bank::odd);
+    for (int e = 0; e < 3; ++e) {
+        result.height[e] = std::min(result.even_eye.height[e], result.odd_eye.height[e]);
+        result.width[e] = std::min(result.even_eye.width[e], result.odd_eye.width[e]);
+    }
     const double from = pattern_start + 1e-9;
-    result.phase_distance = lane::worst_phase_distance(
-        {lane::rising_crossings(table.signal(2), half, from), lane::rising_crossings(table.signal(3), half, from)},
-        fit.latency, result.eye.common_phase, ui);
+    result.phase_distance = std::max(
+        std::fabs(lane::phase_distance(lane::rising_crossings(table.signal(2), half, from), fit.latency,
+                                       result.even_eye.centre_phase, ui)),
+        std::fabs(lane::phase_distance(lane::rising_crossings(table.signal(3), half, from), fit.latency,
+                                       result.odd_eye.centre_phase, ui)));
 
-    // Eye data for the plots: opening against phase, and the bus folded on two UI
+    // Eye data for the plots: opening against phase for each bank, and each
+    // bank's bus folded on two UI
     {
         std::ofstream opening(corner.folder + "/eye_opening.txt");
-        opening << "# phase_ps lower_mv middle_mv upper_mv\n";
-        for (std::size_t k = 0; k < result.eye.phases.size(); ++k)
-            opening << fmt(result.eye.phases[k] * 1e12) << " " << fmt(result.eye.opening[k][0] * 1e3) << " "
-                    << fmt(result.eye.opening[k][1] * 1e3) << " " << fmt(result.eye.opening[k][2] * 1e3) << "\n";
-        std::ofstream folded(corner.folder + "/eye_folded.txt");
-        folded << "# time_ps bus_mv\n";
-        const double start = fit.latency + warmup_symbols * ui;
-        for (std::size_t k = 0; k < bus.time.size(); ++k) {
-            if (bus.time[k] < start)
-                continue;
-            const double phase = std::fmod(bus.time[k] - fit.latency, 2 * ui);
-            if (k > 0 && bus.time[k - 1] >= start && std::fmod(bus.time[k - 1] - fit.latency, 2 * ui) > phase)
-                folded << "\n";
-            folded << fmt(phase * 1e12) << " " << fmt(bus.value[k] * 1e3) << "\n";
+        opening << "# phase_ps even_lower_mv even_middle_mv even_upper_mv odd_lower_mv odd_middle_mv odd_upper_mv\n";
+        for (std::size_t k = 0; k < result.even_eye.phases.size(); ++k) {
+            opening << fmt(result.even_eye.phases[k] * 1e12);
+            for (const lane::EyeResult* eye : {&result.even_eye, &result.odd_eye})
+                for (int e = 0; e < 3; ++e)
+                    opening << " " << fmt(eye->opening[k][e] * 1e3);
+            opening << "\n";
         }
-        if (!opening || !folded)
+        const double start = fit.latency + warmup_symbols * ui;
+        for (const auto& [name, bus] : {std::pair<const char*, const lane::Waveform*>{"even", &even}, {"odd", &odd}}) {
+            std::ofstream folded(corner.folder + "/eye_folded_" + name + ".txt");
+            folded << "# time_ps bus_mv\n";
+            for (std::size_t k = 0; k < bus->time.size(); ++k) {
+                if (bus->time[k] < start)
+                    continue;
+                const double phase = std::fmod(bus->time[k] - fit.latency, 2 * ui);
+                if (k > 0 && bus->time[k - 1] >= start && std::fmod(bus->time[k - 1] - fit.latency, 2 * ui) > phase)
+                    folded << "\n";
+                folded << fmt(phase * 1e12) << " " << fmt(bus->value[k] * 1e3) << "\n";
+            }
+            if (!folded)
+                throw std::runtime_error("cannot write the eye data in " + corner.folder);
+        }
+        if (!opening)
             throw std::runtime_error("cannot write the eye data in " + corner.folder);
     }
 
@@ -496,9 +576,54 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::v
     return result;
 }
 
+// ============================================================================
+// Bank match
+// ============================================================================
+
+// One +1 symbol in a run of -1 for each bank, an even slot first and an odd
+// slot 2 ns later, through the chain with the characterised codes and clock.
+// Each bank's main cursor is read at its own clock crossings.
+struct BankMatch {
+    lane::Cursor even;
+    lane::Cursor odd;
+    double       mismatch_pct = 0;
+};
+
+BankMatch bank_match(const Corner& corner, const Settings& settings) {
+    constexpr std::size_t even_slot = 40, odd_slot = 73, length = 90;
+    std::vector<int> symbols(length, -1);
+    symbols[even_slot] = 1;
+    symbols[odd_slot] = 1;
+
+    std::ostringstream analysis;
+    analysis << ".control\nset wr_singlescale\n" << gain_params(settings.gain_code)
+             << "tran 1p " << fmt(chain_run) << " 0 " << max_step << "\n"
+             << "wrdata pulse_wave.txt v(bep) v(ben) v(bop) v(bon) v(ck) v(ckb)\necho LANE_DONE\n.endc\n";
+    run_ngspice(corner, "pulse",
+                settled_deck(corner, "pulse",
+                             chain_circuit(corner, settings, pattern_driver(symbols, corner.vdd), true, settings.clock_delay),
+                             analysis.str()));
+    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/pulse_wave.txt", 6, lane::WrdataLayout::single_scale);
+    if (table.time.empty() || table.time.back() < chain_run * 0.999)
+        throw std::runtime_error("the pulse run stopped before " + fmt(chain_run * 1e9) + " ns");
+
+    const double half = corner.vdd / 2;
+    auto cursor = [&](std::size_t first, std::size_t clock, std::size_t slot) {
+        const double launch = pattern_start + slot * ui;
+        return lane::main_cursor(lane::difference(table.signal(first), table.signal(first + 1)),
+                                 lane::rising_crossings(table.signal(clock), half, 0), launch, launch + 1e-9,
+                                 launch - 1.2e-9, launch);
+    };
+    BankMatch result;
+    result.even = cursor(0, 4, even_slot);
+    result.odd = cursor(2, 5, odd_slot);
+    result.mismatch_pct = lane::cursor_mismatch_pct(result.even.height, result.odd.height);
+    return result;
+}
+
 }  // namespace
 
-int main() {
+int main(int argc, char** argv) {
     try {
         const Corner corner = read_corner();
         const double stop = pattern_start + pattern_length + rtl_latency;
@@ -507,23 +632,38 @@ int main() {
         const std::vector<int> symbols = lane::bits_to_symbols(bits);
         const std::vector<int> pattern(bits.begin(), bits.begin() + 127);
 
+        const std::string mode = argc > 1 ? argv[1] : "lane";
+        if (mode != "lane" && mode != "banks")
+            throw std::invalid_argument("unknown mode " + mode + "; the modes are lane and banks");
+
         std::ostringstream report;
         const Settings settings = characterise(corner, symbols, report);
         std::cout << report.str() << std::flush;
 
+        if (mode == "banks") {
+            const BankMatch match = bank_match(corner, settings);
+            std::cout << "main_cursor_even_mv = " << fmt(match.even.height * 1e3) << "\n"
+                      << "main_cursor_odd_mv = " << fmt(match.odd.height * 1e3) << "\n"
+                      << "bank_match_pct = " << fmt(match.mismatch_pct) << "\n";
+            return 0;
+        }
+
         const LaneResult lane_result = run_lane(corner, settings, symbols, pattern);
-        const lane::EyeResult& eye = lane_result.eye;
+        const auto& height = lane_result.height;
+        const auto& width = lane_result.width;
         std::cout << "bit_errors = " << lane_result.compare.bit_errors << "\n"
                   << "bits_compared = " << lane_result.compare.bits_compared << "\n"
                   << "illegal_thermometer_codes = " << lane_result.illegal << "\n"
                   << "words_read = " << lane_result.words << "\n"
-                  << "eye_height_lower_mv = " << fmt(eye.height[0] * 1e3) << "\n"
-                  << "eye_height_middle_mv = " << fmt(eye.height[1] * 1e3) << "\n"
-                  << "eye_height_upper_mv = " << fmt(eye.height[2] * 1e3) << "\n"
-                  << "eye_width_lower_ui = " << fmt(eye.width[0]) << "\n"
-                  << "eye_width_middle_ui = " << fmt(eye.width[1]) << "\n"
-                  << "eye_width_upper_ui = " << fmt(eye.width[2]) << "\n"
-                  << "eye_height_min_mv = " << fmt(eye.height_min * 1e3) << "\n"
+                  << "eye_height_lower_mv = " << fmt(height[0] * 1e3) << "\n"
+                  << "eye_height_middle_mv = " << fmt(height[1] * 1e3) << "\n"
+                  << "eye_height_upper_mv = " << fmt(height[2] * 1e3) << "\n"
+                  << "eye_width_lower_ui = " << fmt(width[0]) << "\n"
+                  << "eye_width_middle_ui = " << fmt(width[1]) << "\n"
+                  << "eye_width_upper_ui = " << fmt(width[2]) << "\n"
+                  << "eye_height_min_mv = " << fmt(*std::min_element(height.begin(), height.end()) * 1e3) << "\n"
+                  << "eye_height_even_min_mv = " << fmt(lane_result.even_eye.height_min * 1e3) << "\n"
+                  << "eye_height_odd_min_mv = " << fmt(lane_result.odd_eye.height_min * 1e3) << "\n"
                   << "energy_pj_per_bit = " << fmt(lane_result.energy) << "\n"
                   << "phase_distance_ui = " << fmt(lane_result.phase_distance) << "\n";
         return 0;

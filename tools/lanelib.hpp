@@ -143,8 +143,13 @@ uint32_t sample_word(const WaveTable& table, std::size_t first, std::size_t coun
 
 // Eyes are indexed 0 lower (-3 / -1), 1 middle (-1 / +1), 2 upper (+1 / +3).
 // Phases are measured from latency, the start of the UI of symbol 0.
+
+// Half-rate banks: the even bank samples symbols 0, 2, 4 ... and the odd bank
+// symbols 1, 3, 5 ... Each bank's eye is read on its own buffer's output.
+enum class Bank { both, even, odd };
 struct EyeResult {
     double                common_phase = 0;   // s, maximises the smallest opening
+    double                centre_phase = 0;   // s, middle of the phases where all three eyes are open
     std::array<double, 3> height{};           // V, at common_phase
     std::array<double, 3> best_height{};      // V, each eye at its own best phase
     std::array<double, 3> best_phase{};       // s
@@ -158,7 +163,7 @@ struct EyeResult {
 };
 
 EyeResult measure_eye(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
-                      double latency, std::size_t warmup, double phase_step = 1e-12);
+                      double latency, std::size_t warmup, double phase_step = 1e-12, Bank bank = Bank::both);
 
 // Correlation of the sent levels with the waveform sampled once a symbol, for
 // every candidate arrival time of symbol 0 in [first, last]. The best time is
@@ -169,13 +174,10 @@ struct LatencyFit {
     double correlation = 0;
 };
 
-// Mean signed distance, in UI, of sampling edges from the common eye phase:
-// positive when the edges come late
-double phase_distance(const std::vector<double>& edges, double latency, double common_phase, double symbol_time);
+// Mean signed distance, in UI, of sampling edges from an eye phase (the
+// eye centre): positive when the edges come late
+double phase_distance(const std::vector<double>& edges, double latency, double eye_phase, double symbol_time);
 
-// Largest magnitude of phase_distance over the banks' edge lists
-double worst_phase_distance(const std::vector<std::vector<double>>& banks, double latency, double common_phase,
-                            double symbol_time);
 
 // The four PAM4 levels read once a symbol at one instant: each level's mean,
 // and for each eye the highest sample below it and the lowest above it
@@ -187,10 +189,39 @@ struct LevelReadout {
 
 // Symbol k is read at first_sample + k * symbol_time, from symbol warmup on
 LevelReadout read_levels(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
-                         double first_sample, std::size_t warmup);
+                         double first_sample, std::size_t warmup, Bank bank = Bank::both);
 
 LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
                         double first, double last, std::size_t warmup, double step = 1e-12);
+
+// ============================================================================
+// Kickback and pulse cursors at the sampling instants
+// ============================================================================
+
+// Largest deviation from quiet over [edge, edge + aperture] at every edge,
+// sign kept, read every step
+struct Disturbance {
+    double      worst = 0;   // V
+    double      time  = 0;   // s
+    std::size_t edges = 0;
+};
+
+Disturbance disturbance_at_edges(const Waveform& wave, double quiet, const std::vector<double>& edges,
+                                 double aperture, double step = 0.25e-12);
+
+// The pulse's largest sample at an edge inside [pulse_from, pulse_to], less
+// the mean of the samples at the edges inside [base_from, base_to]
+struct Cursor {
+    double height   = 0;   // V
+    double time     = 0;   // s, the edge that read it
+    double baseline = 0;   // V
+};
+
+Cursor main_cursor(const Waveform& wave, const std::vector<double>& edges, double pulse_from, double pulse_to,
+                   double base_from, double base_to);
+
+// |other / reference - 1| in percent
+double cursor_mismatch_pct(double reference, double other);
 
 // ============================================================================
 // Bit comparison

@@ -34,7 +34,8 @@ Rbp     outp  vcm  {1meg*rfactor}
 Rbn     outn  vcm  {1meg*rfactor}
 .ends rx_term
 
-.subckt rx_bias iref vcm ibias_ctle ibias_vga1 ibias_vga2 ibias_vga3 ibias_gain ibias_bal ibias_thr vdd vss
+.subckt rx_bias iref vcm ibias_ctle ibias_vga1 ibias_vga2 ibias_vga3 ibias_gain ibias_bal ibias_thr
++ ibias_bufe ibias_bufo vdd vss
 Rref    iref  vss  {30k*rfactor}
 Bvcm    vcm   vss  V = 0.45
 Ictle   vdd ibias_ctle {10u/rfactor}
@@ -44,6 +45,8 @@ Ivga3   vdd ibias_vga3 {10u/rfactor}
 Igain   vdd ibias_gain {10u/rfactor}
 Ibal    vdd ibias_bal  {10u/rfactor}
 Ithr    vdd ibias_thr  {10u/rfactor}
+Ibufe   vdd ibias_bufe {10u/rfactor}
+Ibufo   vdd ibias_bufo {10u/rfactor}
 .ends rx_bias
 
 * ============================================================================
@@ -70,8 +73,8 @@ Cln     outn  vss  10f
 Rib     ibias vss  30k
 Bgp     outp  vss  I = 0.4m - 0.4m*tanh((0.6 + 1.0*max(0, min(1, (v(vgain)-0.3)/0.4)))*(v(inp)-v(inn))/(2*0.4m*450))
 Bgn     outn  vss  I = 0.4m + 0.4m*tanh((0.6 + 1.0*max(0, min(1, (v(vgain)-0.3)/0.4)))*(v(inp)-v(inn))/(2*0.4m*450))
-Rlp     vdd   outp 450
-Rln     vdd   outn 450
+Rlp     vdd   outp 300
+Rln     vdd   outn 300
 Clp     outp  vss  8f
 Cln     outn  vss  8f
 .ends rx_vga
@@ -96,13 +99,25 @@ Binp    injp  vss  I = 50u + 1m*v(vi)
 Binn    injn  vss  I = 50u - 1m*v(vi)
 .ends rx_balance
 
+* Bank buffer: unity gain into 450 ohm loads, soft limiting
+.subckt rx_slicer_buf inp inn outp outn ibias vdd vss
+Rib     ibias vss  30k
+Bgp     outp  vss  I = 0.6m - 0.6m*tanh((v(inp)-v(inn))/(2*0.6m*300))
+Bgn     outn  vss  I = 0.6m + 0.6m*tanh((v(inp)-v(inn))/(2*0.6m*300))
+Rlp     vdd   outp 300
+Rln     vdd   outn 300
+Clp     outp  vss  6f
+Cln     outn  vss  6f
+.ends rx_slicer_buf
+
 * ============================================================================
 * Thresholds
 * ============================================================================
 
-.subckt rx_thr_ladder thr_hi thr_lo ibias vdd vss
+.subckt rx_thr_ladder thr_hi thr_mid thr_lo ibias vdd vss
 Rib     ibias vss  30k
 Bhi     thr_hi vss V = v(vdd) - 0.052
+Bmid    thr_mid vss V = v(vdd) - 0.180
 Blo     thr_lo vss V = v(vdd) - 0.308
 .ends rx_thr_ladder
 
