@@ -37,7 +37,7 @@ Rck8n   srcn  ck8n  50
 
 * Symbol edges fall midway between the even and odd sampling instants for a
 * clock delay near 25 ps, so every slicer sees +-150 mV at its instant.
-Vbusp busp 0 pwl(0 {blo} 98.75p {blo} 108.75p {bhi} 161.25p {bhi} 171.25p {bhi}
+Vbusp bussp 0 pwl(0 {blo} 98.75p {blo} 108.75p {bhi} 161.25p {bhi} 171.25p {bhi}
 + 223.75p {bhi} 233.75p {bhi} 286.25p {bhi} 296.25p {bhi} 348.75p {bhi}
 + 358.75p {blo} 411.25p {blo} 421.25p {blo} 473.75p {blo} 483.75p {blo}
 + 536.25p {blo} 546.25p {bhi} 598.75p {bhi} 608.75p {blo} 661.25p {blo}
@@ -45,7 +45,7 @@ Vbusp busp 0 pwl(0 {blo} 98.75p {blo} 108.75p {bhi} 161.25p {bhi} 171.25p {bhi}
 + 848.75p {bhi} 858.75p {blo} 911.25p {blo} 921.25p {bhi} 973.75p {bhi}
 + 983.75p {blo} 1036.25p {blo}
 + ) r=98.75p
-Vbusn busn 0 pwl(0 {bhi} 98.75p {bhi} 108.75p {blo} 161.25p {blo} 171.25p {blo}
+Vbusn bussn 0 pwl(0 {bhi} 98.75p {bhi} 108.75p {blo} 161.25p {blo} 171.25p {blo}
 + 223.75p {blo} 233.75p {blo} 286.25p {blo} 296.25p {blo} 348.75p {blo}
 + 358.75p {bhi} 411.25p {bhi} 421.25p {bhi} 473.75p {bhi} 483.75p {bhi}
 + 536.25p {bhi} 546.25p {blo} 598.75p {blo} 608.75p {bhi} 661.25p {bhi}
@@ -54,6 +54,10 @@ Vbusn busn 0 pwl(0 {bhi} 98.75p {bhi} 108.75p {blo} 161.25p {blo} 171.25p {blo}
 + 983.75p {bhi} 1036.25p {bhi}
 + ) r=98.75p
 Vref    vref  0  {vcm}
+
+* bank buffer output resistance
+Rbusp   bussp busp  {450*rfactor}
+Rbusn   bussn busn  {450*rfactor}
 
 * ============================================================================
 * Clock block, slicers and demultiplexers
@@ -68,6 +72,7 @@ Xsl_err busp busn vref vref ck   d_err db_err vddsl vss  rx_slicer
 Xsl_o0  busp busn vref vref ckb  d_o0  db_o0  vddsl vss  rx_slicer
 Xsl_o1  busp busn vref vref ckb  d_o1  db_o1  vddsl vss  rx_slicer
 Xsl_o2  busp busn vref vref ckb  d_o2  db_o2  vddsl vss  rx_slicer
+Xsl_dum busp busn vref vref ckb  d_dum db_dum vddsl vss  rx_slicer
 
 Xdm_e0  d_e0  ck4  ck2    rx0  rx3  rx6  rx9   vdddmx vss  rx_demux
 Xdm_e1  d_e1  ck4  ck2    rx1  rx4  rx7  rx10  vdddmx vss  rx_demux

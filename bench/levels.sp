@@ -1,4 +1,4 @@
-* levels.sp  --  mirrored PAM4 staircase, level-spacing ratio at the bus
+* levels.sp  --  mirrored PAM4 staircase, level-spacing ratio at the slicers
 
 * ----------------------------------------------------------------------------
 * levels.sp  --  level-spacing ratio from a mirrored staircase
@@ -10,6 +10,7 @@
 .include ../circuits/rx_vga.sp
 .include ../circuits/rx_gain_dac.sp
 .include ../circuits/rx_balance.sp
+.include ../circuits/rx_slicer_buf.sp
 .include ../circuits/rx_slicer.sp
 
 .param code=63 fast=1 preset=0 short=0 amp=0.5
@@ -37,7 +38,7 @@ Vpreset preset  0  {preset*vdd}
 * Chain
 * ============================================================================
 
-Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr vdd 0  rx_bias
+Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vdd 0  rx_bias
 Xterm   padp padn vcm acp acn vdd 0                                        rx_term
 Xctle   acp acn short c1p c1n vcm ib_ctle vdd 0                            rx_ctle
 Xvga1   c1p c1n vgain v1p v1n ib_vga1 vdd 0                                rx_vga
@@ -72,22 +73,32 @@ Cw_ib_vga3  ib_vga3  0  {1f*wire}
 Cw_ib_gain  ib_gain  0  {1f*wire}
 Cw_ib_bal   ib_bal   0  {1f*wire}
 Cw_ib_thr   ib_thr   0  {1f*wire}
+Cw_ib_bufe  ib_bufe  0  {1f*wire}
+Cw_ib_bufo  ib_bufo  0  {1f*wire}
 
 * ============================================================================
 * Slicer bus
 * ============================================================================
 
-* Thresholds sit at the bus common mode and every clock is low, so the
-* slicers load the bus in precharge.
+* Both bank buffers, each with its four slicers. Thresholds sit at the bus
+* common mode and every clock is low, so the slicers load the buffers in
+* precharge.
+Xbuf_e  busp busn bep ben ib_bufe vdd 0 rx_slicer_buf
+Xbuf_o  busp busn bop bon ib_bufo vdd 0 rx_slicer_buf
 Vref    ref     0  {vdd-0.18}
 Vclk    clk     0  0
-Xslc0   busp busn ref ref clk q0 qb0 vdd 0 rx_slicer
-Xslc1   busp busn ref ref clk q1 qb1 vdd 0 rx_slicer
-Xslc2   busp busn ref ref clk q2 qb2 vdd 0 rx_slicer
-Xslc3   busp busn ref ref clk q3 qb3 vdd 0 rx_slicer
-Xslc4   busp busn ref ref clk q4 qb4 vdd 0 rx_slicer
-Xslc5   busp busn ref ref clk q5 qb5 vdd 0 rx_slicer
-Xslc6   busp busn ref ref clk q6 qb6 vdd 0 rx_slicer
+Xslc0   bep ben ref ref clk q0 qb0 vdd 0 rx_slicer
+Xslc1   bep ben ref ref clk q1 qb1 vdd 0 rx_slicer
+Xslc2   bep ben ref ref clk q2 qb2 vdd 0 rx_slicer
+Xslc3   bep ben ref ref clk q3 qb3 vdd 0 rx_slicer
+Xslc4   bop bon ref ref clk q4 qb4 vdd 0 rx_slicer
+Xslc5   bop bon ref ref clk q5 qb5 vdd 0 rx_slicer
+Xslc6   bop bon ref ref clk q6 qb6 vdd 0 rx_slicer
+Xslc7   bop bon ref ref clk q7 qb7 vdd 0 rx_slicer
+Cw_bep  bep     0  {1f*wire}
+Cw_ben  ben     0  {1f*wire}
+Cw_bop  bop     0  {1f*wire}
+Cw_bon  bon     0  {1f*wire}
 
 * ============================================================================
 * Bench driver
@@ -110,7 +121,7 @@ Rdrvn   drvn    padn  50
 * Each level is read 0.9 ns into its slot, once in each half of the mirrored
 * staircase, and the two readings are averaged so the droop of the coupling
 * and the balancing loop cancels. The drive is scaled twice so the outer
-* levels land 300 mV apart at the bus.
+* levels land 300 mV apart at the even bank's slicer inputs.
 .control
 set drive = 0.4
 foreach pass 1 2 3
@@ -122,7 +133,7 @@ foreach pass 1 2 3
     echo error: transient stopped early
     quit 1
   end
-  let bus = v(busp) - v(busn)
+  let bus = v(bep) - v(ben)
   meas tran r0 find bus at=1.9n
   meas tran r1 find bus at=2.9n
   meas tran r2 find bus at=3.9n

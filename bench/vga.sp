@@ -1,10 +1,11 @@
-vga bench: VGA1 to VGA3 and the gain DAC on the slicer bus
+vga bench: VGA1 to VGA3 and the gain DAC, loaded by the bank buffers
 * ----------------------------------------------------------------------------
 * vga.sp  --  chain gain over every gain code
 * ----------------------------------------------------------------------------
 
 .include ../circuits/rx_vga.sp
 .include ../circuits/rx_gain_dac.sp
+.include ../circuits/rx_slicer_buf.sp
 .include ../circuits/rx_slicer.sp
 
 * ============================================================================
@@ -19,6 +20,8 @@ Ivga1   vdd    ibias1  {10u/rfactor}
 Ivga2   vdd    ibias2  {10u/rfactor}
 Ivga3   vdd    ibias3  {10u/rfactor}
 Igain   vdd    ibiasg  {10u/rfactor}
+Ibufe   vdd    ibiase  {10u/rfactor}
+Ibufo   vdd    ibiaso  {10u/rfactor}
 
 * code pins, set by the loop below
 Vcode5  code5  0  0
@@ -51,12 +54,19 @@ Cw_busp  busp   0  {1f*wire}
 Cw_busn  busn   0  {1f*wire}
 
 * ============================================================================
-* Slicer bus
+* Bank buffers and slicers
 * ============================================================================
 
 * The even bank is held in evaluation and the odd bank in precharge, the load
 * at an even sampling instant. Even thresholds are set away from zero so that
 * every latch settles in the operating point.
+Xbuf_e  busp busn bep ben ibiase vdd 0 rx_slicer_buf
+Xbuf_o  busp busn bop bon ibiaso vdd 0 rx_slicer_buf
+Cw_bep  bep    0  {1f*wire}
+Cw_ben  ben    0  {1f*wire}
+Cw_bop  bop    0  {1f*wire}
+Cw_bon  bon    0  {1f*wire}
+
 Vck     ck     0  {vdd}
 Vckb    ckb    0  0
 Vthrp   thrp   0  {vdd-0.13}
@@ -66,15 +76,16 @@ Vthen   then   0  {vdd-0.255}
 Vthr0   thr0   0  {vdd-0.18}
 
 * even bank, thresholds -100, +100, +100 and +150 mV
-Xeven0  busp busn thrn thrp ck  qe0 qbe0 vdd 0 rx_slicer
-Xeven1  busp busn thrp thrn ck  qe1 qbe1 vdd 0 rx_slicer
-Xeven2  busp busn thrp thrn ck  qe2 qbe2 vdd 0 rx_slicer
-Xerror  busp busn thep then ck  qe3 qbe3 vdd 0 rx_slicer
+Xeven0  bep ben thrn thrp ck  qe0 qbe0 vdd 0 rx_slicer
+Xeven1  bep ben thrp thrn ck  qe1 qbe1 vdd 0 rx_slicer
+Xeven2  bep ben thrp thrn ck  qe2 qbe2 vdd 0 rx_slicer
+Xerror  bep ben thep then ck  qe3 qbe3 vdd 0 rx_slicer
 
-* odd bank
-Xodd0   busp busn thr0 thr0 ckb qo0 qbo0 vdd 0 rx_slicer
-Xodd1   busp busn thr0 thr0 ckb qo1 qbo1 vdd 0 rx_slicer
-Xodd2   busp busn thr0 thr0 ckb qo2 qbo2 vdd 0 rx_slicer
+* odd bank and its dummy slicer
+Xodd0   bop bon thr0 thr0 ckb qo0 qbo0 vdd 0 rx_slicer
+Xodd1   bop bon thr0 thr0 ckb qo1 qbo1 vdd 0 rx_slicer
+Xodd2   bop bon thr0 thr0 ckb qo2 qbo2 vdd 0 rx_slicer
+Xdummy  bop bon thr0 thr0 ckb qo3 qbo3 vdd 0 rx_slicer
 
 * ============================================================================
 * Gain over the code
