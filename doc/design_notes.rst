@@ -83,11 +83,28 @@ fix. Entries are grouped by block and kept in the order they were met.
        kickback (bumps of about 30 mV on the bus) arrives. The count moves
        between runs that differ only in the clock and demux (section 2, runs
        8, 9 and 10 read 2, 0 and 4), so the decisions sit on that edge.
-     - Open. The kickback of seven 64-fin StrongARM input pairs on a 300 ohm
-       bus must come down (smaller pairs, a lower-impedance VGA3 or a bus
-       buffer), and the demux's capture of slowly resolving slicer outputs
-       must be checked on the lane's own bus. prbs_tt and prbs_corners stand
-       in ``signoff/pending``.
+     - Each bank now has its own buffer, the slicers have 32-fin pairs with
+       kickback neutralisers and common-mode compensation (sections 1.6 and
+       1.8), and the CTLE's zero moved up (section 1.3). The record of the
+       repair is in section 3.
+
+   * - The kickback deck ran all four cases at the same input.
+     - In ngspice control lines ``$positive{$case}`` does not expand to the
+       variable named by the case, and the source was set to the case
+       number.
+     - The loop runs over the found input values themselves.
+   * - The 100 Mohm node shunt moved the chain output offset from -0.30 to
+       -4.34 mV and the balancing integrator's state by 8.3 mV at ss in the
+       slow setting (bench ``node_shunt``).
+     - 5 nA through each shunt against the loop's 25 nA branches.
+     - The lane decks carry no shunt. A first operating point with a 1 Mohm
+       shunt gives the TSPC flops' state, and the deck holds only the flop
+       nodes at it with .ic while it finds its own operating point. That
+       gives the chain offset without the shunt (-0.30 mV at ss).
+   * - The first operating point failed at tt with a 100 Mohm shunt on some
+       gain and threshold codes.
+     - Newton's iteration on the near-floating flop nodes.
+     - 1 Mohm, whose analog values are thrown away.
 
 1.3 Termination, bias and CTLE
 ------------------------------
@@ -113,6 +130,24 @@ fix. Entries are grouped by block and kept in the order they were met.
      - vcm at 0.45 V.
      - vcm is one pair gate-source drop above 0.25 V, made by a replica and a
        current in a resistor.
+   * - The smallest eye fell from 68 to 31 mV when the behavioural CTLE was
+       swapped for transistors, although the CTLE peaks 8.7 dB at 8 GHz into
+       VGA1 at tt (7.7 dB at ss, bench ``ctle``), inside the planned 8 to
+       9 dB.
+     - Over-equalisation. 300 fF across 440 ohm put the zero at 1.2 GHz, so
+       the boost from 1 to 4 GHz left a second post-cursor of -18 % of the
+       main cursor at the bus. The behavioural CTLE peaked 6.0 dB.
+     - 110 fF, zero near 3.3 GHz, 5.7 dB at 8 GHz. On scratch chain decks
+       without the bank buffers (not kept), PRBS7 scaled to 300 mVppd opened
+       from 37 to 84 mV at tt and from 42 to 85 mV at ss. The lane bench's
+       chain run with both buffers reads 85 mV at tt and 84 mV at ss
+       (``chain_eye_min_mv``). The eye, not the 8 GHz peaking, is the
+       criterion.
+   * - The neutralising devices on the CTLE outputs were suspected of
+       holding its bandwidth down.
+     - They are 6.6 of 32 fF a side. Removing them moved the 8 GHz peaking
+       by 0.06 dB but dropped the input-short isolation to 37.4 dB at ss.
+     - Kept at 80 fins (52.6 dB at ss, 71.4 dB at ff).
 
 1.4 Balancing loop
 ------------------
@@ -185,9 +220,10 @@ fix. Entries are grouped by block and kept in the order they were met.
      - 124-fin tails in place of 120.
    * - VGA3 bandwidth 18.7 GHz on the slicer bus against 25 GHz planned.
      - The slicer grew to 64-fin pairs (4 fF an input evaluating).
-     - Not met after three attempts (22.7 GHz with 192-fin pairs on the
-       earlier slicer, 24.6 GHz with 144 fins, 25.3 GHz with 270 ohm loads
-       at 1.8 dB less gain). Stands in ``signoff/pending``.
+     - Not met after three attempts on the shared bus (22.7 GHz with 192-fin
+       pairs on the earlier slicer, 24.6 GHz with 144 fins, 25.3 GHz with
+       270 ohm loads at 1.8 dB less gain). With the two bank buffers as its
+       only load VGA3 reaches 43.8 GHz at tt (bench ``vga``).
 
 1.6 Slicer, ladder and threshold DAC
 ------------------------------------
@@ -223,6 +259,29 @@ fix. Entries are grouped by block and kept in the order they were met.
      - The nMOS leg switch has only 0.3 V of gate drive from thr_lo.
      - Wider drivers for the two upper bits, 0.25 code.
 
+   * - 69 bit errors in 640 at tt on the first lane with bank buffers, all
+       outer levels read as inner ones, with eyes of 34 to 45 mV at the
+       slicer inputs.
+     - In situ the slicers' threshold was 1.46 times the DAC's: 146 mV at a
+       100 mV code on a slow ramp (a scratch deck of one bank: buffer, four
+       slicers, clock driver; not kept). Each clock edge pulls the bus common
+       mode down by about 40 mV within 5 ps, while the DAC outputs sit on
+       150 fF and hardly move. The signal pair then weighs less than the
+       threshold pair, by about 20 % for every 20 mV between their common
+       modes on the same deck.
+     - A 24-fin device from the clock to each of the four inputs lifts them
+       back by the charge that the pairs pull, tracking the device corners.
+       The in-situ threshold gain is now read by bench ``slicer`` through the
+       bank buffer and rx_clk (datasheet section 6).
+   * - Three slicers deciding alike kicked the bank's bus by 21.7 mV within
+       5 ps of the clock edge (bench ``kickback`` at tt, input at the lower
+       threshold, slicers without neutralisers).
+     - The inner nodes split during regeneration and couple through each
+       input device's gate-drain capacitance.
+     - A device of the pair's size from each input to the opposite inner
+       node cancels the split. With the compensation above, bench
+       ``kickback`` reads 4.0 mV at tt on 450 ohm buffers.
+
 1.7 Clocks and demux
 --------------------
 
@@ -246,6 +305,29 @@ fix. Entries are grouped by block and kept in the order they were met.
    * - Comparisons in the clock bench's control script wrote files.
      - In ngspice control lines, > and < redirect.
      - gt and lt.
+
+1.8 Bank buffers
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Buffer output common mode 12 mV above the DAC outputs at tt and
+       19 mV at ss.
+     - The tails sat at 0.17 V against their diode's 0.3 V and copied 7 %
+       low.
+     - The reference runs through a replica of the pair, so the mirror
+       device sits at the tails' drain voltage. Within 2 mV at every corner.
+   * - Bandwidth 21 GHz at tt and 19 GHz at ss with the bank in precharge,
+       and 6.1 mV of kickback at ff, on 450 ohm loads.
+     - The neutralisers and compensation devices raise each slicer's input
+       to 3.4 fF in precharge.
+     - 300 ohm loads at 0.6 mA a side: 29.8 GHz and 3.4 mV at tt, 34.1 GHz
+       and 5.0 mV at ff.
 
 2. Swapping behavioural blocks for transistors
 ==============================================
@@ -327,6 +409,51 @@ schematic figures from the lane bench as it stands.
 
 The energy of the behavioural runs counts only the blocks already in
 transistors and the stand-ins' resistors. The eye falls with the real CTLE
-(run 7) because the behavioural CTLE equalised the trace better than the
-first-cut circuit. From run 8 on the decisions are marginal and the error
-count moves between runs (2, 0 and 4).
+(run 7) because the first-cut circuit over-equalised the trace (section
+1.3). From run 8 on the decisions are marginal and the error count moves
+between runs (2, 0 and 4).
+
+3. Repair of the first lane
+===========================
+
+The first lane made 4 bit errors in 640 at tt, 1 at ss and 0 at ff on its
+shared slicer bus. It was repaired in the runs below, each the lane bench's
+20 ns of PRBS7 (640 bits) with the codes and phase from its own
+characterisation, all schematic figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Corner
+     - Bit errors
+     - Eye heights (mV)
+   * - 11
+     - Bank buffers on 450 ohm loads, 32-fin slicer pairs, dummy slicer,
+       first CTLE, 100 Mohm node shunt
+     - tt
+     - 69
+     - 33.9 / 44.7 / 41.5
+   * - 12
+     - CTLE zero at 3.3 GHz, slicer neutralisers and common-mode
+       compensation, buffers on 300 ohm with replica bias, no node shunt
+     - tt, ss, ff
+     - 0, 0, 0
+     - 84.2 / 98.1 / 84.9 at tt
+   * - 13
+     - Sampling edge and phase distance on the middle of the phases where all
+       three eyes are open, not on the phase of the largest smallest opening
+     - tt, ss, ff
+     - 0, 0, 0
+     - 81.3 / 93.8 / 81.9 at ss
+
+Run 11 read every outer level as an inner one at wide-open bus eyes, which
+led to the in-situ threshold gain of section 1.6. Run 12 put the sampling
+edge 0.13 UI from the eye centre at ff, where the opening against phase is
+flat from 21 to 39 ps and its largest point fell at one end of that top.
+Run 13 is the lane in ``README.md``.
+
+The behavioural stand-ins of ``tests/behavioural`` carry the new ports of
+``rx_bias`` and ``rx_thr_ladder`` and a stand-in for ``rx_slicer_buf``. The
+swap runs of section 2 were not repeated with the bank buffers.

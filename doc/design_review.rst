@@ -93,7 +93,7 @@ part stands in ``signoff/pending``.
        shrinks each stage's range.
      - serious
      - 15 dB planned at tt, the gain DAC's bottom tap from a replica triode,
-       and the vga bench on all three stages loaded by the slicer bus.
+       and the vga bench on all three stages loaded by the bank buffers.
      - Bench ``vga`` at every corner over all 64 codes (rows ``vga_span``,
        ``vga_monotonic``).
    * - 10
@@ -184,12 +184,83 @@ is entered where it held for the plan.
      - Bench ``balance_settle`` releases the integrator from each rail at ss.
        The RTL output is not built yet (pending).
 
-3. Recorded runs
+3. Review of the first lane
+===========================
+
+The first lane on transistors, with all seven slicers on the VGA3 output, was
+run at tt, ss and ff and its waveforms were read. The cases below come from
+those runs. Each is entered with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - Each clock edge kicked the shared slicer bus by 30 to 50 mV, the
+       opening against phase was a 3 ps peak ahead of the kick, and outer
+       levels were read as inner ones (4 errors in 640 at tt).
+     - serious
+     - ``rx_slicer_buf``, one bank buffer for each bank. 32-fin slicer
+       pairs, neutralisers from each input to the opposite inner node, and
+       clock-driven compensation of the common-mode kick on all four inputs,
+       which held the in-situ threshold gain at 1.46 without it.
+     - Bench ``kickback`` at every corner (row ``kickback`` of the project's
+       own configuration, 5 mV), rows ``prbs_tt`` and ``prbs_corners``, and
+       the lane bench's opening against phase.
+   * - 15
+     - The transistor CTLE took the smallest eye from 68 to 31 mV.
+     - serious
+     - The CTLE over-equalised. Its zero moved from 1.2 to 3.3 GHz, so it
+       peaks 5.7 dB at 8 GHz into VGA1 instead of 8.7 dB. The neutralisers
+       were not the cause and stay for the input short's isolation.
+     - Bench ``ctle`` (peaking loaded by VGA1), the chain-only eye with both
+       bank buffers printed by the lane bench's characterisation
+       (``chain_eye_min_mv``), and the lane's eye rows.
+   * - 16
+     - A slowly resolving slicer at ss may hand the demux first rank a q
+       that still moves.
+     - serious
+     - Budget of 55 ps clock-to-output at 1 mV at ss, and 10 ps or more
+       from q to the first-rank sampling edge.
+     - Bench ``slicer`` at ss, with the input through the bank buffer and
+       the clock through ``rx_clk``.
+   * - 17
+     - The lane decks' 100 Mohm node shunt loads the balancing loop's
+       nanoampere branches.
+     - minor
+     - Measured first: it moved the chain output offset by 4.0 mV and the
+       integrator's state by 8.3 mV at ss, so the shunt is gone. The decks
+       hold only the TSPC flop nodes, by .ic, at the state of a first
+       shunted operating point.
+     - Bench ``node_shunt`` at ss. The lane bench's decks carry no shunt.
+   * - 18
+     - The even buffer drives four slicers and the odd one three, so the odd
+       main cursor is 2 to 4 % larger and its outer thresholds, taken from
+       the even bank's levels, sit off its eye centres.
+     - serious
+     - A clocked dummy slicer on the odd bank, its threshold inputs on the
+       ladder's midpoint so its kickback lands on no DAC.
+     - Bench ``banks`` at every corner (row ``bank_match`` of the project's
+       own configuration, 1 %).
+   * - 19
+     - A unity-gain buffer puts about 4kT/C on its node, most of the 1.5 mV
+       noise budget.
+     - minor
+     - The noise budget counts chain, bank buffer and slicer together.
+     - The model's noise from .noise of the chain with the buffers. Not
+       built yet (pending, with the model).
+
+4. Recorded runs
 ================
 
-The runs below were made with ``make review`` on the schematic netlists, one
-bench at one corner each, before the last sign-off run. Each figure is from
-the schematic.
+The runs below were made with ``make review`` and the benches named, one bench
+at one corner each, on the schematic netlists with the bank buffers, before
+the last sign-off run. Each figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +276,7 @@ the schematic.
      - 7 time constants (2.1 us) at code 63
    * - 4, 5
      - ``chain_ac``, ss
-     - Fast time constant 211 ns at code 63 and 1001 ns at code 0. Slow
+     - Fast time constant 211 ns at code 63 and 1003 ns at code 0. Slow
        corner 12.7 kHz at code 63 and 2.6 kHz at code 0. AC coupling corner
        0.120 MHz. Loop DC gain 35.3 dB in the slow setting at code 0.
      - 300 ns, 0.1 MHz, 40 dB (DC gain missed, in ``signoff/pending``)
@@ -216,15 +287,41 @@ the schematic.
      - 0.1 MHz, 0.22 MHz, 40 dB
    * - 6
      - ``short_isolation``, ss and ff
-     - 54.5 dB at ss, 75.3 dB at ff, at 8 GHz at the chain output, code 63
+     - 52.6 dB at ss, 71.4 dB at ff, at 8 GHz at the chain output, code 63
      - 40 dB
    * - 6
      - ``short_release``, tt
-     - Bus at most 0.37 mV while shorted. After a release in a top-level
-       symbol the bus differs from a run without the short by 4.9 mV at
-       0.5 ns and 2.1 mV at 1 ns.
+     - Bus at most 0.36 mV while shorted. After a release in a top-level
+       symbol the bus differs from a run without the short by 2.8 mV at
+       0.5 ns and 2.7 mV at 1 ns.
      - none set
    * - 7
      - ``lane``, every corner
-     - See the README's table (``phase_distance_ui``).
+     - Sampling edge 0.002, 0.002 and 0.006 UI from the eye centre at tt, ss
+       and ff (``phase_distance_ui``).
      - 0.05 UI
+   * - 14
+     - ``kickback``, every corner
+     - 3.41 mV at tt, 1.60 mV at ss, 4.97 mV at ff. Buffer bandwidth with
+       the bank in precharge 29.8, 26.6 and 34.1 GHz.
+     - 5 mV, 25 GHz
+   * - 15
+     - ``ctle``, every corner, and the lane bench's chain run
+     - Peaking at 8 GHz 5.66, 5.74 and 4.49 dB at tt, ss and ff. Smallest
+       chain-only eye with both buffers 81.6, 82.9 and 73.1 mV.
+     - 40 mV at ss
+   * - 16
+     - ``slicer``, ss
+     - 48.7 ps from the clock to q at 1 mV, 48.3 ps from q to the demux
+       first-rank edge.
+     - 55 ps, 10 ps
+   * - 17
+     - ``node_shunt``, ss
+     - The chain output offset reads -0.30 mV without a shunt and -4.34 mV
+       with 100 Mohm on every node, the integrator's state moves 8.3 mV.
+     - 1 mV, so the decks carry no shunt
+   * - 18
+     - ``banks``, every corner
+     - Odd main cursor 0.27 %, 0.24 % and 0.35 % above the even one at tt,
+       ss and ff.
+     - 1 %
