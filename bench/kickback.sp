@@ -13,7 +13,9 @@ kickback: VGA3, both bank buffers and every slicer clocked through rx_clk
 .include ../circuits/rx_clk.sp
 
 * The TSPC dividers in rx_clk have no DC path on their dynamic nodes, so the
-* deck takes the lane decks' 100 Mohm node shunt to find an operating point.
+* deck puts 100 Mohm on every node to find an operating point. That loads the
+* DACs' megohm ladders by about 1 %, a millivolt at the thresholds used here,
+* while the buffer outputs that are read sit on 300 ohm.
 .option rshunt=1e8
 
 * ============================================================================

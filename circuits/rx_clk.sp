@@ -55,8 +55,8 @@ Nr2pp   r2p    r1p    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1
 Nr2pn   r2p    r1p    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ fan-out of about three
 Nr3pp   r3p    r2p    vdd    vdd  pmos_slvt  l=20n nfin=7  asej=6.44e-15  adej=6.44e-15  psej=476n   pdej=476n   $ fan-out of about three
 Nr3pn   r3p    r2p    vss    vss  nmos_slvt  l=20n nfin=6  asej=5.52e-15  adej=5.52e-15  psej=408n   pdej=408n   $ fan-out of about three
-Nr4pp   ck     r3p    vdd    vdd  pmos_slvt  l=20n nfin=28 asej=2.58e-14  adej=2.58e-14  psej=1904n  pdej=1904n  $ fan-out of about five into four slicer clocks
-Nr4pn   ck     r3p    vss    vss  nmos_slvt  l=20n nfin=24 asej=2.21e-14  adej=2.21e-14  psej=1632n  pdej=1632n  $ fan-out of about five into four slicer clocks
+Nr4pp   ck     r3p    vdd    vdd  pmos_slvt  l=20n nfin=28 asej=2.58e-14  adej=2.58e-14  psej=1904n  pdej=1904n  $ about ten into four slicers, mostly their compensation devices
+Nr4pn   ck     r3p    vss    vss  nmos_slvt  l=20n nfin=24 asej=2.21e-14  adej=2.21e-14  psej=1632n  pdej=1632n  $ about ten into four slicers, mostly their compensation devices
 
 * odd bank
 Nr1np   r1n    ck8n   vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ full-swing input, light load on the 50 ohm source
@@ -65,8 +65,8 @@ Nr2np   r2n    r1n    vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1
 Nr2nn   r2n    r1n    vss    vss  nmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ fan-out of about three
 Nr3np   r3n    r2n    vdd    vdd  pmos_slvt  l=20n nfin=7  asej=6.44e-15  adej=6.44e-15  psej=476n   pdej=476n   $ fan-out of about three
 Nr3nn   r3n    r2n    vss    vss  nmos_slvt  l=20n nfin=6  asej=5.52e-15  adej=5.52e-15  psej=408n   pdej=408n   $ fan-out of about three
-Nr4np   ckb    r3n    vdd    vdd  pmos_slvt  l=20n nfin=28 asej=2.58e-14  adej=2.58e-14  psej=1904n  pdej=1904n  $ fan-out of about five into three slicers and the dummy slicer
-Nr4nn   ckb    r3n    vss    vss  nmos_slvt  l=20n nfin=24 asej=2.21e-14  adej=2.21e-14  psej=1632n  pdej=1632n  $ fan-out of about five into three slicers and the dummy slicer
+Nr4np   ckb    r3n    vdd    vdd  pmos_slvt  l=20n nfin=28 asej=2.58e-14  adej=2.58e-14  psej=1904n  pdej=1904n  $ about ten into three slicers and the dummy slicer
+Nr4nn   ckb    r3n    vss    vss  nmos_slvt  l=20n nfin=24 asej=2.21e-14  adej=2.21e-14  psej=1632n  pdej=1632n  $ about ten into three slicers and the dummy slicer
 
 * Weak cross-coupled pairs tie each ck edge to the opposite ckb edge, so the
 * duty cycle follows the input and not the P/N ratio of the chain.

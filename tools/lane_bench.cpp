@@ -180,8 +180,7 @@ std::string digital_state(const Corner& corner, const std::string& name, const s
             continue;
         if (!std::regex_match(node, flop_node))
             continue;
-        std::stod(value);
-        out << ".ic v(" << node << ")=" << value << "\n";
+        out << ".ic v(" << node << ")=" << fmt(std::stod(value)) << "\n";
         ++held;
     }
     if (held == 0)
