@@ -1,0 +1,483 @@
+// ----------------------------------------------------------------------------
+// logic_bench.cpp  --  rx_logic closed around the link model
+// ----------------------------------------------------------------------------
+
+#include "../model/model.hpp"
+#include "../tools/lanelib.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <memory>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <sys/stat.h>
+#include <vector>
+
+#ifndef RTL_SOURCE_LIST
+#error "RTL_SOURCE_LIST must name the RTL sources in compile order"
+#endif
+
+using namespace model;
+
+namespace {
+
+// ============================================================================
+// Run conditions
+// ============================================================================
+
+constexpr double   nominal_mvppd     = 300;
+constexpr double   small_mvppd       = 60;
+constexpr uint64_t training_limit    = 50000;   // word clocks, the whole sequence
+constexpr uint64_t run_limit         = 60000;
+constexpr uint64_t level_words       = 4000;
+constexpr double   top_level_mv      = 150;
+constexpr double   top_tolerance_mv  = 5;
+constexpr double   threshold_tol_mv  = 4;
+constexpr int      trim_tolerance    = 1;
+constexpr double   pair_step_mv      = 20;
+constexpr double   railed_start_mv   = -250;
+constexpr int      planted_errors    = 12;
+constexpr uint64_t planted_spacing   = 1009;    // stream bits
+constexpr uint64_t planted_lead      = 20000;   // stream bits after the checker has locked
+
+const char* const slot_names[slots] = {"e0", "e1", "e2", "o0", "o1", "o2", "err"};
+
+std::string output_dir;
+double      clock_phase = 0;
+Params      params;
+
+struct CaseResult {
+    std::string name;
+    bool        pass = false;
+    std::string figures;
+};
+
+std::string fmt(double value, int decimals = 2)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", decimals, value);
+    return text;
+}
+
+std::string hex(uint32_t value)
+{
+    char text[16];
+    std::snprintf(text, sizeof text, "0x%02x", value);
+    return text;
+}
+
+template <typename T, std::size_t N>
+std::string list(const std::array<T, N>& values)
+{
+    std::string text;
+    for (std::size_t i = 0; i < N; ++i)
+        text += (i ? " " : "") + std::to_string(values[i]);
+    return text;
+}
+
+LinkSetup setup(double amplitude, const Impairments& impairments = {}, PrbsKind pattern = PrbsKind::prbs7)
+{
+    LinkSetup result;
+    result.amplitude_mvppd = amplitude;
+    result.clock_phase_ps  = clock_phase;
+    result.impairments     = impairments;
+    result.pattern         = pattern;
+    return result;
+}
+
+std::string training_figures(const Training& training)
+{
+    std::ostringstream out;
+    out << "converged = " << training.converged << ", converge_words = " << training.converge_words
+        << ", timeout_flag = " << training.timeout_flag << ", state = " << reg::state_name(training.final_state)
+        << ", gain_code = " << training.gain_code << ", trims = " << list(training.trim_code)
+        << ", thr = " << list(training.thr_code) << ", tracker_samples = " << list(training.tracker_samples);
+    return out.str();
+}
+
+// ============================================================================
+// Cases
+// ============================================================================
+
+Training nominal;   // case a, the reference of case d
+
+CaseResult case_training()
+{
+    CaseResult result{"a_training_300mv"};
+    Link link(params, make_rx_logic(), setup(nominal_mvppd));
+    nominal = run_training(link, run_limit);
+    write_trace(output_dir + "/training_300mv.txt", nominal);
+
+    bool every_tracker = true;
+    for (uint32_t count : nominal.tracker_samples)
+        every_tracker = every_tracker && count > 0;
+    result.pass = nominal.converged && nominal.converge_words <= training_limit && every_tracker;
+
+    SlicerReadout readout = read_slicers(link, level_words);
+    result.figures = training_figures(nominal) + ", words in SETTLE..LEVELS = " + list(nominal.state_durations) +
+                     ", top_level_mv = " + fmt(readout.level_mv[even][3]) +
+                     ", closed_loop_symbols_per_second = " + fmt(nominal.symbols_per_second, 0) +
+                     ", limit " + std::to_string(training_limit) + " words and samples on every tracker";
+    return result;
+}
+
+CaseResult case_error_offset()
+{
+    CaseResult result{"b_error_slicer_plus_40mv"};
+    Impairments impairments;
+    impairments.slicer_offset_mv[6] = 40;
+    Link link(params, make_rx_logic(), setup(nominal_mvppd, impairments));
+    Training training = run_training(link, run_limit, false);
+    double top = training.converged ? read_slicers(link, level_words).level_mv[even][3] : std::nan("");
+    result.pass = training.converged && std::fabs(top - top_level_mv) <= top_tolerance_mv;
+    result.figures = training_figures(training) + ", top_level_mv = " + fmt(top) + " (limit " + fmt(top_level_mv, 0) +
+                     " +- " + fmt(top_tolerance_mv, 0) + ", the AGC target in volts is 75 codes x 2 mV x thr_gain = " +
+                     fmt(150 * params.thr_gain) + ")";
+    return result;
+}
+
+CaseResult case_threshold_offsets()
+{
+    CaseResult result{"c_offsets_in_thresholds"};
+    result.pass = true;
+    std::ostringstream figures;
+    for (int sign : {+1, -1}) {
+        Impairments impairments;
+        impairments.slicer_offset_mv[6] = 30 * sign;
+        impairments.slicer_offset_mv[0] = -20 * sign;
+        impairments.slicer_offset_mv[5] = 20 * sign;
+        Link link(params, make_rx_logic(), setup(nominal_mvppd, impairments));
+        Training training = run_training(link, run_limit, false);
+        figures << (sign > 0 ? "err +30 e0 -20 o2 +20: " : "; err -30 e0 +20 o2 -20: ");
+        if (!training.converged) {
+            result.pass = false;
+            figures << "not converged, " << training_figures(training);
+            continue;
+        }
+        std::array<double, 6> errors = threshold_errors_mv(read_slicers(link, level_words));
+        double worst = worst_magnitude(errors);
+        result.pass = result.pass && worst <= threshold_tol_mv;
+        figures << "threshold less midway (mV)";
+        for (int slot = 0; slot < 6; ++slot)
+            figures << " " << slot_names[slot] << " " << fmt(errors[slot]);
+        figures << ", worst " << fmt(worst) << ", trims " << list(training.trim_code);
+    }
+    figures << " (limit " << fmt(threshold_tol_mv, 0) << " mV at the slicer input)";
+    result.figures = figures.str();
+    return result;
+}
+
+CaseResult case_pair_step()
+{
+    CaseResult result{"d_pair_offset_step_20mv"};
+    Impairments impairments;
+    impairments.pair_offset_step_mv = pair_step_mv;
+    Link link(params, make_rx_logic(), setup(nominal_mvppd, impairments));
+    Training training = run_training(link, run_limit, false);
+
+    int worst = 0;
+    std::array<int, slots> difference{};
+    for (int slot = 0; slot < slots; ++slot) {
+        difference[slot] = training.trim_code[slot] - nominal.trim_code[slot];
+        worst = std::max(worst, std::abs(difference[slot]));
+    }
+    bool trimmed = training.state_durations[1] > 0 && nominal.state_durations[1] > 0;
+    result.pass = trimmed && worst <= trim_tolerance;
+    result.figures = "trims = " + list(training.trim_code) + ", no-step trims = " + list(nominal.trim_code) +
+                     ", difference = " + list(difference) + " (limit " + std::to_string(trim_tolerance) +
+                     " code), converged = " + std::to_string(training.converged);
+    return result;
+}
+
+CaseResult case_railed_start()
+{
+    CaseResult result{"e_railed_integrator_start"};
+    Impairments impairments;
+    impairments.integrator_start_mv = railed_start_mv;
+    Link link(params, make_rx_logic(), setup(nominal_mvppd, impairments));
+    double before = link.analog().offset_mv();
+    link.reset();
+    double after_reset = link.analog().offset_mv();
+    Training training = run_training(link, run_limit, false);
+    double top = training.converged ? read_slicers(link, level_words).level_mv[even][3] : std::nan("");
+
+    bool cleared = std::fabs(after_reset - params.preset_offset_mv) < 0.01;
+    result.pass = cleared && training.converged && training.converge_words <= training_limit;
+    result.figures = "offset before reset = " + fmt(before) + " mV, after reset = " + fmt(after_reset) +
+                     " mV (preset " + fmt(params.preset_offset_mv) + "), " + training_figures(training) +
+                     ", top_level_mv = " + fmt(top);
+    return result;
+}
+
+std::unique_ptr<Link> stopped_link;   // case f, then case h on its frozen registers
+
+CaseResult case_small_input()
+{
+    CaseResult result{"f_60mv_times_out"};
+    stopped_link = std::make_unique<Link>(params, make_rx_logic(), setup(small_mvppd));
+    Training training = run_training(*stopped_link, run_limit, false);
+    result.pass = training.timeout_flag && !training.converged;
+    result.figures = "timeout_flag = " + std::to_string(training.timeout_flag) + ", in state " +
+                     reg::state_name(training.timeout_state) + ", words = " + std::to_string(training.words_run) +
+                     ", gain_code = " + std::to_string(training.gain_code) + ", code_flag = " + hex(training.code_flag) +
+                     ", ready = " + std::to_string(training.converged);
+    return result;
+}
+
+CaseResult case_planted(PrbsKind pattern)
+{
+    const bool long_pattern = pattern == PrbsKind::prbs15;
+    CaseResult result{long_pattern ? "g_prbs15_planted_errors" : "g_prbs7_planted_errors"};
+    Link link(params, make_rx_logic(), setup(nominal_mvppd, {}, pattern));
+    Training training = run_training(link, run_limit, false);
+    if (!training.converged) {
+        result.figures = "not converged, " + training_figures(training);
+        return result;
+    }
+
+    const uint32_t select = long_pattern ? reg::prbs15 : 0;
+    link.write(reg::control, select | reg::checker_clear);
+    link.run_words(200);
+    bool     locked      = reg::prbs_locked_of(link.read(reg::status));
+    uint32_t errors_before = link.read(reg::prbs_errors);
+    uint32_t bits_before = link.read(reg::prbs_bits);
+
+    uint64_t first = link.analog().source().bits_sent() + planted_lead;
+    for (int i = 0; i < planted_errors; ++i)
+        link.analog().source().plant_error(first + i * planted_spacing);
+    uint64_t last = first + (planted_errors - 1) * planted_spacing;
+    while (link.analog().source().bits_sent() < last + 3200)
+        link.word();
+
+    uint32_t errors = link.read(reg::prbs_errors);
+    uint32_t bits   = link.read(reg::prbs_bits);
+    result.pass = locked && errors_before == 0 && errors == uint32_t(planted_errors);
+    result.figures = "locked = " + std::to_string(locked) + ", errors before planting = " + std::to_string(errors_before) +
+                     ", planted = " + std::to_string(planted_errors) + ", counted = " + std::to_string(errors) +
+                     ", bits compared = " + std::to_string(bits - bits_before);
+    return result;
+}
+
+CaseResult case_registers()
+{
+    CaseResult result{"h_register_access"};
+    if (!stopped_link)
+        throw std::runtime_error("case f left no stopped lane");
+    Link& link = *stopped_link;
+
+    struct Writable {
+        unsigned address;
+        uint32_t mask;
+    };
+    std::vector<Writable> writable = {{reg::control, reg::prbs15 | reg::level_hold | reg::loopback | reg::check_always},
+                                      {reg::scan_range, 0xffffffffu}, {reg::wait_settle, 0xffffu},
+                                      {reg::wait_trim, 0xffffu},      {reg::wait_release, 0xffffu},
+                                      {reg::windows, 0xffffffu}};
+    for (unsigned i = 0; i < 5; ++i)
+        writable.push_back({reg::timeout + i, 0xffffu});
+
+    std::vector<unsigned> read_only = {reg::status,    reg::gain,        reg::train_words, reg::state_words,
+                                       reg::prbs_bits, reg::prbs_errors, reg::illegal,     reg::scan_below,
+                                       reg::scan_above, reg::scan_seen};
+    for (unsigned slot = 0; slot < slots; ++slot) {
+        read_only.push_back(reg::thr + slot);
+        read_only.push_back(reg::trim + slot);
+    }
+    for (unsigned k = 0; k < 4; ++k) {
+        read_only.push_back(reg::level + k);
+        read_only.push_back(reg::samples + k);
+    }
+    for (unsigned i = 0; i < 5; ++i)
+        read_only.push_back(reg::duration + i);
+
+    std::ostringstream wrong;
+    int checked = 0, failed = 0;
+    for (const Writable& entry : writable) {
+        uint32_t original = link.read(entry.address);
+        for (uint32_t pattern : {0xa5a5a5a5u, 0x5a5a5a5au}) {
+            link.write(entry.address, pattern & entry.mask);
+            uint32_t back = link.read(entry.address);
+            ++checked;
+            if (back != (pattern & entry.mask)) {
+                ++failed;
+                wrong << " 0x" << std::hex << entry.address << " wrote 0x" << (pattern & entry.mask) << " read 0x" << back
+                      << std::dec;
+            }
+        }
+        link.write(entry.address, original & entry.mask);
+    }
+    for (unsigned address : read_only) {
+        uint32_t before = link.read(address);
+        link.write(address, ~before);
+        uint32_t after = link.read(address);
+        ++checked;
+        if (after != before) {
+            ++failed;
+            wrong << " 0x" << std::hex << address << " read-only changed 0x" << before << " -> 0x" << after << std::dec;
+        }
+    }
+    result.pass = failed == 0;
+    result.figures = "registers checked = " + std::to_string(checked) + ", wrong = " + std::to_string(failed) +
+                     (failed ? "," + wrong.str() : "") + ", on the lane stopped by case f";
+    return result;
+}
+
+// ============================================================================
+// Reset test under Icarus
+// ============================================================================
+
+bool file_exists(const std::string& path)
+{
+    struct stat info;
+    return stat(path.c_str(), &info) == 0;
+}
+
+// Returns reset_unknown_outputs, or throws when the test cannot compile or
+// prints no such line
+long reset_test()
+{
+    std::string sources = RTL_SOURCE_LIST;
+    std::istringstream names(sources);
+    std::string name, listed;
+    while (names >> name) {
+        if (!file_exists(name))
+            throw std::runtime_error("RTL source " + name + " not found (run from the project root)");
+        listed += " '" + name + "'";
+    }
+    if (listed.empty())
+        throw std::runtime_error("the bench was built with no RTL sources");
+    if (!file_exists("tb/reset_test.sv"))
+        throw std::runtime_error("tb/reset_test.sv not found");
+
+    const std::string image = output_dir + "/reset_test.vvp";
+    const std::string build_log = output_dir + "/reset_test_build.log";
+    const std::string run_log = output_dir + "/reset_test.log";
+    std::string compile = "iverilog -g2012 -s reset_test -o '" + image + "'" + listed + " tb/reset_test.sv > '" + build_log + "' 2>&1";
+    if (std::system(compile.c_str()) != 0)
+        throw std::runtime_error("iverilog could not compile the reset test; see " + build_log);
+    std::string simulate = "vvp -n '" + image + "' > '" + run_log + "' 2>&1";
+    int status = std::system(simulate.c_str());
+
+    std::ifstream in(run_log);
+    std::string line;
+    long count = -1;
+    int  lines = 0;
+    while (std::getline(in, line)) {
+        const std::string key = "reset_unknown_outputs = ";
+        if (line.rfind(key, 0) == 0) {
+            char* end = nullptr;
+            count = std::strtol(line.c_str() + key.size(), &end, 10);
+            if (end == line.c_str() + key.size() || *end != '\0')
+                throw std::runtime_error("unparsed line in " + run_log + ": " + line);
+            ++lines;
+        }
+    }
+    if (status != 0)
+        throw std::runtime_error("vvp exited with " + std::to_string(status) + "; see " + run_log);
+    if (lines != 1 || count < 0)
+        throw std::runtime_error("the reset test printed " + std::to_string(lines) +
+                                 " reset_unknown_outputs lines; see " + run_log);
+    return count;
+}
+
+// Gain code whose top level at the launch amplitude is nearest +150 mV, for
+// placing the clock before training
+int nominal_code()
+{
+    int best = 0;
+    double best_error = 1e9;
+    for (int code = 0; code < 64; ++code) {
+        double peak = 0;
+        for (double value : pulse_at(params, even, code))
+            peak = std::max(peak, value);
+        double error = std::fabs(3 * peak * nominal_mvppd / params.launch_mvppd - top_level_mv);
+        if (error < best_error) {
+            best_error = error;
+            best = code;
+        }
+    }
+    return best;
+}
+
+}  // namespace
+
+// ============================================================================
+// Main
+// ============================================================================
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::cerr << "usage: logic_bench PARAMETERS_FILE\n";
+        return 2;
+    }
+
+    // Set-up: parameters, output folder, clock phase
+    std::vector<int> pattern;
+    int code = 0;
+    try {
+        params = read_params(argv[1]);
+        const char* folder = std::getenv("SIGNOFF_DIR");
+        output_dir = folder && *folder ? folder : "build/logic_bench";
+        if (std::system(("mkdir -p '" + output_dir + "'").c_str()) != 0)
+            throw std::runtime_error("cannot create " + output_dir);
+
+        pattern = lane::bits_to_symbols(lane::prbs_bits(PrbsKind::prbs7, 0x7f, 640));
+        code = nominal_code();
+        clock_phase = centre_clock_phase_ps(params, nominal_mvppd, code, pattern);
+    } catch (const std::exception& error) {
+        std::cerr << "logic_bench: cannot run: " << error.what() << "\n";
+        return 1;
+    }
+
+    std::cout << "parameters file " << argv[1] << ", corner " << params.corner << "\n"
+              << "clock_phase_ps = " << fmt(clock_phase) << " (eye centre at gain code " << code << ")\n";
+
+    // Model figures at that code and phase
+    try {
+        ModelEye eye = model_eye(params, nominal_mvppd, code, clock_phase, pattern);
+        print_margin(std::cout, estimate_margin(params, eye));
+        std::cout << "prbs15_wander_mvpp = " << fmt(prbs15_wander_mvpp(params, nominal_mvppd, code, clock_phase), 3)
+                  << "  (slow loop, gain code " << code << ")\n"
+                  << "analog_symbols_per_second = " << fmt(analog_symbols_per_second(params, 2000000), 0) << "\n";
+    } catch (const std::exception& error) {
+        std::cerr << "logic_bench: cannot run the model estimates: " << error.what() << "\n";
+        return 1;
+    }
+
+    // Cases
+    std::vector<std::function<CaseResult()>> cases = {
+        case_training, case_error_offset, case_threshold_offsets, case_pair_step, case_railed_start, case_small_input,
+        [] { return case_planted(PrbsKind::prbs7); }, [] { return case_planted(PrbsKind::prbs15); }, case_registers};
+    const char* const names[] = {"a_training_300mv", "b_error_slicer_plus_40mv", "c_offsets_in_thresholds",
+                                 "d_pair_offset_step_20mv", "e_railed_integrator_start", "f_60mv_times_out",
+                                 "g_prbs7_planted_errors", "g_prbs15_planted_errors", "h_register_access"};
+    int failures = 0;
+    for (std::size_t i = 0; i < cases.size(); ++i) {
+        CaseResult result;
+        try {
+            result = cases[i]();
+        } catch (const std::exception& error) {
+            result = CaseResult{names[i], false, std::string("could not run: ") + error.what()};
+        }
+        std::cout << "case " << result.name << ": " << (result.pass ? "pass" : "FAIL") << "  " << result.figures
+                  << "\n";
+        std::cout.flush();
+        failures += result.pass ? 0 : 1;
+    }
+    std::cout << "cases = " << cases.size() << "\nfailures = " << failures << "\n";
+
+    // Icarus reset test
+    try {
+        std::cout << "reset_unknown_outputs = " << reset_test() << "\n";
+    } catch (const std::exception& error) {
+        std::cerr << "logic_bench: reset test: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}
