@@ -25,9 +25,13 @@ Nsnkb   smid   ibias  vss    vss  nmos_slvt  l=20n nfin=20  asej=1.84e-14 adej=1
 
 * Every DAC draws up to 0.5 uA from thr_hi into thr_lo, which narrows the
 * span by 1.3 mV a DAC. The 100 uA ladder keeps that near 0.5 %.
-Rtop    vdd     thr_hi  {515*rfactor}
-Rmidh   thr_hi  thr_mid {1290*rfactor}
-Rmidl   thr_mid thr_lo  {1290*rfactor}
+
+* The four-input slicer weighs its threshold pair 6 % above its signal pair at
+* tt, so the span is 6 % short of 2 mV a code at the DAC outputs, giving 2 mV a
+* code at the slicer input. Rtop keeps thr_mid at the buffers' vdd - 0.18 V.
+Rtop    vdd     thr_hi  {586*rfactor}
+Rmidh   thr_hi  thr_mid {1219*rfactor}
+Rmidl   thr_mid thr_lo  {1219*rfactor}
 
 * local wire loads
 Cw_dmid dmid    vss     {0.15f*wire}

@@ -264,6 +264,25 @@ LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, d
     return best;
 }
 
+double opening_at(const EyeResult& eye, double phase, int index, double symbol_time)
+{
+    if (eye.phases.size() < 2 || eye.opening.size() != eye.phases.size())
+        throw std::invalid_argument("opening_at needs an eye with its phase grid");
+    if (index < 0 || index > 2)
+        throw std::invalid_argument("opening_at: eye index must be 0, 1 or 2");
+    if (!(symbol_time > 0) || !std::isfinite(phase))
+        throw std::invalid_argument("opening_at needs a finite phase and a positive symbol time");
+    const double first = eye.phases.front();
+    const double step = eye.phases[1] - first;
+    double offset = std::fmod(phase - first, symbol_time);
+    if (offset < 0)
+        offset += symbol_time;
+    std::size_t nearest = static_cast<std::size_t>(std::lround(offset / step));
+    if (nearest >= eye.phases.size())
+        nearest = nearest - eye.phases.size() < eye.phases.size() ? 0 : eye.phases.size() - 1;
+    return eye.opening[nearest][index];
+}
+
 double phase_distance(const std::vector<double>& edges, double latency, double eye_phase, double symbol_time)
 {
     if (edges.empty())

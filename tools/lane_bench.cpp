@@ -3,10 +3,12 @@
 // ----------------------------------------------------------------------------
 
 #include "lanelib.hpp"
+#include "../model/model.hpp"
 
 #include <algorithm>
 #include <array>
 #include <climits>
+#include <complex>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -85,19 +87,13 @@ struct Settings {
     double                        clock_delay = 0;   // s, bench CK8P crossing, first rising edge
     double                        sample_delay = 0;  // s, CK8P crossing to the even bank's sampling edge
     double                        sample_delay_odd = 0;
+    double                        evaluation = 0;    // s, ck high at the slicers
 };
 
 std::string fmt(double value) {
     char text[64];
     std::snprintf(text, sizeof text, "%.9g", value);
     return text;
-}
-
-int to_code(double threshold) {
-    const int code = 128 + static_cast<int>(std::lround(threshold / lsb));
-    if (code < 0 || code > 255)
-        throw std::runtime_error("threshold " + fmt(threshold * 1e3) + " mV lies outside the DAC range");
-    return code;
 }
 
 // ============================================================================
@@ -269,12 +265,15 @@ std::string chain_circuit(const Corner& corner, const Settings& settings, const 
         out << "Vg" << bit << " g" << bit << " 0 {vdd*gbit" << bit << "}\n.param gbit" << bit << "=" << ((settings.gain_code >> bit) & 1) << "\n";
     out << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vsupply lo  rx_bias\n"
         << "Xterm   padp padn vcm acp acn vsupply lo  rx_term\n"
-        << "Xctle   acp acn lo c1p c1n vcm ib_ctle vsupply lo  rx_ctle\n"
+        << "Xctle   acp acn inshort c1p c1n vcm ib_ctle vsupply lo  rx_ctle\n"
+        << "Vshort  inshort     0  {vdd*shortbit}\n.param shortbit=0\n"
         << "Xvga1   c1p c1n vgain v1p v1n ib_vga1 vsupply lo  rx_vga\n"
         << "Xvga2   v1p v1n vgain v2p v2n ib_vga2 vsupply lo  rx_vga\n"
         << "Xvga3   v2p v2n vgain busp busn ib_vga3 vsupply lo  rx_vga\n"
         << "Xgain   g5 g4 g3 g2 g1 g0 vgain ib_gain vsupply lo  rx_gain_dac\n"
-        << "Xbal    busp busn lo lo c1p c1n ib_bal vsupply lo  rx_balance\n"
+        << "Xbal    busp busn loopfast looppreset c1p c1n ib_bal vsupply lo  rx_balance\n"
+        << "Vfast   loopfast    0  {vdd*fastbit}\n.param fastbit=0\n"
+        << "Vpreset looppreset  0  {vdd*presetbit}\n.param presetbit=0\n"
         << "Xbuf_e  busp busn bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
         << "Xbuf_o  busp busn bop bon ib_bufo vsupply lo  rx_slicer_buf\n"
         << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
@@ -310,92 +309,6 @@ std::string gain_params(int code) {
     return text + "reset\n";
 }
 
-// Low-frequency gain in dB from the loaded launch to the slicer bus
-std::map<int, double> gain_curve(const Corner& corner) {
-    const std::vector<int> codes = {0, 8, 16, 24, 32, 40, 48, 56, 63};
-    std::ostringstream analysis;
-    analysis << ".control\n";
-    for (int code : codes)
-        analysis << gain_params(code) << "ac lin 1 100meg 100meg\n"
-                 << "let gain = vdb(busp, busn) - db(0.5)\n"
-                 << "let gain0 = mean(gain)\n"
-                 << "echo LANE_GAIN_" << code << " = $&gain0\n";
-    analysis << "echo LANE_DONE\n.endc\n";
-    const std::string driver = "Vdrvp   drvp  0  DC {vdd-0.2} AC 0.5\nVdrvn   drvn  0  DC {vdd-0.2} AC -0.5\n";
-    const std::string log = run_ngspice(corner, "gain_curve",
-                                        chain_circuit(corner, Settings{}, driver, false, 0) + analysis.str() + ".end\n");
-    std::map<int, double> curve;
-    for (int code : codes) {
-        const std::string key = "LANE_GAIN_" + std::to_string(code) + " = ";
-        const auto at = log.find(key);
-        if (at == std::string::npos)
-            throw std::runtime_error("gain_curve printed no gain at code " + std::to_string(code));
-        curve[code] = std::stod(log.substr(at + key.size()));
-    }
-    return curve;
-}
-
-// Gain at any code, by linear interpolation in dB between characterised codes
-double gain_at(const std::map<int, double>& curve, int code) {
-    auto upper = curve.lower_bound(code);
-    if (upper == curve.end())
-        return std::prev(upper)->second;
-    if (upper->first == code || upper == curve.begin())
-        return upper->second;
-    auto lower = std::prev(upper);
-    return lower->second + (upper->second - lower->second) * (code - lower->first) / double(upper->first - lower->first);
-}
-
-int code_for_gain(const std::map<int, double>& curve, double wanted_db) {
-    int best = 0;
-    for (int code = 1; code < 64; ++code)
-        if (std::abs(gain_at(curve, code) - wanted_db) < std::abs(gain_at(curve, best) - wanted_db))
-            best = code;
-    return best;
-}
-
-struct ChainEye {
-    std::array<double, 4> level{};       // mean at the eye centre, V
-    std::array<double, 3> lower_edge{};  // highest sample below each eye, V
-    std::array<double, 3> upper_edge{};  // lowest sample above each eye, V
-    double                centre = 0;    // s, best sampling instant of symbol 0
-    lane::EyeResult       eye;           // on the even buffer's output
-    lane::EyeResult       odd_eye;       // odd symbols on the odd buffer's output
-};
-
-// The levels and thresholds come from the even bank alone, as the error
-// slicer sees them, and the odd bank shares them. With bank both, every symbol
-// is read on the even buffer, for a first run whose clock is not yet placed.
-ChainEye chain_eye(const Corner& corner, int gain_code, const std::vector<int>& symbols, double clock_crossing,
-                   lane::Bank bank) {
-    std::ostringstream analysis;
-    analysis << ".control\nset wr_singlescale\n" << gain_params(gain_code)
-             << "tran 1p " << fmt(chain_run) << " 0 " << max_step << "\n"
-             << "wrdata chain_wave.txt v(bep) v(ben) v(bop) v(bon)\necho LANE_DONE\n.endc\n";
-    Settings settings;
-    settings.gain_code = gain_code;
-    const std::string name = "chain_" + std::to_string(gain_code);
-    run_ngspice(corner, name,
-                settled_deck(corner, name, chain_circuit(corner, settings, pattern_driver(symbols, corner.vdd), true, clock_crossing),
-                             analysis.str()));
-    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/chain_wave.txt", 4, lane::WrdataLayout::single_scale);
-    const lane::Waveform even = lane::difference(table.signal(0), table.signal(1));
-    const lane::Waveform odd = lane::difference(table.signal(2), table.signal(3));
-    const std::size_t count = static_cast<std::size_t>((chain_run - pattern_start - 0.6e-9) / ui);
-    const std::vector<int> sent(symbols.begin(), symbols.begin() + count);
-    const lane::LatencyFit fit = lane::find_latency(even, sent, ui, pattern_start, pattern_start + 0.5e-9, warmup_symbols);
-    ChainEye result;
-    result.eye = lane::measure_eye(even, sent, ui, fit.latency, warmup_symbols, 1e-12, bank);
-    result.odd_eye = lane::measure_eye(odd, sent, ui, fit.latency, warmup_symbols, 1e-12, lane::Bank::odd);
-    const double phase = fit.latency + result.eye.centre_phase;
-    const lane::LevelReadout readout = lane::read_levels(even, sent, ui, phase, warmup_symbols, bank);
-    result.level = readout.mean;
-    result.lower_edge = readout.lower_edge;
-    result.upper_edge = readout.upper_edge;
-    result.centre = phase;
-    return result;
-}
-
 // Clock path delay from the bench CK8P crossing to the ck and ckb rising
 // crossings at the slicers, with rx_lane's own loads
 void clock_delays(const Corner& corner, Settings& settings) {
@@ -404,7 +317,8 @@ void clock_delays(const Corner& corner, Settings& settings) {
     analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(clock_run) << " 0 " << max_step << "\n"
              << "meas tran ck_rise when v(xlane.ck)=" << fmt(corner.vdd / 2) << " rise=6\n"
              << "meas tran ckb_rise when v(xlane.ckb)=" << fmt(corner.vdd / 2) << " rise=6\n"
-             << "echo LANE_CK = $&ck_rise\necho LANE_CKB = $&ckb_rise\necho LANE_DONE\n.endc\n";
+             << "meas tran ck_fall when v(xlane.ck)=" << fmt(corner.vdd / 2) << " fall=1 td=$&ck_rise\n"
+             << "echo LANE_CK = $&ck_rise\necho LANE_CKB = $&ckb_rise\necho LANE_CK_FALL = $&ck_fall\necho LANE_DONE\n.endc\n";
     const std::string circuit = deck_head(corner, "clock path") + channel_lines() + clock_lines(clock_period) + lane_instance(settings);
     const std::string log = run_ngspice(corner, "clock_path", settled_deck(corner, "clock_path", circuit, analysis.str()));
     auto value = [&](const std::string& key) {
@@ -418,49 +332,433 @@ void clock_delays(const Corner& corner, Settings& settings) {
     // Bench crossings fall on whole clock periods, so the delay is the edge time modulo the period
     settings.sample_delay = std::fmod(value("LANE_CK"), clock_period);
     settings.sample_delay_odd = std::fmod(value("LANE_CKB"), clock_period);
+    settings.evaluation = value("LANE_CK_FALL") - value("LANE_CK");
+    if (!(settings.evaluation > 0.3 * clock_period && settings.evaluation < 0.7 * clock_period))
+        throw std::runtime_error("ck at the slicers is high for " + fmt(settings.evaluation * 1e12) + " ps of 125 ps");
 }
 
-// Stand-in for training: the codes and clock phase that the logic will find
-// on the model, chosen here from the chain's own characterisation
-Settings characterise(const Corner& corner, const std::vector<int>& symbols, std::ostream& report) {
-    Settings settings;
-    clock_delays(corner, settings);
+// ============================================================================
+// Link model characterisation
+// ============================================================================
 
-    // Gain code for a +150 mV top level, from a first run at 0 dB
-    const std::map<int, double> curve = gain_curve(corner);
-    const int first_code = code_for_gain(curve, 0.0);
-    const ChainEye first = chain_eye(corner, first_code, symbols, clock_period, lane::Bank::both);
-    if (first.level[3] <= 0.01)
-        throw std::runtime_error("chain characterisation found a top level of " + fmt(first.level[3] * 1e3) + " mV");
-    settings.gain_code = code_for_gain(curve, gain_at(curve, first_code) + 20 * std::log10(0.150 / first.level[3]));
+const std::vector<int> model_codes = {0, 8, 16, 24, 32, 40, 48, 56, 63};
 
-    // Second run with the even sampling edge on the first run's eye centre,
-    // so the slicers kick the bus where they will in the lane
-    auto crossing_for = [&](double centre) {
-        return std::fmod(centre - settings.sample_delay + 100 * clock_period, clock_period) + 2 * clock_period;
-    };
-    const ChainEye chosen = chain_eye(corner, settings.gain_code, symbols, crossing_for(first.centre), lane::Bank::even);
-    settings.clock_delay = crossing_for(chosen.centre);
+constexpr double pulse_df       = 125e6;   // Hz, an 8 ns window
+constexpr int    pulse_bins     = 800;     // to 100 GHz
+constexpr int    pulse_samples  = 3000;    // 1 ps apart
+constexpr double symbol_unit    = 0.1;     // V, open-circuit differential step of one PAM4 unit
 
-    // Thresholds at the middle of each eye's vertical opening; the error
-    // slicer at the top level
-    for (int slicer = 0; slicer < 3; ++slicer) {
-        const int code = to_code((chosen.lower_edge[slicer] + chosen.upper_edge[slicer]) / 2);
-        settings.thr_code[slicer] = code;
-        settings.thr_code[3 + slicer] = code;
+struct SlicerFigures {
+    double offset     = 0;   // V
+    double thr_gain   = 0;
+    lane::Resolution resolution;
+};
+
+struct ModelFigures {
+    std::map<int, std::vector<double>> pulse_even;   // mV per unit symbol, at 1 ps
+    std::map<int, std::vector<double>> pulse_odd;
+    std::map<int, double>              gain_db;      // launch to the even buffer output, 125 MHz
+    double                             bus_common_mode = 0;
+    double                             buffer_gain = 0;
+    lane::Compression                  compression;
+    double                             ac_corner = 0;
+    std::map<int, double>              loop_fast;
+    std::map<int, double>              loop_slow;
+    double                             preset_offset = 0;
+    double                             pair_offset_step = 0;   // V, input_short on, integrator held
+    SlicerFigures                      slicer;
+    double                             noise_chain = 0;   // V rms at the even buffer output
+};
+
+double log_value(const std::string& log, const std::string& key, const std::string& run) {
+    const auto at = log.find(key + " = ");
+    if (at == std::string::npos)
+        throw std::runtime_error(run + " printed no " + key);
+    const double value = std::stod(log.substr(at + key.size() + 3));
+    if (!std::isfinite(value))
+        throw std::runtime_error(run + " printed " + key + " that is not finite");
+    return value;
+}
+
+void no_failed_measure(const std::string& log, const Corner& corner, const std::string& run) {
+    if (log.find("failed!") != std::string::npos)
+        throw std::runtime_error("a measure of " + run + " failed; see " + corner.folder + "/" + run + ".log");
+}
+
+const std::string ac_driver = "Vdrvp   drvp  0  DC {vdd-0.2} AC 0.5\nVdrvn   drvn  0  DC {vdd-0.2} AC -0.5\n";
+
+// Each bank's pulse response at every eighth code, from an ac run of the
+// unclocked chain (slicers in precharge) on a uniform grid
+void model_pulses(const Corner& corner, ModelFigures& figures) {
+    std::ostringstream analysis;
+    analysis << ".control\nset wr_singlescale\nset wr_vecnames\n";
+    for (int code : model_codes)
+        analysis << gain_params(code) << "ac lin " << pulse_bins << " " << fmt(pulse_df) << " " << fmt(pulse_df * pulse_bins) << "\n"
+                 << "let er = real(v(bep)-v(ben))\nlet ei = imag(v(bep)-v(ben))\n"
+                 << "let odr = real(v(bop)-v(bon))\nlet odi = imag(v(bop)-v(bon))\n"
+                 << "let br = real(v(busp)-v(busn))\nlet bi = imag(v(busp)-v(busn))\n"
+                 << "wrdata pulse_ac_" << code << ".txt er ei odr odi br bi\n";
+    analysis << gain_params(32) << "op\nlet cm = v(busp)\necho LANE_BUS_CM = $&cm\necho LANE_DONE\n.endc\n";
+    const std::string log = run_ngspice(corner, "pulse_ac",
+                                        chain_circuit(corner, Settings{}, ac_driver, false, 0) + analysis.str() + ".end\n");
+    figures.bus_common_mode = log_value(log, "LANE_BUS_CM", "pulse_ac");
+
+    for (int code : model_codes) {
+        const lane::WaveTable table = lane::read_wrdata(corner.folder + "/pulse_ac_" + std::to_string(code) + ".txt", 6,
+                                                        lane::WrdataLayout::single_scale);
+        if (table.time.size() != static_cast<std::size_t>(pulse_bins))
+            throw std::runtime_error("pulse_ac wrote " + std::to_string(table.time.size()) + " frequencies at code " +
+                                     std::to_string(code));
+        for (int bank = 0; bank < 2; ++bank) {
+            std::vector<std::complex<double>> response;
+            for (std::size_t k = 0; k < table.time.size(); ++k)
+                response.emplace_back(table.signals[2 * bank][k], table.signals[2 * bank + 1][k]);
+            std::vector<double> pulse =
+                lane::pulse_from_response(table.time, response, symbol_unit, ui, clock_edge, 0, 1e-12, pulse_samples);
+            for (double& value : pulse)
+                value *= 1e3;
+            (bank == 0 ? figures.pulse_even : figures.pulse_odd)[code] = pulse;
+            if (bank == 0)
+                figures.gain_db[code] = 20 * std::log10(std::abs(response[0]) / 0.5);
+        }
+        if (code == 32) {
+            const std::complex<double> bus(table.signals[4][0], table.signals[5][0]);
+            const std::complex<double> even(table.signals[0][0], table.signals[1][0]);
+            figures.buffer_gain = std::abs(even) / std::abs(bus);
+        }
     }
-    settings.thr_code[6] = to_code(chosen.level[3]);
+}
 
-    report << "gain_code = " << settings.gain_code << "\n";
+// Input coupling corner, and the balancing loop's corner from the chain's own
+// response (bus over coupled input) at each code and setting; the chain
+// output offset with the integrator held at its preset
+void model_loop(const Corner& corner, ModelFigures& figures) {
+    std::ostringstream analysis;
+    analysis << ".control\n";
+    for (int fast = 0; fast < 2; ++fast)
+        for (int code : model_codes) {
+            const std::string tag = std::to_string(fast) + "_" + std::to_string(code);
+            analysis << "alterparam fastbit=" << fast << "\n" << gain_params(code) << "ac dec 20 100 100meg\n"
+                     << "let hb = mag(v(busp)-v(busn)) / mag(v(acp)-v(acn))\n"
+                     << "let target = hb[length(hb)-1] * 0.7071\n"
+                     << "meas ac floop when hb=$&target cross=1\n"
+                     << "echo LANE_LOOP_" << tag << " = $&floop\n";
+            if (fast == 0 && code == 0)
+                analysis << "let ha = mag(v(acp)-v(acn))\nlet target = ha[length(ha)-1] * 0.7071\n"
+                         << "meas ac fac when ha=$&target cross=1\necho LANE_AC = $&fac\n";
+        }
+    analysis << "alterparam fastbit=1\nalterparam presetbit=1\n" << gain_params(63)
+             << "op\nlet offset = v(bep)-v(ben)\necho LANE_PRESET = $&offset\n"
+             << "alterparam shortbit=1\n" << gain_params(63)
+             << "op\nlet offset = v(bep)-v(ben)\necho LANE_SHORTED = $&offset\necho LANE_DONE\n.endc\n";
+    const std::string log = run_ngspice(corner, "loop_ac",
+                                        chain_circuit(corner, Settings{}, ac_driver, false, 0) + analysis.str() + ".end\n");
+    no_failed_measure(log, corner, "loop_ac");
+    figures.ac_corner = log_value(log, "LANE_AC", "loop_ac");
+    for (int fast = 0; fast < 2; ++fast)
+        for (int code : model_codes)
+            (fast ? figures.loop_fast : figures.loop_slow)[code] =
+                log_value(log, "LANE_LOOP_" + std::to_string(fast) + "_" + std::to_string(code), "loop_ac");
+    figures.preset_offset = log_value(log, "LANE_PRESET", "loop_ac");
+    figures.pair_offset_step = log_value(log, "LANE_SHORTED", "loop_ac") - figures.preset_offset;
+}
+
+// Mirrored staircase (+1 -1 +3 -3 -3 +3 -1 +1, 1 ns a level) at the code for
+// 0 dB; each level is the mean of its two readings, so the loop's droop cancels
+void model_staircase(const Corner& corner, ModelFigures& figures) {
+    int code = 0;
+    for (const auto& [candidate, gain] : figures.gain_db)
+        if (std::fabs(gain) < std::fabs(figures.gain_db[code]))
+            code = candidate;
+    const std::array<int, 8> steps = {1, -1, 3, -3, -3, 3, -1, 1};
+    constexpr int per_level = 16;
+    std::vector<int> symbols;
+    for (int level : steps)
+        symbols.insert(symbols.end(), per_level, level);
+    const double stop = pattern_start + symbols.size() * ui + 0.05e-9;
+    std::ostringstream analysis;
+    analysis << ".control\nset wr_singlescale\n" << gain_params(code) << "tran 1p " << fmt(stop) << " 0 " << max_step << "\n"
+             << "wrdata staircase.txt v(bep) v(ben)\necho LANE_DONE\n.endc\n";
+    run_ngspice(corner, "staircase",
+                chain_circuit(corner, Settings{}, pattern_driver(symbols, corner.vdd), false, 0) + analysis.str() + ".end\n");
+    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/staircase.txt", 2, lane::WrdataLayout::single_scale);
+    if (table.time.empty() || table.time.back() < stop * 0.999)
+        throw std::runtime_error("the staircase run stopped early");
+    const lane::Waveform wave = lane::difference(table.signal(0), table.signal(1));
+
+    // Mean over the last quarter of each level
+    std::map<int, double> sum;
+    for (std::size_t slot = 0; slot < steps.size(); ++slot) {
+        const double end = pattern_start + (slot + 1) * per_level * ui;
+        double total = 0;
+        int count = 0;
+        for (double t = end - per_level * ui / 4; t < end; t += 1e-12, ++count)
+            total += lane::sample(wave, t);
+        sum[steps[slot]] += total / count / 2;
+    }
+    figures.compression = lane::staircase_compression((sum[1] - sum[-1]) / 2, (sum[3] - sum[-3]) / 2);
+}
+
+// Slicer input at each even-bank decision: a quiet start, alternating inputs
+// of growing size, then ramps through the thresholds of codes 128, 178 and 78
+constexpr int slicer_settle = 6, slicer_alternating = 10, slicer_ramp = 20;
+constexpr double slicer_ramp_step = 1.5e-3;
+
+std::vector<double> slicer_levels() {
+    std::vector<double> level(slicer_settle, 0.0);
+    for (int k = 0; k < slicer_alternating; ++k)
+        level.push_back((k % 2 ? -1 : 1) * 0.5e-3 * std::pow(std::sqrt(2.0), k));
+    for (int k = 0; k < slicer_ramp; ++k)
+        level.push_back(-14e-3 + k * slicer_ramp_step);
+    for (int k = 0; k < slicer_ramp; ++k)
+        level.push_back(86e-3 + k * slicer_ramp_step);
+    for (int k = 0; k < slicer_ramp; ++k)
+        level.push_back(-86e-3 - k * slicer_ramp_step);
+    return level;
+}
+
+SlicerFigures slicer_figures(const Corner& corner, double first_sample, double stop);
+
+// One bank's slicers on a bench source of the bus's impedance: alternating
+// inputs of growing size for the resolution time, then slow ramps through the
+// thresholds of codes 128, 178 and 78
+void model_slicer(const Corner& corner, const Settings& settings, ModelFigures& figures) {
+    const double crossing = clock_period;
+    const double first_sample = crossing + settings.sample_delay;
+    const std::vector<double> level = slicer_levels();
+    const double stop = first_sample + (level.size() + 1) * clock_period;
+
+    // Differential source at the bus, levels changing half a period after each sample
+    std::ostringstream source_p, source_n;
+    const double cm = figures.bus_common_mode;
+    source_p << "Vbusp   busp_s 0  PWL(0 " << fmt(cm);
+    source_n << "Vbusn   busn_s 0  PWL(0 " << fmt(cm);
+    double previous = 0;
+    for (std::size_t m = 0; m < level.size(); ++m) {
+        const double change = first_sample + (m - 0.5) * clock_period;
+        const double value = level[m] / figures.buffer_gain / 2;
+        if (m > 0 && value != previous) {
+            source_p << "\n+ " << fmt(change) << " " << fmt(cm + previous) << " " << fmt(change + 10e-12) << " " << fmt(cm + value);
+            source_n << "\n+ " << fmt(change) << " " << fmt(cm - previous) << " " << fmt(change + 10e-12) << " " << fmt(cm - value);
+        }
+        previous = value;
+    }
+    source_p << ")\n";
+    source_n << ")\n";
+
+    write_driver(corner, "");
+    std::ostringstream out;
+    out << deck_head(corner, "slicers on a bus source") << source_p.str() << source_n.str()
+        << "Rbusp   busp_s busp  {300*rfactor}\nRbusn   busn_s busn  {300*rfactor}\n"
+        << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vsupply lo  rx_bias\n"
+        << "Xbuf_e  busp busn bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
+        << "Xbuf_o  busp busn bop bon ib_bufo vsupply lo  rx_slicer_buf\n"
+        << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
+        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n"
+        << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n"
+        << clock_lines(crossing);
+
+    // The even bank with its error slicer. The odd buffer carries only the
+    // dummy, which also gives this deck's first operating point a solution.
+    const std::array<std::pair<const char*, int>, 4> even_bank = {{{"e0", 78}, {"e1", 128}, {"e2", 178}, {"err", 128}}};
+    for (const auto& [name, code] : even_bank)
+        out << "Xdac_" << name << code_nets(code, 8) << " thr_hi thr_lo refp_" << name << " refn_" << name
+            << " vsupply lo  rx_thr_dac\n"
+            << "Xsl_" << name << " bep ben refp_" << name << " refn_" << name << " ck q_" << name << " qb_" << name
+            << " vsupply lo  rx_slicer\n";
+    out << "Xdm_e1  q_e1 ck4 ck2 dq0 dq1 dq2 dq3 vsupply lo  rx_demux\n";
+    for (const char* net : {"busp", "busn", "bep", "ben", "bop", "bon", "vcm", "thr_hi", "thr_mid", "thr_lo", "ck", "ckb",
+                            "ck4", "ck4b", "ck2", "clk2g"})
+        out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
+    std::ostringstream analysis;
+    analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
+             << "wrdata slicer_wave.txt v(bep) v(ben) v(ck) v(q_e0) v(q_e1) v(q_e2) v(qb_e1)\necho LANE_DONE\n.endc\n";
+    run_ngspice(corner, "slicer", settled_deck(corner, "slicer", out.str(), analysis.str()));
+    figures.slicer = slicer_figures(corner, first_sample, stop);
+}
+
+SlicerFigures slicer_figures(const Corner& corner, double first_sample, double stop) {
+    const std::vector<double> level = slicer_levels();
+    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/slicer_wave.txt", 7, lane::WrdataLayout::single_scale);
+    if (table.time.empty() || table.time.back() < stop * 0.999)
+        throw std::runtime_error("the slicer run stopped early");
+    const lane::Waveform input = lane::difference(table.signal(0), table.signal(1));
+    const double half = corner.vdd / 2;
+    std::vector<double> edges = lane::rising_crossings(table.signal(2), half, first_sample - clock_period / 2);
+    if (edges.size() < level.size())
+        throw std::runtime_error("the slicer run has " + std::to_string(edges.size()) + " ck edges for " +
+                                 std::to_string(level.size()) + " decisions");
+    edges.resize(level.size());
+
+    std::array<std::vector<int>, 3> decision;
+    std::vector<double> at_edge;
+    for (double edge : edges) {
+        at_edge.push_back(lane::sample(input, edge));
+        for (int s = 0; s < 3; ++s)
+            decision[s].push_back(lane::sample(table.signal(3 + s), edge + 0.85 * clock_period) > half);
+    }
+    auto segment = [&](std::size_t from, std::size_t count, const std::vector<double>& values) {
+        return std::vector<double>(values.begin() + from, values.begin() + from + count);
+    };
+    auto segment_bits = [&](std::size_t from, std::size_t count, const std::vector<int>& values) {
+        return std::vector<int>(values.begin() + from, values.begin() + from + count);
+    };
+    const std::size_t settle = slicer_settle, ramp = slicer_ramp;
+    const std::size_t ramp_zero = settle + slicer_alternating, ramp_up = ramp_zero + ramp, ramp_down = ramp_up + ramp;
+    const double offset = lane::trip_point(segment(ramp_zero, ramp, at_edge), segment_bits(ramp_zero, ramp, decision[1]));
+    const double upper = lane::trip_point(segment(ramp_up, ramp, at_edge), segment_bits(ramp_up, ramp, decision[2]));
+    const double lower = lane::trip_point(segment(ramp_down, ramp, at_edge), segment_bits(ramp_down, ramp, decision[0]));
+    SlicerFigures result;
+    result.offset = offset;
+    result.thr_gain = (upper - lower) / (2 * 50 * lsb);
+
+    // Clock-to-output of the code-128 slicer wherever its decision changes
+    std::vector<double> inputs, delays;
+    for (std::size_t m = settle; m < ramp_zero; ++m) {
+        if (decision[1][m] == decision[1][m - 1])
+            continue;
+        const double v = at_edge[m] - offset;
+        const std::vector<double> rises = lane::rising_crossings(table.signal(decision[1][m] ? 4 : 6), half, edges[m]);
+        if (rises.empty() || rises.front() > edges[m] + clock_period)
+            continue;
+        if (std::fabs(v) < 0.2e-3)
+            continue;
+        inputs.push_back(v);
+        delays.push_back(rises.front() - edges[m]);
+    }
+    result.resolution = lane::fit_resolution(inputs, delays);
+    return result;
+}
+
+// Output noise of the chain with both bank buffers, slicers in precharge
+void model_noise(const Corner& corner, ModelFigures& figures) {
+    std::ostringstream analysis;
+    analysis << ".control\n" << gain_params(32) << "noise v(bep,ben) v.xdrv.vdrvp dec 10 1meg 100g\nsetplot noise2\n"
+             << "let total = onoise_total\necho LANE_NOISE = $&total\necho LANE_DONE\n.endc\n";
+    const std::string log = run_ngspice(corner, "noise",
+                                        chain_circuit(corner, Settings{}, ac_driver, false, 0) + analysis.str() + ".end\n");
+    figures.noise_chain = log_value(log, "LANE_NOISE", "noise");
+}
+
+// Slicer noise and clock jitter are stated, not simulated: a StrongARM's own
+// noise needs a transient noise run that no bench makes yet
+constexpr double slicer_noise_assumed = 0.7e-3;   // V rms
+constexpr double clock_jitter_assumed = 0.2e-12;  // s rms
+
+void write_model_params(const std::string& path, const Corner& corner, const Settings& settings, const ModelFigures& figures) {
+    std::ofstream out(path);
+    out << "# link model parameters at " << corner.name << ", written by lane_bench from its ngspice runs\n"
+        << "corner              " << corner.name << "\n"
+        << "ui_ps               " << fmt(ui * 1e12) << "\n"
+        << "launch_mvppd        300\n"
+        << "clock_delay_ps      even " << fmt(settings.sample_delay * 1e12) << " odd " << fmt(settings.sample_delay_odd * 1e12) << "\n"
+        << "pulse_grid_ps       0 1 " << pulse_samples << "\n";
+    for (const auto& [name, pulses] : {std::pair<const char*, const std::map<int, std::vector<double>>*>{"even", &figures.pulse_even},
+                                       {"odd", &figures.pulse_odd}})
+        for (const auto& [code, pulse] : *pulses) {
+            out << "pulse " << name << " " << code;
+            for (double value : pulse)
+                out << " " << fmt(value);
+            out << "\n";
+        }
+    out << "transfer_cubic      " << fmt(figures.compression.cubic) << "\n"
+        << "ac_corner_hz        " << fmt(figures.ac_corner) << "\n";
+    for (const auto& [name, corners] : {std::pair<const char*, const std::map<int, double>*>{"fast", &figures.loop_fast},
+                                        {"slow", &figures.loop_slow}})
+        for (const auto& [code, hz] : *corners)
+            out << "loop_corner_hz      " << name << " " << code << " " << fmt(hz) << "\n";
+    out << "preset_offset_mv    " << fmt(figures.preset_offset * 1e3) << "\n"
+        << "pair_offset_step_mv " << fmt(figures.pair_offset_step * 1e3) << "\n"
+        << "slicer_offset_mv   ";
+    for (int slot = 0; slot < slicers; ++slot)
+        out << " " << fmt(figures.slicer.offset * 1e3);
+    out << "\n"
+        << "thr_gain            " << fmt(figures.slicer.thr_gain) << "\n"
+        << "resolution_ps       " << fmt(figures.slicer.resolution.t0 * 1e12) << " " << fmt(figures.slicer.resolution.tau * 1e12) << "\n"
+        << "resolution_limit_ps " << fmt(settings.evaluation * 1e12) << "\n"
+        << "noise_mv_rms        chain " << fmt(figures.noise_chain * 1e3) << " slicer " << fmt(slicer_noise_assumed * 1e3) << "\n"
+        << "jitter_ps_rms       " << fmt(clock_jitter_assumed * 1e12) << "\n";
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
+ModelFigures characterise_model(const Corner& corner, Settings& settings, std::ostream& report) {
+    clock_delays(corner, settings);
+    ModelFigures figures;
+    model_pulses(corner, figures);
+    model_loop(corner, figures);
+    model_staircase(corner, figures);
+    model_slicer(corner, settings, figures);
+    model_noise(corner, figures);
+    write_model_params(corner.folder + "/model_params.txt", corner, settings, figures);
+    report << "ck_delay_ps = " << fmt(settings.sample_delay * 1e12) << "\n"
+           << "ckb_delay_ps = " << fmt(settings.sample_delay_odd * 1e12) << "\n"
+           << "ck_high_ps = " << fmt(settings.evaluation * 1e12) << "\n"
+           << "gain_code0_db = " << fmt(figures.gain_db.at(0)) << "\n"
+           << "gain_code63_db = " << fmt(figures.gain_db.at(63)) << "\n"
+           << "buffer_gain = " << fmt(figures.buffer_gain) << "\n"
+           << "transfer_cubic_per_v2 = " << fmt(figures.compression.cubic) << "\n"
+           << "ac_corner_khz = " << fmt(figures.ac_corner * 1e-3) << "\n"
+           << "loop_fast_code63_mhz = " << fmt(figures.loop_fast.at(63) * 1e-6) << "\n"
+           << "loop_slow_code0_khz = " << fmt(figures.loop_slow.at(0) * 1e-3) << "\n"
+           << "preset_offset_mv = " << fmt(figures.preset_offset * 1e3) << "\n"
+           << "pair_offset_step_mv = " << fmt(figures.pair_offset_step * 1e3) << "\n"
+           << "slicer_offset_mv = " << fmt(figures.slicer.offset * 1e3) << "\n"
+           << "thr_gain = " << fmt(figures.slicer.thr_gain) << "\n"
+           << "resolution_t0_ps = " << fmt(figures.slicer.resolution.t0 * 1e12) << "\n"
+           << "resolution_tau_ps = " << fmt(figures.slicer.resolution.tau * 1e12) << "\n"
+           << "noise_chain_mv_rms = " << fmt(figures.noise_chain * 1e3) << "\n";
+    return figures;
+}
+
+// ============================================================================
+// Training on the model
+// ============================================================================
+
+constexpr double   launch_mvppd   = 300;
+constexpr double   low_mvppd      = 60;
+constexpr uint64_t training_limit = 100000;   // word clocks, twice the specification's limit
+
+struct Trained {
+    model::Params   params;
+    model::Training training;
+    double          phase_ps = 0;   // bench CK8P crossing after the start of symbol 0, modulo a clock period
+};
+
+// The logic trains on the model at this corner, first at the phase of the
+// even bank's pulse peak, then again at the centre of the model's horizontal
+// scan. The lane takes the second run's codes and phase.
+Trained train_on_model(const Corner& corner, Settings& settings, const std::vector<int>& symbols, std::ostream& report) {
+    characterise_model(corner, settings, report);
+    Trained result;
+    result.params = model::read_params(corner.folder + "/model_params.txt");
+    const std::vector<double>& pulse = result.params.pulse[model::even][model::code_index(32)];
+    const std::size_t peak = std::max_element(pulse.begin(), pulse.end()) - pulse.begin();
+    const double period_ps = clock_period * 1e12;
+    const double peak_ps = result.params.pulse_start_ps + peak * result.params.pulse_step_ps;
+    const double first_phase = std::fmod(peak_ps - result.params.clock_delay_ps[model::even] + 100 * period_ps, period_ps);
+
+    const model::Training first = model::train(result.params, launch_mvppd, first_phase, training_limit);
+    if (!first.converged)
+        throw std::runtime_error("the logic did not train on the model at the pulse peak's phase (state " +
+                                 std::to_string(first.final_state) + " after " + std::to_string(first.words_run) + " words)");
+    result.phase_ps = model::centre_clock_phase_ps(result.params, launch_mvppd, first.gain_code, symbols);
+    result.training = model::train(result.params, launch_mvppd, result.phase_ps, training_limit);
+
+    settings.gain_code = result.training.gain_code;
+    settings.thr_code = result.training.thr_code;
+    settings.clock_delay = pattern_start + result.phase_ps * 1e-12 + 2 * clock_period;
+
+    report << "model_first_phase_ps = " << fmt(first_phase) << "\n"
+           << "model_phase_ps = " << fmt(result.phase_ps) << "\n"
+           << "gain_code = " << settings.gain_code << "\n";
     for (int slot = 0; slot < slicers; ++slot)
         report << "thr_code_" << slot_names[slot] << " = " << settings.thr_code[slot] << "\n";
-    report << "chain_top_level_mv = " << fmt(chosen.level[3] * 1e3) << "\n"
-           << "chain_eye_min_mv = " << fmt(std::min(chosen.eye.height_min, chosen.odd_eye.height_min) * 1e3) << "\n"
-           << "chain_eye_even_min_mv = " << fmt(chosen.eye.height_min * 1e3) << "\n"
-           << "chain_eye_odd_min_mv = " << fmt(chosen.odd_eye.height_min * 1e3) << "\n"
-           << "ck_delay_ps = " << fmt(settings.sample_delay * 1e12) << "\n"
-           << "ckb_delay_ps = " << fmt(settings.sample_delay_odd * 1e12) << "\n";
-    return settings;
+    for (int slot = 0; slot < slicers; ++slot)
+        report << "trim_code_" << slot_names[slot] << " = " << result.training.trim_code[slot] << "\n";
+    for (int level = 0; level < 4; ++level)
+        report << "tracker_samples_" << level << " = " << result.training.tracker_samples[level] << "\n";
+    return result;
 }
 
 // ============================================================================
@@ -475,8 +773,10 @@ struct LaneResult {
     std::array<double, 3> width{};           // UI, smaller of the two banks
     double              energy = 0;
     double              phase_distance = 0;   // UI, worst bank
+    double              middle_at_sampling = 0;   // V, smaller of the two banks
     std::size_t         illegal = 0;
     std::size_t         words = 0;
+    std::vector<uint32_t> rx_words;               // rx[27:0] at each clk2g rising edge
 };
 
 LaneResult run_lane(const Corner& corner, const Settings& settings, const std::vector<int>& symbols,
@@ -531,12 +831,18 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::v
         result.height[e] = std::min(result.even_eye.height[e], result.odd_eye.height[e]);
         result.width[e] = std::min(result.even_eye.width[e], result.odd_eye.width[e]);
     }
+    // Sampling phase of each bank, and the middle eye there
     const double from = pattern_start + 1e-9;
-    result.phase_distance = std::max(
-        std::fabs(lane::phase_distance(lane::rising_crossings(table.signal(2), half, from), fit.latency,
-                                       result.even_eye.centre_phase, ui)),
-        std::fabs(lane::phase_distance(lane::rising_crossings(table.signal(3), half, from), fit.latency,
-                                       result.odd_eye.centre_phase, ui)));
+    const double even_distance = lane::phase_distance(lane::rising_crossings(table.signal(2), half, from), fit.latency,
+                                                      result.even_eye.centre_phase, ui);
+    const double odd_distance = lane::phase_distance(lane::rising_crossings(table.signal(3), half, from), fit.latency,
+                                                     result.odd_eye.centre_phase, ui);
+    result.phase_distance = std::max(std::fabs(even_distance), std::fabs(odd_distance));
+    result.middle_at_sampling = std::min(
+        lane::opening_at(result.even_eye, result.even_eye.centre_phase + even_distance * ui, 1, ui),
+        lane::opening_at(result.odd_eye, result.odd_eye.centre_phase + odd_distance * ui, 1, ui));
+    for (double edge : word_edges)
+        result.rx_words.push_back(lane::sample_word(table, 6, 28, edge, half));
 
     // Eye data for the plots: opening against phase for each bank, and each
     // bank's bus folded on two UI
@@ -620,6 +926,74 @@ BankMatch bank_match(const Corner& corner, const Settings& settings) {
     return result;
 }
 
+// ============================================================================
+// Replay through the logic
+// ============================================================================
+
+// The transistor lane's rx words, one a clk2g cycle, through the Verilated
+// logic, and its word output against the sent pattern. The first words, from
+// before the pattern reached the RTL boundary, are left out.
+lane::CompareResult replay_through_logic(const std::vector<uint32_t>& rx_words, const std::vector<int>& pattern,
+                                         std::size_t warmup_words) {
+    std::unique_ptr<model::Logic> logic = model::make_rx_logic();
+    logic->set_reset(true);
+    for (int cycle = 0; cycle < 16; ++cycle)
+        logic->clock(0);
+    logic->set_reset(false);
+    std::vector<int> stream;
+    bool word_clk = logic->outputs().word_clk;
+    for (uint32_t rx : rx_words) {
+        logic->clock(rx);
+        const model::LogicOutputs out = logic->outputs();
+        if (out.word_clk && !word_clk)
+            for (int symbol = 0; symbol < 16; ++symbol) {
+                stream.push_back((out.word >> (2 * symbol + 1)) & 1);
+                stream.push_back((out.word >> (2 * symbol)) & 1);
+            }
+        word_clk = out.word_clk;
+    }
+    return lane::compare_periodic(stream, pattern, 32 * warmup_words);
+}
+
+// ============================================================================
+// Model figures
+// ============================================================================
+
+void model_bench(const Corner& corner, const Trained& trained, std::ostream& out) {
+    const model::Training& training = trained.training;
+    out << "converge_words = " << training.converge_words << "\n"
+        << "converged = " << (training.converged ? 1 : 0) << "\n"
+        << "symbols_per_second = " << fmt(training.symbols_per_second) << "\n";
+    model::write_trace(corner.folder + "/training_trace.txt", training);
+
+    const model::Training low = model::train(trained.params, low_mvppd, trained.phase_ps, training_limit);
+    out << "timeout_flag_60mv = " << (low.timeout_flag && !low.converged ? 1 : 0) << "\n"
+        << "timeout_state_60mv = " << low.timeout_state << "\n"
+        << "gain_code_60mv = " << low.gain_code << "\n";
+
+    // Margin on a long PRBS15 at the trained codes and phase
+    const std::vector<int> long_symbols = lane::bits_to_symbols(lane::prbs_bits(lane::PrbsKind::prbs15, 0x7fff, 2 * 40000));
+    const model::ModelEye eye = model::model_eye(trained.params, launch_mvppd, training.gain_code, trained.phase_ps, long_symbols);
+    const model::MarginEstimate margin = model::estimate_margin(trained.params, eye);
+    out << "noise_sigma_mv = " << fmt(margin.noise_mv) << "\n"
+        << "jitter_ps_rms = " << fmt(margin.jitter_ps) << "\n"
+        << "sigma_total_mv = " << fmt(margin.sigma_mv) << "\n"
+        << "model_eye_min_mv = " << fmt(margin.eye_height_mv) << "\n"
+        << "vmargin_1e12_mv = " << fmt(margin.margin_mv) << "\n"
+        << "prbs15_wander_mvpp = "
+        << fmt(model::prbs15_wander_mvpp(trained.params, launch_mvppd, training.gain_code, trained.phase_ps)) << "\n";
+
+    // Horizontal scan of the even bank
+    std::ofstream scan(corner.folder + "/horizontal_scan.txt");
+    scan << "# clock_phase_ps lower_mv middle_mv upper_mv (even bank, model)\n";
+    const model::BankEye& even = eye.bank[model::even];
+    for (std::size_t k = 0; k < even.phase_ps.size(); ++k)
+        scan << fmt(even.phase_ps[k]) << " " << fmt(even.opening_mv[k][0]) << " " << fmt(even.opening_mv[k][1]) << " "
+             << fmt(even.opening_mv[k][2]) << "\n";
+    if (!scan)
+        throw std::runtime_error("cannot write the horizontal scan in " + corner.folder);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -632,12 +1006,18 @@ int main(int argc, char** argv) {
         const std::vector<int> pattern(bits.begin(), bits.begin() + 127);
 
         const std::string mode = argc > 1 ? argv[1] : "lane";
-        if (mode != "lane" && mode != "banks")
-            throw std::invalid_argument("unknown mode " + mode + "; the modes are lane and banks");
+        if (mode != "lane" && mode != "banks" && mode != "model")
+            throw std::invalid_argument("unknown mode " + mode + "; the modes are lane, banks and model");
 
         std::ostringstream report;
-        const Settings settings = characterise(corner, symbols, report);
+        Settings settings;
+        const Trained trained = train_on_model(corner, settings, symbols, report);
         std::cout << report.str() << std::flush;
+
+        if (mode == "model") {
+            model_bench(corner, trained, std::cout);
+            return 0;
+        }
 
         if (mode == "banks") {
             const BankMatch match = bank_match(corner, settings);
@@ -665,6 +1045,22 @@ int main(int argc, char** argv) {
                   << "eye_height_odd_min_mv = " << fmt(lane_result.odd_eye.height_min * 1e3) << "\n"
                   << "energy_pj_per_bit = " << fmt(lane_result.energy) << "\n"
                   << "phase_distance_ui = " << fmt(lane_result.phase_distance) << "\n";
+
+        // Model against transistors on the middle eye at the sampling instants
+        const model::ModelEye model_eye = model::model_eye(trained.params, launch_mvppd, settings.gain_code, trained.phase_ps, symbols);
+        const double model_middle = std::min(model_eye.bank[model::even].height_mv[1], model_eye.bank[model::odd].height_mv[1]);
+        const double transistor_middle = lane_result.middle_at_sampling * 1e3;
+        if (!(transistor_middle > 0))
+            throw std::runtime_error("the transistor middle eye is closed at the sampling instant");
+        std::cout << "model_middle_eye_mv = " << fmt(model_middle) << "\n"
+                  << "transistor_middle_eye_mv = " << fmt(transistor_middle) << "\n"
+                  << "inner_eye_error_pct = " << fmt(100 * std::fabs(model_middle - transistor_middle) / transistor_middle) << "\n";
+
+        // The rx bits through the logic
+        const std::size_t warmup_words = static_cast<std::size_t>(std::ceil((pattern_start + rtl_latency) / (2 * clock_period * 4))) + 3;
+        const lane::CompareResult replay = replay_through_logic(lane_result.rx_words, pattern, warmup_words);
+        std::cout << "replay_bit_errors = " << replay.bit_errors << "\n"
+                  << "replay_bits_compared = " << replay.bits_compared << "\n";
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "lane_bench: " << error.what() << "\n";

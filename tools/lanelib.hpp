@@ -5,6 +5,7 @@
 #pragma once
 
 #include <array>
+#include <complex>
 #include <cstddef>
 #include <cstdint>
 #include <limits>
@@ -174,6 +175,10 @@ struct LatencyFit {
     double correlation = 0;
 };
 
+// One eye's opening at a phase, taken modulo one symbol onto the eye's grid
+// and read at the nearest grid phase
+double opening_at(const EyeResult& eye, double phase, int index, double symbol_time);
+
 // Mean signed distance, in UI, of sampling edges from an eye phase (the
 // eye centre): positive when the edges come late
 double phase_distance(const std::vector<double>& edges, double latency, double eye_phase, double symbol_time);
@@ -255,5 +260,40 @@ enum class CurrentSense { drawn, source_branch };
 
 double average_power(const Waveform& current, CurrentSense sense, double vdd, double t0, double t1);
 double energy_pj_per_bit(double power, double bit_rate = bit_rate_bps);
+
+// ============================================================================
+// Model characterisation
+// ============================================================================
+
+// Response to one trapezoid pulse (amplitude, width between the starts of its
+// two edges, linear edges of edge seconds, first edge starting at t = 0) of a
+// system whose frequency response is given at freq[k] = k * df, k = 1 .. K.
+// The DC term is the first bin's, so a high-pass corner far below df is left
+// out. Samples at first + n * step, n = 0 .. count - 1.
+std::vector<double> pulse_from_response(const std::vector<double>& freq,
+                                        const std::vector<std::complex<double>>& response, double amplitude,
+                                        double width, double edge, double first, double step, std::size_t count);
+
+// Input at which a slicer's decisions turn from 0 to 1 on a rising ramp, or
+// from 1 to 0 on a falling one: the middle of the two readings either side of
+// the one change. Decisions and inputs in time order.
+double trip_point(const std::vector<double>& input, const std::vector<int>& decision);
+
+// Clock-to-output against input, t = t0 + tau * ln(1 mV / |v|), least squares
+struct Resolution {
+    double t0  = 0;   // s, at 1 mV
+    double tau = 0;   // s
+    std::size_t points = 0;
+};
+Resolution fit_resolution(const std::vector<double>& input, const std::vector<double>& delay);
+
+// Linear level and cubic compression from the mirrored staircase: the half
+// spans of the inner (+-1) and outer (+-3) levels give out = a s - k (a s)^3
+// for a symbol s
+struct Compression {
+    double unit  = 0;   // V, a
+    double cubic = 0;   // 1/V^2, k
+};
+Compression staircase_compression(double inner_half_span, double outer_half_span);
 
 }  // namespace lane

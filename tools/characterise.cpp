@@ -1,0 +1,134 @@
+// ----------------------------------------------------------------------------
+// characterise.cpp  --  link model figures from ngspice results
+// ----------------------------------------------------------------------------
+
+#include "lanelib.hpp"
+
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+namespace lane {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+double sinc(double x)
+{
+    return std::fabs(x) < 1e-12 ? 1.0 : std::sin(pi * x) / (pi * x);
+}
+
+}  // namespace
+
+// ============================================================================
+// Pulse response from an ac response
+// ============================================================================
+
+std::vector<double> pulse_from_response(const std::vector<double>& freq,
+                                        const std::vector<std::complex<double>>& response, double amplitude,
+                                        double width, double edge, double first, double step, std::size_t count)
+{
+    if (freq.size() < 8 || freq.size() != response.size())
+        throw std::invalid_argument("ac response has " + std::to_string(freq.size()) + " frequencies and " +
+                                    std::to_string(response.size()) + " values");
+    if (!(width > 0) || !(edge > 0) || !(step > 0) || count == 0)
+        throw std::invalid_argument("pulse width, edge, step and count must be positive");
+    const double df = freq[0];
+    if (!(df > 0))
+        throw std::invalid_argument("ac response must start at its frequency step");
+    for (std::size_t k = 0; k < freq.size(); ++k) {
+        if (std::fabs(freq[k] - (k + 1) * df) > 1e-6 * df)
+            throw std::invalid_argument("ac frequencies are not on a uniform grid from df");
+        if (!std::isfinite(response[k].real()) || !std::isfinite(response[k].imag()))
+            throw std::invalid_argument("ac response is not finite at " + std::to_string(freq[k]) + " Hz");
+    }
+
+    // Trapezoid spectrum: a width-long rectangle convolved with the edge,
+    // centred at (width + edge) / 2
+    const double centre = (width + edge) / 2;
+    auto spectrum = [&](double f) {
+        const double magnitude = amplitude * width * sinc(f * width) * sinc(f * edge);
+        return std::polar(magnitude, -2 * pi * f * centre);
+    };
+
+    const double dc = std::abs(response[0]) * (response[0].real() < 0 ? -1 : 1);
+    std::vector<double> pulse(count);
+    for (std::size_t n = 0; n < count; ++n) {
+        const double t = first + n * step;
+        double sum = dc * amplitude * width;
+        for (std::size_t k = 0; k < freq.size(); ++k)
+            sum += 2 * (response[k] * spectrum(freq[k]) * std::polar(1.0, 2 * pi * freq[k] * t)).real();
+        pulse[n] = sum * df;
+    }
+    return pulse;
+}
+
+// ============================================================================
+// Slicer trip point and resolution
+// ============================================================================
+
+double trip_point(const std::vector<double>& input, const std::vector<int>& decision)
+{
+    if (input.size() != decision.size() || input.size() < 4)
+        throw std::invalid_argument("trip point needs matching inputs and decisions, four or more");
+    std::size_t changes = 0, at = 0;
+    for (std::size_t k = 1; k < decision.size(); ++k) {
+        if (decision[k] != 0 && decision[k] != 1)
+            throw std::invalid_argument("decision is not 0 or 1");
+        if (decision[k] != decision[k - 1]) {
+            ++changes;
+            at = k;
+        }
+    }
+    if (changes != 1)
+        throw std::runtime_error("decisions change " + std::to_string(changes) + " times on the ramp, not once");
+    const bool rising = input.back() > input.front();
+    if ((decision[at] == 1) != rising)
+        throw std::runtime_error("decisions change against the ramp's direction");
+    return (input[at - 1] + input[at]) / 2;
+}
+
+Resolution fit_resolution(const std::vector<double>& input, const std::vector<double>& delay)
+{
+    if (input.size() != delay.size() || input.size() < 3)
+        throw std::invalid_argument("resolution fit needs matching inputs and delays, three or more");
+    double sx = 0, sy = 0, sxx = 0, sxy = 0;
+    const double n = static_cast<double>(input.size());
+    for (std::size_t k = 0; k < input.size(); ++k) {
+        if (!(std::fabs(input[k]) > 0) || !std::isfinite(delay[k]))
+            throw std::invalid_argument("resolution point with zero input or no delay");
+        const double x = std::log(1e-3 / std::fabs(input[k]));
+        sx += x;
+        sy += delay[k];
+        sxx += x * x;
+        sxy += x * delay[k];
+    }
+    const double spread = n * sxx - sx * sx;
+    if (!(spread > 1e-9 * n * n))
+        throw std::runtime_error("resolution points do not span enough input");
+    Resolution result;
+    result.tau = (n * sxy - sx * sy) / spread;
+    result.t0 = (sy - result.tau * sx) / n;
+    result.points = input.size();
+    return result;
+}
+
+// ============================================================================
+// Compression from the staircase
+// ============================================================================
+
+Compression staircase_compression(double inner_half_span, double outer_half_span)
+{
+    // inner = a - k a^3 and outer = 3 a - 27 k a^3, so outer - 27 inner = -24 a
+    if (!(inner_half_span > 0) || !(outer_half_span > inner_half_span))
+        throw std::invalid_argument("staircase levels are not in order");
+    Compression result;
+    result.unit = (27 * inner_half_span - outer_half_span) / 24;
+    if (!(result.unit > 0))
+        throw std::runtime_error("staircase gives no positive linear level");
+    result.cubic = (result.unit - inner_half_span) / std::pow(result.unit, 3);
+    return result;
+}
+
+}  // namespace lane
