@@ -106,6 +106,17 @@ fix. Entries are grouped by block and kept in the order they were met.
      - Newton's iteration on the near-floating flop nodes.
      - 1 Mohm, whose analog values are thrown away.
 
+   * - The model characterisation's slicer deck (the even bank on a bus
+       source) found no first operating point once the odd bank's slicers
+       were left out.
+     - Not isolated. The same deck with any clocked slicer on the odd
+       buffer converged, as did one with demuxes on every even slicer.
+     - The odd buffer carries the dummy slicer, as in the lane.
+   * - The chain's .noise run stopped with "doAnalyses: not found".
+     - The noise input source was named as a top-level source, but the
+       driver's sources sit inside its subcircuit.
+     - The input source is named v.xdrv.vdrvp.
+
 1.3 Termination, bias and CTLE
 ------------------------------
 
@@ -282,6 +293,19 @@ fix. Entries are grouped by block and kept in the order they were met.
        node cancels the split. With the compensation above, bench
        ``kickback`` reads 4.0 mV at tt on 450 ohm buffers.
 
+   * - The logic, trained on a model with the slicers' threshold gain of
+       1.054 that bench ``slicer`` read at tt, put the top level at 160 mV at
+       the slicer input instead of 150 mV (logic bench on a synthetic
+       parameters file, the case with +40 mV on the error slicer and every
+       training case).
+     - The AGC sets the error slicer at its trim + 75 codes, which that
+       threshold gain (1.062 in the model's own characterisation) made
+       158 mV, and the gain code's dither settled above it.
+     - The ladder's span is 6 % shorter (1219 ohm halves, Rtop 586 ohm to
+       hold thr_mid at vdd - 0.18 V), so the in-situ threshold gain is 0.999
+       at tt (bench ``slicer``) and the top level 151.8 mV. The spread over
+       corners is left (``signoff/pending``).
+
 1.7 Clocks and demux
 --------------------
 
@@ -457,3 +481,47 @@ Run 13 is the lane in ``README.md``.
 The behavioural stand-ins of ``tests/behavioural`` carry the new ports of
 ``rx_bias`` and ``rx_thr_ladder`` and a stand-in for ``rx_slicer_buf``. The
 swap runs of section 2 were not repeated with the bank buffers.
+
+4. Training on the model
+========================
+
+The lane's codes and sampling phase now come from the logic trained on the
+link model at each corner, in place of the lane bench's own choice from the
+chain's eye. The runs below, each at one corner after the ladder change of
+section 1.6, gave the lane's figures in ``README.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Words to train
+     - Gain code
+     - Bit errors
+     - Middle eye, model / transistors (mV)
+   * - model, lane
+     - tt
+     - 11,267
+     - 30
+     - 0 in 640
+     - 84.5 / 84.3
+   * - model, lane
+     - ss
+     - 9,869
+     - 48
+     - 0 in 640
+     - 81.3 / 82.1
+   * - model, lane
+     - ff
+     - 11,553
+     - 29
+     - 0 in 640
+     - 99.3 / 99.2
+
+The model's pulses come from .ac with the slicers in precharge, so they carry
+neither the slicers' kickback nor the buffers' load while evaluating. The
+agreement within 1 % at the sampling instants says that both are small there,
+as bench ``kickback`` found. The chain's noise with both buffers (2.38 mV rms
+at tt from .noise, 1 MHz to 100 GHz) is above the plan's 1.5 mV for chain,
+buffer and slicer together. The model's margin at 1e-12 is still 23.8 mV at
+tt with it, and the budget stands in ``signoff/pending``.

@@ -28,17 +28,19 @@ part stands in ``signoff/pending``.
      - serious
      - LEVELS presets the levels at error trim + (-75, -25, +25, +75) codes
        and the data thresholds at own trim + (-50, 0, +50) before tracking.
-     - Logic bench training from reset with each tracker's sample count, and
-       the model bench at every corner. Not built yet (pending).
+     - Logic bench training from reset, printing each tracker's sample
+       count, and the model bench (``converged``, ``converge_words``) at
+       every corner.
    * - 2
      - A 7-bit, 3 mV threshold DAC ends at +189 mV, so the AGC target plus a
        two-sigma error-slicer offset pins the code with no flag.
      - serious
      - 8-bit DACs at 2 mV a code (+-256 mV) in ``rx_thr_dac``, a raw slicer
        offset budget of 8 mV sigma, and a flag on any code held at an end.
-     - ``make slicer`` reads the threshold at five codes. The trim bench
-       (worst raw trim code) and the logic case with +40 mV on the error
-       slicer are not built yet (pending).
+     - ``make slicer`` reads the threshold at five codes, and the logic
+       bench's case with +40 mV on the error slicer reaches READY with the
+       top level at 150 +- 5 mV. The trim bench (worst raw trim code) is not
+       built yet (pending).
    * - 3
      - Levels are measured in the error slicer's codes, so adding only each
        data slicer's trim leaves the error slicer's offset in every threshold.
@@ -46,7 +48,8 @@ part stands in ``signoff/pending``.
      - Data code = midpoint of the neighbouring levels - (error trim - 128) +
        (own trim - 128), in the logic.
      - Logic bench with +30 mV on the error slicer and -20/+20 mV on two data
-       slicers, then the signs swapped. Not built yet (pending).
+       slicers, then the signs swapped, every threshold within 4 mV of
+       midway, and the same case in ``make rtl-test``.
    * - 4
      - The loop corner moves 12 dB with the gain and 1.83 with the RC spread,
        so at ss and bottom gain 2,000 word clocks leave 7 mV of a 40 mV start,
@@ -55,7 +58,9 @@ part stands in ``signoff/pending``.
      - ``rx_balance`` has a preset input and fast and slow settings. The gain
        code is held at 63 through SETTLE, TRIM and RELEASE in the fast setting.
      - Bench ``balance_settle`` at ss: codes 0 and 63, integrator released
-       from each rail, time to 1 mV (``make review``).
+       from each rail, time to 1 mV (``make review``). The model reads the
+       loop corner at nine codes in both settings, and the logic bench trains
+       from an integrator started at -250 mV.
    * - 5
      - 200 kohm and 1 pF with a 1 MHz loop wander by 15 mVpp on PRBS15, and
        the PRBS7 lane never shows it.
@@ -63,8 +68,8 @@ part stands in ``signoff/pending``.
      - 1 Mohm bias in ``rx_term`` (0.22 MHz at ff) and a slow loop setting of
        0.1 MHz or less in READY.
      - Bench ``chain_ac`` at ss and ff, codes 0 and 63, both settings, prints
-       both low-frequency corners (``make review``). PRBS15 wander in the model
-       is not built yet (pending).
+       both low-frequency corners (``make review``). The model bench prints
+       the PRBS15 wander at every corner (``prbs15_wander_mvpp``).
    * - 6
      - A switch that shorts the inputs needs thousands of fins for 40 dB and
        leaves the coupling capacitors holding the pad voltage on release.
@@ -80,7 +85,8 @@ part stands in ``signoff/pending``.
      - The lane bench characterises the delay from the bench clock crossing
        to each bank's sampling edge through ``rx_clk`` with its real loads.
      - The lane bench prints ``ck_delay_ps``, ``ckb_delay_ps`` and
-       ``phase_distance_ui``. The +-0.5 UI phase sweep at ss is not built yet
+       ``phase_distance_ui``, the distance of the model's phase from the
+       transistor eye centre. The +-0.5 UI phase sweep at ss is not built yet
        (pending).
    * - 8
      - 500 simulated bits lose about 45 in flight and alignment, so fewer than
@@ -120,8 +126,8 @@ part stands in ``signoff/pending``.
      - 1.5 mV rms at the slicer alone takes 21 mV of a 30 mV eye at 1e-12.
      - minor
      - 1.5 mV rms for chain and slicer together, 40 mV eyes planned at ss.
-     - The model's margin with its stated noise and jitter. Not built yet
-       (pending).
+     - The model bench prints ``vmargin_1e12_mv`` with the noise and jitter
+       that it assumes.
 
 2. Second review of the plan
 ============================
@@ -146,7 +152,9 @@ is entered where it held for the plan.
      - TRIM waits seven fast-loop time constants after input_short is
        asserted before it steps any code, and the model's training case
        carries a dummy-to-signal pair offset step.
-     - Logic and model benches. Not built yet (pending).
+     - The model carries the pair step (``pair_offset_step_mv``), and the
+       logic bench's case with a 20 mV step requires trims within one code of
+       a run without it.
    * - S2
      - The trim bench reads the residual at zero threshold, where it is one
        code by construction, while four data slicers work at +-100 mV where a
@@ -164,8 +172,9 @@ is entered where it held for the plan.
        datasheet. ``rx_lane``, ``rx_demux`` and the lane bench's decode use
        that table.
      - The lane bench decodes the transistor lane's rx bits by the table and
-       compares them with the sent PRBS. Replaying them through the Verilated
-       RTL is not built yet (pending).
+       compares them with the sent PRBS, and replays them through the
+       Verilated ``rx_logic``, comparing its word with the sent PRBS
+       (``replay_bit_errors``).
    * - S4
      - The demux output window (50 to 400 ps after clk2g) was not the RTL's
        input constraint, so a generic input delay makes setup optimistic by up
@@ -182,7 +191,8 @@ is entered where it held for the plan.
      - ``rx_balance`` and ``rx_lane`` have a preset input, which the logic
        asserts in reset and releases on entering SETTLE.
      - Bench ``balance_settle`` releases the integrator from each rail at ss.
-       The RTL output is not built yet (pending).
+       ``rx_logic`` drives loop_preset, high in reset (Icarus reset test) and
+       released on entering SETTLE (model trace).
 
 3. Review of the first lane
 ===========================
@@ -219,8 +229,8 @@ those runs. Each is entered with its fix and the run that covers it.
        peaks 5.7 dB at 8 GHz into VGA1 instead of 8.7 dB. The neutralisers
        were not the cause and stay for the input short's isolation.
      - Bench ``ctle`` (peaking loaded by VGA1), the chain-only eye with both
-       bank buffers printed by the lane bench's characterisation
-       (``chain_eye_min_mv``), and the lane's eye rows.
+       bank buffers that the lane bench printed before the lane was run
+       (design notes, section 3), and the lane's eye rows.
    * - 16
      - A slowly resolving slicer at ss may hand the demux first rank a q
        that still moves.
@@ -252,8 +262,9 @@ those runs. Each is entered with its fix and the run that covers it.
        noise budget.
      - minor
      - The noise budget counts chain, bank buffer and slicer together.
-     - The model's noise from .noise of the chain with the buffers. Not
-       built yet (pending, with the model).
+     - The model bench reads .noise of the chain with both buffers and
+       prints it with its margin. It reads 2.38 mV rms at tt, over the
+       budget, and the slicer's own noise is assumed (pending).
 
 4. Recorded runs
 ================
@@ -297,12 +308,12 @@ the last sign-off run. Each figure is from the schematic.
      - none set
    * - 7
      - ``lane``, every corner
-     - Sampling edge 0.002, 0.002 and 0.006 UI from the eye centre at tt, ss
-       and ff (``phase_distance_ui``).
+     - The trained phase from the model lies 0.009, 0.010 and 0.013 UI from
+       the transistor eye centre at tt, ss and ff (``phase_distance_ui``).
      - 0.05 UI
    * - 14
      - ``kickback``, every corner
-     - 3.41 mV at tt, 1.60 mV at ss, 4.97 mV at ff. Buffer bandwidth with
+     - 3.42 mV at tt, 1.60 mV at ss, 4.98 mV at ff. Buffer bandwidth with
        the bank in precharge 29.8, 26.6 and 34.1 GHz.
      - 5 mV, 25 GHz
    * - 15
@@ -322,6 +333,24 @@ the last sign-off run. Each figure is from the schematic.
      - 1 mV, so the decks carry no shunt
    * - 18
      - ``banks``, every corner
-     - Odd main cursor 0.27 %, 0.24 % and 0.35 % above the even one at tt,
-       ss and ff.
+     - Odd main cursor 0.27 %, 0.27 % and 0.32 % above the even one at tt,
+       ss and ff, with the trained codes and phase.
      - 1 %
+   * - 1, 2, 3, S1
+     - ``logic``, on the typical characterisation
+     - Nine cases pass: training in 11,558 words with 1158 to 1165 samples
+       on each tracker, top level 151.9 mV with +40 mV on the error slicer,
+       thresholds at most 2.51 mV from midway, trims unchanged by a 20 mV
+       pair step. No output bit unknown after reset.
+     - 4 mV, 150 +- 5 mV
+   * - 5, 13, 19
+     - ``model``, every corner
+     - PRBS15 wander 1.82, 1.21 and 2.99 mVpp at tt, ss and ff. Margin at
+       1e-12 23.8, 31.8 and 29.4 mV with 2.48, 2.11 and 2.80 mV of total
+       sigma, of which the chain and buffers give 2.38, 1.98 and 2.71 mV rms.
+     - 3 mVpp, 15 mV, 1.5 mV (noise missed, in ``signoff/pending``)
+   * - S3
+     - ``lane``, every corner
+     - The transistor lane's rx words replayed through ``rx_logic``: 0 bit
+       errors in 512 at each corner.
+     - 0

@@ -6,7 +6,10 @@ module, designed at transistor level on the ASAP7 predictive FinFET kit at
 balancing offset loop drive two bank buffers, each feeding one half-rate bank
 of StrongARM slicers with 8-bit threshold DACs. The decisions are
 demultiplexed 1:4 in CMOS and handed to the logic with a 2 GHz clock. Every
-block is a hand-written ngspice subcircuit in `circuits/`. The datasheet is
+block is a hand-written ngspice subcircuit in `circuits/`. The logic in
+`rtl/` trims the slicers, sets the gain and tracks the levels and thresholds
+from the decisions, and the link model in `model/` runs it symbol by symbol
+on figures read from the transistor blocks at each corner. The datasheet is
 `doc/datasheet.rst`.
 
 ```
@@ -22,62 +25,85 @@ block is a hand-written ngspice subcircuit in `circuits/`. The datasheet is
 
 ## Results
 
-All figures are from the schematic (transistor netlists with estimated wire
-loads, no layout); no figure comes from a model yet. Each names the run that
-made it: `lane` is the lane bench (`make lane CORNER=..`, 20 ns of PRBS7,
-640 bits simulated), the others are the benches of the same name
-(`make banks CORNER=..` and so on), each run once at each corner shown.
-Rows marked pending stand in `signoff/pending`.
+Each figure names its run and says whether it comes from the schematic
+(transistor netlists with estimated wire loads, no layout) or from the link
+model. `lane` is the lane bench (`make lane CORNER=..`): characterisation,
+training of the logic on the model, then 20 ns of PRBS7 (640 bits simulated)
+through the transistor lane with the trained codes and phase. `model` is the
+same characterisation and training with the model's own figures. The others
+are the benches of the same name (`make banks CORNER=..` and so on). Each was
+run once at each corner shown, and rows marked pending stand in
+`signoff/pending`.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| bit errors in 640 bits | 0 | 0 | 0 | 0 | lane |
-| bits compared | 640 | 640 | 640 | 500 or more | lane |
-| eye height lower / middle / upper (mV) | 80.7 / 93.2 / 81.1 | 81.3 / 93.8 / 81.9 | 72.5 / 80.4 / 70.3 | 30 or more at ss | lane |
-| eye width lower / middle / upper (UI) | 0.71 / 0.71 / 0.71 | 0.63 / 0.64 / 0.63 | 0.75 / 0.74 / 0.73 | 0.30 or more at ss | lane |
-| energy (pJ/bit) | 0.216 | 0.175 | 0.273 | 0.6 or less at tt | lane |
-| sampling phase from the eye centre (UI) | 0.002 | 0.002 | 0.006 | under 0.05 (plan) | lane |
-| smallest chain-only eye, both buffers (mV) | 81.6 | 82.9 | 73.1 | 40 (plan, ss) | lane |
-| gain code chosen | 29 | 53 | 23 | | lane |
-| kickback at a slicer input (mV) | 3.41 | 1.60 | 4.97 | 5 or less (own row) | kickback |
-| bank buffer bandwidth, bank in precharge (GHz) | 29.8 | 26.6 | 34.1 | 25 or more (own row) | kickback |
-| odd against even main cursor (%) | 0.27 | 0.24 | 0.35 | 1 or less (own row) | banks |
-| slicer clock-to-output at 1 mV (ps) | 36.3 | 48.7 | 28.6 | 55 or less at ss (plan) | slicer |
-| q to the demux first-rank edge at 1 mV (ps) | 52.9 | 48.3 | 56.0 | 10 or more (plan) | slicer |
-| VGA gain span (dB) | 16.4 | 13.8 | 17.5 | 12 or more | vga |
-| smallest VGA gain step (dB) | 0.077 | 0.080 | 0.071 | 0.01 or more | vga |
-| VGA3 bandwidth at code 63 (GHz) | 43.8 | 32.1 | 39.7 | 25 or more (plan) | vga |
-| level-spacing ratio at 300 mVppd, slicer inputs | | 0.949 | | 0.90 or more at ss | levels |
-| CTLE peaking at 8 GHz into VGA1 (dB) | 5.66 | 5.74 | 4.49 | | ctle |
-| trace loss at 8 GHz (dB) | 6.02 | 6.02 | 6.02 | 5.8 to 6.2 | channel |
-| pulse against FFT of S21 (%) | 0.05 | 0.05 | 0.05 | 5 or less | channel |
-| input short isolation at 8 GHz (dB) | | 52.6 | 71.4 | 40 or more (plan) | short_isolation |
-| balancing loop, fast time constant at code 63 (ns) | | 211 | 32 | 300 or less (plan) | chain_ac |
+| bit errors in 640 bits | 0 | 0 | 0 | 0 | schematic, lane |
+| bits compared | 640 | 640 | 640 | 500 or more | schematic, lane |
+| eye height lower / middle / upper (mV) | 82.5 / 95.6 / 82.9 | 77.8 / 87.9 / 77.1 | 85.7 / 97.0 / 83.1 | 30 or more at ss | schematic, lane |
+| eye width lower / middle / upper (UI) | 0.71 / 0.71 / 0.71 | 0.64 / 0.64 / 0.64 | 0.75 / 0.74 / 0.73 | 0.30 or more at ss | schematic, lane |
+| energy (pJ/bit) | 0.216 | 0.175 | 0.273 | 0.6 or less at tt | schematic, lane |
+| middle eye, model against transistors (%) | 0.25 | 0.95 | 0.08 | 20 or less | model and schematic, lane |
+| trained phase from the transistor eye centre (UI) | 0.009 | 0.010 | 0.013 | under 0.05 (plan) | schematic, lane |
+| rx bits replayed through the logic, bit errors | 0 in 512 | 0 in 512 | 0 in 512 | | schematic and RTL, lane |
+| trained gain code | 30 | 48 | 29 | | model, lane |
+| word clocks to train at 300 mVppd | 11,267 | 9,869 | 11,553 | 50,000 or less | model |
+| trained at 300 mVppd / time-out flag at 60 mVppd | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | model |
+| margin at 1e-12, estimate (mV) | 23.8 | 31.8 | 29.4 | 15 or more (stretch) | model |
+| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 2.38, 0.7, 2.48 | 1.98, 0.7, 2.11 | 2.71, 0.7, 2.80 | 1.5 (plan, pending) | model |
+| PRBS15 baseline wander, slow loop (mVpp) | 1.82 | 1.21 | 2.99 | 3 or less (plan) | model |
+| model speed around the Verilated logic (symbols a second, one core) | 2.0 M | 2.7 M | 1.8 M | 1 M (plan) | model |
+| logic bench failures / cases / unknown outputs after reset | 0 / 9 / 0 | | | 0 / 3 or more / 0 | model and RTL, logic |
+| kickback at a slicer input (mV) | 3.42 | 1.60 | 4.98 | 5 or less (own row) | schematic, kickback |
+| bank buffer bandwidth, bank in precharge (GHz) | 29.8 | 26.6 | 34.1 | 25 or more (own row) | schematic, kickback |
+| odd against even main cursor (%) | 0.27 | 0.27 | 0.32 | 1 or less (own row) | schematic, banks |
+| in-situ threshold gain | 0.999 | 0.934 | 1.049 | 1 (plan, pending) | schematic, slicer at tt, model at ss and ff |
+| slicer clock-to-output at 1 mV (ps) | 36.3 | 48.7 | 28.6 | 55 or less at ss (plan) | schematic, slicer |
+| q to the demux first-rank edge at 1 mV (ps) | 52.9 | 48.3 | 56.0 | 10 or more (plan) | schematic, slicer |
+| VGA gain span (dB) | 16.4 | 13.8 | 17.5 | 12 or more | schematic, vga |
+| smallest VGA gain step (dB) | 0.077 | 0.080 | 0.071 | 0.01 or more | schematic, vga |
+| VGA3 bandwidth at code 63 (GHz) | 43.8 | 32.1 | 39.7 | 25 or more (plan) | schematic, vga |
+| level-spacing ratio at 300 mVppd, slicer inputs | | 0.949 | | 0.90 or more at ss | schematic, levels |
+| CTLE peaking at 8 GHz into VGA1 (dB) | 5.66 | 5.74 | 4.49 | | schematic, ctle |
+| trace loss at 8 GHz (dB) | 6.02 | 6.02 | 6.02 | 5.8 to 6.2 | schematic, channel |
+| pulse against FFT of S21 (%) | 0.05 | 0.05 | 0.05 | 5 or less | schematic, channel |
+| input short isolation at 8 GHz (dB) | | 52.6 | 71.4 | 40 or more (plan) | schematic, short_isolation |
+| balancing loop, fast time constant at code 63 (ns) | | 211 | 32 | 300 or less (plan) | schematic, chain_ac |
 
-A 640-bit run proves no low error rate. ngspice's devices carry no noise in
-transient, so the bit counts above are noiseless. The plots in `doc/plots/`
-are the trace's loss (bench channel) and, from the lane at tt, both banks'
-eyes at the slicer inputs and their opening against sampling phase.
+The ss and ff slicer figures and the vga, levels, ctle, channel,
+short_isolation and chain_ac figures were made before the threshold ladder's
+span was shortened by 6 %. Of these benches only slicer contains the ladder,
+and at tt it read the same clock-to-output and demux margin after the change. A 640-bit run proves no low error rate.
+ngspice's devices carry no noise in transient, so the bit counts above are
+noiseless, and the model's margin is an estimate with the noise and jitter
+stated in the table. The plots in `doc/plots/` are the trace's loss (bench
+channel), both banks' eyes at the slicer inputs and their opening against
+sampling phase (lane, tt, schematic), and the training trace and horizontal
+scan (model, tt).
 
-Not built yet, and listed in `signoff/pending`: the logic, the link model and
-the training it drives (the lane bench picks its codes and phase from its own
-characterisation meanwhile), the offset and trim mismatch benches, the flow,
-the four planted faults, the eye-scan target and the wire-load study.
+Not built yet, and listed in `signoff/pending`: the offset and trim mismatch
+benches, the OpenROAD flow on the logic, the four planted faults, the eye-scan
+target, the wire-load study and the phase sweep.
 
 ## Running
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++
-and make, gnuplot for the plots, and `signoff`, the project's sign-off tool.
+and make, Verilator 5, Icarus Verilog and Yosys with `read_slang`, gnuplot for
+the plots, and `signoff`, the project's sign-off tool.
 Only a run that ends `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failing item stands in `signoff/pending` with its reason.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the programs and runs the transistor lane at tt, printing its figures |
+| `make lane` | builds the programs, trains the logic on the model and runs the transistor lane at tt, printing its figures |
+| `make model` | the characterisation and the model's training figures at tt (`CORNER=..` for another) |
+| `make logic` | the logic bench on the committed characterisation `tests/cases/model/tt.params` |
+| `make model-params` | remakes that characterisation from bench model at tt |
+| `make lint`, `make synth`, `make rtl-test`, `make reset-test` | Verilator lint, Yosys synthesis, the logic's own testbenches, the Icarus reset test |
+| `make plots`, `make training-plots` | the eye plots from the last lane run and the training plots from the last model run at `CORNER` |
 | `make check` | the tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make lane CORNER=ss` | the lane at another corner (likewise `make banks`, `make kickback`, `make vga`, `make levels`, `make channel`, `make ctle`, `make clocks`, `make slicer`) |
 | `make review` | the design review runs: balancing loop settling at ss, closed-chain .ac and input-short isolation at ss and ff, short release, CTLE peaking at every corner, slicer decision time and node shunt at ss |
-| `make lane-behavioural SWAP="rx_term ..."` | the lane flow on the behavioural stand-ins of `tests/behavioural`, with the named blocks in transistors |
+| `make lane-behavioural SWAP="rx_term ..."` | the lane flow on the behavioural stand-ins of `tests/behavioural`, with the named blocks in transistors (the swap record in the design notes was made before the lane bench trained on the model, and the target has not been run since) |
 
 `make check` is the test command. CI runs `.ci/run`, which installs what it uses
 and calls it.
@@ -88,7 +114,9 @@ and calls it.
 |---|---|
 | `circuits/` | one subcircuit a block, `rx_lane.sp` on top |
 | `bench/` | ngspice decks, the channel and the bench driver |
+| `rtl/`, `tb/` | the logic in SystemVerilog, its testbenches and the logic bench |
+| `model/` | the link model around the Verilated logic (C++) |
 | `tools/` | the lane bench program and the measurement library (C++) |
 | `signoff/` | `lane.toml`, the locked `lane.limits.toml`, `pending` |
 | `doc/` | datasheet, design review table, design notes, plots |
-| `tests/` | measurement tests, `cases/`, behavioural stand-ins |
+| `tests/` | measurement and model tests, `cases/`, behavioural stand-ins |
