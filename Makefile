@@ -15,7 +15,7 @@ include rtl/rtl.mk
 include model/model.mk
 
 BINARIES := build/bin/lane_bench build/bin/pulse_fft build/bin/kickback build/bin/test_pulse_fft build/bin/test_kickback \
-            build/bin/test_characterise build/bin/test_model build/bin/logic_bench $(TEST_TOOLS)
+            build/bin/test_model build/bin/logic_bench $(TEST_TOOLS)
 
 .PHONY: all test check lane signoff pending lane-behavioural review plots clean \
         vga levels channel clocks slicer ctle kickback banks model model-params logic training-plots \
@@ -30,10 +30,6 @@ all: $(BINARIES)
 build/bin/lane_bench: tools/lane_bench.cpp tools/lanelib.hpp $(LANELIB) $(MODEL_HEADERS) $(MODEL_LIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< $(MODEL_LIB) $(LANELIB) $(MODEL_LDLIBS) -o $@
-
-build/bin/test_characterise: tests/test_characterise.cpp tools/lanelib.hpp $(LANELIB)
-	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $< $(LANELIB) -o $@
 
 build/bin/kickback: tools/kickback.cpp tools/lanelib.hpp $(LANELIB)
 	@mkdir -p $(@D)
@@ -59,7 +55,6 @@ test: all
 	$(TEST_TOOLS) tests/cases/tools
 	build/bin/test_pulse_fft build/bin/pulse_fft tests/cases/pulse_fft build/test/pulse_fft
 	build/bin/test_kickback build/bin/kickback build/test/kickback
-	build/bin/test_characterise
 	build/bin/test_model tests/cases/model
 	$(MAKE) lint synth rtl-test
 

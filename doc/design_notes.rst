@@ -495,10 +495,10 @@ section 1.6, gave the lane's figures in ``README.md``.
 
    * - Run
      - Corner
-     - Words to train
-     - Gain code
-     - Bit errors
-     - Middle eye, model / transistors (mV)
+     - Words to train (model)
+     - Gain code (model)
+     - Bit errors (schematic)
+     - Middle eye, model / schematic (mV)
    * - model, lane
      - tt
      - 11,267

@@ -271,7 +271,8 @@ those runs. Each is entered with its fix and the run that covers it.
 
 The runs below were made with ``make review`` and the benches named, one bench
 at one corner each, on the schematic netlists with the bank buffers, before
-the last sign-off run. Each figure is from the schematic.
+the last sign-off run. Each figure is from the schematic unless its row says
+model.
 
 .. list-table::
    :header-rows: 1
@@ -338,19 +339,20 @@ the last sign-off run. Each figure is from the schematic.
      - 1 %
    * - 1, 2, 3, S1
      - ``logic``, on the typical characterisation
-     - Nine cases pass: training in 11,558 words with 1158 to 1165 samples
+     - Model and RTL: nine cases pass, training in 11,558 words with 1158 to 1165 samples
        on each tracker, top level 151.9 mV with +40 mV on the error slicer,
        thresholds at most 2.51 mV from midway, trims unchanged by a 20 mV
        pair step. No output bit unknown after reset.
      - 4 mV, 150 +- 5 mV
    * - 5, 13, 19
      - ``model``, every corner
-     - PRBS15 wander 1.82, 1.21 and 2.99 mVpp at tt, ss and ff. Margin at
-       1e-12 23.8, 31.8 and 29.4 mV with 2.48, 2.11 and 2.80 mV of total
-       sigma, of which the chain and buffers give 2.38, 1.98 and 2.71 mV rms.
+     - Model: PRBS15 wander 1.82, 1.21 and 2.99 mVpp at tt, ss and ff, and
+       margin at 1e-12 23.8, 31.8 and 29.4 mV (estimates) with 2.48, 2.11 and
+       2.80 mV of total sigma. Schematic: the chain and buffers give 2.38,
+       1.98 and 2.71 mV rms in .noise.
      - 3 mVpp, 15 mV, 1.5 mV (noise missed, in ``signoff/pending``)
    * - S3
      - ``lane``, every corner
-     - The transistor lane's rx words replayed through ``rx_logic``: 0 bit
-       errors in 512 at each corner.
+     - The transistor lane's rx words (schematic) replayed through
+       ``rx_logic`` (RTL): 0 bit errors in 512 at each corner.
      - 0

@@ -74,7 +74,7 @@ $(MODEL_LIB): $(MODEL_OBJ) $(MODEL_RTL_OBJ) $(VERILATED_LIB) $(VERILATED_RT)
 
 # The unit tests run the analog part against their own stand-in logic, so
 # they build without the RTL.
-build/bin/test_model: tests/test_model.cpp $(MODEL_OBJ) $(MODEL_HEADERS) $(LANELIB)
+build/bin/test_model: tests/test_model.cpp tests/check.hpp $(MODEL_OBJ) $(MODEL_HEADERS) $(LANELIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< $(MODEL_OBJ) $(LANELIB) -o $@
 

@@ -13,6 +13,7 @@
 #include "../model/slicer.hpp"
 #include "../model/symbols.hpp"
 #include "../tools/lanelib.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <cstdlib>
@@ -23,46 +24,14 @@
 #include <vector>
 
 using namespace model;
+using check::near;
+using check::run;
+using check::throws;
 
 namespace {
 
 std::string cases_dir = "tests/cases/model";
 std::string scratch_dir = "build/test/model";
-
-int passed = 0;
-int failed = 0;
-
-void run(const std::string& name, const std::function<bool()>& test)
-{
-    bool ok = false;
-    try {
-        ok = test();
-    } catch (const std::exception& error) {
-        std::cerr << name << ": " << error.what() << "\n";
-    }
-    std::cout << (ok ? "PASS " : "FAIL ") << name << "\n";
-    (ok ? passed : failed)++;
-}
-
-bool throws(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        std::cout << "  threw: " << error.what() << "\n";
-        return true;
-    }
-    return false;
-}
-
-bool near(double value, double expected, double tolerance, const std::string& what = "")
-{
-    bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok)
-        std::cerr << "  " << what << (what.empty() ? "" : ": ") << "got " << value << ", expected " << expected
-                  << " +- " << tolerance << "\n";
-    return ok;
-}
 
 std::string path(const std::string& name) { return cases_dir + "/" + name; }
 
@@ -750,6 +719,5 @@ int main(int argc, char** argv)
         return rate > 0;
     });
 
-    std::cout << "passed = " << passed << "\nfailed = " << failed << "\n";
-    return failed == 0 ? 0 : 1;
+    return check::summary();
 }

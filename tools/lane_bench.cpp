@@ -341,8 +341,6 @@ void clock_delays(const Corner& corner, Settings& settings) {
 // Link model characterisation
 // ============================================================================
 
-const std::vector<int> model_codes = {0, 8, 16, 24, 32, 40, 48, 56, 63};
-
 constexpr double pulse_df       = 125e6;   // Hz, an 8 ns window
 constexpr int    pulse_bins     = 800;     // to 100 GHz
 constexpr int    pulse_samples  = 3000;    // 1 ps apart
@@ -392,7 +390,7 @@ const std::string ac_driver = "Vdrvp   drvp  0  DC {vdd-0.2} AC 0.5\nVdrvn   drv
 void model_pulses(const Corner& corner, ModelFigures& figures) {
     std::ostringstream analysis;
     analysis << ".control\nset wr_singlescale\nset wr_vecnames\n";
-    for (int code : model_codes)
+    for (int code : model::characterised_codes)
         analysis << gain_params(code) << "ac lin " << pulse_bins << " " << fmt(pulse_df) << " " << fmt(pulse_df * pulse_bins) << "\n"
                  << "let er = real(v(bep)-v(ben))\nlet ei = imag(v(bep)-v(ben))\n"
                  << "let odr = real(v(bop)-v(bon))\nlet odi = imag(v(bop)-v(bon))\n"
@@ -403,7 +401,7 @@ void model_pulses(const Corner& corner, ModelFigures& figures) {
                                         chain_circuit(corner, Settings{}, ac_driver, false, 0) + analysis.str() + ".end\n");
     figures.bus_common_mode = log_value(log, "LANE_BUS_CM", "pulse_ac");
 
-    for (int code : model_codes) {
+    for (int code : model::characterised_codes) {
         const lane::WaveTable table = lane::read_wrdata(corner.folder + "/pulse_ac_" + std::to_string(code) + ".txt", 6,
                                                         lane::WrdataLayout::single_scale);
         if (table.time.size() != static_cast<std::size_t>(pulse_bins))
@@ -436,7 +434,7 @@ void model_loop(const Corner& corner, ModelFigures& figures) {
     std::ostringstream analysis;
     analysis << ".control\n";
     for (int fast = 0; fast < 2; ++fast)
-        for (int code : model_codes) {
+        for (int code : model::characterised_codes) {
             const std::string tag = std::to_string(fast) + "_" + std::to_string(code);
             analysis << "alterparam fastbit=" << fast << "\n" << gain_params(code) << "ac dec 20 100 100meg\n"
                      << "let hb = mag(v(busp)-v(busn)) / mag(v(acp)-v(acn))\n"
@@ -456,7 +454,7 @@ void model_loop(const Corner& corner, ModelFigures& figures) {
     no_failed_measure(log, corner, "loop_ac");
     figures.ac_corner = log_value(log, "LANE_AC", "loop_ac");
     for (int fast = 0; fast < 2; ++fast)
-        for (int code : model_codes)
+        for (int code : model::characterised_codes)
             (fast ? figures.loop_fast : figures.loop_slow)[code] =
                 log_value(log, "LANE_LOOP_" + std::to_string(fast) + "_" + std::to_string(code), "loop_ac");
     figures.preset_offset = log_value(log, "LANE_PRESET", "loop_ac");
@@ -645,44 +643,38 @@ void model_noise(const Corner& corner, ModelFigures& figures) {
 constexpr double slicer_noise_assumed = 0.7e-3;   // V rms
 constexpr double clock_jitter_assumed = 0.2e-12;  // s rms
 
-void write_model_params(const std::string& path, const Corner& corner, const Settings& settings, const ModelFigures& figures) {
-    std::ofstream out(path);
-    out << "# link model parameters at " << corner.name << ", written by lane_bench from its ngspice runs\n"
-        << "corner              " << corner.name << "\n"
-        << "ui_ps               " << fmt(ui * 1e12) << "\n"
-        << "launch_mvppd        300\n"
-        << "clock_delay_ps      even " << fmt(settings.sample_delay * 1e12) << " odd " << fmt(settings.sample_delay_odd * 1e12) << "\n"
-        << "pulse_grid_ps       0 1 " << pulse_samples << "\n";
-    for (const auto& [name, pulses] : {std::pair<const char*, const std::map<int, std::vector<double>>*>{"even", &figures.pulse_even},
-                                       {"odd", &figures.pulse_odd}})
-        for (const auto& [code, pulse] : *pulses) {
-            out << "pulse " << name << " " << code;
-            for (double value : pulse)
-                out << " " << fmt(value);
-            out << "\n";
-        }
-    out << "transfer_cubic      " << fmt(figures.compression.cubic) << "\n"
-        << "ac_corner_hz        " << fmt(figures.ac_corner) << "\n";
-    for (const auto& [name, corners] : {std::pair<const char*, const std::map<int, double>*>{"fast", &figures.loop_fast},
-                                        {"slow", &figures.loop_slow}})
-        for (const auto& [code, hz] : *corners)
-            out << "loop_corner_hz      " << name << " " << code << " " << fmt(hz) << "\n";
-    out << "preset_offset_mv    " << fmt(figures.preset_offset * 1e3) << "\n"
-        << "pair_offset_step_mv " << fmt(figures.pair_offset_step * 1e3) << "\n"
-        << "slicer_offset_mv   ";
-    for (int slot = 0; slot < slicers; ++slot)
-        out << " " << fmt(figures.slicer.offset * 1e3);
-    out << "\n"
-        << "thr_gain            " << fmt(figures.slicer.thr_gain) << "\n"
-        << "resolution_ps       " << fmt(figures.slicer.resolution.t0 * 1e12) << " " << fmt(figures.slicer.resolution.tau * 1e12) << "\n"
-        << "resolution_limit_ps " << fmt(settings.evaluation * 1e12) << "\n"
-        << "noise_mv_rms        chain " << fmt(figures.noise_chain * 1e3) << " slicer " << fmt(slicer_noise_assumed * 1e3) << "\n"
-        << "jitter_ps_rms       " << fmt(clock_jitter_assumed * 1e12) << "\n";
-    if (!out)
-        throw std::runtime_error("cannot write " + path);
+// The figures as the link model's parameters, in its own file format
+model::Params model_params(const Corner& corner, const Settings& settings, const ModelFigures& figures) {
+    model::Params params;
+    params.corner = corner.name;
+    params.ui_ps = ui * 1e12;
+    params.launch_mvppd = 300;
+    params.clock_delay_ps = {settings.sample_delay * 1e12, settings.sample_delay_odd * 1e12};
+    params.pulse_start_ps = 0;
+    params.pulse_step_ps = 1;
+    params.pulse_count = pulse_samples;
+    for (int code = 0; code < model::code_count; ++code) {
+        params.pulse[model::even][code] = figures.pulse_even.at(model::characterised_codes[code]);
+        params.pulse[model::odd][code] = figures.pulse_odd.at(model::characterised_codes[code]);
+        params.loop_corner_hz[model::fast][code] = figures.loop_fast.at(model::characterised_codes[code]);
+        params.loop_corner_hz[model::slow][code] = figures.loop_slow.at(model::characterised_codes[code]);
+    }
+    params.transfer_cubic = figures.compression.cubic;
+    params.ac_corner_hz = figures.ac_corner;
+    params.preset_offset_mv = figures.preset_offset * 1e3;
+    params.pair_offset_step_mv = figures.pair_offset_step * 1e3;
+    params.slicer_offset_mv.fill(figures.slicer.offset * 1e3);
+    params.thr_gain = figures.slicer.thr_gain;
+    params.resolution_t0_ps = figures.slicer.resolution.t0 * 1e12;
+    params.resolution_tau_ps = figures.slicer.resolution.tau * 1e12;
+    params.resolution_limit_ps = settings.evaluation * 1e12;
+    params.noise_chain_mv = figures.noise_chain * 1e3;
+    params.noise_slicer_mv = slicer_noise_assumed * 1e3;
+    params.jitter_ps = clock_jitter_assumed * 1e12;
+    return params;
 }
 
-ModelFigures characterise_model(const Corner& corner, Settings& settings, std::ostream& report) {
+void characterise_model(const Corner& corner, Settings& settings, std::ostream& report) {
     clock_delays(corner, settings);
     ModelFigures figures;
     model_pulses(corner, figures);
@@ -690,7 +682,7 @@ ModelFigures characterise_model(const Corner& corner, Settings& settings, std::o
     model_staircase(corner, figures);
     model_slicer(corner, settings, figures);
     model_noise(corner, figures);
-    write_model_params(corner.folder + "/model_params.txt", corner, settings, figures);
+    model::write_params(corner.folder + "/model_params.txt", model_params(corner, settings, figures));
     report << "ck_delay_ps = " << fmt(settings.sample_delay * 1e12) << "\n"
            << "ckb_delay_ps = " << fmt(settings.sample_delay_odd * 1e12) << "\n"
            << "ck_high_ps = " << fmt(settings.evaluation * 1e12) << "\n"
@@ -708,7 +700,6 @@ ModelFigures characterise_model(const Corner& corner, Settings& settings, std::o
            << "resolution_t0_ps = " << fmt(figures.slicer.resolution.t0 * 1e12) << "\n"
            << "resolution_tau_ps = " << fmt(figures.slicer.resolution.tau * 1e12) << "\n"
            << "noise_chain_mv_rms = " << fmt(figures.noise_chain * 1e3) << "\n";
-    return figures;
 }
 
 // ============================================================================
@@ -729,6 +720,7 @@ struct Trained {
 // even bank's pulse peak, then again at the centre of the model's horizontal
 // scan. The lane takes the second run's codes and phase.
 Trained train_on_model(const Corner& corner, Settings& settings, const std::vector<int>& symbols, std::ostream& report) {
+    // The model runs on the file as written, so the record is exactly its input
     characterise_model(corner, settings, report);
     Trained result;
     result.params = model::read_params(corner.folder + "/model_params.txt");

@@ -23,7 +23,7 @@ $(LANELIB): $(LANELIB_OBJ)
 	rm -f $@
 	ar rcs $@ $^
 
-$(TEST_TOOLS): tests/test_tools.cpp tools/lanelib.hpp $(LANELIB)
+$(TEST_TOOLS): tests/test_tools.cpp tests/check.hpp tools/lanelib.hpp $(LANELIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< $(LANELIB) -o $@
 

@@ -56,7 +56,7 @@ run once at each corner shown, and rows marked pending stand in
 | kickback at a slicer input (mV) | 3.42 | 1.60 | 4.98 | 5 or less (own row) | schematic, kickback |
 | bank buffer bandwidth, bank in precharge (GHz) | 29.8 | 26.6 | 34.1 | 25 or more (own row) | schematic, kickback |
 | odd against even main cursor (%) | 0.27 | 0.27 | 0.32 | 1 or less (own row) | schematic, banks |
-| in-situ threshold gain | 0.999 | 0.934 | 1.049 | 1 (plan, pending) | schematic, slicer at tt, model at ss and ff |
+| in-situ threshold gain | 0.999 | 0.934 | 1.049 | 1 (plan, pending) | schematic, slicer at tt, the slicer deck of bench model at ss and ff |
 | slicer clock-to-output at 1 mV (ps) | 36.3 | 48.7 | 28.6 | 55 or less at ss (plan) | schematic, slicer |
 | q to the demux first-rank edge at 1 mV (ps) | 52.9 | 48.3 | 56.0 | 10 or more (plan) | schematic, slicer |
 | VGA gain span (dB) | 16.4 | 13.8 | 17.5 | 12 or more | schematic, vga |
