@@ -14,12 +14,13 @@ include tools/tools.mk
 include rtl/rtl.mk
 include model/model.mk
 
-BINARIES := build/bin/lane_bench build/bin/pulse_fft build/bin/kickback build/bin/test_pulse_fft build/bin/test_kickback \
-            build/bin/test_model build/bin/logic_bench $(TEST_TOOLS)
+BINARIES := build/bin/lane_bench build/bin/offset_bench build/bin/trim_bench build/bin/pulse_fft build/bin/kickback \
+            build/bin/test_pulse_fft build/bin/test_kickback build/bin/test_model build/bin/test_trim build/bin/logic_bench \
+            $(TEST_TOOLS)
 
 .PHONY: all test check lane signoff pending lane-behavioural review plots clean \
-        vga levels channel clocks slicer ctle kickback banks model model-params logic training-plots \
-        balance-settle chain-ac short-isolation short-release node-shunt
+        vga levels channel clocks slicer ctle kickback model offset trim model-params logic training-plots \
+        balance-settle chain-ac short-isolation short-release node-shunt phase-sweep wire-loads crossed-corners
 
 all: $(BINARIES)
 
@@ -27,9 +28,21 @@ all: $(BINARIES)
 # Programs
 # ============================================================================
 
-build/bin/lane_bench: tools/lane_bench.cpp tools/lanelib.hpp $(LANELIB) $(MODEL_HEADERS) $(MODEL_LIB)
+build/bin/lane_bench: tools/lane_bench.cpp tools/lanelib.hpp tools/spice_bench.hpp $(LANELIB) $(MODEL_HEADERS) $(MODEL_LIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< $(MODEL_LIB) $(LANELIB) $(MODEL_LDLIBS) -o $@
+
+build/bin/offset_bench: tools/offset_bench.cpp tools/lanelib.hpp tools/spice_bench.hpp $(LANELIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< $(LANELIB) -pthread -o $@
+
+build/bin/trim_bench: tools/trim_bench.cpp tools/trim.hpp tools/lanelib.hpp tools/spice_bench.hpp $(LANELIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< $(LANELIB) -pthread -o $@
+
+build/bin/test_trim: tests/test_trim.cpp tests/check.hpp tools/trim.hpp $(LANELIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< $(LANELIB) -pthread -o $@
 
 build/bin/kickback: tools/kickback.cpp tools/lanelib.hpp $(LANELIB)
 	@mkdir -p $(@D)
@@ -56,6 +69,7 @@ test: all
 	build/bin/test_pulse_fft build/bin/pulse_fft tests/cases/pulse_fft build/test/pulse_fft
 	build/bin/test_kickback build/bin/kickback build/test/kickback
 	build/bin/test_model tests/cases/model
+	build/bin/test_trim tests/cases/trim
 	$(MAKE) lint synth rtl-test
 
 check: test signoff pending
@@ -74,7 +88,7 @@ pending:
 lane: all
 	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
 
-vga levels channel clocks slicer ctle kickback banks model: all
+vga levels channel clocks slicer ctle kickback model offset trim: all
 	$(SIGNOFF) sim signoff/lane.toml $@ --corner $(CORNER)
 
 balance-settle chain-ac short-isolation short-release node-shunt: all
@@ -98,6 +112,37 @@ logic: all
 # Training trace and horizontal scan from the last model run at CORNER
 training-plots:
 	gnuplot -e "folder='build/signoff/lane.sim.model/spec/model/$(CORNER)'; run='model, $(CORNER)'; stem='doc/plots/model_$(CORNER)'" bench/training.gp
+
+# Design review 7: the transistor lane with the sampling phase moved by
+# -0.5 to +0.5 UI from the model's choice at ss
+phase-sweep: all
+	$(SIGNOFF) sim signoff/lane.toml phase_sweep --corner ss --out build/phase-sweep
+
+# Wire loads doubled on every net: the lane bench, which prints the model's
+# figures beside the lane's, at every corner
+wire-loads: all
+	$(SIGNOFF) sim -j 3 signoff/lane.toml lane --corner tt,ss,ff --at wire=2 --out build/wire-loads
+
+# Each block's shortest bench at the crossings that the specification's
+# ranges allow, three runs at a time. The R and C crossings are corners of
+# bench/crossed.toml, because signoff takes a parameter in --at only when the
+# deck's own lines use it, and no bench deck uses cfactor.
+CROSSED_BENCHES    ?= ctle vga levels balance_settle slicer clocks kickback short_isolation
+CROSSINGS          := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSED_ss_cold    := signoff/lane.toml   --corner ss --at temp=0
+CROSSED_ff_hot_low := signoff/lane.toml   --corner ff --at temp=100 --at vdd=0.665
+CROSSED_ss_rc_low  := bench/crossed.toml  --corner ss_rc_low
+CROSSED_ff_rc_high := bench/crossed.toml  --corner ff_rc_high
+CROSSED_RUNS       := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),$(bench)_$(crossing)))
+
+crossed-corners: all
+	@mkdir -p build/crossed
+	status=0; \
+	{ $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),echo "$(bench) $(crossing) $(CROSSED_$(crossing))";)) } \
+	    | xargs -P 3 -L 1 sh -c 'run=build/crossed/$$0_$$1 config=$$2; shift 2; \
+	        $(SIGNOFF) sim $$config $$0 "$$@" -j 1 --out $$run > $$run.log 2>&1' || status=$$?; \
+	for run in $(CROSSED_RUNS); do echo "== build/crossed/$$run"; grep -v '^Not a sign-off' build/crossed/$$run.log; done; \
+	exit $$status
 
 # Design review runs: finding 4 at ss, 5 and 6 at ss and ff, 7 in the lane
 # bench, 15 at every corner, 16 and 17 at ss

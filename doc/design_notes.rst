@@ -525,3 +525,63 @@ as bench ``kickback`` found. The chain's noise with both buffers (2.38 mV rms
 at tt from .noise, 1 MHz to 100 GHz) is above the plan's 1.5 mV for chain,
 buffer and slicer together. The model's margin at 1e-12 is still 23.8 mV at
 tt with it, and the budget stands in ``signoff/pending``.
+
+5. Mismatch and planted faults
+==============================
+
+The entries below were met while the mismatch benches and the planted faults
+were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A small test deck drew the same mismatch for every seed that was set
+       after the corner header's lines.
+     - The corner header carries its own ``.option seed``, and ngspice keeps
+       the first seed that it reads.
+     - The mismatch decks give their seed ahead of the header, and the
+       offset bench fails when two seeds give the same figures.
+   * - The bank buffers' outputs read 18.9 mV at tt in the worst of 20 seeds
+       (sigma 7.2 mV), against 5.4 mV at VGA3's output.
+     - The buffers sit after the point that the balancing loop holds, and
+       their split tails carry most of their offset (datasheet, section
+       7.1).
+     - None in the circuit. The plan counts the buffer's offset in the raw
+       slicer offset, which the threshold DACs trim, and the offset bench
+       prints it apart from the chain output.
+   * - A first planted fault for the offset bench, the balancing amplifier's
+       sense resistors crossed, made one seed's operating point fail to
+       converge, so the bench stopped with an error.
+     - Crossed sense inputs make the loop regenerate to a rail, and the
+       operating point of a latched loop is not always found. A bench that
+       stops catches nothing.
+     - The planted fault is a half-size output branch of the amplifier's
+       mirror instead, which the bench reads as a 24 mV chain output offset
+       at tt.
+   * - VGA span 10.6 dB and level-spacing ratio 0.896 at ss with R and C
+       at -15 % (``make crossed-corners``).
+     - The stage loads follow R, while the top gain of each stage is set by
+       its triode device's on-resistance, which does not, and vgain is
+       already at the rail.
+     - Attempt 1: triode device 44 fins, gain DAC replica 40 fins. Span 15.2
+       dB and ratio 0.934 at the crossing, span 21.9, 18.9 and 23.1 dB at
+       tt, ss and ff, ratio 0.957 at ss, but the logic no longer trained on
+       the model at ff (time-out in LEVELS after 24,348 words, with 13.3 dB of
+       chain gain at code 63 against 7.0 dB before). Withdrawn, and the case
+       stands in ``signoff/pending``.
+   * - The trim bench reads threshold errors of 131 to 157 mV at +-50 codes
+       after trim, against 10 mV, and at tt and ff a slicer of seed 12
+       never trips within 280 mV at -50 codes.
+     - The slicers' threshold gain spreads from 0.4 to 2.5 with mismatch and
+       follows the bank buffer's output common mode (386 to 607 mV at tt),
+       which the buffer's 2-fin bias and 1-fin replica devices set. The DAC
+       outputs stay at the ladder's common mode, so the two pairs of each
+       four-input slicer see different overdrives.
+     - None yet. The buffer's bias reference and replicas need enough fins
+       to hold its output common mode to a few millivolts, or the DACs'
+       common mode must follow the buffers'. The trim rows stand in
+       ``signoff/pending``.

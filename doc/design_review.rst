@@ -39,8 +39,9 @@ part stands in ``signoff/pending``.
        offset budget of 8 mV sigma, and a flag on any code held at an end.
      - ``make slicer`` reads the threshold at five codes, and the logic
        bench's case with +40 mV on the error slicer reaches READY with the
-       top level at 150 +- 5 mV. The trim bench (worst raw trim code) is not
-       built yet (pending).
+       top level at 150 +- 5 mV. Bench ``trim`` prints the trim codes of 20
+       seeds, 111 to 151 of 0 to 255 at every corner (datasheet, section
+       7.2).
    * - 3
      - Levels are measured in the error slicer's codes, so adding only each
        data slicer's trim leaves the error slicer's offset in every threshold.
@@ -86,8 +87,8 @@ part stands in ``signoff/pending``.
        to each bank's sampling edge through ``rx_clk`` with its real loads.
      - The lane bench prints ``ck_delay_ps``, ``ckb_delay_ps`` and
        ``phase_distance_ui``, the distance of the model's phase from the
-       transistor eye centre. The +-0.5 UI phase sweep at ss is not built yet
-       (pending).
+       transistor eye centre. ``make phase-sweep`` runs the lane at ss with
+       the phase moved by -0.5 to +0.5 UI (datasheet, section 10).
    * - 8
      - 500 simulated bits lose about 45 in flight and alignment, so fewer than
        500 are compared.
@@ -115,7 +116,9 @@ part stands in ``signoff/pending``.
      - serious
      - 4.3 mV sigma in all at the chain output, 3.5 mV for the error
        amplifier.
-     - Offset bench with the sigma beside the worst. Not built yet (pending).
+     - Bench ``offset`` at every corner, 20 seeds at gain codes 0 and 63:
+       worst 5.40, 7.79 and 7.08 mV at tt, ss and ff, sigma 2.44, 3.06 and
+       2.79 mV (datasheet, section 7.1).
    * - 12
      - Characterising at every corner in both the model and the lane bench,
        and faults that rerun the lane, push CI past 30 minutes.
@@ -163,7 +166,9 @@ is entered where it held for the plan.
      - In each seed the trim bench trims all six data slicers at zero, applies
        their -50, 0 and +50 code offsets and reports the worst difference
        between actual and intended threshold.
-     - Trim bench. Not built yet (pending).
+     - Bench ``trim`` at every corner: 131 to 157 mV at +-50 codes, from a
+       threshold gain that follows each bank buffer's output common mode
+       under mismatch (datasheet, section 7.2). Not met, and pending.
    * - S3
      - The bit order of the 28 demux bits and of thr_code was open, so the
        analog and logic sides could each pass with their own order.

@@ -3,12 +3,16 @@
 // ----------------------------------------------------------------------------
 
 #include "../tools/lanelib.hpp"
+#include "../tools/spice_bench.hpp"
 #include "check.hpp"
 
 #include <algorithm>
+#include <atomic>
 #include <cmath>
 #include <cstdlib>
 #include <functional>
+#include <regex>
+#include <stdexcept>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -899,6 +903,67 @@ int main(int argc, char** argv)
         EyeResult empty;
         return throws([&] { opening_at(empty, 0, 0, ui); }) && throws([&] { opening_at(eye, 0, 3, ui); }) &&
                throws([&] { opening_at(eye, NAN, 0, ui); });
+    });
+
+    // Mismatch runs
+    run("spread_known_values", [] {
+        const Spread s = spread_of({1e-3, -3e-3, 2e-3, 4e-3});
+        return near(s.mean, 1e-3, 1e-12) && near(s.sigma, std::sqrt(26e-6 / 3), 1e-12) && near(s.worst, 4e-3, 1e-15) &&
+               s.worst_index == 3;
+    });
+
+    run("spread_worst_either_order_and_sign", [] {
+        const Spread first = spread_of({-7e-3, 5e-3, 6e-3});
+        const Spread last = spread_of({6e-3, 5e-3, -7e-3});
+        return near(first.worst, -7e-3, 1e-15) && first.worst_index == 0 && near(last.worst, -7e-3, 1e-15) &&
+               last.worst_index == 2 && near(first.sigma, last.sigma, 1e-15);
+    });
+
+    run("spread_bad_input", [] {
+        return throws([] { spread_of({}); }) && throws([] { spread_of({1e-3}); }) && throws([] { spread_of({1e-3, NAN}); }) &&
+               throws([] { spread_of({INFINITY, 1e-3}); });
+    });
+
+    run("mismatch_sigma_by_fin_count", [] {
+        const std::string netlist =
+            ".subckt pair a b vss\n"
+            "Na   a  b  vss vss  nmos_slvt  l=20n nfin=4   asej=1e-15  $ four fins\n"
+            "Nb   b  a  vss vss  nmos_slvt  l=20n nfin=100\n"
+            "Ra   a  b  1k\n"
+            "* Nc is a comment\n"
+            ".ends pair\n";
+        const std::string out = bench::with_mismatch(netlist, 25e-3);
+        const bool four = out.find("nfin=4   asej=1e-15 delvtrand={agauss(0, 0.0125, 1)} $ four fins") != std::string::npos;
+        const bool hundred = out.find("nfin=100 delvtrand={agauss(0, 0.0025, 1)}") != std::string::npos;
+        const bool others = out.find("Ra   a  b  1k\n") != std::string::npos && out.find("* Nc is a comment\n") != std::string::npos;
+        std::size_t count = 0;
+        for (std::size_t at = out.find("delvtrand"); at != std::string::npos; at = out.find("delvtrand", at + 1))
+            ++count;
+        return four && hundred && others && count == 2;
+    });
+
+    run("mismatch_bad_input", [] {
+        return throws([] { bench::with_mismatch("Na a b c d nmos_slvt l=20n\n", 25e-3); }) &&
+               throws([] { bench::with_mismatch("Na a b c d nmos_slvt l=20n nfin=0\n", 25e-3); }) &&
+               throws([] { bench::with_mismatch("Ra a b 1k\n", 25e-3); }) &&
+               throws([] { bench::with_mismatch("Na a b c d nmos_slvt nfin=2\n", 0); });
+    });
+
+    run("jobs_all_run_and_failure_rethrown", [] {
+        std::vector<int> done(20, 0);
+        bench::run_jobs(done.size(), 4, [&](std::size_t k) { done[k] = static_cast<int>(k) + 1; });
+        bool every = true;
+        for (std::size_t k = 0; k < done.size(); ++k)
+            every = every && done[k] == static_cast<int>(k) + 1;
+        std::atomic<int> ran{0};
+        const bool rethrown = throws([&] {
+            bench::run_jobs(10, 3, [&](std::size_t k) {
+                ++ran;
+                if (k == 4)
+                    throw std::runtime_error("seed 5 failed");
+            });
+        });
+        return every && rethrown && ran == 10;
     });
 
     return check::summary();

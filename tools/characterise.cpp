@@ -131,4 +131,31 @@ Compression staircase_compression(double inner_half_span, double outer_half_span
     return result;
 }
 
+// ============================================================================
+// Mismatch runs
+// ============================================================================
+
+Spread spread_of(const std::vector<double>& values)
+{
+    if (values.size() < 2)
+        throw std::invalid_argument("a spread needs two runs or more, got " + std::to_string(values.size()));
+    Spread result;
+    double sum = 0;
+    for (std::size_t k = 0; k < values.size(); ++k) {
+        if (!std::isfinite(values[k]))
+            throw std::invalid_argument("run " + std::to_string(k) + " is not finite");
+        sum += values[k];
+        if (std::fabs(values[k]) > std::fabs(result.worst)) {
+            result.worst = values[k];
+            result.worst_index = k;
+        }
+    }
+    result.mean = sum / values.size();
+    double square = 0;
+    for (double value : values)
+        square += (value - result.mean) * (value - result.mean);
+    result.sigma = std::sqrt(square / (values.size() - 1));
+    return result;
+}
+
 }  // namespace lane

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 
 #include "lanelib.hpp"
+#include "spice_bench.hpp"
 #include "../model/model.hpp"
 
 #include <algorithm>
@@ -23,62 +24,18 @@
 
 namespace {
 
+using namespace bench;
+
 // ============================================================================
 // Run conditions
 // ============================================================================
 
-constexpr double ui             = lane::symbol_period_s;
-constexpr double clock_period   = 2 * ui;
-constexpr double clock_edge     = 20e-12;
 constexpr double pattern_start  = 100e-12;
 constexpr double pattern_length = 20e-9;
 constexpr double rtl_latency    = 1.7e-9;
 constexpr double chain_run      = 6e-9;
 constexpr double clock_run      = 1.5e-9;
-constexpr int    slicers        = 7;
 constexpr int    warmup_symbols = 16;
-constexpr double lsb            = 2e-3;
-
-// Largest time step of the transistor runs: a tenth of the 20 ps edges, at
-// about two thirds of the run time of 1 ps
-constexpr const char* max_step  = "2p";
-
-// thr_code slots: even data lower, middle, upper, odd data lower, middle, upper, error
-constexpr std::array<const char*, slicers> slot_names = {"e0", "e1", "e2", "o0", "o1", "o2", "err"};
-
-struct Corner {
-    std::string name;
-    std::string header;
-    std::string netlist;
-    std::string root;
-    std::string folder;
-    double      vdd = 0;
-};
-
-std::string need_env(const char* name) {
-    const char* value = std::getenv(name);
-    if (!value || !*value)
-        throw std::runtime_error(std::string("environment variable ") + name + " is not set");
-    return value;
-}
-
-std::string absolute(const std::string& path) {
-    char resolved[PATH_MAX];
-    if (!realpath(path.c_str(), resolved))
-        throw std::runtime_error(path + " not found");
-    return resolved;
-}
-
-Corner read_corner() {
-    Corner corner;
-    corner.name    = need_env("SIGNOFF_CORNER");
-    corner.header  = absolute(need_env("SIGNOFF_HEADER"));
-    corner.netlist = absolute(need_env("SIGNOFF_NETLIST"));
-    corner.folder  = absolute(need_env("SIGNOFF_DIR"));
-    corner.vdd     = std::stod(need_env("SIGNOFF_VDD"));
-    corner.root    = absolute(".");
-    return corner;
-}
 
 // Codes and clock placement: what training hands to the lane
 struct Settings {
@@ -90,113 +47,9 @@ struct Settings {
     double                        evaluation = 0;    // s, ck high at the slicers
 };
 
-std::string fmt(double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
 // ============================================================================
-// ngspice
+// Lane decks
 // ============================================================================
-
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    if (!in)
-        throw std::runtime_error("cannot read " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-// Runs a deck in the corner's folder. The deck echoes LANE_DONE as its last
-// act, because an aborted ngspice run can still exit with 0.
-std::string run_ngspice(const Corner& corner, const std::string& name, const std::string& deck) {
-    const std::string deck_path = corner.folder + "/" + name + ".sp";
-    const std::string log_path  = corner.folder + "/" + name + ".log";
-    {
-        std::ofstream out(deck_path);
-        out << deck;
-        if (!out)
-            throw std::runtime_error("cannot write " + deck_path);
-    }
-    const std::string command = "cd '" + corner.folder + "' && ngspice -b '" + name + ".sp' > '" + name + ".log' 2>&1";
-    const int status = std::system(command.c_str());
-    const std::string log = read_text(log_path);
-    for (const char* bad : {"Error", "ERROR", "error:", "aborted", "Timestep too small"}) {
-        if (log.find(bad) != std::string::npos)
-            throw std::runtime_error("ngspice run " + name + " failed (" + bad + "); see " + log_path);
-    }
-    if (status != 0)
-        throw std::runtime_error("ngspice run " + name + " exited with " + std::to_string(status) + "; see " + log_path);
-    if (log.find("LANE_DONE") == std::string::npos)
-        throw std::runtime_error("ngspice run " + name + " did not reach its end; see " + log_path);
-    return log;
-}
-
-std::string deck_head(const Corner& corner, const std::string& title) {
-    std::ostringstream out;
-    out << "* lane bench: " << title << "\n"
-        << ".include '" << corner.header << "'\n"
-        << ".include '" << corner.netlist << "'\n"
-        << ".include '" << corner.root << "/circuits/rx_lane.sp'\n"
-        << ".include '" << corner.root << "/bench/trace.sp'\n"
-        << ".include '" << corner.root << "/bench/driver.sp'\n\n"
-        << "Vdd     vsupply 0  {vdd}\n"
-        << "Vbench  vbench  0  {vdd}\n"
-        << "Vlo     lo      0  0\n"
-        << "Iref    vbench  iref  {10u/rfactor}\n";
-    return out.str();
-}
-
-// The TSPC flops of rx_clk and rx_demux have no DC path on their dynamic
-// nodes, so a deck that holds them has no operating point of its own. A first
-// operating point with a 1 Mohm shunt on every node gives the flops' state,
-// which the deck then holds with .ic while it finds the analog part's own
-// operating point without the shunt. A 100 Mohm shunt left in the decks moved
-// the chain offset by 4 mV at ss through the balancing loop's nanoampere
-// branches, and at 100 Mohm this first operating point failed at tt on some
-// codes. Only the flop nodes are kept from it.
-std::string digital_state(const Corner& corner, const std::string& name, const std::string& circuit) {
-    const std::string state = name + "_state.txt";
-    run_ngspice(corner, name + "_state",
-                circuit + ".option rshunt=1e6\n.control\nop\nset width=1000\nprint all > " + state +
-                    "\necho LANE_DONE\n.endc\n.end\n");
-    std::ifstream in(corner.folder + "/" + state);
-    if (!in)
-        throw std::runtime_error("the operating point of " + name + " wrote no " + state);
-    const std::regex flop_node(R"(^(xlane\.)?(xclk|xdm_[a-z0-9]+)\.[a-z0-9_.]+$|^rx[0-9]+$)");
-    std::ostringstream out;
-    std::string line;
-    std::size_t held = 0;
-    while (std::getline(in, line)) {
-        std::istringstream fields(line);
-        std::string node, equals, value;
-        if (!(fields >> node >> equals >> value) || equals != "=")
-            continue;
-        if (!std::regex_match(node, flop_node))
-            continue;
-        out << ".ic v(" << node << ")=" << fmt(std::stod(value)) << "\n";
-        ++held;
-    }
-    if (held == 0)
-        throw std::runtime_error("the operating point of " + name + " holds no flop node");
-    return out.str();
-}
-
-// Circuit, the flops' state, analysis
-std::string settled_deck(const Corner& corner, const std::string& name, const std::string& circuit,
-                         const std::string& analysis) {
-    return circuit + digital_state(corner, name, circuit) + analysis + ".end\n";
-}
-
-// Code bits as the nets vbench and lo, MSB first
-std::string code_nets(int code, int bits) {
-    std::string text;
-    for (int bit = bits - 1; bit >= 0; --bit)
-        text += ((code >> bit) & 1) ? " vbench" : " lo";
-    return text;
-}
 
 std::string pattern_driver(const std::vector<int>& symbols, double vdd) {
     lane::PwlDrive drive;
@@ -205,30 +58,6 @@ std::string pattern_driver(const std::vector<int>& symbols, double vdd) {
     std::ostringstream out;
     lane::write_pwl(out, symbols, drive, {"Vdrvp", "drvp", "0"}, {"Vdrvn", "drvn", "0"});
     return out.str();
-}
-
-// The driver's open-circuit sources, read by bench/driver.sp from the run folder
-void write_driver(const Corner& corner, const std::string& sources) {
-    const std::string path = corner.folder + "/driver_pattern.inc";
-    std::ofstream out(path);
-    out << sources;
-    if (!out)
-        throw std::runtime_error("cannot write " + path);
-}
-
-std::string channel_lines() {
-    return "Xdrv    chp chn  driver\n"
-           "Xtrace  chp chn padp padn  trace\n";
-}
-
-std::string clock_lines(double crossing) {
-    const double start = crossing - clock_edge / 2;
-    const double high  = clock_period / 2 - clock_edge;
-    const std::string timing = fmt(start) + " " + fmt(clock_edge) + " " + fmt(clock_edge) + " " + fmt(high) + " " + fmt(clock_period);
-    return "Vck8p   cks_p  0  PULSE(0 {vdd} " + timing + ")\n"
-           "Vck8n   cks_n  0  PULSE({vdd} 0 " + timing + ")\n"
-           "Rck8p   cks_p  ck8p  50\n"
-           "Rck8n   cks_n  ck8n  50\n";
 }
 
 std::string lane_instance(const Settings& settings) {
@@ -250,63 +79,10 @@ std::string lane_instance(const Settings& settings) {
 // Characterisation
 // ============================================================================
 
-// The analog part of rx_lane with its own instance and net names: the gain
-// chain, bank buffers, ladder and DACs at the given threshold codes, and the
-// eight slicers clocked through rx_clk from a bench clock crossing at
-// clock_crossing, so that their kickback is on the buffers. Unclocked, the
-// slicers rest in precharge and rx_clk is left out. Gain bits are sources so
-// that one run can step the code.
-std::string chain_circuit(const Corner& corner, const Settings& settings, const std::string& driver, bool clocked,
-                          double clock_crossing) {
-    write_driver(corner, driver);
-    std::ostringstream out;
-    out << deck_head(corner, "analog chain");
-    for (int bit = 5; bit >= 0; --bit)
-        out << "Vg" << bit << " g" << bit << " 0 {vdd*gbit" << bit << "}\n.param gbit" << bit << "=" << ((settings.gain_code >> bit) & 1) << "\n";
-    out << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vsupply lo  rx_bias\n"
-        << "Xterm   padp padn vcm acp acn vsupply lo  rx_term\n"
-        << "Xctle   acp acn inshort c1p c1n vcm ib_ctle vsupply lo  rx_ctle\n"
-        << "Vshort  inshort     0  {vdd*shortbit}\n.param shortbit=0\n"
-        << "Xvga1   c1p c1n vgain v1p v1n ib_vga1 vsupply lo  rx_vga\n"
-        << "Xvga2   v1p v1n vgain v2p v2n ib_vga2 vsupply lo  rx_vga\n"
-        << "Xvga3   v2p v2n vgain busp busn ib_vga3 vsupply lo  rx_vga\n"
-        << "Xgain   g5 g4 g3 g2 g1 g0 vgain ib_gain vsupply lo  rx_gain_dac\n"
-        << "Xbal    busp busn loopfast looppreset c1p c1n ib_bal vsupply lo  rx_balance\n"
-        << "Vfast   loopfast    0  {vdd*fastbit}\n.param fastbit=0\n"
-        << "Vpreset looppreset  0  {vdd*presetbit}\n.param presetbit=0\n"
-        << "Xbuf_e  busp busn bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
-        << "Xbuf_o  busp busn bop bon ib_bufo vsupply lo  rx_slicer_buf\n"
-        << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
-        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
-    if (clocked)
-        out << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n" << clock_lines(clock_crossing);
-    else
-        out << "Vck     ck   0  0\nVckb    ckb  0  0\n";
-    for (int slot = 0; slot < slicers; ++slot) {
-        const std::string name = slot_names[slot];
-        const bool odd = name[0] == 'o';
-        const std::string clock = odd ? "ckb" : "ck";
-        const std::string bus = odd ? "bop bon" : "bep ben";
-        out << "Xdac_" << name << code_nets(settings.thr_code[slot], 8) << " thr_hi thr_lo refp_" << name << " refn_" << name
-            << " vsupply lo  rx_thr_dac\n"
-            << "Xsl_" << name << " " << bus << " refp_" << name << " refn_" << name << " " << clock << " q_" << name << " qb_" << name
-            << " vsupply lo  rx_slicer\n";
-    }
-    for (const char* net : {"padp", "padn", "acp", "acn", "c1p", "c1n", "v1p", "v1n", "v2p", "v2n", "busp", "busn", "bep", "ben",
-                            "bop", "bon", "vgain", "vcm", "thr_hi", "thr_mid", "thr_lo", "ck", "ckb"})
-        out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
-    if (clocked)
-        for (const char* net : {"ck4", "ck4b", "ck2", "clk2g"})
-            out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
-    out << channel_lines();
-    return out.str();
-}
-
-std::string gain_params(int code) {
-    std::string text;
-    for (int bit = 5; bit >= 0; --bit)
-        text += "alterparam gbit" + std::to_string(bit) + "=" + std::to_string((code >> bit) & 1) + "\n";
-    return text + "reset\n";
+// The chain at the default codes, slicers in precharge
+std::string unclocked_chain(const Corner& corner, const std::string& driver) {
+    const Settings defaults;
+    return chain_circuit(corner, defaults.gain_code, defaults.thr_code, driver, false, 0);
 }
 
 // Clock path delay from the bench CK8P crossing to the ck and ckb rising
@@ -368,21 +144,6 @@ struct ModelFigures {
     double                             noise_chain = 0;   // V rms at the even buffer output
 };
 
-double log_value(const std::string& log, const std::string& key, const std::string& run) {
-    const auto at = log.find(key + " = ");
-    if (at == std::string::npos)
-        throw std::runtime_error(run + " printed no " + key);
-    const double value = std::stod(log.substr(at + key.size() + 3));
-    if (!std::isfinite(value))
-        throw std::runtime_error(run + " printed " + key + " that is not finite");
-    return value;
-}
-
-void no_failed_measure(const std::string& log, const Corner& corner, const std::string& run) {
-    if (log.find("failed!") != std::string::npos)
-        throw std::runtime_error("a measure of " + run + " failed; see " + corner.folder + "/" + run + ".log");
-}
-
 const std::string ac_driver = "Vdrvp   drvp  0  DC {vdd-0.2} AC 0.5\nVdrvn   drvn  0  DC {vdd-0.2} AC -0.5\n";
 
 // Each bank's pulse response at every eighth code, from an ac run of the
@@ -398,7 +159,7 @@ void model_pulses(const Corner& corner, ModelFigures& figures) {
                  << "wrdata pulse_ac_" << code << ".txt er ei odr odi br bi\n";
     analysis << gain_params(32) << "op\nlet cm = v(busp)\necho LANE_BUS_CM = $&cm\necho LANE_DONE\n.endc\n";
     const std::string log = run_ngspice(corner, "pulse_ac",
-                                        chain_circuit(corner, Settings{}, ac_driver, false, 0) + analysis.str() + ".end\n");
+                                        unclocked_chain(corner, ac_driver) + analysis.str() + ".end\n");
     figures.bus_common_mode = log_value(log, "LANE_BUS_CM", "pulse_ac");
 
     for (int code : model::characterised_codes) {
@@ -450,7 +211,7 @@ void model_loop(const Corner& corner, ModelFigures& figures) {
              << "alterparam shortbit=1\n" << gain_params(63)
              << "op\nlet offset = v(bep)-v(ben)\necho LANE_SHORTED = $&offset\necho LANE_DONE\n.endc\n";
     const std::string log = run_ngspice(corner, "loop_ac",
-                                        chain_circuit(corner, Settings{}, ac_driver, false, 0) + analysis.str() + ".end\n");
+                                        unclocked_chain(corner, ac_driver) + analysis.str() + ".end\n");
     no_failed_measure(log, corner, "loop_ac");
     figures.ac_corner = log_value(log, "LANE_AC", "loop_ac");
     for (int fast = 0; fast < 2; ++fast)
@@ -478,7 +239,7 @@ void model_staircase(const Corner& corner, ModelFigures& figures) {
     analysis << ".control\nset wr_singlescale\n" << gain_params(code) << "tran 1p " << fmt(stop) << " 0 " << max_step << "\n"
              << "wrdata staircase.txt v(bep) v(ben)\necho LANE_DONE\n.endc\n";
     run_ngspice(corner, "staircase",
-                chain_circuit(corner, Settings{}, pattern_driver(symbols, corner.vdd), false, 0) + analysis.str() + ".end\n");
+                unclocked_chain(corner, pattern_driver(symbols, corner.vdd)) + analysis.str() + ".end\n");
     const lane::WaveTable table = lane::read_wrdata(corner.folder + "/staircase.txt", 2, lane::WrdataLayout::single_scale);
     if (table.time.empty() || table.time.back() < stop * 0.999)
         throw std::runtime_error("the staircase run stopped early");
@@ -634,7 +395,7 @@ void model_noise(const Corner& corner, ModelFigures& figures) {
     analysis << ".control\n" << gain_params(32) << "noise v(bep,ben) v.xdrv.vdrvp dec 10 1meg 100g\nsetplot noise2\n"
              << "let total = onoise_total\necho LANE_NOISE = $&total\necho LANE_DONE\n.endc\n";
     const std::string log = run_ngspice(corner, "noise",
-                                        chain_circuit(corner, Settings{}, ac_driver, false, 0) + analysis.str() + ".end\n");
+                                        unclocked_chain(corner, ac_driver) + analysis.str() + ".end\n");
     figures.noise_chain = log_value(log, "LANE_NOISE", "noise");
 }
 
@@ -674,14 +435,25 @@ model::Params model_params(const Corner& corner, const Settings& settings, const
     return params;
 }
 
+// The slicer run needs the clock path's delays and the bus common mode from
+// the pulse run; the other steps stand alone and run side by side
 void characterise_model(const Corner& corner, Settings& settings, std::ostream& report) {
-    clock_delays(corner, settings);
+    const Corner clock = subfolder(corner, "clock"), chain = subfolder(corner, "chain"), loop = subfolder(corner, "loop"),
+                 noise = subfolder(corner, "noise"), slicer = subfolder(corner, "slicer");
     ModelFigures figures;
-    model_pulses(corner, figures);
-    model_loop(corner, figures);
-    model_staircase(corner, figures);
-    model_slicer(corner, settings, figures);
-    model_noise(corner, figures);
+    run_jobs(4, 4, [&](std::size_t step) {
+        if (step == 0)
+            clock_delays(clock, settings);
+        if (step == 1) {
+            model_pulses(chain, figures);
+            model_staircase(chain, figures);
+        }
+        if (step == 2)
+            model_loop(loop, figures);
+        if (step == 3)
+            model_noise(noise, figures);
+    });
+    model_slicer(slicer, settings, figures);
     model::write_params(corner.folder + "/model_params.txt", model_params(corner, settings, figures));
     report << "ck_delay_ps = " << fmt(settings.sample_delay * 1e12) << "\n"
            << "ckb_delay_ps = " << fmt(settings.sample_delay_odd * 1e12) << "\n"
@@ -730,12 +502,16 @@ Trained train_on_model(const Corner& corner, Settings& settings, const std::vect
     const double peak_ps = result.params.pulse_start_ps + peak * result.params.pulse_step_ps;
     const double first_phase = std::fmod(peak_ps - result.params.clock_delay_ps[model::even] + 100 * period_ps, period_ps);
 
+    // A run that does not converge at the first phase is kept as the result,
+    // so the model bench reports it; the lane needs trained codes and stops
     const model::Training first = model::train(result.params, launch_mvppd, first_phase, training_limit);
-    if (!first.converged)
-        throw std::runtime_error("the logic did not train on the model at the pulse peak's phase (state " +
-                                 std::to_string(first.final_state) + " after " + std::to_string(first.words_run) + " words)");
-    result.phase_ps = model::centre_clock_phase_ps(result.params, launch_mvppd, first.gain_code, symbols);
-    result.training = model::train(result.params, launch_mvppd, result.phase_ps, training_limit);
+    if (first.converged) {
+        result.phase_ps = model::centre_clock_phase_ps(result.params, launch_mvppd, first.gain_code, symbols);
+        result.training = model::train(result.params, launch_mvppd, result.phase_ps, training_limit);
+    } else {
+        result.phase_ps = first_phase;
+        result.training = first;
+    }
 
     settings.gain_code = result.training.gain_code;
     settings.thr_code = result.training.thr_code;
@@ -874,6 +650,44 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::v
 }
 
 // ============================================================================
+// Phase sweep
+// ============================================================================
+
+// The lane at the trained codes with the bench clock moved from the model's
+// phase by -0.5 to +0.5 UI, each step in its own folder, side by side
+constexpr std::array<double, 5> sweep_ui = {-0.5, -0.25, 0, 0.25, 0.5};
+
+void phase_sweep(const Corner& corner, const Settings& settings, const std::vector<int>& symbols,
+                 const std::vector<int>& pattern, std::ostream& out) {
+    std::array<LaneResult, sweep_ui.size()> results;
+    auto tag = [](double shift) {
+        char text[16];
+        std::snprintf(text, sizeof text, "%s%03d", shift < 0 ? "m" : "p", static_cast<int>(std::lround(std::fabs(shift) * 100)));
+        return std::string(text);
+    };
+    run_jobs(sweep_ui.size(), sweep_ui.size(), [&](std::size_t step) {
+        Settings shifted = settings;
+        shifted.clock_delay += sweep_ui[step] * ui;
+        results[step] = run_lane(subfolder(corner, "phase_" + tag(sweep_ui[step])), shifted, symbols, pattern);
+    });
+    std::ofstream table(corner.folder + "/phase_sweep.txt");
+    table << "# shift_ui bit_errors bits_compared lower_mv middle_mv upper_mv middle_at_sampling_mv phase_distance_ui\n";
+    for (std::size_t step = 0; step < sweep_ui.size(); ++step) {
+        const LaneResult& r = results[step];
+        const std::string name = "phase_" + tag(sweep_ui[step]);
+        table << fmt(sweep_ui[step]) << " " << r.compare.bit_errors << " " << r.compare.bits_compared << " " << fmt(r.height[0] * 1e3)
+              << " " << fmt(r.height[1] * 1e3) << " " << fmt(r.height[2] * 1e3) << " " << fmt(r.middle_at_sampling * 1e3) << " "
+              << fmt(r.phase_distance) << "\n";
+        out << name << "_bit_errors = " << r.compare.bit_errors << "\n"
+            << name << "_bits_compared = " << r.compare.bits_compared << "\n"
+            << name << "_middle_at_sampling_mv = " << fmt(r.middle_at_sampling * 1e3) << "\n"
+            << name << "_phase_distance_ui = " << fmt(r.phase_distance) << "\n";
+    }
+    if (!table)
+        throw std::runtime_error("cannot write the phase sweep in " + corner.folder);
+}
+
+// ============================================================================
 // Bank match
 // ============================================================================
 
@@ -898,7 +712,7 @@ BankMatch bank_match(const Corner& corner, const Settings& settings) {
              << "wrdata pulse_wave.txt v(bep) v(ben) v(bop) v(bon) v(ck) v(ckb)\necho LANE_DONE\n.endc\n";
     run_ngspice(corner, "pulse",
                 settled_deck(corner, "pulse",
-                             chain_circuit(corner, settings, pattern_driver(symbols, corner.vdd), true, settings.clock_delay),
+                             chain_circuit(corner, settings.gain_code, settings.thr_code, pattern_driver(symbols, corner.vdd), true, settings.clock_delay),
                              analysis.str()));
     const lane::WaveTable table = lane::read_wrdata(corner.folder + "/pulse_wave.txt", 6, lane::WrdataLayout::single_scale);
     if (table.time.empty() || table.time.back() < chain_run * 0.999)
@@ -953,8 +767,12 @@ lane::CompareResult replay_through_logic(const std::vector<uint32_t>& rx_words, 
 
 void model_bench(const Corner& corner, const Trained& trained, std::ostream& out) {
     const model::Training& training = trained.training;
-    out << "converge_words = " << training.converge_words << "\n"
-        << "converged = " << (training.converged ? 1 : 0) << "\n"
+    // A run that never converged has no convergence time, so none is printed
+    if (training.converged)
+        out << "converge_words = " << training.converge_words << "\n";
+    out << "converged = " << (training.converged ? 1 : 0) << "\n"
+        << "words_run = " << training.words_run << "\n"
+        << "final_state = " << training.final_state << "\n"
         << "symbols_per_second = " << fmt(training.symbols_per_second) << "\n";
     model::write_trace(corner.folder + "/training_trace.txt", training);
 
@@ -998,8 +816,8 @@ int main(int argc, char** argv) {
         const std::vector<int> pattern(bits.begin(), bits.begin() + 127);
 
         const std::string mode = argc > 1 ? argv[1] : "lane";
-        if (mode != "lane" && mode != "banks" && mode != "model")
-            throw std::invalid_argument("unknown mode " + mode + "; the modes are lane, banks and model");
+        if (mode != "lane" && mode != "model" && mode != "phase-sweep")
+            throw std::invalid_argument("unknown mode " + mode + "; the modes are lane, model and phase-sweep");
 
         std::ostringstream report;
         Settings settings;
@@ -1010,16 +828,31 @@ int main(int argc, char** argv) {
             model_bench(corner, trained, std::cout);
             return 0;
         }
+        if (!trained.training.converged)
+            throw std::runtime_error("the logic did not train on the model (state " + std::to_string(trained.training.final_state) +
+                                     " after " + std::to_string(trained.training.words_run) + " words)");
 
-        if (mode == "banks") {
-            const BankMatch match = bank_match(corner, settings);
-            std::cout << "main_cursor_even_mv = " << fmt(match.even.height * 1e3) << "\n"
-                      << "main_cursor_odd_mv = " << fmt(match.odd.height * 1e3) << "\n"
-                      << "bank_match_pct = " << fmt(match.mismatch_pct) << "\n";
+        // The model's own figures at the trained codes, beside the lane's
+        model_bench(corner, trained, std::cout);
+
+        if (mode == "phase-sweep") {
+            phase_sweep(corner, settings, symbols, pattern, std::cout);
             return 0;
         }
 
-        const LaneResult lane_result = run_lane(corner, settings, symbols, pattern);
+        // The bank match runs beside the lane, in its own folder
+        LaneResult lane_result;
+        BankMatch match;
+        run_jobs(2, 2, [&](std::size_t job) {
+            if (job == 0)
+                lane_result = run_lane(corner, settings, symbols, pattern);
+            else
+                match = bank_match(subfolder(corner, "banks"), settings);
+        });
+        std::cout << "main_cursor_even_mv = " << fmt(match.even.height * 1e3) << "\n"
+                  << "main_cursor_odd_mv = " << fmt(match.odd.height * 1e3) << "\n"
+                  << "bank_match_pct = " << fmt(match.mismatch_pct) << "\n";
+
         const auto& height = lane_result.height;
         const auto& width = lane_result.width;
         std::cout << "bit_errors = " << lane_result.compare.bit_errors << "\n"

@@ -296,4 +296,18 @@ struct Compression {
 };
 Compression staircase_compression(double inner_half_span, double outer_half_span);
 
+// ============================================================================
+// Mismatch runs
+// ============================================================================
+
+// Mean and sample sigma of the runs' values, and the one farthest from zero
+// (the first of equals)
+struct Spread {
+    double      mean  = 0;
+    double      sigma = 0;
+    double      worst = 0;   // signed
+    std::size_t worst_index = 0;
+};
+Spread spread_of(const std::vector<double>& values);
+
 }  // namespace lane

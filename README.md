@@ -31,9 +31,11 @@ model. `lane` is the lane bench (`make lane CORNER=..`): characterisation,
 training of the logic on the model, then 20 ns of PRBS7 (640 bits simulated)
 through the transistor lane with the trained codes and phase. `model` is the
 same characterisation and training with the model's own figures. The others
-are the benches of the same name (`make banks CORNER=..` and so on). Each was
+are the benches of the same name (`make offset CORNER=..` and so on). Each was
 run once at each corner shown, and rows marked pending stand in
-`signoff/pending`.
+`signoff/pending`. The mismatch benches `offset` and `trim` each run 20 fixed
+seeds with a threshold offset of 25 mV over the root of the fin count on every
+transistor.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -55,7 +57,12 @@ run once at each corner shown, and rows marked pending stand in
 | logic bench failures / cases / unknown outputs after reset | 0 / 9 / 0 | | | 0 / 3 or more / 0 | model and RTL, logic |
 | kickback at a slicer input (mV) | 3.42 | 1.60 | 4.98 | 5 or less (own row) | schematic, kickback |
 | bank buffer bandwidth, bank in precharge (GHz) | 29.8 | 26.6 | 34.1 | 25 or more (own row) | schematic, kickback |
-| odd against even main cursor (%) | 0.27 | 0.27 | 0.32 | 1 or less (own row) | schematic, banks |
+| odd against even main cursor (%) | 0.27 | 0.27 | 0.32 | 1 or less (own row) | schematic, lane |
+| chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 5.40 | 7.79 | 7.08 | 15 or less | schematic, offset |
+| chain output offset, sigma over the 20 seeds (mV) | 2.44 | 3.06 | 2.79 | 4.3 or less (plan) | schematic, offset |
+| bank buffer output offset, worst of 20 seeds (mV) | 18.9 | 15.9 | 20.4 | part of the raw slicer offset | schematic, offset |
+| raw slicer offset with the bank buffer, sigma over 20 seeds (mV) | 12.1 | 12.0 | 12.5 | 13 or less (plan) | schematic, trim |
+| data-slicer offset after trim, worst of 20 seeds (mV) | 136.9 (19 seeds) | 131.2 | 156.9 (18 seeds) | 10 or less (pending) | schematic, trim |
 | in-situ threshold gain | 0.999 | 0.934 | 1.049 | 1 (plan, pending) | schematic, slicer at tt, the slicer deck of bench model at ss and ff |
 | slicer clock-to-output at 1 mV (ps) | 36.3 | 48.7 | 28.6 | 55 or less at ss (plan) | schematic, slicer |
 | q to the demux first-rank edge at 1 mV (ps) | 52.9 | 48.3 | 56.0 | 10 or more (plan) | schematic, slicer |
@@ -80,9 +87,17 @@ channel), both banks' eyes at the slicer inputs and their opening against
 sampling phase (lane, tt, schematic), and the training trace and horizontal
 scan (model, tt).
 
-Not built yet, and listed in `signoff/pending`: the offset and trim mismatch
-benches, the OpenROAD flow on the logic, the four planted faults, the eye-scan
-target, the wire-load study and the phase sweep.
+Two circuit faults are planted by the sign-off's faults check: the gain DAC's
+legs driven from the code rather than its complement, which the model's
+characterisation reads as a gain that falls with the code so that training
+fails (row `training_done`), and a half-size output branch of the balancing
+amplifier's mirror, which the offset bench reads as a 24 mV chain offset (row
+`offset_closed_loop`). The crossed corners, the phase sweep and the table of
+margins with doubled wire loads are in the datasheet, sections 8 to 10.
+
+Not built yet, and listed in `signoff/pending`: the OpenROAD flow on the logic,
+the logic and layout faults and the eye-scan target. The trim rows, three
+crossed-corner cases and the budgets named there are not met.
 
 ## Running
 
@@ -101,7 +116,11 @@ every failing item stands in `signoff/pending` with its reason.
 | `make lint`, `make synth`, `make rtl-test`, `make reset-test` | Verilator lint, Yosys synthesis, the logic's own testbenches, the Icarus reset test |
 | `make plots`, `make training-plots` | the eye plots from the last lane run and the training plots from the last model run at `CORNER` |
 | `make check` | the tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
-| `make lane CORNER=ss` | the lane at another corner (likewise `make banks`, `make kickback`, `make vga`, `make levels`, `make channel`, `make ctle`, `make clocks`, `make slicer`) |
+| `make lane CORNER=ss` | the lane at another corner (likewise `make model`, `make offset`, `make trim`, `make kickback`, `make vga`, `make levels`, `make channel`, `make ctle`, `make clocks`, `make slicer`) |
+| `make offset`, `make trim` | the mismatch benches, 20 fixed seeds each: chain output offset with the loop closed, and slicer thresholds after trim |
+| `make phase-sweep` | the transistor lane at ss with the sampling phase moved by -0.5 to +0.5 UI from the model's choice, five runs side by side |
+| `make wire-loads` | the lane bench, with the model's figures, at every corner with every wire load doubled |
+| `make crossed-corners` | each block's shortest bench at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) |
 | `make review` | the design review runs: balancing loop settling at ss, closed-chain .ac and input-short isolation at ss and ff, short release, CTLE peaking at every corner, slicer decision time and node shunt at ss |
 | `make lane-behavioural SWAP="rx_term ..."` | the lane flow on the behavioural stand-ins of `tests/behavioural`, with the named blocks in transistors (the swap record in the design notes was made before the lane bench trained on the model, and the target has not been run since) |
 
