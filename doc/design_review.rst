@@ -88,7 +88,8 @@ part stands in ``signoff/pending``.
      - The lane bench prints ``ck_delay_ps``, ``ckb_delay_ps`` and
        ``phase_distance_ui``, the distance of the model's phase from the
        transistor eye centre. ``make phase-sweep`` runs the lane at ss with
-       the phase moved by -0.5 to +0.5 UI (datasheet, section 10).
+       the phase moved by -0.5 to +0.5 UI: 0 bit errors in 640 at -0.25
+       and 0 UI, 118 at +0.25 UI (datasheet, section 9).
    * - 8
      - 500 simulated bits lose about 45 in flight and alignment, so fewer than
        500 are compared.
@@ -124,7 +125,14 @@ part stands in ``signoff/pending``.
        and faults that rerun the lane, push CI past 30 minutes.
      - serious for CI
      - Characterise once a bench run, and aim planted faults at short benches.
-     - Bench times in the sign-off report of a whole CI run.
+     - Each bench characterises once, its independent steps side by side (7
+       minutes instead of 16.5 at tt on an idle machine), and the bank match
+       runs inside the lane bench. The faults aim at the model and offset
+       benches. The one whole CI run of this change shared the machine with
+       the phase sweep and a wire-load run, and its lane (tt, ff) and trim
+       benches reached their 60 and 30 minute time-outs, so time-outs are
+       now tripled. The bench times of an undisturbed run are not recorded
+       yet.
    * - 13
      - 1.5 mV rms at the slicer alone takes 21 mV of a 30 mV eye at 1e-12.
      - minor
@@ -260,7 +268,7 @@ those runs. Each is entered with its fix and the run that covers it.
      - serious
      - A clocked dummy slicer on the odd bank, its threshold inputs on the
        ladder's midpoint so its kickback lands on no DAC.
-     - Bench ``banks`` at every corner (row ``bank_match`` of the project's
+     - The lane bench at every corner (row ``bank_match`` of the project's
        own configuration, 1 %).
    * - 19
      - A unity-gain buffer puts about 4kT/C on its node, most of the 1.5 mV
@@ -338,7 +346,7 @@ model.
        with 100 Mohm on every node, the integrator's state moves 8.3 mV.
      - 1 mV, so the decks carry no shunt
    * - 18
-     - ``banks``, every corner
+     - ``banks`` (now inside ``lane``), every corner
      - Odd main cursor 0.27 %, 0.27 % and 0.32 % above the even one at tt,
        ss and ff, with the trained codes and phase.
      - 1 %
