@@ -40,7 +40,7 @@ constexpr int    warmup_symbols = 16;
 // Codes and clock placement: what training hands to the lane
 struct Settings {
     int                           gain_code = 32;
-    std::array<int, slicers>      thr_code{78, 128, 178, 78, 128, 178, 203};
+    std::array<int, slicers>      thr_code = default_thr_code;
     double                        clock_delay = 0;   // s, bench CK8P crossing, first rising edge
     double                        sample_delay = 0;  // s, CK8P crossing to the even bank's sampling edge
     double                        sample_delay_odd = 0;

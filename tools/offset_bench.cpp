@@ -58,8 +58,7 @@ SeedResult run_seed(const Corner& corner) {
                  << "echo OFFSET_BUS_" << tag << " = $&bus\n";
     }
     analysis << "echo LANE_DONE\n.endc\n";
-    const std::array<int, slicers> codes = {78, 128, 178, 78, 128, 178, 203};
-    const std::string deck = chain_circuit(corner, 32, codes, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n",
+    const std::string deck = chain_circuit(corner, 32, default_thr_code, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n",
                                            false, 0) +
                              analysis.str() + ".end\n";
     const std::string log = run_ngspice(corner, "offset", deck);

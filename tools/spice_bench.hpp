@@ -28,6 +28,9 @@ constexpr const char* max_step = "2p";
 // thr_code slots: even data lower, middle, upper, odd data lower, middle, upper, error
 constexpr std::array<const char*, slicers> slot_names = {"e0", "e1", "e2", "o0", "o1", "o2", "err"};
 
+// Threshold codes before training: data at -100, 0 and +100 mV, error at +150 mV
+constexpr std::array<int, slicers> default_thr_code = {78, 128, 178, 78, 128, 178, 203};
+
 // One corner as signoff hands it to a command. A mismatch seed above zero
 // goes into every deck ahead of the header, whose own seed would win.
 struct Corner {

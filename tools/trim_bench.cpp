@@ -75,17 +75,6 @@ struct Bank {
 
 const std::array<Bank, 2> banks = {{{"even", "e", 0, 1, 4, {0, 1, 2, 6}}, {"odd", "o", 2, 3, 5, {3, 4, 5}}}};
 
-// Fewer seeds are for trying the bench out; nothing in the project sets it
-int seeds_to_run() {
-    const char* text = std::getenv("TRIM_BENCH_SEEDS");
-    if (!text || !*text)
-        return seed_count;
-    const int count = std::atoi(text);
-    if (count < 2 || count > seed_count)
-        throw std::invalid_argument("TRIM_BENCH_SEEDS must be 2 to " + std::to_string(seed_count));
-    return count;
-}
-
 std::string slicer_name(std::size_t slot) { return slot_names.at(slot); }
 
 // ============================================================================
@@ -611,7 +600,7 @@ void write_table(const Corner& corner, const std::vector<SeedResult>& results, c
 int main() {
     try {
         const Corner corner = read_corner();
-        const int count = seeds_to_run();
+        const int count = seed_count;
         const double common_mode = bus_common_mode(corner);
         const std::string netlist = corner.folder + "/cells_mismatch.spice";
         write_text(netlist, with_mismatch(read_text(corner.netlist), mismatch_sigma));
