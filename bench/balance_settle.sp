@@ -11,6 +11,7 @@
 .include ../circuits/rx_gain_dac.sp
 .include ../circuits/rx_balance.sp
 .include ../circuits/rx_slicer_buf.sp
+.include ../circuits/rx_thr_ladder.sp
 .include ../circuits/rx_slicer.sp
 
 .param code=63 fast=1 preset=0 short=0 rail=0
@@ -47,9 +48,8 @@ Xvga3   v2p v2n vgain busp busn ib_vga3 vdd 0                              rx_vg
 Xgain   code5 code4 code3 code2 code1 code0 vgain ib_gain vdd 0            rx_gain_dac
 Xbal    busp busn fast preset c1p c1n ib_bal vdd 0                         rx_balance
 
-* The threshold ladder is not part of this bench. A diode stands for its
-* bias input, so the mirror output keeps its operating point.
-Nthr    ib_thr  ib_thr  0  0  nmos_slvt  l=20n nfin=2  asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n
+* The threshold ladder sets the bank buffers' common-mode reference
+Xladder thr_hi thr_mid thr_lo ib_thr vdd 0                                 rx_thr_ladder
 
 * wire between blocks
 Cw_padp     padp     0  {1f*wire}
@@ -73,6 +73,7 @@ Cw_ib_vga3  ib_vga3  0  {1f*wire}
 Cw_ib_gain  ib_gain  0  {1f*wire}
 Cw_ib_bal   ib_bal   0  {1f*wire}
 Cw_ib_thr   ib_thr   0  {1f*wire}
+Cw_thr_mid  thr_mid  0  {1f*wire}
 Cw_ib_bufe  ib_bufe  0  {1f*wire}
 Cw_ib_bufo  ib_bufo  0  {1f*wire}
 
@@ -83,8 +84,8 @@ Cw_ib_bufo  ib_bufo  0  {1f*wire}
 * Both bank buffers, each with its four slicers. Thresholds sit at the bus
 * common mode and every clock is low, so the slicers load the buffers in
 * precharge.
-Xbuf_e  busp busn bep ben ib_bufe vdd 0 rx_slicer_buf
-Xbuf_o  busp busn bop bon ib_bufo vdd 0 rx_slicer_buf
+Xbuf_e  busp busn thr_mid bep ben ib_bufe vdd 0 rx_slicer_buf
+Xbuf_o  busp busn thr_mid bop bon ib_bufo vdd 0 rx_slicer_buf
 Vref    ref     0  {vdd-0.18}
 Vclk    clk     0  0
 Xslc0   bep ben ref ref clk q0 qb0 vdd 0 rx_slicer

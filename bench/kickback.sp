@@ -79,8 +79,8 @@ Nbal    ib_bal  ib_bal  lo lo nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15
 * Bank buffers, thresholds and slicers
 * ============================================================================
 
-Xbuf_e  busp busn bep ben ib_bufe vsupply lo  rx_slicer_buf
-Xbuf_o  busp busn bop bon ib_bufo vsupply lo  rx_slicer_buf
+Xbuf_e  busp busn thr_mid bep ben ib_bufe vsupply lo  rx_slicer_buf
+Xbuf_o  busp busn thr_mid bop bon ib_bufo vsupply lo  rx_slicer_buf
 
 Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder
 Xdac_e0  a7 a6 a5 a4 a3 a2 a1 a0 thr_hi thr_lo refp_e0 refn_e0 vsupply lo  rx_thr_dac

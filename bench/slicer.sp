@@ -74,8 +74,8 @@ Rsrcn     srcn      busn  {300*rfactor}
 * Bank buffers
 * ============================================================================
 
-Xbuf_e  busp busn bep ben ib_bufe vdd 0  rx_slicer_buf
-Xbuf_o  busp busn bop bon ib_bufo vdd 0  rx_slicer_buf
+Xbuf_e  busp busn thr_mid bep ben ib_bufe vdd 0  rx_slicer_buf
+Xbuf_o  busp busn thr_mid bop bon ib_bufo vdd 0  rx_slicer_buf
 
 * ============================================================================
 * Thresholds

@@ -60,8 +60,8 @@ Cw_busn  busn   0  {1f*wire}
 * The even bank is held in evaluation and the odd bank in precharge, the load
 * at an even sampling instant. Even thresholds are set away from zero so that
 * every latch settles in the operating point.
-Xbuf_e  busp busn bep ben ibiase vdd 0 rx_slicer_buf
-Xbuf_o  busp busn bop bon ibiaso vdd 0 rx_slicer_buf
+Xbuf_e  busp busn thr0 bep ben ibiase vdd 0 rx_slicer_buf
+Xbuf_o  busp busn thr0 bop bon ibiaso vdd 0 rx_slicer_buf
 Cw_bep  bep    0  {1f*wire}
 Cw_ben  ben    0  {1f*wire}
 Cw_bop  bop    0  {1f*wire}

@@ -54,8 +54,8 @@ Xdac_err thr6_7 thr6_6 thr6_5 thr6_4 thr6_3 thr6_2 thr6_1 thr6_0 thr_hi thr_lo r
 * Each bank has its own buffer, so one bank's clock edges never land on the
 * other bank's input. The odd bank carries a clocked dummy slicer in place of
 * the error slicer, so both buffers see the same load and kickback.
-Xbuf_e   busp busn bep ben ib_bufe vdd vss  rx_slicer_buf
-Xbuf_o   busp busn bop bon ib_bufo vdd vss  rx_slicer_buf
+Xbuf_e   busp busn thr_mid bep ben ib_bufe vdd vss  rx_slicer_buf
+Xbuf_o   busp busn thr_mid bop bon ib_bufo vdd vss  rx_slicer_buf
 
 Xsl_e0   bep ben refp_e0 refn_e0 ck  d_e0 db_e0 vdd vss  rx_slicer
 Xsl_e1   bep ben refp_e1 refn_e1 ck  d_e1 db_e1 vdd vss  rx_slicer

@@ -2,7 +2,7 @@
 * rx_slicer_buf.sp  --  bank buffer between VGA3 and one slicer bank
 * ----------------------------------------------------------------------------
 
-.subckt rx_slicer_buf inp inn outp outn ibias vdd vss
+.subckt rx_slicer_buf inp inn cmref outp outn ibias vdd vss
 
 * ============================================================================
 * Loads

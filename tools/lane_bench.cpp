@@ -310,8 +310,8 @@ void model_slicer(const Corner& corner, const Settings& settings, ModelFigures& 
     out << deck_head(corner, "slicers on a bus source") << source_p.str() << source_n.str()
         << "Rbusp   busp_s busp  {300*rfactor}\nRbusn   busn_s busn  {300*rfactor}\n"
         << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vsupply lo  rx_bias\n"
-        << "Xbuf_e  busp busn bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
-        << "Xbuf_o  busp busn bop bon ib_bufo vsupply lo  rx_slicer_buf\n"
+        << "Xbuf_e  busp busn thr_mid bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
+        << "Xbuf_o  busp busn thr_mid bop bon ib_bufo vsupply lo  rx_slicer_buf\n"
         << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
         << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n"
         << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n"

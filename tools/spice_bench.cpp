@@ -245,8 +245,8 @@ std::string chain_circuit(const Corner& corner, int gain_code, const std::array<
         << (loop_sources.empty() ? "Vfast   loopfast    0  {vdd*fastbit}\n.param fastbit=0\n"
                                    "Vpreset looppreset  0  {vdd*presetbit}\n.param presetbit=0\n"
                                  : loop_sources)
-        << "Xbuf_e  busp busn bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
-        << "Xbuf_o  busp busn bop bon ib_bufo vsupply lo  rx_slicer_buf\n"
+        << "Xbuf_e  busp busn thr_mid bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
+        << "Xbuf_o  busp busn thr_mid bop bon ib_bufo vsupply lo  rx_slicer_buf\n"
         << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
         << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
     if (clocked)

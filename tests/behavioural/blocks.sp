@@ -100,7 +100,7 @@ Binn    injn  vss  I = 50u - 1m*v(vi)
 .ends rx_balance
 
 * Bank buffer: unity gain into 450 ohm loads, soft limiting
-.subckt rx_slicer_buf inp inn outp outn ibias vdd vss
+.subckt rx_slicer_buf inp inn cmref outp outn ibias vdd vss
 Rib     ibias vss  30k
 Bgp     outp  vss  I = 0.6m - 0.6m*tanh((v(inp)-v(inn))/(2*0.6m*300))
 Bgn     outn  vss  I = 0.6m + 0.6m*tanh((v(inp)-v(inn))/(2*0.6m*300))
