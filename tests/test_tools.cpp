@@ -755,29 +755,80 @@ int main(int argc, char** argv)
                throws([&] { disturbance_at_edges(wave, 0, {0.5e-9}, -1e-12); });
     });
 
-    // Main cursor: baseline -50 mV, a pulse of 120 mV peaking at 1 ns, read
-    // at edges 125 ps apart with one edge 10 ps after the peak
-    run("main_cursor_known_answer", [] {
+    // Two pulses on a -50 mV baseline: one launched at 1.5 ns, 120 mV high,
+    // and one 33 UI later, 100 mV high, each peaking 200 ps after its launch.
+    // The odd bank's bus is the even bank's at 0.9 of its size. Edges at 10 ps
+    // after the first peak read 100 mV of it and lie 52.5 ps from the second.
+    const double launch_a = 1.5e-9, launch_b = launch_a + 33 * T;
+    auto two_pulses = [&](double factor) {
         Waveform wave;
-        for (int k = 0; k <= 2000; ++k) {
-            double t = k * 1e-12;
+        for (int k = 0; k <= 6000; ++k) {
+            const double t = k * 1e-12;
+            const double a = 0.120 * std::max(0.0, 1 - std::fabs(t - launch_a - 200e-12) / 60e-12);
+            const double b = 0.100 * std::max(0.0, 1 - std::fabs(t - launch_b - 200e-12) / 60e-12);
             wave.time.push_back(t);
-            wave.value.push_back(-0.050 + 0.120 * std::max(0.0, 1 - std::fabs(t - 1e-9) / 50e-12));
+            wave.value.push_back(factor * (-0.050 + a + b));
         }
+        return wave;
+    };
+    auto edges_from = [](double first) {
         std::vector<double> edges;
-        for (double edge = 135e-12; edge < 2e-9; edge += 125e-12)
+        for (double edge = first - 125e-12 * std::floor(first / 125e-12); edge < 6e-9; edge += 125e-12)
             edges.push_back(edge);
-        auto cursor = main_cursor(wave, edges, 0.9e-9, 1.1e-9, 0.1e-9, 0.8e-9);
-        auto inverted = main_cursor(scaled(wave, -1), edges, 0.9e-9, 1.1e-9, 0.1e-9, 0.8e-9);
-        return near(cursor.height, 0.120 * 0.8, 1e-9) && near(cursor.baseline, -0.050, 1e-12) &&
-               near(cursor.time, 1.01e-9, 1e-18) && near(inverted.height, -0.120 * 0.8, 1e-9);
+        return edges;
+    };
+    const std::vector<double> launches{launch_a, launch_b};
+
+    run("main_cursor_known_answer_and_sign", [&] {
+        const Waveform wave = two_pulses(1);
+        const auto edges = edges_from(launch_a + 210e-12);
+        const Cursor cursor = main_cursor(wave, edges, launch_a, 1e-9, 1.2e-9);
+        const Cursor late = main_cursor(wave, edges, launch_b, 1e-9, 1.2e-9);
+        const Cursor inverted = main_cursor(scaled(wave, -1), edges, launch_a, 1e-9, 1.2e-9);
+        const Cursor doubled = main_cursor(scaled(wave, 2), edges, launch_a, 1e-9, 1.2e-9);
+        return near(cursor.height, 0.100, 1e-9) && near(cursor.baseline, -0.050, 1e-12) &&
+               near(cursor.time, launch_a + 210e-12, 1e-16) && near(cursor.peak_time, launch_a + 200e-12, 1e-16) &&
+               near(late.time, launch_b + 200e-12 - 52.5e-12, 1e-16) && near(late.height, 0.100 * 7.5 / 60, 1e-9) &&
+               near(inverted.height, -0.100, 1e-9) && near(doubled.height, 0.200, 1e-9);
     });
 
-    run("main_cursor_bad_input_rejected", [] {
-        Waveform wave{{0, 2e-9}, {0, 0}};
-        return throws([&] { main_cursor(wave, {0.5e-9}, 0.9e-9, 1.1e-9, 0.1e-9, 0.8e-9); }) &&
-               throws([&] { main_cursor(wave, {1e-9}, 0.9e-9, 1.1e-9, 0.1e-9, 0.8e-9); }) &&
-               throws([&] { main_cursor(wave, {0.5e-9, 1e-9}, 1.1e-9, 0.9e-9, 0.1e-9, 0.8e-9); });
+    // The even bank samples the first pulse's UI, then the second's
+    run("bank_cursors_either_ui", [&] {
+        const Waveform even = two_pulses(1), odd = two_pulses(0.9);
+        const auto first = edges_from(launch_a + 210e-12), second = edges_from(launch_a + 210e-12 + T);
+        const BankCursors early = bank_cursors(even, first, odd, second, launches, 1e-9, 1.2e-9);
+        const BankCursors late = bank_cursors(even, second, odd, first, launches, 1e-9, 1.2e-9);
+        return early.even_pulse == 0 && early.odd_pulse == 1 && near(early.even.height, 0.100, 1e-9) &&
+               near(early.odd.height, 0.9 * 0.100 * 50 / 60, 1e-9) && near(early.mismatch_pct, 25.0, 1e-6) &&
+               near(early.odd.time, launch_b + 210e-12, 1e-16) &&
+               late.even_pulse == 1 && late.odd_pulse == 0 && near(late.even.height, 0.100 * 50 / 60, 1e-9) &&
+               near(late.odd.height, 0.9 * 0.100, 1e-9) && near(late.mismatch_pct, 8.0, 1e-6);
+    });
+
+    // The banks' buses and edges swapped, and the launches given in the other order
+    run("bank_cursors_both_orders", [&] {
+        const Waveform even = two_pulses(1), odd = two_pulses(0.9);
+        const auto first = edges_from(launch_a + 210e-12), second = edges_from(launch_a + 210e-12 + T);
+        const BankCursors swapped = bank_cursors(odd, second, even, first, launches, 1e-9, 1.2e-9);
+        const BankCursors reversed = bank_cursors(even, first, odd, second, {launch_b, launch_a}, 1e-9, 1.2e-9);
+        return swapped.even_pulse == 1 && swapped.odd_pulse == 0 && near(swapped.even.height, 0.9 * 0.100 * 50 / 60, 1e-9) &&
+               near(swapped.odd.height, 0.100, 1e-9) && near(swapped.mismatch_pct, 100.0 / 0.75 - 100.0, 1e-6) &&
+               reversed.even_pulse == 1 && reversed.odd_pulse == 0 && near(reversed.mismatch_pct, 25.0, 1e-6);
+    });
+
+    run("bank_cursors_bad_input", [&] {
+        const Waveform wave = two_pulses(1);
+        const auto first = edges_from(launch_a + 210e-12), second = edges_from(launch_a + 210e-12 + T);
+        const std::vector<double> sparse{launch_a + 210e-12, launch_b + 210e-12};
+        return throws([&] { bank_cursors(wave, first, wave, first, launches, 1e-9, 1.2e-9); }) &&
+               throws([&] { bank_cursors(wave, first, wave, second, {launch_a}, 1e-9, 1.2e-9); }) &&
+               throws([&] { bank_cursors(wave, {}, wave, second, launches, 1e-9, 1.2e-9); }) &&
+               throws([&] { bank_cursors(scaled(wave, -1), first, scaled(wave, -1), second, launches, 1e-9, 1.2e-9); }) &&
+               throws([&] { main_cursor(wave, sparse, launch_a, 1e-9, 1.2e-9); }) &&
+               throws([&] { main_cursor(wave, first, launch_b, 3e-9, 1.2e-9); }) &&
+               throws([&] { main_cursor(wave, first, 0.5e-9, 1e-9, 1.2e-9); }) &&
+               throws([&] { main_cursor(wave, first, launch_a, 0, 1.2e-9); }) &&
+               throws([&] { main_cursor(Waveform{}, first, launch_a, 1e-9, 1.2e-9); });
     });
 
     run("cursor_mismatch_known_and_order", [] {
@@ -903,6 +954,156 @@ int main(int argc, char** argv)
         EyeResult empty;
         return throws([&] { opening_at(empty, 0, 0, ui); }) && throws([&] { opening_at(eye, 0, 3, ui); }) &&
                throws([&] { opening_at(eye, NAN, 0, ui); });
+    });
+
+    // Bank of a set of edges: 0.45 UI into even symbols, then 0.55 UI late
+    run("sampled_bank_either_parity", [&] {
+        const double latency = -20e-12;
+        std::vector<double> early, late, shifted;
+        for (int m = 0; m < 20; ++m) {
+            early.push_back(latency + (2 * m + 0.95) * T);
+            late.push_back(latency + (2 * m + 1.05) * T);
+            shifted.push_back(latency + (2 * m + 1.5) * T);
+        }
+        return sampled_bank(early, latency, T) == Bank::even && sampled_bank(late, latency, T) == Bank::odd &&
+               sampled_bank(shifted, latency, T) == Bank::odd && sampled_bank(shifted, latency + T, T) == Bank::even;
+    });
+
+    run("sampled_bank_bad_input", [&] {
+        const std::vector<double> every{0.5 * T, 1.5 * T, 2.5 * T, 3.5 * T};
+        return throws([&] { sampled_bank(every, 0, T); }) && throws([&] { sampled_bank({}, 0, T); }) &&
+               throws([&] { sampled_bank({0.5 * T}, NAN, T); }) && throws([&] { sampled_bank({0.5 * T}, 0, 0); });
+    });
+
+    // Opening around fixed thresholds, each symbol held for its UI
+    const std::vector<int> held_symbols{-3, 3, -1, 1, -3, -1, 1, 3};
+    const std::vector<double> held_offsets{-0.010, 0.004, 0.006, -0.002, 0.002, -0.006, 0.008, -0.004};
+    Waveform held;
+    for (std::size_t k = 0; k < held_symbols.size(); ++k) {
+        const double value = 0.05 * held_symbols[k] + held_offsets[k];
+        held.time.push_back(k * T);
+        held.value.push_back(value);
+        held.time.push_back((k + 1) * T - 1e-15);
+        held.value.push_back(value);
+    }
+    std::vector<double> every_edge, even_edges;
+    for (std::size_t k = 0; k < held_symbols.size(); ++k) {
+        every_edge.push_back((k + 0.25) * T);
+        if (k % 2 == 0)
+            even_edges.push_back((k + 0.25) * T);
+    }
+
+    run("opening_around_known_answer", [&] {
+        const ThresholdOpening middle = opening_around(held, held_symbols, every_edge, 0, T, {-0.100, 0.010, 0.090}, 0);
+        const ThresholdOpening high = opening_around(held, held_symbols, every_edge, 0, T, {-0.100, 0.010, 0.110}, 0);
+        const ThresholdOpening late = opening_around(held, held_symbols, every_edge, 0, T, {-0.100, 0.010, 0.090}, 4);
+        return near(middle.above[0], 0.044, 1e-12) && near(middle.below[0], 0.048, 1e-12) &&
+               near(middle.opening[0], 0.044, 1e-12) && near(middle.opening[1], 0.038, 1e-12) &&
+               near(middle.below[1], 0.054, 1e-12) && near(middle.opening[2], 0.032, 1e-12) &&
+               near(middle.above[2], 0.056, 1e-12) && middle.samples == 8 && near(high.opening[2], 0.036, 1e-12) &&
+               near(late.above[0], 0.044, 1e-12) && near(late.below[0], 0.048, 1e-12) && late.samples == 4;
+    });
+
+    run("opening_around_sign_and_scale", [&] {
+        const ThresholdOpening beyond = opening_around(held, held_symbols, every_edge, 0, T, {-0.100, 0.010, 0.150}, 0);
+        const ThresholdOpening doubled = opening_around(scaled(held, 2), held_symbols, every_edge, 0, T, {-0.200, 0.020, 0.180}, 0);
+        const ThresholdOpening inverted = opening_around(scaled(held, -1), held_symbols, every_edge, 0, T, {0.100, -0.010, -0.090}, 0);
+        return near(beyond.opening[2], -0.004, 1e-12) && near(beyond.above[2], -0.004, 1e-12) &&
+               near(doubled.opening[1], 0.076, 1e-12) && inverted.opening[0] < -0.1 && inverted.opening[2] < -0.1;
+    });
+
+    run("opening_around_bad_input", [&] {
+        return throws([&] { opening_around(held, held_symbols, even_edges, 0, T, {-0.100, 0.010, 0.090}, 0); }) &&
+               throws([&] { opening_around(held, held_symbols, {}, 0, T, {-0.100, 0.010, 0.090}, 0); }) &&
+               throws([&] { opening_around(held, held_symbols, every_edge, 0, T, {-0.100, NAN, 0.090}, 0); }) &&
+               throws([&] { opening_around(held, held_symbols, every_edge, 0, T, {-0.100, 0.010, 0.090}, 8); }) &&
+               throws([&] { opening_around(held, {-3, 3, 2, 1, -3, -1, 1, 3}, every_edge, 0, T, {-0.1, 0.01, 0.09}, 0); }) &&
+               throws([&] { opening_around(Waveform{}, held_symbols, every_edge, 0, T, {-0.100, 0.010, 0.090}, 0); });
+    });
+
+    // Usable span of a sweep over -0.3 to +0.3 UI
+    const std::vector<double> sweep{-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3};
+    run("usable_span_known_and_mirrored", [&] {
+        const UsableSpan late = usable_span(sweep, {false, true, true, true, true, false, true});
+        const UsableSpan early = usable_span(sweep, {true, false, true, true, true, true, false});
+        const UsableSpan all = usable_span(sweep, std::vector<bool>(7, true));
+        const UsableSpan closed = usable_span(sweep, {true, true, true, false, true, true, true});
+        const UsableSpan alone = usable_span(sweep, {false, false, false, true, false, false, false});
+        return late.open && near(late.from, -0.2, 1e-12) && near(late.to, 0.1, 1e-12) && near(late.width, 0.3, 1e-12) &&
+               early.open && near(early.from, -0.1, 1e-12) && near(early.to, 0.2, 1e-12) &&
+               near(all.width, 0.6, 1e-12) && !closed.open && closed.width == 0 && alone.open && alone.width == 0;
+    });
+
+    run("usable_span_bad_input", [&] {
+        return throws([&] { usable_span({-0.1, 0.1}, {true, true}); }) &&
+               throws([&] { usable_span({0.1, 0.0, -0.1}, {true, true, true}); }) &&
+               throws([&] { usable_span(sweep, {true, true}); }) && throws([&] { usable_span({}, {}); }) &&
+               throws([&] { usable_span({-0.1, 0.0, NAN}, {true, true, true}); });
+    });
+
+    // Errors by slicer: rx words built from the pattern at offset 5, with
+    // decisions flipped in chosen slicers and one in the error slicer
+    const std::vector<int> pattern127 = prbs_bits(PrbsKind::prbs7, 0x7f, 127);
+    auto clean_words = [&](long offset, std::size_t count) {
+        std::vector<uint32_t> words(count, 0);
+        for (std::size_t word = 0; word < count; ++word)
+            for (int position = 0; position < 8; ++position) {
+                const std::size_t symbol = 8 * word + position;
+                const int level = gray_level(pattern127[(2 * symbol + offset) % 127], pattern127[(2 * symbol + 1 + offset) % 127]);
+                const int first = (position % 2 ? 12 : 0) + 3 * (position / 2);
+                for (int slicer = 0; slicer < 3; ++slicer)
+                    if (level > 2 * slicer - 2)
+                        words[word] |= 1u << (first + slicer);
+            }
+        return words;
+    };
+    auto received_bits = [](const std::vector<uint32_t>& words) {
+        std::vector<int> bits;
+        for (uint32_t word : words)
+            for (const SlicerDecision& decision : decode_rx_word(word)) {
+                bits.push_back(decision.msb);
+                bits.push_back(decision.lsb);
+            }
+        return bits;
+    };
+
+    run("slicer_errors_known_slicers", [&] {
+        std::vector<uint32_t> words = clean_words(5, 20);
+        words[3] ^= 1u << 4;    // even p1, middle slicer
+        words[7] ^= 1u << 20;   // odd p2, upper slicer
+        words[9] ^= 1u << 23;   // odd p3, upper slicer
+        words[10] ^= 1u << 25;  // error slicer
+        const CompareResult compare = compare_periodic(received_bits(words), pattern127, 0);
+        const auto errors = slicer_errors(words, pattern127, compare.offset, 0);
+        const auto after = slicer_errors(words, pattern127, compare.offset, 4);
+        const std::array<std::size_t, 6> expected{0, 1, 0, 0, 0, 2}, expected_after{0, 0, 0, 0, 0, 2};
+        return compare.offset == 5 && errors == expected && after == expected_after &&
+               slicer_errors(clean_words(5, 20), pattern127, 5, 0) == std::array<std::size_t, 6>{};
+    });
+
+    run("slicer_errors_banks_swapped", [&] {
+        std::vector<uint32_t> words = clean_words(40, 20);
+        words[3] ^= 1u << 16;   // odd p1, middle slicer
+        words[7] ^= 1u << 8;    // even p2, upper slicer
+        words[9] ^= 1u << 11;   // even p3, upper slicer
+        words[12] ^= 1u << 0;   // even p0, lower slicer
+        const std::array<std::size_t, 6> expected{1, 0, 2, 0, 1, 0};
+        const auto wrong_offset = slicer_errors(words, pattern127, 41, 0);
+        std::size_t total = 0;
+        for (std::size_t count : wrong_offset)
+            total += count;
+        return slicer_errors(words, pattern127, 40, 0) == expected && total > 100;
+    });
+
+    run("slicer_errors_bad_input", [&] {
+        const std::vector<uint32_t> words = clean_words(5, 20);
+        std::vector<int> garbled = pattern127;
+        garbled[9] = 2;
+        return throws([&] { slicer_errors(words, pattern127, 127, 0); }) &&
+               throws([&] { slicer_errors(words, pattern127, -1, 0); }) &&
+               throws([&] { slicer_errors(words, garbled, 5, 0); }) &&
+               throws([&] { slicer_errors(words, pattern127, 5, 20); }) &&
+               throws([&] { slicer_errors({}, pattern127, 5, 0); }) && throws([&] { slicer_errors(words, {}, 0, 0); });
     });
 
     // Mismatch runs

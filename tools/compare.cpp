@@ -5,6 +5,7 @@
 #include "lanelib.hpp"
 
 #include <algorithm>
+#include <array>
 #include <stdexcept>
 
 namespace lane {
@@ -96,6 +97,37 @@ CompareResult compare_symbols(const std::vector<int>& received, const std::vecto
 
     best.bits_compared = 2 * std::size_t(last - first);
     return best;
+}
+
+// ============================================================================
+// Errors by slicer
+// ============================================================================
+
+std::array<std::size_t, 6> slicer_errors(const std::vector<uint32_t>& rx_words, const std::vector<int>& pattern,
+                                         long offset, std::size_t warmup_words)
+{
+    check_bits(pattern, "pattern");
+    if (warmup_words >= rx_words.size())
+        throw std::invalid_argument("warm-up leaves no rx word to compare");
+    const long period = long(pattern.size());
+    if (offset < 0 || offset >= period)
+        throw std::invalid_argument("pattern offset lies outside the pattern's period");
+
+    // Word order of decode_rx_word: even p0, odd p0, even p1 ... odd p3
+    constexpr double boundary[3] = {-2.0, 0.0, 2.0};
+    std::array<std::size_t, 6> errors{};
+    for (std::size_t word = warmup_words; word < rx_words.size(); ++word)
+        for (int position = 0; position < 8; ++position) {
+            const std::size_t symbol = 8 * word + position;
+            const int level = gray_level(pattern[(2 * symbol + offset) % period], pattern[(2 * symbol + 1 + offset) % period]);
+            const int bank = position % 2;
+            const int first_bit = (bank ? 12 : 0) + 3 * (position / 2);
+            for (int slicer = 0; slicer < 3; ++slicer) {
+                const bool decided = (rx_words[word] >> (first_bit + slicer)) & 1u;
+                errors[3 * bank + slicer] += decided != (level > boundary[slicer]);
+            }
+        }
+    return errors;
 }
 
 }  // namespace lane

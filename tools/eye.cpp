@@ -264,6 +264,101 @@ LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, d
     return best;
 }
 
+// ============================================================================
+// Sampling edges and trained thresholds
+// ============================================================================
+
+Bank sampled_bank(const std::vector<double>& edges, double latency, double symbol_time)
+{
+    if (edges.empty())
+        throw std::invalid_argument("sampled_bank needs at least one sampling edge");
+    if (!(symbol_time > 0) || !std::isfinite(latency))
+        throw std::invalid_argument("sampled_bank needs a finite latency and a positive symbol time");
+    std::size_t even = 0, odd = 0;
+    for (double edge : edges) {
+        if (!std::isfinite(edge))
+            throw std::invalid_argument("sampled_bank was given an edge that is not finite");
+        const long long symbol = static_cast<long long>(std::floor((edge - latency) / symbol_time));
+        (symbol % 2 == 0 ? even : odd)++;
+    }
+    if (even == odd)
+        throw std::runtime_error("sampling edges fall as often on even as on odd symbols");
+    return even > odd ? Bank::even : Bank::odd;
+}
+
+ThresholdOpening opening_around(const Waveform& wave, const std::vector<int>& symbols, const std::vector<double>& edges,
+                                double latency, double symbol_time, const std::array<double, 3>& threshold,
+                                std::size_t warmup)
+{
+    check_inputs(wave, symbols, symbol_time, 0.5 * symbol_time);
+    if (edges.empty())
+        throw std::invalid_argument("opening_around needs sampling edges");
+    if (!std::isfinite(latency))
+        throw std::invalid_argument("opening_around latency is not finite");
+    for (double value : threshold)
+        if (!std::isfinite(value))
+            throw std::invalid_argument("opening_around thresholds must be finite");
+
+    const double huge = std::numeric_limits<double>::infinity();
+    std::array<double, 3> above_min{huge, huge, huge};
+    std::array<double, 3> below_max{-huge, -huge, -huge};
+    ThresholdOpening result;
+    for (double edge : edges) {
+        if (!(edge >= wave.time.front() && edge <= wave.time.back()) || edge < latency)
+            continue;
+        const std::size_t k = static_cast<std::size_t>(std::floor((edge - latency) / symbol_time));
+        if (k < warmup || k >= symbols.size())
+            continue;
+        const double v = sample(wave, edge);
+        ++result.samples;
+        for (int e = 0; e < eye_count; ++e) {
+            if (symbols[k] > eye_boundary[e])
+                above_min[e] = std::min(above_min[e], v);
+            else
+                below_max[e] = std::max(below_max[e], v);
+        }
+    }
+    if (result.samples == 0)
+        throw std::runtime_error("opening_around has no sampling edge on a symbol after warm-up");
+    for (int e = 0; e < eye_count; ++e) {
+        if (above_min[e] == huge || below_max[e] == -huge)
+            throw std::runtime_error("eye " + std::to_string(e) + " lacks samples on one side of its threshold");
+        result.above[e]   = above_min[e] - threshold[e];
+        result.below[e]   = threshold[e] - below_max[e];
+        result.opening[e] = std::min(result.above[e], result.below[e]);
+    }
+    return result;
+}
+
+UsableSpan usable_span(const std::vector<double>& shifts, const std::vector<bool>& pass)
+{
+    if (shifts.empty() || shifts.size() != pass.size())
+        throw std::invalid_argument("usable_span needs one pass flag for each phase step");
+    std::size_t zero = shifts.size();
+    for (std::size_t k = 0; k < shifts.size(); ++k) {
+        if (!std::isfinite(shifts[k]) || (k > 0 && !(shifts[k] > shifts[k - 1])))
+            throw std::invalid_argument("usable_span needs finite phase steps in rising order");
+        if (std::fabs(shifts[k]) < 1e-9)
+            zero = k;
+    }
+    if (zero == shifts.size())
+        throw std::invalid_argument("usable_span needs the step at zero shift");
+
+    UsableSpan span;
+    if (!pass[zero])
+        return span;
+    std::size_t first = zero, last = zero;
+    while (first > 0 && pass[first - 1])
+        --first;
+    while (last + 1 < shifts.size() && pass[last + 1])
+        ++last;
+    span.open  = true;
+    span.from  = shifts[first];
+    span.to    = shifts[last];
+    span.width = span.to - span.from;
+    return span;
+}
+
 double opening_at(const EyeResult& eye, double phase, int index, double symbol_time)
 {
     if (eye.phases.size() < 2 || eye.opening.size() != eye.phases.size())

@@ -199,6 +199,36 @@ LevelReadout read_levels(const Waveform& wave, const std::vector<int>& symbols, 
 LatencyFit find_latency(const Waveform& wave, const std::vector<int>& symbols, double symbol_time,
                         double first, double last, std::size_t warmup, double step = 1e-12);
 
+// The symbols a bank's edges decide: edge e decides symbol floor((e - latency)
+// / symbol_time), so Bank::even when most edges fall on symbols 0, 2, 4 ...
+Bank sampled_bank(const std::vector<double>& edges, double latency, double symbol_time);
+
+// Each eye's opening around a fixed threshold at a bank's own edges: the
+// lowest sample of the symbols above the eye less the threshold, the
+// threshold less the highest sample of those below it, and the smaller of
+// the two. Symbols before warmup are left out.
+struct ThresholdOpening {
+    std::array<double, 3> above{};     // V
+    std::array<double, 3> below{};     // V
+    std::array<double, 3> opening{};   // V
+    std::size_t           samples = 0;
+};
+
+ThresholdOpening opening_around(const Waveform& wave, const std::vector<int>& symbols, const std::vector<double>& edges,
+                                double latency, double symbol_time, const std::array<double, 3>& threshold,
+                                std::size_t warmup);
+
+// The run of passing phase steps that holds the zero shift, in UI. A sweep
+// whose zero step fails has no usable span (open false, width 0).
+struct UsableSpan {
+    bool   open  = false;
+    double from  = 0;
+    double to    = 0;
+    double width = 0;
+};
+
+UsableSpan usable_span(const std::vector<double>& shifts, const std::vector<bool>& pass);
+
 // ============================================================================
 // Kickback and pulse cursors at the sampling instants
 // ============================================================================
@@ -214,16 +244,34 @@ struct Disturbance {
 Disturbance disturbance_at_edges(const Waveform& wave, double quiet, const std::vector<double>& edges,
                                  double aperture, double step = 0.25e-12);
 
-// The pulse's largest sample at an edge inside [pulse_from, pulse_to], less
-// the mean of the samples at the edges inside [base_from, base_to]
+// A pulse launched at launch, read at the edge nearest its peak (the largest
+// deviation from the baseline within [launch, launch + span]), less the
+// baseline, the mean of the samples at the edges within
+// [launch - baseline_span, launch]
 struct Cursor {
-    double height   = 0;   // V
-    double time     = 0;   // s, the edge that read it
-    double baseline = 0;   // V
+    double height    = 0;   // V
+    double time      = 0;   // s, the edge that read it
+    double baseline  = 0;   // V
+    double peak_time = 0;   // s
 };
 
-Cursor main_cursor(const Waveform& wave, const std::vector<double>& edges, double pulse_from, double pulse_to,
-                   double base_from, double base_to);
+Cursor main_cursor(const Waveform& wave, const std::vector<double>& edges, double launch, double span,
+                   double baseline_span);
+
+// Each bank's main cursor among pulses launched one at a time in slots of
+// both parities. A bank samples the pulse whose peak lies nearest one of its
+// edges, and the two banks must sample different pulses.
+struct BankCursors {
+    Cursor      even;
+    Cursor      odd;
+    std::size_t even_pulse   = 0;   // index into the launches
+    std::size_t odd_pulse    = 0;
+    double      mismatch_pct = 0;   // odd against even
+};
+
+BankCursors bank_cursors(const Waveform& even, const std::vector<double>& even_edges, const Waveform& odd,
+                         const std::vector<double>& odd_edges, const std::vector<double>& launches, double span,
+                         double baseline_span);
 
 // |other / reference - 1| in percent
 double cursor_mismatch_pct(double reference, double other);
@@ -248,6 +296,12 @@ CompareResult compare_periodic(const std::vector<int>& received_bits, const std:
 // symbol warmup_symbols on. Bits are counted through the Gray map.
 CompareResult compare_symbols(const std::vector<int>& received, const std::vector<int>& sent,
                               long min_delay, long max_delay, std::size_t warmup_symbols);
+
+// Wrong decisions of each data slicer (e0 e1 e2 o0 o1 o2) in the rx words from
+// word warmup_words on, against the pattern at the offset that
+// compare_periodic found on the same words decoded by decode_rx_word
+std::array<std::size_t, 6> slicer_errors(const std::vector<uint32_t>& rx_words, const std::vector<int>& pattern,
+                                         long offset, std::size_t warmup_words);
 
 // ============================================================================
 // Supply energy
