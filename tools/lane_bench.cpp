@@ -14,6 +14,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <regex>
@@ -533,22 +534,53 @@ Trained train_on_model(const Corner& corner, Settings& settings, const std::vect
 // Transistor lane
 // ============================================================================
 
+// Runs one measurement and keeps its failure, so that the figures read before
+// and after it still print
+bool attempt(std::vector<std::string>& failures, const std::string& what, const std::function<void()>& step) {
+    try {
+        step();
+        return true;
+    } catch (const std::exception& error) {
+        failures.push_back(what + ": " + error.what());
+        return false;
+    }
+}
+
+// Each data slicer's threshold at its input (e0 .. o2) from its trained code,
+// as the model places it: offset plus threshold gain times 2 mV a code
+std::array<double, 6> trained_thresholds(const model::Params& params, const Settings& settings) {
+    std::array<double, 6> threshold{};
+    for (int slot = 0; slot < 6; ++slot)
+        threshold[slot] = (params.slicer_offset_mv[slot] + model::threshold_mv(params, settings.thr_code[slot])) * 1e-3;
+    return threshold;
+}
+
 struct LaneResult {
     lane::CompareResult compare;
+    std::array<std::size_t, 6> slicer_errors{};       // e0 e1 e2 o0 o1 o2
     lane::EyeResult     even_eye;
     lane::EyeResult     odd_eye;
-    std::array<double, 3> height{};          // V, smaller of the two banks
-    std::array<double, 3> width{};           // UI, smaller of the two banks
+    int                 ck_parity = 0;               // 1 when ck's bank decides symbols 1, 3, 5 ...
+    std::array<double, 3> height{};                  // V, smaller of the two banks
+    std::array<double, 3> width{};                   // UI, smaller of the two banks
+    std::array<lane::ThresholdOpening, 2> around;    // even bank, odd bank
+    std::array<double, 3> opening_at_threshold{};    // V, smaller of the two banks
     double              energy = 0;
-    double              phase_distance = 0;   // UI, worst bank
-    double              middle_at_sampling = 0;   // V, smaller of the two banks
+    double              phase_distance = 0;          // UI, worst bank
+    double              middle_at_sampling = 0;      // V, smaller of the two banks
     std::size_t         illegal = 0;
     std::size_t         words = 0;
-    std::vector<uint32_t> rx_words;               // rx[27:0] at each clk2g rising edge
+    std::vector<uint32_t> rx_words;                  // rx[27:0] at each clk2g rising edge
+    std::size_t         warmup_words = 0;
+
+    // Parts read, and the failures of the others
+    bool bits_read = false, errors_read = false, eyes_read = false, thresholds_read = false, sampling_read = false,
+         energy_read = false;
+    std::vector<std::string> failures;
 };
 
-LaneResult run_lane(const Corner& corner, const Settings& settings, const std::vector<int>& symbols,
-                    const std::vector<int>& pattern) {
+LaneResult run_lane(const Corner& corner, const Settings& settings, const std::array<double, 6>& thresholds,
+                    const std::vector<int>& symbols, const std::vector<int>& pattern) {
     const double stop = pattern_start + pattern_length + rtl_latency;
     write_driver(corner, pattern_driver(symbols, corner.vdd));
     std::ostringstream analysis;
@@ -565,88 +597,148 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::v
     if (table.time.empty() || table.time.back() < stop * 0.999)
         throw std::runtime_error("the lane run stopped before " + fmt(stop * 1e9) + " ns");
     LaneResult result;
-
-    // Words at the RTL boundary, read mid-way between clk2g rising edges
     const double half = corner.vdd / 2;
-    const std::vector<double> word_edges = lane::rising_crossings(table.signal(4), half, 0);
-    std::vector<int> received;
-    std::size_t warmup_words = 0;
-    for (double edge : word_edges) {
-        const double at = edge;
-        if (at > table.time.back())
-            break;
-        const uint32_t word = lane::sample_word(table, 6, 28, at, half);
-        for (const lane::SlicerDecision& decision : lane::decode_rx_word(word)) {
-            received.push_back(decision.msb);
-            received.push_back(decision.lsb);
-            result.illegal += decision.illegal;
-        }
-        if (edge < pattern_start + rtl_latency)
-            ++warmup_words;
-        ++result.words;
-    }
-    result.compare = lane::compare_periodic(received, pattern, 16 * warmup_words);
 
-    // Eyes at the slicer inputs, each bank on its own buffer's output
+    // Words at the RTL boundary, read at each clk2g rising edge
+    result.bits_read = attempt(result.failures, "bit comparison", [&] {
+        std::vector<int> received;
+        for (double edge : lane::rising_crossings(table.signal(4), half, 0)) {
+            const uint32_t word = lane::sample_word(table, 6, 28, edge, half);
+            for (const lane::SlicerDecision& decision : lane::decode_rx_word(word)) {
+                received.push_back(decision.msb);
+                received.push_back(decision.lsb);
+                result.illegal += decision.illegal;
+            }
+            result.rx_words.push_back(word);
+            if (edge < pattern_start + rtl_latency)
+                ++result.warmup_words;
+            ++result.words;
+        }
+        result.compare = lane::compare_periodic(received, pattern, 16 * result.warmup_words);
+    });
+    if (result.bits_read)
+        result.errors_read = attempt(result.failures, "errors by slicer", [&] {
+            result.slicer_errors = lane::slicer_errors(result.rx_words, pattern, result.compare.offset, result.warmup_words);
+        });
+
+    // Eyes at the slicer inputs, each bank on its own buffer's output over the
+    // symbols that its clock edges decide
     const lane::Waveform even = lane::difference(table.signal(0), table.signal(1));
     const lane::Waveform odd = lane::difference(table.signal(34), table.signal(35));
+    const double from = pattern_start + 1e-9;
+    const std::vector<double> even_edges = lane::rising_crossings(table.signal(2), half, from);
+    const std::vector<double> odd_edges = lane::rising_crossings(table.signal(3), half, from);
     const std::size_t sent = static_cast<std::size_t>((stop - pattern_start - 0.6e-9) / ui);
     const std::vector<int> shown(symbols.begin(), symbols.begin() + std::min(sent, symbols.size()));
-    const lane::LatencyFit fit = lane::find_latency(even, shown, ui, pattern_start, pattern_start + 0.5e-9, warmup_symbols);
-    result.even_eye = lane::measure_eye(even, shown, ui, fit.latency, warmup_symbols, 1e-12, lane::Bank::even);
-    result.odd_eye = lane::measure_eye(odd, shown, ui, fit.latency, warmup_symbols, 1e-12, lane::Bank::odd);
-    for (int e = 0; e < 3; ++e) {
-        result.height[e] = std::min(result.even_eye.height[e], result.odd_eye.height[e]);
-        result.width[e] = std::min(result.even_eye.width[e], result.odd_eye.width[e]);
+    lane::LatencyFit fit;
+    const bool aligned = attempt(result.failures, "symbol latency", [&] {
+        fit = lane::find_latency(even, shown, ui, pattern_start, pattern_start + 0.5e-9, warmup_symbols);
+    });
+    if (aligned) {
+        result.eyes_read = attempt(result.failures, "eyes", [&] {
+            const lane::Bank even_bank = lane::sampled_bank(even_edges, fit.latency, ui);
+            const lane::Bank odd_bank = lane::sampled_bank(odd_edges, fit.latency, ui);
+            if (even_bank == odd_bank)
+                throw std::runtime_error("ck and ckb decide symbols of the same parity");
+            result.ck_parity = even_bank == lane::Bank::odd;
+            result.even_eye = lane::measure_eye(even, shown, ui, fit.latency, warmup_symbols, 1e-12, even_bank);
+            result.odd_eye = lane::measure_eye(odd, shown, ui, fit.latency, warmup_symbols, 1e-12, odd_bank);
+            for (int e = 0; e < 3; ++e) {
+                result.height[e] = std::min(result.even_eye.height[e], result.odd_eye.height[e]);
+                result.width[e] = std::min(result.even_eye.width[e], result.odd_eye.width[e]);
+            }
+        });
+
+        // Each eye around its slicer's trained threshold at the bank's own edges
+        result.thresholds_read = attempt(result.failures, "openings around the trained thresholds", [&] {
+            result.around[0] = lane::opening_around(even, shown, even_edges, fit.latency, ui,
+                                                    {thresholds[0], thresholds[1], thresholds[2]}, warmup_symbols);
+            result.around[1] = lane::opening_around(odd, shown, odd_edges, fit.latency, ui,
+                                                    {thresholds[3], thresholds[4], thresholds[5]}, warmup_symbols);
+            for (int e = 0; e < 3; ++e)
+                result.opening_at_threshold[e] = std::min(result.around[0].opening[e], result.around[1].opening[e]);
+        });
     }
+
     // Sampling phase of each bank, and the middle eye there
-    const double from = pattern_start + 1e-9;
-    const double even_distance = lane::phase_distance(lane::rising_crossings(table.signal(2), half, from), fit.latency,
-                                                      result.even_eye.centre_phase, ui);
-    const double odd_distance = lane::phase_distance(lane::rising_crossings(table.signal(3), half, from), fit.latency,
-                                                     result.odd_eye.centre_phase, ui);
-    result.phase_distance = std::max(std::fabs(even_distance), std::fabs(odd_distance));
-    result.middle_at_sampling = std::min(
-        lane::opening_at(result.even_eye, result.even_eye.centre_phase + even_distance * ui, 1, ui),
-        lane::opening_at(result.odd_eye, result.odd_eye.centre_phase + odd_distance * ui, 1, ui));
-    for (double edge : word_edges)
-        result.rx_words.push_back(lane::sample_word(table, 6, 28, edge, half));
+    if (result.eyes_read)
+        result.sampling_read = attempt(result.failures, "sampling phase", [&] {
+            const double even_distance = lane::phase_distance(even_edges, fit.latency, result.even_eye.centre_phase, ui);
+            const double odd_distance = lane::phase_distance(odd_edges, fit.latency, result.odd_eye.centre_phase, ui);
+            result.phase_distance = std::max(std::fabs(even_distance), std::fabs(odd_distance));
+            result.middle_at_sampling = std::min(
+                lane::opening_at(result.even_eye, result.even_eye.centre_phase + even_distance * ui, 1, ui),
+                lane::opening_at(result.odd_eye, result.odd_eye.centre_phase + odd_distance * ui, 1, ui));
+        });
 
     // Eye data for the plots: opening against phase for each bank, and each
     // bank's bus folded on two UI
-    {
-        std::ofstream opening(corner.folder + "/eye_opening.txt");
-        opening << "# phase_ps even_lower_mv even_middle_mv even_upper_mv odd_lower_mv odd_middle_mv odd_upper_mv\n";
-        for (std::size_t k = 0; k < result.even_eye.phases.size(); ++k) {
-            opening << fmt(result.even_eye.phases[k] * 1e12);
-            for (const lane::EyeResult* eye : {&result.even_eye, &result.odd_eye})
-                for (int e = 0; e < 3; ++e)
-                    opening << " " << fmt(eye->opening[k][e] * 1e3);
-            opening << "\n";
-        }
-        const double start = fit.latency + warmup_symbols * ui;
-        for (const auto& [name, bus] : {std::pair<const char*, const lane::Waveform*>{"even", &even}, {"odd", &odd}}) {
-            std::ofstream folded(corner.folder + "/eye_folded_" + name + ".txt");
-            folded << "# time_ps bus_mv\n";
-            for (std::size_t k = 0; k < bus->time.size(); ++k) {
-                if (bus->time[k] < start)
-                    continue;
-                const double phase = std::fmod(bus->time[k] - fit.latency, 2 * ui);
-                if (k > 0 && bus->time[k - 1] >= start && std::fmod(bus->time[k - 1] - fit.latency, 2 * ui) > phase)
-                    folded << "\n";
-                folded << fmt(phase * 1e12) << " " << fmt(bus->value[k] * 1e3) << "\n";
+    if (result.eyes_read)
+        attempt(result.failures, "eye data for the plots", [&] {
+            std::ofstream opening(corner.folder + "/eye_opening.txt");
+            opening << "# phase_ps even_lower_mv even_middle_mv even_upper_mv odd_lower_mv odd_middle_mv odd_upper_mv\n";
+            for (std::size_t k = 0; k < result.even_eye.phases.size(); ++k) {
+                opening << fmt(result.even_eye.phases[k] * 1e12);
+                for (const lane::EyeResult* eye : {&result.even_eye, &result.odd_eye})
+                    for (int e = 0; e < 3; ++e)
+                        opening << " " << fmt(eye->opening[k][e] * 1e3);
+                opening << "\n";
             }
-            if (!folded)
+            const double start = fit.latency + warmup_symbols * ui;
+            for (const auto& [name, bus] : {std::pair<const char*, const lane::Waveform*>{"even", &even}, {"odd", &odd}}) {
+                std::ofstream folded(corner.folder + "/eye_folded_" + name + ".txt");
+                folded << "# time_ps bus_mv\n";
+                for (std::size_t k = 0; k < bus->time.size(); ++k) {
+                    if (bus->time[k] < start)
+                        continue;
+                    const double phase = std::fmod(bus->time[k] - fit.latency, 2 * ui);
+                    if (k > 0 && bus->time[k - 1] >= start && std::fmod(bus->time[k - 1] - fit.latency, 2 * ui) > phase)
+                        folded << "\n";
+                    folded << fmt(phase * 1e12) << " " << fmt(bus->value[k] * 1e3) << "\n";
+                }
+                if (!folded)
+                    throw std::runtime_error("cannot write the eye data in " + corner.folder);
+            }
+            if (!opening)
                 throw std::runtime_error("cannot write the eye data in " + corner.folder);
-        }
-        if (!opening)
-            throw std::runtime_error("cannot write the eye data in " + corner.folder);
-    }
+        });
 
     // Supply energy over the pattern
-    result.energy = lane::energy_pj_per_bit(
-        lane::average_power(table.signal(5), lane::CurrentSense::source_branch, corner.vdd, pattern_start + 2e-9, stop));
+    result.energy_read = attempt(result.failures, "energy", [&] {
+        result.energy = lane::energy_pj_per_bit(
+            lane::average_power(table.signal(5), lane::CurrentSense::source_branch, corner.vdd, pattern_start + 2e-9, stop));
+    });
     return result;
+}
+
+// The lane's own figures, each group only where it was read
+void print_lane(const LaneResult& result, const std::string& prefix, std::ostream& out) {
+    static const std::array<const char*, 3> eye_names = {"lower", "middle", "upper"};
+    if (result.bits_read)
+        out << prefix << "bit_errors = " << result.compare.bit_errors << "\n"
+            << prefix << "bits_compared = " << result.compare.bits_compared << "\n"
+            << prefix << "illegal_thermometer_codes = " << result.illegal << "\n"
+            << prefix << "words_read = " << result.words << "\n";
+    if (result.errors_read)
+        for (int slot = 0; slot < 6; ++slot)
+            out << prefix << "slicer_errors_" << slot_names[slot] << " = " << result.slicer_errors[slot] << "\n";
+    if (result.eyes_read) {
+        for (int e = 0; e < 3; ++e)
+            out << prefix << "eye_height_" << eye_names[e] << "_mv = " << fmt(result.height[e] * 1e3) << "\n";
+        for (int e = 0; e < 3; ++e)
+            out << prefix << "eye_width_" << eye_names[e] << "_ui = " << fmt(result.width[e]) << "\n";
+        out << prefix << "eye_height_min_mv = " << fmt(*std::min_element(result.height.begin(), result.height.end()) * 1e3) << "\n"
+            << prefix << "eye_height_even_min_mv = " << fmt(result.even_eye.height_min * 1e3) << "\n"
+            << prefix << "eye_height_odd_min_mv = " << fmt(result.odd_eye.height_min * 1e3) << "\n"
+            << prefix << "ck_symbol_parity = " << result.ck_parity << "\n";
+    }
+    if (result.thresholds_read)
+        for (int e = 0; e < 3; ++e)
+            out << prefix << "opening_at_threshold_" << eye_names[e] << "_mv = " << fmt(result.opening_at_threshold[e] * 1e3) << "\n";
+    if (result.energy_read)
+        out << prefix << "energy_pj_per_bit = " << fmt(result.energy) << "\n";
+    if (result.sampling_read)
+        out << prefix << "phase_distance_ui = " << fmt(result.phase_distance) << "\n";
 }
 
 // ============================================================================
@@ -654,57 +746,109 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::v
 // ============================================================================
 
 // The lane at the trained codes with the bench clock moved from the model's
-// phase by -0.5 to +0.5 UI, each step in its own folder, side by side
-constexpr std::array<double, 5> sweep_ui = {-0.5, -0.25, 0, 0.25, 0.5};
+// phase in steps of 0.1 UI, each step in its own folder, a few side by side.
+// Four workers leave half of an eight-core machine to other runs.
+const std::vector<double> sweep_ui = {-0.3, -0.2, -0.1, 0, 0.1, 0.2, 0.3};
+constexpr std::size_t sweep_workers = 4;
 
-void phase_sweep(const Corner& corner, const Settings& settings, const std::vector<int>& symbols,
-                 const std::vector<int>& pattern, std::ostream& out) {
-    std::array<LaneResult, sweep_ui.size()> results;
+struct SweepStep {
+    LaneResult result;
+    bool       ran = false;
+    std::vector<std::string> failures;
+};
+
+// A step passes with no bit error and every eye open around its trained threshold
+bool step_passes(const SweepStep& step) {
+    const LaneResult& r = step.result;
+    if (!step.ran || !r.bits_read || !r.thresholds_read || r.compare.bit_errors != 0)
+        return false;
+    return std::all_of(r.opening_at_threshold.begin(), r.opening_at_threshold.end(), [](double v) { return v > 0; });
+}
+
+std::vector<std::string> phase_sweep(const Corner& corner, const Settings& settings, const std::array<double, 6>& thresholds,
+                                     const std::vector<int>& symbols, const std::vector<int>& pattern,
+                                     const std::vector<double>& shifts, std::size_t workers, std::ostream& out) {
     auto tag = [](double shift) {
         char text[16];
         std::snprintf(text, sizeof text, "%s%03d", shift < 0 ? "m" : "p", static_cast<int>(std::lround(std::fabs(shift) * 100)));
         return std::string(text);
     };
-    run_jobs(sweep_ui.size(), sweep_ui.size(), [&](std::size_t step) {
+    std::vector<SweepStep> steps(shifts.size());
+    run_jobs(shifts.size(), workers, [&](std::size_t step) {
         Settings shifted = settings;
-        shifted.clock_delay += sweep_ui[step] * ui;
-        results[step] = run_lane(subfolder(corner, "phase_" + tag(sweep_ui[step])), shifted, symbols, pattern);
+        shifted.clock_delay += shifts[step] * ui;
+        steps[step].ran = attempt(steps[step].failures, "lane", [&] {
+            steps[step].result = run_lane(subfolder(corner, "phase_" + tag(shifts[step])), shifted, thresholds, symbols, pattern);
+        });
     });
+
+    std::vector<std::string> failures;
+    std::vector<bool> pass;
     std::ofstream table(corner.folder + "/phase_sweep.txt");
-    table << "# shift_ui bit_errors bits_compared lower_mv middle_mv upper_mv middle_at_sampling_mv phase_distance_ui\n";
-    for (std::size_t step = 0; step < sweep_ui.size(); ++step) {
-        const LaneResult& r = results[step];
-        const std::string name = "phase_" + tag(sweep_ui[step]);
-        table << fmt(sweep_ui[step]) << " " << r.compare.bit_errors << " " << r.compare.bits_compared << " " << fmt(r.height[0] * 1e3)
-              << " " << fmt(r.height[1] * 1e3) << " " << fmt(r.height[2] * 1e3) << " " << fmt(r.middle_at_sampling * 1e3) << " "
-              << fmt(r.phase_distance) << "\n";
-        out << name << "_bit_errors = " << r.compare.bit_errors << "\n"
-            << name << "_bits_compared = " << r.compare.bits_compared << "\n"
-            << name << "_middle_at_sampling_mv = " << fmt(r.middle_at_sampling * 1e3) << "\n"
-            << name << "_phase_distance_ui = " << fmt(r.phase_distance) << "\n";
+    table << "# shift_ui bit_errors bits_compared";
+    for (const char* bank : {"even", "odd"})
+        for (const char* eye : {"lower", "middle", "upper"})
+            table << " " << bank << "_" << eye << "_at_threshold_mv";
+    for (int slot = 0; slot < 6; ++slot)
+        table << " errors_" << slot_names[slot];
+    table << " phase_distance_ui\n";
+    for (std::size_t k = 0; k < shifts.size(); ++k) {
+        const std::string name = "phase_" + tag(shifts[k]);
+        const LaneResult& r = steps[k].result;
+        if (steps[k].ran)
+            print_lane(r, name + "_", out);
+        for (const std::string& failure : steps[k].failures)
+            failures.push_back(name + ": " + failure);
+        for (const std::string& failure : r.failures)
+            failures.push_back(name + ": " + failure);
+        pass.push_back(step_passes(steps[k]));
+        out << name << "_usable = " << (pass.back() ? 1 : 0) << "\n";
+
+        if (!steps[k].ran || !r.bits_read || !r.thresholds_read || !r.errors_read || !r.sampling_read) {
+            table << "# " << fmt(shifts[k]) << " not read in full\n";
+            continue;
+        }
+        table << fmt(shifts[k]) << " " << r.compare.bit_errors << " " << r.compare.bits_compared;
+        for (const lane::ThresholdOpening& bank : r.around)
+            for (double opening : bank.opening)
+                table << " " << fmt(opening * 1e3);
+        for (std::size_t errors : r.slicer_errors)
+            table << " " << errors;
+        table << " " << fmt(r.phase_distance) << "\n";
     }
     if (!table)
-        throw std::runtime_error("cannot write the phase sweep in " + corner.folder);
+        failures.push_back("cannot write the phase sweep in " + corner.folder);
+
+    attempt(failures, "usable width", [&] {
+        const lane::UsableSpan span = lane::usable_span(shifts, pass);
+        out << "usable_open = " << (span.open ? 1 : 0) << "\n";
+        if (span.open)
+            out << "usable_from_ui = " << fmt(span.from) << "\n"
+                << "usable_to_ui = " << fmt(span.to) << "\n";
+        out << "usable_width_ui = " << fmt(span.width) << "\n";
+    });
+    return failures;
 }
 
 // ============================================================================
 // Bank match
 // ============================================================================
 
-// One +1 symbol in a run of -1 for each bank, an even slot first and an odd
-// slot 2 ns later, through the chain with the characterised codes and clock.
-// Each bank's main cursor is read at its own clock crossings.
+// One +1 symbol in a run of -1 in an even slot and another in an odd slot 2 ns
+// later, through the chain with the trained codes and clock. Each bank reads
+// the pulse whose peak lies nearest its own clock crossings, at that crossing,
+// so the match holds whichever UI the trained phase gives the even bank.
 struct BankMatch {
-    lane::Cursor even;
-    lane::Cursor odd;
-    double       mismatch_pct = 0;
+    lane::BankCursors          cursors;
+    std::array<std::size_t, 2> slot{};   // the slot each bank sampled, even bank first
 };
 
 BankMatch bank_match(const Corner& corner, const Settings& settings) {
-    constexpr std::size_t even_slot = 40, odd_slot = 73, length = 90;
+    constexpr std::array<std::size_t, 2> slots = {40, 73};
+    constexpr std::size_t length = 90;
     std::vector<int> symbols(length, -1);
-    symbols[even_slot] = 1;
-    symbols[odd_slot] = 1;
+    for (std::size_t slot : slots)
+        symbols[slot] = 1;
 
     std::ostringstream analysis;
     analysis << ".control\nset wr_singlescale\n" << gain_params(settings.gain_code)
@@ -719,16 +863,13 @@ BankMatch bank_match(const Corner& corner, const Settings& settings) {
         throw std::runtime_error("the pulse run stopped before " + fmt(chain_run * 1e9) + " ns");
 
     const double half = corner.vdd / 2;
-    auto cursor = [&](std::size_t first, std::size_t clock, std::size_t slot) {
-        const double launch = pattern_start + slot * ui;
-        return lane::main_cursor(lane::difference(table.signal(first), table.signal(first + 1)),
-                                 lane::rising_crossings(table.signal(clock), half, 0), launch, launch + 1e-9,
-                                 launch - 1.2e-9, launch);
-    };
+    const std::vector<double> launches = {pattern_start + slots[0] * ui, pattern_start + slots[1] * ui};
     BankMatch result;
-    result.even = cursor(0, 4, even_slot);
-    result.odd = cursor(2, 5, odd_slot);
-    result.mismatch_pct = lane::cursor_mismatch_pct(result.even.height, result.odd.height);
+    result.cursors = lane::bank_cursors(lane::difference(table.signal(0), table.signal(1)),
+                                        lane::rising_crossings(table.signal(4), half, 0),
+                                        lane::difference(table.signal(2), table.signal(3)),
+                                        lane::rising_crossings(table.signal(5), half, 0), launches, 1e-9, 1.2e-9);
+    result.slot = {slots[result.cursors.even_pulse], slots[result.cursors.odd_pulse]};
     return result;
 }
 
@@ -804,6 +945,23 @@ void model_bench(const Corner& corner, const Trained& trained, std::ostream& out
         throw std::runtime_error("cannot write the horizontal scan in " + corner.folder);
 }
 
+// Phase-sweep arguments: a worker count, then the shifts in UI
+std::size_t parse_count(const std::string& text) {
+    std::size_t used = 0;
+    const long value = std::stol(text, &used);
+    if (used != text.size() || value < 1 || value > 16)
+        throw std::invalid_argument("worker count " + text + " is not a whole number from 1 to 16");
+    return static_cast<std::size_t>(value);
+}
+
+double parse_shift(const std::string& text) {
+    std::size_t used = 0;
+    const double value = std::stod(text, &used);
+    if (used != text.size() || !std::isfinite(value) || std::fabs(value) > 1)
+        throw std::invalid_argument("phase shift " + text + " is not a number of UI within one UI");
+    return value;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -816,8 +974,19 @@ int main(int argc, char** argv) {
         const std::vector<int> pattern(bits.begin(), bits.begin() + 127);
 
         const std::string mode = argc > 1 ? argv[1] : "lane";
-        if (mode != "lane" && mode != "model" && mode != "phase-sweep")
-            throw std::invalid_argument("unknown mode " + mode + "; the modes are lane, model and phase-sweep");
+        if (mode != "lane" && mode != "lane-late" && mode != "model" && mode != "phase-sweep")
+            throw std::invalid_argument("unknown mode " + mode + "; the modes are lane, lane-late, model and phase-sweep");
+        if (mode != "phase-sweep" && argc > 2)
+            throw std::invalid_argument("mode " + mode + " takes no further arguments");
+        std::size_t workers = sweep_workers;
+        std::vector<double> shifts = sweep_ui;
+        if (argc > 2)
+            workers = parse_count(argv[2]);
+        if (argc > 3) {
+            shifts.clear();
+            for (int arg = 3; arg < argc; ++arg)
+                shifts.push_back(parse_shift(argv[arg]));
+        }
 
         std::ostringstream report;
         Settings settings;
@@ -834,60 +1003,81 @@ int main(int argc, char** argv) {
 
         // The model's own figures at the trained codes, beside the lane's
         model_bench(corner, trained, std::cout);
+        const std::array<double, 6> thresholds = trained_thresholds(trained.params, settings);
 
+        std::vector<std::string> failures;
         if (mode == "phase-sweep") {
-            phase_sweep(corner, settings, symbols, pattern, std::cout);
-            return 0;
+            failures = phase_sweep(corner, settings, thresholds, symbols, pattern, shifts, workers, std::cout);
+        } else {
+            // One UI later, the even bank decides the symbols that the odd bank decides at the trained phase
+            double phase_ps = trained.phase_ps;
+            if (mode == "lane-late") {
+                settings.clock_delay += ui;
+                phase_ps += ui * 1e12;
+                std::cout << "clock_shift_ps = " << fmt(ui * 1e12) << "\n";
+            }
+
+            // The bank match runs beside the lane, in its own folder
+            LaneResult lane_result;
+            BankMatch match;
+            std::vector<std::string> lane_failures, match_failures;
+            bool lane_ran = false, match_ran = false;
+            run_jobs(2, 2, [&](std::size_t job) {
+                if (job == 0)
+                    lane_ran = attempt(lane_failures, "transistor lane", [&] {
+                        lane_result = run_lane(corner, settings, thresholds, symbols, pattern);
+                    });
+                else
+                    match_ran = attempt(match_failures, "bank match", [&] { match = bank_match(subfolder(corner, "banks"), settings); });
+            });
+            failures = lane_failures;
+            failures.insert(failures.end(), lane_result.failures.begin(), lane_result.failures.end());
+            failures.insert(failures.end(), match_failures.begin(), match_failures.end());
+
+            if (lane_ran) {
+                print_lane(lane_result, "", std::cout);
+
+                // Model against transistors on the middle eye at the sampling instants
+                if (lane_result.sampling_read)
+                    attempt(failures, "model against transistors", [&] {
+                        const model::ModelEye model_eye =
+                            model::model_eye(trained.params, launch_mvppd, settings.gain_code, phase_ps, symbols);
+                        const double model_middle =
+                            std::min(model_eye.bank[model::even].height_mv[1], model_eye.bank[model::odd].height_mv[1]);
+                        const double transistor_middle = lane_result.middle_at_sampling * 1e3;
+                        if (!(transistor_middle > 0))
+                            throw std::runtime_error("the transistor middle eye is closed at the sampling instant");
+                        std::cout << "model_middle_eye_mv = " << fmt(model_middle) << "\n"
+                                  << "transistor_middle_eye_mv = " << fmt(transistor_middle) << "\n"
+                                  << "inner_eye_error_pct = "
+                                  << fmt(100 * std::fabs(model_middle - transistor_middle) / transistor_middle) << "\n";
+                    });
+
+                // The rx bits through the logic
+                if (lane_result.bits_read)
+                    attempt(failures, "replay through the logic", [&] {
+                        const std::size_t warmup_words =
+                            static_cast<std::size_t>(std::ceil((pattern_start + rtl_latency) / (2 * clock_period * 4))) + 3;
+                        const lane::CompareResult replay = replay_through_logic(lane_result.rx_words, pattern, warmup_words);
+                        std::cout << "replay_bit_errors = " << replay.bit_errors << "\n"
+                                  << "replay_bits_compared = " << replay.bits_compared << "\n";
+                    });
+            }
+            if (match_ran)
+                std::cout << "main_cursor_even_mv = " << fmt(match.cursors.even.height * 1e3) << "\n"
+                          << "main_cursor_odd_mv = " << fmt(match.cursors.odd.height * 1e3) << "\n"
+                          << "main_cursor_even_slot = " << match.slot[0] << "\n"
+                          << "main_cursor_odd_slot = " << match.slot[1] << "\n"
+                          << "bank_match_pct = " << fmt(match.cursors.mismatch_pct) << "\n";
         }
 
-        // The bank match runs beside the lane, in its own folder
-        LaneResult lane_result;
-        BankMatch match;
-        run_jobs(2, 2, [&](std::size_t job) {
-            if (job == 0)
-                lane_result = run_lane(corner, settings, symbols, pattern);
-            else
-                match = bank_match(subfolder(corner, "banks"), settings);
-        });
-        std::cout << "main_cursor_even_mv = " << fmt(match.even.height * 1e3) << "\n"
-                  << "main_cursor_odd_mv = " << fmt(match.odd.height * 1e3) << "\n"
-                  << "bank_match_pct = " << fmt(match.mismatch_pct) << "\n";
-
-        const auto& height = lane_result.height;
-        const auto& width = lane_result.width;
-        std::cout << "bit_errors = " << lane_result.compare.bit_errors << "\n"
-                  << "bits_compared = " << lane_result.compare.bits_compared << "\n"
-                  << "illegal_thermometer_codes = " << lane_result.illegal << "\n"
-                  << "words_read = " << lane_result.words << "\n"
-                  << "eye_height_lower_mv = " << fmt(height[0] * 1e3) << "\n"
-                  << "eye_height_middle_mv = " << fmt(height[1] * 1e3) << "\n"
-                  << "eye_height_upper_mv = " << fmt(height[2] * 1e3) << "\n"
-                  << "eye_width_lower_ui = " << fmt(width[0]) << "\n"
-                  << "eye_width_middle_ui = " << fmt(width[1]) << "\n"
-                  << "eye_width_upper_ui = " << fmt(width[2]) << "\n"
-                  << "eye_height_min_mv = " << fmt(*std::min_element(height.begin(), height.end()) * 1e3) << "\n"
-                  << "eye_height_even_min_mv = " << fmt(lane_result.even_eye.height_min * 1e3) << "\n"
-                  << "eye_height_odd_min_mv = " << fmt(lane_result.odd_eye.height_min * 1e3) << "\n"
-                  << "energy_pj_per_bit = " << fmt(lane_result.energy) << "\n"
-                  << "phase_distance_ui = " << fmt(lane_result.phase_distance) << "\n";
-
-        // Model against transistors on the middle eye at the sampling instants
-        const model::ModelEye model_eye = model::model_eye(trained.params, launch_mvppd, settings.gain_code, trained.phase_ps, symbols);
-        const double model_middle = std::min(model_eye.bank[model::even].height_mv[1], model_eye.bank[model::odd].height_mv[1]);
-        const double transistor_middle = lane_result.middle_at_sampling * 1e3;
-        if (!(transistor_middle > 0))
-            throw std::runtime_error("the transistor middle eye is closed at the sampling instant");
-        std::cout << "model_middle_eye_mv = " << fmt(model_middle) << "\n"
-                  << "transistor_middle_eye_mv = " << fmt(transistor_middle) << "\n"
-                  << "inner_eye_error_pct = " << fmt(100 * std::fabs(model_middle - transistor_middle) / transistor_middle) << "\n";
-
-        // The rx bits through the logic
-        const std::size_t warmup_words = static_cast<std::size_t>(std::ceil((pattern_start + rtl_latency) / (2 * clock_period * 4))) + 3;
-        const lane::CompareResult replay = replay_through_logic(lane_result.rx_words, pattern, warmup_words);
-        std::cout << "replay_bit_errors = " << replay.bit_errors << "\n"
-                  << "replay_bits_compared = " << replay.bits_compared << "\n";
-        return 0;
+        // Every figure read is out before any failure is reported
+        std::cout << std::flush;
+        for (const std::string& failure : failures)
+            std::cerr << "lane_bench: " << failure << "\n";
+        return failures.empty() ? 0 : 1;
     } catch (const std::exception& error) {
+        std::cout << std::flush;
         std::cerr << "lane_bench: " << error.what() << "\n";
         return 1;
     }
