@@ -20,7 +20,7 @@ BINARIES := build/bin/lane_bench build/bin/offset_bench build/bin/trim_bench bui
 
 .PHONY: all test check lane signoff pending lane-behavioural review plots clean \
         vga levels channel clocks slicer ctle kickback model offset trim model-params logic training-plots \
-        balance-settle chain-ac short-isolation short-release node-shunt phase-sweep wire-loads crossed-corners
+        balance-settle chain-ac short-isolation short-release node-shunt phase-sweep lane-late wire-loads crossed-corners
 
 all: $(BINARIES)
 
@@ -113,10 +113,16 @@ logic: all
 training-plots:
 	gnuplot -e "folder='build/signoff/lane.sim.model/spec/model/$(CORNER)'; run='model, $(CORNER)'; stem='doc/plots/model_$(CORNER)'" bench/training.gp
 
-# Design review 7: the transistor lane with the sampling phase moved by
-# -0.5 to +0.5 UI from the model's choice at ss
+# Design review 25: the transistor lane at ss with the sampling phase moved
+# by -0.3 to +0.3 UI in steps of 0.1 UI from the model's choice, four lanes
+# at a time
 phase-sweep: all
 	$(SIGNOFF) sim signoff/lane.toml phase_sweep --corner ss --out build/phase-sweep
+
+# Design review 31: the lane and the bank match with the bench clock one UI
+# later than the trained phase
+lane-late: all
+	$(SIGNOFF) sim signoff/lane.toml lane_late --corner $(CORNER) --out build/lane-late
 
 # Wire loads doubled on every net: the lane bench, which prints the model's
 # figures beside the lane's, at every corner

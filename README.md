@@ -120,7 +120,8 @@ every failing item stands in `signoff/pending` with its reason.
 | `make check` | the tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make lane CORNER=ss` | the lane at another corner (likewise `make model`, `make offset`, `make trim`, `make kickback`, `make vga`, `make levels`, `make channel`, `make ctle`, `make clocks`, `make slicer`) |
 | `make offset`, `make trim` | the mismatch benches, 20 fixed seeds each: chain output offset with the loop closed, and slicer thresholds after trim |
-| `make phase-sweep` | the transistor lane at ss with the sampling phase moved by -0.5 to +0.5 UI from the model's choice, five runs side by side |
+| `make phase-sweep` | the transistor lane at ss with the sampling phase moved by -0.3 to +0.3 UI in steps of 0.1 UI from the model's choice, four runs at a time, printing each eye's opening around its trained threshold, the errors of each slicer and the usable width |
+| `make lane-late` | the lane bench with the bench clock one UI later than the trained phase, at `CORNER` |
 | `make wire-loads` | the lane bench, with the model's figures, at every corner with every wire load doubled |
 | `make crossed-corners` | each block's shortest bench at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) |
 | `make review` | the design review runs: balancing loop settling at ss, closed-chain .ac and input-short isolation at ss and ff, short release, CTLE peaking at every corner, slicer decision time and node shunt at ss |
