@@ -116,6 +116,20 @@ fix. Entries are grouped by block and kept in the order they were met.
      - The noise input source was named as a top-level source, but the
        driver's sources sit inside its subcircuit.
      - The input source is named v.xdrv.vdrvp.
+   * - A lane run whose training chose a phase one UI later than usual
+       (98 ps against 36 to 41 ps) was error-free on transistors, but the
+       bench stopped in the bank match with "cursor mismatch needs two
+       positive cursors" and printed no figure of the lane.
+     - The bank match read the even bank on the even slot's pulse and the
+       odd bank on the odd slot's, which holds only while ck decides the even
+       symbols. The eyes assumed the same, and any failed side measurement
+       ended the bench before the lane's figures were printed.
+     - Each bank reads the pulse whose peak lies nearest its own clock
+       crossings, and each eye is read over the symbols that its bank's edges
+       decide. Figures are printed before any failure. Bench ``lane_late`` at
+       tt (schematic, clock 62.5 ps after the trained 38.8 ps): 0 errors in
+       640 bits, ck on the odd symbols, bank match 0.34 % (113.1 mV on slot
+       73 against 112.7 mV on slot 40), eyes 82.4, 95.6 and 82.9 mV.
 
 1.3 Termination, bias and CTLE
 ------------------------------
