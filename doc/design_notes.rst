@@ -130,6 +130,22 @@ fix. Entries are grouped by block and kept in the order they were met.
        tt (schematic, clock 62.5 ps after the trained 38.8 ps): 0 errors in
        640 bits, ck on the odd symbols, bank match 0.34 % (113.1 mV on slot
        73 against 112.7 mV on slot 40), eyes 82.4, 95.6 and 82.9 mV.
+   * - The phase sweep's step at +0.1 UI at ss made 2 errors in 640 (one
+       each in slicers o0 and o2), although every eye was open by 27 mV or
+       more around its trained threshold at the clock crossings. The step at
+       the model's phase made none.
+     - The slicers decide on the bus about 12 ps after their clock's
+       crossing at the slicers. The two wrong decisions are the two odd-bank
+       edges whose bus reached the far side of the threshold 11.75 and
+       12.25 ps after the crossing, with -130.6 and +129.0 mV at the crossing
+       against thresholds of -96.9 and +95.4 mV. The characterisation places
+       the sampling instant at the crossing itself, so at the model's phase
+       the first such reach is 17.25 ps after the crossing, about 5 ps of
+       margin on the late side.
+     - Not fixed here. The clock-path delay would have to be measured to the
+       slicer's effective instant rather than to the ck crossing. The sweep
+       counts the errors by slicer beside the openings, so its usable width
+       shows the loss.
 
 1.3 Termination, bias and CTLE
 ------------------------------
