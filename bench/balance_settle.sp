@@ -122,6 +122,7 @@ Rdrvn   drvn    padn  50
 * Gear integration, because trapezoidal steps stall on the bias mirror
 * when the integrator starts from vdd at ss
 .option method=gear
+.option klu
 
 .control
 

@@ -29,6 +29,8 @@ Rln   outn  cm    50
 * Analyses
 * ============================================================================
 
+.option klu
+
 .control
 set wr_singlescale
 

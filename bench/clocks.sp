@@ -142,6 +142,8 @@ Cw_rx27   rx27   vss  {1f*wire + 1f}
 * Analysis
 * ============================================================================
 
+.option klu
+
 .control
 tran 1p 6.6n 0 1p
 let tlast = time[length(time) - 1]

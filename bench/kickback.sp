@@ -143,6 +143,8 @@ Cw_vgain vgain 0  {1f*wire}
 * Bandwidth and kickback
 * ============================================================================
 
+.option klu
+
 * With the bench clocks standing still at ckrest = 0, ck is low and ckb high,
 * so the even bank loads its buffer in precharge, as it tracks the data ahead
 * of its sampling edge, and the odd bank in evaluation. ckrest = 1 swaps them.

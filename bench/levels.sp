@@ -119,6 +119,8 @@ Rdrvn   drvn    padn  50
 * Levels and ratio
 * ============================================================================
 
+.option klu
+
 * Each level is read 0.9 ns into its slot, once in each half of the mirrored
 * staircase, and the two readings are averaged so the droop of the coupling
 * and the balancing loop cancels. The drive is scaled twice so the outer

@@ -118,6 +118,8 @@ Rdrvn   drvn    padn  50
 * Release against a run with the short held off
 * ============================================================================
 
+.option klu
+
 * The short is held from the start and released in the middle of a top-level
 * symbol. The bus is compared with a run that never had the short, 0.5, 1 and
 * 2 ns after the release and at the end.

@@ -196,6 +196,7 @@ Cw_rx26     rx26     0  {1f*wire + 1f}
 Cw_rx27     rx27     0  {1f*wire + 1f}
 
 .options method=gear maxord=2
+.option klu
 
 .control
 set noaskquit

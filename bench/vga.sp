@@ -91,6 +91,8 @@ Xdummy  bop bon thr0 thr0 ckb qo3 qbo3 vdd 0 rx_slicer
 * Gain over the code
 * ============================================================================
 
+.option klu
+
 .control
 op
 let supply = v(vdd)

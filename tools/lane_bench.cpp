@@ -159,7 +159,7 @@ void model_pulses(const Corner& corner, ModelFigures& figures) {
                  << "wrdata pulse_ac_" << code << ".txt er ei odr odi br bi\n";
     analysis << gain_params(32) << "op\nlet cm = v(busp)\necho LANE_BUS_CM = $&cm\necho LANE_DONE\n.endc\n";
     const std::string log = run_ngspice(corner, "pulse_ac",
-                                        unclocked_chain(corner, ac_driver) + analysis.str() + ".end\n");
+                                        unclocked_chain(corner, ac_driver) + klu_option + analysis.str() + ".end\n");
     figures.bus_common_mode = log_value(log, "LANE_BUS_CM", "pulse_ac");
 
     for (int code : model::characterised_codes) {
@@ -211,7 +211,7 @@ void model_loop(const Corner& corner, ModelFigures& figures) {
              << "alterparam shortbit=1\n" << gain_params(63)
              << "op\nlet offset = v(bep)-v(ben)\necho LANE_SHORTED = $&offset\necho LANE_DONE\n.endc\n";
     const std::string log = run_ngspice(corner, "loop_ac",
-                                        unclocked_chain(corner, ac_driver) + analysis.str() + ".end\n");
+                                        unclocked_chain(corner, ac_driver) + klu_option + analysis.str() + ".end\n");
     no_failed_measure(log, corner, "loop_ac");
     figures.ac_corner = log_value(log, "LANE_AC", "loop_ac");
     for (int fast = 0; fast < 2; ++fast)
@@ -239,7 +239,7 @@ void model_staircase(const Corner& corner, ModelFigures& figures) {
     analysis << ".control\nset wr_singlescale\n" << gain_params(code) << "tran 1p " << fmt(stop) << " 0 " << max_step << "\n"
              << "wrdata staircase.txt v(bep) v(ben)\necho LANE_DONE\n.endc\n";
     run_ngspice(corner, "staircase",
-                unclocked_chain(corner, pattern_driver(symbols, corner.vdd)) + analysis.str() + ".end\n");
+                unclocked_chain(corner, pattern_driver(symbols, corner.vdd)) + klu_option + analysis.str() + ".end\n");
     const lane::WaveTable table = lane::read_wrdata(corner.folder + "/staircase.txt", 2, lane::WrdataLayout::single_scale);
     if (table.time.empty() || table.time.back() < stop * 0.999)
         throw std::runtime_error("the staircase run stopped early");

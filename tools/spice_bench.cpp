@@ -131,7 +131,7 @@ std::string deck_head(const Corner& corner, const std::string& title) {
 std::string digital_state(const Corner& corner, const std::string& name, const std::string& circuit) {
     const std::string state = name + "_state.txt";
     run_ngspice(corner, name + "_state",
-                circuit + ".option rshunt=1e6\n.control\nop\nset width=1000\nprint all > " + state +
+                circuit + klu_option + ".option rshunt=1e6\n.control\nop\nset width=1000\nprint all > " + state +
                     "\necho LANE_DONE\n.endc\n.end\n");
     std::ifstream in(corner.folder + "/" + state);
     if (!in)
@@ -155,10 +155,10 @@ std::string digital_state(const Corner& corner, const std::string& name, const s
     return out.str();
 }
 
-// Circuit, the flops' state, analysis
+// Circuit, solver, the flops' state, analysis
 std::string settled_deck(const Corner& corner, const std::string& name, const std::string& circuit,
                          const std::string& analysis) {
-    return circuit + digital_state(corner, name, circuit) + analysis + ".end\n";
+    return circuit + klu_option + digital_state(corner, name, circuit) + analysis + ".end\n";
 }
 
 // Code bits as the nets vbench and lo, MSB first

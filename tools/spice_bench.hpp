@@ -58,14 +58,22 @@ void        write_text(const std::string& path, const std::string& text);
 // ngspice
 // ============================================================================
 
+// KLU solver for transient, ac and operating-point decks. It breaks .noise,
+// so a noise deck never takes it.
+constexpr const char* klu_option = ".option klu\n";
+
 // Runs a deck in the corner's folder. The deck echoes LANE_DONE as its last
 // act, because an aborted ngspice run can still exit with 0.
 std::string run_ngspice(const Corner& corner, const std::string& name, const std::string& deck);
 
 std::string deck_head(const Corner& corner, const std::string& title);
 std::string digital_state(const Corner& corner, const std::string& name, const std::string& circuit);
+
+// A transient deck with KLU, holding the flops at their state from a first
+// operating point
 std::string settled_deck(const Corner& corner, const std::string& name, const std::string& circuit,
                          const std::string& analysis);
+
 std::string code_nets(int code, int bits);
 void        write_driver(const Corner& corner, const std::string& sources);
 std::string channel_lines();
