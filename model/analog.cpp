@@ -4,6 +4,7 @@
 
 #include "analog.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 #include <string>
@@ -31,6 +32,19 @@ double loop_corner_hz(const Params& params, int setting, int gain_code)
     double weight = double(gain_code - characterised_codes[upper - 1]) /
                     double(characterised_codes[upper] - characterised_codes[upper - 1]);
     return corner[upper - 1] + weight * (corner[upper] - corner[upper - 1]);
+}
+
+// The cubic alone turns over past its peak and would fold a large level back
+// below a smaller one. The chain limits there instead, so the peak is held.
+double transfer_mv(const Params& params, double millivolts)
+{
+    const double cubic = params.transfer_cubic;
+    double volts = millivolts * 1e-3;
+    if (cubic > 0) {
+        const double turning = 1 / std::sqrt(3 * cubic);
+        volts = std::clamp(volts, -turning, turning);
+    }
+    return (volts - cubic * volts * volts * volts) * 1e3;
 }
 
 double Probe::level_mv(int bank, int index) const
@@ -166,9 +180,7 @@ double AnalogLane::sample(int bank, int64_t index)
         slope = 0;
     }
 
-    // Static compression, in volts
-    double volts = output * 1e-3;
-    output = (volts - params_.transfer_cubic * volts * volts * volts) * 1e3;
+    output = transfer_mv(params_, output);
     last_output_mv_[bank] = output;
 
     if (probing_) {

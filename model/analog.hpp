@@ -114,4 +114,8 @@ private:
 // Loop corner at any gain code, linear between characterised codes
 double loop_corner_hz(const Params& params, int setting, int gain_code);
 
+// Static transfer of the chain output, mV to mV: the characterised cubic up
+// to its turning point, and its peak beyond it
+double transfer_mv(const Params& params, double millivolts);
+
 }  // namespace model

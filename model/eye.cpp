@@ -5,6 +5,7 @@
 #include "eye.hpp"
 
 #include "../tools/lanelib.hpp"
+#include "analog.hpp"
 #include "pulse.hpp"
 
 #include <cmath>
@@ -16,12 +17,6 @@ namespace model {
 namespace {
 
 constexpr double eye_boundary[3] = {-2.0, 0.0, 2.0};
-
-double compress(const Params& params, double millivolts)
-{
-    double volts = millivolts * 1e-3;
-    return (volts - params.transfer_cubic * volts * volts * volts) * 1e3;
-}
 
 struct Instant {
     std::array<double, 3> height_mv{};
@@ -56,7 +51,7 @@ Instant at_instant(const Params& params, const Cursors& cursors, const std::vect
             linear += cursors.value[i] * symbols[n];
             slope  += cursors.slope[i] * symbols[n];
         }
-        double value = compress(params, linear * scale);
+        double value = transfer_mv(params, linear * scale);
         slope *= scale;
 
         int level = symbols[symbol];
@@ -153,7 +148,7 @@ ModelEye model_eye(const Params& params, double amplitude_mvppd, int gain_code, 
             for (long n = first; n <= last; ++n)
                 value += symbols[n] * pulse_value(params, pulse, time - n * ui);
             wave.time.push_back(time * 1e-12);
-            wave.value.push_back(compress(params, value * scale) * 1e-3);
+            wave.value.push_back(transfer_mv(params, value * scale) * 1e-3);
         }
 
         // Symbols whose pulse runs past the last one sent are left out

@@ -342,6 +342,25 @@ int main(int argc, char** argv)
                near(eye.bank[even].height_mv[1], 2 * inner, 1e-9) && near(eye.bank[even].height_mv[0], outer - inner, 1e-9);
     });
 
+    run("transfer: cubic below its turning point, its peak held beyond", [] {
+        Params p = ideal_params(40, 40);
+        p.transfer_cubic = 0.8;
+        const double turning = 1 / std::sqrt(2.4);   // 645.5 mV
+        const double peak = (turning - 0.8 * std::pow(turning, 3)) * 1e3;
+        bool ok = near(transfer_mv(p, 300), (0.3 - 0.8 * 0.027) * 1e3, 1e-9);
+        ok &= near(transfer_mv(p, -300), -(0.3 - 0.8 * 0.027) * 1e3, 1e-9);
+        ok &= near(peak, 430.3, 0.05) && near(transfer_mv(p, 1000), peak, 1e-9) && near(transfer_mv(p, -1000), -peak, 1e-9);
+        double last = -1e9;
+        for (double input = -2000; input <= 2000; input += 10) {
+            double output = transfer_mv(p, input);
+            ok &= output >= last;
+            last = output;
+        }
+        p.transfer_cubic = 0;
+        ok &= near(transfer_mv(p, 1000), 1000, 0);
+        return ok;
+    });
+
     run("eye: gain code halfway between characterised codes", [] {
         Params p = ideal_params(40, 40);
         p.pulse[even][code_index(32)][200] = 40;
