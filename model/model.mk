@@ -20,6 +20,7 @@ MODEL_HEADERS  := $(wildcard model/*.hpp) tools/lanelib.hpp
 MODEL_LIB      := build/lib/libmodel.a
 MODEL_LDLIBS   := -pthread -latomic
 MODEL_PARAMS   ?= tests/cases/model/tt.params
+MODEL_HIGH_GAIN ?= tests/cases/model/high_gain.params
 
 .PHONY: model-lib test-model logic-bench model-rtl-list
 
@@ -86,4 +87,4 @@ test-model: build/bin/test_model
 	build/bin/test_model tests/cases/model
 
 logic-bench: build/bin/logic_bench
-	build/bin/logic_bench $(MODEL_PARAMS)
+	build/bin/logic_bench $(MODEL_PARAMS) $(MODEL_HIGH_GAIN)

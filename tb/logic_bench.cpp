@@ -44,12 +44,15 @@ constexpr double   railed_start_mv   = -250;
 constexpr int      planted_errors    = 12;
 constexpr uint64_t planted_spacing   = 1009;    // stream bits
 constexpr uint64_t planted_lead      = 20000;   // stream bits after the checker has locked
+constexpr double   high_gain_db      = 13;      // least chain gain at code 63 for case i
+constexpr double   added_gain_db     = 7.5;     // added at code 63 by --write-high-gain
 
 const char* const slot_names[slots] = {"e0", "e1", "e2", "o0", "o1", "o2", "err"};
 
 std::string output_dir;
 double      clock_phase = 0;
 Params      params;
+Params      high_gain_params;
 
 struct CaseResult {
     std::string name;
@@ -80,11 +83,12 @@ std::string list(const std::array<T, N>& values)
     return text;
 }
 
-LinkSetup setup(double amplitude, const Impairments& impairments = {}, PrbsKind pattern = PrbsKind::prbs7)
+LinkSetup setup(double amplitude, const Impairments& impairments = {}, PrbsKind pattern = PrbsKind::prbs7,
+                double phase = clock_phase)
 {
     LinkSetup result;
     result.amplitude_mvppd = amplitude;
-    result.clock_phase_ps  = clock_phase;
+    result.clock_phase_ps  = phase;
     result.impairments     = impairments;
     result.pattern         = pattern;
     return result;
@@ -328,6 +332,85 @@ CaseResult case_registers()
 }
 
 // ============================================================================
+// Chain with a high gain at code 63
+// ============================================================================
+
+double high_gain_phase = 0;
+
+// Low-frequency gain from the launch to the even bank at a code: the sum of
+// the pulse's cursors against one PAM4 unit (a sixth of the launch swing)
+double chain_gain_db(const Params& chain, int code, double phase)
+{
+    Cursors cursors = cursors_at(chain, pulse_at(chain, even, code), bank_offset_ps(chain, even, phase));
+    return 20 * std::log10(cursors.dc_gain / (chain.launch_mvppd / 6));
+}
+
+CaseResult case_high_gain()
+{
+    CaseResult result{"i_high_gain_training"};
+    double top_gain = chain_gain_db(high_gain_params, 63, high_gain_phase);
+    Link link(high_gain_params, make_rx_logic(), setup(nominal_mvppd, {}, PrbsKind::prbs7, high_gain_phase));
+    Training training = run_training(link, run_limit, false);
+    if (!training.converged) {
+        result.figures = "chain gain at code 63 = " + fmt(top_gain) + " dB, not converged, " + training_figures(training);
+        return result;
+    }
+
+    // Trained on the right levels: in order, the top one at the AGC target,
+    // and every data threshold midway
+    SlicerReadout readout = read_slicers(link, level_words);
+    bool ordered = true;
+    for (int bank = 0; bank < banks; ++bank)
+        for (int k = 1; k < 4; ++k)
+            ordered = ordered && readout.level_mv[bank][k] > readout.level_mv[bank][k - 1];
+    double target = 150 * high_gain_params.thr_gain;
+    double top = readout.level_mv[even][3];
+    double worst = worst_magnitude(threshold_errors_mv(readout));
+
+    bool every_tracker = true;
+    for (uint32_t count : training.tracker_samples)
+        every_tracker = every_tracker && count > 0;
+    result.pass = top_gain >= high_gain_db && training.converge_words <= training_limit && every_tracker && ordered &&
+                  std::fabs(top - target) <= top_tolerance_mv && worst <= threshold_tol_mv;
+    result.figures = "corner " + high_gain_params.corner + ", chain gain at code 63 = " + fmt(top_gain) + " dB (at least " +
+                     fmt(high_gain_db, 0) + "), " + training_figures(training) + ", words in SETTLE..LEVELS = " +
+                     list(training.state_durations) + ", levels in order = " + std::to_string(ordered) +
+                     ", top_level_mv = " + fmt(top) + " (limit " + fmt(target) + " +- " + fmt(top_tolerance_mv, 0) +
+                     "), worst threshold less midway = " + fmt(worst) + " mV (limit " + fmt(threshold_tol_mv, 0) +
+                     "), limit " + std::to_string(training_limit) + " words";
+    return result;
+}
+
+// A larger triode device raises the top of the gain law. The typical
+// characterisation is given a gain that rises linearly in dB from 0 at code 0
+// to added_gain_db at code 63. Pulses and loop corners scale with it, and the
+// chain noise, characterised at code 32, with the gain there.
+int write_high_gain(const std::string& source, const std::string& target)
+{
+    Params chain = read_params(source);
+    auto added = [](int code) { return std::pow(10.0, added_gain_db * code / 63.0 / 20.0); };
+    for (int index = 0; index < code_count; ++index) {
+        const int code = characterised_codes[index];
+        for (int bank = 0; bank < banks; ++bank)
+            for (double& value : chain.pulse[bank][index])
+                value *= added(code);
+        for (auto& setting : chain.loop_corner_hz)
+            setting[index] *= added(code);
+    }
+    chain.noise_chain_mv *= added(32);
+    chain.corner += "_high_gain";
+
+    std::ofstream out(target);
+    out << "# generated by build/bin/logic_bench --write-high-gain " << source << " " << target << "; do not edit\n"
+        << format_params(chain);
+    out.close();
+    if (!out)
+        throw std::runtime_error("cannot write " + target);
+    std::cout << "wrote " << target << "\n";
+    return 0;
+}
+
+// ============================================================================
 // Reset test under Icarus
 // ============================================================================
 
@@ -387,15 +470,15 @@ long reset_test()
 
 // Gain code whose top level at the launch amplitude is nearest +150 mV, for
 // placing the clock before training
-int nominal_code()
+int nominal_code(const Params& chain)
 {
     int best = 0;
     double best_error = 1e9;
     for (int code = 0; code < 64; ++code) {
         double peak = 0;
-        for (double value : pulse_at(params, even, code))
+        for (double value : pulse_at(chain, even, code))
             peak = std::max(peak, value);
-        double error = std::fabs(3 * peak * nominal_mvppd / params.launch_mvppd - top_level_mv);
+        double error = std::fabs(3 * peak * nominal_mvppd / chain.launch_mvppd - top_level_mv);
         if (error < best_error) {
             best_error = error;
             best = code;
@@ -412,8 +495,17 @@ int nominal_code()
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::cerr << "usage: logic_bench PARAMETERS_FILE\n";
+    if (argc == 4 && std::string(argv[1]) == "--write-high-gain") {
+        try {
+            return write_high_gain(argv[2], argv[3]);
+        } catch (const std::exception& error) {
+            std::cerr << "logic_bench: " << error.what() << "\n";
+            return 1;
+        }
+    }
+    if (argc != 3) {
+        std::cerr << "usage: logic_bench PARAMETERS_FILE HIGH_GAIN_PARAMETERS_FILE\n"
+                     "       logic_bench --write-high-gain PARAMETERS_FILE OUTPUT_FILE\n";
         return 2;
     }
 
@@ -428,14 +520,18 @@ int main(int argc, char** argv)
             throw std::runtime_error("cannot create " + output_dir);
 
         pattern = lane::bits_to_symbols(lane::prbs_bits(PrbsKind::prbs7, 0x7f, 640));
-        code = nominal_code();
+        code = nominal_code(params);
         clock_phase = centre_clock_phase_ps(params, nominal_mvppd, code, pattern);
+
+        high_gain_params = read_params(argv[2]);
+        high_gain_phase = centre_clock_phase_ps(high_gain_params, nominal_mvppd, nominal_code(high_gain_params), pattern);
     } catch (const std::exception& error) {
         std::cerr << "logic_bench: cannot run: " << error.what() << "\n";
         return 1;
     }
 
     std::cout << "parameters file " << argv[1] << ", corner " << params.corner << "\n"
+              << "high-gain parameters file " << argv[2] << ", corner " << high_gain_params.corner << "\n"
               << "clock_phase_ps = " << fmt(clock_phase) << " (eye centre at gain code " << code << ")\n";
 
     // Model figures at that code and phase
@@ -453,10 +549,12 @@ int main(int argc, char** argv)
     // Cases
     std::vector<std::function<CaseResult()>> cases = {
         case_training, case_error_offset, case_threshold_offsets, case_pair_step, case_railed_start, case_small_input,
-        [] { return case_planted(PrbsKind::prbs7); }, [] { return case_planted(PrbsKind::prbs15); }, case_registers};
+        [] { return case_planted(PrbsKind::prbs7); }, [] { return case_planted(PrbsKind::prbs15); }, case_registers,
+        case_high_gain};
     const char* const names[] = {"a_training_300mv", "b_error_slicer_plus_40mv", "c_offsets_in_thresholds",
                                  "d_pair_offset_step_20mv", "e_railed_integrator_start", "f_60mv_times_out",
-                                 "g_prbs7_planted_errors", "g_prbs15_planted_errors", "h_register_access"};
+                                 "g_prbs7_planted_errors", "g_prbs15_planted_errors", "h_register_access",
+                                 "i_high_gain_training"};
     int failures = 0;
     for (std::size_t i = 0; i < cases.size(); ++i) {
         CaseResult result;
