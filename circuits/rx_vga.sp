@@ -21,7 +21,7 @@ Ninn    outp   inn    srcn   vss  nmos_lvt   l=20n nfin=192  asej=1.766e-13 adej
 * degeneration
 * Rdeg sets the lowest gain, where the triode device is just below threshold.
 * It keeps the low codes linear and their dB steps small.
-Ndeg    srcp   vgain  srcn   vss  nmos_slvt  l=20n nfin=22   asej=2.024e-14 adej=2.024e-14 psej=1496n pdej=1496n  $ on resistance at vgain = vdd sets the top gain
+Ndeg    srcp   vgain  srcn   vss  nmos_slvt  l=20n nfin=55   asej=5.06e-14 adej=5.06e-14 psej=3740n pdej=3740n  $ top gain at vgain 0.1 V or more below vdd at every corner
 Rdeg    srcp   srcn   {800*rfactor}
 
 * ============================================================================
