@@ -20,7 +20,7 @@ BINARIES := build/bin/lane_bench build/bin/offset_bench build/bin/trim_bench bui
 
 .PHONY: all test check lane signoff pending lane-behavioural review plots clean \
         vga levels channel clocks slicer ctle kickback model offset trim model-params logic training-plots \
-        balance-settle chain-ac short-isolation short-release node-shunt phase-sweep wire-loads crossed-corners
+        balance-settle chain-ac short-isolation short-release node-shunt gain-loop phase-sweep wire-loads crossed-corners
 
 all: $(BINARIES)
 
@@ -91,7 +91,7 @@ lane: all
 vga levels channel clocks slicer ctle kickback model offset trim: all
 	$(SIGNOFF) sim signoff/lane.toml $@ --corner $(CORNER)
 
-balance-settle chain-ac short-isolation short-release node-shunt: all
+balance-settle chain-ac short-isolation short-release node-shunt gain-loop: all
 	$(SIGNOFF) sim signoff/lane.toml $(subst -,_,$@) --corner $(CORNER)
 
 # The logic bench's characterisation: the model bench at tt, its parameters

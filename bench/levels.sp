@@ -15,6 +15,7 @@
 .include ../circuits/rx_slicer.sp
 
 .param code=63 fast=1 preset=0 short=0 amp=0.5
+.option klu
 
 * ============================================================================
 * Supply, bias and controls

@@ -96,6 +96,12 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
+* top tap from the replica loop, and its distance below the supply
+let top = v(xgain.vtop)
+let headroom = (v(vdd) - v(xgain.vtop)) * 1000
+echo vtop_v = $&top
+echo vtop_headroom_mv = $&headroom
+
 * gains are kept in a plot of their own, since every ac run opens a new one
 setplot new
 set results = $curplot
@@ -124,8 +130,8 @@ let span = gains[63] - gains[0]
 let smallest = vecmin(steps)
 let lowest = gains[0]
 let highest = gains[63]
-echo gain_min_db = $&lowest
-echo gain_max_db = $&highest
+echo gain_code0_db = $&lowest
+echo gain_code63_db = $&highest
 echo gain_span_db = $&span
 echo min_step_db = $&smallest
 
