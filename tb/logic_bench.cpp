@@ -45,7 +45,7 @@ constexpr int      planted_errors    = 12;
 constexpr uint64_t planted_spacing   = 1009;    // stream bits
 constexpr uint64_t planted_lead      = 20000;   // stream bits after the checker has locked
 constexpr double   high_gain_db      = 13;      // least chain gain at code 63 for case i
-constexpr double   added_gain_db     = 7.5;     // added at code 63 by --write-high-gain
+constexpr double   added_gain_db     = 8;       // added at code 63 by --write-high-gain
 
 const char* const slot_names[slots] = {"e0", "e1", "e2", "o0", "o1", "o2", "err"};
 
