@@ -47,14 +47,15 @@ transistor.
 | middle eye, model against transistors (%) | 0.25 | 0.95 | 0.08 | 20 or less | model and schematic, lane |
 | trained phase from the transistor eye centre (UI) | 0.009 | 0.010 | 0.013 | under 0.05 (plan) | schematic, lane |
 | rx bits replayed through the logic, bit errors | 0 in 512 | 0 in 512 | 0 in 512 | | schematic and RTL, lane |
-| trained gain code | 30 | 48 | 29 | | model, lane |
-| word clocks to train at 300 mVppd | 11,267 | 9,869 | 11,553 | 50,000 or less | model |
+| trained gain code | 42 | 47 | 47 | | model |
+| chain gain at code 63, bench source to even buffer at 125 MHz (dB) | 5.74 | 3.93 | 5.75 | 9 or less at every corner (plan) | schematic, model |
+| word clocks to train at 300 mVppd | 10,081 | 9,942 | 9,732 | 50,000 or less | model |
 | trained at 300 mVppd / time-out flag at 60 mVppd | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | model |
-| margin at 1e-12, estimate (mV) | 23.8 | 31.8 | 29.4 | 15 or more (stretch) | model |
-| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 2.38, 0.7, 2.48 | 1.98, 0.7, 2.11 | 2.71, 0.7, 2.80 | 1.5 (plan, pending) | model |
-| PRBS15 baseline wander, slow loop (mVpp) | 1.82 | 1.21 | 2.99 | 3 or less (plan) | model |
-| model speed around the Verilated logic (symbols a second, one core) | 2.0 M | 2.7 M | 1.8 M | 1 M (plan) | model |
-| logic bench failures / cases / unknown outputs after reset | 0 / 9 / 0 | | | 0 / 3 or more / 0 | model and RTL, logic |
+| margin at 1e-12, estimate (mV) | 28.3 | 32.7 | 36.4 | 15 or more (stretch) | model |
+| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 2.02, 0.7, 2.14 | 1.90, 0.7, 2.03 | 2.12, 0.7, 2.23 | 1.5 (plan, pending) | model |
+| PRBS15 baseline wander, slow loop (mVpp) | 1.82 | 1.25 | 3.07 | 3 or less (plan, pending) | model |
+| model speed around the Verilated logic (symbols a second, one core) | 2.3 M | 2.7 M | 1.7 M | 1 M (plan) | model |
+| logic bench failures / cases / unknown outputs after reset | 0 / 10 / 0 | | | 0 / 3 or more / 0 | model and RTL, logic |
 | kickback at a slicer input (mV) | 3.42 | 1.60 | 4.98 | 5 or less (own row) | schematic, kickback |
 | bank buffer bandwidth, bank in precharge (GHz) | 29.8 | 26.6 | 34.1 | 25 or more (own row) | schematic, kickback |
 | odd against even main cursor (%) | 0.27 | 0.27 | 0.32 | 1 or less (own row) | schematic, lane |
@@ -66,17 +67,23 @@ transistor.
 | in-situ threshold gain | 0.999 | 0.934 | 1.049 | 1 (plan, pending) | schematic, slicer at tt, the slicer deck of bench model at ss and ff |
 | slicer clock-to-output at 1 mV (ps) | 36.3 | 48.7 | 28.6 | 55 or less at ss (plan) | schematic, slicer |
 | q to the demux first-rank edge at 1 mV (ps) | 52.9 | 48.3 | 56.0 | 10 or more (plan) | schematic, slicer |
-| VGA gain span (dB) | 16.4 | 13.8 | 17.5 | 12 or more | schematic, vga |
-| smallest VGA gain step (dB) | 0.077 | 0.080 | 0.071 | 0.01 or more | schematic, vga |
-| VGA3 bandwidth at code 63 (GHz) | 43.8 | 32.1 | 39.7 | 25 or more (plan) | schematic, vga |
-| level-spacing ratio at 300 mVppd, slicer inputs | | 0.949 | | 0.90 or more at ss | schematic, levels |
+| VGA gain span (dB) | 16.5 | 16.2 | 16.1 | 12 or more | schematic, vga |
+| smallest VGA gain step (dB) | 0.172 | 0.152 | 0.177 | 0.01 or more | schematic, vga |
+| VGA3 bandwidth at code 63 (GHz) | 35.9 | 32.0 | 40.5 | 25 or more (plan) | schematic, vga |
+| gain DAC top tap below vdd (mV) | 226 | 194 | 240 | 50 or more at ss with R at -15 % (plan) | schematic, vga |
+| level-spacing ratio at 300 mVppd, slicer inputs | | 0.951 | | 0.90 or more at ss | schematic, levels |
 | CTLE peaking at 8 GHz into VGA1 (dB) | 5.66 | 5.74 | 4.49 | | schematic, ctle |
 | trace loss at 8 GHz (dB) | 6.02 | 6.02 | 6.02 | 5.8 to 6.2 | schematic, channel |
 | pulse against FFT of S21 (%) | 0.05 | 0.05 | 0.05 | 5 or less | schematic, channel |
 | input short isolation at 8 GHz (dB) | | 52.6 | 71.4 | 40 or more (plan) | schematic, short_isolation |
 | balancing loop, fast time constant at code 63 (ns) | | 211 | 32 | 300 or less (plan) | schematic, chain_ac |
 
-The ss and ff slicer figures and the vga, levels, ctle, channel,
+The lane rows (bench lane) and the offset, trim, kickback, ctle,
+short_isolation and chain_ac rows were made before the gain DAC's top tap came
+from its replica loop (datasheet, section 8.1), with 22-fin triode devices and
+the top tap at vdd, and have not been rerun. The vga, levels and model rows
+are from after it. The loop adds 0.10 mW at tt (3.2 fJ/bit) to the energy
+row. The ss and ff slicer figures and the ctle, channel,
 short_isolation and chain_ac figures were made before the threshold ladder's
 span was shortened by 6 %. Of these benches only slicer contains the ladder,
 and at tt it read the same clock-to-output and demux margin after the change. A 640-bit run proves no low error rate.
