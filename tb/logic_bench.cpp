@@ -479,5 +479,6 @@ int main(int argc, char** argv)
         std::cerr << "logic_bench: reset test: " << error.what() << "\n";
         return 1;
     }
+    std::cout << "cpu_minutes = " << fmt(lane::cpu_minutes_used(lane::CpuOf::process_and_children)) << "\n";
     return 0;
 }

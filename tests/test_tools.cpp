@@ -966,5 +966,26 @@ int main(int argc, char** argv)
         return every && rethrown && ran == 10;
     });
 
+    // CPU time
+    run("cpu_minutes_known_answer", [] {
+        return near(cpu_minutes({90, 0}, {30, 500000}), 2.0083333, 1e-6, "user 90 s, system 30.5 s") &&
+               near(cpu_minutes({0, 250000}, {0, 0}), 0.25 / 60, 1e-9, "user alone") &&
+               near(cpu_minutes({0, 0}, {45, 0}), 0.75, 1e-9, "system alone");
+    });
+
+    run("cpu_minutes_garbled_rejected", [] {
+        return throws([] { cpu_minutes({-1, 0}, {0, 0}); }) && throws([] { cpu_minutes({0, 0}, {0, -5}); }) &&
+               throws([] { cpu_minutes({0, 1000000}, {0, 0}); }) && throws([] { cpu_minutes({0, 0}, {2, 1000000}); });
+    });
+
+    run("cpu_minutes_counts_reaped_child", [] {
+        const double before = cpu_minutes_used(CpuOf::children);
+        if (std::system("i=0; while [ $i -lt 100000 ]; do i=$((i+1)); done") != 0)
+            throw std::runtime_error("the busy child failed");
+        const double after = cpu_minutes_used(CpuOf::children);
+        const double whole = cpu_minutes_used(CpuOf::process_and_children);
+        return after - before > 0.05 / 60 && whole >= after;
+    });
+
     return check::summary();
 }

@@ -804,6 +804,11 @@ void model_bench(const Corner& corner, const Trained& trained, std::ostream& out
         throw std::runtime_error("cannot write the horizontal scan in " + corner.folder);
 }
 
+// CPU of every ngspice run of this bench, read once all have ended
+void print_cpu_minutes(std::ostream& out) {
+    out << "cpu_minutes = " << fmt(std::round(lane::cpu_minutes_used(lane::CpuOf::children) * 100) / 100) << "\n";
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -826,6 +831,7 @@ int main(int argc, char** argv) {
 
         if (mode == "model") {
             model_bench(corner, trained, std::cout);
+            print_cpu_minutes(std::cout);
             return 0;
         }
         if (!trained.training.converged)
@@ -837,6 +843,7 @@ int main(int argc, char** argv) {
 
         if (mode == "phase-sweep") {
             phase_sweep(corner, settings, symbols, pattern, std::cout);
+            print_cpu_minutes(std::cout);
             return 0;
         }
 
@@ -886,6 +893,7 @@ int main(int argc, char** argv) {
         const lane::CompareResult replay = replay_through_logic(lane_result.rx_words, pattern, warmup_words);
         std::cout << "replay_bit_errors = " << replay.bit_errors << "\n"
                   << "replay_bits_compared = " << replay.bits_compared << "\n";
+        print_cpu_minutes(std::cout);
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "lane_bench: " << error.what() << "\n";

@@ -13,6 +13,8 @@
 #include <string>
 #include <vector>
 
+#include <sys/time.h>
+
 namespace lane {
 
 // Input that is missing, malformed or too short to measure throws a
@@ -309,5 +311,19 @@ struct Spread {
     std::size_t worst_index = 0;
 };
 Spread spread_of(const std::vector<double>& values);
+
+// ============================================================================
+// CPU time
+// ============================================================================
+
+// User plus system time in minutes. A negative field, or microseconds of a
+// second or more, throws.
+double cpu_minutes(const timeval& user, const timeval& system);
+
+// Children counts only processes already reaped, so a bench reads it after
+// its last ngspice run has ended. process_and_children adds the bench's own
+// threads.
+enum class CpuOf { children, process_and_children };
+double cpu_minutes_used(CpuOf of);
 
 }  // namespace lane

@@ -133,7 +133,8 @@ int main() {
                   << "sigma_code63_mv = " << fmt(high.sigma * 1e3) << "\n"
                   << "mean_mv = " << fmt(all.mean * 1e3) << "\n"
                   << "buffer_output_worst_mv = " << fmt(std::fabs(buffer.worst) * 1e3) << "\n"
-                  << "buffer_output_sigma_mv = " << fmt(buffer.sigma * 1e3) << "\n";
+                  << "buffer_output_sigma_mv = " << fmt(buffer.sigma * 1e3) << "\n"
+                  << "cpu_minutes = " << fmt(std::round(lane::cpu_minutes_used(lane::CpuOf::children) * 100) / 100) << "\n";
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "offset_bench: " << error.what() << "\n";
