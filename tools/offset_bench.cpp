@@ -60,7 +60,7 @@ SeedResult run_seed(const Corner& corner) {
     analysis << "echo LANE_DONE\n.endc\n";
     const std::string deck = chain_circuit(corner, 32, default_thr_code, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n",
                                            false, 0) +
-                             analysis.str() + ".end\n";
+                             klu_option + analysis.str() + ".end\n";
     const std::string log = run_ngspice(corner, "offset", deck);
     SeedResult result;
     for (std::size_t k = 0; k < gain_codes.size(); ++k) {
