@@ -115,6 +115,8 @@ Rdrvn   drvn    padn  50
 * Corners of the closed chain
 * ============================================================================
 
+.option klu
+
 * The coupling corner is read from the pads to the CTLE input and the loop
 * corner from the CTLE input to the bus, each 3 dB below its mid-band value.
 * The loop gain at DC is the mid-band gain over the gain at 10 mHz.

@@ -88,6 +88,8 @@ Rdrvn   drvn    padn  50
 * Gain, peaking and power
 * ============================================================================
 
+.option klu
+
 * A failed meas keeps its old value, so each result is preset to a sentinel
 * and tested before it is printed. The bandwidth is read 3 dB below the peak.
 .control

@@ -114,6 +114,8 @@ Rdrvn   drvn    padn  50
 * Operating point with and without the shunt
 * ============================================================================
 
+.option klu
+
 * The lane decks need the shunt for the TSPC flops, which this deck leaves
 * out, so both operating points converge. The loop is in its slow setting,
 * as in the lane, where its branches carry tens of nanoamperes.

@@ -114,6 +114,8 @@ Rdrvn   drvn    padn  50
 * Isolation
 * ============================================================================
 
+.option klu
+
 .control
 ac dec 20 100meg 20g
 let open = db(v(busp) - v(busn))
