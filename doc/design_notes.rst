@@ -116,6 +116,22 @@ fix. Entries are grouped by block and kept in the order they were met.
      - The noise input source was named as a top-level source, but the
        driver's sources sit inside its subcircuit.
      - The input source is named v.xdrv.vdrvp.
+   * - The characterisation's staircase stopped with "Timestep too small" at
+       its first edge (90 ps) at tt with a 10 ps largest step (bench model,
+       KLU).
+     - The step was too long for the 20 ps edges of the drive.
+     - 4 ps, which reads the same level means as 2 ps to 0.1 uV and a cubic
+       compression 1e-5 apart, for 60 % of the CPU time.
+   * - The slicer deck of the characterisation at a 4 ps largest step moved
+       the clock-to-output delays by about 1 ps and changed one decision
+       (tt, KLU).
+     - The SR latch's edges are resolved by the step.
+     - Not taken. The slicer deck keeps 2 ps.
+   * - Pulse responses from a 250 MHz ac grid (4 ns window) moved every
+       cursor by up to 0.06 mV at code 63 (tt).
+     - The chain's slow settling tail aliases into the shorter window.
+     - The grid stays at 125 MHz, and the bins stop at 60 GHz instead, which
+       moves no pulse sample by more than 5 uV.
 
 1.3 Termination, bias and CTLE
 ------------------------------

@@ -966,6 +966,29 @@ int main(int argc, char** argv)
         return every && rethrown && ran == 10;
     });
 
+    // Loop corners over the gain code
+    run("loop_corners_follow_gain", [] {
+        const auto corners = corners_by_gain({{0, 100.0}, {40, 400.0}}, {{0, 1.0}, {10, 1.2}, {20, 1.5}, {40, 2.0}});
+        return corners.size() == 4 && near(corners.at(0), 100, 1e-9) && near(corners.at(40), 400, 1e-9) &&
+               near(corners.at(10), 150, 1e-9, "code 10") && near(corners.at(20), 225, 1e-9, "code 20");
+    });
+
+    run("loop_corners_three_measured", [] {
+        const auto corners = corners_by_gain({{0, 10.0}, {32, 96.0}, {63, 124.0}}, {{0, 1.0}, {16, 2.0}, {32, 3.0}, {48, 3.5}, {63, 4.0}});
+        return near(corners.at(16), 2 * 21.0, 1e-9, "code 16") && near(corners.at(48), 3.5 * (32 + 16.0 / 31 * (31 - 32)), 1e-9, "code 48") &&
+               near(corners.at(32), 96, 1e-9) && near(corners.at(63), 124, 1e-9);
+    });
+
+    run("loop_corners_bad_input_rejected", [] {
+        return throws([] { corners_by_gain({{0, 100.0}}, {{0, 1.0}}); }) &&
+               throws([] { corners_by_gain({{0, 100.0}, {32, 300.0}}, {{0, 1.0}, {16, 2.0}}); }) &&
+               throws([] { corners_by_gain({{0, 100.0}, {32, 300.0}}, {{0, 1.0}, {32, 3.0}, {63, 4.0}}); }) &&
+               throws([] { corners_by_gain({{8, 100.0}, {32, 300.0}}, {{0, 1.0}, {8, 1.0}, {32, 3.0}}); }) &&
+               throws([] { corners_by_gain({{0, -100.0}, {32, 300.0}}, {{0, 1.0}, {32, 3.0}}); }) &&
+               throws([] { corners_by_gain({{0, 100.0}, {32, 300.0}}, {{0, 1.0}, {16, 0.0}, {32, 3.0}}); }) &&
+               throws([] { corners_by_gain({{0, 100.0}, {32, std::nan("")}}, {{0, 1.0}, {32, 3.0}}); });
+    });
+
     // CPU time
     run("cpu_minutes_known_answer", [] {
         return near(cpu_minutes({90, 0}, {30, 500000}), 2.0083333, 1e-6, "user 90 s, system 30.5 s") &&

@@ -5,6 +5,7 @@
 #include "lanelib.hpp"
 
 #include <cmath>
+#include <iterator>
 #include <stdexcept>
 #include <string>
 
@@ -111,6 +112,42 @@ Resolution fit_resolution(const std::vector<double>& input, const std::vector<do
     result.tau = (n * sxy - sx * sy) / spread;
     result.t0 = (sy - result.tau * sx) / n;
     result.points = input.size();
+    return result;
+}
+
+// ============================================================================
+// Loop corners over the gain code
+// ============================================================================
+
+std::map<int, double> corners_by_gain(const std::map<int, double>& measured, const std::map<int, double>& gain)
+{
+    if (measured.size() < 2)
+        throw std::invalid_argument("loop corners need two measured codes or more");
+    std::map<int, double> ratio;
+    for (const auto& [code, corner] : measured) {
+        const auto found = gain.find(code);
+        if (found == gain.end())
+            throw std::invalid_argument("no gain at measured code " + std::to_string(code));
+        if (!(corner > 0) || !std::isfinite(corner) || !(found->second > 0) || !std::isfinite(found->second))
+            throw std::invalid_argument("loop corner and gain must be positive at code " + std::to_string(code));
+        ratio[code] = corner / found->second;
+    }
+
+    std::map<int, double> result;
+    for (const auto& [code, value] : gain) {
+        if (!(value > 0) || !std::isfinite(value))
+            throw std::invalid_argument("gain must be positive at code " + std::to_string(code));
+        const auto upper = ratio.lower_bound(code);
+        if (upper == ratio.end() || (upper->first != code && upper == ratio.begin()))
+            throw std::out_of_range("code " + std::to_string(code) + " lies outside the measured loop corners");
+        if (upper->first == code) {
+            result[code] = measured.at(code);
+            continue;
+        }
+        const auto lower = std::prev(upper);
+        const double weight = double(code - lower->first) / (upper->first - lower->first);
+        result[code] = value * (lower->second + weight * (upper->second - lower->second));
+    }
     return result;
 }
 

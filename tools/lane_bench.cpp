@@ -15,8 +15,10 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <iterator>
 #include <map>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -30,12 +32,16 @@ using namespace bench;
 // Run conditions
 // ============================================================================
 
-constexpr double pattern_start  = 100e-12;
-constexpr double pattern_length = 20e-9;
-constexpr double rtl_latency    = 1.7e-9;
-constexpr double chain_run      = 6e-9;
-constexpr double clock_run      = 1.5e-9;
-constexpr int    warmup_symbols = 16;
+constexpr double pattern_start   = 100e-12;
+constexpr double pattern_length  = 20e-9;
+constexpr double rtl_latency     = 1.7e-9;
+constexpr double chain_run       = 6e-9;
+constexpr double clock_run       = 0.6e-9;
+constexpr int    clock_edge_read = 3;
+constexpr int    warmup_symbols  = 16;
+
+// Characterisation steps side by side
+constexpr std::size_t characterisation_workers = 2;
 
 // Codes and clock placement: what training hands to the lane
 struct Settings {
@@ -60,7 +66,7 @@ std::string pattern_driver(const std::vector<int>& symbols, double vdd) {
     return out.str();
 }
 
-std::string lane_instance(const Settings& settings) {
+std::string lane_instance(const Settings& settings, const std::string& subcircuit = "rx_lane") {
     std::ostringstream out;
     out << "Xlane   padp padn ck8p ck8n iref\n+" << code_nets(settings.gain_code, 6) << "\n";
     for (int code : settings.thr_code)
@@ -68,7 +74,7 @@ std::string lane_instance(const Settings& settings) {
     out << "+ lo lo lo\n+";
     for (int bit = 0; bit < 28; ++bit)
         out << " rx" << bit;
-    out << "\n+ clk2g vsupply lo  rx_lane\n";
+    out << "\n+ clk2g vsupply lo  " << subcircuit << "\n";
     for (int bit = 0; bit < 28; ++bit)
         out << "Crx" << bit << " rx" << bit << " 0 1f\n";
     out << "Cclk2g clk2g 0 2f\n";
@@ -85,17 +91,72 @@ std::string unclocked_chain(const Corner& corner, const std::string& driver) {
     return chain_circuit(corner, defaults.gain_code, defaults.thr_code, driver, false, 0);
 }
 
+// rx_lane as subcircuit rx_lane_clocks without its gain chain. The chain's
+// instances and the wire loads of nets that only they use are left out, and
+// both bank buffers take a quiet bus at VGA3's output common mode behind the
+// bus's impedance.
+// Every load of rx_clk stays as in the lane, and the clock delays read the
+// same to 1 fs as in the whole lane at tt.
+std::string lane_without_chain(const Corner& corner) {
+    const std::set<std::string> chain = {"Xterm", "Xctle", "Xvga1", "Xvga2", "Xvga3", "Xgain", "Xbal"};
+    const std::regex clock_net(R"((^|\s)(ck|ckb|ck4|ck4b|ck2|clk2g)(\s|$))");
+    std::istringstream in(read_text(corner.root + "/circuits/rx_lane.sp"));
+    std::vector<std::string> kept;
+    std::set<std::string> dropped, used;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::vector<std::string> word{std::istream_iterator<std::string>(words), std::istream_iterator<std::string>()};
+        if (!word.empty() && chain.count(word[0])) {
+            if (std::regex_search(line, clock_net))
+                throw std::runtime_error("rx_lane's " + word[0] + " is on a clock net, so the clock deck needs it");
+            dropped.insert(word[0]);
+            continue;
+        }
+        if (!word.empty() && word[0][0] == 'X')
+            used.insert(word.begin() + 1, word.end() - 1);
+        kept.push_back(line);
+    }
+    if (dropped.size() != chain.size())
+        throw std::runtime_error("rx_lane no longer holds every gain-chain instance that the clock deck leaves out");
+
+    // Wire loads of the remaining nets only
+    std::ostringstream out;
+    for (const std::string& text : kept) {
+        std::istringstream words(text);
+        std::string name, net;
+        words >> name >> net;
+        if (name.rfind("Cw_", 0) == 0 && !used.count(net))
+            continue;
+        if (name == ".subckt" && net == "rx_lane") {
+            out << ".subckt rx_lane_clocks" << text.substr(text.find("rx_lane") + 7) << "\n";
+            continue;
+        }
+        if (name == ".ends") {
+            const std::string bus = fmt(corner.vdd - 0.18);
+            out << "Vbusp   busp_s vss  " << bus << "\nVbusn   busn_s vss  " << bus << "\n"
+                << "Rbusp   busp_s busp {300*rfactor}\nRbusn   busn_s busn {300*rfactor}\n.ends rx_lane_clocks\n";
+            continue;
+        }
+        out << text << "\n";
+    }
+    return out.str();
+}
+
 // Clock path delay from the bench CK8P crossing to the ck and ckb rising
-// crossings at the slicers, with rx_lane's own loads
+// crossings at the slicers, with rx_lane's own loads. The delay reads the
+// same at every edge within 0.1 ps, so the third edge is taken.
 void clock_delays(const Corner& corner, Settings& settings) {
-    write_driver(corner, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n");
+    write_driver(corner, "");
+    const std::string edge = std::to_string(clock_edge_read);
     std::ostringstream analysis;
     analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(clock_run) << " 0 " << max_step << "\n"
-             << "meas tran ck_rise when v(xlane.ck)=" << fmt(corner.vdd / 2) << " rise=6\n"
-             << "meas tran ckb_rise when v(xlane.ckb)=" << fmt(corner.vdd / 2) << " rise=6\n"
+             << "meas tran ck_rise when v(xlane.ck)=" << fmt(corner.vdd / 2) << " rise=" << edge << "\n"
+             << "meas tran ckb_rise when v(xlane.ckb)=" << fmt(corner.vdd / 2) << " rise=" << edge << "\n"
              << "meas tran ck_fall when v(xlane.ck)=" << fmt(corner.vdd / 2) << " fall=1 td=$&ck_rise\n"
              << "echo LANE_CK = $&ck_rise\necho LANE_CKB = $&ckb_rise\necho LANE_CK_FALL = $&ck_fall\necho LANE_DONE\n.endc\n";
-    const std::string circuit = deck_head(corner, "clock path") + channel_lines() + clock_lines(clock_period) + lane_instance(settings);
+    const std::string circuit = deck_head(corner, "clock path") + lane_without_chain(corner) + clock_lines(clock_period) +
+                                lane_instance(settings, "rx_lane_clocks");
     const std::string log = run_ngspice(corner, "clock_path", settled_deck(corner, "clock_path", circuit, analysis.str()));
     auto value = [&](const std::string& key) {
         const auto at = log.find(key + " = ");
@@ -118,9 +179,18 @@ void clock_delays(const Corner& corner, Settings& settings) {
 // ============================================================================
 
 constexpr double pulse_df       = 125e6;   // Hz, an 8 ns window
-constexpr int    pulse_bins     = 800;     // to 100 GHz
+constexpr int    pulse_bins     = 480;     // to 60 GHz, as the bins above move no pulse sample by 5 uV
 constexpr int    pulse_samples  = 3000;    // 1 ps apart
 constexpr double symbol_unit    = 0.1;     // V, open-circuit differential step of one PAM4 unit
+
+// Codes at which the loop corners are simulated. Their ratio to the chain's
+// gain moves by under 5 % over the code, so the other codes are filled from
+// the gain at 0.5 % or better.
+constexpr std::array<int, 3> loop_codes = {0, 32, 63};
+
+// The unclocked chain's staircase reads settled levels, so it runs at twice
+// the lane's largest step. At 10 ps its run stopped at the first edge.
+constexpr const char* staircase_max_step = "4p";
 
 struct SlicerFigures {
     double offset     = 0;   // V
@@ -189,13 +259,13 @@ void model_pulses(const Corner& corner, ModelFigures& figures) {
 }
 
 // Input coupling corner, and the balancing loop's corner from the chain's own
-// response (bus over coupled input) at each code and setting; the chain
+// response (bus over coupled input) at each loop code and setting; the chain
 // output offset with the integrator held at its preset
 void model_loop(const Corner& corner, ModelFigures& figures) {
     std::ostringstream analysis;
     analysis << ".control\n";
     for (int fast = 0; fast < 2; ++fast)
-        for (int code : model::characterised_codes) {
+        for (int code : loop_codes) {
             const std::string tag = std::to_string(fast) + "_" + std::to_string(code);
             analysis << "alterparam fastbit=" << fast << "\n" << gain_params(code) << "ac dec 20 100 100meg\n"
                      << "let hb = mag(v(busp)-v(busn)) / mag(v(acp)-v(acn))\n"
@@ -215,7 +285,7 @@ void model_loop(const Corner& corner, ModelFigures& figures) {
     no_failed_measure(log, corner, "loop_ac");
     figures.ac_corner = log_value(log, "LANE_AC", "loop_ac");
     for (int fast = 0; fast < 2; ++fast)
-        for (int code : model::characterised_codes)
+        for (int code : loop_codes)
             (fast ? figures.loop_fast : figures.loop_slow)[code] =
                 log_value(log, "LANE_LOOP_" + std::to_string(fast) + "_" + std::to_string(code), "loop_ac");
     figures.preset_offset = log_value(log, "LANE_PRESET", "loop_ac");
@@ -236,7 +306,7 @@ void model_staircase(const Corner& corner, ModelFigures& figures) {
         symbols.insert(symbols.end(), per_level, level);
     const double stop = pattern_start + symbols.size() * ui + 0.05e-9;
     std::ostringstream analysis;
-    analysis << ".control\nset wr_singlescale\n" << gain_params(code) << "tran 1p " << fmt(stop) << " 0 " << max_step << "\n"
+    analysis << ".control\nset wr_singlescale\n" << gain_params(code) << "tran 1p " << fmt(stop) << " 0 " << staircase_max_step << "\n"
              << "wrdata staircase.txt v(bep) v(ben)\necho LANE_DONE\n.endc\n";
     run_ngspice(corner, "staircase",
                 unclocked_chain(corner, pattern_driver(symbols, corner.vdd)) + klu_option + analysis.str() + ".end\n");
@@ -435,25 +505,35 @@ model::Params model_params(const Corner& corner, const Settings& settings, const
     return params;
 }
 
-// The slicer run needs the clock path's delays and the bus common mode from
-// the pulse run; the other steps stand alone and run side by side
+// The slicer run needs the clock path's delays and the pulse run's bus
+// common mode and buffer gain, and the staircase needs the pulse run's gains,
+// so the steps run side by side in two rounds
 void characterise_model(const Corner& corner, Settings& settings, std::ostream& report) {
     const Corner clock = subfolder(corner, "clock"), chain = subfolder(corner, "chain"), loop = subfolder(corner, "loop"),
                  noise = subfolder(corner, "noise"), slicer = subfolder(corner, "slicer");
     ModelFigures figures;
-    run_jobs(4, 4, [&](std::size_t step) {
+    run_jobs(4, characterisation_workers, [&](std::size_t step) {
         if (step == 0)
-            clock_delays(clock, settings);
-        if (step == 1) {
             model_pulses(chain, figures);
-            model_staircase(chain, figures);
-        }
+        if (step == 1)
+            clock_delays(clock, settings);
         if (step == 2)
             model_loop(loop, figures);
         if (step == 3)
             model_noise(noise, figures);
     });
-    model_slicer(slicer, settings, figures);
+    run_jobs(2, characterisation_workers, [&](std::size_t step) {
+        if (step == 0)
+            model_slicer(slicer, settings, figures);
+        if (step == 1)
+            model_staircase(chain, figures);
+    });
+
+    std::map<int, double> gain;
+    for (const auto& [code, db] : figures.gain_db)
+        gain[code] = std::pow(10, db / 20);
+    figures.loop_fast = lane::corners_by_gain(figures.loop_fast, gain);
+    figures.loop_slow = lane::corners_by_gain(figures.loop_slow, gain);
     model::write_params(corner.folder + "/model_params.txt", model_params(corner, settings, figures));
     report << "ck_delay_ps = " << fmt(settings.sample_delay * 1e12) << "\n"
            << "ckb_delay_ps = " << fmt(settings.sample_delay_odd * 1e12) << "\n"

@@ -9,6 +9,7 @@
 #include <cstddef>
 #include <cstdint>
 #include <limits>
+#include <map>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -288,6 +289,13 @@ struct Resolution {
     std::size_t points = 0;
 };
 Resolution fit_resolution(const std::vector<double>& input, const std::vector<double>& delay);
+
+// Balancing-loop corner at every code of gain, from the corners measured at
+// some of them. The corner over the chain's linear gain at the same code is
+// interpolated linearly in the code and multiplied back, because the loop's
+// bandwidth follows its gain. Measured codes keep their own corners, and a
+// code outside the measured ones throws.
+std::map<int, double> corners_by_gain(const std::map<int, double>& measured, const std::map<int, double>& gain);
 
 // Linear level and cubic compression from the mirrored staircase: the half
 // spans of the inner (+-1) and outer (+-3) levels give out = a s - k (a s)^3
