@@ -26,7 +26,7 @@ using namespace bench;
 // ============================================================================
 
 constexpr int    seed_count    = 20;
-constexpr int    workers       = 4;
+constexpr int    workers       = 2;
 constexpr double sigma_one_fin = 25e-3;   // V, threshold offset of a one-fin device
 
 // The loop holds the chain at every code in READY, so both ends of the gain
