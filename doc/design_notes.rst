@@ -132,6 +132,17 @@ fix. Entries are grouped by block and kept in the order they were met.
      - The chain's slow settling tail aliases into the shorter window.
      - The grid stays at 125 MHz, and the bins stop at 60 GHz instead, which
        moves no pulse sample by more than 5 uV.
+   * - The CI budget is not met: 187 CPU minutes added up from single bench
+       runs with KLU (trim at its planned 10 minutes) against 180, and about
+       35 minutes estimated on eight cores against 30.
+     - KLU runs the whole lane's 21.8 ns 1.6 times faster, not four times, so
+       its transient still takes 18 to 20 CPU minutes a corner and is the
+       longest process of the run. Nine characterisations (lane, model and
+       the gain-DAC fault at three corners) take 4.6 to 6.3 CPU minutes each.
+     - KLU in every deck but .noise (kickback 1.5, vga 2.1, offset 3.4 times
+       faster), and a cheaper characterisation (15.0 to 4.8 CPU minutes for
+       bench model at tt, its figures unchanged). The lane's transient itself
+       is left as it is.
 
 1.3 Termination, bias and CTLE
 ------------------------------
