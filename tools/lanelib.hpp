@@ -9,9 +9,12 @@
 #include <cstddef>
 #include <cstdint>
 #include <limits>
+#include <map>
 #include <ostream>
 #include <string>
 #include <vector>
+
+#include <sys/time.h>
 
 namespace lane {
 
@@ -341,6 +344,13 @@ struct Resolution {
 };
 Resolution fit_resolution(const std::vector<double>& input, const std::vector<double>& delay);
 
+// Balancing-loop corner at every code of gain, from the corners measured at
+// some of them. The corner over the chain's linear gain at the same code is
+// interpolated linearly in the code and multiplied back, because the loop's
+// bandwidth follows its gain. Measured codes keep their own corners, and a
+// code outside the measured ones throws.
+std::map<int, double> corners_by_gain(const std::map<int, double>& measured, const std::map<int, double>& gain);
+
 // Linear level and cubic compression from the mirrored staircase: the half
 // spans of the inner (+-1) and outer (+-3) levels give out = a s - k (a s)^3
 // for a symbol s
@@ -363,5 +373,19 @@ struct Spread {
     std::size_t worst_index = 0;
 };
 Spread spread_of(const std::vector<double>& values);
+
+// ============================================================================
+// CPU time
+// ============================================================================
+
+// User plus system time in minutes. A negative field, or microseconds of a
+// second or more, throws.
+double cpu_minutes(const timeval& user, const timeval& system);
+
+// Children counts only processes already reaped, so a bench reads it after
+// its last ngspice run has ended. process_and_children adds the bench's own
+// threads.
+enum class CpuOf { children, process_and_children };
+double cpu_minutes_used(CpuOf of);
 
 }  // namespace lane

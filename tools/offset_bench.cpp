@@ -26,7 +26,7 @@ using namespace bench;
 // ============================================================================
 
 constexpr int    seed_count    = 20;
-constexpr int    workers       = 4;
+constexpr int    workers       = 2;
 constexpr double sigma_one_fin = 25e-3;   // V, threshold offset of a one-fin device
 
 // The loop holds the chain at every code in READY, so both ends of the gain
@@ -60,7 +60,7 @@ SeedResult run_seed(const Corner& corner) {
     analysis << "echo LANE_DONE\n.endc\n";
     const std::string deck = chain_circuit(corner, 32, default_thr_code, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n",
                                            false, 0) +
-                             analysis.str() + ".end\n";
+                             klu_option + analysis.str() + ".end\n";
     const std::string log = run_ngspice(corner, "offset", deck);
     SeedResult result;
     for (std::size_t k = 0; k < gain_codes.size(); ++k) {
@@ -133,7 +133,8 @@ int main() {
                   << "sigma_code63_mv = " << fmt(high.sigma * 1e3) << "\n"
                   << "mean_mv = " << fmt(all.mean * 1e3) << "\n"
                   << "buffer_output_worst_mv = " << fmt(std::fabs(buffer.worst) * 1e3) << "\n"
-                  << "buffer_output_sigma_mv = " << fmt(buffer.sigma * 1e3) << "\n";
+                  << "buffer_output_sigma_mv = " << fmt(buffer.sigma * 1e3) << "\n"
+                  << "cpu_minutes = " << fmt(std::round(lane::cpu_minutes_used(lane::CpuOf::children) * 100) / 100) << "\n";
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "offset_bench: " << error.what() << "\n";
