@@ -47,9 +47,11 @@ Xvga2   v1p v1n vgain v2p v2n ib_vga2 vdd 0                                rx_vg
 Xgain   code5 code4 code3 code2 code1 code0 vgain ib_gain vdd 0            rx_gain_dac
 Xbal    v2p v2n fast preset c1p c1n ib_bal vdd 0                           rx_balance
 
-* Diodes hold the unused mirror outputs at their operating point.
-Nvga3   ib_vga3  ib_vga3  0  0  nmos_slvt  l=20n nfin=2  asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n
-Nthr    ib_thr   ib_thr   0  0  nmos_slvt  l=20n nfin=2  asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n
+* Diodes at the blocks' own density hold the unused mirror outputs at their
+* operating point, and a resistor from the supply stands for the ladder on
+* its sink.
+Rthr    vdd      ib_thr    {3k*rfactor}
+Nvga3   ib_vga3  ib_vga3  0  0  nmos_slvt  l=20n nfin=40 asej=3.68e-14 adej=3.68e-14 psej=2.72u pdej=2.72u
 Nbufe   ib_bufe  ib_bufe  0  0  nmos_slvt  l=20n nfin=2  asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n
 Nbufo   ib_bufo  ib_bufo  0  0  nmos_slvt  l=20n nfin=2  asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n
 

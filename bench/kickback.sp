@@ -70,10 +70,10 @@ Xgain   g5 g4 g3 g2 g1 g0 vgain ib_gain vsupply lo  rx_gain_dac
 Xvga3   v2p v2n vgain busp busn ib_vga3 vsupply lo  rx_vga
 
 * bias lines of the blocks that are not in this bench
-Nctle   ib_ctle ib_ctle lo lo nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n
-Nvga1   ib_vga1 ib_vga1 lo lo nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n
-Nvga2   ib_vga2 ib_vga2 lo lo nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n
-Nbal    ib_bal  ib_bal  lo lo nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n
+Nctle   ib_ctle ib_ctle lo lo nmos_slvt l=20n nfin=20 asej=1.84e-14 adej=1.84e-14 psej=1.36u pdej=1.36u
+Nvga1   ib_vga1 ib_vga1 lo lo nmos_slvt l=20n nfin=40 asej=3.68e-14 adej=3.68e-14 psej=2.72u pdej=2.72u
+Nvga2   ib_vga2 ib_vga2 lo lo nmos_slvt l=20n nfin=40 asej=3.68e-14 adej=3.68e-14 psej=2.72u pdej=2.72u
+Nbal    ib_bal  ib_bal  lo lo nmos_slvt l=20n nfin=32 asej=2.944e-14 adej=2.944e-14 psej=2.176u pdej=2.176u
 
 * ============================================================================
 * Bank buffers, thresholds and slicers

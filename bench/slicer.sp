@@ -23,8 +23,8 @@ Vslicer vdds    0  {vdd}
 * the 1 to 2 Mohm DAC ladders and move the thresholds under test.
 Vclock  vddclk  0  pwl(0 0 200p {vdd})
 
-* rx_bias would give these currents
-Ithr    vdd  ib_thr   {10u/rfactor}
+* rx_bias would give these currents, and it sinks the ladder's
+Ithr    ib_thr  0  {100u/rfactor}
 Ibufe   vdd  ib_bufe  {10u/rfactor}
 Ibufo   vdd  ib_bufo  {10u/rfactor}
 

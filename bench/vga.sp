@@ -15,10 +15,10 @@ vga bench: VGA1 to VGA3 and the gain DAC, loaded by the bank buffers
 Vsupply vdd    0  {vdd}
 
 * The bias block is not in this bench. Ideal sources give each ibias the
-* 10 uA/rfactor that rx_bias delivers.
-Ivga1   vdd    ibias1  {10u/rfactor}
-Ivga2   vdd    ibias2  {10u/rfactor}
-Ivga3   vdd    ibias3  {10u/rfactor}
+* current that rx_bias delivers.
+Ivga1   vdd    ibias1  {200u/rfactor}
+Ivga2   vdd    ibias2  {200u/rfactor}
+Ivga3   vdd    ibias3  {200u/rfactor}
 Igain   vdd    ibiasg  {10u/rfactor}
 Ibufe   vdd    ibiase  {10u/rfactor}
 Ibufo   vdd    ibiaso  {10u/rfactor}

@@ -23,8 +23,8 @@ Csensen fn     vss    {200f*cfactor}
 * Bias
 * ============================================================================
 
-N1     ibias  ibias  b1     vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 10 uA diode stack, 2.5 uA a fin
-N2     b1     ibias  vss    vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 10 uA diode stack
+N1     ibias  ibias  b1     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2.176u pdej=2.176u  $ 80 uA diode stack, 2.5 uA a fin
+N2     b1     ibias  vss    vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2.176u pdej=2.176u  $ 80 uA diode stack
 
 * ============================================================================
 * Transconductor

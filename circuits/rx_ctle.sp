@@ -40,9 +40,9 @@ N3     outn   inn    outn   vss  nmos_slvt  l=20n nfin=80  asej=73.6e-15 adej=73
 N4     outp   inp    outp   vss  nmos_slvt  l=20n nfin=80  asej=73.6e-15 adej=73.6e-15 psej=5.44u pdej=5.44u  $ half the pair, Cgs plus Cgd of the pair
 
 * split tails, 900 uA a side
-N5     srcp   vbs    tp     vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=165.6e-15 psej=12.24u pdej=12.24u  $ 90 times the bias stack
+N5     srcp   vbs    tp     vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=165.6e-15 psej=12.24u pdej=12.24u  $ 9 times the bias stack
 N6     tp     vbs    vss    vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=165.6e-15 psej=12.24u pdej=12.24u  $ stack against DIBL
-N7     srcn   vbs    tn     vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=165.6e-15 psej=12.24u pdej=12.24u  $ 90 times the bias stack
+N7     srcn   vbs    tn     vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=165.6e-15 psej=12.24u pdej=12.24u  $ 9 times the bias stack
 N8     tn     vbs    vss    vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=165.6e-15 psej=12.24u pdej=12.24u  $ stack against DIBL
 
 * ============================================================================
@@ -59,10 +59,10 @@ N12    td     vbd    vss    vss  nmos_slvt  l=20n nfin=360 asej=331.2e-15 adej=3
 * ============================================================================
 
 * The bias stack carries its own replica pair, so its top device sees the
-* same drain voltage as the tails and the 90:1 copy holds at every corner.
-N13    ibias  vcm    rs     vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ replica of the pair density
-N14    rs     ibias  bm     vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 10 uA tail replica
-N21    bm     ibias  vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 10 uA tail replica
+* same drain voltage as the tails and the 9:1 copy holds at every corner.
+N13    ibias  vcm    rs     vss  nmos_slvt  l=20n nfin=18  asej=1.656e-14 adej=1.656e-14 psej=1.224u pdej=1.224u  $ replica of the pair density
+N14    rs     ibias  bm     vss  nmos_slvt  l=20n nfin=20  asej=1.84e-14 adej=1.84e-14 psej=1.36u pdej=1.36u  $ 100 uA tail replica, 5 uA a fin
+N21    bm     ibias  vss    vss  nmos_slvt  l=20n nfin=20  asej=1.84e-14 adej=1.84e-14 psej=1.36u pdej=1.36u  $ 100 uA tail replica, 5 uA a fin
 Cbias  ibias  vss    {1p*cfactor}  $ quiet tail bias
 
 Xinv   short  shortb vdd vss  rx_ctle_inverter

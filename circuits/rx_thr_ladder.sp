@@ -5,16 +5,12 @@
 .subckt rx_thr_ladder thr_hi thr_mid thr_lo ibias vdd vss
 
 * ============================================================================
-* Bias mirror
+* Sink
 * ============================================================================
 
-* diode and 10x sink
-* Stacked pairs raise the output resistance, so the mirror holds its ratio
-* with thr_lo 0.3 V above the diode.
-Ndia    ibias  ibias  dmid   vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ takes 10 uA/rfactor from rx_bias
-Ndib    dmid   ibias  vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ takes 10 uA/rfactor from rx_bias
-Nsnka   thr_lo ibias  smid   vss  nmos_slvt  l=20n nfin=20  asej=1.84e-14 adej=1.84e-14 psej=1360n pdej=1360n  $ 10x mirror, 100 uA/rfactor in the ladder
-Nsnkb   smid   ibias  vss    vss  nmos_slvt  l=20n nfin=20  asej=1.84e-14 adej=1.84e-14 psej=1360n pdej=1360n  $ 10x mirror, 100 uA/rfactor in the ladder
+* rx_bias sinks the ladder's 100 uA/rfactor through ibias. Rroute is the
+* route to it, which drops 0.1 mV below thr_lo.
+Rroute  thr_lo  ibias   {1*rfactor}
 
 * ============================================================================
 * Ladder
@@ -29,12 +25,8 @@ Nsnkb   smid   ibias  vss    vss  nmos_slvt  l=20n nfin=20  asej=1.84e-14 adej=1
 * The four-input slicer weighs its threshold pair 6 % above its signal pair at
 * tt, so the span is 6 % short of 2 mV a code at the DAC outputs, giving 2 mV a
 * code at the slicer input. Rtop keeps thr_mid at the buffers' vdd - 0.18 V.
-Rtop    vdd     thr_hi  {586*rfactor}
-Rmidh   thr_hi  thr_mid {1219*rfactor}
-Rmidl   thr_mid thr_lo  {1219*rfactor}
-
-* local wire loads
-Cw_dmid dmid    vss     {0.15f*wire}
-Cw_smid smid    vss     {0.15f*wire}
+Rtop    vdd     thr_hi  {592*rfactor}
+Rmidh   thr_hi  thr_mid {1231*rfactor}
+Rmidl   thr_mid thr_lo  {1231*rfactor}
 
 .ends rx_thr_ladder

@@ -28,9 +28,9 @@ Rdeg    srcp   srcn   {800*rfactor}
 * Tail currents
 * ============================================================================
 
-Nbias   ibias  ibias  vss    vss  nmos_slvt  l=20n nfin=2    asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 10 uA reference, 5 uA a fin
-Ntailp  srcp   ibias  vss    vss  nmos_slvt  l=20n nfin=124  asej=1.141e-13 adej=1.141e-13 psej=8432n pdej=8432n  $ 62 x reference, 0.6 mA for 0.18 V on the load
-Ntailn  srcn   ibias  vss    vss  nmos_slvt  l=20n nfin=124  asej=1.141e-13 adej=1.141e-13 psej=8432n pdej=8432n  $ 62 x reference, 0.6 mA for 0.18 V on the load
+Nbias   ibias  ibias  vss    vss  nmos_slvt  l=20n nfin=40   asej=3.68e-14 adej=3.68e-14 psej=2.72u pdej=2.72u  $ 200 uA reference at the tail density, 5 % sigma in 40 fins
+Ntailp  srcp   ibias  vss    vss  nmos_slvt  l=20n nfin=124  asej=1.141e-13 adej=1.141e-13 psej=8432n pdej=8432n  $ 3.1 x reference, 0.6 mA for 0.18 V on the load
+Ntailn  srcn   ibias  vss    vss  nmos_slvt  l=20n nfin=124  asej=1.141e-13 adej=1.141e-13 psej=8432n pdej=8432n  $ 3.1 x reference, 0.6 mA for 0.18 V on the load
 
 * local wire loads
 Cw_srcp srcp   vss    {0.15f*wire}

@@ -38,13 +38,13 @@ Rbn     outn  vcm  {1meg*rfactor}
 + ibias_bufe ibias_bufo vdd vss
 Rref    iref  vss  {30k*rfactor}
 Bvcm    vcm   vss  V = 0.45
-Ictle   vdd ibias_ctle {10u/rfactor}
-Ivga1   vdd ibias_vga1 {10u/rfactor}
-Ivga2   vdd ibias_vga2 {10u/rfactor}
-Ivga3   vdd ibias_vga3 {10u/rfactor}
+Ictle   vdd ibias_ctle {100u/rfactor}
+Ivga1   vdd ibias_vga1 {200u/rfactor}
+Ivga2   vdd ibias_vga2 {200u/rfactor}
+Ivga3   vdd ibias_vga3 {200u/rfactor}
 Igain   vdd ibias_gain {10u/rfactor}
-Ibal    vdd ibias_bal  {10u/rfactor}
-Ithr    vdd ibias_thr  {10u/rfactor}
+Ibal    vdd ibias_bal  {80u/rfactor}
+Ithr    ibias_thr vss  {100u/rfactor}
 Ibufe   vdd ibias_bufe {10u/rfactor}
 Ibufo   vdd ibias_bufo {10u/rfactor}
 .ends rx_bias
@@ -55,7 +55,7 @@ Ibufo   vdd ibias_bufo {10u/rfactor}
 
 * CTLE: shelving lead network, then a transconductor into the loads
 .subckt rx_ctle inp inn short outp outn vcm ibias vdd vss
-Rib     ibias vss  30k
+Rib     ibias vss  3k
 Ein     din   vss  inp inn 1
 R1      din   dz   300
 C1      din   dz   {0.22p}
@@ -70,7 +70,7 @@ Cln     outn  vss  10f
 
 * VGA: gain from 0.6 to 1.6 over the gate voltage, soft limiting
 .subckt rx_vga inp inn vgain outp outn ibias vdd vss
-Rib     ibias vss  30k
+Rib     ibias vss  1.5k
 Bgp     outp  vss  I = 0.4m - 0.4m*tanh((0.6 + 1.0*max(0, min(1, (v(vgain)-0.3)/0.4)))*(v(inp)-v(inn))/(2*0.4m*450))
 Bgn     outn  vss  I = 0.4m + 0.4m*tanh((0.6 + 1.0*max(0, min(1, (v(vgain)-0.3)/0.4)))*(v(inp)-v(inn))/(2*0.4m*450))
 Rlp     vdd   outp 300
@@ -87,7 +87,7 @@ Bv      vgain vss  V = 0.3 + 0.4*((v(code5) > vdd/2 ? 32 : 0) + (v(code4) > vdd/
 
 * Balancing loop: low-pass sense, integrator, correction current
 .subckt rx_balance senp senn fast preset injp injn ibias vdd vss
-Rib     ibias vss  30k
+Rib     ibias vss  3.75k
 Esen    sd    vss  senp senn 1
 Rs      sd    sl   100k
 Cs      sl    vss  1p
@@ -115,7 +115,7 @@ Cln     outn  vss  6f
 * ============================================================================
 
 .subckt rx_thr_ladder thr_hi thr_mid thr_lo ibias vdd vss
-Rib     ibias vss  30k
+Rib     vdd   ibias  3k
 Bhi     thr_hi vss V = v(vdd) - 0.052
 Bmid    thr_mid vss V = v(vdd) - 0.180
 Blo     thr_lo vss V = v(vdd) - 0.308
