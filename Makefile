@@ -15,7 +15,8 @@ include rtl/rtl.mk
 include model/model.mk
 
 BINARIES := build/bin/lane_bench build/bin/offset_bench build/bin/trim_bench build/bin/pulse_fft build/bin/kickback \
-            build/bin/test_pulse_fft build/bin/test_kickback build/bin/test_model build/bin/test_trim build/bin/logic_bench \
+            build/bin/test_pulse_fft build/bin/test_kickback build/bin/test_model build/bin/test_trim build/bin/test_offset \
+            build/bin/logic_bench \
             $(TEST_TOOLS)
 
 .PHONY: all test check lane signoff pending lane-behavioural review plots clean \
@@ -32,7 +33,7 @@ build/bin/lane_bench: tools/lane_bench.cpp tools/lanelib.hpp tools/spice_bench.h
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< $(MODEL_LIB) $(LANELIB) $(MODEL_LDLIBS) -o $@
 
-build/bin/offset_bench: tools/offset_bench.cpp tools/lanelib.hpp tools/spice_bench.hpp $(LANELIB)
+build/bin/offset_bench: tools/offset_bench.cpp tools/offset.hpp tools/lanelib.hpp tools/spice_bench.hpp $(LANELIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< $(LANELIB) -pthread -o $@
 
@@ -43,6 +44,10 @@ build/bin/trim_bench: tools/trim_bench.cpp tools/trim.hpp tools/lanelib.hpp tool
 build/bin/test_trim: tests/test_trim.cpp tests/check.hpp tools/trim.hpp $(LANELIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< $(LANELIB) -pthread -o $@
+
+build/bin/test_offset: tests/test_offset.cpp tests/check.hpp tools/offset.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< -o $@
 
 build/bin/kickback: tools/kickback.cpp tools/lanelib.hpp $(LANELIB)
 	@mkdir -p $(@D)
@@ -70,6 +75,7 @@ test: all
 	build/bin/test_kickback build/bin/kickback build/test/kickback
 	build/bin/test_model tests/cases/model
 	build/bin/test_trim tests/cases/trim
+	build/bin/test_offset tests/cases/offset
 	$(MAKE) lint synth rtl-test
 
 check: test signoff pending

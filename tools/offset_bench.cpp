@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 
 #include "lanelib.hpp"
+#include "offset.hpp"
 #include "spice_bench.hpp"
 
 #include <algorithm>
@@ -33,10 +34,26 @@ constexpr double sigma_one_fin = 25e-3;   // V, threshold offset of a one-fin de
 // range are read
 constexpr std::array<int, 2> gain_codes = {0, 63};
 
+// CML stages and their output nets
+struct Stage {
+    const char* name;
+    const char* positive;
+    const char* negative;
+};
+constexpr std::array<Stage, 6> stages = {{{"ctle", "c1p", "c1n"},
+                                          {"vga1", "v1p", "v1n"},
+                                          {"vga2", "v2p", "v2n"},
+                                          {"vga3", "busp", "busn"},
+                                          {"bufe", "bep", "ben"},
+                                          {"bufo", "bop", "bon"}}};
+
 struct SeedResult {
     std::array<double, 2> even{};   // V, even buffer output at each gain code
     std::array<double, 2> odd{};
     std::array<double, 2> bus{};    // V, VGA3 output, where the loop senses
+    std::array<std::array<double, stages.size()>, 2> common_mode{};
+    std::array<double, 2> ladder_span{};
+    std::array<double, 2> thr_mid{};
 };
 
 // ============================================================================
@@ -55,7 +72,13 @@ SeedResult run_seed(const Corner& corner) {
                  << "let even = v(bep)-v(ben)\nlet odd = v(bop)-v(bon)\nlet bus = v(busp)-v(busn)\n"
                  << "echo OFFSET_EVEN_" << tag << " = $&even\n"
                  << "echo OFFSET_ODD_" << tag << " = $&odd\n"
-                 << "echo OFFSET_BUS_" << tag << " = $&bus\n";
+                 << "echo OFFSET_BUS_" << tag << " = $&bus\n"
+                 << "let span = v(thr_hi)-v(thr_lo)\n"
+                 << "echo LADDER_SPAN_" << tag << " = $&span\n"
+                 << "echo THR_MID_" << tag << " = $&v(thr_mid)\n";
+        for (const Stage& stage : stages)
+            analysis << "let cm = (v(" << stage.positive << ")+v(" << stage.negative << "))/2\n"
+                     << "echo CM_" << stage.name << "_" << tag << " = $&cm\n";
     }
     analysis << "echo LANE_DONE\n.endc\n";
     const std::string deck = chain_circuit(corner, 32, default_thr_code, "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n",
@@ -68,6 +91,10 @@ SeedResult run_seed(const Corner& corner) {
         result.even[k] = log_value(log, "OFFSET_EVEN_" + tag, "offset");
         result.odd[k] = log_value(log, "OFFSET_ODD_" + tag, "offset");
         result.bus[k] = log_value(log, "OFFSET_BUS_" + tag, "offset");
+        result.ladder_span[k] = log_value(log, "LADDER_SPAN_" + tag, "offset");
+        result.thr_mid[k] = log_value(log, "THR_MID_" + tag, "offset");
+        for (std::size_t s = 0; s < stages.size(); ++s)
+            result.common_mode[k][s] = log_value(log, std::string("CM_") + stages[s].name + "_" + tag, "offset");
     }
     return result;
 }
@@ -80,14 +107,20 @@ int main() {
         const std::string netlist = corner.folder + "/mismatch_netlist.spice";
         write_text(netlist, with_mismatch(read_text(corner.netlist), sigma_one_fin));
 
+        // Job 0 is the chain without mismatch, the nominal of the common modes
         std::vector<SeedResult> results(seed_count);
-        run_jobs(seed_count, workers, [&](std::size_t k) {
+        SeedResult nominal;
+        run_jobs(seed_count + 1, workers, [&](std::size_t k) {
+            if (k == 0) {
+                nominal = run_seed(subfolder(corner, "nominal"));
+                return;
+            }
             char name[32];
-            std::snprintf(name, sizeof name, "seed_%02zu", k + 1);
+            std::snprintf(name, sizeof name, "seed_%02zu", k);
             Corner seeded = subfolder(corner, name);
-            seeded.seed = static_cast<int>(k) + 1;
+            seeded.seed = static_cast<int>(k);
             seeded.netlist = netlist;
-            results[k] = run_seed(seeded);
+            results[k - 1] = run_seed(seeded);
         });
 
         // The chain output is VGA3's output, which the loop holds. Each bank
@@ -118,6 +151,27 @@ int main() {
         if (distinct.size() != static_cast<std::size_t>(seed_count))
             throw std::runtime_error("two seeds gave the same offsets, so the seed did not reach ngspice");
 
+        // Common modes and ladder, each seed against the run without mismatch
+        offset::RunTable runs;
+        for (const Stage& stage : stages)
+            runs.names.push_back(stage.name);
+        runs.names.push_back("ladder_span");
+        runs.names.push_back("thr_mid");
+        for (int k = 0; k <= seed_count; ++k) {
+            const SeedResult& r = k == 0 ? nominal : results[k - 1];
+            for (std::size_t c = 0; c < gain_codes.size(); ++c) {
+                std::vector<double> row(r.common_mode[c].begin(), r.common_mode[c].end());
+                row.push_back(r.ladder_span[c]);
+                row.push_back(r.thr_mid[c]);
+                runs.seed.push_back(k);
+                runs.code.push_back(gain_codes[c]);
+                runs.value.push_back(row);
+            }
+        }
+        const std::string run_table = corner.folder + "/common_mode_table.txt";
+        offset::write_run_table(run_table, runs);
+        const offset::RunTable written = offset::read_run_table(run_table);
+
         const lane::Spread all = lane::spread_of(chain);
         const lane::Spread low = lane::spread_of(at_code[0]);
         const lane::Spread high = lane::spread_of(at_code[1]);
@@ -134,6 +188,26 @@ int main() {
                   << "mean_mv = " << fmt(all.mean * 1e3) << "\n"
                   << "buffer_output_worst_mv = " << fmt(std::fabs(buffer.worst) * 1e3) << "\n"
                   << "buffer_output_sigma_mv = " << fmt(buffer.sigma * 1e3) << "\n";
+
+        // The load current's spread is the common mode's over the nominal
+        // drop, which the tail (and at the CTLE the loop's injection) sets
+        for (const Stage& stage : stages) {
+            const offset::Spread cm = offset::spread_of(written, stage.name);
+            const std::string key = std::string("cm_") + stage.name;
+            std::cout << key << "_nominal_mv = " << fmt(cm.nominal * 1e3) << "\n"
+                      << key << "_mean_mv = " << fmt(cm.mean * 1e3) << "\n"
+                      << key << "_sigma_mv = " << fmt(cm.sigma * 1e3) << "\n"
+                      << key << "_worst_mv = " << fmt(cm.worst * 1e3) << "\n"
+                      << key << "_current_sigma_pct = " << fmt(offset::percent_of(cm.sigma, corner.vdd - cm.nominal)) << "\n";
+        }
+        const offset::Spread span = offset::spread_of(written, "ladder_span");
+        const offset::Spread middle = offset::spread_of(written, "thr_mid");
+        std::cout << "ladder_span_nominal_mv = " << fmt(span.nominal * 1e3) << "\n"
+                  << "ladder_span_sigma_pct = " << fmt(offset::percent_of(span.sigma, span.nominal)) << "\n"
+                  << "ladder_span_worst_pct = " << fmt(offset::percent_of(span.worst, span.nominal)) << "\n"
+                  << "thr_mid_nominal_mv = " << fmt(middle.nominal * 1e3) << "\n"
+                  << "thr_mid_sigma_mv = " << fmt(middle.sigma * 1e3) << "\n"
+                  << "thr_mid_worst_mv = " << fmt(middle.worst * 1e3) << "\n";
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "offset_bench: " << error.what() << "\n";
