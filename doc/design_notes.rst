@@ -159,6 +159,54 @@ fix. Entries are grouped by block and kept in the order they were met.
      - They are 6.6 of 32 fF a side. Removing them moved the 8 GHz peaking
        by 0.06 dB but dropped the input-short isolation to 37.4 dB at ss.
      - Kept at 80 fins (52.6 dB at ss, 71.4 dB at ff).
+   * - Every CML tail copied within 20 to 40 % sigma of its nominal over
+       mismatch and the ladder current within 16 to 24 %, so a VGA's output
+       common mode spread by 41 to 76 mV sigma (chain operating points
+       without slicers on scratch decks, seeds 1 to 20 at tt, ss and ff).
+     - Each block's mirror diode had 2 fins, and the reference, its copy
+       and every pMOS output were three-device stacks of 2 and 4 fins. At
+       25 mV over the root of the fin count and a gm/I near 14, the 2-fin
+       diode alone moves its copy by 24 %.
+     - The reference diode and its copies are 24-device nMOS stacks, which
+       act as one long device (1.2 % at 10 uA). The ladder's 100 uA is sunk
+       in rx_bias straight from the reference, the pMOS diode takes 200 uA,
+       and each block's diode is sized at its tail density for the current
+       it now receives (CTLE 100 uA, VGA 200 uA, balancing loop 80 uA). Bench
+       ``offset`` at tt, ss and ff: common mode of the CTLE and VGAs 4.9 to
+       10.5 mV sigma, ladder span 0.90 to 1.11 %. Chain-only runs of 60
+       seeds: tails 3.8 to 5.6 %, ladder 1.1 to 1.3 %. The ladder current is
+       now 100.2 uA at tt against 101.2 uA, so its halves are 1231 ohm and
+       Rtop 592 ohm, which keeps the span and thr_mid of the tuned threshold
+       gain.
+   * - First attempt at the row above: 8-device pMOS stacks on every output
+       and the ladder fed through its own mirror of two 16-device stacks.
+       It met the budgets (tails 5 to 7 %, ladder 2 %, 60 seeds), but the
+       operating points of the offset deck took 34,233 Newton iterations for
+       seeds 1 to 3 at tt, ss and ff against 12,574 before, and bench
+       ``offset`` took 18.5 CPU minutes at tt against 8.7.
+     - Not isolated. Shorter pMOS stacks and .nodeset lines moved the count
+       between 13,050 and 24,759 without a pattern, and 8-device nMOS
+       stacks made some decks run for over ten minutes. The long pMOS
+       copies also read 3.5 to 4.9 % low at ss with R at -15 % at 1 uA a
+       fin, and 1 to 2.7 % high at every corner at 0.5 uA a fin.
+     - Withdrawn. The design kept (row above) has three-device pMOS stacks
+       and no pMOS path to the ladder: 18,290 iterations for seeds 1 to 3
+       and 16,288 against 20,065 before for seeds 4 to 6, and bench
+       ``offset`` 11.0, 11.9 and 13.4 CPU minutes at tt, ss and ff with one
+       more run for the nominal. Every seed now draws other values, so the
+       chain output offset is a new sample (worst 6.68, 8.39 and 8.43 mV
+       against 5.40, 7.79 and 7.08 mV). On chain-only decks of 100 seeds at
+       ss its sigma is 3.49 mV against 3.70 mV before.
+   * - The three-device pMOS copies read 1.4 to 5.8 % high over the corners
+       and crossings.
+     - Their drains sit at the block diodes, about 0.13 V below the pMOS
+       diode's, and a short stack's output resistance passes the
+       difference.
+     - The pMOS diode has 165 fins against 160 in the 200 uA copies, and the
+       CTLE copy 81 for 80 because the CTLE's diode sits 60 mV higher. Every
+       copy holds within 1.4 % at tt, ss and ff and within 2.7 % at the
+       crossings. vcm's copy, 0.2 V below the supply, still reads 6 to 14 %
+       low, as before.
 
 1.4 Balancing loop
 ------------------
@@ -203,6 +251,13 @@ fix. Entries are grouped by block and kept in the order they were met.
      - The reference moved down by a replica at 14 times the density, and a
        larger injection pair: 34.6 dB. Still short of the 40 dB budget (three
        attempts: 22.8, 35.9 and 34.1 dB), so it stands in ``signoff/pending``.
+   * - The injection tail, which sets the CTLE load's current, copied within
+       17 to 25 % sigma over mismatch (scratch chain runs, 20 to 100 seeds).
+     - Its 200 uA came from a 4-fin diode stack at 2.5 uA a fin, a gm/I near
+       19.
+     - The diode stack takes 80 uA in 32 fins at the same density, so every
+       other copy of it keeps its current: 5.3 to 6.8 % at tt, ss and ff
+       (60 seeds).
 
 1.5 VGA and gain DAC
 --------------------

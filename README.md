@@ -58,28 +58,33 @@ transistor.
 | kickback at a slicer input (mV) | 3.42 | 1.60 | 4.98 | 5 or less (own row) | schematic, kickback |
 | bank buffer bandwidth, bank in precharge (GHz) | 29.8 | 26.6 | 34.1 | 25 or more (own row) | schematic, kickback |
 | odd against even main cursor (%) | 0.27 | 0.27 | 0.32 | 1 or less (own row) | schematic, lane |
-| chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 5.40 | 7.79 | 7.08 | 15 or less | schematic, offset |
-| chain output offset, sigma over the 20 seeds (mV) | 2.44 | 3.06 | 2.79 | 4.3 or less (plan) | schematic, offset |
-| bank buffer output offset, worst of 20 seeds (mV) | 18.9 | 15.9 | 20.4 | part of the raw slicer offset | schematic, offset |
+| chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 6.68 | 8.39 | 8.43 | 15 or less | schematic, offset |
+| chain output offset, sigma over the 20 seeds (mV) | 3.45 | 4.03 | 3.64 | 4.3 or less (plan) | schematic, offset |
+| bank buffer output offset, worst of 20 seeds (mV) | 20.1 | 15.1 | 21.9 | part of the raw slicer offset | schematic, offset |
+| output common mode, sigma over 20 seeds, largest of CTLE and VGAs / bank buffers (mV) | 9.39 / 46.3 | 7.49 / 29.1 | 10.5 / 56.8 | 18 or less (plan) | schematic, offset |
+| threshold ladder span, sigma over 20 seeds (%) | 1.05 | 0.90 | 1.11 | 3 or less (plan) | schematic, offset |
 | raw slicer offset with the bank buffer, sigma over 20 seeds (mV) | 12.1 | 12.0 | 12.5 | 13 or less (plan) | schematic, trim |
 | data-slicer offset after trim, worst of 20 seeds (mV) | 136.9 (19 seeds) | 131.2 | 156.9 (18 seeds) | 10 or less (pending) | schematic, trim |
 | in-situ threshold gain | 0.999 | 0.934 | 1.049 | 1 (plan, pending) | schematic, slicer at tt, the slicer deck of bench model at ss and ff |
 | slicer clock-to-output at 1 mV (ps) | 36.3 | 48.7 | 28.6 | 55 or less at ss (plan) | schematic, slicer |
 | q to the demux first-rank edge at 1 mV (ps) | 52.9 | 48.3 | 56.0 | 10 or more (plan) | schematic, slicer |
 | VGA gain span (dB) | 16.4 | 13.8 | 17.5 | 12 or more | schematic, vga |
-| smallest VGA gain step (dB) | 0.077 | 0.080 | 0.071 | 0.01 or more | schematic, vga |
+| smallest VGA gain step (dB) | 0.077 | 0.081 | 0.071 | 0.01 or more | schematic, vga |
 | VGA3 bandwidth at code 63 (GHz) | 43.8 | 32.1 | 39.7 | 25 or more (plan) | schematic, vga |
-| level-spacing ratio at 300 mVppd, slicer inputs | | 0.949 | | 0.90 or more at ss | schematic, levels |
-| CTLE peaking at 8 GHz into VGA1 (dB) | 5.66 | 5.74 | 4.49 | | schematic, ctle |
+| level-spacing ratio at 300 mVppd, slicer inputs | | 0.948 | | 0.90 or more at ss | schematic, levels |
+| CTLE peaking at 8 GHz into VGA1 (dB) | 5.67 | 5.87 | 4.47 | | schematic, ctle |
 | trace loss at 8 GHz (dB) | 6.02 | 6.02 | 6.02 | 5.8 to 6.2 | schematic, channel |
 | pulse against FFT of S21 (%) | 0.05 | 0.05 | 0.05 | 5 or less | schematic, channel |
 | input short isolation at 8 GHz (dB) | | 52.6 | 71.4 | 40 or more (plan) | schematic, short_isolation |
 | balancing loop, fast time constant at code 63 (ns) | | 211 | 32 | 300 or less (plan) | schematic, chain_ac |
 
-The ss and ff slicer figures and the vga, levels, ctle, channel,
-short_isolation and chain_ac figures were made before the threshold ladder's
-span was shortened by 6 %. Of these benches only slicer contains the ladder,
-and at tt it read the same clock-to-output and demux margin after the change. A 640-bit run proves no low error rate.
+The ss and ff slicer figures and the channel and short_isolation figures
+were made before the threshold ladder's span was shortened by 6 %. Of these
+benches only slicer contains the ladder, and at tt it read the same
+clock-to-output and demux margin after the change. The lane, model, trim,
+kickback and slicer figures were made before the bias mirrors were sized for
+mismatch (datasheet, section 2), which raised the chain's supply current by
+1.09 mA at tt in its operating point, about 0.024 pJ/bit. A 640-bit run proves no low error rate.
 ngspice's devices carry no noise in transient, so the bit counts above are
 noiseless, and the model's margin is an estimate with the noise and jitter
 stated in the table. The plots in `doc/plots/` are the trace's loss (bench
