@@ -173,7 +173,7 @@ fix. Entries are grouped by block and kept in the order they were met.
        and each block's diode is sized at its tail density for the current
        it now receives (CTLE 100 uA, VGA 200 uA, balancing loop 80 uA). Bench
        ``offset`` at tt, ss and ff: common mode of the CTLE and VGAs 4.9 to
-       10.5 mV sigma, ladder span 0.90 to 1.11 %. Chain-only runs of 60
+       10.5 mV sigma, ladder span 0.90 to 1.11 %. Chain-only scratch runs of 60
        seeds: tails 3.8 to 5.6 %, ladder 1.1 to 1.3 %. The ladder current is
        now 100.2 uA at tt against 101.2 uA, so its halves are 1231 ohm and
        Rtop 592 ohm, which keeps the span and thr_mid of the tuned threshold
