@@ -59,9 +59,11 @@ transistor.
 | kickback at a slicer input (mV) | 3.42 | 1.60 | 4.98 | 5 or less (own row) | schematic, kickback |
 | bank buffer bandwidth, bank in precharge (GHz) | 29.8 | 26.6 | 34.1 | 25 or more (own row) | schematic, kickback |
 | odd against even main cursor (%) | 0.27 | 0.27 | 0.32 | 1 or less (own row) | schematic, lane |
-| chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 5.40 | 7.79 | 7.08 | 15 or less | schematic, offset |
-| chain output offset, sigma over the 20 seeds (mV) | 2.44 | 3.06 | 2.79 | 4.3 or less (plan) | schematic, offset |
-| bank buffer output offset, worst of 20 seeds (mV) | 18.9 | 15.9 | 20.4 | part of the raw slicer offset | schematic, offset |
+| chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 6.68 | 8.39 | 8.43 | 15 or less | schematic, offset |
+| chain output offset, sigma over the 20 seeds (mV) | 3.45 | 4.03 | 3.64 | 4.3 or less (plan) | schematic, offset |
+| bank buffer output offset, worst of 20 seeds (mV) | 20.1 | 15.1 | 21.9 | part of the raw slicer offset | schematic, offset |
+| output common mode, sigma over 20 seeds, largest of CTLE and VGAs / bank buffers (mV) | 9.39 / 46.3 | 7.49 / 29.1 | 10.5 / 56.8 | 18 or less (plan) | schematic, offset |
+| threshold ladder span, sigma over 20 seeds (%) | 1.05 | 0.90 | 1.11 | 3 or less (plan) | schematic, offset |
 | raw slicer offset with the bank buffer, sigma over 20 seeds (mV) | 12.1 | 12.0 | 12.5 | 13 or less (plan) | schematic, trim |
 | data-slicer offset after trim, worst of 20 seeds (mV) | 136.9 (19 seeds) | 131.2 | 156.9 (18 seeds) | 10 or less (pending) | schematic, trim |
 | in-situ threshold gain | 0.999 | 0.934 | 1.049 | 1 (plan, pending) | schematic, slicer at tt, the slicer deck of bench model at ss and ff |
@@ -86,7 +88,10 @@ are from after it. The loop adds 0.10 mW at tt (3.2 fJ/bit) to the energy
 row. The ss and ff slicer figures and the ctle, channel,
 short_isolation and chain_ac figures were made before the threshold ladder's
 span was shortened by 6 %. Of these benches only slicer contains the ladder,
-and at tt it read the same clock-to-output and demux margin after the change. A 640-bit run proves no low error rate.
+and at tt it read the same clock-to-output and demux margin after the change. The lane, model, trim, kickback and slicer figures were also made before the
+bias mirrors were sized for mismatch (datasheet, section 2), which raised the
+chain's supply current by 1.09 mA at tt in its operating point, about
+0.024 pJ/bit. A 640-bit run proves no low error rate.
 ngspice's devices carry no noise in transient, so the bit counts above are
 noiseless, and the model's margin is an estimate with the noise and jitter
 stated in the table. The plots in `doc/plots/` are the trace's loss (bench
