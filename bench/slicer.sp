@@ -99,7 +99,12 @@ Vp150n   p150n  0  {vdd-0.255}
 * ============================================================================
 
 * slicer under test, the middle data slicer of the even bank
-Xslicer  bep ben refp     refn     ck   q      qb      vdds 0  rx_slicer
+* The two sources shift its inputs' common mode away from the bus and the
+* threshold pair, so the control section can read the threshold gain against
+* the difference.
+Vcmp     sip      bep  dc 0
+Vcmn     sin      ben  dc 0
+Xslicer  sip sin refp     refn     ck   q      qb      vdds 0  rx_slicer
 
 Xsl_e0   bep ben m100p    m100n    ck   d_e0   db_e0   vdd  0  rx_slicer
 Xsl_e2   bep ben p100p    p100n    ck   d_e2   db_e2   vdd  0  rx_slicer
@@ -196,6 +201,7 @@ Cw_rx26     rx26     0  {1f*wire + 1f}
 Cw_rx27     rx27     0  {1f*wire + 1f}
 
 .options method=gear maxord=2
+.option klu
 
 .control
 set noaskquit
@@ -245,7 +251,7 @@ end
 destroy all
 
 * ----------------------------------------------------------------------------
-* Threshold at five codes
+* Threshold at five codes, then at the end codes with the common mode moved
 * ----------------------------------------------------------------------------
 
 * The slicer input is read from the buffer output 2.5 ps before the clock
@@ -256,9 +262,36 @@ destroy all
 * The decision runs take 0.5 ps steps, which agree with 0.25 ps to 0.1 ps,
 * and code 128, which centres them, takes the same. The other codes take
 * 1 ps, which moves them by about 0.1 mV and holds the run time.
-let index = 0
-while index lt 5
-  let code = codes[index]
+*
+* Trials 5 to 12 repeat codes 28 and 228 with the signal pair's common mode
+* 5 mV up and 5 mV down, and with DELVTRAND of +5 mV and -5 mV on both
+* signal-pair devices. In this kit a positive DELVTRAND lowers the device
+* threshold, the same as raising its gate, so each is paired with the step
+* of the same sign.
+let cmstep = 5m
+let trialcode = vector(13)
+let trialindex = vector(13)
+let trialcm = 0 * vector(13)
+let trialvt = 0 * vector(13)
+let trialread = 0 * vector(13)
+let trial = 0
+while trial lt 13
+  if trial lt 5
+    let trialindex[trial] = trial
+  else
+    let trialindex[trial] = 4 * ((trial - 5) % 2)
+    let variant = floor((trial - 5) / 2)
+    let trialcm[trial] = cmstep * ((variant eq 0) - (variant eq 1))
+    let trialvt[trial] = cmstep * ((variant eq 2) - (variant eq 3))
+  end
+  let trialcode[trial] = codes[trialindex[trial]]
+  let trial = trial + 1
+end
+
+let trial = 0
+while trial lt 13
+  let index = trialindex[trial]
+  let code = trialcode[trial]
   let bit = 0
   while bit lt 8
     let level = supply * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
@@ -269,18 +302,26 @@ while index lt 5
   alter vbase dc = $&level
   alter vsearch dc = 1
   alter vstepamp dc = 0
+  let level = trialcm[trial]
+  alter vcmp dc = $&level
+  alter vcmn dc = $&level
+  let level = trialvt[trial]
+  alter @n.xslicer.ninp[delvtrand] = $&level
+  alter @n.xslicer.ninn[delvtrand] = $&level
 
-  if index eq 2
+  if trial eq 2
     tran 0.5p 2.16n 0 0.5p
   else
     tran 1p 2.16n 0 1p
   end
   let tend = time[length(time) - 1]
   if tend lt 2.15n
-    echo "error: threshold search for code $&code stopped at $&tend"
+    echo "error: threshold search of trial $&trial (code $&code) stopped at $&tend"
     let thr_failed = 1
   end
-  let dacout[index] = v(refp)[0] - v(refn)[0]
+  if trial lt 5
+    let dacout[index] = v(refp)[0] - v(refn)[0]
+  end
 
   let slicerin = v(bep) - v(ben)
   let tlook = 1.95n
@@ -292,7 +333,7 @@ while index lt 5
     let tck = -1
     meas tran tck when v(ck)=$&half rise=1 td=$&tlook > /dev/null
     if tck lt 0
-      echo "error: no clock edge after the threshold search for code $&code"
+      echo "error: no clock edge after the threshold search of trial $&trial (code $&code)"
       let thr_failed = 1
       break
     end
@@ -302,7 +343,7 @@ while index lt 5
     meas tran vin find slicerin at=$&tin > /dev/null
     meas tran vsrc find v(diff) at=$&tin > /dev/null
     if (vin gt 0.5) or (vsrc gt 0.5)
-      echo "error: slicer input not read after the threshold search for code $&code"
+      echo "error: slicer input not read after the threshold search of trial $&trial (code $&code)"
       let thr_failed = 1
       break
     end
@@ -315,22 +356,29 @@ while index lt 5
     let read = read + 1
   end
   if read eq 2
-    let threshold[index] = sum / 2
+    let trialread[trial] = sum / 2
+    if trial lt 5
+      let threshold[index] = sum / 2
+    end
     if abs(vin - first) gt 0.3m
-      echo "error: slicer input moved after the threshold search for code $&code"
+      echo "error: slicer input moved after the threshold search of trial $&trial (code $&code)"
       let thr_failed = 1
     end
     if abs(source / 2 - origin[index]) gt 125m
-      echo "error: threshold of code $&code lies outside the search range"
+      echo "error: threshold of trial $&trial (code $&code) lies outside the search range"
       let thr_failed = 1
     end
-    if index eq 2
+    if trial eq 2
       let source128 = source / 2
     end
   end
   destroy all
-  let index = index + 1
+  let trial = trial + 1
 end
+alter vcmp dc = 0
+alter vcmn dc = 0
+alter @n.xslicer.ninp[delvtrand] = 0
+alter @n.xslicer.ninn[delvtrand] = 0
 
 * ----------------------------------------------------------------------------
 * Decisions at 5 mV and 1 mV about the threshold, code 128
@@ -491,6 +539,23 @@ if thr_failed eq 0
   echo "threshold_gain = $&gain"
   echo "threshold_error_max_mv = $&errmax"
   echo "dac_error_max_mv = $&dacmax"
+
+  let cmup = (trialread[6] - trialread[5]) / 400m
+  let cmdown = (trialread[8] - trialread[7]) / 400m
+  let vtup = (trialread[10] - trialread[9]) / 400m
+  let vtdown = (trialread[12] - trialread[11]) / 400m
+  let cmslope = (cmup - cmdown) / (2 * cmstep * 1000) / gain * 100
+  let vtslope = (vtup - vtdown) / (2 * cmstep * 1000) / gain * 100
+  let cmsense = abs(cmslope)
+  let apart = max(abs(vtup - cmup), abs(vtdown - cmdown)) / gain * 100
+  echo "threshold_gain_cm_up = $&cmup"
+  echo "threshold_gain_cm_down = $&cmdown"
+  echo "threshold_gain_vt_up = $&vtup"
+  echo "threshold_gain_vt_down = $&vtdown"
+  echo "threshold_gain_cm_slope_pct_per_mv = $&cmslope"
+  echo "threshold_gain_vt_slope_pct_per_mv = $&vtslope"
+  echo "threshold_gain_cm_sensitivity_pct_per_mv = $&cmsense"
+  echo "threshold_gain_vt_against_cm_pct = $&apart"
 end
 
 if pass_failed[0] eq 0

@@ -9,11 +9,16 @@
 * ============================================================================
 
 * clocked tail
-Ntail   tail  clk   vss   vss  nmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ same density as the pairs, half the clock load
+* Each pair reaches the shared tail through its own resistor. A pair whose
+* common mode sits higher then takes less of the other pair's current than
+* on a common source node, and the resistors add no mismatch of their own.
+Ntail   tail  clk   vss   vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ pulls the tail near ground, so most of the drop is across the resistors
+Rtails  tails tail  {1k*rfactor}  $ threshold gain 0.46 % a millivolt of common mode against 1.05 on a shared node
+Rtailr  tailr tail  {1k*rfactor}  $ threshold gain 0.46 % a millivolt of common mode against 1.05 on a shared node
 
 * signal pair
-Ninp    midn  inp   tail  vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ kickback before offset, 4.4 mV sigma a device that the DAC trims
-Ninn    midp  inn   tail  vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ kickback before offset, 4.4 mV sigma a device that the DAC trims
+Ninp    midn  inp   tails vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ kickback before offset, 4.4 mV sigma a device that the DAC trims
+Ninn    midp  inn   tails vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ kickback before offset, 4.4 mV sigma a device that the DAC trims
 
 * kickback neutralisers
 * Each input also faces the opposite inner node through a device of the
@@ -36,8 +41,8 @@ Nkrn    refn  clk   refn  vss  nmos_slvt  l=20n nfin=24  asej=2.208e-14 adej=2.2
 * threshold pair
 * Its drains are crossed against the signal pair, so q is high when
 * inp - inn exceeds refp - refn.
-Nrefp   midp  refp  tail  vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ equal to the signal pair for unity threshold gain
-Nrefn   midn  refn  tail  vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ equal to the signal pair for unity threshold gain
+Nrefp   midp  refp  tailr vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ equal to the signal pair for unity threshold gain
+Nrefn   midn  refn  tailr vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ equal to the signal pair for unity threshold gain
 
 * cross-coupled latch
 Nlatp   outp  outn  midp  vss  nmos_lvt   l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ scaled with the pairs, keeps its offset share near 6 mV
@@ -73,6 +78,8 @@ Nkqbn   qb    q     vss   vss  nmos_slvt  l=20n nfin=1   asej=9.2e-16 adej=9.2e-
 
 * local wire loads
 Cw_tail tail vss {0.15f*wire}
+Cw_tails tails vss {0.15f*wire}
+Cw_tailr tailr vss {0.15f*wire}
 Cw_midp midp vss {0.15f*wire}
 Cw_midn midn vss {0.15f*wire}
 Cw_outp outp vss {0.15f*wire}

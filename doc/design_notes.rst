@@ -306,6 +306,45 @@ fix. Entries are grouped by block and kept in the order they were met.
        at tt (bench ``slicer``) and the top level 151.8 mV. The spread over
        corners is left (``signoff/pending``).
 
+   * - Threshold gain moved by 1.05 % for each millivolt of common mode
+       between the signal and threshold pairs, and by the same amount for
+       DELVTRAND on both signal-pair devices (scratch deck of one slicer and
+       three neighbours on a 300 ohm source, DAC outputs on 1 Mohm and
+       150 fF, first decision after the operating point, tt). Over 20 seeds
+       of the slicer's own mismatch the threshold gain spread by 3.5 %
+       sigma, and 0.91 % a millivolt was read in situ (the slicer deck of
+       bench ``slicer`` with the servoed bank buffer, tt).
+     - The pairs share one clocked tail node, so the pair with the higher
+       common mode, or the lower mean threshold, takes the larger share of
+       the tail current.
+     - Attempt 1, a clocked tail of 8 fins for each pair: 0.55 % a
+       millivolt, and each tail's DELVTRAND moved the gain by 0.28 % a
+       millivolt, because the two tails switch on at different points of the
+       clock edge. Attempt 2, a current source of 16 fins (gate at 0.5 V)
+       over each pair's own clocked switch: 0.02 to 0.07 % a millivolt in
+       the scratch deck and 0.00 in situ, but the threshold gain spread by
+       6.1 % sigma and the raw offset by 14.5 mV sigma over 20 seeds,
+       against 3.5 % and 14.3 mV for the shared tail, and the in-situ
+       threshold gain was 1.197. With the sources' drop across an ideal
+       resistor (32 fins, 700 ohm, shared switch) 0.13 to 0.47 % a
+       millivolt, with 0.34 to 0.87 % a millivolt for each source's
+       DELVTRAND. Attempt 3, kept: each pair reaches a 32-fin shared tail
+       through its own 1 kohm, 0.46 % a millivolt in the scratch deck and
+       1.6 % sigma of threshold gain over the same 20 seeds. In situ it
+       reads 0.77 % a millivolt at tt and 0.71 at ss (bench ``slicer``),
+       against the plan's 0.15, with clock-to-output at 1 mV of 40.8 ps at
+       tt and 52.1 ps at ss. A capacitor across each resistor and a
+       200 kohm bias under each pair's source node did not go below
+       0.42 % a millivolt. The budget stands unmet.
+   * - The common-mode step and DELVTRAND of the same sign moved the
+       threshold gain in opposite directions in the first bench ``slicer``
+       run.
+     - The probe sources were placed with their nodes swapped, so a
+       positive step lowered the slicer's inputs.
+     - Sources turned round. The two now agree within 0.22 % (ss). Note
+       that a positive DELVTRAND lowers an nMOS threshold in this kit, the
+       same as raising its gate by as much.
+
 1.7 Clocks and demux
 --------------------
 
@@ -352,6 +391,36 @@ fix. Entries are grouped by block and kept in the order they were met.
        to 3.4 fF in precharge.
      - 300 ohm loads at 0.6 mA a side: 29.8 GHz and 3.4 mV at tt, 34.1 GHz
        and 5.0 mV at ff.
+   * - Buffer output common mode spread from 386 to 607 mV over 20 seeds at
+       tt (bench ``trim``).
+     - The tails were copied 60:1 from a 2-fin diode through 1-fin
+       replicas, about 30 % sigma.
+     - The output common mode is sensed on two 20 kohm resistors and
+       servoed to cmref by an error amplifier that drives the tail gates.
+       Attempt 1, a single-stage amplifier (1024-fin pair and mirror) into a
+       1-fin diode: 4 mV sigma over 20 seeds at tt, because the amplifier's
+       gain of 10 to 30 divided the 1-fin diode's copy error and the 2-fin
+       bias copy of its own tail. Attempt 2, a two-stage amplifier with a
+       Miller capacitor: loop gain flat above 100 MHz and -33 degrees of
+       phase margin at tt. Kept: a 2048-fin rvt pair and 2048-fin rvt
+       mirror in stacks of two, a three-device bias stack, and a pMOS
+       output stage near the mirror's density into a 4-fin diode that sets
+       both tails. Over 20 seeds of every device of the buffer and the
+       ladder, with the bank in precharge, the worst output common mode is
+       2.48, 2.85 and 2.40 mV from thr_mid at tt, ss and ff (scratch
+       operating points). With the bank clocking, the mean moves by +0.8 mV
+       at tt and +0.7 mV at ss.
+   * - Servo phase margin 16 to 38 degrees with 200 fF on the amplifier
+       output.
+     - The mirror node, the sense node and the tail gate put poles between
+       150 and 900 MHz, and the crossover sat at 120 to 320 MHz.
+     - 4 pF on the amplifier output: crossover at 38, 15 and 64 MHz and
+       phase margin of 73, 82 and 66 degrees at tt, ss and ff (loop broken
+       at the amplifier input with the bank in precharge). From power-up
+       the capacitor slews for about 70 ns at tt and 90 ns at ss before the
+       output common mode settles, and a 20 mV step of the input common
+       mode with the bank clocking recovers in about 20 ns at ss without
+       overshoot.
 
 2. Swapping behavioural blocks for transistors
 ==============================================
