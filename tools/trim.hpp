@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// trim.hpp  --  slicer trim search and threshold measures
+// trim.hpp  --  slicer trim plan, readings and threshold figures
 // ----------------------------------------------------------------------------
 
 #pragma once
@@ -11,6 +11,7 @@
 #include <cmath>
 #include <cstddef>
 #include <cstdio>
+#include <limits>
 #include <map>
 #include <regex>
 #include <sstream>
@@ -27,95 +28,49 @@ namespace trim {
 constexpr int code_low  = 0;
 constexpr int code_high = 255;
 constexpr int code_zero = 128;
+constexpr int code_bits = 8;
 
-// A trip beyond the code range pins the trim at that end
-enum class End { none, low, high };
+constexpr int slots      = 7;   // e0 e1 e2 o0 o1 o2 err, as bench::slot_names
+constexpr int error_slot = 6;
 
-struct Trim {
-    int code = -1;        // last code reading 1, or the end code when pinned
-    End end  = End::none;
-};
+// Settings in codes from each slicer's trim
+constexpr std::array<int, 3> settings = {-50, 0, 50};
+constexpr int                setting_zero = 1;
 
 inline void need_decision(int decision) {
     if (decision != 0 && decision != 1)
         throw std::invalid_argument("a decision is " + std::to_string(decision) + ", not 0 or 1");
 }
 
-// ============================================================================
-// Code search
-// ============================================================================
+inline int clamp_code(int code) { return std::clamp(code, code_low, code_high); }
 
-// At zero input a slicer reads 1 while its threshold code is below the trip
-// and 0 from the trip on. The search tests the zero code, then codes 8, 16,
-// 32 and 64 away from it and the range's end, until one code reads 1 and
-// another 0, and halves that bracket down to two adjacent codes. Code -1
-// stands for a 1 that code 0 never gave, and 256 for a 0 that code 255 never
-// gave, so a trip beyond the range comes out pinned at that end.
-class CodeSearch {
-public:
-    bool finished() const { return one_ >= code_low - 1 && zero_ <= code_high + 1 && zero_ - one_ == 1; }
-
-    int next() const {
-        if (finished())
-            throw std::logic_error("the code search has ended");
-        if (one_ < code_low - 1 && zero_ > code_high + 1)
-            return code_zero;
-        if (zero_ > code_high + 1)
-            return std::min(one_ + outward(one_), code_high);
-        if (one_ < code_low - 1)
-            return std::max(zero_ - outward(zero_), code_low);
-        return (one_ + zero_) / 2;
+// Code from the decisions of a successive approximation at zero input, MSB
+// first. A slicer reads 1 while its code is below the trip, so each bit is
+// kept after a 1, and the code is the last one that reads 1.
+inline int sar_code(const std::vector<int>& decisions) {
+    if (decisions.size() != static_cast<std::size_t>(code_bits))
+        throw std::invalid_argument("a code search needs " + std::to_string(code_bits) + " decisions, not " +
+                                    std::to_string(decisions.size()));
+    int code = 0;
+    for (int k = 0; k < code_bits; ++k) {
+        need_decision(decisions[k]);
+        code |= decisions[k] << (code_bits - 1 - k);
     }
+    return code;
+}
 
-    void take(int decision) {
-        need_decision(decision);
-        const int code = next();
-        tested_.emplace_back(code, decision);
-        if (decision == 1) {
-            one_ = code;
-            if (code == code_high)
-                zero_ = code_high + 1;
-        } else {
-            zero_ = code;
-            if (code == code_low)
-                one_ = code_low - 1;
-        }
+// Code that the search applies for its test of `bit`, after the decisions
+// on the bits above it
+inline int sar_trial(const std::vector<int>& decisions, int bit) {
+    if (bit < 0 || bit >= code_bits || decisions.size() != static_cast<std::size_t>(code_bits - 1 - bit))
+        throw std::invalid_argument("no trial code for bit " + std::to_string(bit));
+    int code = 1 << bit;
+    for (int k = 0; k < code_bits - 1 - bit; ++k) {
+        need_decision(decisions[k]);
+        code |= decisions[k] << (code_bits - 1 - k);
     }
-
-    int steps() const { return static_cast<int>(tested_.size()); }
-
-    // Decision read at a code the search tested
-    int decision_at(int code) const {
-        for (const auto& [tested, decision] : tested_)
-            if (tested == code)
-                return decision;
-        throw std::logic_error("the code search never tested code " + std::to_string(code));
-    }
-
-    Trim result() const {
-        if (!finished())
-            throw std::logic_error("the code search has not ended");
-        if (one_ < code_low)
-            return {code_low, End::low};
-        if (zero_ > code_high)
-            return {code_high, End::high};
-        return {one_, End::none};
-    }
-
-private:
-    static int outward(int from) {
-        const int distance = std::abs(from - code_zero);
-        return distance < 8 ? 8 : distance;
-    }
-
-    int one_  = code_low - 2;    // below -1: no code has read 1 yet
-    int zero_ = code_high + 2;   // above 256: no code has read 0 yet
-    std::vector<std::pair<int, int>> tested_;
-};
-
-// ============================================================================
-// Sign-sign steps
-// ============================================================================
+    return code;
+}
 
 // Up after a 1, down after a 0, held at the range's ends
 inline int sign_sign_step(int code, int decision) {
@@ -147,21 +102,131 @@ inline bool even_toggle(const std::vector<int>& codes, const std::vector<int>& d
 }
 
 // ============================================================================
-// Readings
+// Plan of one run
+// ============================================================================
+
+// Both banks follow the same plan of clock periods, each at its own edges.
+// Period 0 follows the operating point and is not read. Periods 1 to 8 search
+// every slicer's code at zero input, MSB first, and periods 9 and 10 hold the
+// code above the result and then the result, the two codes of the even
+// toggle. The rest find trips on the shared input, one slicer of each bank at
+// a time, at the trim code, at trim - 50 and at trim + 50. At -50 and +50 the
+// error slicer is found first while the odd bank reads along, and every data
+// slicer's search is then centred on its result.
+enum class Role { lead, code_test, toggle_up, toggle_down, search, along };
+
+struct Period {
+    Role role    = Role::lead;
+    int  setting = setting_zero;   // index into settings
+    int  bit     = -1;             // code_test
+    int  segment = -1;             // search
+    int  test    = -1;             // search, from 0
+};
+
+struct Segment {
+    int    slot       = 0;
+    int    setting    = setting_zero;
+    int    first      = 0;      // period of the first test
+    int    tests      = 0;
+    double first_step = 0;      // V, after the first test; each later step halves
+    bool   on_error   = false;  // centred on the error slicer's result at this setting
+    double centre     = 0;      // V, when not on_error
+    bool   estimate   = false;  // the search steps once more after its last test and keeps the result
+};
+
+struct BankPlan {
+    std::vector<int>     slots;   // data slicers, then the error slicer on the even bank
+    std::vector<Period>  period;
+    std::vector<Segment> segment;
+};
+
+struct Plan {
+    std::array<BankPlan, 2> bank;
+    std::size_t             periods = 0;
+};
+
+constexpr int    code_tests      = code_bits;
+constexpr int    zero_tests      = 6;       // 8, 4, 2, 1, 0.5 mV steps, so 15.5 mV each side
+constexpr double zero_step       = 8e-3;
+constexpr double zero_centre     = -1e-3;   // the trim code's trip lies within one code below zero
+constexpr int    error_tests     = 10;      // 128 mV down to 0.5 mV steps, 255.5 mV each side
+constexpr double error_step      = 128e-3;
+constexpr int    data_tests      = 6;       // 15.5 mV each side of the error slicer
+constexpr double data_step       = 8e-3;
+constexpr double code_step       = 2e-3;    // V a code at the slicer input, as planned
+
+// Reach of a search on each side of its centre
+inline double reach(int tests, double first_step) {
+    double total = 0;
+    for (int t = 1; t < tests; ++t)
+        total += first_step / std::pow(2.0, t - 1);
+    return total;
+}
+
+// Step after test `test` (from 0) of a segment; the estimate step follows the last test
+inline double step_after(const Segment& segment, int test) {
+    if (test < 0 || test >= segment.tests)
+        throw std::invalid_argument("no test " + std::to_string(test) + " in a search of " + std::to_string(segment.tests));
+    return segment.first_step / std::pow(2.0, test);
+}
+
+inline Plan trim_plan() {
+    Plan plan;
+    const std::array<std::vector<int>, 2> data = {{{0, 1, 2}, {3, 4, 5}}};
+    for (int b = 0; b < 2; ++b) {
+        BankPlan& bank = plan.bank[b];
+        bank.slots = data[b];
+        if (b == 0)
+            bank.slots.push_back(error_slot);
+        bank.period.push_back({Role::lead, setting_zero});
+        for (int bit = code_bits - 1; bit >= 0; --bit)
+            bank.period.push_back({Role::code_test, setting_zero, bit});
+        bank.period.push_back({Role::toggle_up, setting_zero});
+        bank.period.push_back({Role::toggle_down, setting_zero});
+
+        auto search = [&](int slot, int setting, int tests, double step, bool on_error, double centre, bool estimate) {
+            Segment segment{slot, setting, static_cast<int>(bank.period.size()), tests, step, on_error, centre, estimate};
+            const int index = static_cast<int>(bank.segment.size());
+            bank.segment.push_back(segment);
+            for (int t = 0; t < tests; ++t)
+                bank.period.push_back({Role::search, setting, -1, index, t});
+        };
+        for (int slot : data[b])
+            search(slot, setting_zero, zero_tests, zero_step, false, zero_centre, false);
+        for (int setting : {0, 2}) {
+            const double nominal = settings[setting] * code_step;
+            if (b == 0)
+                search(error_slot, setting, error_tests, error_step, false, nominal, true);
+            else
+                for (int t = 0; t < error_tests; ++t)
+                    bank.period.push_back({Role::along, setting});
+            for (int slot : data[b])
+                search(slot, setting, data_tests, data_step, true, 0, false);
+        }
+    }
+    if (plan.bank[0].period.size() != plan.bank[1].period.size())
+        throw std::logic_error("the two banks' plans differ in length");
+    plan.periods = plan.bank[0].period.size();
+    return plan;
+}
+
+// ============================================================================
+// Bank readings
 // ============================================================================
 
 struct BankReadings {
-    std::vector<double>           edge;       // s
-    std::vector<double>           input;      // V, differential at the edge
-    std::vector<std::vector<int>> decision;   // per slicer, per edge
+    std::vector<double>              edge;       // s
+    std::vector<double>              input;      // V, differential at the edge
+    std::vector<std::vector<int>>    decision;   // per output, per edge
+    std::vector<std::vector<double>> level;      // per level column, per edge
 };
 
 // A bank at the first `count` rising edges of its clock from `from` on: the
-// differential input at each edge, and each slicer's output read `delay`
-// after it against half the supply
+// differential input and each level column at each edge, and each slicer's
+// output read `delay` after it against half the supply
 inline BankReadings read_bank(const lane::WaveTable& table, std::size_t input_p, std::size_t input_n, std::size_t clock,
-                              const std::vector<std::size_t>& outputs, double half_supply, double from, double delay,
-                              std::size_t count) {
+                              const std::vector<std::size_t>& outputs, const std::vector<std::size_t>& levels,
+                              double half_supply, double from, double delay, std::size_t count) {
     if (!(half_supply > 0) || !(delay > 0) || count == 0)
         throw std::invalid_argument("bank readings need a supply, a read delay and a count");
     const lane::Waveform input = lane::difference(table.signal(input_p), table.signal(input_n));
@@ -172,16 +237,25 @@ inline BankReadings read_bank(const lane::WaveTable& table, std::size_t input_p,
     BankReadings readings;
     readings.edge.assign(edges.begin(), edges.begin() + count);
     readings.decision.assign(outputs.size(), {});
-    std::vector<lane::Waveform> output;
+    readings.level.assign(levels.size(), {});
+    std::vector<lane::Waveform> output, level;
     for (std::size_t index : outputs)
         output.push_back(table.signal(index));
+    for (std::size_t index : levels)
+        level.push_back(table.signal(index));
     for (double edge : readings.edge) {
         readings.input.push_back(lane::sample(input, edge));
         for (std::size_t s = 0; s < outputs.size(); ++s)
             readings.decision[s].push_back(lane::sample(output[s], edge + delay) > half_supply ? 1 : 0);
+        for (std::size_t s = 0; s < levels.size(); ++s)
+            readings.level[s].push_back(lane::sample(level[s], edge));
     }
     return readings;
 }
+
+// ============================================================================
+// Statistics
+// ============================================================================
 
 inline double mean(const std::vector<double>& values) {
     if (values.empty())
@@ -207,13 +281,28 @@ inline double sigma(const std::vector<double>& values) {
 }
 
 // ============================================================================
-// Operating point guess
+// Node states
 // ============================================================================
 
+using NodeVolts = std::map<std::string, double>;
+
+inline double read_number(const std::string& text, const std::string& where) {
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !std::isfinite(value))
+        throw std::runtime_error(where + " holds no number: " + text);
+    return value;
+}
+
 // An operating point printed as "node = value" lines
-inline std::map<std::string, double> read_operating_point(const std::string& printed) {
+inline NodeVolts read_operating_point(const std::string& printed) {
     std::istringstream in(printed);
-    std::map<std::string, double> volts;
+    NodeVolts volts;
     std::string line;
     std::size_t number = 0;
     while (std::getline(in, line)) {
@@ -224,64 +313,71 @@ inline std::map<std::string, double> read_operating_point(const std::string& pri
             continue;
         if (!(fields >> equals >> value) || equals != "=" || (fields >> extra))
             throw std::runtime_error("operating point line " + std::to_string(number) + " is not \"node = value\": " + line);
-        std::size_t used = 0;
-        double number_read = 0;
-        try {
-            number_read = std::stod(value, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used != value.size() || !std::isfinite(number_read))
-            throw std::runtime_error("operating point line " + std::to_string(number) + " holds no number: " + line);
-        volts[node] = number_read;
+        volts[node] = read_number(value, "operating point line " + std::to_string(number));
     }
     if (volts.empty())
         throw std::runtime_error("the operating point names no node");
     return volts;
 }
 
-inline double node_volts(const std::map<std::string, double>& volts, const std::string& node) {
+// The first point of a wrdata table of every vector, written with its
+// vector names as a header
+inline NodeVolts read_first_point(const std::string& table) {
+    std::istringstream in(table);
+    std::string header, first;
+    if (!std::getline(in, header) || !std::getline(in, first))
+        throw std::runtime_error("the state table holds no header and first point");
+    std::istringstream names(header), values(first);
+    NodeVolts volts;
+    std::string name, value;
+    while (names >> name) {
+        if (!(values >> value))
+            throw std::runtime_error("the state table's first point has fewer values than names");
+        if (name != "time")
+            volts[name] = read_number(value, "the state table's " + name);
+    }
+    if (values >> value)
+        throw std::runtime_error("the state table's first point has more values than names");
+    if (volts.empty())
+        throw std::runtime_error("the state table names no vector");
+    return volts;
+}
+
+inline double node_volts(const NodeVolts& volts, const std::string& node) {
     const auto at = volts.find(node);
     if (at == volts.end())
         throw std::runtime_error("the operating point has no node " + node);
     return at->second;
 }
 
-// .nodeset lines for every node but device-internal ones, nodes that start
-// with one of `absent`, and the nodes that `held` sets with .ic
-inline std::string nodeset_lines(const std::map<std::string, double>& volts, const std::string& held,
-                                 const std::vector<std::string>& absent) {
+// .ic lines for the nodes of `base`, each taken from `own` where that holds
+// it, leaving out branch currents, device-internal nodes and `driven` ones
+inline std::string initial_conditions(const NodeVolts& base, const NodeVolts& own, const std::regex& driven) {
     std::ostringstream out;
-    for (const auto& [node, value] : volts) {
-        if (node.find('#') != std::string::npos || held.find("v(" + node + ")=") != std::string::npos ||
-            std::any_of(absent.begin(), absent.end(), [&](const std::string& prefix) { return node.rfind(prefix, 0) == 0; }))
+    for (const auto& [node, value] : base) {
+        if (node.find('#') != std::string::npos || std::regex_match(node, driven))
             continue;
-        char text[32];
-        std::snprintf(text, sizeof text, "%.10g", value);
-        out << ".nodeset v(" << node << ")=" << text << "\n";
+        const auto at = own.find(node);
+        char text[40];
+        std::snprintf(text, sizeof text, "%.10g", at == own.end() ? value : at->second);
+        out << ".ic v(" << node << ")=" << text << "\n";
     }
     return out.str();
 }
 
-// Node voltages of one threshold DAC at a code, for its operating point
-// guess: bit k's leg on the refp side at thr_hi when the bit is set, on the
-// refn side when it is clear, and each twin R-2R solved as drawn, refp's
-// ladder ending in 2R to thr_lo and refn's in 2R to thr_hi
-struct DacGuess {
-    std::array<double, 8> bit{}, complement{}, leg_p{}, leg_n{};
-    std::array<double, 7> ladder_p{}, ladder_n{};
-    double refp = 0, refn = 0;
-};
+// ============================================================================
+// Threshold DAC model
+// ============================================================================
 
+// Node voltages of one R-2R ladder, in units of the tap span above thr_lo.
+// Node k (0 .. 6 the ladder, 7 the output) has 2R to its leg, R to its
+// neighbours, and node 0 also 2R to `end`.
 inline std::array<double, 8> r2r_nodes(const std::array<double, 8>& legs, double end) {
-    // Node k (0 .. 6 the ladder, 7 the output) has 2R to its leg, R to its
-    // neighbours, and node 0 also 2R to `end`; conductances in units of 1/R
     std::array<double, 8> diagonal{}, right{};
     for (int k = 0; k < 8; ++k) {
         diagonal[k] = 0.5 + (k > 0 ? 1 : 0) + (k < 7 ? 1 : 0) + (k == 0 ? 0.5 : 0);
         right[k] = legs[k] * 0.5 + (k == 0 ? end * 0.5 : 0);
     }
-    // Tridiagonal solve, off-diagonals -1
     std::array<double, 8> upper{}, value{};
     upper[0] = -1 / diagonal[0];
     value[0] = right[0] / diagonal[0];
@@ -297,93 +393,63 @@ inline std::array<double, 8> r2r_nodes(const std::array<double, 8>& legs, double
     return volts;
 }
 
-inline DacGuess dac_guess(int code, double thr_hi, double thr_lo, double vdd) {
+// Each node of one ladder as offset + sum of weight x bit. The refp ladder's
+// leg k sits at thr_hi for a set bit and its end at thr_lo; the refn ladder's
+// legs are the complements and its end is at thr_hi.
+struct LadderModel {
+    std::array<double, 8>                offset{};
+    std::array<std::array<double, 8>, 8> weight{};   // [node][bit]
+};
+
+inline LadderModel ladder_model(bool refn_side) {
+    LadderModel model;
+    const double rest = refn_side ? 1 : 0;
+    std::array<double, 8> legs;
+    legs.fill(rest);
+    model.offset = r2r_nodes(legs, rest);
+    for (int bit = 0; bit < 8; ++bit) {
+        std::array<double, 8> flipped = legs;
+        flipped[bit] = 1 - rest;
+        const std::array<double, 8> nodes = r2r_nodes(flipped, rest);
+        for (int k = 0; k < 8; ++k)
+            model.weight[k][bit] = nodes[k] - model.offset[k];
+    }
+    return model;
+}
+
+// Current that one ladder draws from thr_hi at a code, in units of the tap
+// span over the 1 Mohm unit resistor. The refn ladder, whose legs and end are
+// the complements, draws the same, so a DAC draws twice this.
+inline double ladder_current(int code) {
     if (code < code_low || code > code_high)
         throw std::invalid_argument("code " + std::to_string(code) + " is outside the DAC range");
-    if (!(thr_hi > thr_lo) || !(vdd > 0))
-        throw std::invalid_argument("a DAC guess needs thr_hi above thr_lo and a supply");
-    DacGuess guess;
-    for (int k = 0; k < 8; ++k) {
-        const bool set = (code >> k) & 1;
-        guess.bit[k] = set ? vdd : 0;
-        guess.complement[k] = set ? 0 : vdd;
-        guess.leg_p[k] = set ? thr_hi : thr_lo;
-        guess.leg_n[k] = set ? thr_lo : thr_hi;
-    }
-    const std::array<double, 8> p = r2r_nodes(guess.leg_p, thr_lo);
-    const std::array<double, 8> n = r2r_nodes(guess.leg_n, thr_hi);
-    std::copy(p.begin(), p.begin() + 7, guess.ladder_p.begin());
-    std::copy(n.begin(), n.begin() + 7, guess.ladder_n.begin());
-    guess.refp = p[7];
-    guess.refn = n[7];
-    return guess;
+    std::array<double, 8> legs{};
+    for (int k = 0; k < 8; ++k)
+        legs[k] = (code >> k) & 1;
+    const std::array<double, 8> nodes = r2r_nodes(legs, 0);
+    double current = 0;
+    for (int k = 0; k < 8; ++k)
+        if (legs[k] > 0)
+            current += (1 - nodes[k]) / 2;
+    return current;
 }
 
 // ============================================================================
-// Successive approximation of a trip
+// Trips
 // ============================================================================
 
-// One slicer's search on its bank's input. The first test is at the centre,
-// and each later test steps half the step before, down after a 1 and up
-// after a 0, starting at half the range.
-struct SarSegment {
-    int    slicer = 0;   // the slicer's place among its bank's outputs
-    double centre = 0;   // V
-    double range  = 0;   // V
-    int    tests  = 0;
-};
+enum class Beyond { none, below, above };
 
-// What happens at each sampling edge from edge 0 on. The input changes in a
-// window between edges: a step whose sign follows step_slicer's decision at
-// the edge before, or a preset to the next segment's centre. Edge 0 reads
-// the operating point's input and no segment, so that every read decision
-// follows a decision at the same or a nearby input, and each preset is
-// followed by one edge that no segment reads, because a preset can jump the
-// input by 200 mV and the bank buffer leaves 0.4 % of a jump unsettled at
-// the next edge.
-struct SarPlan {
-    double              start = 0;     // V, input at the operating point
-    std::vector<int>    segment;       // segment read at the edge, -1 for none
-    std::vector<double> step;          // V, 0 for none
-    std::vector<int>    step_slicer;   // -1 for none
-    std::vector<int>    preset;        // 1 where the window sets the input to target
-    std::vector<double> target;        // V
+struct Trip {
+    double value  = std::numeric_limits<double>::quiet_NaN();   // V
+    Beyond beyond = Beyond::none;
 };
-
-inline SarPlan sar_plan(const std::vector<SarSegment>& segments) {
-    if (segments.empty())
-        throw std::invalid_argument("a search plan needs a segment");
-    SarPlan plan;
-    plan.start = segments.front().centre;
-    auto add = [&](int segment, double step, int slicer, int preset, double target) {
-        plan.segment.push_back(segment);
-        plan.step.push_back(step);
-        plan.step_slicer.push_back(slicer);
-        plan.preset.push_back(preset);
-        plan.target.push_back(target);
-    };
-    add(-1, 0, -1, 0, 0);
-    for (std::size_t s = 0; s < segments.size(); ++s) {
-        const SarSegment& segment = segments[s];
-        if (segment.tests < 2 || !(segment.range > 0) || segment.slicer < 0 || !std::isfinite(segment.centre))
-            throw std::invalid_argument("a search segment needs two tests or more, a range, a slicer and a centre");
-        for (int test = 1; test <= segment.tests; ++test) {
-            if (test < segment.tests)
-                add(static_cast<int>(s), segment.range / std::pow(2.0, test), segment.slicer, 0, 0);
-            else if (s + 1 < segments.size()) {
-                add(static_cast<int>(s), 0, -1, 1, segments[s + 1].centre);
-                add(-1, 0, -1, 0, 0);
-            } else
-                add(static_cast<int>(s), 0, -1, 0, 0);
-        }
-    }
-    return plan;
-}
 
 // Middle of the highest input that read 0 and the lowest that read 1. Where
 // the two overlap, the middle of the overlap; the gap between them must stay
-// within `closure`.
-inline double sar_trip(const std::vector<double>& input, const std::vector<int>& decision, double closure) {
+// within `closure`. A search that read the same at every test left the range
+// it covered, and its trip is the outermost input tested, marked beyond.
+inline Trip read_trip(const std::vector<double>& input, const std::vector<int>& decision, double closure) {
     if (input.size() != decision.size() || input.size() < 2)
         throw std::invalid_argument("a trip needs matching inputs and decisions, two or more");
     if (!(closure > 0))
@@ -398,43 +464,149 @@ inline double sar_trip(const std::vector<double>& input, const std::vector<int>&
         else
             lowest_one = std::min(lowest_one, input[k]);
     }
-    if (!std::isfinite(highest_zero) || !std::isfinite(lowest_one)) {
-        const auto [low, high] = std::minmax_element(input.begin(), input.end());
-        throw std::runtime_error("the search read " + std::string(std::isfinite(highest_zero) ? "0" : "1") +
-                                 " at every test from " + std::to_string(*low * 1e3) + " to " + std::to_string(*high * 1e3) +
-                                 " mV and never found the trip");
-    }
+    if (!std::isfinite(highest_zero))
+        return {*std::min_element(input.begin(), input.end()), Beyond::below};
+    if (!std::isfinite(lowest_one))
+        return {*std::max_element(input.begin(), input.end()), Beyond::above};
     if (std::fabs(lowest_one - highest_zero) > closure)
         throw std::runtime_error("the search left " + std::to_string((lowest_one - highest_zero) * 1e3) +
                                  " mV between its last 0 and 1");
-    return (highest_zero + lowest_one) / 2;
+    return {(highest_zero + lowest_one) / 2, Beyond::none};
 }
 
 // ============================================================================
-// Residuals
+// Readings of one run
 // ============================================================================
 
-// Threshold at the slicer input (trip less the bank's output at zero input)
-// against setting x code_step
-inline double residual(double trip, double zero_input, int setting, double code_step) {
-    if (!std::isfinite(trip) || !std::isfinite(zero_input) || !(code_step > 0))
-        throw std::invalid_argument("a residual needs a finite trip, zero input and step");
-    return (trip - zero_input) - setting * code_step;
+struct RunTrips {
+    int                                          seed = 0;
+    std::array<int, slots>                       code{};
+    std::array<int, slots>                       toggle{};   // 1 for an even toggle
+    std::array<std::array<Trip, slots>, 3>       trip{};     // [setting][slot]; no error slicer at zero
+};
+
+// Expected code of a slot at each period, from its decisions so far
+inline double applied_code(const Period& period, const std::vector<int>& code_decisions, int code) {
+    switch (period.role) {
+    case Role::lead:
+        return code_zero;
+    case Role::code_test:
+        return sar_trial(code_decisions, period.bit);
+    case Role::toggle_up:
+        return clamp_code(code + 1);
+    case Role::toggle_down:
+        return code;
+    default:
+        return clamp_code(code + settings[period.setting]);
+    }
 }
 
-// Offset that a trim code takes out, in the code step's unit
-inline double raw_offset(int code, double code_step) {
-    if (code < code_low || code > code_high)
-        throw std::invalid_argument("code " + std::to_string(code) + " is outside the DAC range");
-    return (code - code_zero) * code_step;
+// Codes, toggles and trips of one run from the readings of both banks at the
+// plan's periods, bank b's slots in the order of plan.bank[b].slots. Each
+// slot's code as the deck applied it is read back at every edge and must be
+// the code that its own decisions call for.
+inline RunTrips read_run(const Plan& plan, const std::array<BankReadings, 2>& banks, double closure, int seed) {
+    RunTrips run;
+    run.seed = seed;
+    for (int b = 0; b < 2; ++b) {
+        const BankPlan& bank = plan.bank[b];
+        const BankReadings& readings = banks[b];
+        if (readings.input.size() != plan.periods || readings.decision.size() != bank.slots.size() ||
+            readings.level.size() != bank.slots.size())
+            throw std::invalid_argument("the readings of a bank do not match its plan");
+        for (std::size_t s = 0; s < bank.slots.size(); ++s)
+            if (readings.decision[s].size() != plan.periods || readings.level[s].size() != plan.periods)
+                throw std::invalid_argument("a slicer's readings do not match the plan");
+
+        for (std::size_t s = 0; s < bank.slots.size(); ++s) {
+            const int slot = bank.slots[s];
+            std::vector<int> code_decisions;
+            int up = -1, down = -1, code = -1;
+            for (std::size_t m = 0; m < plan.periods; ++m) {
+                const Period& period = bank.period[m];
+                const int decision = readings.decision[s][m];
+                need_decision(decision);
+                const double expected = applied_code(period, code_decisions, code);
+                if (!(std::fabs(readings.level[s][m] - expected) < 0.3))
+                    throw std::runtime_error("slicer " + std::to_string(slot) + " held code " +
+                                             std::to_string(readings.level[s][m]) + " at period " + std::to_string(m) +
+                                             " where its decisions call for " + std::to_string(expected));
+                if (period.role == Role::code_test) {
+                    code_decisions.push_back(decision);
+                    if (code_decisions.size() == static_cast<std::size_t>(code_bits))
+                        code = sar_code(code_decisions);
+                } else if (period.role == Role::toggle_up)
+                    up = decision;
+                else if (period.role == Role::toggle_down)
+                    down = decision;
+            }
+            if (code < 0 || up < 0 || down < 0)
+                throw std::invalid_argument("the plan lacks a code search or a toggle");
+            run.code[slot] = code;
+            run.toggle[slot] = even_toggle({clamp_code(code + 1), code}, {up, down}) ? 1 : 0;
+        }
+
+        for (const Segment& segment : bank.segment) {
+            const auto at = std::find(bank.slots.begin(), bank.slots.end(), segment.slot);
+            if (at == bank.slots.end())
+                throw std::invalid_argument("a search names a slicer outside its bank");
+            const std::size_t s = at - bank.slots.begin();
+            std::vector<double> input;
+            std::vector<int> decision;
+            for (int t = 0; t < segment.tests; ++t) {
+                input.push_back(readings.input.at(segment.first + t));
+                decision.push_back(readings.decision[s].at(segment.first + t));
+            }
+            run.trip[segment.setting][segment.slot] = read_trip(input, decision, closure);
+        }
+    }
+    return run;
 }
 
+// ============================================================================
+// Threshold figures
+// ============================================================================
+
+// An error of one slicer in one run. A bound is at least its value, because a
+// trip behind it lies beyond its search.
 struct Residual {
     int    seed    = 0;
     int    slicer  = 0;
-    int    setting = 0;
-    double value   = 0;
+    int    setting = 0;   // codes
+    double value   = 0;   // V
+    bool   bound   = false;
 };
+
+// Offsets after trim of the data slicers (the trip at the trim code against
+// zero input), and at -50 and +50 codes each data slicer's trip against the
+// error slicer's at the same setting. A difference from an error slicer
+// beyond its search is given as at least `error_reach`.
+inline std::vector<Residual> run_residuals(const RunTrips& run, double error_reach) {
+    std::vector<Residual> residuals;
+    for (int slot = 0; slot < slots; ++slot) {
+        if (slot == error_slot)
+            continue;
+        const Trip& zero = run.trip[setting_zero][slot];
+        if (!std::isfinite(zero.value))
+            throw std::invalid_argument("slicer " + std::to_string(slot) + " has no trip at its trim code");
+        residuals.push_back({run.seed, slot, 0, zero.value, zero.beyond != Beyond::none});
+        for (int setting : {0, 2}) {
+            const Trip& data = run.trip[setting][slot];
+            const Trip& error = run.trip[setting][error_slot];
+            if (!std::isfinite(data.value) || !std::isfinite(error.value))
+                throw std::invalid_argument("slicer " + std::to_string(slot) + " or the error slicer has no trip at " +
+                                            std::to_string(settings[setting]) + " codes");
+            Residual residual{run.seed, slot, settings[setting], data.value - error.value, data.beyond != Beyond::none};
+            if (error.beyond != Beyond::none) {
+                residual.bound = true;
+                if (std::fabs(residual.value) < error_reach)
+                    residual.value = std::copysign(error_reach, residual.value == 0 ? 1.0 : residual.value);
+            }
+            residuals.push_back(residual);
+        }
+    }
+    return residuals;
+}
 
 // Largest magnitude; the first of equal magnitudes
 inline Residual worst_of(const std::vector<Residual>& residuals) {
@@ -448,6 +620,25 @@ inline Residual worst_of(const std::vector<Residual>& residuals) {
             worst = &residual;
     }
     return *worst;
+}
+
+// Threshold gain of one slicer against `code_step` a code, from its trips at
+// -50 and +50 codes; NaN when either lies beyond its search
+inline double threshold_gain(const RunTrips& run, int slot) {
+    const Trip& low = run.trip[0][slot];
+    const Trip& high = run.trip[2][slot];
+    if (!std::isfinite(low.value) || !std::isfinite(high.value))
+        throw std::invalid_argument("slicer " + std::to_string(slot) + " has no trips at -50 and +50 codes");
+    if (low.beyond != Beyond::none || high.beyond != Beyond::none)
+        return std::numeric_limits<double>::quiet_NaN();
+    return (high.value - low.value) / ((settings[2] - settings[0]) * code_step);
+}
+
+// Offset that a trim code takes out, in the code step's unit
+inline double raw_offset(int code, double step) {
+    if (code < code_low || code > code_high)
+        throw std::invalid_argument("code " + std::to_string(code) + " is outside the DAC range");
+    return (code - code_zero) * step;
 }
 
 // ============================================================================
@@ -481,24 +672,25 @@ inline double sigma_one_fin(const std::string& netlist) {
     return sigma;
 }
 
-// ============================================================================
-// Mismatch check
-// ============================================================================
-
-struct SeedRecord {
-    int                 seed = 0;
-    std::array<int, 7>  codes{};
-    std::vector<double> residuals;
-};
-
-// Two seeds with the same codes on every slicer and the same residuals drew
-// the same mismatch, so the seed never reached the simulator
-inline void require_distinct(const std::vector<SeedRecord>& records) {
-    for (std::size_t a = 0; a < records.size(); ++a)
-        for (std::size_t b = a + 1; b < records.size(); ++b)
-            if (records[a].codes == records[b].codes && records[a].residuals == records[b].residuals)
-                throw std::runtime_error("seeds " + std::to_string(records[a].seed) + " and " +
-                                         std::to_string(records[b].seed) + " gave the same codes and residuals");
+// Two runs with the same codes and trips drew the same mismatch, so a seed
+// never reached the simulator
+inline void require_distinct(const std::vector<RunTrips>& runs) {
+    auto same = [](const RunTrips& a, const RunTrips& b) {
+        if (a.code != b.code)
+            return false;
+        for (int setting = 0; setting < 3; ++setting)
+            for (int slot = 0; slot < slots; ++slot) {
+                const Trip &x = a.trip[setting][slot], &y = b.trip[setting][slot];
+                if (x.beyond != y.beyond || !(x.value == y.value || (std::isnan(x.value) && std::isnan(y.value))))
+                    return false;
+            }
+        return true;
+    };
+    for (std::size_t a = 0; a < runs.size(); ++a)
+        for (std::size_t b = a + 1; b < runs.size(); ++b)
+            if (same(runs[a], runs[b]))
+                throw std::runtime_error("seeds " + std::to_string(runs[a].seed) + " and " + std::to_string(runs[b].seed) +
+                                         " gave the same codes and trips");
 }
 
 }  // namespace trim

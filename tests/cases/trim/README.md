@@ -1,6 +1,16 @@
 # Slicer trim cases
 
-The operating-point printouts of the trim tests are listed below. Each holds "node = value" lines as ngspice's `print all` writes them.
+The input files of the trim tests are listed below.
+
+The wave files are single-scale wrdata tables with the columns time, src_p, src_n, ck and q, given only at the waveforms' corners. The clock rises through half the supply at 50, 175 and 300 ps, the differential input is 4, -2 and 1 mV at those edges, and q reads 1, 0 and 1 at 75 ps after them.
+
+| File | Contents | Expected |
+|---|---|---|
+| bank_wave.txt | three clock periods as above | reads |
+| bank_wave_garbled.txt | the letter l in place of a 1 in one exponent | throws |
+| bank_wave_short.txt | the first two edges only | throws for three readings |
+
+The operating-point files hold "node = value" lines as ngspice's `print all` writes them after `op`.
 
 | File | Contents | Expected |
 |---|---|---|
@@ -8,3 +18,13 @@ The operating-point printouts of the trim tests are listed below. Each holds "no
 | operating_point_garbled.txt | the letter O in place of a zero in ben's value | throws |
 | operating_point_short.txt | ben with no value | throws |
 | operating_point_empty.txt | no line | throws |
+
+The state files are wrdata tables of every vector with the vector names as a header, as `wrdata FILE all` writes them with `wr_vecnames` set. The first point gives ben 0.51204647 V and xclk.e2mid 0.421590892 V, beside a branch current, a device-internal node and a code source's node.
+
+| File | Contents | Expected |
+|---|---|---|
+| state.txt | eight columns, two of them time | reads six vectors |
+| state_garbled.txt | the letter O in place of a zero in ben's first value | throws |
+| state_short.txt | the first point one value short | throws |
+
+The missing files bank_wave_missing.txt, operating_point_missing.txt and state_missing.txt are read too and must throw.
