@@ -6,6 +6,7 @@
 #include "spice_bench.hpp"
 #include "trim.hpp"
 
+#include <sys/resource.h>
 #include <sys/stat.h>
 
 #include <algorithm>
@@ -13,12 +14,11 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <cstring>
 #include <iostream>
 #include <limits>
-#include <map>
 #include <mutex>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -27,6 +27,8 @@
 namespace {
 
 using namespace bench;
+using trim::Plan;
+using trim::Role;
 
 // ============================================================================
 // Run conditions
@@ -34,100 +36,67 @@ using namespace bench;
 
 constexpr int         seed_count     = 20;
 constexpr double      mismatch_sigma = 0.025;   // V, one fin
-constexpr std::size_t workers        = 4;
+constexpr std::size_t workers        = 2;
 
-constexpr std::array<int, 3> settings     = {-50, 0, 50};   // codes from each slicer's trim
-constexpr int                data_slicers = 6;
+constexpr double      crossing      = 20e-12;   // bench clock's first rising crossing
+constexpr double      read_delay    = 75e-12;   // edge to the decision read at q
+constexpr double      edge_slack    = 8e-12;    // a run's edges against the corner's first run
+constexpr double      closure       = 0.75e-3;  // V, last 0 to last 1 of a search
+constexpr const char* run_max_step  = "5p";
 
-constexpr double crossing   = 20e-12;                // bench clock's first rising crossing
-constexpr double read_delay = 0.85 * clock_period;   // edge to the decision read at q
+// Fixture times after each edge of a bank. q has settled by the end of the
+// evaluation phase (62.5 ps), and the next edge is at 125 ps.
+constexpr double track_start  = 66e-12;    // q copied to the code bits
+constexpr double change_start = 84e-12;
+constexpr double change_at    = 87e-12;    // new codes
 
-// A trim run reads edge 1 of each bank's clock. Edge 0 follows the operating
-// point with no earlier decision on the inner nodes.
-constexpr double trim_stop = crossing + 2.9 * clock_period;
+constexpr double hold_farads  = 1e-12;     // input accumulators and result holds
+constexpr double bit_farads   = 0.1e-12;   // decision holds
 
-// Searches for the trip, in volts at the bank buffer input
-constexpr double search_range_zero  = 32e-3;
-constexpr int    search_tests_zero  = 7;
-constexpr double search_range_outer = 128e-3;
-constexpr int    search_tests_outer = 9;
-constexpr double search_closure     = 1.5e-3;
-
-// Input steps between edges: a trapezoid 0.55 of a period after the edge
-constexpr double window_start = 0.55 * clock_period;
-constexpr double window_ramp  = 3e-12;
-constexpr double window_flat  = 18e-12;
-constexpr double hold_farads  = 1e-12;
+// Ladder current of every DAC narrows the tap span: span = I x 2 x 1219 ohm
+// with I the sink's current less what the DACs draw, and each DAC draws twice
+// ladder_current() x span / 1 Mohm. The ratio holds at every rfactor.
+constexpr double span_load = 2 * 2 * 1219.0 / 1e6;
 
 // wrdata columns
-const std::string wave_vectors = "v(bep) v(ben) v(bop) v(bon) v(ck) v(ckb) v(q_e0) v(q_e1) v(q_e2) v(q_o0) v(q_o1) v(q_o2) v(q_err)";
-constexpr std::size_t wave_count = 13;
-constexpr std::size_t q_column   = 6;
+constexpr std::size_t col_src_p = 0, col_src_n = 1, col_ck = 2, col_ckb = 3, col_q = 4;
+constexpr std::size_t col_bep = 11, col_ben = 12, col_bop = 13, col_bon = 14;
+constexpr std::size_t col_mid = 16, col_code = 18, col_dac = 25;
+constexpr std::size_t wave_count = 32;
 
-struct Bank {
-    const char*              name;
-    const char*              suffix;
-    std::size_t              input_p;
-    std::size_t              input_n;
-    std::size_t              clock;
-    std::vector<std::size_t> slots;   // trimmed slicers, data slicers first
-};
+const std::array<const char*, 2> bank_tag   = {"e", "o"};
+const std::array<const char*, 2> bank_clock = {"ck", "ckb"};
 
-const std::array<Bank, 2> banks = {{{"even", "e", 0, 1, 4, {0, 1, 2, 6}}, {"odd", "o", 2, 3, 5, {3, 4, 5}}}};
+std::string slot_name(int slot) { return slot_names.at(slot); }
+int bank_of(int slot) { return slot_names.at(slot)[0] == 'o' ? 1 : 0; }
 
-std::string slicer_name(std::size_t slot) { return slot_names.at(slot); }
-
-// ============================================================================
-// Decks
-// ============================================================================
-
-// Both banks with their buffers and slicers, the dummy slicer, ladder, bias
-// and clock. Each buffer has its own source behind the bus's impedance, so
-// each bank's input can change between that bank's own edges. The DACs come
-// last (dac_lines), because ngspice draws the offsets in instance order: a
-// deck that leaves them out draws the same offsets for every other device.
-std::string bank_circuit(const Corner& run) {
+std::string wave_vectors() {
     std::ostringstream out;
-    out << deck_head(run, "slicer trim")
-        << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vsupply lo  rx_bias\n"
-        << "Rbus_pe src_pe busp_e  {300*rfactor}\n"
-        << "Rbus_ne src_ne busn_e  {300*rfactor}\n"
-        << "Rbus_po src_po busp_o  {300*rfactor}\n"
-        << "Rbus_no src_no busn_o  {300*rfactor}\n"
-        << "Xbuf_e  busp_e busn_e thr_mid bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
-        << "Xbuf_o  busp_o busn_o thr_mid bop bon ib_bufo vsupply lo  rx_slicer_buf\n"
-        << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
-        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n"
-        << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n"
-        << clock_lines(crossing);
-    for (std::size_t slot = 0; slot < slicers; ++slot) {
-        const std::string name = slicer_name(slot);
-        const bool odd = name[0] == 'o';
-        out << "Xsl_" << name << " " << (odd ? "bop bon" : "bep ben") << " refp_" << name << " refn_" << name << " "
-            << (odd ? "ckb" : "ck") << " q_" << name << " qb_" << name << " vsupply lo  rx_slicer\n"
-            << "Cw_refp_" << name << " refp_" << name << " 0 {1f*wire}\n"
-            << "Cw_refn_" << name << " refn_" << name << " 0 {1f*wire}\n"
-            << "Cw_q_" << name << " q_" << name << " 0 {1f*wire}\n";
-    }
-    for (const char* net : {"busp_e", "busn_e", "busp_o", "busn_o", "bep", "ben", "bop", "bon", "vcm", "ib_bufe", "ib_bufo",
-                            "ib_thr", "thr_hi", "thr_mid", "thr_lo", "ck", "ckb", "ck4", "ck4b", "ck2", "clk2g", "q_dum"})
-        out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
+    out << "v(src_p) v(src_n) v(ck) v(ckb)";
+    for (int slot = 0; slot < trim::slots; ++slot)
+        out << " v(q_" << slot_name(slot) << ")";
+    out << " v(bep) v(ben) v(bop) v(bon) v(thr_hi) v(thr_mid) v(thr_lo)";
+    for (int slot = 0; slot < trim::slots; ++slot)
+        out << " v(code_" << slot_name(slot) << ")";
+    for (int slot = 0; slot < trim::slots; ++slot)
+        out << " v(refp_" << slot_name(slot) << ")-v(refn_" << slot_name(slot) << ")";
     return out.str();
 }
 
-// The seven DACs at their codes, code bits as the parameters b_<slot>_<bit>
-std::string dac_lines(const std::array<int, slicers>& codes) {
+// ============================================================================
+// Circuit
+// ============================================================================
+
+// Bias, ladder and DACs lead every deck, then the bank buffers, ahead of the
+// slicers and the clock that the seed's DC run leaves out, because ngspice
+// draws the offsets in instance order
+std::string lead_blocks(const Corner& run) {
     std::ostringstream out;
-    for (std::size_t slot = 0; slot < slicers; ++slot) {
-        const std::string name = slicer_name(slot);
-        if (codes[slot] < trim::code_low || codes[slot] > trim::code_high)
-            throw std::runtime_error("slicer " + name + " needs code " + std::to_string(codes[slot]) + ", outside the DAC range");
-        out << ".param";
-        for (int bit = 7; bit >= 0; --bit)
-            out << " b_" << name << "_" << bit << "=" << ((codes[slot] >> bit) & 1);
-        out << "\n";
-        for (int bit = 7; bit >= 0; --bit)
-            out << "Vc_" << name << "_" << bit << " c_" << name << "_" << bit << " 0  {vdd*b_" << name << "_" << bit << "}\n";
+    out << deck_head(run, "slicer trim")
+        << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vsupply lo  rx_bias\n"
+        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
+    for (int slot = 0; slot < trim::slots; ++slot) {
+        const std::string name = slot_name(slot);
         out << "Xdac_" << name;
         for (int bit = 7; bit >= 0; --bit)
             out << " c_" << name << "_" << bit;
@@ -136,463 +105,757 @@ std::string dac_lines(const std::array<int, slicers>& codes) {
     return out.str();
 }
 
-// Settled DAC outputs for a transient without the DACs: each output starts
-// at its settled value on the DAC's own 150 fF and stays behind the R-2R's
-// 1 Mohm output resistance. Over a few nanoseconds of a 150 ns time constant
-// that holds the settled value within tens of microvolts and takes the
-// slicer's kickback as the DAC does, at half the CPU time of the full deck.
-using DacVolts = std::array<std::array<double, 2>, slicers>;   // refp, refn
+// Both bank buffers hang on one bench source behind the bus's impedance (the
+// 300 ohm loads of VGA3), as in the lane
+const char* const buffer_lines = "Rbus_p  src_p busp  {300*rfactor}\n"
+                                 "Rbus_n  src_n busn  {300*rfactor}\n"
+                                 "Xbuf_e  busp busn thr_mid bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
+                                 "Xbuf_o  busp busn thr_mid bop bon ib_bufo vsupply lo  rx_slicer_buf\n";
 
-std::string settled_dacs(const DacVolts& volts) {
+std::string circuit(const Corner& run, const std::string& dac_codes) {
     std::ostringstream out;
-    for (std::size_t slot = 0; slot < slicers; ++slot)
-        for (int side = 0; side < 2; ++side) {
-            const std::string node = std::string(side ? "refn_" : "refp_") + slicer_name(slot);
-            out << "Vhold_" << node << " hold_" << node << " 0  " << fmt(volts[slot][side]) << "\n"
-                << "Rhold_" << node << " hold_" << node << " " << node << "  {1meg*rfactor}\n"
-                << "Chold_" << node << " " << node << " 0  {150f*cfactor}\n"
-                << ".ic v(" << node << ")=" << fmt(volts[slot][side]) << "\n";
-        }
+    out << lead_blocks(run) << dac_codes << buffer_lines;
+    for (int slot = 0; slot < trim::slots; ++slot) {
+        const std::string name = slot_name(slot);
+        const bool odd = bank_of(slot) == 1;
+        out << "Xsl_" << name << " " << (odd ? "bop bon" : "bep ben") << " refp_" << name << " refn_" << name << " "
+            << (odd ? "ckb" : "ck") << " q_" << name << " qb_" << name << " vsupply lo  rx_slicer\n"
+            << "Cw_refp_" << name << " refp_" << name << " 0 {1f*wire}\n"
+            << "Cw_refn_" << name << " refn_" << name << " 0 {1f*wire}\n"
+            << "Cw_q_" << name << " q_" << name << " 0 {1f*wire}\n";
+    }
+    out << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
+        << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n"
+        << clock_lines(crossing);
+    for (const char* net : {"busp", "busn", "bep", "ben", "bop", "bon", "vcm", "ib_bufe", "ib_bufo", "ib_thr", "thr_hi",
+                            "thr_mid", "thr_lo", "ck", "ckb", "ck4", "ck4b", "ck2", "clk2g", "q_dum"})
+        out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
     return out.str();
 }
 
-std::string quiet_sources(double common_mode) {
+std::string source_lines(double common_mode) {
+    return "Vsrc_p  src_p 0  " + fmt(common_mode) + "\nVsrc_n  src_n 0  " + fmt(common_mode) + "\n";
+}
+
+// Every DAC at one code, as sources
+std::string fixed_codes(const std::array<int, trim::slots>& codes) {
     std::ostringstream out;
-    for (const char* node : {"src_pe", "src_ne", "src_po", "src_no"})
-        out << "V" << node << " " << node << " 0  " << fmt(common_mode) << "\n";
+    for (int slot = 0; slot < trim::slots; ++slot)
+        for (int bit = 7; bit >= 0; --bit)
+            out << "Vc_" << slot_name(slot) << "_" << bit << " c_" << slot_name(slot) << "_" << bit << " 0  "
+                << ((codes[slot] >> bit) & 1 ? "{vdd}" : "0") << "\n";
     return out.str();
 }
 
 // ============================================================================
-// Search sources
+// Fixture
 // ============================================================================
 
-// A PWL source from (time, value) corners
-class Pwl {
-public:
-    explicit Pwl(double start) { add(0, start); }
-    void add(double time, double value) {
-        if (!points_.empty() && time <= points_.back().first)
-            throw std::logic_error("PWL corners out of order at " + fmt(time * 1e12) + " ps");
-        points_.emplace_back(time, value);
-    }
-    void trapezoid(double from, double height) {
-        add(from, 0);
-        add(from + window_ramp, height);
-        add(from + window_ramp + window_flat, height);
-        add(from + 2 * window_ramp + window_flat, 0);
-    }
-    std::string line(const std::string& name, const std::string& node) const {
-        std::ostringstream out;
-        out << name << " " << node << " 0  PWL(";
-        for (std::size_t k = 0; k < points_.size(); ++k)
-            out << (k ? "\n+ " : "") << fmt(points_[k].first) << " " << fmt(points_[k].second);
-        out << ")\n";
-        return out.str();
-    }
-
-private:
-    std::vector<std::pair<double, double>> points_;
+struct Timing {
+    std::array<double, 2> first{};   // s, edge 0 of ck and ckb
+    double edge(int bank, std::size_t period) const { return first[bank] + period * clock_period; }
 };
 
-// The bank's input as the charge on a 1 pF hold node: each step window adds
-// a charge whose sign follows the stepping slicer's q, and each preset
-// window pulls the node to its target through 1 S.
-std::string search_sources(const Bank& bank, const trim::SarPlan& plan, double first_edge, double common_mode, double half) {
-    const std::string b = bank.suffix;
-    const std::size_t positions = 3;
-    std::vector<Pwl> drive(positions, Pwl(0));
-    Pwl preset(1), target(plan.start);
-    preset.add(first_edge + 0.3 * clock_period, 1);
-    preset.add(first_edge + 0.3 * clock_period + window_ramp, 0);
-    const double area = window_ramp + window_flat;
-    double aim = plan.start;
-    for (std::size_t m = 0; m < plan.segment.size(); ++m) {
-        const double edge = first_edge + m * clock_period;
-        if (plan.step_slicer[m] >= 0)
-            drive.at(plan.step_slicer[m]).trapezoid(edge + window_start, plan.step[m] * hold_farads / area);
-        if (plan.preset[m]) {
-            target.add(edge + 0.3 * clock_period, aim);
-            aim = plan.target[m];
-            target.add(edge + 0.3 * clock_period + 1e-12, aim);
-            preset.trapezoid(edge + window_start, 1);
-        }
-    }
+// The fixture's windows are smooth functions of time. PWL corners are time
+// points that ngspice must hit, and windows made of them added some twenty a
+// clock period and doubled the run time.
+std::string step_at(double at) { return "(0.5+0.5*tanh((time-" + fmt(at) + ")/1e-12))"; }
+
+std::string window(double from, double to) { return "(" + step_at(from) + "-" + step_at(to) + ")"; }
+
+// A window once a clock period, from `from` to `to` after each edge of a
+// bank, with 1.5 ps tanh edges
+struct Span {
+    double from;
+    double to;
+};
+
+constexpr Span probe_span  = {-20e-12, 70e-12};   // each bank's last input held, from 13 ps after its step
+constexpr Span acc_span    = {78e-12, 92e-12};    // input steps and presets, while the source shows the other bank
+constexpr Span dac_span    = {90e-12, 121e-12};   // DAC presets, after the code step and before the next edge
+constexpr Span result_span = {95e-12, 112e-12};   // the error slicer's result held
+
+// A value for each period of a bank, times its window. The period index
+// changes half a period away from the window's middle, where the window is
+// zero to within exp(-30).
+std::string per_period(const Timing& timing, int bank, const Span& span, const std::vector<double>& values) {
+    if (std::all_of(values.begin(), values.end(), [](double value) { return value == 0; }))
+        return "0";
+    const double origin = timing.first[bank] + (span.from + span.to) / 2 - clock_period / 2;
+    const std::string index = "floor((time-" + fmt(origin) + ")/" + fmt(clock_period) + ")";
+    const std::string phase = "(time-" + fmt(timing.first[bank]) + "-" + fmt(clock_period) + "*" + index + ")";
     std::ostringstream out;
-    out << "Cacc_" << b << " acc_" << b << " 0  " << fmt(hold_farads) << "\n"
-        << "Racc_" << b << " acc_" << b << " 0  1e12\n"
-        << preset.line("Vpre_" + b, "pre_" + b) << target.line("Vtgt_" + b, "tgt_" + b)
-        << "Bpre_" << b << " 0 acc_" << b << "  I = v(pre_" << b << ")*(v(tgt_" << b << ")-v(acc_" << b << "))\n"
-        << "Bstep_" << b << " 0 acc_" << b << "  I = 0";
-    for (std::size_t p = 0; p < positions; ++p)
-        out << " + v(drv" << p << "_" << b << ")*tanh((" << fmt(half) << "-v(q_" << slicer_name(bank.slots[p]) << "))/0.02)";
-    out << "\n";
-    for (std::size_t p = 0; p < positions; ++p)
-        out << drive[p].line("Vdrv" + std::to_string(p) + "_" + b, "drv" + std::to_string(p) + "_" + b);
-    out << "Bsrc_p" << b << " src_p" << b << " 0  V = " << fmt(common_mode) << " + 0.5*v(acc_" << b << ")\n"
-        << "Bsrc_n" << b << " src_n" << b << " 0  V = " << fmt(common_mode) << " - 0.5*v(acc_" << b << ")\n";
+    out << "pwl(" << index << ",-1,0";
+    for (std::size_t m = 0; m < values.size(); ++m)
+        out << (m % 8 == 0 ? "\n+ " : "") << "," << m << "," << fmt(values[m]);
+    out << ")*0.5*(tanh((" << phase << "-" << fmt(span.from) << ")/1.5e-12)-tanh((" << phase << "-" << fmt(span.to)
+        << ")/1.5e-12))";
     return out.str();
 }
 
-// ============================================================================
-// One seed
-// ============================================================================
+// The odd bank's reading along in each period, changing at the even edges
+std::string reading_along(const Timing& timing, const std::vector<double>& along) {
+    std::ostringstream out;
+    out << "pwl(floor((time-" << fmt(timing.first[0]) << ")/" << fmt(clock_period) << "),-1,0";
+    for (std::size_t m = 0; m < along.size(); ++m)
+        out << (m % 8 == 0 ? "\n+ " : "") << "," << m << "," << fmt(along[m]);
+    return out.str() + ")";
+}
 
-struct Seed {
-    Corner                        run;
-    double                        common_mode = 0;
-    std::string                   circuit;        // without the DACs
-    std::string                   flops;          // .ic lines of the clock flops
-    std::map<std::string, double> state;          // the first operating point
-    std::array<double, 2>         first_edge{};   // s, edge 0 of ck and ckb
-    std::string                   draws;          // offsets of a few devices as the seed's first run printed them
+// Code phase of a period: the search, the code above its result, the result,
+// then the result less 50 and plus 50
+int phase_of(const trim::Period& period) {
+    switch (period.role) {
+    case Role::lead:
+    case Role::code_test:
+        return 0;
+    case Role::toggle_up:
+        return 1;
+    case Role::toggle_down:
+        return 2;
+    default:
+        return period.setting == trim::setting_zero ? 2 : period.setting == 0 ? 3 : 4;
+    }
+}
+
+constexpr std::array<int, 5> phase_offset = {0, 1, 0, -50, 50};
+
+bool code_changes(const trim::BankPlan& bank, std::size_t m) {
+    const trim::Period& next = bank.period[m];
+    if (next.role == Role::code_test)
+        return next.bit < trim::code_bits - 1;
+    return phase_of(next) != phase_of(bank.period[m - 1]);
+}
+
+std::string code_sum(const std::string& prefix, const std::string& scale = "") {
+    std::ostringstream out;
+    out << "(";
+    for (int bit = 7; bit >= 0; --bit)
+        out << (bit < 7 ? "+" : "") << (1 << bit) << "*v(" << prefix << bit << ")" << scale;
+    out << ")";
+    return out.str();
+}
+
+// The seed's own operating point at code 128 of bias, ladder, DACs and bank
+// buffers on the bench source, which lead every run's circuit, so that
+// ngspice draws their offsets as there. Each DAC output sits behind about
+// 1 Mohm on 150 fF, so the transient cannot settle it and takes it from here,
+// and the bias and buffers would take a nanosecond to settle from the
+// corner's operating point without mismatch.
+struct DcPoint {
+    trim::NodeVolts volts;
+    std::array<double, trim::slots> refp{}, refn{};   // V
+    double hi   = 0;                                  // V, thr_hi
+    double span = 0;                                  // V, thr_hi - thr_lo
+    double mid  = 0;                                  // V, thr_mid
+    std::string draws;
 };
 
-// Every run echoes the offsets drawn for a few devices, and all runs of a
-// seed must agree, since each run is a new ngspice process
-const std::array<const char*, 5> drawn = {"xsl_e0.ninp", "xsl_err.nlatp", "xsl_dum.ninn", "xbuf_o.ninn", "xclk.nr4pp"};
-
+// The offsets drawn for a few devices of the bias, ladder, last DAC and odd
+// buffer, which the DC run and the transient must agree on
 std::string draw_lines() {
+    const std::array<const char*, 4> devices = {"xbias.nref1", "xladder.nsnka", "xdac_err.xlp7.nn", "xbuf_o.ntailn"};
     std::ostringstream out;
-    for (std::size_t k = 0; k < drawn.size(); ++k)
-        out << "let draw" << k << " = @n." << drawn[k] << "[delvtrand]\n";
+    for (std::size_t k = 0; k < devices.size(); ++k)
+        out << "let draw" << k << " = @n." << devices[k] << "[delvtrand]\n";
     out << "echo TRIM_DRAWS =";
-    for (std::size_t k = 0; k < drawn.size(); ++k)
+    for (std::size_t k = 0; k < devices.size(); ++k)
         out << " $&draw" << k;
     return out.str() + "\n";
 }
 
-void check_draws(Seed& seed, const std::string& log, const std::string& name, std::size_t expected) {
-    std::size_t count = 0;
-    for (std::size_t at = log.find("TRIM_DRAWS = "); at != std::string::npos; at = log.find("TRIM_DRAWS = ", at + 1), ++count) {
-        const std::string draws = log.substr(at, log.find('\n', at) - at);
-        if (seed.draws.empty())
-            seed.draws = draws;
-        else if (draws != seed.draws)
-            throw std::runtime_error(name + " of seed " + std::to_string(seed.run.seed) + " drew other offsets (" + draws +
-                                     ") than the seed's first run (" + seed.draws + ")");
-    }
-    if (count != expected)
-        throw std::runtime_error(name + " of seed " + std::to_string(seed.run.seed) + " printed " + std::to_string(count) +
-                                 " draws for " + std::to_string(expected) + " runs");
+std::string drawn(const std::string& log, const std::string& run) {
+    const auto at = log.find("TRIM_DRAWS = ");
+    if (at == std::string::npos)
+        throw std::runtime_error(run + " printed no draws");
+    return log.substr(at, log.find('\n', at) - at);
 }
 
-// Operating point guess for the full deck: the first operating point, with
-// each DAC's nodes worked out for its code, since the shunt of that first
-// operating point pulls the DACs' megohm nodes far off and a guess that far
-// off costs the solver ten times the iterations
-std::string guess_lines(const Seed& seed, const std::array<int, slicers>& codes) {
-    std::ostringstream out;
-    out << trim::nodeset_lines(seed.state, seed.flops, {"xdac_", "c_", "refp_", "refn_"});
-    const double thr_hi = trim::node_volts(seed.state, "thr_hi"), thr_lo = trim::node_volts(seed.state, "thr_lo");
-    for (std::size_t slot = 0; slot < slicers; ++slot) {
-        const std::string name = slicer_name(slot), inside = "xdac_" + name + ".";
-        const trim::DacGuess guess = trim::dac_guess(codes[slot], thr_hi, thr_lo, seed.run.vdd);
-        for (int bit = 0; bit < 8; ++bit)
-            out << ".nodeset v(c_" << name << "_" << bit << ")=" << fmt(guess.bit[bit]) << "\n"
-                << ".nodeset v(" << inside << "cb" << bit << ")=" << fmt(guess.complement[bit]) << "\n"
-                << ".nodeset v(" << inside << "lp" << bit << ")=" << fmt(guess.leg_p[bit]) << "\n"
-                << ".nodeset v(" << inside << "ln" << bit << ")=" << fmt(guess.leg_n[bit]) << "\n";
-        for (int node = 0; node < 7; ++node)
-            out << ".nodeset v(" << inside << "p" << node << ")=" << fmt(guess.ladder_p[node]) << "\n"
-                << ".nodeset v(" << inside << "n" << node << ")=" << fmt(guess.ladder_n[node]) << "\n";
-        out << ".nodeset v(refp_" << name << ")=" << fmt(guess.refp) << "\n"
-            << ".nodeset v(refn_" << name << ")=" << fmt(guess.refn) << "\n";
+DcPoint dc_point(const Corner& run, double common_mode) {
+    std::array<int, trim::slots> codes;
+    codes.fill(trim::code_zero);
+    std::ostringstream deck;
+    deck << lead_blocks(run) << fixed_codes(codes) << buffer_lines << source_lines(common_mode) << ".control\nop\nset width=1000\nprint all > point.txt\n" << (run.seed > 0 ? draw_lines() : "")
+         << "echo LANE_DONE\n.endc\n.end\n";
+    const std::string log = run_ngspice(run, "dc", deck.str());
+    DcPoint point;
+    point.volts = trim::read_operating_point(read_text(run.folder + "/point.txt"));
+    for (int slot = 0; slot < trim::slots; ++slot) {
+        point.refp[slot] = trim::node_volts(point.volts, "refp_" + slot_name(slot));
+        point.refn[slot] = trim::node_volts(point.volts, "refn_" + slot_name(slot));
     }
+    point.hi = trim::node_volts(point.volts, "thr_hi");
+    point.span = point.hi - trim::node_volts(point.volts, "thr_lo");
+    point.mid = trim::node_volts(point.volts, "thr_mid");
+    if (run.seed > 0)
+        point.draws = drawn(log, "dc");
+    return point;
+}
+
+// The bench's fixture around the real circuit. Each slicer's code comes from
+// its own decisions: the search copies q into one hold a bit, and later codes
+// are that result plus a phase offset. A code step moves a DAC's settled
+// outputs at once, which its 150 ns output time constant would not, so every
+// DAC node is preset at each code step, in the bank's precharge phase, to its
+// settled value: the R-2R ladder's own solution on the tap span, the span
+// narrowed by every DAC's ladder current at its code, and refp and refn
+// referred to the DACs' own operating point at code 128. The shared input is two
+// accumulators, one a bank, each stepped by its searched slicer's q, and the
+// source shows each bank its own accumulator around that bank's edges.
+std::string fixture(const Plan& plan, const Timing& timing, const DcPoint& point, double common_mode, double vdd) {
+    std::ostringstream out;
+    const std::string v = fmt(vdd), half = fmt(vdd / 2), span0 = fmt(point.span);
+    out << "Vone one 0 1\n";
+
+    // Code windows of each bank
+    for (int b = 0; b < 2; ++b) {
+        const trim::BankPlan& bank = plan.bank[b];
+        const std::string tag = bank_tag[b];
+        std::array<double, 5> phase_start, phase_end;
+        phase_start.fill(-1);
+        phase_end.fill(-1);
+        phase_start[0] = 0;
+        std::vector<double> dac(plan.periods, 0);
+        dac[0] = 1;
+        for (std::size_t m = 0; m < plan.periods; ++m) {
+            const double edge = timing.edge(b, m);
+            const trim::Period& period = bank.period[m];
+            if (period.role == Role::code_test)
+                out << "Btrack_" << tag << period.bit << " w_track_" << tag << period.bit << " 0  V = "
+                    << window(edge + track_start, edge + change_start) << "\n";
+            // A bank is preset again after the other bank's code step, which
+            // comes half a period later and moves the span
+            const trim::BankPlan& other = plan.bank[1 - b];
+            if (m + 1 < plan.periods && (b == 0 ? m > 0 && code_changes(other, m) : code_changes(other, m + 1)))
+                dac[m] = 1;
+            if (m + 1 < plan.periods && code_changes(bank, m + 1)) {
+                const trim::Period& next = bank.period[m + 1];
+                if (next.role == Role::code_test)
+                    out << "Btrial_" << tag << next.bit << " w_trial_" << tag << next.bit << " 0  V = " << step_at(edge + change_at)
+                        << "\n";
+                const int from = phase_of(period), to = phase_of(next);
+                if (from != to) {
+                    phase_end[from] = edge + change_at;
+                    phase_start[to] = edge + change_at;
+                }
+                dac[m] = 1;
+            }
+        }
+        out << "Vtrial_" << tag << "7 w_trial_" << tag << "7 0  1\n";
+        for (int p = 0; p < 5; ++p) {
+            if (phase_start[p] < 0)
+                throw std::logic_error("code phase " + std::to_string(p) + " never starts");
+            const std::string opened = p == 0 ? "1" : step_at(phase_start[p]);
+            const std::string closed = phase_end[p] < 0 ? "0" : step_at(phase_end[p]);
+            out << "Bphase_" << tag << p << " w_phase_" << tag << p << " 0  V = " << opened << "-" << closed << "\n";
+        }
+        out << "Bdac_" << tag << " w_dac_" << tag << " 0  V = " << per_period(timing, b, dac_span, dac) << "\n";
+    }
+
+    // Code bits of each slicer
+    for (int slot = 0; slot < trim::slots; ++slot) {
+        const std::string name = slot_name(slot), tag = bank_tag[bank_of(slot)];
+        for (int bit = 0; bit < trim::code_bits; ++bit) {
+            const std::string hold_node = "s_" + name + "_" + std::to_string(bit);
+            out << "C" << hold_node << " " << hold_node << " 0  " << fmt(bit_farads) << "\n"
+                << "R" << hold_node << " " << hold_node << " one  1e12\n"
+                << "B" << hold_node << " 0 " << hold_node << "  I = 0.05*v(w_track_" << tag << bit << ")*(0.5+0.5*tanh((v(q_"
+                << name << ")-" << half << ")/0.02) - v(" << hold_node << "))\n";
+        }
+        // The result stays inside each bit's expression: as a node of its
+        // own its steps during the search stop the transient converging.
+        std::string result = "(";
+        for (int bit = 7; bit >= 0; --bit)
+            result += (bit < 7 ? "+" : "") + std::to_string(1 << bit) + "*floor(v(s_" + name + "_" + std::to_string(bit) + ")+0.5)";
+        result += ")";
+        for (int bit = 0; bit < trim::code_bits; ++bit) {
+            out << "Bc_" << name << "_" << bit << " c_" << name << "_" << bit << " 0  V = " << v << "*(v(w_phase_" << tag
+                << "0)*v(w_trial_" << tag << bit << ")*v(s_" << name << "_" << bit << ")";
+            for (int p = 1; p < 5; ++p) {
+                const std::string code = "min(max(" + result + "+(" + std::to_string(phase_offset[p]) + "),0),255)";
+                out << "\n+ + v(w_phase_" << tag << p << ")*(floor(" << code << "/" << (1 << bit) << ")-2*floor(" << code << "/"
+                    << (2 << bit) << "))";
+            }
+            out << ")\n";
+        }
+        out << "Bcode_" << name << " code_" << name << " 0  V = " << code_sum("c_" + name + "_", "/" + v) << "\n";
+    }
+
+    // Tap span at the present codes. Each ladder's current is a quadratic in
+    // its bits, which stays smooth where a table of the codes would kink.
+    const trim::LadderModel refp_ladder = trim::ladder_model(false);
+    out << "Bspan span 0  V = " << span0 << "*(1+" << fmt(span_load * trim::slots * trim::ladder_current(trim::code_zero)) << ")/(1+"
+        << fmt(span_load) << "*(0";
+    for (int slot = 0; slot < trim::slots; ++slot)
+        for (int bit = 0; bit < trim::code_bits; ++bit) {
+            const std::string b = "v(c_" + slot_name(slot) + "_" + std::to_string(bit) + ")/" + v;
+            out << "\n+ +" << b << "*(0.5";
+            for (int other = 0; other < trim::code_bits; ++other)
+                out << "-" << fmt(refp_ladder.weight[bit][other] / 2) << "*v(c_" << slot_name(slot) << "_" << other << ")/" << v;
+            out << ")";
+        }
+    out << "))\n";
+
+    // DAC presets
+    const std::array<trim::LadderModel, 2> ladder = {trim::ladder_model(false), trim::ladder_model(true)};
+    for (int slot = 0; slot < trim::slots; ++slot) {
+        const std::string name = slot_name(slot), window_node = "v(w_dac_" + std::string(bank_tag[bank_of(slot)]) + ")";
+        const std::string code = "v(code_" + name + ")";
+        out << "Bpre_p_" << name << " 0 refp_" << name << "  I = 0.1*" << window_node << "*(" << fmt(point.refp[slot]) << "+0.5*"
+            << span0 << "-v(span)*(1-" << code << "/256) - v(refp_" << name << "))\n"
+            << "Bpre_n_" << name << " 0 refn_" << name << "  I = 0.1*" << window_node << "*(" << fmt(point.refn[slot]) << "+0.5*"
+            << span0 << "-v(span)*" << code << "/256 - v(refn_" << name << "))\n";
+        for (int side = 0; side < 2; ++side)
+            for (int k = 0; k < 7; ++k) {
+                const std::string node = "xdac_" + name + "." + (side ? "n" : "p") + std::to_string(k);
+                out << "Bpre_" << (side ? "n" : "p") << k << "_" << name << " 0 " << node << "  I = 1e-4*" << window_node
+                    << "*(" << fmt(point.hi) << "-v(span)*(1-(" << fmt(ladder[side].offset[k]);
+                for (int bit = 0; bit < 8; ++bit)
+                    out << "+" << fmt(ladder[side].weight[k][bit]) << "*v(c_" << name << "_" << bit << ")/" << v;
+                out << ")) - v(" << node << "))\n";
+            }
+    }
+
+    // Input searches. Each step presets the accumulator to the held last
+    // input plus or minus the step, so that no step's error carries into the
+    // next; an integrated step came out 1.7 % short with 5 ps time steps.
+    std::vector<std::vector<double>> drive(trim::slots, std::vector<double>(plan.periods, 0));
+    std::array<std::vector<double>, 2> stepping, absolute, centre, shared;
+    std::string result_window = "0";
+    for (int b = 0; b < 2; ++b) {
+        const trim::BankPlan& bank = plan.bank[b];
+        for (auto* values : {&stepping[b], &absolute[b], &centre[b], &shared[b]})
+            values->assign(plan.periods, 0);
+        for (std::size_t s = 0; s < bank.segment.size(); ++s) {
+            const trim::Segment& segment = bank.segment[s];
+            const int before = segment.first - 1;
+            if (!segment.on_error) {
+                absolute[b][before] = 1;
+                centre[b][before] = segment.centre;
+            } else if (b == 1 || bank.segment[s - 1].slot != trim::error_slot)
+                shared[b][before] = 1;
+            for (int t = 0; t < segment.tests; ++t) {
+                if (t + 1 < segment.tests || segment.estimate) {
+                    drive[segment.slot][segment.first + t] = trim::step_after(segment, t);
+                    stepping[b][segment.first + t] = 1;
+                }
+                if (t + 1 == segment.tests && segment.estimate) {
+                    const double edge = timing.edge(b, segment.first + t);
+                    result_window += "+" + window(edge + result_span.from, edge + result_span.to);
+                }
+            }
+        }
+    }
+    for (int b = 0; b < 2; ++b) {
+        const std::string tag = bank_tag[b], acc = "acc_" + tag, probe = "probe_" + tag;
+        std::ostringstream steps;
+        for (int slot : plan.bank[b].slots)
+            if (std::any_of(drive[slot].begin(), drive[slot].end(), [](double step) { return step != 0; }))
+                steps << "\n+ + (" << per_period(timing, b, acc_span, drive[slot]) << ")*tanh((" << half << "-v(q_" << slot_name(slot)
+                      << "))/0.02)";
+        out << "C" << probe << " " << probe << " 0  " << fmt(hold_farads) << "\n"
+            << "R" << probe << " " << probe << " 0  1e12\n"
+            << "B" << probe << " 0 " << probe << "  I = 0.5*(" << per_period(timing, b, probe_span, std::vector<double>(plan.periods, 1))
+            << ")*(v(" << acc << ")-v(" << probe << "))\n"
+            << "C" << acc << " " << acc << " 0  " << fmt(hold_farads) << "\n"
+            << "R" << acc << " " << acc << " 0  1e12\n"
+            << "Bpre_" << tag << " 0 " << acc << "  I = 0.8*((" << per_period(timing, b, acc_span, stepping[b]) << ")*(v(" << probe
+            << ")-v(" << acc << "))" << steps.str() << "\n+ + " << per_period(timing, b, acc_span, centre[b]) << "\n+ - ("
+            << per_period(timing, b, acc_span, absolute[b]) << ")*v(" << acc << ")\n+ + ("
+            << per_period(timing, b, acc_span, shared[b]) << ")*(v(result)-v(" << acc << ")))\n";
+    }
+
+    // The source shows the even accumulator around even edges and the odd one
+    // around odd edges, switching 31 ps after each edge, and the even one
+    // throughout while the odd bank reads along. The reading-along value
+    // changes at the even edges, where the odd accumulator is not shown.
+    std::vector<double> along(plan.periods, 0);
+    for (std::size_t m = 0; m < plan.periods; ++m)
+        along[m] = plan.bank[1].period[m].role == Role::along ? 1 : 0;
+    const std::string alternate =
+        "(0.5+0.5*tanh(10*cos(" + fmt(2 * M_PI / clock_period) + "*(time-" + fmt(timing.first[0]) + "))))";
+    out << "Cresult result 0  " << fmt(hold_farads) << "\n"
+        << "Rresult result 0  1e12\n"
+        << "Bresult 0 result  I = (" << result_window << ")*(v(acc_e)-v(result))\n"
+        << "Bselect w_select 0  V = " << alternate << "+(1-" << alternate << ")*" << reading_along(timing, along) << "\n"
+        << "Bsrc_p  src_p 0  V = " << fmt(common_mode) << " + 0.5*(v(w_select)*v(acc_e)+(1-v(w_select))*v(acc_o))\n"
+        << "Bsrc_n  src_n 0  V = " << fmt(common_mode) << " - 0.5*(v(w_select)*v(acc_e)+(1-v(w_select))*v(acc_o))\n";
     return out.str();
 }
 
-// The full deck at zero input with the DACs at their codes, whose outputs the
-// operating point settles
-std::string full_deck(const Seed& seed, const std::array<int, slicers>& codes) {
-    return seed.circuit + dac_lines(codes) + quiet_sources(seed.common_mode) + seed.flops + guess_lines(seed, codes);
-}
+// ============================================================================
+// Runs
+// ============================================================================
 
-void run_full(Seed& seed, const std::string& name, const std::array<int, slicers>& codes, double stop) {
-    std::ostringstream analysis;
-    analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
-             << "wrdata " << name << "_0.txt " << wave_vectors << "\n" << draw_lines() << "echo LANE_DONE\n.endc\n";
-    const std::string log = run_ngspice(seed.run, name, full_deck(seed, codes) + analysis.str() + ".end\n");
-    no_failed_measure(log, seed.run, name);
-    check_draws(seed, log, name, 1);
-}
+struct Run {
+    Corner              corner;
+    std::string         name;      // "reference" or the seed
+    trim::RunTrips      trips;
+    std::array<double, 2> buffer_cm{};   // V, each bank buffer's output common mode less thr_mid
+    double              span    = 0;     // V, at the operating point
+    double              thr_mid = 0;     // V, at the operating point
+    std::array<double, trim::slots> gain{};
+    std::array<std::array<double, trim::slots>, 5> preset{};   // V, refp - refn before each phase's last edge
+};
 
-// The settled DAC outputs at a set of codes, from the full deck's operating
-// point
-DacVolts settle(Seed& seed, const std::string& name, const std::array<int, slicers>& codes) {
-    std::ostringstream analysis;
-    analysis << ".control\ntran 1p 2p\n";
-    for (std::size_t slot = 0; slot < slicers; ++slot)
-        for (const char* side : {"refp", "refn"})
-            analysis << "let dac_" << side << "_" << slicer_name(slot) << " = v(" << side << "_" << slicer_name(slot) << ")[0]\n"
-                     << "print dac_" << side << "_" << slicer_name(slot) << "\n";
-    analysis << draw_lines() << "echo LANE_DONE\n.endc\n";
-    const std::string log = run_ngspice(seed.run, name, full_deck(seed, codes) + analysis.str() + ".end\n");
-    check_draws(seed, log, name, 1);
-    DacVolts settled{};
-    for (std::size_t slot = 0; slot < slicers; ++slot)
-        for (int side = 0; side < 2; ++side)
-            settled[slot][side] = log_value(log, std::string("dac_") + (side ? "refn_" : "refp_") + slicer_name(slot), name);
-    return settled;
-}
-
-// One transient with the DACs held at their settled outputs
-void run_held(Seed& seed, const std::string& name, const DacVolts& volts, const std::string& sources, double stop) {
-    const std::string held = settled_dacs(volts);
-    std::ostringstream analysis;
-    analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
-             << "wrdata " << name << "_0.txt " << wave_vectors << "\n" << draw_lines() << "echo LANE_DONE\n.endc\n";
-    const std::string log = run_ngspice(seed.run, name,
-                                        seed.circuit + held + sources + seed.flops +
-                                            trim::nodeset_lines(seed.state, seed.flops + held, {"xdac_", "c_"}) + analysis.str() +
-                                            ".end\n");
-    no_failed_measure(log, seed.run, name);
-    check_draws(seed, log, name, 1);
-}
-
-lane::WaveTable read_run(const Seed& seed, const std::string& name, std::size_t k, double stop) {
-    const std::string path = seed.run.folder + "/" + name + "_" + std::to_string(k) + ".txt";
+lane::WaveTable read_table(const std::string& path, double stop) {
     const lane::WaveTable table = lane::read_wrdata(path, wave_count, lane::WrdataLayout::single_scale);
     if (table.time.empty() || table.time.back() < stop * 0.999)
         throw std::runtime_error(path + " ends before " + fmt(stop * 1e12) + " ps");
     return table;
 }
 
-void need_period(const std::vector<double>& edges, const std::string& where) {
-    for (std::size_t k = 1; k < edges.size(); ++k)
-        if (std::fabs(edges[k] - edges[k - 1] - clock_period) > 5e-12)
-            throw std::runtime_error(where + ": clock edges at " + fmt(edges[k - 1] * 1e12) + " and " + fmt(edges[k] * 1e12) +
-                                     " ps are not a clock period apart");
+// Time mean of a waveform over [from, to]
+double time_mean(const lane::Waveform& wave, double from, double to) {
+    if (!(to > from))
+        throw std::invalid_argument("a time mean needs an interval");
+    double sum = 0;
+    const double step = 0.5e-12;
+    for (double t = from; t < to; t += step)
+        sum += lane::sample(wave, t + step / 2) * step;
+    return sum / (to - from);
 }
-
-trim::BankReadings read_bank(const lane::WaveTable& table, const Seed& seed, const Bank& bank, std::size_t count,
-                             const std::string& where) {
-    std::vector<std::size_t> outputs;
-    for (std::size_t slot : bank.slots)
-        outputs.push_back(q_column + slot);
-    const trim::BankReadings readings =
-        trim::read_bank(table, bank.input_p, bank.input_n, bank.clock, outputs, seed.run.vdd / 2, 0, read_delay, count);
-    need_period(readings.edge, where + " " + bank.name);
-    return readings;
-}
-
-struct SeedResult {
-    int                                  seed = 0;
-    std::array<int, slicers>             code{};
-    int                                  search_runs = 0;
-    std::array<double, 2>                zero{};       // V
-    std::array<std::array<double, 3>, 6> residual;     // V, data slicer by setting
-
-    SeedResult() {
-        for (auto& slicer : residual)
-            slicer.fill(std::numeric_limits<double>::quiet_NaN());
-    }
-};
-
-// Trim: the code search for all seven slicers at once, one full deck at zero
-// input a step, read at edge 1. A slicer's last two codes are the even toggle
-// that sign-sign steps settle into (1 at the lower code steps up, 0 at the
-// upper one steps back down), so no further run repeats them. Each bank's
-// input at zero input is its mean over the steps.
-void trim_seed(Seed& seed, SeedResult& result) {
-    std::array<trim::CodeSearch, slicers> search;
-    std::array<std::vector<double>, 2> zero;
-    auto finished = [&] {
-        return std::all_of(search.begin(), search.end(), [](const trim::CodeSearch& s) { return s.finished(); });
-    };
-    while (!finished()) {
-        std::array<int, slicers> codes{};
-        for (std::size_t slot = 0; slot < slicers; ++slot)
-            codes[slot] = search[slot].finished() ? search[slot].result().code : search[slot].next();
-        const std::string name = "search_" + std::to_string(result.search_runs);
-        run_full(seed, name, codes, trim_stop);
-        const lane::WaveTable table = read_run(seed, name, 0, trim_stop);
-        for (std::size_t b = 0; b < banks.size(); ++b) {
-            const trim::BankReadings readings = read_bank(table, seed, banks[b], 2, name);
-            if (result.search_runs == 0)
-                seed.first_edge[b] = readings.edge[0];
-            zero[b].push_back(readings.input[1]);
-            for (std::size_t s = 0; s < banks[b].slots.size(); ++s)
-                if (!search[banks[b].slots[s]].finished())
-                    search[banks[b].slots[s]].take(readings.decision[s][1]);
-        }
-        ++result.search_runs;
-    }
-
-    for (std::size_t slot = 0; slot < slicers; ++slot) {
-        const trim::Trim found = search[slot].result();
-        if (found.end != trim::End::none)
-            throw std::runtime_error("slicer " + slicer_name(slot) + " of seed " + std::to_string(seed.run.seed) +
-                                     " trims beyond the code range: code " + std::to_string(found.code) +
-                                     (found.end == trim::End::low ? " still reads 0" : " still reads 1"));
-        const int upper = trim::sign_sign_step(found.code, 1);
-        const std::vector<int> decisions = {search[slot].decision_at(found.code), search[slot].decision_at(upper)};
-        if (!trim::even_toggle({found.code, upper}, decisions))
-            throw std::runtime_error("slicer " + slicer_name(slot) + " of seed " + std::to_string(seed.run.seed) +
-                                     " shows no even toggle between codes " + std::to_string(found.code) + " and " +
-                                     std::to_string(upper));
-        result.code[slot] = found.code;
-    }
-    for (std::size_t b = 0; b < banks.size(); ++b)
-        result.zero[b] = trim::mean(zero[b]);
-}
-
-// Setting of the data slicer at `position` (lower, middle, upper) in turn
-// `turn`. Turn 0 is the lane's own order, and over three turns every data
-// slicer takes every setting while its bank always holds one slicer at each,
-// so the kickback on the buffer is that of the lane's thresholds.
-int setting_index(std::size_t position, std::size_t turn) { return static_cast<int>((position + turn) % settings.size()); }
-
-// Thresholds: the DACs settled at each turn's codes in a full deck, then
-// for each turn a transient with the DACs held, in which a successive
-// approximation finds each data slicer's trip in turn on its bank's input,
-// zero setting first
-void threshold_seed(Seed& seed, SeedResult& result) {
-    std::vector<std::array<int, slicers>> codes(settings.size(), result.code);
-    std::vector<std::array<std::vector<std::size_t>, 2>> order(settings.size());   // positions in search order
-    for (std::size_t turn = 0; turn < settings.size(); ++turn)
-        for (std::size_t b = 0; b < banks.size(); ++b) {
-            for (std::size_t position = 0; position < 3; ++position)
-                codes[turn][banks[b].slots[position]] += settings[setting_index(position, turn)];
-            for (int wanted : {1, 0, 2})
-                for (std::size_t position = 0; position < 3; ++position)
-                    if (setting_index(position, turn) == wanted)
-                        order[turn][b].push_back(position);
-        }
-    std::vector<DacVolts> settled;
-    for (std::size_t turn = 0; turn < settings.size(); ++turn)
-        settled.push_back(settle(seed, "settle_" + std::to_string(turn), codes[turn]));
-
-    for (std::size_t turn = 0; turn < settings.size(); ++turn) {
-        std::array<trim::SarPlan, 2> plans;
-        std::string sources;
-        for (std::size_t b = 0; b < banks.size(); ++b) {
-            std::vector<trim::SarSegment> segments;
-            for (std::size_t position : order[turn][b]) {
-                const int setting = settings[setting_index(position, turn)];
-                trim::SarSegment segment;
-                segment.slicer = static_cast<int>(position);
-                segment.centre = (setting - 0.5) * lsb;
-                segment.range = setting == 0 ? search_range_zero : search_range_outer;
-                segment.tests = setting == 0 ? search_tests_zero : search_tests_outer;
-                segments.push_back(segment);
-            }
-            plans[b] = trim::sar_plan(segments);
-            sources += search_sources(banks[b], plans[b], seed.first_edge[b], seed.common_mode, seed.run.vdd / 2);
-        }
-
-        const std::string name = "turn_" + std::to_string(turn);
-        const std::size_t count = plans[0].segment.size();
-        const double stop = std::max(seed.first_edge[0], seed.first_edge[1]) + (count - 1) * clock_period + read_delay + 5e-12;
-        run_held(seed, name, settled[turn], sources, stop);
-        const lane::WaveTable table = read_run(seed, name, 0, stop);
-        for (std::size_t b = 0; b < banks.size(); ++b) {
-            const trim::BankReadings readings = read_bank(table, seed, banks[b], count, name);
-            if (std::fabs(readings.edge[0] - seed.first_edge[b]) > 2e-12)
-                throw std::runtime_error(name + ": the " + std::string(banks[b].name) + " bank's first edge is at " +
-                                         fmt(readings.edge[0] * 1e12) + " ps, not at " + fmt(seed.first_edge[b] * 1e12) + " ps");
-            for (std::size_t s = 0; s < order[turn][b].size(); ++s) {
-                const std::size_t position = order[turn][b][s];
-                std::vector<double> input;
-                std::vector<int> decision;
-                for (std::size_t m = 0; m < count; ++m)
-                    if (plans[b].segment[m] == static_cast<int>(s)) {
-                        input.push_back(readings.input[m]);
-                        decision.push_back(readings.decision[position][m]);
-                    }
-                const int setting = setting_index(position, turn);
-                const std::size_t slot = banks[b].slots[position];
-                double trip = 0;
-                try {
-                    trip = trim::sar_trip(input, decision, search_closure);
-                } catch (const std::exception& error) {
-                    throw std::runtime_error("slicer " + slicer_name(slot) + " of seed " + std::to_string(seed.run.seed) +
-                                             " at setting " + std::to_string(settings[setting]) + ": " + error.what());
-                }
-                result.residual[slot][setting] = trim::residual(trip, result.zero[b], settings[setting], lsb);
-            }
-        }
-    }
-}
-
-SeedResult run_seed(const Corner& corner, const std::string& netlist, double common_mode, int number) {
-    Seed seed;
-    seed.run = corner;
-    seed.run.seed = number;
-    seed.run.netlist = netlist;
-    char folder[32];
-    std::snprintf(folder, sizeof folder, "seed_%02d", number);
-    seed.run.folder = corner.folder + "/" + folder;
-    if (mkdir(seed.run.folder.c_str(), 0755) != 0 && errno != EEXIST)
-        throw std::runtime_error("cannot make " + seed.run.folder + ": " + std::strerror(errno));
-    write_driver(seed.run, "");
-    seed.common_mode = common_mode;
-    seed.circuit = bank_circuit(seed.run);
-
-    // The flops hold their state with .ic, and the rest of this first
-    // operating point seeds every later one through .nodeset, which saves
-    // three quarters of the iterations
-    std::array<int, slicers> zero_codes;
-    zero_codes.fill(trim::code_zero);
-    seed.flops = digital_state(seed.run, "state", seed.circuit + dac_lines(zero_codes) + quiet_sources(common_mode));
-    seed.state = trim::read_operating_point(read_text(seed.run.folder + "/state_state.txt"));
-
-    SeedResult result;
-    result.seed = number;
-    trim_seed(seed, result);
-    threshold_seed(seed, result);
-    return result;
-}
-
-// ============================================================================
-// Corner
-// ============================================================================
 
 // Bus common mode from the unclocked chain at gain code 32, input at the
 // driver's common mode
 double bus_common_mode(const Corner& corner) {
+    const Corner folder = subfolder(corner, "bus");
     std::array<int, slicers> codes;
     codes.fill(trim::code_zero);
     const std::string driver = "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n";
     const std::string analysis = ".control\nop\nlet cm = (v(busp)+v(busn))/2\necho TRIM_BUS_CM = $&cm\necho LANE_DONE\n.endc\n.end\n";
-    const std::string log = run_ngspice(corner, "bus_cm", chain_circuit(corner, 32, codes, driver, false, 0) + analysis);
+    const std::string log = run_ngspice(folder, "bus_cm", chain_circuit(folder, 32, codes, driver, false, 0) + analysis);
     return log_value(log, "TRIM_BUS_CM", "bus_cm");
 }
+
+// Corner setup: the clock flops' state from a shunted operating point, which
+// every run then holds with .ic because the flops' dynamic nodes have no DC
+// path, and the edges of ck and ckb in a short run at code 128
+struct Setup {
+    double      common_mode = 0;
+    Timing      timing;
+    std::string     flops;   // .ic lines of the clock flops
+    trim::NodeVolts state;   // every node at the operating point
+};
+
+Setup corner_setup(const Corner& corner) {
+    Setup setup;
+    setup.common_mode = bus_common_mode(corner);
+    const Corner folder = subfolder(corner, "timing");
+    write_driver(folder, "");
+    std::array<int, trim::slots> codes;
+    codes.fill(trim::code_zero);
+    const std::string deck = circuit(folder, fixed_codes(codes)) + source_lines(setup.common_mode);
+    setup.flops = digital_state(folder, "flops", deck);
+    const double stop = crossing + 3 * clock_period;
+    run_ngspice(folder, "timing",
+                deck + setup.flops + ".option klu\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1p " + fmt(stop) + " 0 " +
+                    run_max_step + "\nwrdata timing.txt v(ck) v(ckb)\nwrdata state.txt all\necho LANE_DONE\n.endc\n.end\n");
+    setup.state = trim::read_first_point(read_text(folder.folder + "/state.txt"));
+    const lane::WaveTable table = lane::read_wrdata(folder.folder + "/timing.txt", 2, lane::WrdataLayout::single_scale);
+    for (int b = 0; b < 2; ++b) {
+        const std::vector<double> edges = lane::rising_crossings(table.signal(b), corner.vdd / 2, 0);
+        if (edges.empty())
+            throw std::runtime_error("the timing run shows no rising edge of " + std::string(bank_clock[b]));
+        setup.timing.first[b] = edges.front();
+    }
+    const std::array<double, 2>& first = setup.timing.first;
+    if (!(first[1] > first[0]) || std::fabs(first[1] - first[0] - clock_period / 2) > 10e-12)
+        throw std::runtime_error("ck and ckb first rise at " + fmt(first[0] * 1e12) + " and " + fmt(first[1] * 1e12) +
+                                 " ps, not half a period apart");
+    return setup;
+}
+
+// The transient's operating point holds every node at the seed's own
+// operating point of bias, ladder, DACs and buffers, and the rest at the
+// corner's operating point without mismatch, so that it converges with the
+// flops and the fixture in it. Started from the corner's state alone (uic),
+// a seed's bias and buffers took six to eight clock periods to settle, and
+// ngspice takes no initial condition for the devices' internal nodes.
+void run_plan(Run& run, const Plan& plan, const Setup& setup) {
+    const Timing& timing = setup.timing;
+    write_driver(run.corner, "");
+    const DcPoint point = dc_point(run.corner, setup.common_mode);
+    const double stop = timing.edge(1, plan.periods - 1) + read_delay + 5e-12;
+    const std::regex driven(R"(^(vsupply|vbench|lo|cks_p|cks_n|src_p|src_n|c_[a-z0-9]+_[0-7])$)");
+    std::ostringstream deck;
+    deck << circuit(run.corner, "") << ".option klu\n" << fixture(plan, timing, point, setup.common_mode, run.corner.vdd)
+         << trim::initial_conditions(setup.state, point.volts, driven);
+    for (int slot = 0; slot < trim::slots; ++slot)
+        for (int bit = 0; bit < trim::code_bits; ++bit)
+            deck << ".ic v(s_" << slot_name(slot) << "_" << bit << ")=1\n";
+    deck << ".ic v(acc_e)=0 v(acc_o)=0 v(probe_e)=0 v(probe_o)=0 v(result)=0\n"
+         << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << run_max_step << "\n"
+         << "wrdata trim_wave.txt " << wave_vectors() << "\n" << (run.corner.seed > 0 ? draw_lines() : "")
+         << "echo LANE_DONE\n.endc\n.end\n";
+    const std::string log = run_ngspice(run.corner, "trim", deck.str());
+    if (run.corner.seed > 0 && drawn(log, "trim") != point.draws)
+        throw std::runtime_error(run.name + ": the transient drew other offsets (" + drawn(log, "trim") + ") than the DC run (" +
+                                 point.draws + ")");
+    const lane::WaveTable table = read_table(run.corner.folder + "/trim_wave.txt", stop);
+
+    std::array<trim::BankReadings, 2> banks;
+    for (int b = 0; b < 2; ++b) {
+        std::vector<std::size_t> outputs, levels;
+        for (int slot : plan.bank[b].slots) {
+            outputs.push_back(col_q + slot);
+            levels.push_back(col_code + slot);
+        }
+        banks[b] = trim::read_bank(table, col_src_p, col_src_n, col_ck + b, outputs, levels, run.corner.vdd / 2, 0, read_delay,
+                                   plan.periods);
+        for (std::size_t m = 0; m < plan.periods; ++m)
+            if (std::fabs(banks[b].edge[m] - timing.edge(b, m)) > edge_slack)
+                throw std::runtime_error(run.name + ": " + bank_clock[b] + " edge " + std::to_string(m) + " at " +
+                                         fmt(banks[b].edge[m] * 1e12) + " ps, planned at " + fmt(timing.edge(b, m) * 1e12) + " ps");
+    }
+    run.trips = trim::read_run(plan, banks, closure, run.corner.seed);
+
+    // Ladder at the DACs' operating point, buffers over the trim-code searches
+    run.span = point.span;
+    run.thr_mid = point.mid;
+    std::size_t first = plan.periods, last = 0;
+    for (std::size_t m = 0; m < plan.periods; ++m)
+        if (plan.bank[0].period[m].role == Role::search && plan.bank[0].period[m].setting == trim::setting_zero) {
+            first = std::min(first, m);
+            last = std::max(last, m);
+        }
+    const double from = timing.edge(0, first), to = timing.edge(0, last);
+    const double mid = time_mean(table.signal(col_mid), from, to);
+    const std::array<std::size_t, 4> buffer = {col_bep, col_ben, col_bop, col_bon};
+    for (int b = 0; b < 2; ++b)
+        run.buffer_cm[b] = (time_mean(table.signal(buffer[2 * b]), from, to) + time_mean(table.signal(buffer[2 * b + 1]), from, to)) / 2 - mid;
+    for (int slot = 0; slot < trim::slots; ++slot)
+        run.gain[slot] = trim::threshold_gain(run.trips, slot);
+
+    // DAC outputs just before the last edge of each code phase, once both
+    // banks have stepped
+    for (int slot = 0; slot < trim::slots; ++slot) {
+        const int b = bank_of(slot);
+        const trim::BankPlan& bank = plan.bank[b];
+        for (std::size_t m = 1; m < plan.periods; ++m)
+            if (m + 1 == plan.periods || phase_of(bank.period[m + 1]) != phase_of(bank.period[m]))
+                run.preset[phase_of(bank.period[m])][slot] = lane::sample(table.signal(col_dac + slot), timing.edge(b, m) - 3e-12);
+    }
+}
+
+// Settled DAC outputs of the reference run's codes at each phase from the
+// DACs' own operating points, against the preset values
+double dac_preset_error(const Run& reference) {
+    const Corner folder = subfolder(reference.corner, "dac_check");
+    write_driver(folder, "");
+    std::array<int, trim::slots> start;
+    for (int slot = 0; slot < trim::slots; ++slot)
+        start[slot] = trim::clamp_code(reference.trips.code[slot] + 1);
+    std::ostringstream deck;
+    deck << lead_blocks(folder);
+    deck << fixed_codes(start) << ".control\n";
+    std::array<int, trim::slots> present = start;
+    for (int p = 1; p < 5; ++p) {
+        for (int slot = 0; slot < trim::slots; ++slot) {
+            const int code = trim::clamp_code(reference.trips.code[slot] + phase_offset[p]);
+            for (int bit = 0; bit < 8; ++bit)
+                if (((code >> bit) & 1) != ((present[slot] >> bit) & 1))
+                    deck << "alter vc_" << slot_name(slot) << "_" << bit << " dc = " << fmt((code >> bit) & 1 ? reference.corner.vdd : 0) << "\n";
+            present[slot] = code;
+        }
+        deck << "op\n";
+        for (int slot = 0; slot < trim::slots; ++slot)
+            deck << "let trim_dac_" << p << "_" << slot_name(slot) << " = v(refp_" << slot_name(slot) << ")-v(refn_" << slot_name(slot)
+                 << ")\nprint trim_dac_" << p << "_" << slot_name(slot) << "\n";
+    }
+    deck << "echo LANE_DONE\n.endc\n.end\n";
+    const std::string log = run_ngspice(folder, "dac_check", deck.str());
+    double worst = 0;
+    for (int p = 1; p < 5; ++p)
+        for (int slot = 0; slot < trim::slots; ++slot) {
+            const double settled = log_value(log, "trim_dac_" + std::to_string(p) + "_" + slot_name(slot), "dac_check");
+            worst = std::max(worst, std::fabs(reference.preset[p][slot] - settled));
+        }
+    return worst;
+}
+
+// ============================================================================
+// Report
+// ============================================================================
 
 std::string setting_name(int offset) {
     return offset < 0 ? "minus" + std::to_string(-offset) : offset > 0 ? "plus" + std::to_string(offset) : "zero";
 }
 
-// One row a seed; a seed that failed gets a comment line with the reason
-void write_table(const Corner& corner, const std::vector<SeedResult>& results, const std::vector<std::string>& failures) {
+std::string trip_text(const trim::Trip& trip) {
+    if (!std::isfinite(trip.value))
+        return "-";
+    return (trip.beyond == trim::Beyond::below ? "<" : trip.beyond == trim::Beyond::above ? ">" : "") + fmt(trip.value * 1e3);
+}
+
+// One row a run; a run that failed gets a comment line with the reason
+void write_table(const Corner& corner, const std::vector<Run>& runs, const std::vector<std::string>& failures,
+                 const std::vector<bool>& done) {
     std::ostringstream out;
-    out << "# seed search_runs";
+    out << "# run";
     for (const char* name : slot_names)
         out << " code_" << name;
-    out << " zero_even_mv zero_odd_mv";
-    for (int slot = 0; slot < data_slicers; ++slot)
-        for (int offset : settings)
-            out << " " << slot_names[slot] << "_" << setting_name(offset) << "_mv";
-    out << " worst_mv\n";
-    for (std::size_t k = 0; k < results.size(); ++k) {
-        if (!failures[k].empty()) {
-            out << "# seed " << k + 1 << " failed: " << failures[k] << "\n";
+    for (const char* name : slot_names)
+        out << " toggle_" << name;
+    for (int setting = 0; setting < 3; ++setting)
+        for (int slot = 0; slot < trim::slots; ++slot)
+            if (!(setting == trim::setting_zero && slot == trim::error_slot))
+                out << " " << slot_name(slot) << "_" << setting_name(trim::settings[setting]) << "_mv";
+    for (const char* name : slot_names)
+        out << " gain_" << name;
+    out << " mean_gain span_mv thr_mid_mv cm_even_mv cm_odd_mv worst_mv\n";
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        if (!done[k]) {
+            out << "# " << runs[k].name << " failed: " << failures[k] << "\n";
             continue;
         }
-        const SeedResult& result = results[k];
-        out << result.seed << " " << result.search_runs;
-        for (int code : result.code)
+        const Run& run = runs[k];
+        out << run.name;
+        for (int code : run.trips.code)
             out << " " << code;
-        out << " " << fmt(result.zero[0] * 1e3) << " " << fmt(result.zero[1] * 1e3);
-        double worst = 0;
-        for (const auto& slicer : result.residual)
-            for (double value : slicer) {
-                out << " " << fmt(value * 1e3);
-                worst = std::max(worst, std::fabs(value));
-            }
-        out << " " << fmt(worst * 1e3) << "\n";
+        for (int toggle : run.trips.toggle)
+            out << " " << toggle;
+        for (int setting = 0; setting < 3; ++setting)
+            for (int slot = 0; slot < trim::slots; ++slot)
+                if (!(setting == trim::setting_zero && slot == trim::error_slot))
+                    out << " " << trip_text(run.trips.trip[setting][slot]);
+        std::vector<double> gains;
+        for (double gain : run.gain) {
+            out << " " << (std::isfinite(gain) ? fmt(gain) : "-");
+            if (std::isfinite(gain))
+                gains.push_back(gain);
+        }
+        out << " " << (gains.size() == run.gain.size() ? fmt(trim::mean(gains)) : "-") << " " << fmt(run.span * 1e3) << " "
+            << fmt(run.thr_mid * 1e3) << " " << fmt(run.buffer_cm[0] * 1e3) << " " << fmt(run.buffer_cm[1] * 1e3);
+        const trim::Residual worst = trim::worst_of(trim::run_residuals(run.trips, trim::reach(trim::error_tests, trim::error_step)));
+        out << " " << (worst.bound ? ">" : "") << fmt(std::fabs(worst.value) * 1e3) << "\n";
     }
     write_text(corner.folder + "/trim_table.txt", out.str());
+}
+
+double cpu_minutes() {
+    rusage usage{};
+    if (getrusage(RUSAGE_CHILDREN, &usage) != 0)
+        throw std::runtime_error(std::string("getrusage: ") + std::strerror(errno));
+    const double seconds = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
+    return seconds / 60;
+}
+
+// Figures over the seeds, with the reference run beside them
+void print_figures(const Run& reference, const std::vector<const Run*>& seeds, double sigma_fin, double preset_error) {
+    const double error_reach = trim::reach(trim::error_tests, trim::error_step);
+    std::vector<trim::Residual> residuals;
+    std::array<std::vector<trim::Residual>, 3> by_setting;
+    std::vector<trim::RunTrips> trips;
+    std::vector<double> raw;
+    int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0;
+    for (const Run* run : seeds) {
+        trips.push_back(run->trips);
+        for (const trim::Residual& residual : trim::run_residuals(run->trips, error_reach)) {
+            residuals.push_back(residual);
+            by_setting[residual.setting < 0 ? 0 : residual.setting == 0 ? 1 : 2].push_back(residual);
+            beyond += residual.bound ? 1 : 0;
+        }
+        for (int slot = 0; slot < trim::slots; ++slot) {
+            const int code = run->trips.code[slot];
+            raw.push_back(trim::raw_offset(code, trim::code_step));
+            code_min = std::min(code_min, code);
+            code_max = std::max(code_max, code);
+            toggles += run->trips.toggle[slot] ? 0 : 1;
+        }
+    }
+    trim::require_distinct(trips);
+    const trim::Residual worst = trim::worst_of(residuals);
+    const Run* worst_run = nullptr;
+    for (const Run* run : seeds)
+        if (run->trips.seed == worst.seed)
+            worst_run = run;
+    double raw_worst = 0;
+    for (double value : raw)
+        raw_worst = std::max(raw_worst, std::fabs(value));
+
+    std::cout << "worst_mv = " << fmt(std::fabs(worst.value) * 1e3) << "\n"
+              << "runs = " << seeds.size() << "\n"
+              << "sigma_fin_mv = " << fmt(sigma_fin * 1e3) << "\n"
+              << "worst_seed = " << worst.seed << "\n"
+              << "worst_slicer = " << worst.slicer << "\n"
+              << "worst_setting = " << worst.setting << "\n"
+              << "worst_is_bound = " << (worst.bound ? 1 : 0) << "\n"
+              << "worst_zero_mv = " << fmt(std::fabs(trim::worst_of(by_setting[1]).value) * 1e3) << "\n"
+              << "worst_minus50_mv = " << fmt(std::fabs(trim::worst_of(by_setting[0]).value) * 1e3) << "\n"
+              << "worst_plus50_mv = " << fmt(std::fabs(trim::worst_of(by_setting[2]).value) * 1e3) << "\n"
+              << "beyond_search = " << beyond << "\n"
+              << "toggle_missing = " << toggles << "\n";
+
+    // Threshold gains
+    std::vector<double> reference_gains;
+    for (int slot = 0; slot < trim::slots; ++slot) {
+        const std::string name = slot_name(slot);
+        std::vector<double> gains, relative;
+        for (const Run* run : seeds) {
+            if (std::isfinite(run->gain[slot]))
+                gains.push_back(run->gain[slot]);
+            if (slot != trim::error_slot && std::isfinite(run->gain[slot]) && std::isfinite(run->gain[trim::error_slot]))
+                relative.push_back(run->gain[slot] / run->gain[trim::error_slot] - 1);
+        }
+        std::cout << "gain_ref_" << name << " = " << fmt(reference.gain[slot]) << "\n";
+        reference_gains.push_back(reference.gain[slot]);
+        if (!gains.empty())
+            std::cout << "gain_min_" << name << " = " << fmt(*std::min_element(gains.begin(), gains.end())) << "\n"
+                      << "gain_max_" << name << " = " << fmt(*std::max_element(gains.begin(), gains.end())) << "\n";
+        if (relative.size() >= 2) {
+            double worst_relative = 0;
+            for (double value : relative)
+                worst_relative = std::max(worst_relative, std::fabs(value));
+            std::cout << "gain_vs_error_sigma_pct_" << name << " = " << fmt(trim::sigma(relative) * 100) << "\n"
+                      << "gain_vs_error_worst_pct_" << name << " = " << fmt(worst_relative * 100) << "\n";
+        }
+        std::cout << "gain_seeds_" << name << " = " << gains.size() << "\n";
+    }
+    double odd_against_error = 0;
+    for (int slot = 3; slot < 6; ++slot)
+        odd_against_error = std::max(odd_against_error, std::fabs(reference.gain[slot] / reference.gain[trim::error_slot] - 1));
+    const double reference_mean = trim::mean(reference_gains);
+    double mean_worst = 0;
+    for (const Run* run : seeds) {
+        std::vector<double> gains(run->gain.begin(), run->gain.end());
+        if (std::all_of(gains.begin(), gains.end(), [](double g) { return std::isfinite(g); }))
+            mean_worst = std::max(mean_worst, std::fabs(trim::mean(gains) / reference_mean - 1));
+    }
+    std::cout << "gain_ref_odd_vs_error_pct = " << fmt(odd_against_error * 100) << "\n"
+              << "mean_gain_ref = " << fmt(reference_mean) << "\n"
+              << "mean_gain_worst_pct = " << fmt(mean_worst * 100) << "\n";
+
+    // Ladder and buffers
+    std::vector<double> spans, mids;
+    std::array<double, 2> cm_worst{};
+    for (const Run* run : seeds) {
+        spans.push_back(run->span);
+        mids.push_back(run->thr_mid);
+        for (int b = 0; b < 2; ++b)
+            if (std::fabs(run->buffer_cm[b]) > std::fabs(cm_worst[b]))
+                cm_worst[b] = run->buffer_cm[b];
+    }
+    std::cout << "span_ref_mv = " << fmt(reference.span * 1e3) << "\n"
+              << "span_min_mv = " << fmt(*std::min_element(spans.begin(), spans.end()) * 1e3) << "\n"
+              << "span_max_mv = " << fmt(*std::max_element(spans.begin(), spans.end()) * 1e3) << "\n"
+              << "thr_mid_ref_mv = " << fmt(reference.thr_mid * 1e3) << "\n"
+              << "thr_mid_min_mv = " << fmt(*std::min_element(mids.begin(), mids.end()) * 1e3) << "\n"
+              << "thr_mid_max_mv = " << fmt(*std::max_element(mids.begin(), mids.end()) * 1e3) << "\n"
+              << "cm_even_ref_mv = " << fmt(reference.buffer_cm[0] * 1e3) << "\n"
+              << "cm_odd_ref_mv = " << fmt(reference.buffer_cm[1] * 1e3) << "\n"
+              << "cm_even_worst_mv = " << fmt(cm_worst[0] * 1e3) << "\n"
+              << "cm_odd_worst_mv = " << fmt(cm_worst[1] * 1e3) << "\n";
+
+    // Trim codes
+    if (worst_run)
+        for (int slot = 0; slot < trim::slots; ++slot)
+            std::cout << "trim_code_" << slot_name(slot) << " = " << worst_run->trips.code[slot] << "\n";
+    std::cout << "trim_code_min = " << code_min << "\n"
+              << "trim_code_max = " << code_max << "\n"
+              << "raw_offset_sigma_mv = " << fmt(trim::sigma(raw) * 1e3) << "\n"
+              << "raw_offset_worst_mv = " << fmt(raw_worst * 1e3) << "\n"
+              << "dac_preset_error_uv = " << fmt(preset_error * 1e6) << "\n";
 }
 
 }  // namespace
@@ -600,81 +863,68 @@ void write_table(const Corner& corner, const std::vector<SeedResult>& results, c
 int main() {
     try {
         const Corner corner = read_corner();
-        const int count = seed_count;
-        const double common_mode = bus_common_mode(corner);
+        const Plan plan = trim::trim_plan();
         const std::string netlist = corner.folder + "/cells_mismatch.spice";
         write_text(netlist, with_mismatch(read_text(corner.netlist), mismatch_sigma));
 
-        // The table takes every seed that ended, also when another failed
-        std::vector<SeedResult> results(count);
-        std::vector<std::string> failures(count);
+        const Setup setup = corner_setup(corner);
+
+        // Run 0 is the reference without mismatch, runs 1 to 20 the seeds
+        std::vector<Run> runs(seed_count + 1);
+        std::vector<std::string> failures(runs.size());
+        std::vector<bool> done(runs.size(), false);
+        for (std::size_t k = 0; k < runs.size(); ++k) {
+            char folder[32];
+            std::snprintf(folder, sizeof folder, k ? "seed_%02zu" : "reference", k);
+            runs[k].corner = subfolder(corner, folder);
+            runs[k].corner.seed = static_cast<int>(k);
+            if (k > 0)
+                runs[k].corner.netlist = netlist;
+            runs[k].name = k ? std::to_string(k) : "reference";
+        }
         std::mutex progress;
+        double preset_error = std::numeric_limits<double>::quiet_NaN();
         try {
-            run_jobs(count, workers, [&](std::size_t k) {
+            run_jobs(runs.size(), workers, [&](std::size_t k) {
                 try {
-                    results[k] = run_seed(corner, netlist, common_mode, static_cast<int>(k) + 1);
+                    run_plan(runs[k], plan, setup);
+                    if (k == 0)
+                        preset_error = dac_preset_error(runs[0]);
                 } catch (const std::exception& error) {
                     failures[k] = error.what();
                     throw;
                 }
+                done[k] = true;
                 std::lock_guard<std::mutex> hold(progress);
-                std::cerr << "trim_bench: seed " << results[k].seed << " done after " << results[k].search_runs << " search runs\n";
+                std::cerr << "trim_bench: " << runs[k].name << " done\n";
             });
-        } catch (...) {
-            write_table(corner, results, failures);
-            throw;
-        }
-        write_table(corner, results, failures);
-
-        // Figures over every seed
-        std::vector<trim::Residual> residuals;
-        std::array<std::vector<trim::Residual>, 3> by_setting;
-        std::vector<trim::SeedRecord> records;
-        std::vector<double> raw;
-        int code_min = trim::code_high, code_max = trim::code_low;
-        for (const SeedResult& result : results) {
-            trim::SeedRecord record;
-            record.seed = result.seed;
-            std::copy(result.code.begin(), result.code.end(), record.codes.begin());
-            for (int slot = 0; slot < data_slicers; ++slot)
-                for (std::size_t setting = 0; setting < settings.size(); ++setting) {
-                    const trim::Residual residual{result.seed, slot, settings[setting], result.residual[slot][setting]};
-                    residuals.push_back(residual);
-                    by_setting[setting].push_back(residual);
-                    record.residuals.push_back(residual.value);
-                }
-            records.push_back(record);
-            for (int code : result.code) {
-                raw.push_back(trim::raw_offset(code, lsb));
-                code_min = std::min(code_min, code);
-                code_max = std::max(code_max, code);
+        } catch (const std::exception& error) {
+            write_table(corner, runs, failures, done);
+            std::cerr << "trim_bench: " << error.what() << "\n";
+            std::vector<const Run*> seeds;
+            for (std::size_t k = 1; k < runs.size(); ++k)
+                if (done[k])
+                    seeds.push_back(&runs[k]);
+            try {
+                if (done[0] && seeds.size() >= 2)
+                    print_figures(runs[0], seeds, trim::sigma_one_fin(read_text(netlist)), preset_error);
+            } catch (const std::exception& partial) {
+                std::cerr << "trim_bench: " << partial.what() << "\n";
             }
+            std::cout << "cpu_minutes = " << fmt(cpu_minutes()) << "\n";
+            return 1;
         }
-        trim::require_distinct(records);
-        const trim::Residual worst = trim::worst_of(residuals);
-        const SeedResult& worst_seed = results.at(worst.seed - 1);
-        double raw_worst = 0;
-        for (double value : raw)
-            raw_worst = std::max(raw_worst, std::fabs(value));
+        write_table(corner, runs, failures, done);
 
-        std::cout << "worst_mv = " << fmt(std::fabs(worst.value) * 1e3) << "\n"
-                  << "runs = " << count << "\n"
-                  << "sigma_fin_mv = " << fmt(trim::sigma_one_fin(read_text(netlist)) * 1e3) << "\n"
-                  << "worst_seed = " << worst.seed << "\n"
-                  << "worst_slicer = " << worst.slicer << "\n"
-                  << "worst_setting = " << worst.setting << "\n";
-        for (std::size_t slot = 0; slot < slicers; ++slot)
-            std::cout << "trim_code_" << slot_names[slot] << " = " << worst_seed.code[slot] << "\n";
-        std::cout << "trim_code_min = " << code_min << "\n"
-                  << "trim_code_max = " << code_max << "\n"
-                  << "raw_offset_sigma_mv = " << fmt(trim::sigma(raw) * 1e3) << "\n"
-                  << "raw_offset_worst_mv = " << fmt(raw_worst * 1e3) << "\n"
-                  << "worst_minus50_mv = " << fmt(std::fabs(trim::worst_of(by_setting[0]).value) * 1e3) << "\n"
-                  << "worst_zero_mv = " << fmt(std::fabs(trim::worst_of(by_setting[1]).value) * 1e3) << "\n"
-                  << "worst_plus50_mv = " << fmt(std::fabs(trim::worst_of(by_setting[2]).value) * 1e3) << "\n";
+        std::vector<const Run*> seeds;
+        for (std::size_t k = 1; k < runs.size(); ++k)
+            seeds.push_back(&runs[k]);
+        print_figures(runs[0], seeds, trim::sigma_one_fin(read_text(netlist)), preset_error);
+        std::cout << "cpu_minutes = " << fmt(cpu_minutes()) << "\n";
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "trim_bench: " << error.what() << "\n";
+        std::cout << "cpu_minutes = " << fmt(cpu_minutes()) << "\n";
         return 1;
     }
 }
