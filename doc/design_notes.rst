@@ -585,3 +585,97 @@ were built.
        to hold its output common mode to a few millivolts, or the DACs'
        common mode must follow the buffers'. The trim rows stand in
        ``signoff/pending``.
+   * - The trim bench took about 55 CPU minutes a corner in some 760 short
+       runs, a third of a whole CI run.
+     - Each step of the code search and of each trip search was a run of
+       its own with its own operating point.
+     - The bench was rebuilt as one transient a seed (tools/trim_bench.cpp):
+       a successive approximation of every slicer's code at once through its
+       own DAC, then trip searches on the shared source, the two banks
+       interleaved, 85 clock periods in all.
+   * - The rebuilt bench's deck, with the seven DACs on transistors, runs at
+       15.3 CPU seconds a simulated nanosecond at tt with a 5 ps largest
+       step (22 s with 2 ps), so a corner costs about 55 CPU minutes against
+       the allowance of 10.
+     - ``.option klu`` gives nothing on this deck (65 against 63 CPU seconds
+       for 2 ns), and device evaluation takes 87 % of the time. The DACs'
+       336 devices are half of it: the same deck without them runs at 7.0 s
+       a nanosecond.
+     - Not met. The fixture's windows were made smooth functions of time,
+       which took the run from 24 to 15.3 s a nanosecond, and the largest
+       step was set to 5 ps (absolute threshold gains read 1.2 % lower than
+       with 2 ps, and every difference between slicers agrees within 0.01
+       mV). Fewer tests or DACs held at their settled outputs in the
+       transient would cut it further, and neither was done.
+   * - The DAC outputs preset from the live ladder taps came out 2.1 mV
+       wrong at +50 codes (tt, one DAC stepped from 128 to 178).
+     - A code step kicks the ladder span down by 27 mV for about 200 ps, as
+       the leg drivers switch, so the taps are not settled while the preset
+       runs.
+     - Every DAC node (both outputs and the 14 ladder nodes) is preset to
+       the ideal R-2R solution on the span of the DACs' own operating point
+       at code 128, scaled for the ladder current of every DAC at its
+       present code, and referred to refp and refn at that operating point.
+   * - After a step to -50 codes the even bank's DAC outputs were preset
+       0.9 mV from their settled value (tt, reference run, checked against
+       the DACs' operating point).
+     - Each DAC's ladder current narrows the common span, by 0.3 % for each
+       DAC between codes 128 and 178, and the odd bank steps its codes half
+       a period after the even bank was preset.
+     - Each bank is preset again after the other bank's step. The largest
+       difference from the DACs' own operating points is then printed as
+       dac_preset_error_uv.
+   * - The first transient of the rebuilt bench stopped with "timestep too
+       small" at the first code step, and a later one at 8.47 ns.
+     - The code held by a node of its own, a floor() of the decision holds,
+       jumps during the search, and Newton never converges on a node that
+       jumps. Later, pow() of a base that rounding had made -1e-16 gave NaN
+       at the zero of a window.
+     - The code stays inside each bit's expression, and the windows became
+       tanh edges with no power of a cosine.
+   * - The code read back at the DAC inputs was 160.375 where the search
+       called for 160 (tt, reference run), and the sum of the bits made the
+       result one code high.
+     - Each decision hold settled to 0.6 % within its window, and the
+       residues of seven bits add up.
+     - Each hold is rounded on its own in the result, and its time constant
+       was cut to 2 ps within a 16 ps window.
+   * - A preset of the odd bank's input reached 97 % of its target.
+     - Its window was a narrow bump, and 5 ps steps crossed it with the
+       trapezoidal rule's poor damping of a stiff node.
+     - Every preset window is flat for 16 to 31 ps with a time constant
+       near 2 ps.
+   * - The operating point of the deck with the fixture failed (gmin and
+       source stepping) at tt, and at ss the first time step failed.
+     - The clock flops and slicer latches leave the operating point weakly
+       defined, and the fixture's sources do not scale with source
+       stepping. At ss a table of the ladder current against the code
+       kinked exactly at code 128.
+     - Attempt 1: no operating point, the transient started (uic) from the
+       corner's operating point without mismatch, the clock flops held from
+       a shunted operating point, and the ladder current written as a
+       quadratic in the bits. See the next row.
+   * - With that start 27 of the 133 slicers of 19 seeds showed no even
+       toggle (tt), and seed 16's e0 trimmed to 127 with -8.6 mV left,
+       because its first code test read 0 at code 128 where the same code
+       later read 1.
+     - A seed's bias and bank buffers took six to eight clock periods to
+       settle from the operating point without mismatch (the even buffer's
+       common mode from 610 to 482 mV). Initial conditions on the devices'
+       internal nodes are ignored by ngspice, so a start with uic jumps the
+       bias at the first step.
+     - Each seed's own operating point of bias, ladder, DACs and buffers
+       (the blocks that lead the deck, with the same draws, checked on four
+       devices) and the corner's for the rest are given with .ic, and the
+       transient's operating point holds them, converging in about five
+       iterations. Seed 16's e0 then trims to 131 with -0.83 mV left.
+   * - Seed 9 stopped the bench at tt: the error slicer's search at -50
+       codes left 1.54 mV between its last 0 and 1.
+     - The input steps were currents integrated over a window, and with 5
+       ps time steps each came out 1.7 % short, so a trip next to the first
+       probe was never closed in.
+     - Each step presets the accumulator to the held last input plus or
+       minus the step. A first version let the hold follow the accumulator
+       while the step's window was still closing, and every step came out
+       4.9 % long; a gap of 13 ps between the two windows made the steps
+       exact to 20 uV.
