@@ -42,7 +42,11 @@ constexpr double      crossing      = 20e-12;   // bench clock's first rising cr
 constexpr double      read_delay    = 75e-12;   // edge to the decision read at q
 constexpr double      edge_slack    = 8e-12;    // a run's edges against the corner's first run
 constexpr double      closure       = 0.75e-3;  // V, last 0 to last 1 of a search
-constexpr const char* run_max_step  = "5p";
+// A largest step of 5 ps halves the run time of 2 ps. The threshold gains
+// then read 1.2 % lower at tt, and the differences between slicers agree
+// within 0.01 mV.
+constexpr const char* run_max_step   = "5p";
+constexpr const char* retry_max_step = "4p";
 
 // Fixture times after each edge of a bank. q has settled by the end of the
 // evaluation phase (62.5 ps), and the next edge is at 125 ps.
@@ -496,6 +500,7 @@ struct Run {
     double              thr_mid = 0;     // V, at the operating point
     std::array<double, trim::slots> gain{};
     std::array<std::array<double, trim::slots>, 5> preset{};   // V, refp - refn before each phase's last edge
+    bool                retried = false;
 };
 
 lane::WaveTable read_table(const std::string& path, double stop) {
@@ -579,16 +584,29 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
     const double stop = timing.edge(1, plan.periods - 1) + read_delay + 5e-12;
     const std::regex driven(R"(^(vsupply|vbench|lo|cks_p|cks_n|src_p|src_n|c_[a-z0-9]+_[0-7])$)");
     std::ostringstream deck;
-    deck << circuit(run.corner, "") << ".option klu\n" << fixture(plan, timing, point, setup.common_mode, run.corner.vdd)
+    deck << circuit(run.corner, "") << ".option klu rshunt=1e12\n" << fixture(plan, timing, point, setup.common_mode, run.corner.vdd)
          << trim::initial_conditions(setup.state, point.volts, driven);
     for (int slot = 0; slot < trim::slots; ++slot)
         for (int bit = 0; bit < trim::code_bits; ++bit)
             deck << ".ic v(s_" << slot_name(slot) << "_" << bit << ")=1\n";
-    deck << ".ic v(acc_e)=0 v(acc_o)=0 v(probe_e)=0 v(probe_o)=0 v(result)=0\n"
-         << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << run_max_step << "\n"
-         << "wrdata trim_wave.txt " << wave_vectors() << "\n" << (run.corner.seed > 0 ? draw_lines() : "")
-         << "echo LANE_DONE\n.endc\n.end\n";
-    const std::string log = run_ngspice(run.corner, "trim", deck.str());
+    deck << ".ic v(acc_e)=0 v(acc_o)=0 v(probe_e)=0 v(probe_o)=0 v(result)=0\n";
+    auto transient = [&](const char* max_step) {
+        return deck.str() + ".control\nset wr_singlescale\ntran 1p " + fmt(stop) + " 0 " + max_step + "\nwrdata trim_wave.txt " +
+               wave_vectors() + "\n" + (run.corner.seed > 0 ? draw_lines() : "") + "echo LANE_DONE\n.endc\n.end\n";
+    };
+
+    // A slicer resolving a balanced input on a clock corner can still stop
+    // the time step, though rarely (seed 6 at tt at 4.9675 ns). A run that
+    // stops so is run once more with a 4 ps largest step and counted.
+    std::string log;
+    try {
+        log = run_ngspice(run.corner, "trim", transient(run_max_step));
+    } catch (const std::runtime_error& error) {
+        if (std::string(error.what()).find("Timestep too small") == std::string::npos)
+            throw;
+        run.retried = true;
+        log = run_ngspice(run.corner, "trim_retry", transient(retry_max_step));
+    }
     if (run.corner.seed > 0 && drawn(log, "trim") != point.draws)
         throw std::runtime_error(run.name + ": the transient drew other offsets (" + drawn(log, "trim") + ") than the DC run (" +
                                  point.draws + ")");
@@ -703,7 +721,7 @@ void write_table(const Corner& corner, const std::vector<Run>& runs, const std::
                 out << " " << slot_name(slot) << "_" << setting_name(trim::settings[setting]) << "_mv";
     for (const char* name : slot_names)
         out << " gain_" << name;
-    out << " mean_gain span_mv thr_mid_mv cm_even_mv cm_odd_mv worst_mv\n";
+    out << " mean_gain span_mv thr_mid_mv cm_even_mv cm_odd_mv retried worst_mv\n";
     for (std::size_t k = 0; k < runs.size(); ++k) {
         if (!done[k]) {
             out << "# " << runs[k].name << " failed: " << failures[k] << "\n";
@@ -726,7 +744,8 @@ void write_table(const Corner& corner, const std::vector<Run>& runs, const std::
                 gains.push_back(gain);
         }
         out << " " << (gains.size() == run.gain.size() ? fmt(trim::mean(gains)) : "-") << " " << fmt(run.span * 1e3) << " "
-            << fmt(run.thr_mid * 1e3) << " " << fmt(run.buffer_cm[0] * 1e3) << " " << fmt(run.buffer_cm[1] * 1e3);
+            << fmt(run.thr_mid * 1e3) << " " << fmt(run.buffer_cm[0] * 1e3) << " " << fmt(run.buffer_cm[1] * 1e3) << " "
+            << (run.retried ? 1 : 0);
         const trim::Residual worst = trim::worst_of(trim::run_residuals(run.trips, trim::reach(trim::error_tests, trim::error_step)));
         out << " " << (worst.bound ? ">" : "") << fmt(std::fabs(worst.value) * 1e3) << "\n";
     }
@@ -748,9 +767,10 @@ void print_figures(const Run& reference, const std::vector<const Run*>& seeds, d
     std::array<std::vector<trim::Residual>, 3> by_setting;
     std::vector<trim::RunTrips> trips;
     std::vector<double> raw;
-    int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0;
+    int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0, retried = reference.retried ? 1 : 0;
     for (const Run* run : seeds) {
         trips.push_back(run->trips);
+        retried += run->retried ? 1 : 0;
         for (const trim::Residual& residual : trim::run_residuals(run->trips, error_reach)) {
             residuals.push_back(residual);
             by_setting[residual.setting < 0 ? 0 : residual.setting == 0 ? 1 : 2].push_back(residual);
@@ -785,7 +805,8 @@ void print_figures(const Run& reference, const std::vector<const Run*>& seeds, d
               << "worst_minus50_mv = " << fmt(std::fabs(trim::worst_of(by_setting[0]).value) * 1e3) << "\n"
               << "worst_plus50_mv = " << fmt(std::fabs(trim::worst_of(by_setting[2]).value) * 1e3) << "\n"
               << "beyond_search = " << beyond << "\n"
-              << "toggle_missing = " << toggles << "\n";
+              << "toggle_missing = " << toggles << "\n"
+              << "retried_runs = " << retried << "\n";
 
     // Threshold gains
     std::vector<double> reference_gains;
