@@ -679,3 +679,13 @@ were built.
        while the step's window was still closing, and every step came out
        4.9 % long; a gap of 13 ps between the two windows made the steps
        exact to 20 uV.
+   * - Seed 6 stopped the bench at tt with "timestep too small" at 4.9675
+       ns (trouble with node ib_thr).
+     - The stop falls on a corner of the bench clock while an even slicer
+       resolves an input within a fraction of a millivolt of its trip, a
+       numerical coincidence: itl4=50 stopped at the same point and gear
+       integration stopped earlier (2.89 ns), while a 4 ps largest step or
+       a 1e12 ohm shunt on every node ran through.
+     - The run decks carry the 1e12 ohm shunt, a millionth of a DAC's
+       output resistance, and a run that still stops so is run once more
+       with a 4 ps largest step and counted as retried_runs.
