@@ -258,7 +258,7 @@ struct DcPoint {
 // The offsets drawn for a few devices of the bias, ladder, last DAC and odd
 // buffer, which the DC run and the transient must agree on
 std::string draw_lines() {
-    const std::array<const char*, 4> devices = {"xbias.nref1", "xladder.nsnka", "xdac_err.xlp7.nn", "xbuf_o.ntailn"};
+    const std::array<const char*, 4> devices = {"xbias.xref1.n1", "xbias.xthr1.n1", "xdac_err.xlp7.nn", "xbuf_o.ntailn"};
     std::ostringstream out;
     for (std::size_t k = 0; k < devices.size(); ++k)
         out << "let draw" << k << " = @n." << devices[k] << "[delvtrand]\n";
