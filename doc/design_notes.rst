@@ -504,6 +504,25 @@ fix. Entries are grouped by block and kept in the order they were met.
      - Sources turned round. The two now agree within 0.22 % (ss). Note
        that a positive DELVTRAND lowers an nMOS threshold in this kit, the
        same as raising its gate by as much.
+   * - With every device mismatched, bench ``trim`` at tt reads each data
+       slicer's threshold gain within 2.4 to 3.4 % sigma of the error
+       slicer's (20 seeds) against the plan's 2 %, and the worst threshold
+       error at -50 codes is 13.2 mV against 10 mV (row trim_offset).
+     - The slicer's own pair mismatch reaches its threshold gain through the
+       common-mode sensitivity (design review 26): 4.4 mV sigma between the
+       two pairs' mean thresholds at 0.78 % a millivolt is 3.4 %. Of the two
+       buffers' common modes, servoed within 2.2 to 2.5 mV sigma of thr_mid,
+       about 1.7 % more reaches the odd bank.
+     - Three attempts at trim_offset. First, the bank buffer's output
+       common mode servoed to thr_mid (section 1.8), which took the worst
+       error from 136.9 mV to the figure above. Second, each slicer pair
+       under its own 1 kohm (the row above the previous one), kept. Third,
+       2 kohm under each pair: bench ``slicer`` at ss read 0.72 % a
+       millivolt against 0.77 and a clock-to-output of 65.1 ps at 1 mV
+       against the 55 ps budget (52.1 ps with 1 kohm), so it was withdrawn.
+       trim_offset stands in ``signoff/pending`` with its best figure. A
+       sensitivity of 0.15 % a millivolt needs another slicer input stage,
+       which is not made.
 
 1.7 Clocks and demux
 --------------------
@@ -942,3 +961,16 @@ were built.
      - The run decks carry the 1e12 ohm shunt, a millionth of a DAC's
        output resistance, and a run that still stops so is run once more
        with a 4 ps largest step and counted as retried_runs.
+   * - Bench ``trim`` stopped at ff at seed 3 with "timestep too small" at
+       5.12 ps, on node iref, and the rerun at 4 ps was never made (bench
+       ``trim`` at ff, one run).
+     - The bench looked for the stop in the error's text, which names the
+       first bad word of the log, and ngspice prints an Error line after a
+       stopped transient, so the message said Error. The stop itself falls
+       on the first time step after the operating point of the rebuilt
+       bias, whose reference is a stack of 24-fin devices.
+     - The stop is read from the run's log. A run that stops is run again
+       with a 4 ps largest step, and if that stops too, with Gear
+       integration as well, and each counts in retried_runs. The deck of
+       seed 3 at ff, rerun on its own with Gear and 4 ps, passed its first
+       nanoseconds where the trapezoidal run had stopped.

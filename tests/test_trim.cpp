@@ -278,6 +278,35 @@ int main(int argc, char** argv) {
                throws([] { trim::read_trip({0, 0.001}, {0, 1}, 0); });
     });
 
+    run("wide_trip_known_answers_in_both_orders", [] {
+        // Last 0 at 4.0 mV and last 1 at 5.0 mV: 1 mV apart against a 0.75 mV
+        // closure, kept up to 2 mV as 4.5 mV with 0.5 mV of spread
+        const trim::Trip gap = trim::read_trip({0, 0.008, 0.004, 0.006, 0.005}, {0, 1, 0, 1, 1}, 0.75e-3, 2e-3);
+        const trim::Trip reversed = trim::read_trip({0.005, 0.006, 0.004, 0.008, 0}, {1, 1, 0, 1, 0}, 0.75e-3, 2e-3);
+        // A 1 mV overlap (a 1 read below a 0) is as wide
+        const trim::Trip overlap = trim::read_trip({0.0040, 0.0050}, {1, 0}, 0.75e-3, 2e-3);
+        const trim::Trip close = trim::read_trip({0.0040, 0.0045}, {0, 1}, 0.75e-3, 2e-3);
+        return near(gap.value, 4.5e-3, 1e-12) && near(gap.spread, 0.5e-3, 1e-12) && near(reversed.value, 4.5e-3, 1e-12) &&
+               near(reversed.spread, 0.5e-3, 1e-12) && near(overlap.value, 4.5e-3, 1e-12) &&
+               near(overlap.spread, 0.5e-3, 1e-12) && close.spread == 0 && near(close.value, 4.25e-3, 1e-12);
+    });
+
+    run("wide_trip_beyond_its_limit_fails", [] {
+        return throws([] { trim::read_trip({0, 0.0025}, {0, 1}, 0.75e-3, 2e-3); }) &&
+               throws([] { trim::read_trip({0, 0.001}, {0, 1}, 0.75e-3); });
+    });
+
+    run("wide_trip_widens_its_residuals_in_both_signs", [] {
+        // +1.0 mV widened by 0.5 mV is +1.5 mV, -1.0 mV is -1.5 mV, and both
+        // become bounds; a residual with no spread stays as it is
+        trim::Residual up{1, 0, 50, 1.0e-3, false}, down{1, 0, -50, -1.0e-3, false}, plain{1, 0, 0, -1.0e-3, false};
+        trim::widen(up, 0.5e-3);
+        trim::widen(down, 0.5e-3);
+        trim::widen(plain, 0);
+        return near(up.value, 1.5e-3, 1e-12) && up.bound && near(down.value, -1.5e-3, 1e-12) && down.bound &&
+               near(plain.value, -1.0e-3, 1e-12) && !plain.bound;
+    });
+
     // Whole runs on ideal slicers
     run("run_finds_trim_codes_toggles_and_trips", [] {
         const trim::Plan plan = trim::trim_plan();

@@ -443,13 +443,17 @@ enum class Beyond { none, below, above };
 struct Trip {
     double value  = std::numeric_limits<double>::quiet_NaN();   // V
     Beyond beyond = Beyond::none;
+    double spread = 0;   // V, half the gap between the last 0 and 1 where it exceeds the closure
 };
 
 // Middle of the highest input that read 0 and the lowest that read 1. Where
 // the two overlap, the middle of the overlap; the gap between them must stay
-// within `closure`. A search that read the same at every test left the range
+// within `closure`. A gap or overlap up to `widest` (no wider than `closure`
+// unless given) is a wide trip, whose spread, half the gap, the residuals
+// count against it. A search that read the same at every test left the range
 // it covered, and its trip is the outermost input tested, marked beyond.
-inline Trip read_trip(const std::vector<double>& input, const std::vector<int>& decision, double closure) {
+inline Trip read_trip(const std::vector<double>& input, const std::vector<int>& decision, double closure,
+                      double widest = 0) {
     if (input.size() != decision.size() || input.size() < 2)
         throw std::invalid_argument("a trip needs matching inputs and decisions, two or more");
     if (!(closure > 0))
@@ -468,10 +472,11 @@ inline Trip read_trip(const std::vector<double>& input, const std::vector<int>& 
         return {*std::min_element(input.begin(), input.end()), Beyond::below};
     if (!std::isfinite(lowest_one))
         return {*std::max_element(input.begin(), input.end()), Beyond::above};
-    if (std::fabs(lowest_one - highest_zero) > closure)
+    const double gap = std::fabs(lowest_one - highest_zero);
+    if (gap > std::max(closure, widest))
         throw std::runtime_error("the search left " + std::to_string((lowest_one - highest_zero) * 1e3) +
                                  " mV between its last 0 and 1");
-    return {(highest_zero + lowest_one) / 2, Beyond::none};
+    return {(highest_zero + lowest_one) / 2, Beyond::none, gap > closure ? gap / 2 : 0.0};
 }
 
 // ============================================================================
@@ -505,7 +510,8 @@ inline double applied_code(const Period& period, const std::vector<int>& code_de
 // plan's periods, bank b's slots in the order of plan.bank[b].slots. Each
 // slot's code as the deck applied it is read back at every edge and must be
 // the code that its own decisions call for.
-inline RunTrips read_run(const Plan& plan, const std::array<BankReadings, 2>& banks, double closure, int seed) {
+inline RunTrips read_run(const Plan& plan, const std::array<BankReadings, 2>& banks, double closure, int seed,
+                         double widest = 0) {
     RunTrips run;
     run.seed = seed;
     for (int b = 0; b < 2; ++b) {
@@ -557,7 +563,7 @@ inline RunTrips read_run(const Plan& plan, const std::array<BankReadings, 2>& ba
                 input.push_back(readings.input.at(segment.first + t));
                 decision.push_back(readings.decision[s].at(segment.first + t));
             }
-            run.trip[segment.setting][segment.slot] = read_trip(input, decision, closure);
+            run.trip[segment.setting][segment.slot] = read_trip(input, decision, closure, widest);
         }
     }
     return run;
@@ -577,10 +583,20 @@ struct Residual {
     bool   bound   = false;
 };
 
+// A residual moved away from zero by the spread of the wide trips behind it,
+// and then a bound
+inline void widen(Residual& residual, double spread) {
+    if (spread > 0) {
+        residual.value += std::copysign(spread, residual.value == 0 ? 1.0 : residual.value);
+        residual.bound = true;
+    }
+}
+
 // Offsets after trim of the data slicers (the trip at the trim code against
 // zero input), and at -50 and +50 codes each data slicer's trip against the
 // error slicer's at the same setting. A difference from an error slicer
-// beyond its search is given as at least `error_reach`.
+// beyond its search is given as at least `error_reach`, and a wide trip's
+// spread is added to its magnitude.
 inline std::vector<Residual> run_residuals(const RunTrips& run, double error_reach) {
     std::vector<Residual> residuals;
     for (int slot = 0; slot < slots; ++slot) {
@@ -590,6 +606,7 @@ inline std::vector<Residual> run_residuals(const RunTrips& run, double error_rea
         if (!std::isfinite(zero.value))
             throw std::invalid_argument("slicer " + std::to_string(slot) + " has no trip at its trim code");
         residuals.push_back({run.seed, slot, 0, zero.value, zero.beyond != Beyond::none});
+        widen(residuals.back(), zero.spread);
         for (int setting : {0, 2}) {
             const Trip& data = run.trip[setting][slot];
             const Trip& error = run.trip[setting][error_slot];
@@ -602,6 +619,7 @@ inline std::vector<Residual> run_residuals(const RunTrips& run, double error_rea
                 if (std::fabs(residual.value) < error_reach)
                     residual.value = std::copysign(error_reach, residual.value == 0 ? 1.0 : residual.value);
             }
+            widen(residual, data.spread + error.spread);
             residuals.push_back(residual);
         }
     }

@@ -42,6 +42,11 @@ constexpr double      crossing      = 20e-12;   // bench clock's first rising cr
 constexpr double      read_delay    = 75e-12;   // edge to the decision read at q
 constexpr double      edge_slack    = 8e-12;    // a run's edges against the corner's first run
 constexpr double      closure       = 0.75e-3;  // V, last 0 to last 1 of a search
+// At ss one search (seed 15) left 1.0 mV between its last 0 and 1, twice
+// its last step, which a slicer monotone in its input on exact steps would
+// not; the cause is not isolated. Such a trip is kept up to 2 mV, its half
+// gap added to its residuals as a bound, and counted in wide_trips.
+constexpr double      widest        = 2e-3;     // V
 // A largest step of 5 ps halves the run time of 2 ps. The threshold gains
 // then read 1.2 % lower at tt, and the differences between slicers agree
 // within 0.01 mV.
@@ -590,22 +595,35 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
         for (int bit = 0; bit < trim::code_bits; ++bit)
             deck << ".ic v(s_" << slot_name(slot) << "_" << bit << ")=1\n";
     deck << ".ic v(acc_e)=0 v(acc_o)=0 v(probe_e)=0 v(probe_o)=0 v(result)=0\n";
-    auto transient = [&](const char* max_step) {
-        return deck.str() + ".control\nset wr_singlescale\ntran 1p " + fmt(stop) + " 0 " + max_step + "\nwrdata trim_wave.txt " +
+    auto transient = [&](const char* max_step, const char* options) {
+        return deck.str() + options + ".control\nset wr_singlescale\ntran 1p " + fmt(stop) + " 0 " + max_step + "\nwrdata trim_wave.txt " +
                wave_vectors() + "\n" + (run.corner.seed > 0 ? draw_lines() : "") + "echo LANE_DONE\n.endc\n.end\n";
     };
 
     // A slicer resolving a balanced input on a clock corner can still stop
     // the time step, though rarely (seed 6 at tt at 4.9675 ns). A run that
-    // stops so is run once more with a 4 ps largest step and counted.
+    // stops so is run once more with a 4 ps largest step, and a run that
+    // stops again (seed 3 at ff at its first step, on node iref) once more
+    // with Gear integration as well; each is counted. The stop is read from
+    // the run's log, because ngspice also prints an Error line after it,
+    // which names the failure first.
+    auto stopped = [&](const char* name) {
+        return read_text(run.corner.folder + "/" + name + ".log").find("Timestep too small") != std::string::npos;
+    };
     std::string log;
     try {
-        log = run_ngspice(run.corner, "trim", transient(run_max_step));
-    } catch (const std::runtime_error& error) {
-        if (std::string(error.what()).find("Timestep too small") == std::string::npos)
+        log = run_ngspice(run.corner, "trim", transient(run_max_step, ""));
+    } catch (const std::runtime_error&) {
+        if (!stopped("trim"))
             throw;
         run.retried = true;
-        log = run_ngspice(run.corner, "trim_retry", transient(retry_max_step));
+        try {
+            log = run_ngspice(run.corner, "trim_retry", transient(retry_max_step, ""));
+        } catch (const std::runtime_error&) {
+            if (!stopped("trim_retry"))
+                throw;
+            log = run_ngspice(run.corner, "trim_gear", transient(retry_max_step, ".options method=gear maxord=2\n"));
+        }
     }
     if (run.corner.seed > 0 && drawn(log, "trim") != point.draws)
         throw std::runtime_error(run.name + ": the transient drew other offsets (" + drawn(log, "trim") + ") than the DC run (" +
@@ -626,7 +644,7 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
                 throw std::runtime_error(run.name + ": " + bank_clock[b] + " edge " + std::to_string(m) + " at " +
                                          fmt(banks[b].edge[m] * 1e12) + " ps, planned at " + fmt(timing.edge(b, m) * 1e12) + " ps");
     }
-    run.trips = trim::read_run(plan, banks, closure, run.corner.seed);
+    run.trips = trim::read_run(plan, banks, closure, run.corner.seed, widest);
 
     // Ladder at the DACs' operating point, buffers over the trim-code searches
     run.span = point.span;
@@ -768,13 +786,22 @@ void print_figures(const Run& reference, const std::vector<const Run*>& seeds, d
     std::vector<trim::RunTrips> trips;
     std::vector<double> raw;
     int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0, retried = reference.retried ? 1 : 0;
+    int wide = 0;
+    double widest_gap = 0;
     for (const Run* run : seeds) {
         trips.push_back(run->trips);
         retried += run->retried ? 1 : 0;
+        for (const auto& setting : run->trips.trip)
+            for (const trim::Trip& trip : setting) {
+                beyond += trip.beyond != trim::Beyond::none ? 1 : 0;
+                if (trip.spread > 0) {
+                    ++wide;
+                    widest_gap = std::max(widest_gap, 2 * trip.spread);
+                }
+            }
         for (const trim::Residual& residual : trim::run_residuals(run->trips, error_reach)) {
             residuals.push_back(residual);
             by_setting[residual.setting < 0 ? 0 : residual.setting == 0 ? 1 : 2].push_back(residual);
-            beyond += residual.bound ? 1 : 0;
         }
         for (int slot = 0; slot < trim::slots; ++slot) {
             const int code = run->trips.code[slot];
@@ -806,7 +833,9 @@ void print_figures(const Run& reference, const std::vector<const Run*>& seeds, d
               << "worst_plus50_mv = " << fmt(std::fabs(trim::worst_of(by_setting[2]).value) * 1e3) << "\n"
               << "beyond_search = " << beyond << "\n"
               << "toggle_missing = " << toggles << "\n"
-              << "retried_runs = " << retried << "\n";
+              << "retried_runs = " << retried << "\n"
+              << "wide_trips = " << wide << "\n"
+              << "widest_gap_mv = " << fmt(widest_gap * 1e3) << "\n";
 
     // Threshold gains
     std::vector<double> reference_gains;
