@@ -13,9 +13,9 @@ Nnd     a      d      vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9
 Npp     b      ck     vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ middle stage precharge
 Nna     b      a      x2     vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ middle stage evaluate
 Nnc     x2     ck     vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ middle stage evaluate
-Npq     qn     b      vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ output pull-up
-Nnq     qn     ck     x3     vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ output pull-down, open while ck is low
-Nnb     x3     b      vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ output pull-down
+Npq     qn     b      vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ two fins for sharp edges into the next ring flop's clock at ss
+Nnq     qn     ck     x3     vss  nmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ two fins for sharp edges into the next ring flop's clock at ss
+Nnb     x3     b      vss    vss  nmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ two fins for sharp edges into the next ring flop's clock at ss
 
 Cw_x1      x1     vss  {0.15f*wire}
 Cw_a       a      vss  {0.15f*wire}
@@ -31,9 +31,9 @@ Npd     a      d      vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9
 Nnp     b      ck     vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ middle stage predischarge
 Npa     b      a      x2     vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ middle stage evaluate
 Npc     x2     ck     vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ middle stage evaluate
-Nnq     qn     b      vss    vss  nmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ output pull-down
-Npq     qn     ck     x3     vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ output pull-up, open while ck is high
-Npb     x3     b      vdd    vdd  pmos_slvt  l=20n nfin=1  asej=9.2e-16   adej=9.2e-16   psej=68n    pdej=68n    $ output pull-up
+Nnq     qn     b      vss    vss  nmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ two fins for sharp edges into the next ring flop's clock at ss
+Npq     qn     ck     x3     vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ two fins for sharp edges into the next ring flop's clock at ss
+Npb     x3     b      vdd    vdd  pmos_slvt  l=20n nfin=2  asej=1.84e-15  adej=1.84e-15  psej=136n   pdej=136n   $ two fins for sharp edges into the next ring flop's clock at ss
 
 Cw_x1      x1     vss  {0.15f*wire}
 Cw_a       a      vss  {0.15f*wire}

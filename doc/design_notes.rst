@@ -547,6 +547,18 @@ fix. Entries are grouped by block and kept in the order they were met.
    * - Comparisons in the clock bench's control script wrote files.
      - In ngspice control lines, > and < redirect.
      - gt and lt.
+   * - With every wire load doubled, the lane at ss read 229 errors in 512
+       bits with its eyes open by 75 mV (make wire-loads, bench lane at ss,
+       wire = 2): clk2g ran at a period of 625 ps, five 8 GHz periods
+       instead of four, and bench ``clocks`` at ss with wire = 2 found no
+       2 GHz edge to measure.
+     - The 2 GHz ring's flops are clocked from o4raw and e4mid, and o4raw
+       is driven by a 1-fin TSPC output stage into about ten fins of gate.
+       The slow edges there are the likely cause; the waveform inside the
+       ring was not traced.
+     - The output stages of both TSPC flops have 2 fins. Bench ``clocks`` at
+       ss with wire = 2 then reads ck2 at 499.9 ps, divider_ok 1, demux
+       setup 149 ps and hold 258 ps.
 
 1.8 Bank buffers
 ----------------
@@ -973,4 +985,4 @@ were built.
        with a 4 ps largest step, and if that stops too, with Gear
        integration as well, and each counts in retried_runs. The deck of
        seed 3 at ff, rerun on its own with Gear and 4 ps, passed its first
-       nanoseconds where the trapezoidal run had stopped.
+       run to its end where the trapezoidal run had stopped.

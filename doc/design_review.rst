@@ -369,3 +369,126 @@ model.
      - The transistor lane's rx words (schematic) replayed through
        ``rx_logic`` (RTL): 0 bit errors in 512 at each corner.
      - 0
+
+5. Review of the corners
+========================
+
+The lane with bank buffers, the logic and the model, with the first mismatch
+benches and crossed-corner runs, was reviewed from a clean CI run and the
+datasheet's mismatch, crossed-corner and phase-sweep tables, and the bias and
+buffer netlists were read against them. A fresh reading of the changed plan
+followed (findings 26 to 31). Each finding is entered with its fix and the
+run that covers it; every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The bank buffer's tails were copied 60:1 from a 2-fin diode, so its
+       output common mode spread from 386 to 607 mV over 20 seeds at tt, and
+       each slicer's threshold gain followed it.
+     - serious
+     - Each buffer servoes its output common mode to thr_mid (port cmref) by
+       an error amplifier on 2048-fin pairs that sets both tails, with a
+       4 pF dominant pole; each slicer pair reaches the clocked tail through
+       its own 1 kohm.
+     - Bench ``offset`` at tt: buffer common mode 2.48 and 2.21 mV sigma,
+       worst 4.87 and 4.92 mV from nominal. Bench ``trim`` at tt: worst
+       5.57 mV (odd buffer) from its seed's thr_mid, against 5 mV (pending);
+       loop phase margin 73, 82 and 66 degrees at tt, ss and ff (design
+       notes, section 1.8). Threshold gain within 2.4 to 3.4 % sigma of the
+       error slicer's, against 2 % (pending).
+   * - 21
+     - Every CML tail was copied from a 2-fin diode, about 30 % sigma.
+     - serious
+     - Reference and copies as 24-device nMOS stacks, each block's diode at
+       its tail density, the ladder sunk straight from the reference.
+     - Bench ``offset`` at tt: output common mode of the CTLE and VGAs 6.0
+       to 9.4 mV sigma (load current 3.3 to 5.2 %), buffers 2.2 to 2.5 mV;
+       at ss and ff as in the datasheet, section 7.1.
+   * - 22
+     - The trim figure counted the corner's common threshold gain as error.
+     - moderate
+     - At -50 and +50 codes each data slicer against the error slicer at the
+       same setting in the same seed, at the trim code against zero; the
+       error against 2 mV a code printed beside it.
+     - Bench ``trim`` at tt: worst 13.2 mV (seed 19, -50 codes), 2.25 mV at
+       the trim code, against 10 mV (pending, three attempts in the design
+       notes, section 1.6); ss and ff in the datasheet, section 7.2. Known
+       answers for both readings in both orders in its tests.
+   * - 23
+     - CI took 84 minutes and 501 CPU minutes on 8 cores.
+     - serious for CI
+     - KLU in every deck but .noise, a cheaper characterisation, the trim
+       bench as one transient a seed, and each command bench printing its
+       own CPU minutes.
+     - The whole .ci/run timed on a clean clone (datasheet, section 12). The
+       180 CPU minutes are not met (pending).
+   * - 24
+     - The VGA span left the R spread to the triode device (10.6 dB at
+       ss_rc_low).
+     - serious
+     - Top tap from a replica loop that holds the triode's on-resistance at
+       a fraction of a resistor of the loads' kind; the LEVELS time-out
+       mended in the model's compression.
+     - ``make crossed-corners``: VGA span 14.76 to 16.51 dB and level ratio
+       0.936 to 0.967 at the four crossings; the logic bench's high-gain
+       case (13.9 dB at code 63) trains in 11,850 words.
+   * - 25
+     - Eye widths and the phase sweep disagreed.
+     - minor
+     - The sweep steps 0.1 UI over +-0.3 UI and prints each eye's opening
+       around its trained threshold and the errors by slicer.
+     - ``make phase-sweep`` at ss (datasheet, section 9).
+   * - 26
+     - The two slicer budgets contradicted each other.
+     - serious
+     - 0.15 % a millivolt or less.
+     - Bench ``slicer``: 0.78, 0.77 and 0.81 % a millivolt at tt, ss and ff,
+       the same gain for DELVTRAND on the signal pair as for the common-mode
+       step within 0.17, 0.02 and 0.32 %. Not met after three attempts
+       (design notes, section 1.6; pending).
+   * - 27
+     - The odd bank's thresholds carried a systematic 3.8 %.
+     - serious
+     - Odd data slicers within 0.5 % of the error slicer without mismatch;
+       both buffers on one source in bench trim.
+     - Bench ``trim`` at tt, run without mismatch: 0.87 % (pending); ss and
+       ff in the datasheet, section 7.2.
+   * - 28
+     - The threshold ladder's current had no mismatch budget.
+     - serious
+     - Ladder current and its copy within 3 % sigma; each seed's mean slope
+       within 5 % of the corner's.
+     - Bench ``offset`` at tt: ladder span 1.05 % sigma. Bench ``trim`` at
+       tt: mean slope within 2.21 %, span 239 to 250 mV, thr_mid 514 to
+       522 mV.
+   * - 29
+     - A replica loop cannot raise a gate that sits at the rail.
+     - serious
+     - Triode devices and the replica's fraction sized for 50 mV of headroom
+       at ss_rc_low with 13 dB of span and at most +9 dB at code 63.
+     - Bench ``vga`` at the crossings: 155 mV below vdd at ss_rc_low; chain
+       gain at code 63 from -0.8 dB (ss_rc_low, pending) to 8.42 dB
+       (ff_rc_high).
+   * - 30
+     - The CI budget rested on one KLU measurement, and trim was a fault
+       target.
+     - serious for CI
+     - KLU measured on each deck; trim as one transient a seed and no fault
+       aimed at it; an allowance for each bench.
+     - Datasheet, section 12: the solver table and each bench's CPU
+       minutes. No fault aims at trim or the lane.
+   * - 31
+     - The bank match assumed which UI the even bank samples.
+     - minor
+     - Each bank's pulse read at the slot that it samples under the trained
+       phase; the lane's figures print before a side measurement fails.
+     - The cursor code's known-answer test at both UIs; bench
+       ``lane_late`` at tt: 0 errors in 640 bits, bank match 0.34 %.
