@@ -104,14 +104,15 @@ legs driven from the code rather than its complement, which the model's
 characterisation reads as a gain that falls with the code so that training
 fails (row `training_done`), and a half-size output branch of the balancing
 amplifier's mirror, which the offset bench reads as a 24 mV chain offset (row
-`offset_closed_loop`). The crossed corners and the phase sweep are in the
-datasheet, sections 8 and 9.
+`offset_closed_loop`).
 
-Not built yet, and listed in `signoff/pending`: the OpenROAD flow on the logic,
-the logic and layout faults, the eye-scan target and the table of margins with
-doubled wire loads (`make wire-loads` exists, and its run has not been
-completed). The trim rows, three crossed-corner cases and the budgets named
-there are not met.
+Not built yet, and listed in `signoff/pending`: the OpenROAD flow on the
+logic, the logic and layout faults and the eye-scan target. Not met, and
+listed there with their best figures: the trim row (the data slicers' threshold
+gain spread against the error slicer's), the slicer's common-mode gain
+sensitivity and the other budgets of the plan named there, and the CI's CPU
+budget. The crossed corners, the phase sweep and the margins with every wire
+load doubled are in the datasheet, sections 8, 9 and 10.
 
 ## Running
 
