@@ -173,6 +173,22 @@ fix. Entries are grouped by block and kept in the order they were met.
        faster), and a cheaper characterisation (15.0 to 4.8 CPU minutes for
        bench model at tt, its figures unchanged). The lane's transient itself
        is left as it is.
+   * - The whole .ci/run on a clean clone took 68.5 minutes and 427 CPU
+       minutes on eight cores against about 30 and 180 (datasheet, section
+       12.2), after the bank buffer's servo, the bias sizing and the trim
+       bench on transistors.
+     - The trim bench takes 244.5 of them: 21 transients a corner of 85
+       clock periods, with seven threshold DACs on transistors, at about
+       15 CPU seconds a simulated nanosecond, and ten of the 21 runs at ff
+       stop their time step and run again. The three lanes take 88.1.
+     - Three attempts, none enough: KLU on every deck but .noise and a
+       cheaper characterisation (row above; the lane, model and offset
+       benches now take 119 CPU minutes at three corners), and the trim
+       bench rebuilt from some 760 short runs a corner into one transient a
+       seed with smooth fixture windows and a 5 ps largest step (24 to 15.3
+       CPU seconds a nanosecond; section 5). The DACs held at their settled
+       outputs in the transient, which would about halve trim, and fewer
+       trip tests are not made. The budget stands in ``signoff/pending``.
 
 1.3 Termination, bias and CTLE
 ------------------------------
@@ -790,8 +806,11 @@ With the gain DAC's top tap from its replica loop (section 1.5), bench
 ``model`` trains at tt, ss and ff in 10,081, 9,942 and 9,732 words, at gain
 codes 42, 47 and 47, and a 60 mVppd input times out at each. The chain's gain
 at code 63 reads 5.74, 3.93 and 5.75 dB. The PRBS15 wander at ff reads
-3.07 mVpp against the plan's 3 mVpp (2.99 mVpp before), and stands in
-``signoff/pending``. The lane was not rerun with the new gain DAC.
+3.07 mVpp against the plan's 3 mVpp (2.99 mVpp before), and stood in
+``signoff/pending``. The lane was not rerun with the new gain DAC. After the
+bias, bank-buffer and slicer changes of section 5 the CI run of the datasheet,
+section 12, reads 1.63, 1.20 and 2.51 mVpp at tt, ss and ff (bench model), so
+the row left the pending list.
 
 5. Mismatch and planted faults
 ==============================
@@ -857,6 +876,16 @@ were built.
        ``tests/cases/model/high_gain.params`` (13.9 dB at code 63) and checks
        the levels' order, the top level and the thresholds. It fails on the
        old model with the levels out of order.
+   * - Case b of the logic bench (+40 mV on the error slicer) failed on the
+       characterisation of the final netlists: top level 140.0 mV against
+       150 +- 5 mV (``tests/cases/model/tt.params`` from bench model at tt,
+       threshold gain 0.931).
+     - The case compared with a fixed 150 mV, while the AGC holds the top
+       level at 75 of the error slicer's codes, 150 mV times the threshold
+       gain; the earlier characterisation had a gain near 1.
+     - The case takes its target from the characterised threshold gain, as
+       case i already did: 139.6 mV, and 140.0 mV passes. On the earlier
+       characterisation the target is unchanged and every case passes.
    * - The trim bench reads threshold errors of 131 to 157 mV at +-50 codes
        after trim, against 10 mV, and at tt and ff a slicer of seed 12
        never trips within 280 mV at -50 codes.

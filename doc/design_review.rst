@@ -88,8 +88,10 @@ part stands in ``signoff/pending``.
      - The lane bench prints ``ck_delay_ps``, ``ckb_delay_ps`` and
        ``phase_distance_ui``, the distance of the model's phase from the
        transistor eye centre. ``make phase-sweep`` runs the lane at ss with
-       the phase moved by -0.5 to +0.5 UI: 0 bit errors in 640 at -0.25
-       and 0 UI, 118 at +0.25 UI (datasheet, section 9).
+       the phase moved by -0.3 to +0.3 UI: 0 bit errors in 640 from -0.3 to
+       +0.1 UI, 67 at +0.2 UI (datasheet, section 9). The slicers decide
+       about 12 ps after the edge that the characterisation measures to
+       (pending, sampling-instant).
    * - 8
      - 500 simulated bits lose about 45 in flight and alignment, so fewer than
        500 are compared.
@@ -117,9 +119,10 @@ part stands in ``signoff/pending``.
      - serious
      - 4.3 mV sigma in all at the chain output, 3.5 mV for the error
        amplifier.
-     - Bench ``offset`` at every corner, 20 seeds at gain codes 0 and 63:
-       worst 5.40, 7.79 and 7.08 mV at tt, ss and ff, sigma 2.44, 3.06 and
-       2.79 mV (datasheet, section 7.1).
+     - Bench ``offset`` at every corner, 20 seeds at gain codes 0 and 63
+       (CI run, datasheet, section 7.1): worst 10.0, 13.8 and 10.0 mV at tt,
+       ss and ff against 15 mV, sigma 3.98, 4.83 and 3.99 mV; the 4.83 mV at
+       ss is over the 4.3 mV and stands in ``signoff/pending``.
    * - 12
      - Characterising at every corner in both the model and the lane bench,
        and faults that rerun the lane, push CI past 30 minutes.
@@ -128,11 +131,10 @@ part stands in ``signoff/pending``.
      - Each bench characterises once, its independent steps side by side (7
        minutes instead of 16.5 at tt on an idle machine), and the bank match
        runs inside the lane bench. The faults aim at the model and offset
-       benches. The one whole CI run of this change shared the machine with
-       the phase sweep and a wire-load run, and its lane (tt, ff) and trim
-       benches reached their 60 and 30 minute time-outs, so time-outs are
-       now tripled. The bench times of an undisturbed run are not recorded
-       yet.
+       benches. The whole CI run of the corners' landing took 68.5 minutes and
+       427 CPU minutes, 244.5 of them in the trim bench, with each command
+       bench's CPU minutes in the datasheet, section 12.2; over the 30
+       minutes and pending.
    * - 13
      - 1.5 mV rms at the slicer alone takes 21 mV of a 30 mV eye at 1e-12.
      - minor
@@ -174,9 +176,11 @@ is entered where it held for the plan.
      - In each seed the trim bench trims all six data slicers at zero, applies
        their -50, 0 and +50 code offsets and reports the worst difference
        between actual and intended threshold.
-     - Bench ``trim`` at every corner: 131 to 157 mV at +-50 codes, from a
-       threshold gain that follows each bank buffer's output common mode
-       under mismatch (datasheet, section 7.2). Not met, and pending.
+     - Bench ``trim`` at every corner (datasheet, section 7.2): 13.2 mV at
+       tt, 14.8 at ss and 15.3 at ff against 10 mV, 131 to 157 mV
+       before the bank buffer's common-mode servo. The rest is the spread of
+       each slicer's threshold gain against the error slicer's; not met after
+       three attempts, and pending.
    * - S3
      - The bit order of the 28 demux bits and of thr_code was open, so the
        analog and logic sides could each pass with their own order.
@@ -428,8 +432,10 @@ run that covers it; every figure is from the schematic.
      - KLU in every deck but .noise, a cheaper characterisation, the trim
        bench as one transient a seed, and each command bench printing its
        own CPU minutes.
-     - The whole .ci/run timed on a clean clone (datasheet, section 12). The
-       180 CPU minutes are not met (pending).
+     - The whole .ci/run timed on a clean clone (datasheet, section 12.2):
+       68.5 minutes and 427 CPU minutes on eight cores, of which trim 244.5
+       and the three lanes 88.1. Not met after three attempts (design notes,
+       section 1.2; pending, ci-cpu-budget).
    * - 24
      - The VGA span left the R spread to the triode device (10.6 dB at
        ss_rc_low).
@@ -439,13 +445,16 @@ run that covers it; every figure is from the schematic.
        mended in the model's compression.
      - ``make crossed-corners``: VGA span 14.76 to 16.51 dB and level ratio
        0.936 to 0.967 at the four crossings; the logic bench's high-gain
-       case (13.9 dB at code 63) trains in 11,850 words.
+       case (13.8 dB at code 63) trains in 13,975 words.
    * - 25
      - Eye widths and the phase sweep disagreed.
      - minor
      - The sweep steps 0.1 UI over +-0.3 UI and prints each eye's opening
        around its trained threshold and the errors by slicer.
-     - ``make phase-sweep`` at ss (datasheet, section 9).
+     - ``make phase-sweep`` at ss (datasheet, section 9): error-free from
+       -0.3 to +0.1 UI, usable width 0.3 UI against eye widths of 0.64 UI;
+       the slicers' 12 ps decision delay, which the characterisation does not
+       place, is pending as sampling-instant.
    * - 26
      - The two slicer budgets contradicted each other.
      - serious

@@ -137,11 +137,13 @@ CaseResult case_error_offset()
     impairments.slicer_offset_mv[6] = 40;
     Link link(params, make_rx_logic(), setup(nominal_mvppd, impairments));
     Training training = run_training(link, run_limit, false);
+    // The AGC holds the top level at 75 of the error slicer's codes, which is
+    // 150 mV times the characterised threshold gain
     double top = training.converged ? read_slicers(link, level_words).level_mv[even][3] : std::nan("");
-    result.pass = training.converged && std::fabs(top - top_level_mv) <= top_tolerance_mv;
-    result.figures = training_figures(training) + ", top_level_mv = " + fmt(top) + " (limit " + fmt(top_level_mv, 0) +
-                     " +- " + fmt(top_tolerance_mv, 0) + ", the AGC target in volts is 75 codes x 2 mV x thr_gain = " +
-                     fmt(150 * params.thr_gain) + ")";
+    double target = top_level_mv * params.thr_gain;
+    result.pass = training.converged && std::fabs(top - target) <= top_tolerance_mv;
+    result.figures = training_figures(training) + ", top_level_mv = " + fmt(top) + " (limit " + fmt(target) + " +- " +
+                     fmt(top_tolerance_mv, 0) + ", 75 codes x 2 mV x thr_gain " + fmt(params.thr_gain, 3) + ")";
     return result;
 }
 
@@ -363,7 +365,7 @@ CaseResult case_high_gain()
     for (int bank = 0; bank < banks; ++bank)
         for (int k = 1; k < 4; ++k)
             ordered = ordered && readout.level_mv[bank][k] > readout.level_mv[bank][k - 1];
-    double target = 150 * high_gain_params.thr_gain;
+    double target = top_level_mv * high_gain_params.thr_gain;
     double top = readout.level_mv[even][3];
     double worst = worst_magnitude(threshold_errors_mv(readout));
 

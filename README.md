@@ -41,63 +41,70 @@ transistor.
 |---|---|---|---|---|---|
 | bit errors in 640 bits | 0 | 0 | 0 | 0 | schematic, lane |
 | bits compared | 640 | 640 | 640 | 500 or more | schematic, lane |
-| eye height lower / middle / upper (mV) | 82.5 / 95.6 / 82.9 | 77.8 / 87.9 / 77.1 | 85.7 / 97.0 / 83.1 | 30 or more at ss | schematic, lane |
-| eye width lower / middle / upper (UI) | 0.71 / 0.71 / 0.71 | 0.64 / 0.64 / 0.64 | 0.75 / 0.74 / 0.73 | 0.30 or more at ss | schematic, lane |
-| energy (pJ/bit) | 0.216 | 0.175 | 0.273 | 0.6 or less at tt | schematic, lane |
-| middle eye, model against transistors (%) | 0.25 | 0.95 | 0.08 | 20 or less | model and schematic, lane |
-| trained phase from the transistor eye centre (UI) | 0.009 | 0.010 | 0.013 | under 0.05 (plan) | schematic, lane |
+| eye height lower / middle / upper (mV) | 74.3 / 86.8 / 74.7 | 75.4 / 86.7 / 75.3 | 73.6 / 83.5 / 71.3 | 30 or more at ss | schematic, lane |
+| eye width lower / middle / upper (UI) | 0.71 / 0.71 / 0.71 | 0.64 / 0.65 / 0.64 | 0.74 / 0.74 / 0.73 | 0.30 or more at ss | schematic, lane |
+| energy (pJ/bit) | 0.241 | 0.198 | 0.301 | 0.6 or less at tt | schematic, lane |
+| middle eye, model against transistors (%) | 1.60 | 1.50 | 1.35 | 20 or less | model and schematic, lane |
+| trained phase from the transistor eye centre, at the clock crossing (UI) | 0.008 | 0.008 | 0.010 | under 0.05 (plan; the slicers' own delay is pending) | schematic, lane |
+| phase range with no error and every eye open around its threshold (UI) | | 0.3, from -0.2 to +0.1 | | | schematic, phase_sweep |
 | rx bits replayed through the logic, bit errors | 0 in 512 | 0 in 512 | 0 in 512 | | schematic and RTL, lane |
-| trained gain code | 42 | 47 | 47 | | model |
-| chain gain at code 63, bench source to even buffer at 125 MHz (dB) | 5.74 | 3.93 | 5.75 | 9 or less at every corner (plan) | schematic, model |
-| word clocks to train at 300 mVppd | 10,081 | 9,942 | 9,732 | 50,000 or less | model |
+| trained gain code | 39 | 46 | 41 | | model |
+| chain gain at code 63, bench source to even buffer at 125 MHz (dB) | 5.61 | 3.74 | 5.68 | 9 or less at every corner (plan) | schematic, model |
+| word clocks to train at 300 mVppd | 11,631 | 10,010 | 11,917 | 50,000 or less | model |
 | trained at 300 mVppd / time-out flag at 60 mVppd | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | model |
-| margin at 1e-12, estimate (mV) | 28.3 | 32.7 | 36.4 | 15 or more (stretch) | model |
-| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 2.02, 0.7, 2.14 | 1.90, 0.7, 2.03 | 2.12, 0.7, 2.23 | 1.5 (plan, pending) | model |
-| PRBS15 baseline wander, slow loop (mVpp) | 1.82 | 1.25 | 3.07 | 3 or less (plan, pending) | model |
-| model speed around the Verilated logic (symbols a second, one core) | 2.3 M | 2.7 M | 1.7 M | 1 M (plan) | model |
+| margin at 1e-12, estimate (mV) | 24.1 | 29.7 | 28.8 | 15 or more (stretch) | model |
+| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 1.99, 0.7, 2.11 | 1.89, 0.7, 2.02 | 2.08, 0.7, 2.19 | 1.5 (plan, pending) | model |
+| PRBS15 baseline wander, slow loop (mVpp) | 1.63 | 1.20 | 2.51 | 3 or less (plan) | model |
+| model speed around the Verilated logic (symbols a second, one core) | 0.97 M | 0.82 M | 0.82 M | 1 M (plan) | model, in the CI run with up to twelve processes on eight cores |
 | logic bench failures / cases / unknown outputs after reset | 0 / 10 / 0 | | | 0 / 3 or more / 0 | model and RTL, logic |
-| kickback at a slicer input (mV) | 3.42 | 1.60 | 4.98 | 5 or less (own row) | schematic, kickback |
-| bank buffer bandwidth, bank in precharge (GHz) | 29.8 | 26.6 | 34.1 | 25 or more (own row) | schematic, kickback |
-| odd against even main cursor (%) | 0.27 | 0.27 | 0.32 | 1 or less (own row) | schematic, lane |
-| chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 6.68 | 8.39 | 8.43 | 15 or less | schematic, offset |
-| chain output offset, sigma over the 20 seeds (mV) | 3.45 | 4.03 | 3.64 | 4.3 or less (plan) | schematic, offset |
-| bank buffer output offset, worst of 20 seeds (mV) | 20.1 | 15.1 | 21.9 | part of the raw slicer offset | schematic, offset |
-| output common mode, sigma over 20 seeds, largest of CTLE and VGAs / bank buffers (mV) | 9.39 / 46.3 | 7.49 / 29.1 | 10.5 / 56.8 | 18 or less (plan) | schematic, offset |
+| kickback at a slicer input (mV) | 3.22 | 1.69 | 4.61 | 5 or less (own row) | schematic, kickback |
+| bank buffer bandwidth, bank in precharge (GHz) | 30.2 | 27.0 | 34.6 | 25 or more (own row) | schematic, kickback |
+| odd against even main cursor (%) | 0.38 | 0.27 | 0.38 | 1 or less (own row) | schematic, lane |
+| chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 10.0 | 13.8 | 10.0 | 15 or less | schematic, offset |
+| chain output offset, sigma over the 20 seeds (mV) | 3.98 | 4.83 | 3.99 | 4.3 or less (plan, pending) | schematic, offset |
+| bank buffer output offset, worst of 20 seeds (mV) | 18.1 | 15.5 | 20.0 | part of the raw slicer offset | schematic, offset |
+| output common mode, sigma over 20 seeds, largest of CTLE and VGAs / bank buffers (mV) | 9.40 / 2.48 | 7.50 / 2.29 | 10.5 / 2.58 | 18 or less (plan) | schematic, offset |
 | threshold ladder span, sigma over 20 seeds (%) | 1.05 | 0.90 | 1.11 | 3 or less (plan) | schematic, offset |
-| raw slicer offset with the bank buffer, sigma over 20 seeds (mV) | 12.1 | 12.0 | 12.5 | 13 or less (plan) | schematic, trim |
-| data-slicer offset after trim, worst of 20 seeds (mV) | 136.9 (19 seeds) | 131.2 | 156.9 (18 seeds) | 10 or less (pending) | schematic, trim |
-| in-situ threshold gain | 0.999 | 0.934 | 1.049 | 1 (plan, pending) | schematic, slicer at tt, the slicer deck of bench model at ss and ff |
-| slicer clock-to-output at 1 mV (ps) | 36.3 | 48.7 | 28.6 | 55 or less at ss (plan) | schematic, slicer |
-| q to the demux first-rank edge at 1 mV (ps) | 52.9 | 48.3 | 56.0 | 10 or more (plan) | schematic, slicer |
+| raw slicer offset with the bank buffer, sigma over 20 seeds (mV) | 12.5 | 12.4 | 12.8 | 13 or less (plan) | schematic, trim |
+| data-slicer offset after trim, worst of 20 seeds against the error slicer (mV) | 13.2 | 14.8 | 15.3 | 10 or less (pending) | schematic, trim |
+| data slicers' threshold gain against the error slicer's, sigma over 20 seeds (%) | 2.4 to 3.4 | 2.8 to 4.1 | 2.0 to 2.8 | 2 or less (plan, pending) | schematic, trim |
+| odd data slicers against the error slicer without mismatch (%) | 0.87 | 0.83 | 0.90 | 0.5 or less (plan, pending) | schematic, trim |
+| bank buffer common mode against thr_mid, worst of 20 seeds, even / odd (mV) | -2.55 / -5.57 | -3.86 / -6.14 | +2.82 / -4.39 | 5 or less (plan, pending) | schematic, trim |
+| in-situ threshold gain | 0.966 | 0.936 | 0.966 | 1 (plan, pending) | schematic, slicer |
+| threshold gain against the pairs' common-mode difference (% a mV) | 0.78 | 0.77 | 0.81 | 0.15 or less (plan, pending) | schematic, slicer |
+| slicer clock-to-output at 1 mV (ps) | 40.8 | 52.1 | 32.7 | 55 or less at ss (plan) | schematic, slicer |
+| q to the demux first-rank edge at 1 mV (ps) | 48.9 | 45.5 | 52.3 | 10 or more (plan) | schematic, slicer |
+| demux setup / hold at clk2g (ps) | 197 / 224 | 177 / 237 | 209 / 216 | 100 / 50 or more (plan) | schematic, clocks |
 | VGA gain span (dB) | 16.5 | 16.2 | 16.1 | 12 or more | schematic, vga |
 | smallest VGA gain step (dB) | 0.172 | 0.152 | 0.177 | 0.01 or more | schematic, vga |
-| VGA3 bandwidth at code 63 (GHz) | 35.9 | 32.0 | 40.5 | 25 or more (plan) | schematic, vga |
+| VGA3 bandwidth at code 63 (GHz) | 36.1 | 32.2 | 40.9 | 25 or more (plan) | schematic, vga |
 | gain DAC top tap below vdd (mV) | 226 | 194 | 240 | 50 or more at ss with R at -15 % (plan) | schematic, vga |
-| level-spacing ratio at 300 mVppd, slicer inputs | | 0.951 | | 0.90 or more at ss | schematic, levels |
-| CTLE peaking at 8 GHz into VGA1 (dB) | 5.66 | 5.74 | 4.49 | | schematic, ctle |
+| level-spacing ratio at 300 mVppd, slicer inputs | | 0.952 | | 0.90 or more at ss | schematic, levels |
+| CTLE peaking at 8 GHz into VGA1 (dB) | 5.70 | 5.88 | 4.51 | | schematic, ctle |
 | trace loss at 8 GHz (dB) | 6.02 | 6.02 | 6.02 | 5.8 to 6.2 | schematic, channel |
 | pulse against FFT of S21 (%) | 0.05 | 0.05 | 0.05 | 5 or less | schematic, channel |
-| input short isolation at 8 GHz (dB) | | 52.6 | 71.4 | 40 or more (plan) | schematic, short_isolation |
-| balancing loop, fast time constant at code 63 (ns) | | 211 | 32 | 300 or less (plan) | schematic, chain_ac |
+| input short isolation at 8 GHz (dB) | | 52.7 | 71.4 | 40 or more (plan) | schematic, short_isolation |
+| balancing loop, fast time constant at code 63 (ns) | | 174 | 38 | 300 or less (plan) | schematic, chain_ac |
 
-The lane rows (bench lane) and the offset, trim, kickback, ctle,
-short_isolation and chain_ac rows were made before the gain DAC's top tap came
-from its replica loop (datasheet, section 8.1), with 22-fin triode devices and
-the top tap at vdd, and have not been rerun. The vga, levels and model rows
-are from after it. The loop adds 0.10 mW at tt (3.2 fJ/bit) to the energy
-row. The ss and ff slicer figures and the ctle, channel,
-short_isolation and chain_ac figures were made before the threshold ladder's
-span was shortened by 6 %. Of these benches only slicer contains the ladder,
-and at tt it read the same clock-to-output and demux margin after the change. The lane, model, trim, kickback and slicer figures were also made before the
-bias mirrors were sized for mismatch (datasheet, section 2), which raised the
-chain's supply current by 1.09 mA at tt in its operating point, about
-0.024 pJ/bit. A 640-bit run proves no low error rate.
+The lane, model, offset, trim, kickback, vga, levels, channel and logic rows
+come from the one whole CI run of the datasheet, section 12, on the final
+netlists. The slicer rows come from bench slicer once at each corner after
+the slicer's tail resistors and before the divider flops' output stages grew
+to 2 fins, which adds one fin of gate to each ring flop on the slicer clocks;
+the clocks rows from bench clocks after it. The ctle, short_isolation and
+chain_ac rows come from one run of each bench at each corner after all
+changes. The phase range is from `make phase-sweep` (datasheet, section 9),
+and the margins with doubled wire loads are in the datasheet, section 10.
+An earlier run of bench model on an otherwise idle machine read 2.3 M,
+2.7 M and 1.7 M symbols a second. A 640-bit
+run proves no low error rate.
 ngspice's devices carry no noise in transient, so the bit counts above are
 noiseless, and the model's margin is an estimate with the noise and jitter
 stated in the table. The plots in `doc/plots/` are the trace's loss (bench
 channel), both banks' eyes at the slicer inputs and their opening against
 sampling phase (lane, tt, schematic), and the training trace and horizontal
-scan (model, tt).
+scan (model, tt); the lane and model plots are from the CI run of the
+datasheet, section 12 (`make plots` and `make training-plots` on its folders).
 
 Two circuit faults are planted by the sign-off's faults check: the gain DAC's
 legs driven from the code rather than its complement, which the model's
