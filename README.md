@@ -55,7 +55,7 @@ transistor.
 | margin at 1e-12, estimate (mV) | 24.1 | 29.7 | 28.8 | 15 or more (stretch) | model |
 | noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 1.99, 0.7, 2.11 | 1.89, 0.7, 2.02 | 2.08, 0.7, 2.19 | 1.5 (plan, pending) | model |
 | PRBS15 baseline wander, slow loop (mVpp) | 1.63 | 1.20 | 2.51 | 3 or less (plan) | model |
-| model speed around the Verilated logic (symbols a second, one core) | 0.97 M | 0.82 M | 0.82 M | 1 M (plan) | model, in the CI run with up to twelve processes on eight cores |
+| model speed around the Verilated logic (symbols a second, one core) | 0.97 M | 0.82 M | 0.82 M | 1 M (plan, pending) | model, in the CI run with up to twelve processes on eight cores |
 | logic bench failures / cases / unknown outputs after reset | 0 / 10 / 0 | | | 0 / 3 or more / 0 | model and RTL, logic |
 | kickback at a slicer input (mV) | 3.22 | 1.69 | 4.61 | 5 or less (own row) | schematic, kickback |
 | bank buffer bandwidth, bank in precharge (GHz) | 30.2 | 27.0 | 34.6 | 25 or more (own row) | schematic, kickback |
@@ -95,8 +95,11 @@ the clocks rows from bench clocks after it. The ctle, short_isolation and
 chain_ac rows come from one run of each bench at each corner after all
 changes. The phase range is from `make phase-sweep` (datasheet, section 9),
 and the margins with doubled wire loads are in the datasheet, section 10.
-An earlier run of bench model on an otherwise idle machine read 2.3 M,
-2.7 M and 1.7 M symbols a second. A 640-bit
+The model's speed in the CI run is below the plan's 1 M because that run
+shared the cores (pending, model-speed); the logic bench run alone on the
+committed tt characterisation reads 1.77 M symbols a second around the logic,
+and an earlier run of bench model on an otherwise idle machine read 2.3 M,
+2.7 M and 1.7 M. A 640-bit
 run proves no low error rate.
 ngspice's devices carry no noise in transient, so the bit counts above are
 noiseless, and the model's margin is an estimate with the noise and jitter
