@@ -6,7 +6,6 @@
 #include "spice_bench.hpp"
 #include "trim.hpp"
 
-#include <sys/resource.h>
 #include <sys/stat.h>
 
 #include <algorithm>
@@ -770,14 +769,6 @@ void write_table(const Corner& corner, const std::vector<Run>& runs, const std::
     write_text(corner.folder + "/trim_table.txt", out.str());
 }
 
-double cpu_minutes() {
-    rusage usage{};
-    if (getrusage(RUSAGE_CHILDREN, &usage) != 0)
-        throw std::runtime_error(std::string("getrusage: ") + std::strerror(errno));
-    const double seconds = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
-    return seconds / 60;
-}
-
 // Figures over the seeds, with the reference run beside them
 void print_figures(const Run& reference, const std::vector<const Run*>& seeds, double sigma_fin, double preset_error) {
     const double error_reach = trim::reach(trim::error_tests, trim::error_step);
@@ -961,7 +952,7 @@ int main() {
             } catch (const std::exception& partial) {
                 std::cerr << "trim_bench: " << partial.what() << "\n";
             }
-            std::cout << "cpu_minutes = " << fmt(cpu_minutes()) << "\n";
+            std::cout << "cpu_minutes = " << fmt(lane::cpu_minutes_used(lane::CpuOf::children)) << "\n";
             return 1;
         }
         write_table(corner, runs, failures, done);
@@ -970,11 +961,11 @@ int main() {
         for (std::size_t k = 1; k < runs.size(); ++k)
             seeds.push_back(&runs[k]);
         print_figures(runs[0], seeds, trim::sigma_one_fin(read_text(netlist)), preset_error);
-        std::cout << "cpu_minutes = " << fmt(cpu_minutes()) << "\n";
+        std::cout << "cpu_minutes = " << fmt(lane::cpu_minutes_used(lane::CpuOf::children)) << "\n";
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "trim_bench: " << error.what() << "\n";
-        std::cout << "cpu_minutes = " << fmt(cpu_minutes()) << "\n";
+        std::cout << "cpu_minutes = " << fmt(lane::cpu_minutes_used(lane::CpuOf::children)) << "\n";
         return 1;
     }
 }
