@@ -575,6 +575,11 @@ fix. Entries are grouped by block and kept in the order they were met.
      - The output stages of both TSPC flops have 2 fins. Bench ``clocks`` at
        ss with wire = 2 then reads ck2 at 499.9 ps, divider_ok 1, demux
        setup 149 ps and hold 258 ps.
+   * - ck4 is about 46 % duty at the demux first rank, so its falling-edge
+       flop has about 10 ps less margin than the rising-edge one.
+     - The duty follows the 4 GHz ring's unequal rise and fall.
+     - None needed: the smaller margin is 45.5 ps at ss (bench slicer)
+       against the 10 ps budget, so the row left ``signoff/pending``.
 
 1.8 Bank buffers
 ----------------
