@@ -577,7 +577,7 @@ fix. Entries are grouped by block and kept in the order they were met.
        setup 149 ps and hold 258 ps.
    * - ck4 is about 46 % duty at the demux first rank, so its falling-edge
        flop has about 10 ps less margin than the rising-edge one.
-     - The duty follows the 4 GHz ring's unequal rise and fall.
+     - Not traced.
      - None needed: the smaller margin is 45.5 ps at ss (bench slicer)
        against the 10 ps budget, so the row left ``signoff/pending``.
 
