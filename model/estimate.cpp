@@ -3,8 +3,8 @@
 // ----------------------------------------------------------------------------
 
 #include "estimate.hpp"
+#include "thread_time.hpp"
 
-#include <chrono>
 #include <cmath>
 #include <iomanip>
 #include <limits>
@@ -114,10 +114,10 @@ double analog_symbols_per_second(const Params& params, uint64_t symbols)
 
     uint64_t cycles = symbols / 8 + 1;
     uint32_t sink   = 0;
-    auto start = std::chrono::steady_clock::now();
+    const double start = thread_seconds();
     for (uint64_t c = 0; c < cycles; ++c)
         sink ^= lane.cycle(controls);
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    const double seconds = thread_seconds() - start;
     if (!(seconds > 0))
         throw std::runtime_error("speed run too short to time");
     volatile uint32_t keep = sink;

@@ -5,8 +5,8 @@
 #include "training.hpp"
 
 #include "registers.hpp"
+#include "thread_time.hpp"
 
-#include <chrono>
 #include <fstream>
 #include <stdexcept>
 
@@ -42,7 +42,7 @@ Training run_training(Link& link, uint64_t max_words, bool keep_trace)
         }
     };
 
-    auto start = std::chrono::steady_clock::now();
+    const double start = thread_seconds();
     link.reset();
     link.logic().set_register_port(false, polled[0], 0);
     while (link.words() < max_words) {
@@ -55,7 +55,7 @@ Training run_training(Link& link, uint64_t max_words, bool keep_trace)
         if (link.outputs().timeout_flag)
             break;
     }
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    const double seconds = thread_seconds() - start;
     link.on_word = nullptr;
     result.words_run = link.words();
     if (seconds > 0)

@@ -12,15 +12,18 @@
 #include "../model/readout.hpp"
 #include "../model/slicer.hpp"
 #include "../model/symbols.hpp"
+#include "../model/thread_time.hpp"
 #include "../tools/lanelib.hpp"
 #include "check.hpp"
 
+#include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <functional>
 #include <iostream>
 #include <map>
 #include <string>
+#include <thread>
 #include <vector>
 
 using namespace model;
@@ -730,6 +733,19 @@ int main(int argc, char** argv)
         readout.threshold_mv[5] = 105;
         ok &= near(worst_magnitude(threshold_errors_mv(readout)), 5, 1e-12);
         return ok;
+    });
+
+    run("speed: thread time counts work and not a sleep", [] {
+        const double before_sleep = thread_seconds();
+        std::this_thread::sleep_for(std::chrono::milliseconds(300));
+        const double slept = thread_seconds() - before_sleep;
+        const double before_work = thread_seconds();
+        volatile double sum = 0;
+        for (int i = 0; i < 20000000; ++i)
+            sum = sum + 1e-9 * i;
+        const double worked = thread_seconds() - before_work;
+        std::cout << "  slept " << slept << " s, worked " << worked << " s of thread time\n";
+        return slept < 0.03 && worked > 0.005 && worked < 5;
     });
 
     run("speed: analog part alone (printed, not judged)", [] {
