@@ -55,7 +55,7 @@ build/bin/kickback: tools/kickback.cpp tools/lanelib.hpp $(LANELIB)
 
 build/bin/pulse_fft: tools/pulse_fft.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $< -o $@
+	$(CXX) $(CXXFLAGS) $< -lfftw3 -o $@
 
 build/bin/test_kickback: tests/test_kickback.cpp
 	@mkdir -p $(@D)

@@ -25,6 +25,8 @@
 #include <string>
 #include <vector>
 
+#include <fftw3.h>
+
 using Complex = std::complex<double>;
 
 namespace {
@@ -143,36 +145,31 @@ T interpolate(const std::vector<double> &x, const std::vector<T> &y, double at)
     return y[low] * (1 - weight) + y[high] * weight;
 }
 
-void fft(std::vector<Complex> &data, bool inverse)
+// Real transforms through FFTW
+std::vector<Complex> forward_fft(std::vector<double> samples)
 {
-    const std::size_t size = data.size();
-    for (std::size_t i = 1, j = 0; i < size; ++i) {
-        std::size_t bit = size >> 1;
-        for (; j & bit; bit >>= 1)
-            j ^= bit;
-        j ^= bit;
-        if (i < j)
-            std::swap(data[i], data[j]);
-    }
+    std::vector<Complex> spectrum(samples.size() / 2 + 1);
+    fftw_plan plan = fftw_plan_dft_r2c_1d(int(samples.size()), samples.data(),
+                                          reinterpret_cast<fftw_complex *>(spectrum.data()), FFTW_ESTIMATE);
+    if (!plan)
+        throw Failure("FFTW could not plan a transform of " + std::to_string(samples.size()) + " points");
+    fftw_execute(plan);
+    fftw_destroy_plan(plan);
+    return spectrum;
+}
 
-    for (std::size_t length = 2; length <= size; length <<= 1) {
-        double angle = 2 * pi / length * (inverse ? 1 : -1);
-        Complex step(std::cos(angle), std::sin(angle));
-        for (std::size_t start = 0; start < size; start += length) {
-            Complex twiddle(1);
-            for (std::size_t k = 0; k < length / 2; ++k) {
-                Complex even = data[start + k];
-                Complex odd = data[start + k + length / 2] * twiddle;
-                data[start + k] = even + odd;
-                data[start + k + length / 2] = even - odd;
-                twiddle *= step;
-            }
-        }
-    }
-
-    if (inverse)
-        for (auto &value : data)
-            value /= double(size);
+std::vector<double> inverse_fft(std::vector<Complex> spectrum, std::size_t size)
+{
+    std::vector<double> samples(size);
+    fftw_plan plan = fftw_plan_dft_c2r_1d(int(size), reinterpret_cast<fftw_complex *>(spectrum.data()),
+                                          samples.data(), FFTW_ESTIMATE);
+    if (!plan)
+        throw Failure("FFTW could not plan a transform of " + std::to_string(size) + " points");
+    fftw_execute(plan);
+    fftw_destroy_plan(plan);
+    for (auto &value : samples)
+        value /= double(size);
+    return samples;
 }
 
 // ============================================================================
@@ -262,29 +259,25 @@ double error_percent(const Response &response, const Pulse &pulse)
     flat.insert(flat.begin(), Complex(flat.front().real(), 0));
 
     // forward transform of the incident wave
-    std::vector<Complex> spectrum(size);
+    std::vector<double> incident(size);
     for (std::size_t n = 0; n < size; ++n)
-        spectrum[n] = interpolate(pulse.time, pulse.incident, pulse.time.front() + n * step);
-    fft(spectrum, false);
+        incident[n] = interpolate(pulse.time, pulse.incident, pulse.time.front() + n * step);
+    std::vector<Complex> spectrum = forward_fft(incident);
 
-    // S21 on the FFT grid, Hermitian
+    // S21 on the FFT grid, real at DC and Nyquist
     for (std::size_t k = 0; k <= size / 2; ++k) {
         double frequency = k / window;
         Complex s21 = interpolate(grid, flat, frequency) * std::polar(1.0, -2 * pi * frequency * delay);
         if (k == size / 2)
             s21 = Complex(s21.real(), 0);
         spectrum[k] *= s21;
-        if (k > 0 && k < size / 2)
-            spectrum[size - k] = std::conj(spectrum[k]);
     }
     spectrum[0] = Complex(spectrum[0].real(), 0);
-    fft(spectrum, true);
+    std::vector<double> fft_output = inverse_fft(spectrum, size);
 
-    std::vector<double> fft_time(size), fft_output(size);
-    for (std::size_t n = 0; n < size; ++n) {
+    std::vector<double> fft_time(size);
+    for (std::size_t n = 0; n < size; ++n)
         fft_time[n] = pulse.time.front() + n * step;
-        fft_output[n] = spectrum[n].real();
-    }
 
     // peak region, one symbol either side of the transient peak
     std::size_t peak_index = 0;
