@@ -16,11 +16,11 @@ include model/model.mk
 
 BINARIES := build/bin/lane_bench build/bin/offset_bench build/bin/trim_bench build/bin/pulse_fft build/bin/kickback \
             build/bin/test_pulse_fft build/bin/test_kickback build/bin/test_model build/bin/test_trim build/bin/test_offset \
-            build/bin/logic_bench \
+            build/bin/logic_bench build/bin/bathtub build/bin/test_bathtub \
             $(TEST_TOOLS)
 
 .PHONY: all test check lane signoff pending lane-behavioural review plots clean \
-        vga levels channel clocks slicer ctle kickback model offset trim model-params logic training-plots \
+        vga levels channel clocks slicer ctle kickback model offset trim model-params logic training-plots bathtub \
         balance-settle chain-ac short-isolation short-release node-shunt gain-loop phase-sweep lane-late wire-loads crossed-corners
 
 all: $(BINARIES)
@@ -30,6 +30,10 @@ all: $(BINARIES)
 # ============================================================================
 
 build/bin/lane_bench: tools/lane_bench.cpp tools/lanelib.hpp tools/spice_bench.hpp $(LANELIB) $(MODEL_HEADERS) $(MODEL_LIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< $(MODEL_LIB) $(LANELIB) $(MODEL_LDLIBS) -o $@
+
+build/bin/bathtub: tools/bathtub.cpp tools/lanelib.hpp $(LANELIB) $(MODEL_HEADERS) $(MODEL_LIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< $(MODEL_LIB) $(LANELIB) $(MODEL_LDLIBS) -o $@
 
@@ -74,6 +78,7 @@ test: all
 	build/bin/test_pulse_fft build/bin/pulse_fft tests/cases/pulse_fft build/test/pulse_fft
 	build/bin/test_kickback build/bin/kickback build/test/kickback
 	build/bin/test_model tests/cases/model
+	build/bin/test_bathtub build/bin/bathtub tests/cases/model build/test/bathtub
 	build/bin/test_trim tests/cases/trim
 	build/bin/test_offset tests/cases/offset
 	$(MAKE) lint synth rtl-test
@@ -119,6 +124,12 @@ logic: all
 # Training trace and horizontal scan from the last model run at CORNER
 training-plots:
 	gnuplot -e "folder='build/signoff/lane.sim.model/spec/model/$(CORNER)'; run='model, $(CORNER)'; stem='doc/plots/model_$(CORNER)'" bench/training.gp
+
+# Bathtub at 1e-12 from the committed typical characterisation, with the
+# codes and phase that bench model trains to
+bathtub: build/bin/bathtub
+	build/bin/bathtub $(MODEL_PARAMS) build/bathtub/tt
+	gnuplot -e "folder='build/bathtub/tt'; run='bench model, tt, committed characterisation'; stem='doc/plots/model_tt'" bench/bathtub.gp
 
 # Design review 25: the transistor lane at ss with the sampling phase moved
 # by -0.3 to +0.3 UI in steps of 0.1 UI from the model's choice, four lanes

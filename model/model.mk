@@ -12,7 +12,7 @@ VERILATED_RT   := $(VERILATED_DIR)/libverilated.a
 RTL_LIST       := $(VERILATED_DIR)/rtl_sources.txt
 
 MODEL_SRC      := model/params.cpp model/pulse.cpp model/gaussian.cpp model/slicer.cpp model/symbols.cpp model/analog.cpp \
-                  model/eye.cpp model/estimate.cpp model/link.cpp model/readout.cpp
+                  model/eye.cpp model/estimate.cpp model/link.cpp model/readout.cpp model/bathtub.cpp
 MODEL_RTL_SRC  := model/rx_logic.cpp model/training.cpp
 MODEL_OBJ      := $(patsubst model/%.cpp,build/obj/model/%.o,$(MODEL_SRC))
 MODEL_RTL_OBJ  := $(patsubst model/%.cpp,build/obj/model/%.o,$(MODEL_RTL_SRC))
@@ -76,6 +76,10 @@ $(MODEL_LIB): $(MODEL_OBJ) $(MODEL_RTL_OBJ) $(VERILATED_LIB) $(VERILATED_RT)
 # The unit tests run the analog part against their own stand-in logic, so
 # they build without the RTL.
 build/bin/test_model: tests/test_model.cpp tests/check.hpp $(MODEL_OBJ) $(MODEL_HEADERS) $(LANELIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< $(MODEL_OBJ) $(LANELIB) -o $@
+
+build/bin/test_bathtub: tests/test_bathtub.cpp tests/check.hpp $(MODEL_OBJ) $(MODEL_HEADERS) $(LANELIB)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< $(MODEL_OBJ) $(LANELIB) -o $@
 
