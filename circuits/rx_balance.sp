@@ -33,14 +33,14 @@ N2     b1     ibias  vss    vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2
 * No gain precedes this pair, so the loop stays linear for offsets of tens of
 * millivolts. Four-device stacks keep the slow setting's 25 nA a side well
 * above the leakage of the large devices at 100 C.
-N3     x1     fn     a1p    vss  nmos_rvt   l=20n nfin=96  asej=88.32e-15 adej=88.32e-15 psej=6.528u pdej=6.528u  $ offset, 1.8 mV sigma for the pair
-N4     a1p    fn     a2p    vss  nmos_rvt   l=20n nfin=96  asej=88.32e-15 adej=88.32e-15 psej=6.528u pdej=6.528u  $ stack for offset and leakage
-N5     a2p    fn     a3p    vss  nmos_rvt   l=20n nfin=96  asej=88.32e-15 adej=88.32e-15 psej=6.528u pdej=6.528u  $ stack for offset and leakage
-N6     a3p    fn     s1     vss  nmos_rvt   l=20n nfin=96  asej=88.32e-15 adej=88.32e-15 psej=6.528u pdej=6.528u  $ stack for offset and leakage
-N7     y      fp     a1n    vss  nmos_rvt   l=20n nfin=96  asej=88.32e-15 adej=88.32e-15 psej=6.528u pdej=6.528u  $ offset, 1.8 mV sigma for the pair
-N8     a1n    fp     a2n    vss  nmos_rvt   l=20n nfin=96  asej=88.32e-15 adej=88.32e-15 psej=6.528u pdej=6.528u  $ stack for offset and leakage
-N9     a2n    fp     a3n    vss  nmos_rvt   l=20n nfin=96  asej=88.32e-15 adej=88.32e-15 psej=6.528u pdej=6.528u  $ stack for offset and leakage
-N10    a3n    fp     s1     vss  nmos_rvt   l=20n nfin=96  asej=88.32e-15 adej=88.32e-15 psej=6.528u pdej=6.528u  $ stack for offset and leakage
+N3     x1     fn     a1p    vss  nmos_rvt   l=20n nfin=192 asej=176.64e-15 adej=176.64e-15 psej=13.056u pdej=13.056u  $ offset, 1.3 mV sigma for the pair
+N4     a1p    fn     a2p    vss  nmos_rvt   l=20n nfin=192 asej=176.64e-15 adej=176.64e-15 psej=13.056u pdej=13.056u  $ stack for offset and leakage
+N5     a2p    fn     a3p    vss  nmos_rvt   l=20n nfin=192 asej=176.64e-15 adej=176.64e-15 psej=13.056u pdej=13.056u  $ stack for offset and leakage
+N6     a3p    fn     s1     vss  nmos_rvt   l=20n nfin=192 asej=176.64e-15 adej=176.64e-15 psej=13.056u pdej=13.056u  $ stack for offset and leakage
+N7     y      fp     a1n    vss  nmos_rvt   l=20n nfin=192 asej=176.64e-15 adej=176.64e-15 psej=13.056u pdej=13.056u  $ offset, 1.3 mV sigma for the pair
+N8     a1n    fp     a2n    vss  nmos_rvt   l=20n nfin=192 asej=176.64e-15 adej=176.64e-15 psej=13.056u pdej=13.056u  $ stack for offset and leakage
+N9     a2n    fp     a3n    vss  nmos_rvt   l=20n nfin=192 asej=176.64e-15 adej=176.64e-15 psej=13.056u pdej=13.056u  $ stack for offset and leakage
+N10    a3n    fp     s1     vss  nmos_rvt   l=20n nfin=192 asej=176.64e-15 adej=176.64e-15 psej=13.056u pdej=13.056u  $ stack for offset and leakage
 N11    x1     x1     m1p    vdd  pmos_rvt   l=20n nfin=56  asej=51.52e-15 adej=51.52e-15 psej=3.808u pdej=3.808u  $ mirror, 2.4 mV sigma at the input
 N12    m1p    x1     m2p    vdd  pmos_rvt   l=20n nfin=56  asej=51.52e-15 adej=51.52e-15 psej=3.808u pdej=3.808u  $ stack for offset and leakage
 N13    m2p    x1     m3p    vdd  pmos_rvt   l=20n nfin=56  asej=51.52e-15 adej=51.52e-15 psej=3.808u pdej=3.808u  $ stack for offset and leakage
@@ -61,18 +61,23 @@ N20    ibias  fastb  vbf    vdd  pmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.
 N21    vbf    fastb  vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ holds the fast currents off
 N22    s1     vbf    f1     vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 5 uA fast tail
 N23    f1     vbf    vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 5 uA fast tail
-N24    s1     r3     u1     vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 50 nA slow tail
-N25    u1     r3     vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.84e-15 psej=136n pdej=136n  $ 50 nA slow tail
+N24    s1     r3     u1     vss  nmos_rvt   l=20n nfin=16  asej=14.72e-15 adej=14.72e-15 psej=1.088u pdej=1.088u  $ 50 nA slow tail, fins for matching to the load
+N25    u1     r3     vss    vss  nmos_rvt   l=20n nfin=16  asej=14.72e-15 adej=14.72e-15 psej=1.088u pdej=1.088u  $ 50 nA slow tail, fins for matching to the load
 
-* slow bias, 0.025 uA a fin
+* The slow load and tail set the output stage's current against the mirror's.
+* The first stage has little gain at 100 C, so their mismatch reaches the
+* input, and both are large rvt devices at a low density. The diode has 168
+* fins rather than 192 because the copies' bottom devices hold only about
+* 27 mV, and this keeps the copies at their design currents.
+* slow bias, 3 nA a fin
 N27    pb     ibias  pbm    vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 2.5 uA into the pMOS diode
 N28    pbm    ibias  vss    vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 2.5 uA into the pMOS diode
 N29    pb     pb     pbk    vdd  pmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ pMOS diode
 N30    pbk    pb     vdd    vdd  pmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ pMOS diode
 N45    r3     pb     r3m    vdd  pmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 0.6 uA copy
 N46    r3m    pb     vdd    vdd  pmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 0.6 uA copy
-N47    r3     r3     r3b    vss  nmos_slvt  l=20n nfin=24  asej=22.08e-15 adej=22.08e-15 psej=1.632u pdej=1.632u  $ diode, 0.025 uA a fin
-N48    r3b    r3     vss    vss  nmos_slvt  l=20n nfin=24  asej=22.08e-15 adej=22.08e-15 psej=1.632u pdej=1.632u  $ diode, 0.025 uA a fin
+N47    r3     r3     r3b    vss  nmos_rvt   l=20n nfin=168 asej=154.56e-15 adej=154.56e-15 psej=11.424u pdej=11.424u  $ diode, 3.6 nA a fin
+N48    r3b    r3     vss    vss  nmos_rvt   l=20n nfin=168 asej=154.56e-15 adej=154.56e-15 psej=11.424u pdej=11.424u  $ diode, 3.6 nA a fin
 
 * ============================================================================
 * Miller integrator
@@ -85,8 +90,8 @@ N49    q2     y      q3     vdd  pmos_rvt   l=20n nfin=224 asej=206.1e-15 adej=2
 N50    q3     y      vdd    vdd  pmos_rvt   l=20n nfin=224 asej=206.1e-15 adej=206.1e-15 psej=15.232u pdej=15.232u  $ stack as in the mirror
 N33    vint   vbf    k4     vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 10 uA fast load
 N34    k4     vbf    vss    vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 10 uA fast load
-N51    vint   r3     k5     vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 0.1 uA slow load
-N52    k5     r3     vss    vss  nmos_slvt  l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ 0.1 uA slow load
+N51    vint   r3     k5     vss  nmos_rvt   l=20n nfin=32  asej=29.44e-15 adej=29.44e-15 psej=2.176u pdej=2.176u  $ 0.1 uA slow load, fins for matching to the tail
+N52    k5     r3     vss    vss  nmos_rvt   l=20n nfin=32  asej=29.44e-15 adej=29.44e-15 psej=2.176u pdej=2.176u  $ 0.1 uA slow load, fins for matching to the tail
 Cint   y      z      {8p*cfactor}
 
 * The series resistor, about 1/gm of the output stage in each setting,
@@ -117,8 +122,8 @@ N53    w3     vref   w4     vdd  pmos_rvt   l=20n nfin=4   asej=3.68e-15 adej=3.
 N54    w4     vref   vdd    vdd  pmos_rvt   l=20n nfin=4   asej=3.68e-15 adej=3.68e-15 psej=272n pdej=272n  $ stack as in the mirror
 N39    vref   vbf    w2     vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 2.5 uA fast, quarter of the output stage
 N40    w2     vbf    vss    vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 2.5 uA fast, quarter of the output stage
-N55    vref   r3     w5     vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 0.025 uA slow
-N56    w5     r3     vss    vss  nmos_slvt  l=20n nfin=1   asej=0.92e-15 adej=0.92e-15 psej=68n pdej=68n  $ 0.025 uA slow
+N55    vref   r3     w5     vss  nmos_rvt   l=20n nfin=8   asej=7.36e-15 adej=7.36e-15 psej=544n pdej=544n  $ 0.025 uA slow
+N56    w5     r3     vss    vss  nmos_rvt   l=20n nfin=8   asej=7.36e-15 adej=7.36e-15 psej=544n pdej=544n  $ 0.025 uA slow
 Cref   vref   vss    {1p*cfactor}
 
 * ============================================================================
