@@ -331,6 +331,31 @@ fix. Entries are grouped by block and kept in the order they were met.
      - The diode stack takes 80 uA in 32 fins at the same density, so every
        other copy of it keeps its current: 5.3 to 6.8 % at tt, ss and ff
        (60 seeds).
+   * - Chain output offset 4.83 mV sigma at ss over 20 seeds at code 63
+       (bench ``offset``) against the plan's 4.3 mV, with 3.98 and 3.99 mV
+       at tt and ff.
+     - The same seeds at ss, rerun with the mismatch of one group of devices
+       at a time (scratch decks of the bench), read 1.96 mV sigma from the
+       input pair, 2.58 mV from the mirror, 1.45 mV from the 4-fin slow load,
+       1.43 mV from the 2-fin slow tail and 0.57 mV from the slow bias. The
+       rest of the amplifier gives 0.12 mV or less and the chain's own
+       offset 0.04 mV. The load and tail reach the input because the mirror's
+       output stack holds only 74 mV at 100 C, which leaves the first stage
+       a gain of about 6 by the load's reading. The groups add to 3.9 mV in
+       quadrature, and the rest comes from seeds in which several groups
+       have one sign (seeds 7 and 19). The excess of 0.5 mV over 4.3 mV lies
+       within the 16 % spread of a 20-seed sigma (0.7 mV).
+     - Attempt 1: a 192-fin pair, the slow tail, load and reference sink in
+       rvt at eight times their fins, and a 192-fin rvt diode. Sigma 3.58,
+       3.51 and 3.52 mV at ss, tt and ff (worst 8.68, 7.95 and 8.00 mV), but
+       the slow copies lost 9 % of their current and the loop's DC gain at
+       ss, slow setting, code 0 fell from 34.7 to 33.3 dB (bench
+       ``chain_ac``). Withdrawn. Attempt 2: the same with a 168-fin diode,
+       34.7 dB and a slow corner 3.7 % higher. Sigma 3.55, 3.51 and 3.52 mV
+       (worst 8.70, 7.95 and 8.00 mV). Bench ``balance_settle`` at ss settles
+       within 6 % of its earlier times (0.82 us at code 63), and bench
+       ``lane`` at tt makes 0 errors in 640 bits with eyes of 74.5, 87.1 and
+       74.9 mV. Kept.
 
 1.5 VGA and gain DAC
 --------------------
