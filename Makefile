@@ -16,12 +16,13 @@ include model/model.mk
 
 BINARIES := build/bin/lane_bench build/bin/offset_bench build/bin/trim_bench build/bin/pulse_fft build/bin/kickback \
             build/bin/test_pulse_fft build/bin/test_kickback build/bin/test_model build/bin/test_trim build/bin/test_offset \
-            build/bin/logic_bench \
+            build/bin/logic_bench build/bin/flow_report build/bin/test_flow_report \
             $(TEST_TOOLS)
 
 .PHONY: all test check lane signoff pending lane-behavioural review plots clean \
         vga levels channel clocks slicer ctle kickback model offset trim model-params logic training-plots \
-        balance-settle chain-ac short-isolation short-release node-shunt gain-loop phase-sweep lane-late wire-loads crossed-corners
+        balance-settle chain-ac short-isolation short-release node-shunt gain-loop phase-sweep lane-late wire-loads crossed-corners \
+        flow flow-plot
 
 all: $(BINARIES)
 
@@ -65,6 +66,14 @@ build/bin/test_pulse_fft: tests/test_pulse_fft.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $< -o $@
 
+build/bin/flow_report: tools/flow_report.cpp tools/flow_report.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< -o $@
+
+build/bin/test_flow_report: tests/test_flow_report.cpp tests/check.hpp tools/flow_report.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $< -o $@
+
 # ============================================================================
 # Tests and sign-off
 # ============================================================================
@@ -76,6 +85,7 @@ test: all
 	build/bin/test_model tests/cases/model
 	build/bin/test_trim tests/cases/trim
 	build/bin/test_offset tests/cases/offset
+	build/bin/test_flow_report tests/cases/flow
 	$(MAKE) lint synth rtl-test
 
 check: test signoff pending
@@ -115,6 +125,13 @@ plots:
 # Logic bench on the committed characterisation
 logic: all
 	$(SIGNOFF) sim signoff/lane.toml logic
+
+# The logic through the stock OpenROAD flow, and the picture of its layout
+flow: all
+	$(SIGNOFF) sim signoff/lane.toml flow
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot.py build/flow/results/asap7/rx_logic/base/6_final.gds doc/plots/flow_routed.png
 
 # Training trace and horizontal scan from the last model run at CORNER
 training-plots:
