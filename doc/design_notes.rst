@@ -634,6 +634,73 @@ fix. Entries are grouped by block and kept in the order they were met.
        mode with the bank clocking recovers in about 20 ns at ss without
        overshoot.
 
+1.9 Flow
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The constraint check on the synthesised netlist stopped the flow
+       with the word_clk output port unconstrained, with a generated clock
+       on the port and with a false path to it.
+     - The port carries the divided clock as data from the divider, and
+       OpenSTA counts it as an endpoint with no output delay in either case.
+     - The port gets an output delay against clk2g, the clock that launches
+       it at the divider, so the forwarded word clock must reach it within
+       300 ps of the clk2g edge.
+   * - Global placement aborted on a failed bounds check in OpenSTA's
+       required-time search (RequiredCmp::requiredsSave), called from the
+       resizer's timing pass.
+     - Timing-driven placement with two corners; the same assertion is
+       reported against OpenSTA as "out-of-bounds std::vector<Delay> access
+       in RequiredCmp::requiredsSave during timing-driven global placement".
+     - GPL_TIMING_DRIVEN = 0. Timing is repaired after placement and after
+       the tree as before.
+   * - The clock tree step crashed (signal 11 in checkFanoutPreamble) with
+       both corners loaded.
+     - The step first clones clock inverters next to their loads and
+       deletes the original, and word_clk is defined on the inverter after
+       the divider register. A scratch run without that cloning built the
+       tree, and one with it crashed.
+     - The inverter that carries word_clk is marked dont_touch before the
+       tree step (flow/pre_cts.tcl).
+   * - After the tree, word_clk had 944 ps of setup skew and the worst
+       setup slack was -2936 ps at the slow corner, through 313 delay
+       buffers in one chain.
+     - Synthesis had buffered the divided clock as a data net. The tree
+       builder took each buffered branch as a subtree and balanced their
+       latencies with delay buffers. Its -delay_buffer_derate option is never
+       applied (the command's Tcl tests a misspelt condition), and setting the
+       derate directly changed nothing.
+     - Attempt 1: the buffers below the word_clk inverter removed before
+       the tree. The tree builder then skipped the net, because the output
+       port's buffer on it counted as a clock buffer, so ports are buffered
+       on the inputs only (BUFFER_PORTS_ARGS = -inputs). It still balanced
+       the enables that synthesis had put on the clock net against the
+       registers, with 24 delay buffers, and the worst slack was -532 ps
+       at the slow corner through them. Attempt 2, kept: the 56 enables also
+       move to a copy of the inverter on the divider's output before the
+       tree (flow/pre_cts.tcl). One tree of 1194 sinks, 27 ps of setup skew
+       and +57 ps on the worst clk2g path before repair (scratch run from
+       the placed netlist, slow corner).
+   * - Setup slack -1546 ps at the slow corner after the tree, on the PRBS
+       checker's error count, with the flow's repair stuck near -1316 ps.
+     - The kit's adder map gives ripple chains of its full and half adder
+       cells, which ABC can't restructure: the popcount and the count's
+       increment took 2.5 ns at the slow corner on the placed netlist.
+     - ADDER_MAP_FILE left empty, so ABC maps the adders itself: 1257 ps
+       against 2293 ps on the same path of the synthesised netlist, before
+       placement and buffering.
+   * - The flow's own metrics report after the clock tree had run for 3.7
+       CPU minutes without finishing.
+     - Not traced.
+     - SKIP_REPORT_METRICS = 1. The bench takes its figures from its own
+       timing of each corner.
+
 2. Swapping behavioural blocks for transistors
 ==============================================
 
