@@ -695,6 +695,13 @@ fix. Entries are grouped by block and kept in the order they were met.
      - ADDER_MAP_FILE left empty, so ABC maps the adders itself: 1257 ps
        against 2293 ps on the same path of the synthesised netlist, before
        placement and buffering.
+   * - With ABC's adders and regular-threshold cells (low-threshold ones
+       loaded for the repair's swaps), setup slack -203 ps at the slow
+       corner after the tree, on the trim and PRBS counters, and the repair
+       still at -75 ps after 50 passes and about five minutes.
+     - The 1 GHz paths are too long for regular-threshold cells at the slow
+       corner (0.63 V, 100 C).
+     - ASAP7_USE_VT = LVT, the low-threshold library throughout.
    * - The flow's own metrics report after the clock tree had run for 3.7
        CPU minutes without finishing.
      - Not traced.

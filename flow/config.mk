@@ -29,8 +29,10 @@ export ADDER_MAP_FILE     =
 # ============================================================================
 
 # Synthesis maps to the slow library, and every repair sees both corners.
-# Low-threshold cells are there for the repair's threshold swaps.
-export ASAP7_USE_VT    = RVT LVT
+# With regular-threshold cells the word clock's paths missed by 200 ps at the
+# slow corner after the tree, and the repair was still at -75 ps after five
+# minutes, so the low-threshold library is used throughout.
+export ASAP7_USE_VT    = LVT
 export CORNER          = WC
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)

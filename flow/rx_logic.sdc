@@ -46,7 +46,7 @@ set_timing_derate -late  1.05
 # Drive and load
 # ============================================================================
 
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs]
 set_load 2.0 [all_outputs]
 
 # ============================================================================
