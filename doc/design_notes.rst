@@ -702,6 +702,16 @@ fix. Entries are grouped by block and kept in the order they were met.
      - The 1 GHz paths are too long for regular-threshold cells at the slow
        corner (0.63 V, 100 C).
      - ASAP7_USE_VT = LVT, the low-threshold library throughout.
+   * - The flow's own two-corner session ended its hold repair at -67 ps
+       after global routing, while each corner alone read +13.2 ps at slow
+       and +15.3 ps at fast, and setup -5.77 ps at slow on pair_late[0]
+       (scratch STA on the global-routed netlist, bench flow's run).
+     - In one session with both corners the word clock carries the slow
+       corner's latency up to its divider at the fast corner too, so the
+       repair fixes hold misses that no single corner has. It put 15 hold
+       buffers (350 ps) on the output of pair_late[0], which feeds its own
+       hold loop at 500 ps as well as the word register.
+     - Not fixed. The figures of the routed block are pending.
    * - The flow's own metrics report after the clock tree had run for 3.7
        CPU minutes without finishing.
      - Not traced.
