@@ -18,6 +18,8 @@
 #include <string>
 #include <vector>
 
+#include <unistd.h>
+
 using namespace lane;
 using check::near;
 using check::run;
@@ -185,6 +187,55 @@ void delayed_gain(double gain, double delay, std::vector<double>& freq, std::vec
         freq.push_back(f);
         response.push_back(std::polar(gain, -2 * pi * f * delay));
     }
+}
+
+// ============================================================================
+// Eye scan records
+// ============================================================================
+
+// One code's registers, with each level read below, above or both, and as
+// many replayed samples as the logic saw
+ScanRecord scan_record(int code, std::array<int, 4> below, std::array<int, 4> above)
+{
+    ScanRecord record;
+    record.code  = code;
+    record.range = uint32_t(code) | uint32_t(code) << 8 | 40u << 16;
+    for (int k = 0; k < 4; ++k) {
+        record.samples.below[k] = below[k];
+        record.samples.above[k] = above[k];
+        if (below[k] > 0) {
+            record.below |= uint32_t(code) << (8 * k);
+            record.seen |= 1u << k;
+        }
+        if (above[k] > 0) {
+            record.above |= uint32_t(code) << (8 * k);
+            record.seen |= 1u << (4 + k);
+        }
+    }
+    return record;
+}
+
+// Level 2's top between codes 158 and 160 and level 3's bottom between 182
+// and 184, with levels 0 and 1 read below everywhere
+std::vector<ScanRecord> upper_eye_records()
+{
+    std::vector<ScanRecord> records;
+    for (int code : {150, 154, 158, 160, 162, 170, 180, 182, 184, 188}) {
+        const int level2_above = code <= 150 ? 20 : code <= 158 ? 3 : 0;
+        const int level3_below = code >= 188 ? 9 : code >= 184 ? 2 : 0;
+        records.push_back(scan_record(code, {30, 25, 22 - level2_above, level3_below}, {0, 0, level2_above, 21 - level3_below}));
+    }
+    return records;
+}
+
+std::string temporary_path()
+{
+    char name[] = "/tmp/test_tools_XXXXXX";
+    const int handle = mkstemp(name);
+    if (handle < 0)
+        throw std::runtime_error("cannot make a temporary file");
+    close(handle);
+    return name;
 }
 
 }  // namespace
@@ -1210,6 +1261,124 @@ int main(int argc, char** argv)
         const double whole = cpu_minutes_used(CpuOf::process_and_children);
         return after - before > 0.05 / 60 && whole >= after;
     });
+
+    // Eye scan
+    run("scan_opening_known_answer", [] {
+        const ScanOpening opening = scan_opening(upper_eye_records(), 2);
+        return opening.top_code == 158 && opening.top_next == 160 && opening.bottom_code == 184 &&
+               opening.bottom_previous == 182 && opening.opening_codes == 26 && opening.least_codes == 24;
+    });
+
+    run("scan_opening_in_either_order", [] {
+        std::vector<ScanRecord> records = upper_eye_records();
+        std::reverse(records.begin(), records.end());
+        const ScanOpening falling = scan_opening(records, 2);
+        std::rotate(records.begin(), records.begin() + 4, records.end());
+        const ScanOpening rotated = scan_opening(records, 2);
+        for (const ScanOpening& opening : {falling, rotated})
+            if (opening.top_code != 158 || opening.bottom_code != 184 || opening.opening_codes != 26 ||
+                opening.least_codes != 24)
+                return false;
+        return true;
+    });
+
+    run("scan_opening_lower_eye", [] {
+        // Level 1 above up to code 100, level 2 below from code 126
+        std::vector<ScanRecord> records;
+        for (int code : {96, 100, 104, 122, 126, 130})
+            records.push_back(scan_record(code, {5, code > 100 ? 9 : 4, code >= 126 ? 1 : 0, 0},
+                                          {0, code <= 100 ? 5 : 0, code >= 126 ? 11 : 12, 0}));
+        const ScanOpening opening = scan_opening(records, 1);
+        return opening.top_code == 100 && opening.bottom_code == 126 && opening.opening_codes == 26 &&
+               opening.least_codes == 123 - 103;
+    });
+
+    run("scan_opening_closed_eye_is_negative", [] {
+        std::vector<ScanRecord> records;
+        for (int code : {160, 164, 168, 172})
+            records.push_back(scan_record(code, {0, 0, code >= 164 ? 5 : 0, code >= 164 ? 3 : 0},
+                                          {0, 0, code <= 168 ? 4 : 0, code <= 168 ? 6 : 0}));
+        const ScanOpening opening = scan_opening(records, 2);
+        return opening.top_code == 168 && opening.bottom_code == 164 && opening.opening_codes == -4;
+    });
+
+    run("scan_opening_bad_records_rejected", [] {
+        auto changed = [](int index, const std::function<void(ScanRecord&)>& change) {
+            std::vector<ScanRecord> records = upper_eye_records();
+            change(records[index]);
+            return records;
+        };
+        auto fails = [](const std::vector<ScanRecord>& records) { return throws([&] { scan_opening(records, 2); }); };
+        const std::vector<ScanRecord> all = upper_eye_records();
+        std::vector<ScanRecord> twice = all;
+        twice.push_back(twice[3]);
+        const std::vector<ScanRecord> top_open(all.begin(), all.begin() + 3);
+        const std::vector<ScanRecord> bottom_open(all.begin() + 8, all.end());
+        std::vector<ScanRecord> no_top, no_bottom;
+        for (const ScanRecord& r : all) {
+            if (r.code > 158)
+                no_top.push_back(r);
+            if (r.code < 184)
+                no_bottom.push_back(r);
+        }
+        return fails(changed(5, [](ScanRecord& r) { r = scan_record(r.code, {30, 25, 22, 0}, {0, 0, 0, 0}); })) &&
+               fails(changed(5, [](ScanRecord& r) { r = scan_record(r.code, {30, 25, 0, 0}, {0, 0, 0, 21}); })) &&
+               fails(changed(2, [](ScanRecord& r) { r.samples.above[2] = 0; })) &&
+               fails(changed(9, [](ScanRecord& r) { r.samples.below[3] = 0; })) &&
+               fails(changed(2, [](ScanRecord& r) { r.above = 150u << 16; })) &&
+               fails(changed(4, [](ScanRecord& r) { r.range = 162u | 170u << 8; })) &&
+               fails(changed(9, [](ScanRecord& r) { r = scan_record(r.code, {30, 25, 1, 9}, {0, 0, 4, 12}); })) &&
+               fails(changed(0, [](ScanRecord& r) { r = scan_record(r.code, {30, 25, 2, 1}, {0, 0, 20, 20}); })) &&
+               fails(twice) &&
+               fails(top_open) && fails(bottom_open) && fails(no_top) && fails(no_bottom) && fails({all[0]}) &&
+               throws([&] { scan_opening(all, 3); });
+    });
+
+    run("scan_codes_to_mv_known_answer", [] {
+        return near(scan_codes_to_mv(26, 0.966), 50.232, 1e-9, "26 codes") &&
+               near(scan_codes_to_mv(-4, 1.0), -8.0, 1e-12, "closed by 4 codes") &&
+               throws([] { scan_codes_to_mv(10, 0); }) && throws([] { scan_codes_to_mv(10, std::nan("")); });
+    });
+
+    run("even_level_samples_known_answer", [] {
+        // Levels 3, 2, 1, 0 with the error bit on the second and fourth, a
+        // word of odd-bank bits only, then an illegal 010 and level 2 below
+        const uint32_t first  = 0x7u | 0x3u << 3 | 0x1u << 6 | 0x0u << 9 | 0xau << 24;
+        const uint32_t odd    = 0xfffu << 12;
+        const uint32_t second = 0x2u | 0x3u << 3 | 0x1u << 24;
+        const LevelSamples samples = even_level_samples({first, odd, second});
+        return samples.below == std::array<std::size_t, 4>{6, 1, 1, 1} &&
+               samples.above == std::array<std::size_t, 4>{1, 0, 1, 0} && throws([] { even_level_samples({}); });
+    });
+
+    run("scan_record_file_known_answer", [] {
+        const ScanRecord record = read_scan_record(path("eye_scan_record.txt"));
+        return record.code == 172 && record.range == 0x0021acacu && record.below == 0xac000000u &&
+               record.above == 0x0000ac00u && record.seen == 0x28u &&
+               record.samples.below == std::array<std::size_t, 4>{31, 0, 18, 2} &&
+               record.samples.above == std::array<std::size_t, 4>{0, 27, 0, 14};
+    });
+
+    run("scan_record_round_trip", [] {
+        const std::string file = temporary_path();
+        const ScanRecord written = upper_eye_records()[2];
+        write_scan_record(file, written);
+        const ScanRecord read = read_scan_record(file);
+        std::remove(file.c_str());
+        return read.code == written.code && read.range == written.range && read.below == written.below &&
+               read.above == written.above && read.seen == written.seen && read.samples.below == written.samples.below &&
+               read.samples.above == written.samples.above;
+    });
+
+    run("scan_record_bad_files_rejected", [] {
+        for (const char* name : {"eye_scan_missing.txt", "eye_scan_record_short.txt", "eye_scan_record_cut.txt",
+                                 "eye_scan_record_garbled.txt",
+                                 "eye_scan_record_twice.txt", "eye_scan_record_counts.txt"})
+            if (!throws([&] { read_scan_record(path(name)); }))
+                return false;
+        return true;
+    });
+
 
     return check::summary();
 }

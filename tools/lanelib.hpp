@@ -307,6 +307,55 @@ std::array<std::size_t, 6> slicer_errors(const std::vector<uint32_t>& rx_words, 
                                          long offset, std::size_t warmup_words);
 
 // ============================================================================
+// Eye scan
+// ============================================================================
+
+// Even-bank samples of each level (thermometer 000, 001, 011, 111 of rx[3p+2:3p])
+// with the error slicer's bit rx[24+p] at 0 (below) or 1 (above). Illegal
+// thermometer codes are not counted.
+struct LevelSamples {
+    std::array<std::size_t, 4> below{};
+    std::array<std::size_t, 4> above{};
+};
+LevelSamples even_level_samples(const std::vector<uint32_t>& rx_words);
+
+// The logic's scan registers after a scan of one code, and the samples of the
+// rx words that the scan's window covered. SCAN_SEEN holds the below bits in
+// [3:0] and the above bits in [7:4].
+struct ScanRecord {
+    int          code  = 0;
+    uint32_t     range = 0;
+    uint32_t     below = 0;
+    uint32_t     above = 0;
+    uint32_t     seen  = 0;
+    LevelSamples samples;
+};
+
+void       write_scan_record(const std::string& path, const ScanRecord& record);
+ScanRecord read_scan_record(const std::string& path);
+
+// Opening between levels k and k + 1 as a scan over every code would give it,
+// from one-code scans: the highest scanned code at which a sample of level k
+// read above the error slicer, to the lowest at which one of level k + 1 read
+// below it. A scan over every code could find each edge anywhere up to the
+// next scanned code, so its opening lies between least_codes and
+// opening_codes. An edge not bracketed by the scanned codes, a code without
+// samples of either level, and counters that disagree with the samples throw.
+struct ScanOpening {
+    int top_code        = 0;
+    int top_next        = 0;
+    int bottom_code     = 0;
+    int bottom_previous = 0;
+    int opening_codes   = 0;
+    int least_codes     = 0;
+};
+ScanOpening scan_opening(const std::vector<ScanRecord>& records, int level);
+
+// Codes of the error slicer to millivolts at its input, 2 mV a code times the
+// threshold gain
+double scan_codes_to_mv(double codes, double thr_gain);
+
+// ============================================================================
 // Supply energy
 // ============================================================================
 

@@ -5,7 +5,7 @@
 CXX      ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall
 
-LANELIB_SRC := tools/prbs.cpp tools/pwl.cpp tools/waveform.cpp tools/eye.cpp tools/compare.cpp tools/energy.cpp tools/cursor.cpp tools/characterise.cpp tools/spice_bench.cpp tools/cputime.cpp
+LANELIB_SRC := tools/prbs.cpp tools/pwl.cpp tools/waveform.cpp tools/eye.cpp tools/compare.cpp tools/energy.cpp tools/cursor.cpp tools/characterise.cpp tools/spice_bench.cpp tools/cputime.cpp tools/eye_scan.cpp
 LANELIB_OBJ := $(patsubst tools/%.cpp,build/obj/%.o,$(LANELIB_SRC))
 LANELIB     := build/lib/liblane.a
 TEST_TOOLS  := build/bin/test_tools
