@@ -983,6 +983,201 @@ lane::CompareResult replay_through_logic(const std::vector<uint32_t>& rx_words, 
 }
 
 // ============================================================================
+// Eye scan
+// ============================================================================
+
+// Error slicer codes as offsets from the middle of the trained levels 2 and
+// 3. At tt the top of level 2 lies near -18 and the bottom of level 3 from
+// +5 to +15, as it falls steeply after the clock crossing where the slicers
+// sample, so the codes are 2 apart there and wider either side.
+const std::vector<int> scan_offsets = {-23, -20, -18, -16, -13, 0, 5, 7, 9, 11, 13, 18};
+constexpr std::size_t scan_workers = 4;
+
+// The scan starts on zero rx words, which hold only level-0 samples, so the
+// blanking after its code change ends before the lane's words arrive. Its
+// window runs on past the last of them into zeros again.
+constexpr int lead_words  = 12;
+constexpr int trail_words = 4;
+
+// One clk2g cycle of the logic; true at a rising edge of word_clk
+bool logic_cycle(model::Logic& logic, uint32_t rx) {
+    const bool before = logic.outputs().word_clk;
+    logic.clock(rx);
+    return !before && logic.outputs().word_clk;
+}
+
+void logic_words(model::Logic& logic, int count) {
+    for (int edges = 0; edges < count;)
+        edges += logic_cycle(logic, 0);
+}
+
+uint32_t logic_read(model::Logic& logic, unsigned address) {
+    logic_words(logic, 1);
+    logic.set_register_port(false, address, 0);
+    logic_words(logic, 1);
+    return logic.outputs().reg_rdata;
+}
+
+// The logic trained on the model as in train_on_model, then a scan of one
+// code over the transistor lane's rx words from warmup_words on
+lane::ScanRecord scan_through_logic(const Trained& trained, const Settings& settings, int code,
+                                    const std::vector<uint32_t>& rx_words, std::size_t warmup_words) {
+    if (warmup_words >= rx_words.size())
+        throw std::runtime_error("the lane run left no rx word after its warm-up");
+    model::LinkSetup setup;
+    setup.amplitude_mvppd = launch_mvppd;
+    setup.clock_phase_ps = trained.phase_ps;
+    model::Link link(trained.params, model::make_rx_logic(), setup);
+    const model::Training training = model::run_training(link, training_limit, false);
+    if (!training.converged || training.gain_code != settings.gain_code ||
+        !std::equal(settings.thr_code.begin(), settings.thr_code.begin() + 6, training.thr_code.begin()))
+        throw std::runtime_error("the logic trained again on the model does not reach the lane's codes");
+
+    const std::vector<uint32_t> words(rx_words.begin() + warmup_words, rx_words.end());
+    const uint32_t window = lead_words + (words.size() + 1) / 2 + trail_words;
+    link.write(model::reg::scan_range, uint32_t(code) | uint32_t(code) << 8 | window << 16);
+
+    // From here the lane's words replace the model's
+    model::Logic& logic = link.logic();
+    logic_words(logic, 1);
+    logic.set_register_port(true, model::reg::control, model::reg::scan_start);
+    logic_words(logic, 1);
+    logic.set_register_port(false, model::reg::status, 0);
+    logic_words(logic, lead_words - 1);
+    for (uint32_t rx : words)
+        logic_cycle(logic, rx);
+    const uint32_t after_lane = logic_read(logic, model::reg::status);
+    if (!((after_lane >> 17) & 1u))
+        throw std::runtime_error("the scan's window closed before the lane's last word");
+    uint32_t status = after_lane;
+    for (uint32_t read = 0; read < window && !((status >> 18) & 1u); ++read)
+        status = logic_read(logic, model::reg::status);
+    if (!((status >> 18) & 1u))
+        throw std::runtime_error("the scan did not finish");
+
+    lane::ScanRecord record;
+    record.code = code;
+    record.range = logic_read(logic, model::reg::scan_range);
+    record.below = logic_read(logic, model::reg::scan_below);
+    record.above = logic_read(logic, model::reg::scan_above);
+    record.seen = logic_read(logic, model::reg::scan_seen);
+    record.samples = lane::even_level_samples(words);
+    return record;
+}
+
+struct ScanStep {
+    LaneResult               result;
+    bool                     ran = false;
+    std::vector<std::string> failures;
+};
+
+std::vector<std::string> eye_scan(const Corner& corner, const Trained& trained, const Settings& settings,
+                                  const std::array<double, 6>& thresholds, const std::vector<int>& symbols,
+                                  const std::vector<int>& pattern, const std::vector<int>& codes, std::size_t workers,
+                                  std::ostream& out) {
+    auto name = [](int code) {
+        char text[16];
+        std::snprintf(text, sizeof text, "code_%03d", code);
+        return std::string(text);
+    };
+
+    // Transistor lanes
+    std::vector<ScanStep> steps(codes.size());
+    run_jobs(codes.size(), workers, [&](std::size_t k) {
+        Settings scanned = settings;
+        scanned.thr_code[6] = codes[k];
+        steps[k].ran = attempt(steps[k].failures, "lane", [&] {
+            steps[k].result = run_lane(subfolder(corner, name(codes[k])), scanned, thresholds, symbols, pattern);
+        });
+    });
+
+    // Replays, each through its own file
+    std::vector<std::string> failures;
+    std::vector<lane::ScanRecord> records;
+    std::vector<bool> read(codes.size(), false);
+    for (std::size_t k = 0; k < codes.size(); ++k) {
+        const LaneResult& r = steps[k].result;
+        const std::string step = name(codes[k]);
+        if (steps[k].ran)
+            print_lane(r, step + "_", out);
+        for (const std::string& failure : steps[k].failures)
+            failures.push_back(step + ": " + failure);
+        for (const std::string& failure : r.failures)
+            failures.push_back(step + ": " + failure);
+        if (steps[k].ran && r.bits_read)
+            read[k] = attempt(failures, step + ": scan through the logic", [&] {
+                const std::string path = corner.folder + "/" + step + "/scan_registers.txt";
+                lane::write_scan_record(path, scan_through_logic(trained, settings, codes[k], r.rx_words, r.warmup_words));
+                records.push_back(lane::read_scan_record(path));
+            });
+    }
+
+    // Table, one row a code
+    const model::Params& params = trained.params;
+    std::ofstream table(corner.folder + "/eye_scan.txt");
+    table << "# code threshold_mv level2_above level2_samples_above level2_samples level3_below level3_samples_below"
+             " level3_samples bit_errors even_upper_eye_mv even_upper_at_threshold_mv\n";
+    std::size_t row = 0;
+    for (std::size_t k = 0; k < codes.size(); ++k) {
+        if (!read[k]) {
+            table << "# " << codes[k] << " not read\n";
+            continue;
+        }
+        const lane::ScanRecord& record = records[row++];
+        const LaneResult& r = steps[k].result;
+        const lane::LevelSamples& samples = record.samples;
+        table << record.code << " " << fmt(params.slicer_offset_mv[6] + model::threshold_mv(params, record.code)) << " "
+              << ((record.seen >> 6) & 1u) << " " << samples.above[2] << " " << samples.below[2] + samples.above[2] << " "
+              << ((record.seen >> 3) & 1u) << " " << samples.below[3] << " " << samples.below[3] + samples.above[3] << " "
+              << r.compare.bit_errors << " ";
+        table << (r.eyes_read ? fmt(r.even_eye.height[2] * 1e3) : "nan") << " "
+              << (r.thresholds_read ? fmt(r.around[0].opening[2] * 1e3) : "nan") << "\n";
+    }
+
+    // Upper eye of the even bank from the scanned codes
+    std::ostringstream summary;
+    summary << "scan_codes_read = " << records.size() << "\n";
+    attempt(failures, "opening of the upper eye", [&] {
+        const lane::ScanOpening opening = lane::scan_opening(records, 2);
+        summary << "scan_top_level2_code = " << opening.top_code << "\n"
+                << "scan_top_level2_next_code = " << opening.top_next << "\n"
+                << "scan_bottom_level3_code = " << opening.bottom_code << "\n"
+                << "scan_bottom_level3_previous_code = " << opening.bottom_previous << "\n"
+                << "scan_opening_codes = " << opening.opening_codes << "\n"
+                << "scan_least_opening_codes = " << opening.least_codes << "\n"
+                << "scan_opening_mv = " << fmt(lane::scan_codes_to_mv(opening.opening_codes, params.thr_gain)) << "\n"
+                << "scan_least_opening_mv = " << fmt(lane::scan_codes_to_mv(opening.least_codes, params.thr_gain)) << "\n";
+    });
+
+    // The lane bench's figures of the same eye over the runs
+    std::vector<double> heights, at_threshold;
+    for (const ScanStep& step : steps) {
+        if (step.ran && step.result.eyes_read)
+            heights.push_back(step.result.even_eye.height[2] * 1e3);
+        if (step.ran && step.result.thresholds_read)
+            at_threshold.push_back(step.result.around[0].opening[2] * 1e3);
+    }
+    if (!heights.empty())
+        summary << "lane_eye_height_even_upper_min_mv = " << fmt(*std::min_element(heights.begin(), heights.end())) << "\n"
+                << "lane_eye_height_even_upper_max_mv = " << fmt(*std::max_element(heights.begin(), heights.end())) << "\n";
+    if (!at_threshold.empty())
+        summary << "lane_even_upper_at_threshold_min_mv = "
+                << fmt(*std::min_element(at_threshold.begin(), at_threshold.end())) << "\n";
+    out << summary.str();
+
+    // The figures and the failures close the table too
+    std::istringstream lines(summary.str());
+    for (std::string line; std::getline(lines, line);)
+        table << "# " << line << "\n";
+    for (const std::string& failure : failures)
+        table << "# failed: " << failure << "\n";
+    table.close();
+    if (!table)
+        failures.push_back("cannot write the eye scan in " + corner.folder);
+    return failures;
+}
+
+// ============================================================================
 // Model figures
 // ============================================================================
 
@@ -1025,13 +1220,22 @@ void model_bench(const Corner& corner, const Trained& trained, std::ostream& out
         throw std::runtime_error("cannot write the horizontal scan in " + corner.folder);
 }
 
-// Phase-sweep arguments: a worker count, then the shifts in UI
+// Phase-sweep and eye-scan arguments: a worker count, then the shifts in UI
+// or the error slicer's codes
 std::size_t parse_count(const std::string& text) {
     std::size_t used = 0;
     const long value = std::stol(text, &used);
     if (used != text.size() || value < 1 || value > 16)
         throw std::invalid_argument("worker count " + text + " is not a whole number from 1 to 16");
     return static_cast<std::size_t>(value);
+}
+
+int parse_code(const std::string& text) {
+    std::size_t used = 0;
+    const long value = std::stol(text, &used);
+    if (used != text.size() || value < 0 || value > 255)
+        throw std::invalid_argument("error slicer code " + text + " is not a whole number from 0 to 255");
+    return static_cast<int>(value);
 }
 
 double parse_shift(const std::string& text) {
@@ -1059,19 +1263,23 @@ int main(int argc, char** argv) {
         const std::vector<int> pattern(bits.begin(), bits.begin() + 127);
 
         const std::string mode = argc > 1 ? argv[1] : "lane";
-        if (mode != "lane" && mode != "lane-late" && mode != "model" && mode != "phase-sweep")
-            throw std::invalid_argument("unknown mode " + mode + "; the modes are lane, lane-late, model and phase-sweep");
-        if (mode != "phase-sweep" && argc > 2)
+        if (mode != "lane" && mode != "lane-late" && mode != "model" && mode != "phase-sweep" && mode != "eye-scan")
+            throw std::invalid_argument("unknown mode " + mode +
+                                        "; the modes are lane, lane-late, model, phase-sweep and eye-scan");
+        if (mode != "phase-sweep" && mode != "eye-scan" && argc > 2)
             throw std::invalid_argument("mode " + mode + " takes no further arguments");
-        std::size_t workers = sweep_workers;
+        std::size_t workers = mode == "eye-scan" ? scan_workers : sweep_workers;
         std::vector<double> shifts = sweep_ui;
+        std::vector<int> codes;
         if (argc > 2)
             workers = parse_count(argv[2]);
-        if (argc > 3) {
+        if (argc > 3 && mode == "phase-sweep") {
             shifts.clear();
             for (int arg = 3; arg < argc; ++arg)
                 shifts.push_back(parse_shift(argv[arg]));
         }
+        for (int arg = 3; arg < argc && mode == "eye-scan"; ++arg)
+            codes.push_back(parse_code(argv[arg]));
 
         std::ostringstream report;
         Settings settings;
@@ -1094,6 +1302,16 @@ int main(int argc, char** argv) {
         std::vector<std::string> failures;
         if (mode == "phase-sweep") {
             failures = phase_sweep(corner, settings, thresholds, symbols, pattern, shifts, workers, std::cout);
+        } else if (mode == "eye-scan") {
+            // Codes around the middle of the trained levels 2 and 3 unless given
+            if (codes.empty()) {
+                const int middle = (trained.training.level_code[2] + trained.training.level_code[3] + 1) / 2;
+                for (int offset : scan_offsets)
+                    codes.push_back(std::clamp(middle + offset, 0, 255));
+            }
+            std::cout << "scan_level2_code = " << trained.training.level_code[2] << "\n"
+                      << "scan_level3_code = " << trained.training.level_code[3] << "\n";
+            failures = eye_scan(corner, trained, settings, thresholds, symbols, pattern, codes, workers, std::cout);
         } else {
             // One UI later, the even bank decides the symbols that the odd bank decides at the trained phase
             double phase_ps = trained.phase_ps;
