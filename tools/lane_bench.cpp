@@ -1116,7 +1116,7 @@ std::vector<std::string> eye_scan(const Corner& corner, const Trained& trained, 
     const model::Params& params = trained.params;
     std::ofstream table(corner.folder + "/eye_scan.txt");
     table << "# code threshold_mv level2_above level2_samples_above level2_samples level3_below level3_samples_below"
-             " level3_samples bit_errors even_upper_eye_mv even_upper_at_threshold_mv\n";
+             " level3_samples bit_errors even_upper_eye_mv even_upper_at_crossing_mv\n";
     std::size_t row = 0;
     for (std::size_t k = 0; k < codes.size(); ++k) {
         if (!read[k]) {
@@ -1131,7 +1131,7 @@ std::vector<std::string> eye_scan(const Corner& corner, const Trained& trained, 
               << ((record.seen >> 3) & 1u) << " " << samples.below[3] << " " << samples.below[3] + samples.above[3] << " "
               << r.compare.bit_errors << " ";
         table << (r.eyes_read ? fmt(r.even_eye.height[2] * 1e3) : "nan") << " "
-              << (r.thresholds_read ? fmt(r.around[0].opening[2] * 1e3) : "nan") << "\n";
+              << (r.thresholds_read ? fmt((r.around[0].above[2] + r.around[0].below[2]) * 1e3) : "nan") << "\n";
     }
 
     // Upper eye of the even bank from the scanned codes
@@ -1149,20 +1149,21 @@ std::vector<std::string> eye_scan(const Corner& corner, const Trained& trained, 
                 << "scan_least_opening_mv = " << fmt(lane::scan_codes_to_mv(opening.least_codes, params.thr_gain)) << "\n";
     });
 
-    // The lane bench's figures of the same eye over the runs
-    std::vector<double> heights, at_threshold;
+    // The lane bench's figures of the same eye over the runs, its height at
+    // the best phase on the bus and its opening at the even bank's crossings
+    std::vector<double> heights, at_crossing;
     for (const ScanStep& step : steps) {
         if (step.ran && step.result.eyes_read)
             heights.push_back(step.result.even_eye.height[2] * 1e3);
         if (step.ran && step.result.thresholds_read)
-            at_threshold.push_back(step.result.around[0].opening[2] * 1e3);
+            at_crossing.push_back((step.result.around[0].above[2] + step.result.around[0].below[2]) * 1e3);
     }
     if (!heights.empty())
         summary << "lane_eye_height_even_upper_min_mv = " << fmt(*std::min_element(heights.begin(), heights.end())) << "\n"
                 << "lane_eye_height_even_upper_max_mv = " << fmt(*std::max_element(heights.begin(), heights.end())) << "\n";
-    if (!at_threshold.empty())
-        summary << "lane_even_upper_at_threshold_min_mv = "
-                << fmt(*std::min_element(at_threshold.begin(), at_threshold.end())) << "\n";
+    if (!at_crossing.empty())
+        summary << "lane_even_upper_at_crossing_min_mv = "
+                << fmt(*std::min_element(at_crossing.begin(), at_crossing.end())) << "\n";
     out << summary.str();
 
     // The figures and the failures close the table too
