@@ -47,6 +47,7 @@ transistor.
 | middle eye, model against transistors (%) | 1.60 | 1.50 | 1.35 | 20 or less | model and schematic, lane |
 | trained phase from the transistor eye centre, at the clock crossing (UI) | 0.008 | 0.008 | 0.010 | under 0.05 (plan; the slicers' own delay is pending) | schematic, lane |
 | phase range with no error and every eye open around its threshold (UI) | | 0.3, from -0.2 to +0.1 | | | schematic, phase_sweep |
+| upper eye opening of the even bank, the logic's eye scan at twelve codes (mV) | 57.7 (54.0 to 57.7 for a scan of every code) | | | | schematic and RTL, eye_scan |
 | rx bits replayed through the logic, bit errors | 0 in 512 | 0 in 512 | 0 in 512 | | schematic and RTL, lane |
 | trained gain code | 39 | 46 | 41 | | model |
 | chain gain at code 63, bench source to even buffer at 125 MHz (dB) | 5.61 | 3.74 | 5.68 | 9 or less at every corner (plan) | schematic, model |
@@ -93,7 +94,8 @@ the slicer's tail resistors and before the divider flops' output stages grew
 to 2 fins, which adds one fin of gate to each ring flop on the slicer clocks;
 the clocks rows from bench clocks after it. The ctle, short_isolation and
 chain_ac rows come from one run of each bench at each corner after all
-changes. The phase range is from `make phase-sweep` (datasheet, section 9),
+changes. The phase range is from `make phase-sweep` (datasheet, section 9)
+and the eye scan from `make eye-scan`,
 and the margins with doubled wire loads are in the datasheet, section 10.
 The model's speed in the CI run is below the plan's 1 M because that run
 shared the cores (pending, model-speed); the logic bench run alone on the
@@ -108,6 +110,7 @@ channel), both banks' eyes at the slicer inputs and their opening against
 sampling phase (lane, tt, schematic), and the training trace and horizontal
 scan (model, tt); the lane and model plots are from the CI run of the
 datasheet, section 12 (`make plots` and `make training-plots` on its folders).
+The eye scan's counts against code are from `make eye-scan`.
 
 Two circuit faults are planted by the sign-off's faults check: the gain DAC's
 legs driven from the code rather than its complement, which the model's
@@ -117,7 +120,7 @@ amplifier's mirror, which the offset bench reads as a 24 mV chain offset (row
 `offset_closed_loop`).
 
 Not built yet, and listed in `signoff/pending`: the OpenROAD flow on the
-logic, the logic and layout faults and the eye-scan target. Not met, and
+logic and the logic and layout faults. Not met, and
 listed there with their best figures: the trim row (the data slicers' threshold
 gain spread against the error slicer's), the slicer's common-mode gain
 sensitivity and the other budgets of the plan named there, and the CI's CPU
@@ -144,6 +147,7 @@ every failing item stands in `signoff/pending` with its reason.
 | `make lane CORNER=ss` | the lane at another corner (likewise `make model`, `make offset`, `make trim`, `make kickback`, `make vga`, `make levels`, `make channel`, `make ctle`, `make clocks`, `make slicer`) |
 | `make offset`, `make trim` | the mismatch benches, 20 fixed seeds each: chain output offset with the loop closed, and slicer thresholds after trim |
 | `make phase-sweep` | the transistor lane at ss with the sampling phase moved by -0.3 to +0.3 UI in steps of 0.1 UI from the model's choice, four runs at a time, printing each eye's opening around its trained threshold, the errors of each slicer and the usable width |
+| `make eye-scan` | the transistor lane at tt once for each of twelve error slicer codes over the upper eye, four runs at a time, with each run's rx words scanned through the logic; the table goes to `doc/eye_scan_tt.txt` and its plot to `doc/plots/eye_scan_tt.png` |
 | `make lane-late` | the lane bench with the bench clock one UI later than the trained phase, at `CORNER` |
 | `make wire-loads` | the lane bench, with the model's figures, at every corner with every wire load doubled |
 | `make crossed-corners` | each block's shortest bench at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) |
