@@ -23,7 +23,8 @@ const char* const setting_names[2]    = {"slow", "fast"};
 
 // Scalar records in file order, each with its field labels
 const std::vector<std::string> single_keys = {
-    "corner",          "ui_ps",            "launch_mvppd",        "clock_delay_ps", "pulse_grid_ps",
+    "corner",          "ui_ps",            "launch_mvppd",        "clock_delay_ps", "aperture_delay_ps",
+    "pulse_grid_ps",
     "transfer_cubic",  "ac_corner_hz",     "preset_offset_mv",    "pair_offset_step_mv",
     "slicer_offset_mv", "thr_gain",        "resolution_ps",       "resolution_limit_ps",
     "noise_mv_rms",    "jitter_ps_rms"};
@@ -199,6 +200,12 @@ Params parse_params(const std::string& text, const std::string& source)
             reader.expect_label(record, 3, "odd");
             params.clock_delay_ps[even] = reader.number(record, 2);
             params.clock_delay_ps[odd]  = reader.number(record, 4);
+        } else if (key == "aperture_delay_ps") {
+            reader.expect_size(record, 5);
+            reader.expect_label(record, 1, "even");
+            reader.expect_label(record, 3, "odd");
+            params.aperture_delay_ps[even] = reader.number(record, 2);
+            params.aperture_delay_ps[odd]  = reader.number(record, 4);
         } else if (key == "pulse_grid_ps") {
             reader.expect_size(record, 4);
             params.pulse_start_ps = reader.number(record, 1);
@@ -294,6 +301,8 @@ void check_params(const Params& params)
     need(!params.corner.empty(), "corner is empty");
     need(params.ui_ps > 0, "ui_ps must be positive");
     need(params.launch_mvppd > 0, "launch_mvppd must be positive");
+    for (double delay : params.aperture_delay_ps)
+        need(std::fabs(delay) < params.ui_ps, "an aperture delay must lie within one UI of the clock crossing");
     need(params.pulse_step_ps > 0, "pulse grid step must be positive");
     need(params.pulse_count >= 2, "pulse grid needs two samples or more");
     for (int bank = 0; bank < banks; ++bank)
@@ -323,6 +332,8 @@ std::string format_params(const Params& params)
         << "ui_ps                " << fmt(params.ui_ps) << "\n"
         << "launch_mvppd         " << fmt(params.launch_mvppd) << "\n"
         << "clock_delay_ps       even " << fmt(params.clock_delay_ps[even]) << " odd " << fmt(params.clock_delay_ps[odd]) << "\n"
+        << "aperture_delay_ps    even " << fmt(params.aperture_delay_ps[even]) << " odd " << fmt(params.aperture_delay_ps[odd])
+        << "\n"
         << "pulse_grid_ps        " << fmt(params.pulse_start_ps) << " " << fmt(params.pulse_step_ps) << " "
         << params.pulse_count << "\n";
     for (int bank = 0; bank < banks; ++bank)

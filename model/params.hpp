@@ -25,7 +25,8 @@ struct Params {
     std::string corner;
     double      ui_ps        = 0;
     double      launch_mvppd = 0;
-    std::array<double, banks> clock_delay_ps{};
+    std::array<double, banks> clock_delay_ps{};      // bench clock crossing to ck or ckb at the slicers
+    std::array<double, banks> aperture_delay_ps{};   // that crossing to the slicers' effective sampling instant
 
     double      pulse_start_ps = 0;
     double      pulse_step_ps  = 0;

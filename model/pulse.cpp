@@ -91,12 +91,17 @@ Cursors cursors_at(const Params& params, const std::vector<double>& pulse, doubl
     return cursors;
 }
 
+double sampling_delay_ps(const Params& params, int bank)
+{
+    return params.clock_delay_ps[bank] + params.aperture_delay_ps[bank];
+}
+
 double bank_offset_ps(const Params& params, int bank, double clock_phase_ps)
 {
-    const double even_offset = clock_phase_ps + params.clock_delay_ps[even];
+    const double even_offset = clock_phase_ps + sampling_delay_ps(params, even);
     if (bank == even)
         return even_offset;
-    const double skew   = params.clock_delay_ps[odd] - params.clock_delay_ps[even];
+    const double skew   = sampling_delay_ps(params, odd) - sampling_delay_ps(params, even);
     const double period = 2 * params.ui_ps;
     return even_offset + (skew - period * std::floor(skew / period));
 }

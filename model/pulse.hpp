@@ -31,6 +31,10 @@ struct Cursors {
 
 Cursors cursors_at(const Params& params, const std::vector<double>& pulse, double offset_ps);
 
+// Delay from the bench clock crossing to a bank's effective sampling
+// instant, its clock path and then its slicers' aperture delay
+double sampling_delay_ps(const Params& params, int bank);
+
 // Sampling offset of a bank for a bench clock phase. The odd bank's instant
 // is placed after the even one within a clk2g period, so that a cycle holds
 // even p0, odd p0, even p1 ... in time order.

@@ -267,6 +267,7 @@ int main(int argc, char** argv)
         bool ok = p.corner == "tt" && p.pulse_count == 4;
         ok &= near(p.ui_ps, 62.5, 0) && near(p.launch_mvppd, 300, 0);
         ok &= near(p.clock_delay_ps[even], 131.2, 1e-12) && near(p.clock_delay_ps[odd], 193.7, 1e-12);
+        ok &= near(p.aperture_delay_ps[even], 11.5, 1e-12) && near(p.aperture_delay_ps[odd], 12.25, 1e-12);
         ok &= near(p.pulse_step_ps, 50, 0);
         ok &= near(p.pulse[even][code_index(56)][1], 28, 1e-12) && near(p.pulse[odd][code_index(56)][1], 29, 1e-12);
         ok &= near(p.pulse[odd][code_index(40)][2], -10, 1e-12);
@@ -283,10 +284,12 @@ int main(int argc, char** argv)
         Params written = synthetic_params();
         written.pair_offset_step_mv = -1.25;
         written.slicer_offset_mv[5] = 3.5;
+        written.aperture_delay_ps = {9.5, -10.25};
         write_params(scratch_dir + "/written.params", written);
         Params read = read_params(scratch_dir + "/written.params");
         bool ok = read.corner == "synthetic" && read.pulse_count == 3000;
         ok &= near(read.clock_delay_ps[odd], 193.7, 1e-9) && near(read.transfer_cubic, 0.8, 0);
+        ok &= near(read.aperture_delay_ps[even], 9.5, 0) && near(read.aperture_delay_ps[odd], -10.25, 0);
         ok &= near(read.pair_offset_step_mv, -1.25, 0) && near(read.slicer_offset_mv[5], 3.5, 0);
         double worst = 0;
         for (int bank = 0; bank < banks; ++bank)
@@ -304,8 +307,17 @@ int main(int argc, char** argv)
 
     for (const char* name : {"missing_key.params", "unknown_key.params", "garbled_number.params",
                              "short_record.params", "short_pulse.params", "missing_pulse.params",
-                             "repeated_key.params", "uncharacterised_code.params", "absent.params"})
+                             "repeated_key.params", "uncharacterised_code.params", "missing_aperture.params",
+                             "absent.params"})
         run(std::string("params: ") + name + " throws", [name] { return throws([&] { read_params(path(name)); }); });
+
+    run("params: an aperture delay of a UI or more is refused", [] {
+        Params p = ideal_params(40, 30);
+        p.aperture_delay_ps[odd] = 62.5;
+        bool ok = throws([&] { check_params(p); });
+        p.aperture_delay_ps = {-62.5, 0};
+        return ok && throws([&] { check_params(p); });
+    });
 
     // ------------------------------------------------------------------------
     // Pulse, eye and interpolation
@@ -322,6 +334,31 @@ int main(int argc, char** argv)
         ok &= near(eye.bank[even].level_mv[0], -120, 1e-9) && near(eye.bank[even].level_mv[3], 120, 1e-9);
         ok &= near(eye.bank[odd].level_mv[1], -30, 1e-9) && near(eye.bank[odd].level_mv[2], 30, 1e-9);
         ok &= near(eye.height_min_mv, 60, 1e-9) && eye.min_bank == odd;
+        return ok;
+    });
+
+    run("eye: the aperture delay places each bank's instant after its clock crossing", [] {
+        Params p = ideal_params(40, 30);
+        p.aperture_delay_ps = {10, 10};
+        bool ok = near(sampling_delay_ps(p, even), 160, 1e-12) && near(sampling_delay_ps(p, odd), 222.5, 1e-12);
+        ok &= near(bank_offset_ps(p, even, 40), 200, 1e-9) && near(bank_offset_ps(p, odd, 40), 262.5, 1e-9);
+        ModelEye on = model_eye(p, 300, 32, 40, prbs7_symbols(320));
+        ModelEye late = model_eye(p, 300, 32, ideal_phase_ps, prbs7_symbols(320));
+        ok &= near(on.bank[even].height_mv[1], 80, 1e-9) && near(on.bank[odd].height_mv[1], 60, 1e-9);
+        ok &= near(late.bank[even].height_mv[1], 0, 1e-9) && near(late.bank[odd].height_mv[1], 0, 1e-9);
+        p.aperture_delay_ps = {20, 20};
+        ok &= near(bank_offset_ps(p, even, 40), 210, 1e-9);
+        p.aperture_delay_ps = {-10, -10};
+        ok &= near(bank_offset_ps(p, even, 60), 200, 1e-9) && near(bank_offset_ps(p, odd, 60), 262.5, 1e-9);
+        return ok;
+    });
+
+    run("eye: unequal aperture delays of the banks, in both orders", [] {
+        Params p = ideal_params(40, 30);
+        p.aperture_delay_ps = {10, 14};
+        bool ok = near(bank_offset_ps(p, even, 40), 200, 1e-9) && near(bank_offset_ps(p, odd, 40), 266.5, 1e-9);
+        p.aperture_delay_ps = {14, 10};
+        ok &= near(bank_offset_ps(p, even, 40), 204, 1e-9) && near(bank_offset_ps(p, odd, 40), 262.5, 1e-9);
         return ok;
     });
 

@@ -905,6 +905,95 @@ int main(int argc, char** argv)
                throws([&] { trip_point(up, {0, 2, 1, 1}); });
     });
 
+    // Sampling instant. A probe takes its step when the step comes before its
+    // instant; the search runs four probes side by side.
+    auto before_instant = [](const std::vector<double>& instant) {
+        return [instant](const std::vector<double>& times) {
+            std::vector<int> taken;
+            for (std::size_t k = 0; k < times.size(); ++k)
+                taken.push_back(times[k] < instant[k] ? 1 : 0);
+            return taken;
+        };
+    };
+
+    run("flip_known_instants", [&] {
+        const std::vector<double> instant{12.3e-12, -5.1e-12, 24.6e-12, 0.4e-12};
+        const std::vector<double> flip = bisect_flips(4, -40e-12, 40e-12, 8, before_instant(instant));
+        bool ok = flip.size() == 4;
+        for (std::size_t k = 0; k < instant.size(); ++k)
+            ok &= near(flip[k], instant[k], 80e-12 / 512 + 1e-18);
+        return ok;
+    });
+
+    run("flip_rounds_set_resolution", [&] {
+        int calls = 0;
+        auto counted = [&](const std::vector<double>& times) {
+            ++calls;
+            return std::vector<int>{times[0] < 12.3e-12 ? 1 : 0};
+        };
+        const double coarse = bisect_flips(1, -40e-12, 40e-12, 3, counted)[0];
+        const double fine = bisect_flips(1, -40e-12, 40e-12, 12, counted)[0];
+        return calls == 15 && near(coarse, 15e-12, 1e-18) && near(fine, 12.3e-12, 80e-12 / 8192 + 1e-18);
+    });
+
+    run("flip_outside_or_backwards", [&] {
+        auto backwards = [](const std::vector<double>& times) { return std::vector<int>{times[0] < 12.3e-12 ? 0 : 1}; };
+        auto wrong_count = [](const std::vector<double>&) { return std::vector<int>{1, 0}; };
+        auto not_binary = [](const std::vector<double>& times) { return std::vector<int>{times[0] < 0 ? 1 : 2}; };
+        auto failing = [](const std::vector<double>&) -> std::vector<int> { throw std::runtime_error("run stopped"); };
+        return throws([&] { bisect_flips(1, -40e-12, 40e-12, 8, before_instant({55e-12})); }) &&
+               throws([&] { bisect_flips(1, -40e-12, 40e-12, 8, before_instant({-55e-12})); }) &&
+               throws([&] { bisect_flips(1, -40e-12, 40e-12, 8, backwards); }) &&
+               throws([&] { bisect_flips(1, -40e-12, 40e-12, 8, wrong_count); }) &&
+               throws([&] { bisect_flips(1, -40e-12, 40e-12, 8, not_binary); }) &&
+               throws([&] { bisect_flips(1, -40e-12, 40e-12, 8, failing); }) &&
+               throws([&] { bisect_flips(1, 40e-12, -40e-12, 8, before_instant({0})); }) &&
+               throws([&] { bisect_flips(0, -40e-12, 40e-12, 8, before_instant({})); }) &&
+               throws([&] { bisect_flips(1, -40e-12, 40e-12, 0, before_instant({0})); });
+    });
+
+    run("latch_state_both_ways", [] {
+        const Waveform q{{0, 1e-9}, {0.7, 0.7}}, low{{0, 1e-9}, {0, 0}};
+        return latch_state(q, low, 0.5e-9, 0.35) == 1 && latch_state(low, q, 0.5e-9, 0.35) == 0;
+    });
+
+    run("latch_state_unresolved_or_outside", [] {
+        const Waveform q{{0, 1e-9}, {0.7, 0.7}}, low{{0, 1e-9}, {0, 0}}, garbled{{0}, {0.7}};
+        return throws([&] { latch_state(q, q, 0.5e-9, 0.35); }) && throws([&] { latch_state(low, low, 0.5e-9, 0.35); }) &&
+               throws([&] { latch_state(q, low, 2e-9, 0.35); }) && throws([&] { latch_state(garbled, low, 0, 0.35); });
+    });
+
+    // A 10 ps ramp from -4 to +4 mV centred on 100 ps, and its mirror
+    run("step_crossing_both_directions", [] {
+        const Waveform up{{0, 95e-12, 105e-12, 200e-12}, {-4e-3, -4e-3, 4e-3, 4e-3}};
+        const Waveform down{{0, 95e-12, 105e-12, 200e-12}, {4e-3, 4e-3, -4e-3, -4e-3}};
+        const Waveform offset{{0, 95e-12, 105e-12, 200e-12}, {0, 0, 8e-3, 8e-3}};
+        const Waveform late{{0, 95e-12, 115e-12, 200e-12}, {-4e-3, -4e-3, 4e-3, 4e-3}};
+        return near(step_crossing(up, 80e-12, 130e-12, 4e-3), 100e-12, 1e-18) &&
+               near(step_crossing(down, 80e-12, 130e-12, 4e-3), 100e-12, 1e-18) &&
+               near(step_crossing(offset, 80e-12, 130e-12, 4e-3), 100e-12, 1e-18) &&
+               near(step_crossing(late, 80e-12, 130e-12, 4e-3), 105e-12, 1e-18);
+    });
+
+    run("step_crossing_small_twice_or_outside", [] {
+        const Waveform up{{0, 95e-12, 105e-12, 200e-12}, {-4e-3, -4e-3, 4e-3, 4e-3}};
+        const Waveform ring{{0, 95e-12, 105e-12, 110e-12, 115e-12, 200e-12}, {-4e-3, -4e-3, 4e-3, -1e-3, 4e-3, 4e-3}};
+        return throws([&] { step_crossing(up, 80e-12, 130e-12, 10e-3); }) &&
+               throws([&] { step_crossing(ring, 80e-12, 130e-12, 4e-3); }) &&
+               throws([&] { step_crossing(up, 130e-12, 80e-12, 4e-3); }) &&
+               throws([&] { step_crossing(up, 80e-12, 300e-12, 4e-3); });
+    });
+
+    // A sampling-instant run with a garbled or missing wave file
+    run("sampling_instant_bad_wave_file", [] {
+        auto read = [](const std::string& name) {
+            const WaveTable table = read_wrdata(path(name), 10, WrdataLayout::single_scale);
+            latch_state(table.signal(6), table.signal(7), 1.5e-9, 0.35);
+        };
+        return throws([&] { read("wrdata_short_row.txt"); }) && throws([&] { read("wrdata_garbled.txt"); }) &&
+               throws([&] { read("absent.txt"); });
+    });
+
     // Resolution time
     run("resolution_known_line", [] {
         std::vector<double> input, delay;

@@ -5,6 +5,7 @@
 #include "lanelib.hpp"
 
 #include <cmath>
+#include <functional>
 #include <iterator>
 #include <stdexcept>
 #include <string>
@@ -88,6 +89,78 @@ double trip_point(const std::vector<double>& input, const std::vector<int>& deci
     if ((decision[at] == 1) != rising)
         throw std::runtime_error("decisions change against the ramp's direction");
     return (input[at - 1] + input[at]) / 2;
+}
+
+// ============================================================================
+// Sampling instant
+// ============================================================================
+
+std::vector<double> bisect_flips(std::size_t probes, double early, double late, int rounds,
+                                 const std::function<std::vector<int>(const std::vector<double>&)>& taken)
+{
+    if (probes == 0 || rounds < 1 || !std::isfinite(early) || !std::isfinite(late) || !(early < late))
+        throw std::invalid_argument("flip search needs a probe, a round and an interval from early to late");
+    std::vector<double> low(probes, early), high(probes, late);
+    std::vector<bool> took(probes, false), missed(probes, false);
+    for (int round = 0; round < rounds; ++round) {
+        std::vector<double> times(probes);
+        for (std::size_t k = 0; k < probes; ++k)
+            times[k] = (low[k] + high[k]) / 2;
+        const std::vector<int> result = taken(times);
+        if (result.size() != probes)
+            throw std::runtime_error("flip search got " + std::to_string(result.size()) + " decisions for " +
+                                     std::to_string(probes) + " probes");
+        for (std::size_t k = 0; k < probes; ++k) {
+            if (result[k] != 0 && result[k] != 1)
+                throw std::runtime_error("flip search got a decision that is not 0 or 1");
+            (result[k] ? low[k] : high[k]) = times[k];
+            (result[k] ? took[k] : missed[k]) = true;
+        }
+    }
+    std::vector<double> flip(probes);
+    for (std::size_t k = 0; k < probes; ++k) {
+        if (!took[k] || !missed[k])
+            throw std::runtime_error("probe " + std::to_string(k) + (took[k] ? " took" : " missed") +
+                                     " its step at every time tried, so its flip is not between early and late");
+        flip[k] = (low[k] + high[k]) / 2;
+    }
+    return flip;
+}
+
+int latch_state(const Waveform& q, const Waveform& qb, double time, double level)
+{
+    const bool high = sample(q, time) > level, high_b = sample(qb, time) > level;
+    if (high == high_b)
+        throw std::runtime_error("the latch's outputs are both " + std::string(high ? "high" : "low") + " at the read");
+    return high ? 1 : 0;
+}
+
+double step_crossing(const Waveform& wave, double before, double after, double smallest)
+{
+    if (!(before < after))
+        throw std::invalid_argument("a step crossing needs before ahead of after");
+    const double first = sample(wave, before), last = sample(wave, after);
+    if (!(std::fabs(last - first) > smallest))
+        throw std::runtime_error("the step is smaller than its least size");
+    const double middle = (first + last) / 2;
+    std::size_t crossings = 0;
+    double at = 0;
+    double time = before, value = first;
+    for (std::size_t k = 0; k <= wave.time.size(); ++k) {
+        if (k < wave.time.size() && !(wave.time[k] > before && wave.time[k] < after))
+            continue;
+        const double next_time = k < wave.time.size() ? wave.time[k] : after;
+        const double next = k < wave.time.size() ? wave.value[k] : last;
+        if ((value - middle) * (next - middle) < 0 || (next == middle && value != middle)) {
+            ++crossings;
+            at = time + (middle - value) / (next - value) * (next_time - time);
+        }
+        time = next_time;
+        value = next;
+    }
+    if (crossings != 1)
+        throw std::runtime_error("the step crosses its middle " + std::to_string(crossings) + " times, not once");
+    return at;
 }
 
 Resolution fit_resolution(const std::vector<double>& input, const std::vector<double>& delay)

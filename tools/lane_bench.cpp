@@ -52,6 +52,8 @@ struct Settings {
     double                        sample_delay = 0;  // s, CK8P crossing to the even bank's sampling edge
     double                        sample_delay_odd = 0;
     double                        evaluation = 0;    // s, ck high at the slicers
+    std::array<double, 2>         aperture{};        // s, each bank's clock crossing to its effective sampling instant
+    double                        aperture_rise_fall = 0;   // s, larger bank's difference between step directions
 };
 
 // ============================================================================
@@ -98,7 +100,7 @@ std::string unclocked_chain(const Corner& corner, const std::string& driver) {
 // bus's impedance.
 // Every load of rx_clk stays as in the lane, and the clock delays read the
 // same to 1 fs as in the whole lane at tt.
-std::string lane_without_chain(const Corner& corner) {
+std::string lane_without_chain(const Corner& corner, const std::string& bus_sources = "") {
     const std::set<std::string> chain = {"Xterm", "Xctle", "Xvga1", "Xvga2", "Xvga3", "Xgain", "Xbal"};
     const std::regex clock_net(R"((^|\s)(ck|ckb|ck4|ck4b|ck2|clk2g)(\s|$))");
     std::istringstream in(read_text(corner.root + "/circuits/rx_lane.sp"));
@@ -135,8 +137,11 @@ std::string lane_without_chain(const Corner& corner) {
         }
         if (name == ".ends") {
             const std::string bus = fmt(corner.vdd - 0.18);
-            out << "Vbusp   busp_s vss  " << bus << "\nVbusn   busn_s vss  " << bus << "\n"
-                << "Rbusp   busp_s busp {300*rfactor}\nRbusn   busn_s busn {300*rfactor}\n.ends rx_lane_clocks\n";
+            if (bus_sources.empty())
+                out << "Vbusp   busp_s vss  " << bus << "\nVbusn   busn_s vss  " << bus << "\n";
+            else
+                out << bus_sources;
+            out << "Rbusp   busp_s busp {300*rfactor}\nRbusn   busn_s busn {300*rfactor}\n.ends rx_lane_clocks\n";
             continue;
         }
         out << text << "\n";
@@ -173,6 +178,122 @@ void clock_delays(const Corner& corner, Settings& settings) {
     settings.evaluation = value("LANE_CK_FALL") - value("LANE_CK");
     if (!(settings.evaluation > 0.3 * clock_period && settings.evaluation < 0.7 * clock_period))
         throw std::runtime_error("ck at the slicers is high for " + fmt(settings.evaluation * 1e12) + " ps of 125 ps");
+}
+
+// ============================================================================
+// Effective sampling instant
+// ============================================================================
+
+// The clock path's deck with a small step on the bus across the threshold of
+// both middle slicers (code 128). A probe is a bank's clock edge and the
+// step's direction, and the four probes are searched side by side, one
+// transient a round. Each bank also takes a reference step in the middle of
+// its own precharge, where its buffer drives the load of the model's pulses,
+// and that step's delay to the buffer output places the instant there.
+constexpr double aperture_step    = 8e-3;      // V, differential at the bus, -4 to +4 mV
+constexpr double aperture_ramp    = 10e-12;
+constexpr double aperture_early   = -40e-12;   // step's middle against the deciding crossing
+constexpr double aperture_late    = 40e-12;
+constexpr int    aperture_rounds  = 8;         // 0.31 ps
+constexpr double reference_offset = 85e-12;    // about mid-precharge at the buffer output
+constexpr double aperture_read    = 0.85 * clock_period;
+
+struct ApertureProbe {
+    int  bank;     // 0 ck, 1 ckb
+    int  period;   // deciding crossing at period * clock_period + the bank's clock delay
+    bool rising;
+};
+
+// The bus starts high. Each probe's bank decided on the level before the step
+// at its previous crossing, so that its last decision lies on the far side.
+constexpr std::array<ApertureProbe, 2> aperture_references = {{{1, 2, false}, {0, 3, true}}};
+constexpr std::array<ApertureProbe, 4> aperture_probes     = {{{0, 5, false}, {1, 7, true}, {1, 9, false}, {0, 12, true}}};
+
+void aperture_delays(const Corner& corner, Settings& settings) {
+    write_driver(corner, "");
+    const std::array<double, 2> bank_delay = {settings.sample_delay, settings.sample_delay_odd};
+    auto crossing = [&](const ApertureProbe& probe) { return probe.period * clock_period + bank_delay[probe.bank]; };
+    auto reference_time = [&](const ApertureProbe& probe) { return crossing(probe) + reference_offset; };
+    const double stop = crossing(aperture_probes.back()) + aperture_read + 20e-12;
+
+    // Bus sources for one round, every step a linear ramp about its middle
+    auto circuit = [&](const std::vector<double>& offsets) {
+        std::vector<std::pair<double, bool>> steps;
+        for (const ApertureProbe& reference : aperture_references)
+            steps.push_back({reference_time(reference), reference.rising});
+        for (std::size_t k = 0; k < aperture_probes.size(); ++k)
+            steps.push_back({crossing(aperture_probes[k]) + offsets[k], aperture_probes[k].rising});
+        std::ostringstream p, n;
+        const double half = aperture_step / 4;
+        p << "Vbusp   busp_s vss  PWL(0 " << fmt(corner.vdd - 0.18 + half);
+        n << "Vbusn   busn_s vss  PWL(0 " << fmt(corner.vdd - 0.18 - half);
+        for (const auto& [middle, rising] : steps) {
+            const double from = rising ? -half : half;
+            for (const auto& [out, sign] : {std::pair<std::ostringstream*, double>{&p, 1.0}, {&n, -1.0}})
+                *out << "\n+ " << fmt(middle - aperture_ramp / 2) << " " << fmt(corner.vdd - 0.18 + sign * from) << " "
+                     << fmt(middle + aperture_ramp / 2) << " " << fmt(corner.vdd - 0.18 - sign * from);
+        }
+        p << ")\n";
+        n << ")\n";
+        const Settings defaults;
+        return deck_head(corner, "sampling instant") + lane_without_chain(corner, p.str() + n.str()) +
+               clock_lines(clock_period) + lane_instance(defaults, "rx_lane_clocks");
+    };
+
+    std::ostringstream analysis;
+    analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
+             << "wrdata aperture_wave.txt v(xlane.bep) v(xlane.ben) v(xlane.bop) v(xlane.bon) v(xlane.ck) v(xlane.ckb)"
+             << " v(xlane.d_e1) v(xlane.db_e1) v(xlane.d_o1) v(xlane.db_o1)\necho LANE_DONE\n.endc\n";
+
+    // The bus starts at one level in every round, so one operating point holds
+    const std::vector<double> middle(aperture_probes.size(), (aperture_early + aperture_late) / 2);
+    const std::string state = digital_state(corner, "aperture", circuit(middle));
+    const double half = corner.vdd / 2;
+    int round = 0;
+    lane::WaveTable table;
+    auto edge = [&](const ApertureProbe& probe) {
+        for (double time : lane::rising_crossings(table.signal(4 + probe.bank), half, 0))
+            if (std::fabs(time - crossing(probe)) < 2e-12)
+                return time;
+        throw std::runtime_error("the sampling-instant run has no " + std::string(probe.bank ? "ckb" : "ck") +
+                                 " crossing within 2 ps of its clock path's delay");
+    };
+    auto taken = [&](const std::vector<double>& offsets) {
+        const std::string name = "aperture_" + std::to_string(round++);
+        run_ngspice(corner, name, circuit(offsets) + klu_option + state + analysis.str() + ".end\n");
+        table = lane::read_wrdata(corner.folder + "/aperture_wave.txt", 10, lane::WrdataLayout::single_scale);
+        if (table.time.empty() || table.time.back() < stop * 0.999)
+            throw std::runtime_error(name + " stopped before " + fmt(stop * 1e9) + " ns");
+        std::vector<int> result;
+        for (const ApertureProbe& probe : aperture_probes) {
+            const int latch = lane::latch_state(table.signal(6 + 2 * probe.bank), table.signal(7 + 2 * probe.bank),
+                                                edge(probe) + aperture_read, half);
+            result.push_back(latch == (probe.rising ? 1 : 0));
+        }
+        return result;
+    };
+    const std::vector<double> flip =
+        lane::bisect_flips(aperture_probes.size(), aperture_early, aperture_late, aperture_rounds, taken);
+
+    // Each bank's buffer delay from its reference step, read clear of its own crossings
+    std::array<double, 2> buffer_delay{};
+    for (const ApertureProbe& reference : aperture_references) {
+        const lane::Waveform output =
+            lane::difference(table.signal(2 * reference.bank), table.signal(2 * reference.bank + 1));
+        const double middle_time = reference_time(reference);
+        buffer_delay[reference.bank] =
+            lane::step_crossing(output, middle_time - 18e-12, middle_time + 28e-12, aperture_step / 2) - middle_time;
+    }
+
+    // Mean of the two directions, which cancels the slicer's offset
+    std::array<std::array<double, 2>, 2> instant{};
+    for (std::size_t k = 0; k < aperture_probes.size(); ++k) {
+        const ApertureProbe& probe = aperture_probes[k];
+        instant[probe.bank][probe.rising] = crossing(probe) + flip[k] + buffer_delay[probe.bank] - edge(probe);
+    }
+    for (int bank = 0; bank < 2; ++bank)
+        settings.aperture[bank] = (instant[bank][0] + instant[bank][1]) / 2;
+    settings.aperture_rise_fall = std::max(std::fabs(instant[0][1] - instant[0][0]), std::fabs(instant[1][1] - instant[1][0]));
 }
 
 // ============================================================================
@@ -482,6 +603,7 @@ model::Params model_params(const Corner& corner, const Settings& settings, const
     params.ui_ps = ui * 1e12;
     params.launch_mvppd = 300;
     params.clock_delay_ps = {settings.sample_delay * 1e12, settings.sample_delay_odd * 1e12};
+    params.aperture_delay_ps = {settings.aperture[0] * 1e12, settings.aperture[1] * 1e12};
     params.pulse_start_ps = 0;
     params.pulse_step_ps = 1;
     params.pulse_count = pulse_samples;
@@ -507,11 +629,13 @@ model::Params model_params(const Corner& corner, const Settings& settings, const
 }
 
 // The slicer run needs the clock path's delays and the pulse run's bus
-// common mode and buffer gain, and the staircase needs the pulse run's gains,
-// so the steps run side by side in two rounds
+// common mode and buffer gain, the sampling instant needs the clock path's
+// delays, and the staircase needs the pulse run's gains, so the steps run side
+// by side in two rounds
 void characterise_model(const Corner& corner, Settings& settings, std::ostream& report) {
     const Corner clock = subfolder(corner, "clock"), chain = subfolder(corner, "chain"), loop = subfolder(corner, "loop"),
-                 noise = subfolder(corner, "noise"), slicer = subfolder(corner, "slicer");
+                 noise = subfolder(corner, "noise"), slicer = subfolder(corner, "slicer"),
+                 instant = subfolder(corner, "instant");
     ModelFigures figures;
     run_jobs(4, characterisation_workers, [&](std::size_t step) {
         if (step == 0)
@@ -523,11 +647,13 @@ void characterise_model(const Corner& corner, Settings& settings, std::ostream& 
         if (step == 3)
             model_noise(noise, figures);
     });
-    run_jobs(2, characterisation_workers, [&](std::size_t step) {
+    run_jobs(3, characterisation_workers, [&](std::size_t step) {
         if (step == 0)
             model_slicer(slicer, settings, figures);
         if (step == 1)
             model_staircase(chain, figures);
+        if (step == 2)
+            aperture_delays(instant, settings);
     });
 
     std::map<int, double> gain;
@@ -539,6 +665,9 @@ void characterise_model(const Corner& corner, Settings& settings, std::ostream& 
     report << "ck_delay_ps = " << fmt(settings.sample_delay * 1e12) << "\n"
            << "ckb_delay_ps = " << fmt(settings.sample_delay_odd * 1e12) << "\n"
            << "ck_high_ps = " << fmt(settings.evaluation * 1e12) << "\n"
+           << "aperture_even_ps = " << fmt(settings.aperture[0] * 1e12) << "\n"
+           << "aperture_odd_ps = " << fmt(settings.aperture[1] * 1e12) << "\n"
+           << "aperture_rise_fall_ps = " << fmt(settings.aperture_rise_fall * 1e12) << "\n"
            << "gain_code0_db = " << fmt(figures.gain_db.at(0)) << "\n"
            << "gain_code63_db = " << fmt(figures.gain_db.at(63)) << "\n"
            << "buffer_gain = " << fmt(figures.buffer_gain) << "\n"
@@ -581,7 +710,8 @@ Trained train_on_model(const Corner& corner, Settings& settings, const std::vect
     const std::size_t peak = std::max_element(pulse.begin(), pulse.end()) - pulse.begin();
     const double period_ps = clock_period * 1e12;
     const double peak_ps = result.params.pulse_start_ps + peak * result.params.pulse_step_ps;
-    const double first_phase = std::fmod(peak_ps - result.params.clock_delay_ps[model::even] + 100 * period_ps, period_ps);
+    const double first_phase =
+        std::fmod(peak_ps - model::sampling_delay_ps(result.params, model::even) + 100 * period_ps, period_ps);
 
     // A run that does not converge at the first phase is kept as the result,
     // so the model bench reports it; the lane needs trained codes and stops
@@ -702,12 +832,19 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::a
         });
 
     // Eyes at the slicer inputs, each bank on its own buffer's output over the
-    // symbols that its clock edges decide
+    // symbols that its clock edges decide. A bank's edges are its effective
+    // sampling instants, the clock crossings plus its aperture delay.
     const lane::Waveform even = lane::difference(table.signal(0), table.signal(1));
     const lane::Waveform odd = lane::difference(table.signal(34), table.signal(35));
     const double from = pattern_start + 1e-9;
-    const std::vector<double> even_edges = lane::rising_crossings(table.signal(2), half, from);
-    const std::vector<double> odd_edges = lane::rising_crossings(table.signal(3), half, from);
+    auto instants = [&](std::size_t column, double aperture) {
+        std::vector<double> times = lane::rising_crossings(table.signal(column), half, from);
+        for (double& time : times)
+            time += aperture;
+        return times;
+    };
+    const std::vector<double> even_edges = instants(2, settings.aperture[0]);
+    const std::vector<double> odd_edges = instants(3, settings.aperture[1]);
     const std::size_t sent = static_cast<std::size_t>((stop - pattern_start - 0.6e-9) / ui);
     const std::vector<int> shown(symbols.begin(), symbols.begin() + std::min(sent, symbols.size()));
     lane::LatencyFit fit;

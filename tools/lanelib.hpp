@@ -8,6 +8,7 @@
 #include <complex>
 #include <cstddef>
 #include <cstdint>
+#include <functional>
 #include <limits>
 #include <map>
 #include <ostream>
@@ -335,6 +336,23 @@ std::vector<double> pulse_from_response(const std::vector<double>& freq,
 // from 1 to 0 on a falling one: the middle of the two readings either side of
 // the one change. Decisions and inputs in time order.
 double trip_point(const std::vector<double>& input, const std::vector<int>& decision);
+
+// Flip time of each of several decisions that take a step made before their
+// instant and miss one made after it. Every round halves each probe's
+// interval from early to late at once, so that one simulation can test all
+// probes; taken(times) returns 1 or 0 for each. The flip is the middle of the
+// last interval. A probe that never took or never missed its step throws,
+// because its flip lies outside the interval or its decision runs backwards.
+std::vector<double> bisect_flips(std::size_t probes, double early, double late, int rounds,
+                                 const std::function<std::vector<int>(const std::vector<double>&)>& taken);
+
+// 1 when q is above level and qb below it at time, 0 the other way round.
+// Both on one side (an unresolved latch) throws.
+int latch_state(const Waveform& q, const Waveform& qb, double time, double level);
+
+// Time at which a step crosses midway between its values at before and
+// after. The step must exceed smallest and cross that level once in between.
+double step_crossing(const Waveform& wave, double before, double after, double smallest);
 
 // Clock-to-output against input, t = t0 + tau * ln(1 mV / |v|), least squares
 struct Resolution {
