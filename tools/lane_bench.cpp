@@ -54,6 +54,7 @@ struct Settings {
     double                        evaluation = 0;    // s, ck high at the slicers
     std::array<double, 2>         aperture{};        // s, each bank's clock crossing to its effective sampling instant
     double                        aperture_rise_fall = 0;   // s, larger bank's difference between step directions
+    std::array<double, 2>         buffer_delay{};    // s, bus to each bank buffer's output, bank in precharge
 };
 
 // ============================================================================
@@ -185,69 +186,99 @@ void clock_delays(const Corner& corner, Settings& settings) {
 // ============================================================================
 
 // The clock path's deck with a small step on the bus across the threshold of
-// both middle slicers (code 128). A probe is a bank's clock edge and the
+// both middle slicers (code 128). A probe is a bank's clock crossing and the
 // step's direction, and the four probes are searched side by side, one
-// transient a round. Each bank also takes a reference step in the middle of
-// its own precharge, where its buffer drives the load of the model's pulses,
-// and that step's delay to the buffer output places the instant there.
+// transient a round. Each bank also takes a reference step in its own
+// precharge, where its buffer drives the load of the model's pulses, and that
+// step's delay to the buffer output places the instant there.
 constexpr double aperture_step    = 8e-3;      // V, differential at the bus, -4 to +4 mV
 constexpr double aperture_ramp    = 10e-12;
-constexpr double aperture_early   = -40e-12;   // step's middle against the deciding crossing
-constexpr double aperture_late    = 40e-12;
-constexpr int    aperture_rounds  = 8;         // 0.31 ps
-constexpr double reference_offset = 85e-12;    // about mid-precharge at the buffer output
+constexpr double aperture_early   = -15e-12;   // step's middle against the deciding crossing
+constexpr double aperture_late    = 25e-12;
+constexpr int    aperture_rounds  = 6;         // 0.63 ps
 constexpr double aperture_read    = 0.85 * clock_period;
 
+// The demultiplexers take 58 % of the deck's CPU time and load neither ck,
+// ckb nor a bank buffer, so the transient leaves them out. Both buffer outputs
+// read the same to 0.01 mV without them (tt). Holding the other slicers' DAC
+// outputs at their operating point instead moved the even bank's instant by
+// 1.2 ps, as it takes away the kickback through their threshold pairs.
+const std::regex demux(R"(^Xdm_)");
+
 struct ApertureProbe {
-    int  bank;     // 0 ck, 1 ckb
-    int  period;   // deciding crossing at period * clock_period + the bank's clock delay
-    bool rising;
+    int    bank;     // 0 ck, 1 ckb
+    int    period;   // crossing at period * clock_period + the bank's clock delay
+    bool   rising;
+    double offset;   // reference step's middle against that crossing
 };
 
-// The bus starts high. Each probe's bank decided on the level before the step
-// at its previous crossing, so that its last decision lies on the far side.
-constexpr std::array<ApertureProbe, 2> aperture_references = {{{1, 2, false}, {0, 3, true}}};
-constexpr std::array<ApertureProbe, 4> aperture_probes     = {{{0, 5, false}, {1, 7, true}, {1, 9, false}, {0, 12, true}}};
+// The bus starts high. Before the bench clock starts, ck is low and ckb high,
+// so the even bank precharges and the odd one holds its decision; the odd
+// bank's first precharge follows. Each probe's bank decided on the level
+// before its step at its previous crossing, so that the last decision lies on
+// the far side.
+constexpr std::array<ApertureProbe, 2> aperture_references = {{{0, 1, false, -105e-12}, {1, 1, true, -40e-12}}};
+constexpr std::array<ApertureProbe, 4> aperture_probes     = {
+    {{1, 2, false, 0}, {0, 4, true, 0}, {0, 6, false, 0}, {1, 7, true, 0}}};
 
 void aperture_delays(const Corner& corner, Settings& settings) {
     write_driver(corner, "");
     const std::array<double, 2> bank_delay = {settings.sample_delay, settings.sample_delay_odd};
     auto crossing = [&](const ApertureProbe& probe) { return probe.period * clock_period + bank_delay[probe.bank]; };
-    auto reference_time = [&](const ApertureProbe& probe) { return crossing(probe) + reference_offset; };
-    const double stop = crossing(aperture_probes.back()) + aperture_read + 20e-12;
+    const double stop = crossing(aperture_probes.back()) + aperture_read + 10e-12;
 
     // Bus sources for one round, every step a linear ramp about its middle
-    auto circuit = [&](const std::vector<double>& offsets) {
+    auto bus_sources = [&](const std::vector<double>& offsets) {
         std::vector<std::pair<double, bool>> steps;
         for (const ApertureProbe& reference : aperture_references)
-            steps.push_back({reference_time(reference), reference.rising});
+            steps.push_back({crossing(reference) + reference.offset, reference.rising});
         for (std::size_t k = 0; k < aperture_probes.size(); ++k)
             steps.push_back({crossing(aperture_probes[k]) + offsets[k], aperture_probes[k].rising});
+        const double cm = corner.vdd - 0.18, side = aperture_step / 4;
         std::ostringstream p, n;
-        const double half = aperture_step / 4;
-        p << "Vbusp   busp_s vss  PWL(0 " << fmt(corner.vdd - 0.18 + half);
-        n << "Vbusn   busn_s vss  PWL(0 " << fmt(corner.vdd - 0.18 - half);
+        p << "Vbusp   busp_s vss  PWL(0 " << fmt(cm + side);
+        n << "Vbusn   busn_s vss  PWL(0 " << fmt(cm - side);
         for (const auto& [middle, rising] : steps) {
-            const double from = rising ? -half : half;
-            for (const auto& [out, sign] : {std::pair<std::ostringstream*, double>{&p, 1.0}, {&n, -1.0}})
-                *out << "\n+ " << fmt(middle - aperture_ramp / 2) << " " << fmt(corner.vdd - 0.18 + sign * from) << " "
-                     << fmt(middle + aperture_ramp / 2) << " " << fmt(corner.vdd - 0.18 - sign * from);
+            const double from = rising ? -side : side;
+            p << "\n+ " << fmt(middle - aperture_ramp / 2) << " " << fmt(cm + from) << " " << fmt(middle + aperture_ramp / 2)
+              << " " << fmt(cm - from);
+            n << "\n+ " << fmt(middle - aperture_ramp / 2) << " " << fmt(cm - from) << " " << fmt(middle + aperture_ramp / 2)
+              << " " << fmt(cm + from);
         }
         p << ")\n";
         n << ")\n";
-        const Settings defaults;
-        return deck_head(corner, "sampling instant") + lane_without_chain(corner, p.str() + n.str()) +
-               clock_lines(clock_period) + lane_instance(defaults, "rx_lane_clocks");
+        return p.str() + n.str();
+    };
+    const Settings defaults;
+    auto circuit = [&](const std::string& lane) {
+        return deck_head(corner, "sampling instant") + lane + clock_lines(clock_period) + lane_instance(defaults, "rx_lane_clocks");
+    };
+
+    // The bus starts at one level in every round, so one operating point of
+    // the full deck gives the flops' state
+    const std::vector<double> middle(aperture_probes.size(), (aperture_early + aperture_late) / 2);
+    std::string held_state;
+    {
+        std::istringstream lines(digital_state(corner, "aperture", circuit(lane_without_chain(corner, bus_sources(middle)))));
+        std::string line;
+        while (std::getline(lines, line))
+            if (line.find("xlane.xdm_") == std::string::npos)
+                held_state += line + "\n";
+    }
+    auto reduced = [&](const std::vector<double>& offsets) {
+        std::istringstream lines(lane_without_chain(corner, bus_sources(offsets)));
+        std::ostringstream out;
+        std::string line;
+        while (std::getline(lines, line))
+            if (!std::regex_search(line, demux))
+                out << line << "\n";
+        return out.str();
     };
 
     std::ostringstream analysis;
     analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
              << "wrdata aperture_wave.txt v(xlane.bep) v(xlane.ben) v(xlane.bop) v(xlane.bon) v(xlane.ck) v(xlane.ckb)"
              << " v(xlane.d_e1) v(xlane.db_e1) v(xlane.d_o1) v(xlane.db_o1)\necho LANE_DONE\n.endc\n";
-
-    // The bus starts at one level in every round, so one operating point holds
-    const std::vector<double> middle(aperture_probes.size(), (aperture_early + aperture_late) / 2);
-    const std::string state = digital_state(corner, "aperture", circuit(middle));
     const double half = corner.vdd / 2;
     int round = 0;
     lane::WaveTable table;
@@ -260,7 +291,7 @@ void aperture_delays(const Corner& corner, Settings& settings) {
     };
     auto taken = [&](const std::vector<double>& offsets) {
         const std::string name = "aperture_" + std::to_string(round++);
-        run_ngspice(corner, name, circuit(offsets) + klu_option + state + analysis.str() + ".end\n");
+        run_ngspice(corner, name, circuit(reduced(offsets)) + klu_option + held_state + analysis.str() + ".end\n");
         table = lane::read_wrdata(corner.folder + "/aperture_wave.txt", 10, lane::WrdataLayout::single_scale);
         if (table.time.empty() || table.time.back() < stop * 0.999)
             throw std::runtime_error(name + " stopped before " + fmt(stop * 1e9) + " ns");
@@ -275,25 +306,37 @@ void aperture_delays(const Corner& corner, Settings& settings) {
     const std::vector<double> flip =
         lane::bisect_flips(aperture_probes.size(), aperture_early, aperture_late, aperture_rounds, taken);
 
-    // Each bank's buffer delay from its reference step, read clear of its own crossings
+    // Each bank's buffer delay from its reference step, read while its clock is low
     std::array<double, 2> buffer_delay{};
     for (const ApertureProbe& reference : aperture_references) {
+        const double middle_time = crossing(reference) + reference.offset;
+        const double before = middle_time - 12e-12, after = middle_time + 25e-12;
+        const lane::Waveform clock = table.signal(4 + reference.bank);
+        for (double time = before; time <= after; time += 1e-12)
+            if (lane::sample(clock, time) > half)
+                throw std::runtime_error(std::string(reference.bank ? "ckb" : "ck") +
+                                         " is high during its bank's reference step, so the bank is not in precharge");
         const lane::Waveform output =
             lane::difference(table.signal(2 * reference.bank), table.signal(2 * reference.bank + 1));
-        const double middle_time = reference_time(reference);
-        buffer_delay[reference.bank] =
-            lane::step_crossing(output, middle_time - 18e-12, middle_time + 28e-12, aperture_step / 2) - middle_time;
+        buffer_delay[reference.bank] = lane::step_crossing(output, before, after, aperture_step / 2) - middle_time;
     }
 
     // Mean of the two directions, which cancels the slicer's offset
     std::array<std::array<double, 2>, 2> instant{};
+    std::ofstream record(corner.folder + "/aperture.txt");
+    record << "# bank step crossing_ps step_middle_ps instant_ps (schematic, last of " << aperture_rounds << " rounds)\n";
     for (std::size_t k = 0; k < aperture_probes.size(); ++k) {
         const ApertureProbe& probe = aperture_probes[k];
         instant[probe.bank][probe.rising] = crossing(probe) + flip[k] + buffer_delay[probe.bank] - edge(probe);
+        record << (probe.bank ? "odd " : "even ") << (probe.rising ? "rising " : "falling ") << fmt(edge(probe) * 1e12) << " "
+               << fmt((crossing(probe) + flip[k]) * 1e12) << " " << fmt(instant[probe.bank][probe.rising] * 1e12) << "\n";
     }
+    if (!record)
+        throw std::runtime_error("cannot write the sampling instants in " + corner.folder);
     for (int bank = 0; bank < 2; ++bank)
         settings.aperture[bank] = (instant[bank][0] + instant[bank][1]) / 2;
     settings.aperture_rise_fall = std::max(std::fabs(instant[0][1] - instant[0][0]), std::fabs(instant[1][1] - instant[1][0]));
+    settings.buffer_delay = buffer_delay;
 }
 
 // ============================================================================
@@ -668,6 +711,8 @@ void characterise_model(const Corner& corner, Settings& settings, std::ostream& 
            << "aperture_even_ps = " << fmt(settings.aperture[0] * 1e12) << "\n"
            << "aperture_odd_ps = " << fmt(settings.aperture[1] * 1e12) << "\n"
            << "aperture_rise_fall_ps = " << fmt(settings.aperture_rise_fall * 1e12) << "\n"
+           << "buffer_delay_even_ps = " << fmt(settings.buffer_delay[0] * 1e12) << "\n"
+           << "buffer_delay_odd_ps = " << fmt(settings.buffer_delay[1] * 1e12) << "\n"
            << "gain_code0_db = " << fmt(figures.gain_db.at(0)) << "\n"
            << "gain_code63_db = " << fmt(figures.gain_db.at(63)) << "\n"
            << "buffer_gain = " << fmt(figures.buffer_gain) << "\n"
