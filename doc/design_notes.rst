@@ -189,6 +189,35 @@ fix. Entries are grouped by block and kept in the order they were met.
        CPU seconds a nanosecond; section 5). The DACs held at their settled
        outputs in the transient, which would about halve trim, and fewer
        trip tests are not made. The budget stands in ``signoff/pending``.
+   * - The phase sweep at ss was error-free from -0.3 to +0.1 UI around the
+       model's phase and made 67 errors in 640 bits at +0.2 UI (bench
+       ``phase_sweep``, schematic), so the trained phase sat 0.1 to 0.2 UI
+       from the late edge.
+     - The model sampled each bank at its slicers' clock crossing, while a
+       StrongARM decides on its input some picoseconds later. The
+       characterisation measured the clock path only.
+     - The characterisation searches each bank's aperture delay, from its
+       clock crossing to the instant at its buffer output where a -4 to +4 mV
+       step flips the middle slicer's decision, and the model samples at the
+       crossing plus it: 7.42 and 7.59 ps at tt, 8.31 and 10.00 ps at ss
+       (bench ``model`` and ``lane``, schematic). At the new phase bench
+       ``lane`` makes no error in 640 bits at tt and at ss, every locked row
+       met, with the effective instants 0.010 and 0.022 UI from the
+       transistor eye centre and the model's middle eye within 2.5 and 3.7 %.
+       The phase sweep was not run again.
+   * - The first search of the aperture delay ran the clock path's whole
+       deck for 1.66 ns in each of eight rounds, about 16 CPU minutes at tt
+       (bench ``model``).
+     - The demultiplexers' flops take 58 % of that deck's CPU time, and the
+       four probes and the reference steps were spread over 13 clock periods
+       with an 80 ps bracket.
+     - The transient leaves out the demultiplexers, which moves neither
+       buffer output by more than 0.01 mV, the probes are packed into
+       1.09 ns with the reference steps ahead of them, and six rounds halve a
+       40 ps bracket to 0.63 ps: 3.1 CPU minutes at tt. Holding the
+       other slicers' DAC outputs at their operating point as well cut it to
+       about two thirds but was not taken, because it took away the kickback
+       through their threshold pairs and moved the instants by 0.4 and 0.8 ps.
 
 1.3 Termination, bias and CTLE
 ------------------------------

@@ -199,10 +199,10 @@ constexpr int    aperture_rounds  = 6;         // 0.63 ps
 constexpr double aperture_read    = 0.85 * clock_period;
 
 // The demultiplexers take 58 % of the deck's CPU time and load neither ck,
-// ckb nor a bank buffer, so the transient leaves them out. Both buffer outputs
-// read the same to 0.01 mV without them (tt). Holding the other slicers' DAC
-// outputs at their operating point instead moved the even bank's instant by
-// 1.2 ps, as it takes away the kickback through their threshold pairs.
+// ckb nor a bank buffer, so the transient leaves them out (both buffer
+// outputs read the same to 0.01 mV at tt). The threshold DACs stay, because
+// holding their outputs took away the kickback through the threshold pairs
+// and moved the instants by 0.4 and 0.8 ps.
 const std::regex demux(R"(^Xdm_)");
 
 struct ApertureProbe {
@@ -213,8 +213,8 @@ struct ApertureProbe {
 };
 
 // The bus starts high. Before the bench clock starts, ck is low and ckb high,
-// so the even bank precharges and the odd one holds its decision; the odd
-// bank's first precharge follows. Each probe's bank decided on the level
+// so the even bank precharges while the odd one holds its decision, and the
+// odd bank's first precharge follows. Each probe's bank decided on the level
 // before its step at its previous crossing, so that the last decision lies on
 // the far side.
 constexpr std::array<ApertureProbe, 2> aperture_references = {{{0, 1, false, -105e-12}, {1, 1, true, -40e-12}}};
