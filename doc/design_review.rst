@@ -89,9 +89,11 @@ part stands in ``signoff/pending``.
        ``phase_distance_ui``, the distance of the model's phase from the
        transistor eye centre. ``make phase-sweep`` runs the lane at ss with
        the phase moved by -0.3 to +0.3 UI: 0 bit errors in 640 from -0.3 to
-       +0.1 UI, 67 at +0.2 UI (datasheet, section 9). The slicers decide
-       about 12 ps after the edge that the characterisation measures to
-       (pending, sampling-instant).
+       +0.1 UI, 67 at +0.2 UI (datasheet, section 9), with the model
+       sampling at the clock crossings. The characterisation now adds each
+       bank's aperture delay, 7.4 to 10.0 ps at tt and ss, found by
+       bisecting the time of a small step until the decision flips
+       (datasheet, section 5.1).
    * - 8
      - 500 simulated bits lose about 45 in flight and alignment, so fewer than
        500 are compared.
@@ -452,9 +454,9 @@ run that covers it; every figure is from the schematic.
      - The sweep steps 0.1 UI over +-0.3 UI and prints each eye's opening
        around its trained threshold and the errors by slicer.
      - ``make phase-sweep`` at ss (datasheet, section 9): error-free from
-       -0.3 to +0.1 UI, usable width 0.3 UI against eye widths of 0.64 UI;
-       the slicers' 12 ps decision delay, which the characterisation does not
-       place, is pending as sampling-instant.
+       -0.3 to +0.1 UI, usable width 0.3 UI against eye widths of 0.64 UI,
+       with the model sampling at the clock crossings; the characterisation
+       now places each bank's aperture delay (finding 7).
    * - 26
      - The two slicer budgets contradicted each other.
      - serious
