@@ -130,8 +130,10 @@ load doubled are in the datasheet, sections 8, 9 and 10.
 ## Running
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++
-and make, Verilator 5, Icarus Verilog and Yosys with `read_slang`, gnuplot for
-the plots, and `signoff`, the project's sign-off tool.
+and make, FFTW 3, Verilator 5, Icarus Verilog and Yosys with `read_slang`,
+OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` for the logic's
+layout, gnuplot for the plots, KLayout's Python module (`$PYTHON_EXE`) for the
+layout picture, and `signoff`, the project's sign-off tool.
 Only a run that ends `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failing item stands in `signoff/pending` with its reason.
 
@@ -142,6 +144,9 @@ every failing item stands in `signoff/pending` with its reason.
 | `make logic` | the logic bench on the committed characterisation `tests/cases/model/tt.params` |
 | `make model-params` | remakes that characterisation from bench model at tt |
 | `make lint`, `make synth`, `make rtl-test`, `make reset-test` | Verilator lint, Yosys synthesis, the logic's own testbenches, the Icarus reset test |
+| `make flow` | the logic through the stock OpenROAD flow on ASAP7, then each corner's slack alone (bench flow) |
+| `make flow-plot` | the picture of the routed logic from the last `make flow` |
+| `make bathtub` | the model's bathtub at 1e-12 from the committed characterisation |
 | `make plots`, `make training-plots` | the eye plots from the last lane run and the training plots from the last model run at `CORNER` |
 | `make check` | the tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make lane CORNER=ss` | the lane at another corner (likewise `make model`, `make offset`, `make trim`, `make kickback`, `make vga`, `make levels`, `make channel`, `make ctle`, `make clocks`, `make slicer`) |
@@ -165,6 +170,7 @@ and calls it.
 | `bench/` | ngspice decks, the channel and the bench driver |
 | `rtl/`, `tb/` | the logic in SystemVerilog, its testbenches and the logic bench |
 | `model/` | the link model around the Verilated logic (C++) |
+| `flow/` | the OpenROAD flow script, its settings and the SDC of the logic |
 | `tools/` | the lane bench program and the measurement library (C++) |
 | `signoff/` | `lane.toml`, the locked `lane.limits.toml`, `pending` |
 | `doc/` | datasheet, design review table, design notes, plots |
