@@ -202,7 +202,10 @@ is entered where it held for the plan.
      - The flow constrains all 28 inputs to 50 ps minimum and 400 ps maximum
        after clk2g with propagated clocks, and fails on any unconstrained
        input.
-     - Flow bench. Not built yet (pending).
+     - ``flow/rx_logic.sdc`` and ``flow/run.sh``, which stops after
+       synthesis on any unconstrained port or endpoint; the planted fault
+       rx_error_delay_missing leaves out the error slicer's four inputs and
+       is caught there (datasheet, section 14).
    * - S5
      - The integrator preset had no port, so a reset in READY left the loop
        in whatever state it held, possibly railed.
