@@ -765,7 +765,14 @@ fix. Entries are grouped by block and kept in the order they were met.
        repair fixes hold misses that no single corner has. It put 15 hold
        buffers (350 ps) on the output of pair_late[0], which feeds its own
        hold loop at 500 ps as well as the word register.
-     - Not fixed. The figures of the routed block are pending.
+     - Attempt 1: no hold margin (HOLD_SLACK_MARGIN 0 against 10). The
+       repair after the tree still found 288 endpoints with hold misses of
+       up to 246 ps, all of them the front end's word registers fed by the
+       pair registers, and inserted over 350 buffers; the run was stopped.
+       Attempt 2: those paths are timed as they work. The pair registers
+       change only on the clk2g edge that takes word_clk low, so the SDC
+       moves their hold check to the word registers by one clk2g cycle
+       (set_multicycle_path -hold 1), and the margin is 10 ps again.
    * - The flow's own metrics report after the clock tree had run for 3.7
        CPU minutes without finishing.
      - Not traced.

@@ -56,12 +56,7 @@ export BUFFER_PORTS_ARGS = -inputs
 # Timing repair
 # ============================================================================
 
-# With both corners in one session the word clock's fast-corner latency
-# carries the slow corner's up to its divider, so the repair already sees a
-# hold miss of about 67 ps that neither corner alone has. No margin is added
-# on top, because every picosecond of it takes about 4.6 ps from the slow
-# corner's setup on pair_late. The bench times each corner alone.
-export HOLD_SLACK_MARGIN  = 0
+export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 5
 
 # The tree is built without repair, and the repair runs after the SDC is read

@@ -61,6 +61,17 @@ set_input_delay -clock clk2g -max 400 [get_ports {rx_odd_data[*]}]
 set_input_delay -clock clk2g -min  50 [get_ports {rx_even_error[*]}]
 set_input_delay -clock clk2g -max 400 [get_ports {rx_even_error[*]}]
 
+# The pair registers load on the clk2g edge that takes word_clk low and hold
+# still for the whole word clock around its rising edge, so the word
+# registers of the front end capture them with half a word clock of hold
+# margin. The hold check moves one clk2g cycle from the edge that raises
+# word_clk, at which the pairs never change.
+set pair_registers [get_cells {u_frontend.pair_early* u_frontend.pair_late*}]
+if {[llength $pair_registers] != 56} {
+    error "rx_logic.sdc: [llength $pair_registers] pair registers found, 56 expected"
+}
+set_multicycle_path -hold 1 -from $pair_registers -to [get_clocks word_clk]
+
 # ============================================================================
 # Register port and analog controls
 # ============================================================================
