@@ -66,7 +66,7 @@ set_input_delay -clock clk2g -max 400 [get_ports {rx_even_error[*]}]
 # registers of the front end capture them with half a word clock of hold
 # margin. The hold check moves one clk2g cycle from the edge that raises
 # word_clk, at which the pairs never change.
-set pair_registers [get_cells {u_frontend.pair_early* u_frontend.pair_late*}]
+set pair_registers [get_cells -filter "ref_name =~ *DFF*" {u_frontend.pair_early* u_frontend.pair_late*}]
 if {[llength $pair_registers] != 56} {
     error "rx_logic.sdc: [llength $pair_registers] pair registers found, 56 expected"
 }
