@@ -93,7 +93,8 @@ part stands in ``signoff/pending``.
        sampling at the clock crossings. The characterisation now adds each
        bank's aperture delay, 7.4 to 10.0 ps at tt and ss, found by
        bisecting the time of a small step until the decision flips
-       (datasheet, section 5.1).
+       (datasheet, section 5.1). With it, the sweep's steps at -0.2, 0 and
+       +0.2 UI at ss make no error (datasheet, section 9).
    * - 8
      - 500 simulated bits lose about 45 in flight and alignment, so fewer than
        500 are compared.
