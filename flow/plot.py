@@ -39,7 +39,7 @@ def main():
         node.visible = "drawing" in words and not shown.isdisjoint(words)
         layers.next()
 
-    view.save_image_with_options(png, WIDTH, HEIGHT, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(png, WIDTH, HEIGHT, 0, 0, 0, db.DBox(), False)
     add_title(png)
 
 

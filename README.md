@@ -41,29 +41,33 @@ transistor.
 |---|---|---|---|---|---|
 | bit errors in 640 bits | 0 | 0 | 0 | 0 | schematic, lane |
 | bits compared | 640 | 640 | 640 | 500 or more | schematic, lane |
-| eye height lower / middle / upper (mV) | 74.3 / 86.8 / 74.7 | 75.4 / 86.7 / 75.3 | 73.6 / 83.5 / 71.3 | 30 or more at ss | schematic, lane |
-| eye width lower / middle / upper (UI) | 0.71 / 0.71 / 0.71 | 0.64 / 0.65 / 0.64 | 0.74 / 0.74 / 0.73 | 0.30 or more at ss | schematic, lane |
+| eye height lower / middle / upper (mV) | 74.7 / 87.2 / 75.1 | 74.4 / 85.0 / 74.3 | 73.7 / 84.1 / 71.7 | 30 or more at ss | schematic, lane |
+| eye width lower / middle / upper (UI) | 0.72 / 0.72 / 0.72 | 0.65 / 0.65 / 0.65 | 0.75 / 0.75 / 0.74 | 0.30 or more at ss | schematic, lane |
 | energy (pJ/bit) | 0.241 | 0.198 | 0.301 | 0.6 or less at tt | schematic, lane |
-| middle eye, model against transistors (%) | 1.60 | 1.50 | 1.35 | 20 or less | model and schematic, lane |
-| trained phase from the transistor eye centre, at the clock crossing (UI) | 0.008 | 0.008 | 0.010 | under 0.05 (plan; the slicers' own delay is pending) | schematic, lane |
-| phase range with no error and every eye open around its threshold (UI) | | 0.3, from -0.2 to +0.1 | | | schematic, phase_sweep |
+| middle eye, model against transistors (%) | 2.61 | 3.66 | 2.38 | 20 or less | model and schematic, lane |
+| trained phase from the transistor eye centre, at the effective sampling instant (UI) | 0.009 | 0.020 | 0.013 | under 0.05 (plan) | schematic, lane |
+| aperture delay after the clock crossing, even / odd bank (ps) | 7.4 / 7.6 | 8.3 / 10.0 | 5.6 / 6.8 | | schematic, lane (characterisation) |
+| phase range with no error and every eye open around its threshold (UI) | | 0.4 or more, -0.2 and +0.2 both clean | | | schematic, phase_sweep (three steps) |
 | upper eye opening of the even bank, the logic's eye scan at twelve codes (mV) | 57.7 (54.0 to 57.7 for a scan of every code) | | | | schematic and RTL, eye_scan |
 | rx bits replayed through the logic, bit errors | 0 in 512 | 0 in 512 | 0 in 512 | | schematic and RTL, lane |
 | trained gain code | 39 | 46 | 41 | | model |
-| chain gain at code 63, bench source to even buffer at 125 MHz (dB) | 5.61 | 3.74 | 5.68 | 9 or less at every corner (plan) | schematic, model |
-| word clocks to train at 300 mVppd | 11,631 | 10,010 | 11,917 | 50,000 or less | model |
+| chain gain at code 63, bench source to even buffer at 125 MHz (dB) | 5.62 | 3.75 | 5.69 | 9 or less at every corner (plan) | schematic, model |
+| word clocks to train at 300 mVppd | 10,428 | 10,010 | 9,933 | 50,000 or less | model |
 | trained at 300 mVppd / time-out flag at 60 mVppd | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | model |
-| margin at 1e-12, estimate (mV) | 24.1 | 29.7 | 28.8 | 15 or more (stretch) | model |
-| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 1.99, 0.7, 2.11 | 1.89, 0.7, 2.02 | 2.08, 0.7, 2.19 | 1.5 (plan, pending) | model |
-| PRBS15 baseline wander, slow loop (mVpp) | 1.63 | 1.20 | 2.51 | 3 or less (plan) | model |
-| model speed around the Verilated logic (symbols a second, one core) | 0.97 M | 0.82 M | 0.82 M | 1 M (plan, pending) | model, in the CI run with up to twelve processes on eight cores |
+| margin at 1e-12, estimate (mV) | 24.4 | 29.0 | 29.2 | 15 or more (stretch) | model |
+| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 1.99, 0.7, 2.11 | 1.88, 0.7, 2.01 | 2.07, 0.7, 2.19 | 1.5 (plan, pending) | model |
+| bathtub width at 1e-12, narrowest eye (UI) | 0.49 | | | | model, make bathtub |
+| PRBS15 baseline wander, slow loop (mVpp) | 1.65 | 1.20 | 2.55 | 3 or less (plan) | model |
+| model speed around the Verilated logic (symbols a second of the thread's CPU time) | 3.07 M | 2.64 M | 1.50 M | 1 M or more (plan) | model |
 | logic bench failures / cases / unknown outputs after reset | 0 / 10 / 0 | | | 0 / 3 or more / 0 | model and RTL, logic |
+| logic after place and route: setup / hold slack at slow, at fast (ps) | +22.2 / +20.9, +77.9 / +19.0 | | | 0 or more, 5 % derate | flow (OpenROAD, each corner alone) |
+| route violations / cells / flow time (minutes) | 0 / 9,121 / 59.7 | | | 0 / - / about 10 (plan, pending) | flow |
 | kickback at a slicer input (mV) | 3.22 | 1.69 | 4.61 | 5 or less (own row) | schematic, kickback |
 | bank buffer bandwidth, bank in precharge (GHz) | 30.2 | 27.0 | 34.6 | 25 or more (own row) | schematic, kickback |
-| odd against even main cursor (%) | 0.38 | 0.27 | 0.38 | 1 or less (own row) | schematic, lane |
-| chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 10.0 | 13.8 | 10.0 | 15 or less | schematic, offset |
-| chain output offset, sigma over the 20 seeds (mV) | 3.98 | 4.83 | 3.99 | 4.3 or less (plan, pending) | schematic, offset |
-| bank buffer output offset, worst of 20 seeds (mV) | 18.1 | 15.5 | 20.0 | part of the raw slicer offset | schematic, offset |
+| odd against even main cursor (%) | 0.38 | 0.28 | 0.37 | 1 or less (own row) | schematic, lane |
+| chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 7.95 | 8.70 | 8.00 | 15 or less | schematic, offset |
+| chain output offset, sigma over the 20 seeds (mV) | 3.51 | 3.55 | 3.52 | 4.3 or less (plan) | schematic, offset |
+| bank buffer output offset, worst of 20 seeds (mV) | 17.9 | 12.9 | 19.8 | part of the raw slicer offset | schematic, offset |
 | output common mode, sigma over 20 seeds, largest of CTLE and VGAs / bank buffers (mV) | 9.40 / 2.48 | 7.50 / 2.29 | 10.5 / 2.58 | 18 or less (plan) | schematic, offset |
 | threshold ladder span, sigma over 20 seeds (%) | 1.05 | 0.90 | 1.11 | 3 or less (plan) | schematic, offset |
 | raw slicer offset with the bank buffer, sigma over 20 seeds (mV) | 12.5 | 12.4 | 12.8 | 13 or less (plan) | schematic, trim |
@@ -87,45 +91,40 @@ transistor.
 | input short isolation at 8 GHz (dB) | | 52.7 | 71.4 | 40 or more (plan) | schematic, short_isolation |
 | balancing loop, fast time constant at code 63 (ns) | | 174 | 38 | 300 or less (plan) | schematic, chain_ac |
 
-The lane, model, offset, trim, kickback, vga, levels, channel and logic rows
-come from the one whole CI run of the datasheet, section 12, on the final
-netlists. The slicer rows come from bench slicer once at each corner after
-the slicer's tail resistors and before the divider flops' output stages grew
-to 2 fins, which adds one fin of gate to each ring flop on the slicer clocks;
-the clocks rows from bench clocks after it. The ctle, short_isolation and
-chain_ac rows come from one run of each bench at each corner after all
-changes. The phase range is from `make phase-sweep` (datasheet, section 9)
-and the eye scan from `make eye-scan`,
-and the margins with doubled wire loads are in the datasheet, section 10.
-The model's speed in the CI run is below the plan's 1 M because that run
-shared the cores (pending, model-speed); the logic bench run alone on the
-committed tt characterisation reads 1.77 M symbols a second around the logic,
-and an earlier run of bench model on an otherwise idle machine read 2.3 M,
-2.7 M and 1.7 M. A 640-bit
-run proves no low error rate.
+The lane, model, offset, trim, kickback, vga, levels, channel, logic and flow
+rows come from the one whole CI run of the datasheet, section 12, on the
+final netlists. The slicer rows come from bench slicer once at each corner
+after the slicer's tail resistors and before the divider flops' output stages
+grew to 2 fins, which adds one fin of gate to each ring flop on the slicer
+clocks; the clocks rows from bench clocks after it. The ctle,
+short_isolation and chain_ac rows come from one run of each bench at each
+corner before the aperture delay and the balancing amplifier's larger pair.
+The phase range is from three steps of the phase sweep at ss with the
+aperture delay (datasheet, section 9), the eye scan from `make eye-scan`
+before the aperture delay (datasheet, section 13), the bathtub from `make
+bathtub` (datasheet, section 5.5), and the margins with doubled wire loads are
+in the datasheet, section 10. The model's speed is taken on the CPU time of
+the thread that runs it. A 640-bit run proves no low error rate.
 ngspice's devices carry no noise in transient, so the bit counts above are
 noiseless, and the model's margin is an estimate with the noise and jitter
-stated in the table. The plots in `doc/plots/` are the trace's loss (bench
-channel), both banks' eyes at the slicer inputs and their opening against
-sampling phase (lane, tt, schematic), and the training trace and horizontal
-scan (model, tt); the lane and model plots are from the CI run of the
-datasheet, section 12 (`make plots` and `make training-plots` on its folders).
-The eye scan's counts against code are from `make eye-scan`.
+stated in the table. The plots are in the datasheet, section 11.
 
-Two circuit faults are planted by the sign-off's faults check: the gain DAC's
-legs driven from the code rather than its complement, which the model's
-characterisation reads as a gain that falls with the code so that training
-fails (row `training_done`), and a half-size output branch of the balancing
-amplifier's mirror, which the offset bench reads as a 24 mV chain offset (row
-`offset_closed_loop`).
+Four faults are planted by the sign-off's faults check (datasheet, section
+14): the gain DAC's legs driven from the code rather than its complement,
+which the model's characterisation reads as a gain that falls with the code
+so that training fails (row `training_done`); a half-size output branch of
+the balancing amplifier's mirror, which the offset bench reads as a chain
+offset over 15 mV (row `offset_closed_loop`); a Gray low bit taken from the
+wrong thermometer pair, which keeps the PRBS checker of the logic bench from
+locking (row `logic_failures`); and the error slicer's four rx inputs left out
+of the SDC, which stops the flow script at its constraint check.
 
-Not built yet, and listed in `signoff/pending`: the OpenROAD flow on the
-logic and the logic and layout faults. Not met, and
-listed there with their best figures: the trim row (the data slicers' threshold
-gain spread against the error slicer's), the slicer's common-mode gain
-sensitivity and the other budgets of the plan named there, and the CI's CPU
-budget. The crossed corners, the phase sweep and the margins with every wire
-load doubled are in the datasheet, sections 8, 9 and 10.
+Not met, and listed in `signoff/pending` with their best figures:
+the flow's time in CI, the trim row (the data slicers' threshold gain spread
+against the error slicer's), the slicer's common-mode gain sensitivity and
+the other budgets of the plan named there, and the CI's CPU budget. The
+crossed corners, the phase sweep and the margins with every wire load doubled
+are in the datasheet, sections 8, 9 and 10.
 
 ## Running
 
