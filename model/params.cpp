@@ -80,6 +80,18 @@ public:
                                   record.fields[index] + "'");
     }
 
+    // "key even E odd O", one value a bank
+    std::array<double, banks> per_bank(const Record& record) const
+    {
+        expect_size(record, 5);
+        expect_label(record, 1, "even");
+        expect_label(record, 3, "odd");
+        std::array<double, banks> values{};
+        values[even] = number(record, 2);
+        values[odd]  = number(record, 4);
+        return values;
+    }
+
     int label_index(const Record& record, std::size_t index, const char* const* names, int count) const
     {
         for (int i = 0; i < count; ++i)
@@ -195,17 +207,9 @@ Params parse_params(const std::string& text, const std::string& source)
             reader.expect_size(record, 2);
             params.launch_mvppd = reader.number(record, 1);
         } else if (key == "clock_delay_ps") {
-            reader.expect_size(record, 5);
-            reader.expect_label(record, 1, "even");
-            reader.expect_label(record, 3, "odd");
-            params.clock_delay_ps[even] = reader.number(record, 2);
-            params.clock_delay_ps[odd]  = reader.number(record, 4);
+            params.clock_delay_ps = reader.per_bank(record);
         } else if (key == "aperture_delay_ps") {
-            reader.expect_size(record, 5);
-            reader.expect_label(record, 1, "even");
-            reader.expect_label(record, 3, "odd");
-            params.aperture_delay_ps[even] = reader.number(record, 2);
-            params.aperture_delay_ps[odd]  = reader.number(record, 4);
+            params.aperture_delay_ps = reader.per_bank(record);
         } else if (key == "pulse_grid_ps") {
             reader.expect_size(record, 4);
             params.pulse_start_ps = reader.number(record, 1);
