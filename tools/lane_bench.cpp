@@ -1474,12 +1474,13 @@ int main(int argc, char** argv) {
             print_cpu_minutes(std::cout);
             return 0;
         }
-        if (!trained.training.converged)
+        // The model's rows print before a failed training stops the bench
+        model_bench(corner, trained, std::cout);
+        if (!trained.training.converged) {
+            print_cpu_minutes(std::cout);
             throw std::runtime_error("the logic did not train on the model (state " + std::to_string(trained.training.final_state) +
                                      " after " + std::to_string(trained.training.words_run) + " words)");
-
-        // The model's own figures at the trained codes, beside the lane's
-        model_bench(corner, trained, std::cout);
+        }
         const std::array<double, 6> thresholds = trained_thresholds(trained.params, settings);
 
         std::vector<std::string> failures;
