@@ -81,12 +81,19 @@ AnalogLane::AnalogLane(const Params& params, double amplitude_mvppd, double cloc
         const Cursors& widest = cursors_[bank][0];
         if (widest.value.size() + std::abs(widest.first) + 8 > std::size_t(ring_size) / 2)
             throw std::runtime_error("pulse spans more symbols than the model's history holds");
+        for (const Cursors& cursors : cursors_[bank])
+            if (cursors.first != widest.first || cursors.value.size() != widest.value.size())
+                throw std::logic_error("cursor spans differ between gain codes");
     }
 
     for (int setting : {slow, fast})
         for (int code = 0; code < 64; ++code)
             loop_decay_[setting].push_back(decay_per_symbol(loop_corner_hz(params_, setting, code), ui));
     ac_decay_ = decay_per_symbol(params_.ac_corner_hz, ui);
+
+    // DAC states step once a bank sample, every two UI
+    dac_decay_  = std::exp(-2 * ui * 1e-3 / params_.dac_tau_ns);
+    gain_decay_ = std::exp(-2 * ui * 1e-3 / params_.gain_dac_tau_ns);
 
     for (int slot = 0; slot < slots; ++slot) {
         offset_mv_[slot] = params_.slicer_offset_mv[slot] + impairments.slicer_offset_mv[slot];
@@ -99,7 +106,12 @@ AnalogLane::AnalogLane(const Params& params, double amplitude_mvppd, double cloc
     for (uint64_t bit : impairments.planted_errors)
         source_.plant_error(bit);
 
+    // Every DAC starts settled at the reset codes
     apply(Controls{});
+    for (int slot = 0; slot < slots; ++slot)
+        dac_code_[slot] = thr_code_[slot];
+    gain_state_ = gain_code_;
+    settle();
     preset_ = false;   // the state at time zero stands until the logic asserts the preset
 }
 
@@ -117,8 +129,25 @@ void AnalogLane::apply(const Controls& controls)
         int code = controls.thr_code[slot];
         if (code < 0 || code > 255)
             throw std::out_of_range("threshold code " + std::to_string(code) + " outside 0..255");
-        trip_mv_[slot] = offset_mv_[slot] + threshold_mv(params_, code);
+        thr_code_[slot] = code;
     }
+}
+
+// One step of every DAC toward its code. The gain state snaps to its code
+// once within a millionth of a code, so that a settled chain takes the
+// cursors of one code alone.
+void AnalogLane::settle()
+{
+    for (int slot = 0; slot < slots; ++slot) {
+        dac_code_[slot] = thr_code_[slot] + (dac_code_[slot] - thr_code_[slot]) * dac_decay_;
+        trip_mv_[slot]  = offset_mv_[slot] + threshold_mv(params_, slot, dac_code_[slot]);
+    }
+
+    gain_state_ = gain_code_ + (gain_state_ - gain_code_) * gain_decay_;
+    if (std::fabs(gain_state_ - gain_code_) < 1e-6)
+        gain_state_ = gain_code_;
+    gain_low_    = std::min(int(std::floor(gain_state_)), 63);
+    gain_weight_ = gain_state_ - gain_low_;
 }
 
 // ============================================================================
@@ -131,8 +160,12 @@ void AnalogLane::apply(const Controls& controls)
 // preset offset.
 void AnalogLane::generate_until(int64_t symbol)
 {
-    const double gain  = cursors_[even][gain_code_].dc_gain;
-    const double decay = loop_decay_[setting_][gain_code_];
+    double gain  = cursors_[even][gain_low_].dc_gain;
+    double decay = loop_decay_[setting_][gain_low_];
+    if (gain_weight_ > 0) {
+        gain  += gain_weight_ * (cursors_[even][gain_low_ + 1].dc_gain - gain);
+        decay += gain_weight_ * (loop_decay_[setting_][gain_low_ + 1] - decay);
+    }
     while (generated_ <= symbol) {
         double level = double(source_.next());
         ring_[generated_ & (ring_size - 1)] = level;
@@ -157,7 +190,7 @@ void AnalogLane::generate_until(int64_t symbol)
 
 double AnalogLane::sample(int bank, int64_t index)
 {
-    const Cursors& cursors = cursors_[bank][gain_code_];
+    const Cursors& cursors = cursors_[bank][gain_low_];
     const int64_t  newest  = 2 * index - cursors.first;
     generate_until(newest);
 
@@ -168,11 +201,26 @@ double AnalogLane::sample(int bank, int64_t index)
         linear += cursors.value[i] * level;
         slope  += cursors.slope[i] * level;
     }
+    double dc_gain = cursors.dc_gain;
+
+    // Gain DAC between codes: the cursors of the two codes either side
+    if (gain_weight_ > 0) {
+        const Cursors& upper = cursors_[bank][gain_low_ + 1];
+        double upper_linear = 0, upper_slope = 0;
+        for (std::size_t i = 0; i < taps; ++i) {
+            double level = ring_[(newest - int64_t(i)) & (ring_size - 1)];
+            upper_linear += upper.value[i] * level;
+            upper_slope  += upper.slope[i] * level;
+        }
+        linear  += gain_weight_ * (upper_linear - linear);
+        slope   += gain_weight_ * (upper_slope - slope);
+        dc_gain += gain_weight_ * (upper.dc_gain - dc_gain);
+    }
 
     double baseline = raw_offset_mv_ + loop_state_mv_;
     double output   = baseline;
     if (!short_) {
-        double wander = -cursors.dc_gain * ac_state_;
+        double wander = -dc_gain * ac_state_;
         baseline += wander;
         output   += linear * scale_ + wander;
         slope    *= scale_;
@@ -184,7 +232,7 @@ double AnalogLane::sample(int bank, int64_t index)
     last_output_mv_[bank] = output;
 
     if (probing_) {
-        int64_t symbol = 2 * index - cursors.main;
+        int64_t symbol = 2 * index - cursors_[bank][nearest_gain_code()].main;
         double  level  = symbol >= 0 ? ring_[symbol & (ring_size - 1)] : 0.0;
         if (level != 0) {
             int class_index = (int(level) + 3) / 2;
@@ -217,6 +265,7 @@ uint32_t AnalogLane::cycle(const Controls& controls)
     uint32_t bits = 0;
     for (int phase = 0; phase < 4; ++phase) {
         const int64_t index = int64_t(4 * cycles_) + phase;
+        settle();
 
         double even_input = sample(even, index);
         for (int s = 0; s < 3; ++s)

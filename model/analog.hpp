@@ -64,14 +64,19 @@ public:
     double output_mv(int bank) const { return last_output_mv_[bank]; }   // noiseless, last sample
     double offset_mv() const { return raw_offset_mv_ + loop_state_mv_; }
     double slicer_offset_mv(int slot) const { return offset_mv_[slot]; }
+    double trip_mv(int slot) const { return trip_mv_[slot]; }          // offset and DAC output in force
+    double dac_code(int slot) const { return dac_code_[slot]; }        // DAC output in codes
+    double gain_dac_code() const { return gain_state_; }
     double sample_offset_ps(int bank) const { return sample_offset_ps_[bank]; }
-    int    main_cursor(int bank) const { return cursors_[bank][gain_code_].main; }
+    int    main_cursor(int bank) const { return cursors_[bank][nearest_gain_code()].main; }
     const Params& params() const { return params_; }
 
 private:
     void   apply(const Controls& controls);
+    void   settle();
     void   generate_until(int64_t symbol);
     double sample(int bank, int64_t index);
+    int    nearest_gain_code() const { return int(gain_state_ + 0.5); }
 
     Params       params_;
     double       scale_;
@@ -95,8 +100,16 @@ private:
     double raw_offset_mv_ = 0;
     double pair_step_mv_  = 0;
 
-    // Controls in force
+    // Controls in force. Each DAC output is a first-order state in codes
+    // that moves toward its code once a sample step.
     int                       gain_code_ = 63;
+    double                    gain_state_  = 63;
+    int                       gain_low_    = 63;   // whole code at or below the state
+    double                    gain_weight_ = 0;    // toward gain_low_ + 1
+    double                    gain_decay_  = 0;
+    std::array<double, slots> dac_code_{};
+    double                    dac_decay_ = 0;
+    std::array<int, slots>    thr_code_{};
     bool                      short_     = false;
     bool                      preset_    = true;
     int                       setting_   = fast;

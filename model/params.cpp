@@ -26,7 +26,8 @@ const std::vector<std::string> single_keys = {
     "corner",          "ui_ps",            "launch_mvppd",        "clock_delay_ps", "aperture_delay_ps",
     "pulse_grid_ps",
     "transfer_cubic",  "ac_corner_hz",     "preset_offset_mv",    "pair_offset_step_mv",
-    "slicer_offset_mv", "thr_gain",        "resolution_ps",       "resolution_limit_ps",
+    "slicer_offset_mv", "thr_gain",        "dac_tau_ns",          "gain_dac_tau_ns",
+    "resolution_ps",   "resolution_limit_ps",
     "noise_mv_rms",    "jitter_ps_rms"};
 
 struct Record {
@@ -237,6 +238,12 @@ Params parse_params(const std::string& text, const std::string& source)
         } else if (key == "thr_gain") {
             reader.expect_size(record, 2);
             params.thr_gain = reader.number(record, 1);
+        } else if (key == "dac_tau_ns") {
+            reader.expect_size(record, 2);
+            params.dac_tau_ns = reader.number(record, 1);
+        } else if (key == "gain_dac_tau_ns") {
+            reader.expect_size(record, 2);
+            params.gain_dac_tau_ns = reader.number(record, 1);
         } else if (key == "resolution_ps") {
             reader.expect_size(record, 3);
             params.resolution_t0_ps  = reader.number(record, 1);
@@ -318,6 +325,10 @@ void check_params(const Params& params)
         for (double corner : setting)
             need(corner > 0, "every loop corner must be positive");
     need(params.thr_gain > 0, "thr_gain must be positive");
+    for (double factor : params.thr_gain_factor)
+        need(factor > 0 && std::isfinite(factor), "every slicer's threshold gain factor must be positive");
+    need(params.dac_tau_ns > 0, "dac_tau_ns must be positive");
+    need(params.gain_dac_tau_ns > 0, "gain_dac_tau_ns must be positive");
     need(params.resolution_tau_ps >= 0, "resolution tau must not be negative");
     need(params.resolution_limit_ps > 0, "resolution_limit_ps must be positive");
     need(params.noise_chain_mv >= 0 && params.noise_slicer_mv >= 0, "noise must not be negative");
@@ -360,6 +371,8 @@ std::string format_params(const Params& params)
         out << " " << fmt(offset);
     out << "\n"
         << "thr_gain             " << fmt(params.thr_gain) << "\n"
+        << "dac_tau_ns           " << fmt(params.dac_tau_ns) << "\n"
+        << "gain_dac_tau_ns      " << fmt(params.gain_dac_tau_ns) << "\n"
         << "resolution_ps        " << fmt(params.resolution_t0_ps) << " " << fmt(params.resolution_tau_ps) << "\n"
         << "resolution_limit_ps  " << fmt(params.resolution_limit_ps) << "\n"
         << "noise_mv_rms         chain " << fmt(params.noise_chain_mv) << " slicer " << fmt(params.noise_slicer_mv) << "\n"

@@ -44,7 +44,10 @@ struct Params {
     double pair_offset_step_mv = 0;
 
     std::array<double, slots> slicer_offset_mv{};
+    std::array<double, slots> thr_gain_factor{1, 1, 1, 1, 1, 1, 1};   // each slicer's gain against thr_gain, not in the file
     double thr_gain            = 0;
+    double dac_tau_ns          = 0;   // threshold DAC output, slicer load
+    double gain_dac_tau_ns     = 0;   // gain DAC through the three VGA gates
     double resolution_t0_ps    = 0;
     double resolution_tau_ps   = 0;
     double resolution_limit_ps = 0;
@@ -62,7 +65,7 @@ void   write_params(const std::string& path, const Params& params);
 std::string format_params(const Params& params);
 
 // Throws when a value is out of its physical range (non-positive UI, grid,
-// corner frequencies or threshold gain, negative noise)
+// corner frequencies, threshold gains or DAC time constants, negative noise)
 void check_params(const Params& params);
 
 int code_index(int code);   // index into characterised_codes, -1 when absent

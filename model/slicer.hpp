@@ -35,7 +35,12 @@ private:
     bool   state_         = false;
 };
 
-// Threshold at the slicer input for a DAC code, mV
-inline double threshold_mv(const Params& params, int code) { return params.thr_gain * 2.0 * (code - 128); }
+// Threshold at the slicer input for a DAC code, mV, at the common gain and
+// at one slicer's own gain. The code may be a DAC output between codes.
+inline double threshold_mv(const Params& params, double code) { return params.thr_gain * 2.0 * (code - 128); }
+inline double threshold_mv(const Params& params, int slot, double code)
+{
+    return params.thr_gain * params.thr_gain_factor[slot] * 2.0 * (code - 128);
+}
 
 }  // namespace model

@@ -87,6 +87,8 @@ Params triangle_params(double rise_ps, double fall_ps, double even_mv, double od
     for (auto& setting : params.loop_corner_hz)
         setting.fill(1e-6);
     params.thr_gain            = 1;
+    params.dac_tau_ns          = 1e-6;
+    params.gain_dac_tau_ns     = 1e-6;
     params.resolution_t0_ps    = 21;
     params.resolution_tau_ps   = 6.5;
     params.resolution_limit_ps = 52;

@@ -71,6 +71,8 @@ Params ideal_params(double even_mv, double odd_mv)
     for (auto& setting : params.loop_corner_hz)
         setting.fill(1e-6);
     params.thr_gain            = 1;
+    params.dac_tau_ns          = 1e-6;   // settled within one sample step
+    params.gain_dac_tau_ns     = 1e-6;
     params.resolution_t0_ps    = 21;
     params.resolution_tau_ps   = 6.5;
     params.resolution_limit_ps = 52;
@@ -123,6 +125,8 @@ Params synthetic_params()
     params.pair_offset_step_mv = 0.0;
     params.slicer_offset_mv    = {0.1, 0.1, 0.1, 0.2, 0.2, 0.2, 0.1};
     params.thr_gain            = 1.054;
+    params.dac_tau_ns          = 7.0;
+    params.gain_dac_tau_ns     = 5.0;
     params.resolution_t0_ps    = 21.0;
     params.resolution_tau_ps   = 6.5;
     params.resolution_limit_ps = 52.0;
@@ -276,6 +280,9 @@ int main(int argc, char** argv)
         ok &= near(p.pair_offset_step_mv, -3.5, 0) && near(p.preset_offset_mv, 12, 0);
         ok &= near(p.slicer_offset_mv[3], -0.4, 1e-12) && near(p.slicer_offset_mv[6], 0.7, 1e-12);
         ok &= near(p.thr_gain, 1.054, 0) && near(p.resolution_t0_ps, 21, 0) && near(p.resolution_tau_ps, 6.5, 0);
+        ok &= near(p.dac_tau_ns, 9.5, 0) && near(p.gain_dac_tau_ns, 4.25, 0);
+        for (double factor : p.thr_gain_factor)
+            ok &= near(factor, 1, 0);
         ok &= near(p.noise_chain_mv, 0.9, 0) && near(p.noise_slicer_mv, 0.8, 0) && near(p.jitter_ps, 0.2, 0);
         return ok;
     });
@@ -285,12 +292,17 @@ int main(int argc, char** argv)
         written.pair_offset_step_mv = -1.25;
         written.slicer_offset_mv[5] = 3.5;
         written.aperture_delay_ps = {9.5, -10.25};
+        written.dac_tau_ns        = 152.5;
+        written.gain_dac_tau_ns   = 3.75;
+        written.thr_gain_factor[2] = 1.08;
         write_params(scratch_dir + "/written.params", written);
         Params read = read_params(scratch_dir + "/written.params");
         bool ok = read.corner == "synthetic" && read.pulse_count == 3000;
         ok &= near(read.clock_delay_ps[odd], 193.7, 1e-9) && near(read.transfer_cubic, 0.8, 0);
         ok &= near(read.aperture_delay_ps[even], 9.5, 0) && near(read.aperture_delay_ps[odd], -10.25, 0);
         ok &= near(read.pair_offset_step_mv, -1.25, 0) && near(read.slicer_offset_mv[5], 3.5, 0);
+        ok &= near(read.dac_tau_ns, 152.5, 0) && near(read.gain_dac_tau_ns, 3.75, 0);
+        ok &= near(read.thr_gain_factor[2], 1, 0);   // a bench's spread, never written
         double worst = 0;
         for (int bank = 0; bank < banks; ++bank)
             for (int code = 0; code < code_count; ++code)
@@ -308,8 +320,18 @@ int main(int argc, char** argv)
     for (const char* name : {"missing_key.params", "unknown_key.params", "garbled_number.params",
                              "short_record.params", "short_pulse.params", "missing_pulse.params",
                              "repeated_key.params", "uncharacterised_code.params", "missing_aperture.params",
-                             "absent.params"})
+                             "missing_dac_tau.params", "missing_gain_dac_tau.params", "repeated_gain_dac_tau.params",
+                             "garbled_dac_tau.params", "short_dac_tau.params", "negative_gain_dac_tau.params",
+                             "zero_dac_tau.params", "absent.params"})
         run(std::string("params: ") + name + " throws", [name] { return throws([&] { read_params(path(name)); }); });
+
+    run("params: a threshold gain factor of zero or below is refused", [] {
+        Params p = ideal_params(40, 30);
+        p.thr_gain_factor[4] = 0;
+        bool ok = throws([&] { check_params(p); });
+        p.thr_gain_factor[4] = -1.02;
+        return ok && throws([&] { check_params(p); });
+    });
 
     run("params: an aperture delay of a UI or more is refused", [] {
         Params p = ideal_params(40, 30);
@@ -603,6 +625,115 @@ int main(int argc, char** argv)
         p.thr_gain = 1.054;
         return near(threshold_mv(p, 203), 158.1, 1e-9) && near(threshold_mv(p, 78), -105.4, 1e-9) &&
                near(threshold_mv(p, 128), 0, 0);
+    });
+
+    // ------------------------------------------------------------------------
+    // DAC settling and each slicer's own threshold
+    // ------------------------------------------------------------------------
+
+    // One step of the DAC states is two UI (125 ps), four a clk2g cycle
+    run("dac: threshold DACs rise and fall with their time constant", [] {
+        Params p = ideal_params(40, 40);
+        p.dac_tau_ns = 10;
+        AnalogLane lane(p, 300, ideal_phase_ps, SymbolSource(std::vector<int>{1}));
+        Controls controls = open_loop(63);
+        controls.thr_code[0] = 228;
+        controls.thr_code[3] = 28;
+        bool ok = near(lane.dac_code(0), 128, 0) && near(lane.trip_mv(0), 0, 0);
+        for (int cycle = 1; cycle <= 40; ++cycle) {
+            lane.cycle(controls);
+            double left = 100 * std::exp(-0.5 * cycle / 10.0);
+            ok &= near(lane.dac_code(0), 228 - left, 1e-9, "rising code");
+            ok &= near(lane.dac_code(3), 28 + left, 1e-9, "falling code");
+            ok &= near(lane.trip_mv(0), 2 * (100 - left), 1e-9, "rising threshold");
+            ok &= near(lane.dac_code(1), 128, 0);
+        }
+        ok &= near(lane.dac_code(0), 228 - 100 * std::exp(-2.0), 1e-9);   // 20 ns, two time constants
+        return ok;
+    });
+
+    // A constant +1 gives 40 mV at the even slicers. Slot e0 trips from 0 to
+    // 200 mV and crosses 40 mV after 10 ns ln(1 / 0.8) = 2.23 ns, at the 18th
+    // step (cycle 4, phase 1), so its decision flips there and not at once.
+    run("dac: a slicer decides against its DAC output, not its code", [] {
+        auto first_low = [](double tau_ns) {
+            Params p = ideal_params(40, 40);
+            p.dac_tau_ns = tau_ns;
+            AnalogLane lane(p, 300, ideal_phase_ps, SymbolSource(std::vector<int>{1}));
+            Controls controls = open_loop(63);
+            controls.thr_code[0] = 228;
+            for (int call = 0; call < 40; ++call) {
+                uint32_t bits = lane.cycle(controls);
+                for (int phase = 0; phase < 4; ++phase)
+                    if (call >= 2 && !((bits >> (3 * phase)) & 1u))
+                        return 4 * (call - 2) + phase + 1;
+            }
+            return -1;
+        };
+        int settled = first_low(10), twice = first_low(20), instant = first_low(1e-6);
+        std::cout << "  first low decision at step " << settled << " (10 ns), " << twice << " (20 ns), " << instant
+                  << " (instant)\n";
+        return settled == 18 && twice == 36 && instant == 1;
+    });
+
+    // Pulses of 20 + 40 code / 63 mV, so a constant +1 reads the gain state
+    run("dac: gain DAC state moves the cursors with its time constant, both ways", [] {
+        Params p = ideal_params(40, 40);
+        p.gain_dac_tau_ns = 5;
+        for (int code = 0; code < code_count; ++code)
+            for (int bank = 0; bank < banks; ++bank)
+                p.pulse[bank][code][200] = 20 + 40.0 * characterised_codes[code] / 63;
+        AnalogLane lane(p, 300, ideal_phase_ps, SymbolSource(std::vector<int>{1}));
+        bool ok = true;
+        Controls controls = open_loop(0);
+        for (int cycle = 1; cycle <= 30; ++cycle) {
+            lane.cycle(controls);
+            double state = 63 * std::exp(-0.5 * cycle / 5.0);
+            ok &= near(lane.gain_dac_code(), state, 1e-9, "falling gain state");
+            ok &= near(lane.output_mv(even), 20 + 40 * state / 63, 1e-6, "falling output");
+        }
+        controls = open_loop(63);
+        double start = lane.gain_dac_code();
+        for (int cycle = 1; cycle <= 30; ++cycle) {
+            lane.cycle(controls);
+            double state = 63 + (start - 63) * std::exp(-0.5 * cycle / 5.0);
+            ok &= near(lane.gain_dac_code(), state, 1e-9, "rising gain state");
+            ok &= near(lane.output_mv(odd), 20 + 40 * state / 63, 1e-6, "rising output");
+        }
+        ok &= near(lane.gain_dac_code(), 63 - 63 * (1 - std::exp(-3.0)) * std::exp(-3.0), 1e-9);
+        return ok;
+    });
+
+    // A constant +3 gives 144 mV. At code 178 slot e0 (+40 mV, gain 1.08)
+    // trips at 148 mV and e1 (+40 mV, gain 0.92) at 132 mV; swapped, the
+    // decisions swap.
+    run("slicer: each slicer decides with its own offset and gain, in both orders", [] {
+        auto decisions = [](double gain0, double gain1, std::array<double, 2>& trips) {
+            Params p = ideal_params(48, 48);
+            p.slicer_offset_mv[0] = 40;
+            p.slicer_offset_mv[1] = 40;
+            p.thr_gain_factor[0] = gain0;
+            p.thr_gain_factor[1] = gain1;
+            AnalogLane lane(p, 300, ideal_phase_ps, SymbolSource(std::vector<int>{3}));
+            Controls controls = open_loop(63);
+            controls.thr_code[0] = 178;
+            controls.thr_code[1] = 178;
+            uint32_t bits = 0;
+            for (int call = 0; call < 4; ++call)
+                bits = lane.cycle(controls);
+            trips = {lane.trip_mv(0), lane.trip_mv(1)};
+            return std::make_pair(bits & 1u, (bits >> 1) & 1u);
+        };
+        std::array<double, 2> trips{}, swapped_trips{};
+        auto spread  = decisions(1.08, 0.92, trips);
+        auto swapped = decisions(0.92, 1.08, swapped_trips);
+        bool ok = spread.first == 0 && spread.second == 1 && swapped.first == 1 && swapped.second == 0;
+        ok &= near(trips[0], 148, 1e-9) && near(trips[1], 132, 1e-9);
+        ok &= near(swapped_trips[0], 132, 1e-9) && near(swapped_trips[1], 148, 1e-9);
+        Params p = ideal_params(40, 40);
+        p.thr_gain_factor[5] = 1.08;
+        ok &= near(threshold_mv(p, 5, 178.0), 108, 1e-9) && near(threshold_mv(p, 4, 178.0), 100, 1e-9);
+        return ok;
     });
 
     // ------------------------------------------------------------------------

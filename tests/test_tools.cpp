@@ -1062,6 +1062,55 @@ int main(int argc, char** argv)
                throws([] { fit_resolution({1e-3, 2e-3}, {1e-11, 1e-11}); });
     });
 
+    // DAC settling. A step at 20 ns from initial toward final, sampled every
+    // nanosecond to the stop time.
+    auto settling_wave = [](double initial, double final, double tau, double stop) {
+        Waveform wave;
+        for (double t = 0; t <= stop + 1e-13; t += 1e-9) {
+            wave.time.push_back(t);
+            wave.value.push_back(t <= 20e-9 ? initial : final + (initial - final) * std::exp(-(t - 20e-9) / tau));
+        }
+        return wave;
+    };
+
+    run("settling_known_exponential_and_twice_it", [&] {
+        const Settling fit = fit_settling(settling_wave(-0.25, 0.25, 50e-9, 1e-6), 20e-9, 0.05);
+        const Settling slow = fit_settling(settling_wave(-0.25, 0.25, 100e-9, 1e-6), 20e-9, 0.05);
+        std::cout << "  tau " << fit.tau * 1e9 << " ns and " << slow.tau * 1e9 << " ns over " << fit.points << " points\n";
+        return near(fit.tau, 50e-9, 0.5e-9) && near(slow.tau, 100e-9, 1e-9) && near(fit.initial, -0.25, 1e-12) &&
+               near(fit.final, 0.25, 1e-6) && fit.points >= 8;
+    });
+
+    run("settling_rising_and_falling", [&] {
+        const Settling rising = fit_settling(settling_wave(0.41, 0.53, 8e-9, 0.2e-6), 20e-9, 0.05);
+        const Settling falling = fit_settling(settling_wave(0.53, 0.41, 12e-9, 0.2e-6), 20e-9, 0.05);
+        return near(rising.tau, 8e-9, 0.1e-9) && near(falling.tau, 12e-9, 0.15e-9) && near(rising.final, 0.53, 1e-6) &&
+               near(falling.final, 0.41, 1e-6) && near(falling.initial, 0.53, 1e-12);
+    });
+
+    run("settling_garbled_or_short_rejected", [&] {
+        Waveform unsettled = settling_wave(0, 0.5, 200e-9, 0.5e-6);
+        Waveform nan_wave = settling_wave(0, 0.5, 50e-9, 1e-6);
+        nan_wave.value[300] = std::nan("");
+        Waveform unordered = settling_wave(0, 0.5, 50e-9, 1e-6);
+        std::swap(unordered.time[100], unordered.time[101]);
+        Waveform short_wave = settling_wave(0, 0.5, 2e-9, 15e-9 + 20e-9);
+        short_wave.time.resize(10);
+        short_wave.value.resize(10);
+        Waveform mismatched = settling_wave(0, 0.5, 50e-9, 1e-6);
+        mismatched.value.pop_back();
+        Waveform fast = settling_wave(0, 0.5, 1e-9, 1e-6);   // two points between 80 % and 5 %
+        return throws([&] { fit_settling(unsettled, 20e-9, 0.05); }) &&
+               throws([&] { fit_settling(nan_wave, 20e-9, 0.05); }) &&
+               throws([&] { fit_settling(unordered, 20e-9, 0.05); }) &&
+               throws([&] { fit_settling(short_wave, 20e-9, 0.05); }) &&
+               throws([&] { fit_settling(mismatched, 20e-9, 0.05); }) &&
+               throws([&] { fit_settling(fast, 20e-9, 0.05); }) &&
+               throws([&] { fit_settling(settling_wave(0, 0.01, 50e-9, 1e-6), 20e-9, 0.05); }) &&
+               throws([&] { fit_settling(settling_wave(0, 0.5, 50e-9, 1e-6), 2e-6, 0.05); }) &&
+               throws([&] { fit_settling(Waveform{}, 20e-9, 0.05); });
+    });
+
     // Staircase compression
     run("compression_known_cubic", [] {
         const double a = 0.05, k = 2.0;
@@ -1150,6 +1199,29 @@ int main(int argc, char** argv)
         const ThresholdOpening inverted = opening_around(scaled(held, -1), held_symbols, every_edge, 0, T, {0.100, -0.010, -0.090}, 0);
         return near(beyond.opening[2], -0.004, 1e-12) && near(beyond.above[2], -0.004, 1e-12) &&
                near(doubled.opening[1], 0.076, 1e-12) && inverted.opening[0] < -0.1 && inverted.opening[2] < -0.1;
+    });
+
+    // Even bank as in opening_around_known_answer, odd bank at other thresholds
+    run("threshold_distances_printed_by_bank_and_eye", [&] {
+        const ThresholdOpening even = opening_around(held, held_symbols, every_edge, 0, T, {-0.100, 0.010, 0.090}, 0);
+        const ThresholdOpening odd = opening_around(held, held_symbols, every_edge, 0, T, {-0.100, 0.010, 0.110}, 0);
+        std::ostringstream lines, swapped;
+        print_threshold_distances(lines, even, odd);
+        print_threshold_distances(swapped, odd, even);
+        const std::string text = lines.str(), other = swapped.str();
+        auto value = [](const std::string& text, const std::string& key) {
+            const auto at = text.find(key + " = ");
+            if (at == std::string::npos)
+                throw std::runtime_error("no " + key);
+            return std::stod(text.substr(at + key.size() + 3));
+        };
+        bool ok = std::count(text.begin(), text.end(), '\n') == 12;
+        ok &= near(value(text, "eye_above_even_lower_mv"), 44, 1e-9) && near(value(text, "eye_below_even_lower_mv"), 48, 1e-9);
+        ok &= near(value(text, "eye_below_even_middle_mv"), 54, 1e-9) && near(value(text, "eye_above_even_upper_mv"), 56, 1e-9);
+        ok &= near(value(text, "eye_above_odd_upper_mv"), 36, 1e-9) && near(value(other, "eye_above_even_upper_mv"), 36, 1e-9);
+        ok &= near(value(other, "eye_above_odd_upper_mv"), 56, 1e-9);
+        ok &= near(value(text, "eye_below_odd_upper_mv"), value(text, "eye_below_even_upper_mv") + 20, 1e-9);
+        return ok;
     });
 
     run("opening_around_bad_input", [&] {

@@ -189,6 +189,74 @@ Resolution fit_resolution(const std::vector<double>& input, const std::vector<do
 }
 
 // ============================================================================
+// DAC settling
+// ============================================================================
+
+Settling fit_settling(const Waveform& wave, double step_time, double smallest)
+{
+    const std::size_t size = wave.time.size();
+    if (size != wave.value.size() || size < 20)
+        throw std::invalid_argument("a settling fit needs twenty samples or more, got " + std::to_string(size));
+    for (std::size_t k = 0; k < size; ++k) {
+        if (!std::isfinite(wave.time[k]) || !std::isfinite(wave.value[k]))
+            throw std::invalid_argument("settling waveform is not finite at sample " + std::to_string(k));
+        if (k > 0 && !(wave.time[k] > wave.time[k - 1]))
+            throw std::invalid_argument("settling waveform times do not rise at sample " + std::to_string(k));
+    }
+    const double end = wave.time.back();
+    if (!(step_time > wave.time.front() && step_time < end))
+        throw std::invalid_argument("the step lies outside the settling waveform");
+
+    // Values at the step and at the end
+    Settling result;
+    result.initial = sample(wave, step_time);
+    const double tail = end - 0.05 * (end - step_time);
+    double sum = 0;
+    std::size_t count = 0;
+    for (std::size_t k = 0; k < size; ++k)
+        if (wave.time[k] >= tail) {
+            sum += wave.value[k];
+            ++count;
+        }
+    if (count < 2)
+        throw std::runtime_error("the settling waveform has too few samples in its last 5 %");
+    result.final = sum / double(count);
+    const double step = result.final - result.initial;
+    if (!(std::fabs(step) > smallest))
+        throw std::runtime_error("the step is smaller than its least size");
+
+    const double last_fifth = end - 0.2 * (end - step_time);
+    for (std::size_t k = 0; k < size; ++k)
+        if (wave.time[k] >= last_fifth && std::fabs(wave.value[k] - result.final) > 0.02 * std::fabs(step))
+            throw std::runtime_error("the step has not settled to 2 % over the last fifth of the run");
+
+    // ln of the part to go against time, from 80 % to 5 % to go
+    double sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t k = 0; k < size; ++k) {
+        if (!(wave.time[k] > step_time))
+            continue;
+        const double to_go = (result.final - wave.value[k]) / step;
+        if (to_go > 0.8 || to_go < 0.05)
+            continue;
+        const double x = wave.time[k] - step_time, y = std::log(to_go);
+        sx += x;
+        sy += y;
+        sxx += x * x;
+        sxy += x * y;
+        ++result.points;
+    }
+    if (result.points < 8)
+        throw std::runtime_error("the settling fit has " + std::to_string(result.points) + " points, needs eight");
+    const double n = double(result.points);
+    const double spread = n * sxx - sx * sx;
+    const double slope = spread > 0 ? (n * sxy - sx * sy) / spread : 0;
+    if (!(slope < 0))
+        throw std::runtime_error("the settling fit does not decay");
+    result.tau = -1 / slope;
+    return result;
+}
+
+// ============================================================================
 // Loop corners over the gain code
 // ============================================================================
 

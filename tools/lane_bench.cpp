@@ -377,6 +377,8 @@ struct ModelFigures {
     double                             pair_offset_step = 0;   // V, input_short on, integrator held
     SlicerFigures                      slicer;
     double                             noise_chain = 0;   // V rms at the even buffer output
+    lane::Settling                     dac;               // threshold DAC, differential output
+    lane::Settling                     gain_dac;          // gain DAC output, vgain
 };
 
 const std::string ac_driver = "Vdrvp   drvp  0  DC {vdd-0.2} AC 0.5\nVdrvn   drvn  0  DC {vdd-0.2} AC -0.5\n";
@@ -624,6 +626,75 @@ SlicerFigures slicer_figures(const Corner& corner, double first_sample, double s
     return result;
 }
 
+// ============================================================================
+// DAC settling
+// ============================================================================
+
+// Each DAC's code steps from its bottom to its top at 10 ns, and the run
+// lasts ten time constants of the 200 ns DAC that the threshold DACs first had
+constexpr double dac_step_time = 10e-9;
+constexpr double dac_step_stop = 2e-6;
+
+std::string code_step_source(const std::string& name, const std::string& net) {
+    return name + " " + net + " 0  PULSE(0 {vdd} " + fmt(dac_step_time) + " 20p 20p 1 2)\n";
+}
+
+lane::Settling read_step(const Corner& corner, const std::string& file, int columns, double smallest) {
+    const lane::WaveTable table = lane::read_wrdata(corner.folder + "/" + file, columns, lane::WrdataLayout::single_scale);
+    if (table.time.empty() || table.time.back() < dac_step_stop * 0.999)
+        throw std::runtime_error(file + " stops before the end of its run");
+    const lane::Waveform wave = columns == 2 ? lane::difference(table.signal(0), table.signal(1)) : table.signal(0);
+    return lane::fit_settling(wave, dac_step_time, smallest);
+}
+
+// One threshold DAC on the ladder, stepped from code 0 to 255, with a
+// slicer's reference pair as its load; the slicer rests in precharge
+void model_dac_step(const Corner& corner, ModelFigures& figures) {
+    write_driver(corner, "");
+    std::ostringstream out;
+    out << deck_head(corner, "threshold DAC step") << code_step_source("Vcode", "code")
+        << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vsupply lo  rx_bias\n"
+        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n"
+        << "Xdac   ";
+    for (int bit = 0; bit < 8; ++bit)
+        out << " code";
+    out << " thr_hi thr_lo refp refn vsupply lo  rx_thr_dac\n"
+        << "Xsl     thr_mid thr_mid refp refn lo q qb vsupply lo  rx_slicer\n";
+    for (const char* net : {"thr_hi", "thr_mid", "thr_lo", "code"})
+        out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
+    const std::string analysis = ".control\nset wr_singlescale\ntran 100p " + fmt(dac_step_stop) +
+                                 " 0 1n\nwrdata dac_step.txt v(refp) v(refn)\necho LANE_DONE\n.endc\n";
+    run_ngspice(corner, "dac_step", out.str() + klu_option + analysis + ".end\n");
+    figures.dac = read_step(corner, "dac_step.txt", 2, 0.1);
+}
+
+// The gain DAC stepped from code 0 to 63 into the three VGA gates of the
+// unclocked chain, with the chain at rest
+void model_gain_dac_step(const Corner& corner, ModelFigures& figures) {
+    const Settings defaults;
+    std::string circuit = chain_circuit(corner, 0, defaults.thr_code, ac_driver, false, 0);
+    const std::regex gain_bit(R"(^Vg([0-5]) g[0-5] 0 \{vdd\*gbit[0-5]\}$)");
+    std::string stepped;
+    std::size_t bits = 0;
+    std::istringstream lines(circuit);
+    std::string line;
+    std::smatch match;
+    while (std::getline(lines, line)) {
+        if (std::regex_match(line, match, gain_bit)) {
+            line = code_step_source("Vg" + match.str(1), "g" + match.str(1));
+            line.pop_back();
+            ++bits;
+        }
+        stepped += line + "\n";
+    }
+    if (bits != 6)
+        throw std::runtime_error("the chain deck no longer drives the six gain bits from sources");
+    const std::string analysis = ".control\nset wr_singlescale\ntran 100p " + fmt(dac_step_stop) +
+                                 " 0 1n\nwrdata gain_dac_step.txt v(vgain)\necho LANE_DONE\n.endc\n";
+    run_ngspice(corner, "gain_dac_step", stepped + klu_option + analysis + ".end\n");
+    figures.gain_dac = read_step(corner, "gain_dac_step.txt", 1, 0.05);
+}
+
 // Output noise of the chain with both bank buffers, slicers in precharge
 void model_noise(const Corner& corner, ModelFigures& figures) {
     std::ostringstream analysis;
@@ -665,6 +736,8 @@ model::Params model_params(const Corner& corner, const Settings& settings, const
     params.resolution_t0_ps = figures.slicer.resolution.t0 * 1e12;
     params.resolution_tau_ps = figures.slicer.resolution.tau * 1e12;
     params.resolution_limit_ps = settings.evaluation * 1e12;
+    params.dac_tau_ns = figures.dac.tau * 1e9;
+    params.gain_dac_tau_ns = figures.gain_dac.tau * 1e9;
     params.noise_chain_mv = figures.noise_chain * 1e3;
     params.noise_slicer_mv = slicer_noise_assumed * 1e3;
     params.jitter_ps = clock_jitter_assumed * 1e12;
@@ -678,9 +751,9 @@ model::Params model_params(const Corner& corner, const Settings& settings, const
 void characterise_model(const Corner& corner, Settings& settings, std::ostream& report) {
     const Corner clock = subfolder(corner, "clock"), chain = subfolder(corner, "chain"), loop = subfolder(corner, "loop"),
                  noise = subfolder(corner, "noise"), slicer = subfolder(corner, "slicer"),
-                 instant = subfolder(corner, "instant");
+                 instant = subfolder(corner, "instant"), dac = subfolder(corner, "dac");
     ModelFigures figures;
-    run_jobs(4, characterisation_workers, [&](std::size_t step) {
+    run_jobs(5, characterisation_workers, [&](std::size_t step) {
         if (step == 0)
             model_pulses(chain, figures);
         if (step == 1)
@@ -689,6 +762,10 @@ void characterise_model(const Corner& corner, Settings& settings, std::ostream& 
             model_loop(loop, figures);
         if (step == 3)
             model_noise(noise, figures);
+        if (step == 4) {
+            model_dac_step(dac, figures);
+            model_gain_dac_step(dac, figures);
+        }
     });
     run_jobs(3, characterisation_workers, [&](std::size_t step) {
         if (step == 0)
@@ -726,7 +803,11 @@ void characterise_model(const Corner& corner, Settings& settings, std::ostream& 
            << "thr_gain = " << fmt(figures.slicer.thr_gain) << "\n"
            << "resolution_t0_ps = " << fmt(figures.slicer.resolution.t0 * 1e12) << "\n"
            << "resolution_tau_ps = " << fmt(figures.slicer.resolution.tau * 1e12) << "\n"
-           << "noise_chain_mv_rms = " << fmt(figures.noise_chain * 1e3) << "\n";
+           << "noise_chain_mv_rms = " << fmt(figures.noise_chain * 1e3) << "\n"
+           << "dac_tau_ns = " << fmt(figures.dac.tau * 1e9) << "\n"
+           << "dac_step_mv = " << fmt((figures.dac.final - figures.dac.initial) * 1e3) << "\n"
+           << "gain_dac_tau_ns = " << fmt(figures.gain_dac.tau * 1e9) << "\n"
+           << "gain_dac_step_mv = " << fmt((figures.gain_dac.final - figures.gain_dac.initial) * 1e3) << "\n";
 }
 
 // ============================================================================
@@ -994,9 +1075,11 @@ void print_lane(const LaneResult& result, const std::string& prefix, std::ostrea
             << prefix << "eye_height_odd_min_mv = " << fmt(result.odd_eye.height_min * 1e3) << "\n"
             << prefix << "ck_symbol_parity = " << result.ck_parity << "\n";
     }
-    if (result.thresholds_read)
+    if (result.thresholds_read) {
         for (int e = 0; e < 3; ++e)
             out << prefix << "opening_at_threshold_" << eye_names[e] << "_mv = " << fmt(result.opening_at_threshold[e] * 1e3) << "\n";
+        lane::print_threshold_distances(out, result.around[0], result.around[1], prefix);
+    }
     if (result.energy_read)
         out << prefix << "energy_pj_per_bit = " << fmt(result.energy) << "\n";
     if (result.sampling_read)

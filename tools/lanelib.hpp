@@ -222,6 +222,21 @@ ThresholdOpening opening_around(const Waveform& wave, const std::vector<int>& sy
                                 double latency, double symbol_time, const std::array<double, 3>& threshold,
                                 std::size_t warmup);
 
+// Lines eye_above_<bank>_<eye>_mv and eye_below_<bank>_<eye>_mv of the even
+// and the odd bank's openings, in mV
+inline void print_threshold_distances(std::ostream& out, const ThresholdOpening& even, const ThresholdOpening& odd,
+                                      const std::string& prefix = "")
+{
+    static const char* const eye_names[3] = {"lower", "middle", "upper"};
+    const ThresholdOpening* banks[2] = {&even, &odd};
+    for (int bank = 0; bank < 2; ++bank)
+        for (int eye = 0; eye < 3; ++eye) {
+            const std::string name = std::string(bank ? "odd_" : "even_") + eye_names[eye] + "_mv = ";
+            out << prefix << "eye_above_" << name << banks[bank]->above[eye] * 1e3 << "\n"
+                << prefix << "eye_below_" << name << banks[bank]->below[eye] * 1e3 << "\n";
+        }
+}
+
 // The run of passing phase steps that holds the zero shift, in UI. A sweep
 // whose zero step fails has no usable span (open false, width 0).
 struct UsableSpan {
@@ -410,6 +425,20 @@ struct Resolution {
     std::size_t points = 0;
 };
 Resolution fit_resolution(const std::vector<double>& input, const std::vector<double>& delay);
+
+// First-order settling of a step at step_time, from the waveform's value at
+// the step to its mean over the last 5 % of the run. ln of the part still to
+// go is fitted against time by least squares between 80 % and 5 % to go.
+// A waveform that is short, unordered or not finite, a step smaller than
+// smallest, a run that has not settled to 2 % over its last fifth, or too
+// few points in the fit throws.
+struct Settling {
+    double tau     = 0;   // s
+    double initial = 0;
+    double final   = 0;
+    std::size_t points = 0;
+};
+Settling fit_settling(const Waveform& wave, double step_time, double smallest);
 
 // Balancing-loop corner at every code of gain, from the corners measured at
 // some of them. The corner over the chain's linear gain at the same code is
