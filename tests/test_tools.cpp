@@ -1111,6 +1111,43 @@ int main(int argc, char** argv)
                throws([&] { fit_settling(Waveform{}, 20e-9, 0.05); });
     });
 
+    // Clock drivers with the flops on ck alone of the dividers
+    run("clock_drivers_keep_receivers_and_clocked_flops", [&] {
+        bench::Corner corner;
+        corner.root = cases_dir + "/clock_good";
+        const std::string text = bench::clock_drivers_circuit(corner);
+        bool ok = text.rfind(".subckt rx_clk_drivers ck8p ck8n ck ckb vdd vss\n", 0) == 0;
+        for (const char* kept : {"Nr1p", "Nr1n", "Nr2p", "Nr2n", "Cw_ck ", "X4 ", "Cw_raw4"})
+            ok &= text.find(kept) != std::string::npos;
+        for (const char* dropped : {"X2", "Nb4", "Nb5", "Nb6", "Rfb", "ck4", "ck2", "clk2g"})
+            ok &= text.find(dropped) == std::string::npos;
+        ok &= std::count(text.begin(), text.end(), '\n') == 9;
+        if (!ok)
+            std::cerr << text;
+        return ok;
+    });
+
+    run("clock_drivers_refuse_an_output_off_the_dividers", [&] {
+        bench::Corner bad, absent;
+        bad.root = cases_dir + "/clock_bad";
+        absent.root = cases_dir + "/clock_absent";
+        return throws([&] { bench::clock_drivers_circuit(bad); }) && throws([&] { bench::clock_drivers_circuit(absent); });
+    });
+
+    // ngspice's own split of a transient
+    run("transient_profile_known_log", [&] {
+        const bench::TransientProfile profile = bench::transient_profile("header\n" + bench::read_text(path("rusage_slicer.txt")));
+        return near(profile.timepoints, 6213, 0) && near(profile.rejected, 0, 0) && near(profile.iterations, 21814, 0) &&
+               near(profile.load_seconds, 58.5844, 1e-9) && near(profile.solve_seconds, 2.15675 + 0.661023, 1e-9) &&
+               near(profile.total_seconds, 64.5287, 1e-9);
+    });
+
+    run("transient_profile_garbled_or_missing", [&] {
+        return throws([&] { bench::transient_profile("x\n" + bench::read_text(path("rusage_garbled.txt"))); }) &&
+               throws([&] { bench::transient_profile("x\n" + bench::read_text(path("rusage_missing.txt"))); }) &&
+               throws([&] { bench::transient_profile(""); });
+    });
+
     // Staircase compression
     run("compression_known_cubic", [] {
         const double a = 0.05, k = 2.0;

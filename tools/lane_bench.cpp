@@ -23,6 +23,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 #include <vector>
 
 namespace {
@@ -34,8 +35,9 @@ using namespace bench;
 // ============================================================================
 
 constexpr double pattern_start   = 100e-12;
-constexpr double pattern_length  = 20e-9;
+constexpr double pattern_length  = 16.5e-9;   // 33 rx words after the warm-up, 528 bits
 constexpr double rtl_latency     = 1.7e-9;
+constexpr double symbol_span     = 21.8e-9;   // symbols made for the model's phase search and the driver
 constexpr double chain_run       = 6e-9;
 constexpr double clock_run       = 0.6e-9;
 constexpr int    clock_edge_read = 3;
@@ -200,10 +202,13 @@ constexpr double aperture_read    = 0.85 * clock_period;
 
 // The demultiplexers take 58 % of the deck's CPU time and load neither ck,
 // ckb nor a bank buffer, so the transient leaves them out (both buffer
-// outputs read the same to 0.01 mV at tt). The threshold DACs stay, because
+// outputs read the same to 0.01 mV at tt), and the dividers that only they
+// load go with them. The threshold DACs stay, because
 // holding their outputs took away the kickback through the threshold pairs
 // and moved the instants by 0.4 and 0.8 ps.
 const std::regex demux(R"(^Xdm_)");
+const std::regex clock_instance(R"(^Xclk\s+ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vdd vss\s+rx_clk\s*$)");
+const std::regex divided_load(R"(^Cw_(ck4|ck4b|ck2|clk2g)\s)");
 
 struct ApertureProbe {
     int    bank;     // 0 ck, 1 ckb
@@ -254,26 +259,34 @@ void aperture_delays(const Corner& corner, Settings& settings) {
         return deck_head(corner, "sampling instant") + lane + clock_lines(clock_period) + lane_instance(defaults, "rx_lane_clocks");
     };
 
-    // The bus starts at one level in every round, so one operating point of
-    // the full deck gives the flops' state
-    const std::vector<double> middle(aperture_probes.size(), (aperture_early + aperture_late) / 2);
-    std::string held_state;
-    {
-        std::istringstream lines(digital_state(corner, "aperture", circuit(lane_without_chain(corner, bus_sources(middle)))));
-        std::string line;
-        while (std::getline(lines, line))
-            if (line.find("xlane.xdm_") == std::string::npos)
-                held_state += line + "\n";
-    }
+    // Without the demultiplexers the dividers drive nothing, so rx_clk's
+    // clock drivers stand in with only the dividers' flops on ck and ckb
     auto reduced = [&](const std::vector<double>& offsets) {
         std::istringstream lines(lane_without_chain(corner, bus_sources(offsets)));
         std::ostringstream out;
+        out << clock_drivers_circuit(corner);
         std::string line;
-        while (std::getline(lines, line))
-            if (!std::regex_search(line, demux))
-                out << line << "\n";
+        bool swapped = false;
+        while (std::getline(lines, line)) {
+            if (std::regex_search(line, demux) || std::regex_search(line, divided_load))
+                continue;
+            if (std::regex_search(line, clock_instance)) {
+                out << "Xclk    ck8p ck8n ck ckb vdd vss  rx_clk_drivers\n";
+                swapped = true;
+                continue;
+            }
+            out << line << "\n";
+        }
+        if (!swapped)
+            throw std::runtime_error("rx_lane's clock instance is not the one the sampling-instant deck replaces");
         return out.str();
     };
+
+    // The bus starts at one level in every round, so one operating point
+    // gives the flops' state. The rx outputs and clk2g have lost their
+    // drivers, and the operating point holds them at zero.
+    const std::vector<double> middle(aperture_probes.size(), (aperture_early + aperture_late) / 2);
+    const std::string held_outputs = digital_state(corner, "aperture", circuit(reduced(middle))) + ".ic v(clk2g)=0\n";
 
     std::ostringstream analysis;
     analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
@@ -291,7 +304,7 @@ void aperture_delays(const Corner& corner, Settings& settings) {
     };
     auto taken = [&](const std::vector<double>& offsets) {
         const std::string name = "aperture_" + std::to_string(round++);
-        run_ngspice(corner, name, circuit(reduced(offsets)) + klu_option + held_state + analysis.str() + ".end\n");
+        run_ngspice(corner, name, circuit(reduced(offsets)) + klu_option + held_outputs + analysis.str() + ".end\n");
         table = lane::read_wrdata(corner.folder + "/aperture_wave.txt", 10, lane::WrdataLayout::single_scale);
         if (table.time.empty() || table.time.back() < stop * 0.999)
             throw std::runtime_error(name + " stopped before " + fmt(stop * 1e9) + " ns");
@@ -517,7 +530,10 @@ SlicerFigures slicer_figures(const Corner& corner, double first_sample, double s
 
 // One bank's slicers on a bench source of the bus's impedance: alternating
 // inputs of growing size for the resolution time, then slow ramps through the
-// thresholds of codes 128, 178 and 78
+// thresholds of codes 128, 178 and 78. The deck holds no demultiplexer and
+// of the dividers only the flops on ck and ckb. Without the demultiplexer's
+// load on q_e1 the resolution's t0 read 0.43 ps lower at tt (fit standard
+// error 0.23 ps), and the offset and threshold gain the same.
 void model_slicer(const Corner& corner, const Settings& settings, ModelFigures& figures) {
     const double crossing = clock_period;
     const double first_sample = crossing + settings.sample_delay;
@@ -551,7 +567,8 @@ void model_slicer(const Corner& corner, const Settings& settings, ModelFigures& 
         << "Xbuf_o  busp busn thr_mid bop bon ib_bufo vsupply lo  rx_slicer_buf\n"
         << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
         << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n"
-        << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n"
+        << clock_drivers_circuit(corner)
+        << "Xclk    ck8p ck8n ck ckb vsupply lo  rx_clk_drivers\n"
         << clock_lines(crossing);
 
     // The even bank with its error slicer. The odd buffer carries only the
@@ -562,9 +579,7 @@ void model_slicer(const Corner& corner, const Settings& settings, ModelFigures& 
             << " vsupply lo  rx_thr_dac\n"
             << "Xsl_" << name << " bep ben refp_" << name << " refn_" << name << " ck q_" << name << " qb_" << name
             << " vsupply lo  rx_slicer\n";
-    out << "Xdm_e1  q_e1 ck4 ck2 dq0 dq1 dq2 dq3 vsupply lo  rx_demux\n";
-    for (const char* net : {"busp", "busn", "bep", "ben", "bop", "bon", "vcm", "thr_hi", "thr_mid", "thr_lo", "ck", "ckb",
-                            "ck4", "ck4b", "ck2", "clk2g"})
+    for (const char* net : {"busp", "busn", "bep", "ben", "bop", "bon", "vcm", "thr_hi", "thr_mid", "thr_lo", "ck", "ckb"})
         out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
     std::ostringstream analysis;
     analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
@@ -630,18 +645,20 @@ SlicerFigures slicer_figures(const Corner& corner, double first_sample, double s
 // DAC settling
 // ============================================================================
 
-// Each DAC's code steps from its bottom to its top at 10 ns, and the run
-// lasts ten time constants of the 200 ns DAC that the threshold DACs first had
-constexpr double dac_step_time = 10e-9;
-constexpr double dac_step_stop = 2e-6;
+// Each DAC's code steps from its bottom to its top at 10 ns. The threshold
+// DAC's run lasts ten time constants of the 200 ns that it first had at ss,
+// and the gain DAC's about fifty of its own (8.4 ns at tt).
+constexpr double dac_step_time  = 10e-9;
+constexpr double dac_step_stop  = 2e-6;
+constexpr double gain_step_stop = 0.4e-6;
 
 std::string code_step_source(const std::string& name, const std::string& net) {
     return name + " " + net + " 0  PULSE(0 {vdd} " + fmt(dac_step_time) + " 20p 20p 1 2)\n";
 }
 
-lane::Settling read_step(const Corner& corner, const std::string& file, int columns, double smallest) {
+lane::Settling read_step(const Corner& corner, const std::string& file, int columns, double stop, double smallest) {
     const lane::WaveTable table = lane::read_wrdata(corner.folder + "/" + file, columns, lane::WrdataLayout::single_scale);
-    if (table.time.empty() || table.time.back() < dac_step_stop * 0.999)
+    if (table.time.empty() || table.time.back() < stop * 0.999)
         throw std::runtime_error(file + " stops before the end of its run");
     const lane::Waveform wave = columns == 2 ? lane::difference(table.signal(0), table.signal(1)) : table.signal(0);
     return lane::fit_settling(wave, dac_step_time, smallest);
@@ -665,21 +682,26 @@ void model_dac_step(const Corner& corner, ModelFigures& figures) {
     const std::string analysis = ".control\nset wr_singlescale\ntran 100p " + fmt(dac_step_stop) +
                                  " 0 1n\nwrdata dac_step.txt v(refp) v(refn)\necho LANE_DONE\n.endc\n";
     run_ngspice(corner, "dac_step", out.str() + klu_option + analysis + ".end\n");
-    figures.dac = read_step(corner, "dac_step.txt", 2, 0.1);
+    figures.dac = read_step(corner, "dac_step.txt", 2, dac_step_stop, 0.1);
 }
 
 // The gain DAC stepped from code 0 to 63 into the three VGA gates of the
-// unclocked chain, with the chain at rest
+// unclocked chain, with the chain at rest. The bank buffers, slicers, ladder
+// and threshold DACs load no node of the gain DAC, and leaving them out gave
+// the same vgain to 1 uV at tt in a tenth of the CPU time.
 void model_gain_dac_step(const Corner& corner, ModelFigures& figures) {
     const Settings defaults;
     std::string circuit = chain_circuit(corner, 0, defaults.thr_code, ac_driver, false, 0);
     const std::regex gain_bit(R"(^Vg([0-5]) g[0-5] 0 \{vdd\*gbit[0-5]\}$)");
+    const std::regex unloaded(R"(^(Xdac_|Xsl_|Xbuf_|Xladder|Cw_(bep|ben|bop|bon|thr_hi|thr_mid|thr_lo) ))");
     std::string stepped;
     std::size_t bits = 0;
     std::istringstream lines(circuit);
     std::string line;
     std::smatch match;
     while (std::getline(lines, line)) {
+        if (std::regex_search(line, unloaded))
+            continue;
         if (std::regex_match(line, match, gain_bit)) {
             line = code_step_source("Vg" + match.str(1), "g" + match.str(1));
             line.pop_back();
@@ -689,10 +711,10 @@ void model_gain_dac_step(const Corner& corner, ModelFigures& figures) {
     }
     if (bits != 6)
         throw std::runtime_error("the chain deck no longer drives the six gain bits from sources");
-    const std::string analysis = ".control\nset wr_singlescale\ntran 100p " + fmt(dac_step_stop) +
+    const std::string analysis = ".control\nset wr_singlescale\ntran 100p " + fmt(gain_step_stop) +
                                  " 0 1n\nwrdata gain_dac_step.txt v(vgain)\necho LANE_DONE\n.endc\n";
     run_ngspice(corner, "gain_dac_step", stepped + klu_option + analysis + ".end\n");
-    figures.gain_dac = read_step(corner, "gain_dac_step.txt", 1, 0.05);
+    figures.gain_dac = read_step(corner, "gain_dac_step.txt", 1, gain_step_stop, 0.05);
 }
 
 // Output noise of the chain with both bank buffers, slicers in precharge
@@ -808,6 +830,18 @@ void characterise_model(const Corner& corner, Settings& settings, std::ostream& 
            << "dac_step_mv = " << fmt((figures.dac.final - figures.dac.initial) * 1e3) << "\n"
            << "gain_dac_tau_ns = " << fmt(figures.gain_dac.tau * 1e9) << "\n"
            << "gain_dac_step_mv = " << fmt((figures.gain_dac.final - figures.gain_dac.initial) * 1e3) << "\n";
+
+    // CPU seconds of each step's ngspice runs
+    const std::array<std::tuple<const char*, const Corner*, const char*>, 8> steps = {{
+        {"pulses", &chain, "pulse_ac"}, {"staircase", &chain, "staircase"}, {"clock", &clock, ""}, {"loop", &loop, ""},
+        {"noise", &noise, ""}, {"slicer", &slicer, ""}, {"aperture", &instant, ""}, {"dac_steps", &dac, ""}}};
+    double total = 0;
+    for (const auto& [step, folder, prefix] : steps) {
+        const double seconds = ngspice_cpu_seconds(folder->folder, prefix);
+        total += seconds;
+        report << "cpu_seconds_" << step << " = " << fmt(std::round(seconds * 10) / 10) << "\n";
+    }
+    report << "cpu_seconds_characterisation = " << fmt(std::round(total * 10) / 10) << "\n";
 }
 
 // ============================================================================
@@ -908,6 +942,7 @@ struct LaneResult {
     std::size_t         words = 0;
     std::vector<uint32_t> rx_words;                  // rx[27:0] at each clk2g rising edge
     std::size_t         warmup_words = 0;
+    TransientProfile    profile;
 
     // Parts read, and the failures of the others
     bool bits_read = false, errors_read = false, eyes_read = false, thresholds_read = false, sampling_read = false,
@@ -924,16 +959,17 @@ LaneResult run_lane(const Corner& corner, const Settings& settings, const std::a
              << "wrdata lane_wave.txt v(xlane.bep) v(xlane.ben) v(xlane.ck) v(xlane.ckb) v(clk2g) i(vdd)";
     for (int bit = 0; bit < 28; ++bit)
         analysis << " v(rx" << bit << ")";
-    analysis << " v(xlane.bop) v(xlane.bon)\necho LANE_DONE\n.endc\n";
+    analysis << " v(xlane.bop) v(xlane.bon)\nrusage all\necho LANE_DONE\n.endc\n";
     const std::string circuit =
         deck_head(corner, "transistor lane") + channel_lines() + clock_lines(settings.clock_delay) + lane_instance(settings);
-    run_ngspice(corner, "lane", settled_deck(corner, "lane", circuit, analysis.str()));
+    const std::string log = run_ngspice(corner, "lane", settled_deck(corner, "lane", circuit, analysis.str()));
 
     const lane::WaveTable table = lane::read_wrdata(corner.folder + "/lane_wave.txt", 36, lane::WrdataLayout::single_scale);
     if (table.time.empty() || table.time.back() < stop * 0.999)
         throw std::runtime_error("the lane run stopped before " + fmt(stop * 1e9) + " ns");
     LaneResult result;
     const double half = corner.vdd / 2;
+    result.profile = transient_profile(log);
 
     // Words at the RTL boundary, read at each clk2g rising edge
     result.bits_read = attempt(result.failures, "bit comparison", [&] {
@@ -1084,6 +1120,11 @@ void print_lane(const LaneResult& result, const std::string& prefix, std::ostrea
         out << prefix << "energy_pj_per_bit = " << fmt(result.energy) << "\n";
     if (result.sampling_read)
         out << prefix << "phase_distance_ui = " << fmt(result.phase_distance) << "\n";
+    out << prefix << "lane_timepoints = " << fmt(result.profile.timepoints) << "\n"
+        << prefix << "lane_rejected_timepoints = " << fmt(result.profile.rejected) << "\n"
+        << prefix << "lane_load_seconds = " << fmt(result.profile.load_seconds) << "\n"
+        << prefix << "lane_solve_seconds = " << fmt(result.profile.solve_seconds) << "\n"
+        << prefix << "lane_transient_seconds = " << fmt(result.profile.total_seconds) << "\n";
 }
 
 // ============================================================================
@@ -1201,7 +1242,8 @@ BankMatch bank_match(const Corner& corner, const Settings& settings) {
              << "wrdata pulse_wave.txt v(bep) v(ben) v(bop) v(bon) v(ck) v(ckb)\necho LANE_DONE\n.endc\n";
     run_ngspice(corner, "pulse",
                 settled_deck(corner, "pulse",
-                             chain_circuit(corner, settings.gain_code, settings.thr_code, pattern_driver(symbols, corner.vdd), true, settings.clock_delay),
+                             chain_circuit(corner, settings.gain_code, settings.thr_code, pattern_driver(symbols, corner.vdd), true,
+                                           settings.clock_delay),
                              analysis.str()));
     const lane::WaveTable table = lane::read_wrdata(corner.folder + "/pulse_wave.txt", 6, lane::WrdataLayout::single_scale);
     if (table.time.empty() || table.time.back() < chain_run * 0.999)
@@ -1522,8 +1564,7 @@ void print_cpu_minutes(std::ostream& out) {
 int main(int argc, char** argv) {
     try {
         const Corner corner = read_corner();
-        const double stop = pattern_start + pattern_length + rtl_latency;
-        const std::size_t count = static_cast<std::size_t>(stop / ui) + 8;
+        const std::size_t count = static_cast<std::size_t>(symbol_span / ui) + 8;
         const std::vector<int> bits = lane::prbs_bits(lane::PrbsKind::prbs7, 0x7f, 2 * count);
         const std::vector<int> symbols = lane::bits_to_symbols(bits);
         const std::vector<int> pattern(bits.begin(), bits.begin() + 127);

@@ -15,12 +15,16 @@
 #include <fstream>
 #include <mutex>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <thread>
 #include <vector>
 
+#include <sys/resource.h>
 #include <sys/stat.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
 namespace bench {
 
@@ -80,6 +84,50 @@ std::string read_text(const std::string& path) {
 // ngspice
 // ============================================================================
 
+namespace {
+
+struct RunCpu {
+    std::string folder;
+    std::string name;
+    double      seconds = 0;
+};
+
+std::mutex          cpu_mutex;
+std::vector<RunCpu> cpu_record;
+
+// The shell and ngspice under it, with their own CPU time, which the
+// process-wide children's total cannot give for runs side by side
+int run_command(const std::string& command, double& cpu_seconds) {
+    const pid_t child = fork();
+    if (child < 0)
+        throw std::runtime_error("cannot start a shell for ngspice");
+    if (child == 0) {
+        execl("/bin/sh", "sh", "-c", command.c_str(), static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    rusage usage{};
+    pid_t ended;
+    do
+        ended = wait4(child, &status, 0, &usage);
+    while (ended < 0 && errno == EINTR);
+    if (ended != child)
+        throw std::runtime_error("lost the ngspice shell");
+    cpu_seconds = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
+    return WIFEXITED(status) ? WEXITSTATUS(status) : 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
+}
+
+}  // namespace
+
+double ngspice_cpu_seconds(const std::string& folder, const std::string& prefix) {
+    std::lock_guard<std::mutex> lock(cpu_mutex);
+    double total = 0;
+    for (const RunCpu& run : cpu_record)
+        if (run.folder == folder && run.name.rfind(prefix, 0) == 0)
+            total += run.seconds;
+    return total;
+}
+
 std::string run_ngspice(const Corner& corner, const std::string& name, const std::string& deck) {
     const std::string deck_path = corner.folder + "/" + name + ".sp";
     const std::string log_path  = corner.folder + "/" + name + ".log";
@@ -90,7 +138,12 @@ std::string run_ngspice(const Corner& corner, const std::string& name, const std
             throw std::runtime_error("cannot write " + deck_path);
     }
     const std::string command = "cd '" + corner.folder + "' && ngspice -b '" + name + ".sp' > '" + name + ".log' 2>&1";
-    const int status = std::system(command.c_str());
+    double cpu_seconds = 0;
+    const int status = run_command(command, cpu_seconds);
+    {
+        std::lock_guard<std::mutex> lock(cpu_mutex);
+        cpu_record.push_back({corner.folder, name, cpu_seconds});
+    }
     const std::string log = read_text(log_path);
     for (const char* bad : {"Error", "ERROR", "error:", "aborted", "Timestep too small"}) {
         if (log.find(bad) != std::string::npos)
@@ -101,6 +154,29 @@ std::string run_ngspice(const Corner& corner, const std::string& name, const std
     if (log.find("LANE_DONE") == std::string::npos)
         throw std::runtime_error("ngspice run " + name + " did not reach its end; see " + log_path);
     return log;
+}
+
+TransientProfile transient_profile(const std::string& log) {
+    auto figure = [&](const std::string& key) {
+        const std::string marker = "\n" + key + " = ";
+        const auto at = log.rfind(marker);
+        if (at == std::string::npos)
+            throw std::runtime_error("the ngspice log holds no " + key);
+        const char* begin = log.c_str() + at + marker.size();
+        char* end = nullptr;
+        const double value = std::strtod(begin, &end);
+        if (end == begin || !std::isfinite(value) || value < 0 || (*end != '\n' && *end != ' ' && *end != '\r'))
+            throw std::runtime_error("the ngspice log's " + key + " is not a number");
+        return value;
+    };
+    TransientProfile profile;
+    profile.timepoints = figure("Transient timepoints");
+    profile.rejected = figure("Rejected timepoints");
+    profile.iterations = figure("Transient iterations");
+    profile.load_seconds = figure("Transient load time");
+    profile.solve_seconds = figure("Transient factor time") + figure("Transient solve time");
+    profile.total_seconds = figure("Transient analysis time");
+    return profile;
 }
 
 std::string deck_head(const Corner& corner, const std::string& title) {
@@ -222,10 +298,11 @@ void write_text(const std::string& path, const std::string& text) {
 
 // The analog part of rx_lane with its own instance and net names: the gain
 // chain, bank buffers, ladder and DACs at the given threshold codes, and the
-// eight slicers clocked through rx_clk from a bench clock crossing at
-// clock_crossing, so that their kickback is on the buffers. Unclocked, the
-// slicers rest in precharge and rx_clk is left out. Gain bits are sources so
-// that one run can step the code.
+// eight slicers clocked through rx_clk's drivers from a bench clock crossing
+// at clock_crossing, so that their kickback is on the buffers. No demux
+// loads the dividers, so only their flops on ck and ckb stay.
+// Unclocked, the slicers rest in precharge and rx_clk is left out. Gain bits
+// are sources so that one run can step the code.
 std::string chain_circuit(const Corner& corner, int gain_code, const std::array<int, slicers>& thr_code,
                           const std::string& driver, bool clocked, double clock_crossing, const std::string& loop_sources) {
     write_driver(corner, driver);
@@ -250,7 +327,8 @@ std::string chain_circuit(const Corner& corner, int gain_code, const std::array<
         << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
         << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
     if (clocked)
-        out << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n" << clock_lines(clock_crossing);
+        out << clock_drivers_circuit(corner) << "Xclk    ck8p ck8n ck ckb vsupply lo  rx_clk_drivers\n"
+            << clock_lines(clock_crossing);
     else
         out << "Vck     ck   0  0\nVckb    ckb  0  0\n";
     for (int slot = 0; slot < slicers; ++slot) {
@@ -266,10 +344,86 @@ std::string chain_circuit(const Corner& corner, int gain_code, const std::array<
     for (const char* net : {"padp", "padn", "acp", "acn", "c1p", "c1n", "v1p", "v1n", "v2p", "v2n", "busp", "busn", "bep", "ben",
                             "bop", "bon", "vgain", "vcm", "thr_hi", "thr_mid", "thr_lo", "ck", "ckb"})
         out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
-    if (clocked)
-        for (const char* net : {"ck4", "ck4b", "ck2", "clk2g"})
-            out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
     out << channel_lines();
+    return out.str();
+}
+
+std::string clock_drivers_circuit(const Corner& corner) {
+    const std::string text = read_text(corner.root + "/circuits/rx_clk.sp");
+    const std::string head = ".subckt rx_clk ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vdd vss";
+    const auto begin = text.find(head + "\n");
+    const auto end = text.find("\n.ends rx_clk\n", begin);
+    if (begin == std::string::npos || end == std::string::npos)
+        throw std::runtime_error("rx_clk.sp no longer holds subcircuit rx_clk with the ports the clock drivers need");
+
+    // Device lines with their nets
+    struct Device {
+        std::string              line;
+        std::vector<std::string> nets;
+    };
+    std::vector<Device> devices;
+    std::istringstream lines(text.substr(begin + head.size() + 1, end - begin - head.size() - 1));
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::vector<std::string> word;
+        for (std::string w; words >> w && w[0] != '$';)
+            word.push_back(w);
+        if (word.empty() || word[0][0] == '*')
+            continue;
+        if (word[0][0] == '+')
+            throw std::runtime_error("rx_clk.sp continues a line, which the clock drivers' copy does not read");
+        const char kind = word[0][0];
+        std::size_t count = kind == 'N' ? 4 : kind == 'R' || kind == 'C' ? 2 : kind == 'X' ? word.size() - 2 : 0;
+        if (count == 0 || word.size() < count + 2)
+            throw std::runtime_error("rx_clk.sp holds a line the clock drivers' copy does not read: " + line);
+        devices.push_back({line, std::vector<std::string>(word.begin() + 1, word.begin() + 1 + count)});
+    }
+
+    // Divider nets: those of the flops, and every net of a device on one of them
+    const std::set<std::string> kept_nets = {"ck8p", "ck8n", "ck", "ckb", "vdd", "vss"};
+    std::set<std::string> divider;
+    for (const Device& device : devices)
+        if (device.line[0] == 'X')
+            for (const std::string& net : device.nets)
+                if (!kept_nets.count(net))
+                    divider.insert(net);
+    for (bool grown = true; grown;) {
+        grown = false;
+        for (const Device& device : devices) {
+            bool touches = false;
+            for (const std::string& net : device.nets)
+                touches = touches || divider.count(net);
+            if (touches)
+                for (const std::string& net : device.nets)
+                    if (!kept_nets.count(net) && divider.insert(net).second)
+                        grown = true;
+        }
+    }
+    for (const char* output : {"ck4", "ck4b", "ck2", "clk2g"})
+        if (!divider.count(output))
+            throw std::runtime_error(std::string("rx_clk's ") + output + " no longer comes from its dividers");
+
+    // The flops clocked by ck or ckb load them, so they stay with every
+    // device that lies wholly on their nets
+    std::set<std::string> ring;
+    for (const Device& device : devices)
+        if (device.line[0] == 'X' && std::count_if(device.nets.begin(), device.nets.end(),
+                                                   [](const std::string& net) { return net == "ck" || net == "ckb"; }))
+            for (const std::string& net : device.nets)
+                if (!kept_nets.count(net))
+                    ring.insert(net);
+
+    std::ostringstream out;
+    out << ".subckt rx_clk_drivers ck8p ck8n ck ckb vdd vss\n";
+    for (const Device& device : devices) {
+        bool dropped = false;
+        for (const std::string& net : device.nets)
+            dropped = dropped || (divider.count(net) && !ring.count(net));
+        if (!dropped)
+            out << device.line << "\n";
+    }
+    out << ".ends rx_clk_drivers\n";
     return out.str();
 }
 

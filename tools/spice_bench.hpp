@@ -66,6 +66,21 @@ constexpr const char* klu_option = ".option klu\n";
 // act, because an aborted ngspice run can still exit with 0.
 std::string run_ngspice(const Corner& corner, const std::string& name, const std::string& deck);
 
+// CPU seconds of the runs so far in a folder whose names start with prefix
+double ngspice_cpu_seconds(const std::string& folder, const std::string& prefix = "");
+
+// A transient's own split from ngspice's "rusage all" after it, the last
+// report in the log. A missing or garbled figure throws.
+struct TransientProfile {
+    double timepoints    = 0;
+    double rejected      = 0;
+    double iterations    = 0;
+    double load_seconds  = 0;   // device evaluation, models and sources
+    double solve_seconds = 0;   // factor and solve
+    double total_seconds = 0;
+};
+TransientProfile transient_profile(const std::string& log);
+
 std::string deck_head(const Corner& corner, const std::string& title);
 std::string digital_state(const Corner& corner, const std::string& name, const std::string& circuit);
 
@@ -88,14 +103,21 @@ void   no_failed_measure(const std::string& log, const Corner& corner, const std
 
 // The analog part of rx_lane with its own instance and net names: the gain
 // chain, bank buffers, ladder and DACs at the given threshold codes, and the
-// eight slicers clocked through rx_clk from a bench clock crossing at
-// clock_crossing. Unclocked, the slicers rest in precharge and rx_clk is left
-// out. Gain bits, the input short, the loop setting and its preset are
+// eight slicers clocked through rx_clk's drivers (no divider outputs) from a
+// bench clock crossing at clock_crossing. Unclocked, the slicers rest in precharge
+// and rx_clk is left out. Gain bits, the input short, the loop setting and its preset are
 // parameters (gbit5 .. gbit0, shortbit, fastbit, presetbit), unless
 // loop_sources gives the sources of the nets loopfast and looppreset.
 std::string chain_circuit(const Corner& corner, int gain_code, const std::array<int, slicers>& thr_code,
                           const std::string& driver, bool clocked, double clock_crossing,
                           const std::string& loop_sources = "");
+
+// rx_clk's receivers and slicer clock drivers as subcircuit rx_clk_drivers
+// (ck8p ck8n ck ckb vdd vss), for decks whose dividers would drive nothing.
+// The flops clocked by ck or ckb and the devices wholly on their nets stay,
+// so that ck and ckb keep their loads, and every other device on a
+// divider's net is left out. A changed rx_clk that this cannot follow throws.
+std::string clock_drivers_circuit(const Corner& corner);
 
 // alterparam lines for a gain code, then reset
 std::string gain_params(int code);
