@@ -779,6 +779,100 @@ fix. Entries are grouped by block and kept in the order they were met.
      - SKIP_REPORT_METRICS = 1. The bench takes its figures from its own
        timing of each corner.
 
+1.10 Link model settling and characterisation cost
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With every DAC a first-order state in the model, bench ``model`` did
+       not train at tt: the logic timed out in TRIM after 10,312 words with
+       no level tracked, and the 60 mVppd case stopped in TRIM as well.
+     - The threshold DAC's step deck reads 153.0 ns at tt (code 0 to 255,
+       slicer reference pair as load), against a blank of 4 words after
+       each trim step. On the logic bench with the other records of the
+       committed typical characterisation, the logic as it stands trains
+       with a DAC of 5 ns or less and times out in TRIM at 10 and 20 ns.
+     - Not in the model: the DAC's time constant comes down to 10 ns or
+       less at ss and the logic waits out the slowest DAC after each code
+       change. The committed typical characterisation carries 153.0 ns
+       until it is made again on those circuits.
+   * - The gain DAC's step deck, cut down to the chain without the bank
+       buffers, slicers, ladder and threshold DACs, stopped at its operating
+       point.
+     - Their wire-load capacitors stayed on nets that nothing else drove
+       (bep, ben, thr_mid and the like), which have no DC path.
+     - Those wire loads leave with their blocks. vgain then reads the same
+       as in the whole chain at tt, in a tenth of the CPU time.
+   * - With the dividers left out of the sampling-instant deck, the odd
+       bank's instant moved by +1.09 ps and the even bank's by -0.30 ps at
+       tt, against a bisection step of 0.63 ps.
+     - The dividers' first flops are clocked by ck and ckb and load their
+       edges.
+     - Those flops stay, with the devices wholly on their nets and a held
+       state, and the rest of the dividers and the demuxes go. Both
+       instants then read within 0.003 ps of the whole deck's. The rx
+       outputs and clk2g lose their drivers and are held at zero.
+
+The model's threshold DACs and gain DAC each step once a bank sample (two
+UI) toward their codes. The step decks read 153.0 ns for the threshold DAC
+(490.5 mV differential from code 0 to 255) and 8.42 ns for the gain DAC
+(115.7 mV on vgain from code 0 to 63) at tt, schematic, bench ``model``.
+
+The characterisation at tt costs the CPU seconds below, each step's ngspice
+runs summed by the lane bench (bench ``model``, schematic, with other runs
+sharing the machine). The first run carried the gain DAC deck on
+the whole chain over 2 us and the slicer and sampling-instant decks with
+their demuxes and dividers, and printed no split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - First run
+     - Reduced decks
+   * - pulses, staircase
+     - not split
+     - 20.8, 22.4
+   * - clock path, loop, noise
+     - not split
+     - 23.5, 14.8, 5.9
+   * - slicer deck
+     - 67 (deck rerun alone)
+     - 49.0
+   * - sampling-instant search, six rounds
+     - not split
+     - 56.4
+   * - DAC step decks
+     - not split
+     - 5.0
+   * - total
+     - 297.6
+     - 197.8
+
+Without the demux's load on q_e1 the slicer's resolution reads t0 36.79 ps
+and tau 2.94 ps against 37.22 ps and 2.98 ps with it (fit standard error of
+t0 0.23 ps), while its offset (0.223 mV) and threshold gain (0.93095) read the
+same to 0.01 %.
+
+The lane bench now runs 16.5 ns of pattern after its warm-up, 33 rx words
+and 528 bits, in an 18.3 ns transient. At tt it compared 528 bits with no
+error, and its ngspice runs took 11.7 CPU minutes, 205.9 s of them in the
+characterisation. That run trained the logic on the model with the threshold
+DAC's time constant set to 1 ps in a build that was not kept, because the
+logic does not train against 153 ns. The transient took 397.8 s: 339.3 s in
+device evaluation and 24.4 s in factoring and solving, over 13,044 time
+points with 36 rejected. A perf record over 90 s of it put 60 % in the
+BSIM-CMG model, 16 % in libm under it and 22 % in ngspice's own code. The
+lane deck holds no behavioural source, and every instance of ``rx_lane``
+drives a load that the lane reads, so nothing was left out of it. The bank
+match deck beside it lost the dividers, which nothing loads there.
+
 2. Swapping behavioural blocks for transistors
 ==============================================
 
