@@ -825,9 +825,11 @@ UI) toward their codes. The step decks read 153.0 ns for the threshold DAC
 
 The characterisation at tt costs the CPU seconds below, each step's ngspice
 runs summed by the lane bench (bench ``model``, schematic, with other runs
-sharing the machine). The first run carried the gain DAC deck on
-the whole chain over 2 us and the slicer and sampling-instant decks with
-their demuxes and dividers, and printed no split.
+sharing the machine). The first run carried the gain DAC deck on the whole
+chain over 2 us, and the clock path, slicer and sampling-instant decks with
+their demuxes and dividers, and printed no split. The reduced clock path deck
+gives the same clock delays to 1 fs and ck's high time to 2 fs, and the
+sampling instants within 0.003 ps.
 
 .. list-table::
    :header-rows: 1
@@ -838,22 +840,29 @@ their demuxes and dividers, and printed no split.
      - Reduced decks
    * - pulses, staircase
      - not split
-     - 20.8, 22.4
-   * - clock path, loop, noise
+     - 21.5, 23.1
+   * - clock path (operating points and 0.6 ns)
+     - 25.3 (decks rerun alone)
+     - 5.9
+   * - loop, noise
      - not split
-     - 23.5, 14.8, 5.9
+     - 14.5, 6.3
    * - slicer deck
-     - 67 (deck rerun alone)
-     - 49.0
+     - 67.3 (deck rerun alone)
+     - 48.5
    * - sampling-instant search, six rounds
      - not split
-     - 56.4
+     - 59.0
    * - DAC step decks
      - not split
-     - 5.0
+     - 4.9
    * - total
      - 297.6
-     - 197.8
+     - 183.8
+
+At ss and ff the reduced characterisation took 163.1 and 223.9 CPU seconds,
+and the step decks read 201.8 ns and 110.9 ns for the threshold DAC and 8.94
+ns and 7.68 ns for the gain DAC (bench ``model``, schematic).
 
 Without the demux's load on q_e1 the slicer's resolution reads t0 36.79 ps
 and tau 2.94 ps against 37.22 ps and 2.98 ps with it (fit standard error of

@@ -152,9 +152,41 @@ std::string lane_without_chain(const Corner& corner, const std::string& bus_sour
     return out.str();
 }
 
+// rx_lane_clocks without the demuxes, which load neither ck, ckb nor a bank
+// buffer, and with rx_clk's drivers in place of rx_clk, so that of the
+// dividers only the flops on ck and ckb stay. The rx outputs and clk2g lose
+// their drivers and are held at zero.
+const std::regex demux(R"(^Xdm_)");
+const std::regex clock_instance(R"(^Xclk\s+ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vdd vss\s+rx_clk\s*$)");
+const std::regex divided_load(R"(^Cw_(ck4|ck4b|ck2|clk2g)\s)");
+
+std::string without_demuxes(const Corner& corner, const std::string& lane) {
+    std::istringstream lines(lane);
+    std::ostringstream out;
+    out << clock_drivers_circuit(corner);
+    std::string line;
+    bool swapped = false;
+    while (std::getline(lines, line)) {
+        if (std::regex_search(line, demux) || std::regex_search(line, divided_load))
+            continue;
+        if (std::regex_search(line, clock_instance)) {
+            out << "Xclk    ck8p ck8n ck ckb vdd vss  rx_clk_drivers\n";
+            swapped = true;
+            continue;
+        }
+        out << line << "\n";
+    }
+    if (!swapped)
+        throw std::runtime_error("rx_lane's clock instance is not the one the clock decks replace");
+    out << ".ic v(clk2g)=0\n";
+    return out.str();
+}
+
 // Clock path delay from the bench CK8P crossing to the ck and ckb rising
-// crossings at the slicers, with rx_lane's own loads. The delay reads the
-// same at every edge within 0.1 ps, so the third edge is taken.
+// crossings at the slicers, with rx_lane's own loads on ck and ckb. The
+// delay reads the same at every edge within 0.1 ps, so the third edge is
+// taken. Without the demuxes and the dividers past their flops on ck and ckb
+// the delays and ck's high time read the same to 2 fs at tt.
 void clock_delays(const Corner& corner, Settings& settings) {
     write_driver(corner, "");
     const std::string edge = std::to_string(clock_edge_read);
@@ -164,8 +196,8 @@ void clock_delays(const Corner& corner, Settings& settings) {
              << "meas tran ckb_rise when v(xlane.ckb)=" << fmt(corner.vdd / 2) << " rise=" << edge << "\n"
              << "meas tran ck_fall when v(xlane.ck)=" << fmt(corner.vdd / 2) << " fall=1 td=$&ck_rise\n"
              << "echo LANE_CK = $&ck_rise\necho LANE_CKB = $&ckb_rise\necho LANE_CK_FALL = $&ck_fall\necho LANE_DONE\n.endc\n";
-    const std::string circuit = deck_head(corner, "clock path") + lane_without_chain(corner) + clock_lines(clock_period) +
-                                lane_instance(settings, "rx_lane_clocks");
+    const std::string circuit = deck_head(corner, "clock path") + without_demuxes(corner, lane_without_chain(corner)) +
+                                clock_lines(clock_period) + lane_instance(settings, "rx_lane_clocks");
     const std::string log = run_ngspice(corner, "clock_path", settled_deck(corner, "clock_path", circuit, analysis.str()));
     auto value = [&](const std::string& key) {
         const auto at = log.find(key + " = ");
@@ -200,15 +232,12 @@ constexpr double aperture_late    = 25e-12;
 constexpr int    aperture_rounds  = 6;         // 0.63 ps
 constexpr double aperture_read    = 0.85 * clock_period;
 
-// The demultiplexers take 58 % of the deck's CPU time and load neither ck,
-// ckb nor a bank buffer, so the transient leaves them out (both buffer
-// outputs read the same to 0.01 mV at tt), and the dividers that only they
-// load go with them. The threshold DACs stay, because
-// holding their outputs took away the kickback through the threshold pairs
-// and moved the instants by 0.4 and 0.8 ps.
-const std::regex demux(R"(^Xdm_)");
-const std::regex clock_instance(R"(^Xclk\s+ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vdd vss\s+rx_clk\s*$)");
-const std::regex divided_load(R"(^Cw_(ck4|ck4b|ck2|clk2g)\s)");
+// The demultiplexers took 58 % of the deck's CPU time and load neither ck,
+// ckb nor a bank buffer, so the deck leaves them out (both buffer outputs
+// read the same to 0.01 mV at tt), and the dividers past their flops on ck
+// and ckb go with them. The threshold DACs stay, because holding their
+// outputs took away the kickback through the threshold pairs and moved the
+// instants by 0.4 and 0.8 ps.
 
 struct ApertureProbe {
     int    bank;     // 0 ck, 1 ckb
@@ -259,34 +288,14 @@ void aperture_delays(const Corner& corner, Settings& settings) {
         return deck_head(corner, "sampling instant") + lane + clock_lines(clock_period) + lane_instance(defaults, "rx_lane_clocks");
     };
 
-    // Without the demultiplexers the dividers drive nothing, so rx_clk's
-    // clock drivers stand in with only the dividers' flops on ck and ckb
     auto reduced = [&](const std::vector<double>& offsets) {
-        std::istringstream lines(lane_without_chain(corner, bus_sources(offsets)));
-        std::ostringstream out;
-        out << clock_drivers_circuit(corner);
-        std::string line;
-        bool swapped = false;
-        while (std::getline(lines, line)) {
-            if (std::regex_search(line, demux) || std::regex_search(line, divided_load))
-                continue;
-            if (std::regex_search(line, clock_instance)) {
-                out << "Xclk    ck8p ck8n ck ckb vdd vss  rx_clk_drivers\n";
-                swapped = true;
-                continue;
-            }
-            out << line << "\n";
-        }
-        if (!swapped)
-            throw std::runtime_error("rx_lane's clock instance is not the one the sampling-instant deck replaces");
-        return out.str();
+        return without_demuxes(corner, lane_without_chain(corner, bus_sources(offsets)));
     };
 
     // The bus starts at one level in every round, so one operating point
-    // gives the flops' state. The rx outputs and clk2g have lost their
-    // drivers, and the operating point holds them at zero.
+    // gives the flops' state
     const std::vector<double> middle(aperture_probes.size(), (aperture_early + aperture_late) / 2);
-    const std::string held_outputs = digital_state(corner, "aperture", circuit(reduced(middle))) + ".ic v(clk2g)=0\n";
+    const std::string held_state = digital_state(corner, "aperture", circuit(reduced(middle)));
 
     std::ostringstream analysis;
     analysis << ".control\nset wr_singlescale\ntran 1p " << fmt(stop) << " 0 " << max_step << "\n"
@@ -304,7 +313,7 @@ void aperture_delays(const Corner& corner, Settings& settings) {
     };
     auto taken = [&](const std::vector<double>& offsets) {
         const std::string name = "aperture_" + std::to_string(round++);
-        run_ngspice(corner, name, circuit(reduced(offsets)) + klu_option + held_outputs + analysis.str() + ".end\n");
+        run_ngspice(corner, name, circuit(reduced(offsets)) + klu_option + held_state + analysis.str() + ".end\n");
         table = lane::read_wrdata(corner.folder + "/aperture_wave.txt", 10, lane::WrdataLayout::single_scale);
         if (table.time.empty() || table.time.back() < stop * 0.999)
             throw std::runtime_error(name + " stopped before " + fmt(stop * 1e9) + " ns");
