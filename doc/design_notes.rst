@@ -870,9 +870,12 @@ t0 0.23 ps), while its offset (0.223 mV) and threshold gain (0.93095) read the
 same to 0.01 %.
 
 The lane bench now runs 16.5 ns of pattern after its warm-up, 33 rx words
-and 528 bits, in an 18.3 ns transient. At tt it compared 528 bits with no
-error, and its ngspice runs took 11.7 CPU minutes, 205.9 s of them in the
-characterisation. That run trained the logic on the model with the threshold
+and 528 bits. At tt, with a warm-up of 1.7 ns in an 18.3 ns transient, it
+compared 528 bits with no error, and its ngspice runs took 11.7 CPU minutes,
+205.9 s of them in the characterisation. The first rx word free of the level
+before the pattern came 1.05 ns after the pattern's start, so the warm-up is
+now 1.2 ns and the transient 17.8 ns. The same waveform read that way gives
+528 bits and no error again; the lane was not rerun. That run trained the logic on the model with the threshold
 DAC's time constant set to 1 ps in a build that was not kept, because the
 logic does not train against 153 ns. The transient took 397.8 s: 339.3 s in
 device evaluation and 24.4 s in factoring and solving, over 13,044 time

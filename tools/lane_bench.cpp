@@ -34,9 +34,13 @@ using namespace bench;
 // Run conditions
 // ============================================================================
 
+// The chain's loops start settled, so the warm-up is the latency to the rx
+// words alone. At tt the first rx word free of the level before the pattern
+// came 1.05 ns after its start, and the word before it had 9 of 16 bits
+// wrong.
 constexpr double pattern_start   = 100e-12;
 constexpr double pattern_length  = 16.5e-9;   // 33 rx words after the warm-up, 528 bits
-constexpr double rtl_latency     = 1.7e-9;
+constexpr double rtl_latency     = 1.2e-9;
 constexpr double symbol_span     = 21.8e-9;   // symbols made for the model's phase search and the driver
 constexpr double chain_run       = 6e-9;
 constexpr double clock_run       = 0.6e-9;
