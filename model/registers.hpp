@@ -33,8 +33,12 @@ constexpr unsigned wait_settle  = 0x30;
 constexpr unsigned wait_trim    = 0x31;
 constexpr unsigned wait_release = 0x32;
 constexpr unsigned windows      = 0x33;
-constexpr unsigned timeout      = 0x38;   // + SETTLE..LEVELS 0..4
-constexpr unsigned duration     = 0x40;   // + SETTLE..LEVELS 0..4
+constexpr unsigned blank        = 0x34;
+constexpr unsigned timeout      = 0x38;   // + SETTLE..CAL 0..5, units of timeout_unit words
+constexpr unsigned duration     = 0x40;   // + SETTLE..CAL 0..5
+
+constexpr int      timed_states = 6;
+constexpr uint32_t timeout_unit = 64;
 
 // ============================================================================
 // Control bits
@@ -53,7 +57,7 @@ constexpr uint32_t check_always  = 1u << 7;
 // Status fields
 // ============================================================================
 
-enum State { preset = 0, settle = 1, trim_state = 2, release = 3, agc = 4, levels = 5, ready = 6 };
+enum State { preset = 0, settle = 1, trim_state = 2, release = 3, agc = 4, levels = 5, cal = 6, ready = 7 };
 
 inline int      state_of(uint32_t status) { return int(status & 7u); }
 inline bool     ready_of(uint32_t status) { return (status >> 3) & 1u; }
@@ -61,11 +65,12 @@ inline bool     timeout_of(uint32_t status) { return (status >> 4) & 1u; }
 inline int      timeout_state_of(uint32_t status) { return int((status >> 5) & 7u); }
 inline uint32_t code_flag_of(uint32_t status) { return (status >> 8) & 0xffu; }
 inline bool     prbs_locked_of(uint32_t status) { return (status >> 16) & 1u; }
+inline bool     calibrated_of(uint32_t status) { return (status >> 31) & 1u; }
 
 inline const char* state_name(int state)
 {
-    static const char* const names[] = {"PRESET", "SETTLE", "TRIM", "RELEASE", "AGC", "LEVELS", "READY"};
-    return state >= 0 && state < 7 ? names[state] : "unknown";
+    static const char* const names[] = {"PRESET", "SETTLE", "TRIM", "RELEASE", "AGC", "LEVELS", "CAL", "READY"};
+    return state >= 0 && state < 8 ? names[state] : "unknown";
 }
 
 }  // namespace reg

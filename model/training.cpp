@@ -76,7 +76,7 @@ Training run_training(Link& link, uint64_t max_words, bool keep_trace)
         result.level_code[k]      = int(link.read(reg::level + k) & 0xffu);
         result.tracker_samples[k] = link.read(reg::samples + k);
     }
-    for (int k = 0; k < 5; ++k)
+    for (int k = 0; k < reg::timed_states; ++k)
         result.state_durations[k] = link.read(reg::duration + k) & 0xffffu;
     return result;
 }

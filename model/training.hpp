@@ -40,7 +40,7 @@ struct Training {
     std::array<int, slots>      trim_code{};
     std::array<int, 4>          level_code{};
     std::array<uint32_t, 4>     tracker_samples{};
-    std::array<uint32_t, 5>     state_durations{};   // words in SETTLE..LEVELS, as the logic counted them
+    std::array<uint32_t, 6>     state_durations{};   // words in SETTLE..CAL, as the logic counted them
     double                      symbols_per_second = 0;
     std::vector<TraceRow>       trace;
 };

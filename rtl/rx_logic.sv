@@ -3,7 +3,6 @@
 // ----------------------------------------------------------------------------
 
 module rx_logic #(
-    parameter int BLANK_WORDS  = 4,
     parameter int PRESET_WORDS = 16,
     parameter int AGC_END_HOLD = 4
 ) (
@@ -88,25 +87,35 @@ module rx_logic #(
     logic [7:0]  scan_low;
     logic [7:0]  scan_high;
     logic [15:0] scan_window;
-    logic [15:0] wait_settle;
-    logic [15:0] wait_trim;
-    logic [15:0] wait_release;
-    logic [7:0]  trim_window;
+    logic [11:0] wait_settle;
+    logic [11:0] wait_trim;
+    logic [11:0] wait_release;
+    logic [5:0]  trim_window;
     logic [7:0]  agc_window;
     logic [7:0]  level_window;
-    logic [79:0] timeouts;
+    logic [5:0]  cal_window;
+    logic [7:0]  blank_words;
+    logic [47:0] timeouts;
 
     state_t      state;
     state_t      stopped_state;
     logic        stopped;
     logic        trim_stepping;
-    logic [15:0] state_words;
+    logic [13:0] state_words;
     logic [15:0] train_words;
-    logic [79:0] durations;
+    logic [83:0] durations;
 
     logic [55:0] trims;
     logic [6:0]  trim_done;
     logic [6:0]  trim_push;
+    logic [1:0]  cal_slot;
+    logic [1:0]  cal_write;
+    logic [17:0] cal_value;
+    logic [17:0] cal_current;
+    logic [8:0]  spacing;
+    logic        cal_done;
+    logic        cal_end_held;
+    logic [1:0]  cal_push;
 
     logic [5:0]  gain;
     logic        agc_done;
@@ -116,10 +125,10 @@ module rx_logic #(
     logic [31:0] levels;
     logic [7:0]  level_code;
     logic [47:0] data_codes;
-    logic [5:0]  data_clamped;
+    logic [5:0]  data_push;
     logic [3:0]  level_dithered;
     logic        levels_done;
-    logic [79:0] sample_counts;
+    logic [63:0] sample_counts;
     logic        level_push;
 
     logic        scan_active;
@@ -138,15 +147,20 @@ module rx_logic #(
 
     logic        sample_valid;
     logic        in_agc;
+    logic        in_cal;
     logic        in_ready;
     logic        tracking;
+    logic        leveled;
     logic        checking;
 
     // Icarus takes a package constant inside a port expression for an
-    // implicit net, so the state decodes are named here
+    // implicit net, so the state decodes are named here. The levels are
+    // held through CAL and not preset again.
     assign in_agc   = state == STATE_AGC;
+    assign in_cal   = state == STATE_CAL;
     assign in_ready = state == STATE_READY;
     assign tracking = state == STATE_LEVELS || in_ready;
+    assign leveled  = tracking || in_cal;
     assign checking = in_ready || check_always;
 
     rx_registers u_registers (
@@ -173,6 +187,8 @@ module rx_logic #(
         .trim_window     (trim_window),
         .agc_window      (agc_window),
         .level_window    (level_window),
+        .cal_window      (cal_window),
+        .blank_words     (blank_words),
         .timeouts        (timeouts),
         .state           (state),
         .ready           (ready),
@@ -183,6 +199,7 @@ module rx_logic #(
         .scan_active     (scan_active),
         .scan_done       (scan_done),
         .agc_done        (agc_done),
+        .cal_done        (cal_done),
         .level_dithered  (level_dithered),
         .trim_done       (trim_done),
         .gain            (gain),
@@ -218,6 +235,8 @@ module rx_logic #(
         .agc_done      (agc_done),
         .agc_end_held  (agc_end_held),
         .levels_done   (levels_done),
+        .cal_done      (cal_done),
+        .cal_end_held  (cal_end_held),
         .state         (state),
         .stopped       (stopped),
         .stopped_state (stopped_state),
@@ -232,14 +251,24 @@ module rx_logic #(
         .rst_n        (rst_word_n),
         .restart      (restart),
         .enable       (trim_stepping),
+        .cal_enable   (in_cal && !stopped),
         .sample_valid (sample_valid),
         .even_data    (even_data),
         .odd_data     (odd_data),
         .even_error   (even_error),
         .window_words (trim_window),
+        .cal_window   (cal_window),
+        .spacing      (spacing),
+        .cal_current  (cal_current),
         .codes        (trims),
         .done         (trim_done),
-        .end_push     (trim_push)
+        .end_push     (trim_push),
+        .cal_slot     (cal_slot),
+        .cal_write    (cal_write),
+        .cal_value    (cal_value),
+        .cal_done     (cal_done),
+        .cal_end_held (cal_end_held),
+        .cal_end_push (cal_push)
     );
 
     rx_agc #(.END_HOLD(AGC_END_HOLD)) u_agc (
@@ -260,7 +289,7 @@ module rx_logic #(
         .clk            (word_clk),
         .rst_n          (rst_word_n),
         .restart        (restart),
-        .load           (!tracking),
+        .load           (!leveled),
         .enable         (tracking && !stopped),
         .hold           (scan_active || level_hold),
         .sample_valid   (sample_valid),
@@ -268,10 +297,15 @@ module rx_logic #(
         .even_error     (even_error),
         .trims          (trims),
         .window_samples (level_window),
+        .cal_slot       (cal_slot),
+        .cal_write      (cal_write),
+        .cal_value      (cal_value),
         .levels         (levels),
         .error_code     (level_code),
         .data_codes     (data_codes),
-        .data_clamped   (data_clamped),
+        .cal_current    (cal_current),
+        .spacing        (spacing),
+        .data_push      (data_push),
         .dithered       (level_dithered),
         .done           (levels_done),
         .sample_counts  (sample_counts),
@@ -346,30 +380,45 @@ module rx_logic #(
     logic        agc_clamped;
     logic [55:0] thr_next;
     logic [7:0]  push;
+    logic [6:0]  near;
     logic        code_change;
-    logic [3:0]  blank;
+    logic        jump;
+    logic [8:0]  blank;
 
     // Error slicer at its trim + 75 codes (+150 mV) during AGC
     assign error_trim  = trims[55:48];
     assign agc_clamped = error_trim > 8'd180;
     assign agc_code    = agc_clamped ? 8'd255 : error_trim + 8'd75;
 
-    assign thr_next[47:0]  = tracking ? data_codes : trims[47:0];
+    assign thr_next[47:0]  = leveled ? data_codes : trims[47:0];
     assign thr_next[55:48] = in_agc      ? agc_code
-                           : !tracking   ? error_trim
+                           : !leveled    ? error_trim
                            : scan_active ? scan_code
                            :               level_code;
 
-    assign push[0]   = agc_push;
-    assign push[6:1] = trim_push[5:0] | (tracking ? data_clamped : 6'b0);
-    assign push[7]   = trim_push[6] || (in_agc && agc_clamped) || level_push;
+    always_comb begin
+        push      = '0;
+        push[0]   = agc_push;
+        push[6:1] = trim_push[5:0] | data_push;
+        push[1 + 32'(cal_slot)] = push[1 + 32'(cal_slot)] | cal_push[0];
+        push[4 + 32'(cal_slot)] = push[4 + 32'(cal_slot)] | cal_push[1];
+        push[7]   = trim_push[6] || (in_agc && agc_clamped) || level_push;
+    end
 
     // A new code can take three clk2g cycles through the analog part and the
-    // demux, and two pipeline ranks follow, so only the third word after the
-    // change is sure to carry it. Samples are dropped on the word in which a
-    // change is pending and for BLANK_WORDS words after it.
+    // demux, and two pipeline ranks follow. The DACs then settle, so samples
+    // are dropped on the word in which a change is pending and for
+    // BLANK words after it, twice that after a change of more than one code.
+    always_comb
+        for (int s = 0; s < 7; s++) begin
+            logic [7:0] difference;
+            difference = thr_next[8*s +: 8] - thr_code[8*s +: 8];
+            near[s] = difference == 8'd0 || difference == 8'd1 || difference == 8'hff;
+        end
+
     assign code_change  = gain != gain_code || thr_next != thr_code;
-    assign sample_valid = !code_change && blank == 4'd0;
+    assign jump         = !(&near);
+    assign sample_valid = !code_change && blank == 9'd0;
 
     always_ff @(posedge word_clk or negedge rst_word_n)
         if (!rst_word_n) begin
@@ -385,15 +434,17 @@ module rx_logic #(
             gain_code   <= gain;
             thr_code    <= thr_next;
             input_short <= state == STATE_TRIM;
-            loop_fast   <= !in_ready;
+            loop_fast   <= !(in_cal || in_ready);
             loop_preset <= state == STATE_PRESET;
             ready       <= in_ready;
             code_flag   <= restart ? 8'd0 : code_flag | push;
 
-            if (code_change)
-                blank <= 4'(BLANK_WORDS);
-            else if (blank != 4'd0)
-                blank <= blank - 4'd1;
+            if (jump)
+                blank <= {blank_words, 1'b0};
+            else if (code_change)
+                blank <= {1'b0, blank_words};
+            else if (blank != 9'd0)
+                blank <= blank - 9'd1;
         end
 
     assign timeout_flag = stopped;

@@ -15,7 +15,8 @@ package rx_pkg;
         STATE_RELEASE = 3'd3,
         STATE_AGC     = 3'd4,
         STATE_LEVELS  = 3'd5,
-        STATE_READY   = 3'd6
+        STATE_CAL     = 3'd6,
+        STATE_READY   = 3'd7
     } state_t;
 
     // ========================================================================

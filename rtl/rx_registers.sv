@@ -24,13 +24,15 @@ module rx_registers (
     output logic [7:0]  scan_low,
     output logic [7:0]  scan_high,
     output logic [15:0] scan_window,
-    output logic [15:0] wait_settle,
-    output logic [15:0] wait_trim,
-    output logic [15:0] wait_release,
-    output logic [7:0]  trim_window,
+    output logic [11:0] wait_settle,
+    output logic [11:0] wait_trim,
+    output logic [11:0] wait_release,
+    output logic [5:0]  trim_window,
     output logic [7:0]  agc_window,
     output logic [7:0]  level_window,
-    output logic [79:0] timeouts,
+    output logic [5:0]  cal_window,
+    output logic [7:0]  blank_words,
+    output logic [47:0] timeouts,
 
     // Status
     input  logic [2:0]  state,
@@ -42,15 +44,16 @@ module rx_registers (
     input  logic        scan_active,
     input  logic        scan_done,
     input  logic        agc_done,
+    input  logic        cal_done,
     input  logic [3:0]  level_dithered,
     input  logic [6:0]  trim_done,
     input  logic [5:0]  gain,
     input  logic [15:0] train_words,
-    input  logic [15:0] state_words,
+    input  logic [13:0] state_words,
     input  logic [55:0] thr_codes,
     input  logic [55:0] trims,
     input  logic [31:0] levels,
-    input  logic [79:0] sample_counts,
+    input  logic [63:0] sample_counts,
     input  logic [31:0] prbs_bits,
     input  logic [23:0] prbs_errors,
     input  logic [23:0] illegal_count,
@@ -58,7 +61,7 @@ module rx_registers (
     input  logic [31:0] scan_above,
     input  logic [3:0]  scan_seen_below,
     input  logic [3:0]  scan_seen_above,
-    input  logic [79:0] durations
+    input  logic [83:0] durations
 );
 
     // ========================================================================
@@ -85,6 +88,7 @@ module rx_registers (
     localparam logic [7:0] ADDR_WAIT_TRIM     = 8'h31;
     localparam logic [7:0] ADDR_WAIT_RELEASE  = 8'h32;
     localparam logic [7:0] ADDR_WINDOWS       = 8'h33;
+    localparam logic [7:0] ADDR_BLANK         = 8'h34;
     localparam logic [7:0] ADDR_TIMEOUT       = 8'h38;
     localparam logic [7:0] ADDR_DURATION      = 8'h40;
 
@@ -92,8 +96,10 @@ module rx_registers (
     // Reset values
     // ========================================================================
 
-    localparam logic [15:0] WAIT_DEFAULT    = 16'd2100;
-    localparam logic [79:0] TIMEOUT_DEFAULT = {16'd16384, 16'd16384, 16'd4096, 16'd8192, 16'd4096};
+    // Time-outs in units of 64 words, SETTLE first
+    localparam logic [11:0] WAIT_DEFAULT    = 12'd2100;
+    localparam logic [7:0]  BLANK_DEFAULT   = 8'd64;
+    localparam logic [47:0] TIMEOUT_DEFAULT = {8'd128, 8'd96, 8'd160, 8'd40, 8'd96, 8'd40};
 
     // ========================================================================
     // Writes
@@ -119,9 +125,11 @@ module rx_registers (
             wait_settle   <= WAIT_DEFAULT;
             wait_trim     <= WAIT_DEFAULT;
             wait_release  <= WAIT_DEFAULT;
-            trim_window   <= 8'd16;
+            trim_window   <= 6'd16;
             agc_window    <= 8'd64;
             level_window  <= 8'd128;
+            cal_window    <= 6'd32;
+            blank_words   <= BLANK_DEFAULT;
             timeouts      <= TIMEOUT_DEFAULT;
         end else begin
             restart       <= write_control & reg_wdata[0];
@@ -143,18 +151,20 @@ module rx_registers (
                         scan_high   <= reg_wdata[15:8];
                         scan_window <= reg_wdata[31:16];
                     end
-                    ADDR_WAIT_SETTLE:  wait_settle  <= reg_wdata[15:0];
-                    ADDR_WAIT_TRIM:    wait_trim    <= reg_wdata[15:0];
-                    ADDR_WAIT_RELEASE: wait_release <= reg_wdata[15:0];
+                    ADDR_WAIT_SETTLE:  wait_settle  <= reg_wdata[11:0];
+                    ADDR_WAIT_TRIM:    wait_trim    <= reg_wdata[11:0];
+                    ADDR_WAIT_RELEASE: wait_release <= reg_wdata[11:0];
                     ADDR_WINDOWS: begin
-                        trim_window  <= reg_wdata[7:0];
+                        trim_window  <= reg_wdata[5:0];
                         agc_window   <= reg_wdata[15:8];
                         level_window <= reg_wdata[23:16];
+                        cal_window   <= reg_wdata[29:24];
                     end
+                    ADDR_BLANK:        blank_words  <= reg_wdata[7:0];
                     default: begin
-                        for (int i = 0; i < 5; i++)
+                        for (int i = 0; i < 6; i++)
                             if (reg_addr == ADDR_TIMEOUT + 8'(i))
-                                timeouts[16*i +: 16] <= reg_wdata[15:0];
+                                timeouts[8*i +: 8] <= reg_wdata[7:0];
                     end
                 endcase
         end
@@ -179,18 +189,18 @@ module rx_registers (
     assign read_trim     = reg_addr[7:3] == ADDR_TRIM[7:3]     && index != 3'd7;
     assign read_level    = reg_addr[7:2] == ADDR_LEVEL[7:2];
     assign read_samples  = reg_addr[7:2] == ADDR_SAMPLES[7:2];
-    assign read_timeout  = reg_addr[7:3] == ADDR_TIMEOUT[7:3]  && index < 3'd5;
-    assign read_duration = reg_addr[7:3] == ADDR_DURATION[7:3] && index < 3'd5;
+    assign read_timeout  = reg_addr[7:3] == ADDR_TIMEOUT[7:3]  && index < 3'd6;
+    assign read_duration = reg_addr[7:3] == ADDR_DURATION[7:3] && index < 3'd6;
 
     always_comb begin
         read_value = '0;
         case (reg_addr)
             ADDR_CONTROL:      read_value = {24'b0, check_always, 1'b0, loopback, level_hold, 2'b00, long_pattern, 1'b0};
-            ADDR_STATUS:       read_value = {1'b0, trim_done, level_dithered, agc_done, scan_done, scan_active,
+            ADDR_STATUS:       read_value = {cal_done, trim_done, level_dithered, agc_done, scan_done, scan_active,
                                              prbs_locked, code_flag, timeout_state, timeout_flag, ready, state};
             ADDR_GAIN:         read_value = {26'b0, gain};
             ADDR_TRAIN_WORDS:  read_value = {16'b0, train_words};
-            ADDR_STATE_WORDS:  read_value = {16'b0, state_words};
+            ADDR_STATE_WORDS:  read_value = {18'b0, state_words};
             ADDR_PRBS_BITS:    read_value = prbs_bits;
             ADDR_PRBS_ERRORS:  read_value = {8'b0, prbs_errors};
             ADDR_ILLEGAL:      read_value = {8'b0, illegal_count};
@@ -198,17 +208,18 @@ module rx_registers (
             ADDR_SCAN_BELOW:   read_value = scan_below;
             ADDR_SCAN_ABOVE:   read_value = scan_above;
             ADDR_SCAN_SEEN:    read_value = {24'b0, scan_seen_above, scan_seen_below};
-            ADDR_WAIT_SETTLE:  read_value = {16'b0, wait_settle};
-            ADDR_WAIT_TRIM:    read_value = {16'b0, wait_trim};
-            ADDR_WAIT_RELEASE: read_value = {16'b0, wait_release};
-            ADDR_WINDOWS:      read_value = {8'b0, level_window, agc_window, trim_window};
+            ADDR_WAIT_SETTLE:  read_value = {20'b0, wait_settle};
+            ADDR_WAIT_TRIM:    read_value = {20'b0, wait_trim};
+            ADDR_WAIT_RELEASE: read_value = {20'b0, wait_release};
+            ADDR_WINDOWS:      read_value = {2'b0, cal_window, level_window, agc_window, 2'b0, trim_window};
+            ADDR_BLANK:        read_value = {24'b0, blank_words};
             default: begin
                 if (read_thr)      read_value = {24'b0, thr_codes[8*index +: 8]};
                 if (read_trim)     read_value = {24'b0, trims[8*index +: 8]};
                 if (read_level)    read_value = {24'b0, levels[8*quarter +: 8]};
-                if (read_samples)  read_value = {12'b0, sample_counts[20*quarter +: 20]};
-                if (read_timeout)  read_value = {16'b0, timeouts[16*index +: 16]};
-                if (read_duration) read_value = {16'b0, durations[16*index +: 16]};
+                if (read_samples)  read_value = {16'b0, sample_counts[16*quarter +: 16]};
+                if (read_timeout)  read_value = {24'b0, timeouts[8*index +: 8]};
+                if (read_duration) read_value = {18'b0, durations[14*index +: 14]};
             end
         endcase
     end

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// rx_trim.sv  --  sign-sign offset trim of the seven slicers
+// rx_trim.sv  --  sign-sign slicer trim and data slicer calibration
 // ----------------------------------------------------------------------------
 
 module rx_trim (
@@ -7,14 +7,24 @@ module rx_trim (
     input  logic        rst_n,
     input  logic        restart,
     input  logic        enable,
+    input  logic        cal_enable,
     input  logic        sample_valid,
     input  logic [23:0] even_data,
     input  logic [23:0] odd_data,
     input  logic [7:0]  even_error,
-    input  logic [7:0]  window_words,
+    input  logic [5:0]  window_words,
+    input  logic [5:0]  cal_window,
+    input  logic [8:0]  spacing,
+    input  logic [17:0] cal_current,
     output logic [55:0] codes,
     output logic [6:0]  done,
-    output logic [6:0]  end_push
+    output logic [6:0]  end_push,
+    output logic [1:0]  cal_slot,
+    output logic [1:0]  cal_write,
+    output logic [17:0] cal_value,
+    output logic        cal_done,
+    output logic        cal_end_held,
+    output logic [1:0]  cal_end_push
 );
 
     import rx_pkg::*;
@@ -35,61 +45,232 @@ module rx_trim (
         samples[6] = even_error;
     end
 
+    // In CAL a sample counts for slot s when the bank's other two data
+    // slicers place it at level s or s + 1
+    logic [7:0] counted [2];
+    logic [7:0] exceeds [2];
+
+    always_comb
+        for (int bank = 0; bank < 2; bank++) begin
+            logic [7:0] below;
+            logic [7:0] above;
+            below = '1;
+            above = '1;
+            case (cal_slot)
+                2'd0:    below = ~samples[3*bank + 1];
+                2'd1:    begin above = samples[3*bank]; below = ~samples[3*bank + 2]; end
+                default: above = samples[3*bank + 1];
+            endcase
+            counted[bank] = below & above;
+            exceeds[bank] = samples[3*bank + 32'(cal_slot)];
+        end
+
     // ========================================================================
-    // Windows and steps
+    // Window sums
     // ========================================================================
 
-    logic [7:0]  words;
-    logic [10:0] ones    [7];
-    logic [2:0]  history [7];
-    logic [1:0]  decided [7];
-    logic [10:0] half;
-    logic [6:0]  up;
-    logic [6:0]  down;
+    // A sum gains the weight of each sample that exceeds the threshold and
+    // loses the weight of each that does not, so its sign gives the step.
+    // TRIM weighs both by one (half of the samples), CAL at the upper level
+    // by 3 and 1 (a quarter exceed) and at the lower by 1 and 3.
+    localparam int SUM_BITS = 12;
 
-    // With the input shorted a slicer reads 1 while its threshold is below
-    // the offset at its input, so more ones than zeros raise the code. A tie
-    // holds.
-    assign half = {1'b0, window_words, 2'b00};
+    typedef enum logic [2:0] {
+        CAL_JUMP  = 3'd0,
+        CAL_UPPER = 3'd1,
+        CAL_TURN  = 3'd2,
+        CAL_LOWER = 3'd3,
+        CAL_SET   = 3'd4,
+        CAL_NEXT  = 3'd5,
+        CAL_END   = 3'd6
+    } cal_phase_t;
+
+    cal_phase_t phase;
+    logic       tracking_cal;
+    logic       upper;
+
+    assign tracking_cal = cal_enable && (phase == CAL_UPPER || phase == CAL_LOWER);
+    assign upper        = phase == CAL_UPPER;
+
+    logic [5:0]                 words;
+    logic [5:0]                 window;
+    logic signed [SUM_BITS-1:0] sums    [7];
+    logic signed [SUM_BITS-1:0] gains   [7];
+    logic [2:0]                 history [7];
+    logic [1:0]                 decided [7];
+    logic [6:0]                 up;
+    logic [6:0]                 down;
+
+    assign window = tracking_cal ? cal_window : window_words;
 
     always_comb
         for (int s = 0; s < 7; s++) begin
-            up[s]   = ones[s] > half;
-            down[s] = ones[s] < half;
+            logic [3:0] high;
+            logic [3:0] low;
+            high = popcount8(samples[s]);
+            low  = 4'd8 - high;
+            if (tracking_cal && (s == 0 || s == 3)) begin
+                high = popcount8(counted[s / 3] & exceeds[s / 3]);
+                low  = popcount8(counted[s / 3] & ~exceeds[s / 3]);
+            end
+            gains[s] = SUM_BITS'(high) - SUM_BITS'(low);
+            if (tracking_cal && upper)
+                gains[s] = gains[s] + SUM_BITS'({high, 1'b0});
+            if (tracking_cal && !upper)
+                gains[s] = gains[s] - SUM_BITS'({low, 1'b0});
+            up[s]   = sums[s] > 0;
+            down[s] = sums[s] < 0;
         end
+
+    // ========================================================================
+    // Calibration values
+    // ========================================================================
+
+    // Codes in CAL are in half codes, as the data codes are kept
+    logic [8:0]         current  [2];
+    logic [8:0]         mean     [2];
+    logic [8:0]         stepped  [2];
+    logic [8:0]         target   [2];
+    logic [8:0]         midpoint [2];
+    logic [8:0]         upper_mean [2];
+    logic [1:0]         cal_dithered;
+    logic [1:0]         at_end;
+
+    assign current[0] = cal_current[8:0];
+    assign current[1] = cal_current[17:9];
+
+    // A jump lands on a whole code, half a level spacing above the threshold
+    // or a whole spacing below the upper mean, inside 0..255
+    function automatic logic [8:0] landing(input logic [8:0] from, input logic [8:0] offset, input logic twice);
+        logic signed [11:0] distance;
+        logic signed [11:0] value;
+        distance = twice ? -($signed({{2{offset[8]}}, offset, 1'b0})) : $signed({{3{offset[8]}}, offset});
+        value    = $signed({3'b000, from}) + distance;
+        if (value < 0)
+            return 9'd0;
+        if (value > 12'sd510)
+            return 9'd510;
+        return {value[8:1], 1'b0};
+    endfunction
+
+    always_comb
+        for (int bank = 0; bank < 2; bank++) begin
+            stepped[bank]  = up[3*bank] ? current[bank] + 9'd2 : current[bank] - 9'd2;
+            mean[bank]     = up[3*bank] ? current[bank] + 9'd1 : current[bank] - 9'd1;
+            at_end[bank]   = up[3*bank] ? current[bank][8:1] == 8'd255 : current[bank][8:1] == 8'd0;
+            target[bank]   = phase == CAL_TURN ? landing(current[bank], spacing, 1'b1)
+                                               : landing(current[bank], spacing, 1'b0);
+            midpoint[bank] = 9'(({1'b0, upper_mean[bank]} + {1'b0, current[bank]}) >> 1);
+        end
+
+    // In CAL a bank's history holds whether it has decided (bit 1) and its
+    // last direction (bit 0), and decided counts its reversals. It dithers
+    // at the third, as the level trackers do.
+    logic [1:0] cal_step;
+    logic [1:0] reversed;
+    logic [1:0] finished;
+
+    always_comb
+        for (int bank = 0; bank < 2; bank++) begin
+            cal_step[bank] = !cal_dithered[bank] && (up[3*bank] || down[3*bank]);
+            reversed[bank] = history[3*bank][1] && history[3*bank][0] != up[3*bank];
+            finished[bank] = cal_dithered[bank]
+                          || (cal_step[bank] && !at_end[bank] && reversed[bank] && decided[3*bank] == 2'd2);
+        end
+
+    // ========================================================================
+    // Steps
+    // ========================================================================
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            words    <= '0;
-            done     <= '0;
-            end_push <= '0;
+            words        <= '0;
+            done         <= '0;
+            end_push     <= '0;
+            phase        <= CAL_JUMP;
+            cal_slot     <= '0;
+            cal_write    <= '0;
+            cal_value    <= '0;
+            cal_done     <= 1'b0;
+            cal_end_held <= 1'b0;
+            cal_end_push <= '0;
+            cal_dithered <= '0;
+            upper_mean[0] <= '0;
+            upper_mean[1] <= '0;
             for (int s = 0; s < 7; s++) begin
                 codes[8*s +: 8] <= 8'd128;
-                ones[s]         <= '0;
+                sums[s]         <= '0;
                 history[s]      <= '0;
                 decided[s]      <= '0;
             end
         end else begin
-            end_push <= '0;
+            end_push     <= '0;
+            cal_write    <= '0;
+            cal_end_push <= '0;
 
             if (restart) begin
-                words <= '0;
-                done  <= '0;
+                words        <= '0;
+                done         <= '0;
+                phase        <= CAL_JUMP;
+                cal_slot     <= '0;
+                cal_done     <= 1'b0;
+                cal_end_held <= 1'b0;
+                cal_dithered <= '0;
                 for (int s = 0; s < 7; s++) begin
                     codes[8*s +: 8] <= 8'd128;
-                    ones[s]         <= '0;
+                    sums[s]         <= '0;
                     history[s]      <= '0;
                     decided[s]      <= '0;
                 end
-            end else if (!enable) begin
+
+            // Calibration steps between the tracking windows
+            end else if (cal_enable && !tracking_cal) begin
+                words <= '0;
+                case (phase)
+                    CAL_JUMP, CAL_TURN: begin
+                        cal_write    <= 2'b11;
+                        cal_value    <= {target[1], target[0]};
+                        cal_dithered <= '0;
+                        if (phase == CAL_TURN) begin
+                            upper_mean[0] <= current[0];
+                            upper_mean[1] <= current[1];
+                            phase         <= CAL_LOWER;
+                        end else begin
+                            phase <= CAL_UPPER;
+                        end
+                        for (int s = 0; s < 7; s++) begin
+                            sums[s]    <= '0;
+                            history[s] <= '0;
+                            decided[s] <= '0;
+                        end
+                    end
+                    CAL_SET: begin
+                        cal_write <= 2'b11;
+                        cal_value <= {midpoint[1], midpoint[0]};
+                        phase     <= CAL_NEXT;
+                    end
+                    CAL_NEXT: begin
+                        if (cal_slot == 2'd2) begin
+                            cal_done <= 1'b1;
+                            phase    <= CAL_END;
+                        end else begin
+                            cal_slot <= cal_slot + 2'd1;
+                            phase    <= CAL_JUMP;
+                        end
+                    end
+                    default: ;
+                endcase
+
+            end else if (!enable && !tracking_cal) begin
                 words <= '0;
                 for (int s = 0; s < 7; s++)
-                    ones[s] <= '0;
-            end else if (words == window_words) begin
+                    sums[s] <= '0;
+
+            end else if (words == window) begin
                 words <= '0;
                 for (int s = 0; s < 7; s++) begin
-                    ones[s] <= '0;
-                    if (!done[s] && (up[s] || down[s])) begin
+                    sums[s] <= '0;
+                    if (!tracking_cal && !done[s] && (up[s] || down[s])) begin
                         history[s] <= {history[s][1:0], up[s]};
                         if (decided[s] != 2'd3)
                             decided[s] <= decided[s] + 2'd1;
@@ -106,10 +287,32 @@ module rx_trim (
                             codes[8*s +: 8] <= codes[8*s +: 8] - 8'd1;
                     end
                 end
+
+                // A bank whose code dithers keeps the mean of its last two
+                // codes, and the pair moves on when both do
+                if (tracking_cal) begin
+                    for (int bank = 0; bank < 2; bank++)
+                        if (cal_step[bank]) begin
+                            history[3*bank] <= {1'b0, 1'b1, up[3*bank]};
+                            if (reversed[bank])
+                                decided[3*bank] <= decided[3*bank] + 2'd1;
+                            cal_write[bank]        <= !at_end[bank];
+                            cal_value[9*bank +: 9] <= finished[bank] ? mean[bank] : stepped[bank];
+                            cal_end_push[bank]     <= at_end[bank];
+                        end
+                    cal_dithered <= finished;
+                    if (|(cal_step & at_end))
+                        cal_end_held <= 1'b1;
+                    if (&finished && upper)
+                        phase <= CAL_TURN;
+                    else if (&finished)
+                        phase <= CAL_SET;
+                end
+
             end else if (sample_valid) begin
-                words <= words + 8'd1;
+                words <= words + 6'd1;
                 for (int s = 0; s < 7; s++)
-                    ones[s] <= ones[s] + {7'b0, popcount8(samples[s])};
+                    sums[s] <= sums[s] + gains[s];
             end
         end
 

@@ -123,7 +123,7 @@ CaseResult case_training()
     result.pass = nominal.converged && nominal.converge_words <= training_limit && every_tracker;
 
     SlicerReadout readout = read_slicers(link, level_words);
-    result.figures = training_figures(nominal) + ", words in SETTLE..LEVELS = " + list(nominal.state_durations) +
+    result.figures = training_figures(nominal) + ", words in SETTLE..CAL = " + list(nominal.state_durations) +
                      ", top_level_mv = " + fmt(readout.level_mv[even][3]) +
                      ", closed_loop_symbols_per_second = " + fmt(nominal.symbols_per_second, 0) +
                      ", limit " + std::to_string(training_limit) + " words and samples on every tracker";
@@ -281,11 +281,11 @@ CaseResult case_registers()
         uint32_t mask;
     };
     std::vector<Writable> writable = {{reg::control, reg::prbs15 | reg::level_hold | reg::loopback | reg::check_always},
-                                      {reg::scan_range, 0xffffffffu}, {reg::wait_settle, 0xffffu},
-                                      {reg::wait_trim, 0xffffu},      {reg::wait_release, 0xffffu},
-                                      {reg::windows, 0xffffffu}};
-    for (unsigned i = 0; i < 5; ++i)
-        writable.push_back({reg::timeout + i, 0xffffu});
+                                      {reg::scan_range, 0xffffffffu}, {reg::wait_settle, 0xfffu},
+                                      {reg::wait_trim, 0xfffu},       {reg::wait_release, 0xfffu},
+                                      {reg::windows, 0x3fffff3fu},    {reg::blank, 0xffu}};
+    for (unsigned i = 0; i < reg::timed_states; ++i)
+        writable.push_back({reg::timeout + i, 0xffu});
 
     std::vector<unsigned> read_only = {reg::status,    reg::gain,        reg::train_words, reg::state_words,
                                        reg::prbs_bits, reg::prbs_errors, reg::illegal,     reg::scan_below,
@@ -298,7 +298,7 @@ CaseResult case_registers()
         read_only.push_back(reg::level + k);
         read_only.push_back(reg::samples + k);
     }
-    for (unsigned i = 0; i < 5; ++i)
+    for (unsigned i = 0; i < reg::timed_states; ++i)
         read_only.push_back(reg::duration + i);
 
     std::ostringstream wrong;
@@ -375,7 +375,7 @@ CaseResult case_high_gain()
     result.pass = top_gain >= high_gain_db && training.converge_words <= training_limit && every_tracker && ordered &&
                   std::fabs(top - target) <= top_tolerance_mv && worst <= threshold_tol_mv;
     result.figures = "corner " + high_gain_params.corner + ", chain gain at code 63 = " + fmt(top_gain) + " dB (at least " +
-                     fmt(high_gain_db, 0) + "), " + training_figures(training) + ", words in SETTLE..LEVELS = " +
+                     fmt(high_gain_db, 0) + "), " + training_figures(training) + ", words in SETTLE..CAL = " +
                      list(training.state_durations) + ", levels in order = " + std::to_string(ordered) +
                      ", top_level_mv = " + fmt(top) + " (limit " + fmt(target) + " +- " + fmt(top_tolerance_mv, 0) +
                      "), worst threshold less midway = " + fmt(worst) + " mV (limit " + fmt(threshold_tol_mv, 0) +
