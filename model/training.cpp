@@ -46,10 +46,12 @@ Training run_training(Link& link, uint64_t max_words, bool keep_trace)
     link.reset();
     link.logic().set_register_port(false, polled[0], 0);
     while (link.words() < max_words) {
+        result.thr_code_before_ready = link.outputs().controls.thr_code;
         link.word();
         if (link.outputs().ready) {
-            result.converged      = true;
-            result.converge_words = link.words();
+            result.converged         = true;
+            result.converge_words    = link.words();
+            result.thr_code_at_ready = link.outputs().controls.thr_code;
             break;
         }
         if (link.outputs().timeout_flag)

@@ -37,6 +37,8 @@ struct Training {
     uint8_t  code_flag      = 0;
     int      gain_code      = 0;
     std::array<int, slots>      thr_code{};
+    std::array<int, slots>      thr_code_before_ready{};   // on the last word before ready rose
+    std::array<int, slots>      thr_code_at_ready{};       // on the word it rose
     std::array<int, slots>      trim_code{};
     std::array<int, 4>          level_code{};
     std::array<uint32_t, 4>     tracker_samples{};

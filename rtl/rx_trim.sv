@@ -118,6 +118,8 @@ module rx_trim (
                 gains[s] = gains[s] + SUM_BITS'({high, 1'b0});
             if (tracking_cal && !upper)
                 gains[s] = gains[s] - SUM_BITS'({low, 1'b0});
+            if (tracking_cal && (s == 1 || s == 4))
+                gains[s] = '0;
             up[s]   = sums[s] > 0;
             down[s] = sums[s] < 0;
         end
@@ -133,6 +135,9 @@ module rx_trim (
     logic [8:0]         target   [2];
     logic [8:0]         midpoint [2];
     logic [8:0]         upper_mean [2];
+    logic [1:0]         upper_plus;
+    logic [1:0]         plus;
+    logic [1:0]         plus_next;
     logic [1:0]         cal_dithered;
     logic [1:0]         at_end;
 
@@ -153,6 +158,17 @@ module rx_trim (
         return {value[8:1], 1'b0};
     endfunction
 
+    // A mean of a dither between codes c and c + 1 is c + 3/4 when the two
+    // windows' sums add up above zero, as the crossing then lies in the
+    // upper half, and c + 1/4 otherwise. The threshold is the midpoint of the
+    // two means in quarter codes, rounded to a whole code.
+    function automatic logic [7:0] rounded(input logic [8:0] upper_half, input logic [8:0] lower_half,
+                                           input logic upper_high, input logic lower_high);
+        logic [10:0] quarters;
+        quarters = {2'b00, upper_half} + {2'b00, lower_half} + {10'b0, upper_high} + {10'b0, lower_high} + 11'd1;
+        return 8'(quarters >> 2);
+    endfunction
+
     always_comb
         for (int bank = 0; bank < 2; bank++) begin
             stepped[bank]  = up[3*bank] ? current[bank] + 9'd2 : current[bank] - 9'd2;
@@ -160,12 +176,14 @@ module rx_trim (
             at_end[bank]   = up[3*bank] ? current[bank][8:1] == 8'd255 : current[bank][8:1] == 8'd0;
             target[bank]   = phase == CAL_TURN ? landing(current[bank], spacing, 1'b1)
                                                : landing(current[bank], spacing, 1'b0);
-            midpoint[bank] = 9'(({1'b0, upper_mean[bank]} + {1'b0, current[bank]}) >> 1);
+            midpoint[bank] = {rounded(upper_mean[bank], current[bank], upper_plus[bank], plus[bank]), 1'b0};
+            plus_next[bank] = sums[3*bank] + sums[3*bank + 1] > 0;
         end
 
     // In CAL a bank's history holds whether it has decided (bit 1) and its
     // last direction (bit 0), and decided counts its reversals. It dithers
-    // at the third, as the level trackers do.
+    // at the third, as the level trackers do. The sums of slots 1 and 4 keep
+    // each bank's sum of the window before its last step.
     logic [1:0] cal_step;
     logic [1:0] reversed;
     logic [1:0] finished;
@@ -197,6 +215,8 @@ module rx_trim (
             cal_dithered <= '0;
             upper_mean[0] <= '0;
             upper_mean[1] <= '0;
+            upper_plus    <= '0;
+            plus          <= '0;
             for (int s = 0; s < 7; s++) begin
                 codes[8*s +: 8] <= 8'd128;
                 sums[s]         <= '0;
@@ -223,43 +243,47 @@ module rx_trim (
                     decided[s]      <= '0;
                 end
 
-            // Calibration steps between the tracking windows
+            // Calibration steps between the tracking windows, each after the
+            // last write has reached the data codes
             end else if (cal_enable && !tracking_cal) begin
                 words <= '0;
-                case (phase)
-                    CAL_JUMP, CAL_TURN: begin
-                        cal_write    <= 2'b11;
-                        cal_value    <= {target[1], target[0]};
-                        cal_dithered <= '0;
-                        if (phase == CAL_TURN) begin
-                            upper_mean[0] <= current[0];
-                            upper_mean[1] <= current[1];
-                            phase         <= CAL_LOWER;
-                        end else begin
-                            phase <= CAL_UPPER;
+                if (cal_write == 2'b00) begin
+                    case (phase)
+                        CAL_JUMP, CAL_TURN: begin
+                            cal_write    <= 2'b11;
+                            cal_value    <= {target[1], target[0]};
+                            cal_dithered <= '0;
+                            if (phase == CAL_TURN) begin
+                                upper_mean[0] <= current[0];
+                                upper_mean[1] <= current[1];
+                                upper_plus    <= plus;
+                                phase         <= CAL_LOWER;
+                            end else begin
+                                phase <= CAL_UPPER;
+                            end
+                            for (int s = 0; s < 7; s++) begin
+                                sums[s]    <= '0;
+                                history[s] <= '0;
+                                decided[s] <= '0;
+                            end
                         end
-                        for (int s = 0; s < 7; s++) begin
-                            sums[s]    <= '0;
-                            history[s] <= '0;
-                            decided[s] <= '0;
+                        CAL_SET: begin
+                            cal_write <= 2'b11;
+                            cal_value <= {midpoint[1], midpoint[0]};
+                            phase     <= CAL_NEXT;
                         end
-                    end
-                    CAL_SET: begin
-                        cal_write <= 2'b11;
-                        cal_value <= {midpoint[1], midpoint[0]};
-                        phase     <= CAL_NEXT;
-                    end
-                    CAL_NEXT: begin
-                        if (cal_slot == 2'd2) begin
-                            cal_done <= 1'b1;
-                            phase    <= CAL_END;
-                        end else begin
-                            cal_slot <= cal_slot + 2'd1;
-                            phase    <= CAL_JUMP;
+                        CAL_NEXT: begin
+                            if (cal_slot == 2'd2) begin
+                                cal_done <= 1'b1;
+                                phase    <= CAL_END;
+                            end else begin
+                                cal_slot <= cal_slot + 2'd1;
+                                phase    <= CAL_JUMP;
+                            end
                         end
-                    end
-                    default: ;
-                endcase
+                        default: ;
+                    endcase
+                end
 
             end else if (!enable && !tracking_cal) begin
                 words <= '0;
@@ -269,7 +293,8 @@ module rx_trim (
             end else if (words == window) begin
                 words <= '0;
                 for (int s = 0; s < 7; s++) begin
-                    sums[s] <= '0;
+                    if (!tracking_cal || (s != 1 && s != 4))
+                        sums[s] <= '0;
                     if (!tracking_cal && !done[s] && (up[s] || down[s])) begin
                         history[s] <= {history[s][1:0], up[s]};
                         if (decided[s] != 2'd3)
@@ -293,11 +318,13 @@ module rx_trim (
                 if (tracking_cal) begin
                     for (int bank = 0; bank < 2; bank++)
                         if (cal_step[bank]) begin
-                            history[3*bank] <= {1'b0, 1'b1, up[3*bank]};
+                            sums[3*bank + 1] <= sums[3*bank];
+                            history[3*bank]  <= {1'b0, 1'b1, up[3*bank]};
                             if (reversed[bank])
                                 decided[3*bank] <= decided[3*bank] + 2'd1;
                             cal_write[bank]        <= !at_end[bank];
                             cal_value[9*bank +: 9] <= finished[bank] ? mean[bank] : stepped[bank];
+                            plus[bank]             <= plus_next[bank];
                             cal_end_push[bank]     <= at_end[bank];
                         end
                     cal_dithered <= finished;

@@ -5,6 +5,8 @@
 #include "../model/model.hpp"
 #include "../tools/lanelib.hpp"
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -46,6 +48,12 @@ constexpr uint64_t planted_spacing   = 1009;    // stream bits
 constexpr uint64_t planted_lead      = 20000;   // stream bits after the checker has locked
 constexpr double   high_gain_db      = 13;      // least chain gain at code 63 for case i
 constexpr double   added_gain_db     = 8;       // added at code 63 by --write-high-gain
+constexpr double   calibration_tol_mv = 3;      // calibrated threshold against the midpoint of level medians
+constexpr uint64_t median_words      = 8000;
+constexpr uint64_t ready_run_words   = 40000;
+constexpr uint64_t ready_still_words = 64;      // READY's first words, before any level can step
+constexpr double   spread_offset_mv  = 40;
+constexpr double   spread_gain       = 0.08;
 
 const char* const slot_names[slots] = {"e0", "e1", "e2", "o0", "o1", "o2", "err"};
 
@@ -101,6 +109,117 @@ std::string training_figures(const Training& training)
         << ", timeout_flag = " << training.timeout_flag << ", state = " << reg::state_name(training.final_state)
         << ", gain_code = " << training.gain_code << ", trims = " << list(training.trim_code)
         << ", thr = " << list(training.thr_code) << ", tracker_samples = " << list(training.tracker_samples);
+    return out.str();
+}
+
+// ============================================================================
+// Calibrated thresholds against the model's level medians
+// ============================================================================
+
+// Symbol k of a link's pattern, from a source of its own
+class SentSymbols {
+public:
+    explicit SentSymbols(PrbsKind pattern) : source_(pattern, all_ones_seed(pattern)) {}
+
+    int at(int64_t index)
+    {
+        if (index < 0)
+            throw std::invalid_argument("symbol index below zero");
+        while (int64_t(levels_.size()) <= index)
+            levels_.push_back(int8_t(source_.next()));
+        return levels_[std::size_t(index)];
+    }
+
+private:
+    SymbolSource        source_;
+    std::vector<int8_t> levels_;
+};
+
+// Threshold at a slicer's input for a code, offset included
+double input_threshold_mv(AnalogLane& lane, int slot, int code)
+{
+    return lane.slicer_offset_mv(slot) + threshold_mv(lane.params(), code);
+}
+
+struct Calibration {
+    std::array<std::array<double, 4>, banks>      median_mv{};
+    std::array<std::array<std::size_t, 4>, banks> samples{};
+    std::array<double, 6> mean_code{};
+    std::array<double, 6> threshold_mv{};
+    std::array<double, 6> midpoint_mv{};
+    std::array<double, 6> error_mv{};
+    double                worst_mv = 0;
+};
+
+// Each level's median at each bank's slicer input, from the model's own
+// samples: the noiseless sample of the last phase of every clk2g cycle plus
+// the chain's and slicer's noise, classed by the symbol that it decides.
+// Each data threshold is averaged over the same cycles at its code.
+Calibration measure_calibration(Link& link, PrbsKind pattern, uint64_t words, uint64_t seed = 7)
+{
+    AnalogLane&   lane = link.analog();
+    const Params& chain = lane.params();
+    SentSymbols   sent(pattern);
+    Gaussian      noise(seed);
+    const double  sigma = std::hypot(chain.noise_chain_mv, chain.noise_slicer_mv);
+
+    std::array<std::array<std::vector<double>, 4>, banks> values;
+    std::array<double, 6> code_sum{}, threshold_sum{};
+    uint64_t cycles = 0;
+    const uint64_t end = link.words() + words;
+    while (link.words() < end) {
+        link.cycle();
+        const int64_t index = 4 * int64_t(lane.cycles() - 1) + 3;
+        for (int bank = 0; bank < banks; ++bank) {
+            const int64_t symbol = 2 * index - lane.main_cursor(bank);
+            if (symbol < 0)
+                continue;
+            values[bank][(sent.at(symbol) + 3) / 2].push_back(lane.output_mv(bank) + sigma * noise());
+        }
+        for (int slot = 0; slot < 6; ++slot) {
+            const int code = link.outputs().controls.thr_code[slot];
+            code_sum[slot] += code;
+            threshold_sum[slot] += input_threshold_mv(lane, slot, code);
+        }
+        ++cycles;
+    }
+
+    Calibration result;
+    for (int bank = 0; bank < banks; ++bank)
+        for (int k = 0; k < 4; ++k) {
+            std::vector<double>& level = values[bank][k];
+            if (level.empty())
+                throw std::runtime_error("no sample of level " + std::to_string(k) + " in bank " + std::to_string(bank));
+            std::nth_element(level.begin(), level.begin() + level.size() / 2, level.end());
+            result.median_mv[bank][k] = level[level.size() / 2];
+            result.samples[bank][k] = level.size();
+        }
+    for (int slot = 0; slot < 6; ++slot) {
+        const int bank = slot / 3, s = slot % 3;
+        result.mean_code[slot] = code_sum[slot] / double(cycles);
+        result.threshold_mv[slot] = threshold_sum[slot] / double(cycles);
+        result.midpoint_mv[slot] = 0.5 * (result.median_mv[bank][s] + result.median_mv[bank][s + 1]);
+        result.error_mv[slot] = result.threshold_mv[slot] - result.midpoint_mv[slot];
+        result.worst_mv = std::max(result.worst_mv, std::fabs(result.error_mv[slot]));
+    }
+    return result;
+}
+
+std::string calibration_figures(const Calibration& calibration)
+{
+    std::ostringstream out;
+    out << "level medians (mV) even";
+    for (double value : calibration.median_mv[even])
+        out << " " << fmt(value);
+    out << " odd";
+    for (double value : calibration.median_mv[odd])
+        out << " " << fmt(value);
+    out << "; slot code, threshold, midpoint of medians, error (mV):";
+    for (int slot = 0; slot < 6; ++slot)
+        out << " " << slot_names[slot] << " " << fmt(calibration.mean_code[slot]) << " "
+            << fmt(calibration.threshold_mv[slot]) << " " << fmt(calibration.midpoint_mv[slot]) << " "
+            << fmt(calibration.error_mv[slot]) << ";";
+    out << " worst " << fmt(calibration.worst_mv) << " (limit " << fmt(calibration_tol_mv, 0) << ")";
     return out.str();
 }
 
@@ -383,6 +502,156 @@ CaseResult case_high_gain()
     return result;
 }
 
+// ============================================================================
+// Calibration and READY
+// ============================================================================
+
+CaseResult calibration_case(const std::string& name, const Params& chain, const Impairments& impairments,
+                            PrbsKind pattern)
+{
+    CaseResult result{name};
+    Link link(chain, make_rx_logic(), setup(nominal_mvppd, impairments, pattern));
+    Training training = run_training(link, run_limit, false);
+    if (!training.converged) {
+        result.figures = "not converged, " + training_figures(training);
+        return result;
+    }
+    Calibration calibration = measure_calibration(link, pattern, median_words);
+    result.pass = training.converge_words <= training_limit && calibration.worst_mv <= calibration_tol_mv;
+    result.figures = training_figures(training) + ", words in SETTLE..CAL = " + list(training.state_durations) +
+                     ", " + calibration_figures(calibration) + ", over " + std::to_string(median_words) + " words";
+    return result;
+}
+
+CaseResult case_spread_slicers()
+{
+    Impairments impairments;
+    for (int slot = 0; slot < 6; ++slot)
+        impairments.slicer_offset_mv[slot] = slot % 2 ? -spread_offset_mv : spread_offset_mv;
+    CaseResult result = calibration_case("k_spread_slicers", params, impairments, PrbsKind::prbs7);
+    result.figures = "offsets e0..o2 +-" + fmt(spread_offset_mv, 0) + " mV, " + result.figures;
+    return result;
+}
+
+CaseResult case_prbs15_calibration()
+{
+    return calibration_case("l_prbs15_calibration", params, {}, PrbsKind::prbs15);
+}
+
+// Every data code across the entry to READY and over a long READY run: the
+// CAL code, then the CAL code plus the change in its two levels' midpoint,
+// within the half code that the logic keeps and the bench can't see
+CaseResult case_codes_through_ready()
+{
+    CaseResult result{"m_codes_through_ready"};
+    Link link(params, make_rx_logic(), setup(nominal_mvppd));
+    Training training = run_training(link, run_limit, false);
+    if (!training.converged) {
+        result.figures = "not converged, " + training_figures(training);
+        return result;
+    }
+    std::ostringstream figures;
+    bool pass = true;
+
+    // Entry
+    const std::array<int, slots> cal_codes = training.thr_code_at_ready;
+    int entry_changed = 0;
+    for (int slot = 0; slot < 6; ++slot)
+        entry_changed += cal_codes[slot] != training.thr_code_before_ready[slot];
+    int still_changed = 0;
+    for (uint64_t w = 0; w < ready_still_words; ++w) {
+        link.word();
+        for (int slot = 0; slot < 6; ++slot)
+            still_changed += link.outputs().controls.thr_code[slot] != cal_codes[slot];
+    }
+    pass = pass && entry_changed == 0 && still_changed == 0;
+    figures << "CAL codes " << list(cal_codes) << ", codes changed on entry " << entry_changed << ", over READY's first "
+            << ready_still_words << " words " << still_changed;
+
+    // Long run: levels read in turn, codes compared after each round
+    std::array<int, 4> cal_levels{};
+    for (int k = 0; k < 4; ++k)
+        cal_levels[k] = int(link.read(reg::level + k) & 0xffu);
+    int rounds = 0, off = 0, level_moves = 0, code_moves = 0;
+    double worst = 0;
+    std::array<int, 4> levels = cal_levels;
+    const uint64_t end = link.words() + ready_run_words;
+    while (link.words() < end) {
+        std::array<int, 4> now{};
+        for (int k = 0; k < 4; ++k)
+            now[k] = int(link.read(reg::level + k) & 0xffu);
+        for (int k = 0; k < 4; ++k)
+            level_moves += now[k] != levels[k];
+        levels = now;
+        for (int slot = 0; slot < 6; ++slot) {
+            const int s = slot % 3;
+            const double expected = cal_codes[slot] + 0.5 * ((now[s] + now[s + 1]) - (cal_levels[s] + cal_levels[s + 1]));
+            const int code = link.outputs().controls.thr_code[slot];
+            code_moves += code != cal_codes[slot];
+            const double miss = std::fabs(code - expected);
+            worst = std::max(worst, miss);
+            off += miss > 1.0;
+        }
+        ++rounds;
+    }
+    pass = pass && off == 0 && rounds > 0;
+    figures << ", levels at CAL " << list(cal_levels) << ", after " << ready_run_words << " words " << list(levels)
+            << ", " << rounds << " rounds, level changes seen " << level_moves << ", code words off CAL " << code_moves
+            << ", codes more than 1 from CAL + midpoint change " << off << " (worst " << fmt(worst, 1) << ")";
+
+    // Calibration kept
+    Calibration calibration = measure_calibration(link, PrbsKind::prbs7, median_words);
+    pass = pass && calibration.worst_mv <= calibration_tol_mv;
+    figures << ", after the run: " << calibration_figures(calibration);
+
+    // Eye scan in READY over the outer levels' codes, data codes held
+    const uint32_t low = uint32_t(std::max(0, levels[0] - 20)), high = uint32_t(std::min(255, levels[3] + 20));
+    link.write(reg::scan_range, low | high << 8 | 24u << 16);
+    const std::array<int, slots> before_scan = link.outputs().controls.thr_code;
+    link.write(reg::control, reg::scan_start);
+    uint32_t status = link.read(reg::status);
+    int scan_reads = 0, scan_moved = 0;
+    while (!((status >> 18) & 1u) && scan_reads < 2000) {
+        link.run_words(50);
+        for (int slot = 0; slot < 6; ++slot)
+            scan_moved += link.outputs().controls.thr_code[slot] != before_scan[slot];
+        status = link.read(reg::status);
+        ++scan_reads;
+    }
+    const uint32_t seen = link.read(reg::scan_seen);
+    const bool scanned = ((status >> 18) & 1u) && (seen & 0xffu) == 0xffu && scan_moved == 0;
+    pass = pass && scanned;
+    figures << ", eye scan " << low << ".." << high << " done " << ((status >> 18) & 1u) << ", seen " << hex(seen)
+            << ", data codes moved during it " << scan_moved;
+
+    result.pass = pass;
+    result.figures = figures.str();
+    return result;
+}
+
+// Longest sequence that the time-outs allow, from the registers after reset
+CaseResult case_timeout_sum()
+{
+    CaseResult result{"n_timeout_sum"};
+    Link link(params, make_rx_logic(), setup(nominal_mvppd));
+    link.reset();
+    link.run_words(4);
+    std::array<uint32_t, reg::timed_states> timeouts{};
+    for (int i = 0; i < reg::timed_states; ++i)
+        timeouts[i] = (link.read(reg::timeout + i) & 0xffu) * reg::timeout_unit;
+    const uint32_t settle = link.read(reg::wait_settle) + 1, release = link.read(reg::wait_release) + 1;
+    const uint32_t preset_words = 16;
+    const uint32_t sum = preset_words + std::min(settle, timeouts[0]) + timeouts[1] + std::min(release, timeouts[2]) +
+                         timeouts[3] + timeouts[4] + timeouts[5];
+    result.pass = sum <= training_limit;
+    result.figures = "timeout_sum_words = " + std::to_string(sum) + " (PRESET " + std::to_string(preset_words) +
+                     ", SETTLE " + std::to_string(std::min(settle, timeouts[0])) + ", TRIM " + std::to_string(timeouts[1]) +
+                     ", RELEASE " + std::to_string(std::min(release, timeouts[2])) + ", AGC " + std::to_string(timeouts[3]) +
+                     ", LEVELS " + std::to_string(timeouts[4]) + ", CAL " + std::to_string(timeouts[5]) + "; limit " +
+                     std::to_string(training_limit) + ")";
+    return result;
+}
+
 // A larger triode device raises the top of the gain law. The typical
 // characterisation is given a gain that rises linearly in dB from 0 at code 0
 // to added_gain_db at code 63. Pulses and loop corners scale with it, and the
@@ -552,11 +821,12 @@ int main(int argc, char** argv)
     std::vector<std::function<CaseResult()>> cases = {
         case_training, case_error_offset, case_threshold_offsets, case_pair_step, case_railed_start, case_small_input,
         [] { return case_planted(PrbsKind::prbs7); }, [] { return case_planted(PrbsKind::prbs15); }, case_registers,
-        case_high_gain};
+        case_high_gain, case_spread_slicers, case_prbs15_calibration, case_codes_through_ready, case_timeout_sum};
     const char* const names[] = {"a_training_300mv", "b_error_slicer_plus_40mv", "c_offsets_in_thresholds",
                                  "d_pair_offset_step_20mv", "e_railed_integrator_start", "f_60mv_times_out",
                                  "g_prbs7_planted_errors", "g_prbs15_planted_errors", "h_register_access",
-                                 "i_high_gain_training"};
+                                 "i_high_gain_training", "k_spread_slicers", "l_prbs15_calibration",
+                                 "m_codes_through_ready", "n_timeout_sum"};
     int failures = 0;
     for (std::size_t i = 0; i < cases.size(); ++i) {
         CaseResult result;
