@@ -192,7 +192,7 @@ module training_test;
         {rx_even_error, rx_odd_data, rx_even_data} = pipeline[1];
     end
 
-    // Words between trim steps: the pending word, four blanked words, the
+    // Words between trim steps: the pending word, 64 blanked words, the
     // window and the decision. A window in which every slicer ties makes
     // no step, so a multiple of that spacing is allowed.
     int   step_words = 0;
@@ -204,9 +204,9 @@ module training_test;
     always @(posedge word_clk) begin
         #100;
         if (input_short && dut.state == 3'd2 && thr_code != codes_before) begin
-            if (step_count > 0 && step_words == 16 + 4 + 2)
+            if (step_count > 0 && step_words == 16 + 64 + 2)
                 step_exact++;
-            else if (step_count > 0 && step_words % (16 + 4 + 2) != 0)
+            else if (step_count > 0 && step_words % (16 + 64 + 2) != 0)
                 step_wrong++;
             step_count++;
             step_words = 0;
@@ -251,7 +251,8 @@ module training_test;
     endtask
 
     // From reset, or by the restart bit, until READY or a time-out
-    task automatic train(input logic by_restart, input logic [31:0] control);
+    // A TRIM time-out other than 0 replaces the default, in units of 64 words
+    task automatic train(input logic by_restart, input logic [31:0] control, input logic [7:0] trim_timeout = 8'd0);
         if (by_restart) begin
             register_write(8'h00, control | 32'h1);
             repeat (4) @(posedge word_clk);
@@ -260,6 +261,8 @@ module training_test;
             #2000 rst_n = 1'b1;
             register_write(8'h00, control);
         end
+        if (trim_timeout != 8'd0)
+            register_write(8'h39, {24'b0, trim_timeout});
         words = 0;
         while (!ready && !timeout_flag && words < 60000) begin
             @(posedge word_clk);
@@ -281,16 +284,16 @@ module training_test;
     task automatic check_trained(input string name);
         real unit;
 
-        check({name, ": READY"}, ready && status[2:0] == 3'd6 && !timeout_flag);
+        check({name, ": READY"}, ready && status[2:0] == 3'd7 && !timeout_flag);
         register_read(8'h03, value);
         check({name, ": trained within 50,000 words"}, value > 0 && value < 50000);
         $display("%s: trained in %0d words, gain %0d", name, value, gain_code);
-        for (int i = 0; i < 5; i++) begin
+        for (int i = 0; i < 6; i++) begin
             register_read(8'h40 + 8'(i), value);
-            if (i < 4)
+            if (i < 5)
                 $write("%0d, ", value);
             else
-                $display("%0d words in SETTLE, TRIM, RELEASE, AGC, LEVELS", value);
+                $display("%0d words in SETTLE, TRIM, RELEASE, AGC, LEVELS, CAL", value);
         end
         check({name, ": loop slow, short off"}, !loop_fast && !input_short && !loop_preset);
         check({name, ": no code flag"}, code_flag == 8'h00);
@@ -430,7 +433,7 @@ module training_test;
         pattern_order = 7;
         train(1'b0, 32'h0);
         check_trained("PRBS7, +30 mV error slicer");
-        check("trim steps 22 words apart", step_exact > 10 && step_wrong == 0);
+        check("trim steps 82 words apart", step_exact > 10 && step_wrong == 0);
         check_prbs("PRBS7, +30 mV error slicer");
         check_scan("PRBS7, +30 mV error slicer");
 
@@ -453,10 +456,11 @@ module training_test;
         check("60 mVppd: gain held at 63 with its flag", gain_code == 6'd63 && code_flag[0]);
         check("60 mVppd: stopped within 50,000 words", words < 50000);
 
-        // An error slicer beyond the DAC's reach stops in TRIM
+        // An error slicer beyond the DAC's reach stops in TRIM, given the
+        // longest time-out so that its code reaches 0 at one step in 82 words
         input_mvppd = 300.0;
         set_offsets(-20.0, 4.0, 20.0, 6.0, -5.0, 3.0, 300.0);
-        train(1'b0, 32'h0);
+        train(1'b0, 32'h0, 8'd255);
         $display("+300 mV error slicer: stopped after %0d words, status %h", words, status);
         check("+300 mV error slicer: time-out in TRIM", timeout_flag && status[7:5] == 3'd2);
         check("+300 mV error slicer: code 0 with its flag", thr_code[55:48] == 8'd0 && code_flag == 8'h80);
