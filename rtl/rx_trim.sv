@@ -274,14 +274,15 @@ module rx_trim (
                         end
                         CAL_NEXT: begin
                             if (cal_slot == 2'd2) begin
-                                cal_done <= 1'b1;
-                                phase    <= CAL_END;
+                                phase <= CAL_END;
                             end else begin
                                 cal_slot <= cal_slot + 2'd1;
                                 phase    <= CAL_JUMP;
                             end
                         end
-                        default: ;
+
+                        // The last threshold's jump is waited out before READY
+                        default: if (sample_valid) cal_done <= 1'b1;
                     endcase
                 end
 

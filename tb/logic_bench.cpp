@@ -54,6 +54,8 @@ constexpr uint64_t ready_run_words   = 40000;
 constexpr uint64_t ready_still_words = 64;      // READY's first words, before any level can step
 constexpr double   spread_offset_mv  = 40;
 constexpr double   spread_gain       = 0.08;
+constexpr double   slow_dac_tau_ns   = 20;      // twice the plan's 10 ns at ss
+constexpr double   slow_gain_dac     = 2;       // times the characterised gain DAC time constant
 
 const char* const slot_names[slots] = {"e0", "e1", "e2", "o0", "o1", "o2", "err"};
 
@@ -135,11 +137,6 @@ private:
     std::vector<int8_t> levels_;
 };
 
-// Threshold at a slicer's input for a code, offset included
-double input_threshold_mv(AnalogLane& lane, int slot, int code)
-{
-    return lane.slicer_offset_mv(slot) + threshold_mv(lane.params(), code);
-}
 
 struct Calibration {
     std::array<std::array<double, 4>, banks>      median_mv{};
@@ -177,9 +174,8 @@ Calibration measure_calibration(Link& link, PrbsKind pattern, uint64_t words, ui
             values[bank][(sent.at(symbol) + 3) / 2].push_back(lane.output_mv(bank) + sigma * noise());
         }
         for (int slot = 0; slot < 6; ++slot) {
-            const int code = link.outputs().controls.thr_code[slot];
-            code_sum[slot] += code;
-            threshold_sum[slot] += input_threshold_mv(lane, slot, code);
+            code_sum[slot] += link.outputs().controls.thr_code[slot];
+            threshold_sum[slot] += lane.trip_mv(slot);
         }
         ++cycles;
     }
@@ -517,19 +513,44 @@ CaseResult calibration_case(const std::string& name, const Params& chain, const 
         return result;
     }
     Calibration calibration = measure_calibration(link, pattern, median_words);
+    std::array<int, 4> levels{};
+    for (int k = 0; k < 4; ++k)
+        levels[k] = int(link.read(reg::level + k) & 0xffu);
     result.pass = training.converge_words <= training_limit && calibration.worst_mv <= calibration_tol_mv;
     result.figures = training_figures(training) + ", words in SETTLE..CAL = " + list(training.state_durations) +
-                     ", " + calibration_figures(calibration) + ", over " + std::to_string(median_words) + " words";
+                     ", CAL codes " + list(training.thr_code_at_ready) + ", levels at READY " + list(training.level_code) +
+                     ", " + calibration_figures(calibration) + ", over " + std::to_string(median_words) +
+                     " words, levels then " + list(levels);
     return result;
 }
 
+CaseResult case_slow_dacs()
+{
+    Params slow = params;
+    slow.dac_tau_ns      = slow_dac_tau_ns;
+    slow.gain_dac_tau_ns = slow_gain_dac * params.gain_dac_tau_ns;
+    CaseResult result = calibration_case("j_slow_dacs", slow, {}, PrbsKind::prbs7);
+    result.figures = "dac_tau_ns = " + fmt(slow.dac_tau_ns, 1) + ", gain_dac_tau_ns = " + fmt(slow.gain_dac_tau_ns) + ", " +
+                     result.figures;
+    return result;
+}
+
+// Offsets and threshold gains of the data slicers spread in both directions
 CaseResult case_spread_slicers()
 {
-    Impairments impairments;
-    for (int slot = 0; slot < 6; ++slot)
-        impairments.slicer_offset_mv[slot] = slot % 2 ? -spread_offset_mv : spread_offset_mv;
-    CaseResult result = calibration_case("k_spread_slicers", params, impairments, PrbsKind::prbs7);
-    result.figures = "offsets e0..o2 +-" + fmt(spread_offset_mv, 0) + " mV, " + result.figures;
+    static const std::array<int, 6> offset_sign = {+1, -1, +1, -1, +1, -1};
+    static const std::array<int, 6> gain_sign   = {+1, +1, -1, -1, -1, +1};
+    Params spread = params;
+    std::ostringstream settings;
+    settings << "offset added (mV), threshold gain factor:";
+    for (int slot = 0; slot < 6; ++slot) {
+        spread.slicer_offset_mv[slot] += offset_sign[slot] * spread_offset_mv;
+        spread.thr_gain_factor[slot] = 1 + gain_sign[slot] * spread_gain;
+        settings << " " << slot_names[slot] << " " << fmt(offset_sign[slot] * spread_offset_mv, 0) << " "
+                 << fmt(spread.thr_gain_factor[slot]) << ";";
+    }
+    CaseResult result = calibration_case("k_spread_slicers", spread, {}, PrbsKind::prbs7);
+    result.figures = settings.str() + " " + result.figures;
     return result;
 }
 
@@ -821,11 +842,12 @@ int main(int argc, char** argv)
     std::vector<std::function<CaseResult()>> cases = {
         case_training, case_error_offset, case_threshold_offsets, case_pair_step, case_railed_start, case_small_input,
         [] { return case_planted(PrbsKind::prbs7); }, [] { return case_planted(PrbsKind::prbs15); }, case_registers,
-        case_high_gain, case_spread_slicers, case_prbs15_calibration, case_codes_through_ready, case_timeout_sum};
+        case_high_gain, case_slow_dacs, case_spread_slicers, case_prbs15_calibration, case_codes_through_ready,
+        case_timeout_sum};
     const char* const names[] = {"a_training_300mv", "b_error_slicer_plus_40mv", "c_offsets_in_thresholds",
                                  "d_pair_offset_step_20mv", "e_railed_integrator_start", "f_60mv_times_out",
                                  "g_prbs7_planted_errors", "g_prbs15_planted_errors", "h_register_access",
-                                 "i_high_gain_training", "k_spread_slicers", "l_prbs15_calibration",
+                                 "i_high_gain_training", "j_slow_dacs", "k_spread_slicers", "l_prbs15_calibration",
                                  "m_codes_through_ready", "n_timeout_sum"};
     int failures = 0;
     for (std::size_t i = 0; i < cases.size(); ++i) {
