@@ -36,6 +36,7 @@ constexpr unsigned windows      = 0x33;
 constexpr unsigned blank        = 0x34;
 constexpr unsigned timeout      = 0x38;   // + SETTLE..CAL 0..5, units of timeout_unit words
 constexpr unsigned duration     = 0x40;   // + SETTLE..CAL 0..5
+constexpr unsigned data         = 0x48;   // + slot 0..5, quarter codes
 
 constexpr int      timed_states = 6;
 constexpr uint32_t timeout_unit = 64;
@@ -66,6 +67,9 @@ inline int      timeout_state_of(uint32_t status) { return int((status >> 5) & 7
 inline uint32_t code_flag_of(uint32_t status) { return (status >> 8) & 0xffu; }
 inline bool     prbs_locked_of(uint32_t status) { return (status >> 16) & 1u; }
 inline bool     calibrated_of(uint32_t status) { return (status >> 31) & 1u; }
+
+// A LEVEL register holds the code in bits 7:0 and half a code in bit 8
+inline int level_halves_of(uint32_t value) { return int(2 * (value & 0xffu) + ((value >> 8) & 1u)); }
 
 inline const char* state_name(int state)
 {

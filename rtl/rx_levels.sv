@@ -16,12 +16,13 @@ module rx_levels (
     input  logic [7:0]  window_samples,
     input  logic [1:0]  cal_slot,
     input  logic [1:0]  cal_write,
-    input  logic [17:0] cal_value,
-    output logic [31:0] levels,
+    input  logic [19:0] cal_value,
+    output logic [35:0] level_halves,
     output logic [7:0]  error_code,
     output logic [47:0] data_codes,
-    output logic [17:0] cal_current,
-    output logic [8:0]  spacing,
+    output logic [59:0] data_quarters,
+    output logic [19:0] cal_current,
+    output logic [9:0]  spacing,
     output logic [5:0]  data_push,
     output logic [3:0]  dithered,
     output logic        done,
@@ -38,7 +39,7 @@ module rx_levels (
     logic [7:0] error_trim;
     logic [7:0] presets [4];
     logic [3:0] presets_clamped;
-    logic [8:0] data_presets [6];
+    logic [9:0] data_presets [6];
     logic [5:0] data_clamped;
 
     assign error_trim = trims[55:48];
@@ -58,7 +59,7 @@ module rx_levels (
 
         assign value              = $signed({2'b00, trims[8*slot +: 8]}) + 10'(50 * (slot % 3) - 50);
         assign data_clamped[slot] = value < 0 || value > 255;
-        assign data_presets[slot] = value < 0 ? 9'd0 : value > 255 ? 9'd510 : {value[7:0], 1'b0};
+        assign data_presets[slot] = value < 0 ? 10'd0 : value > 255 ? 10'd1020 : {value[7:0], 2'b00};
     end
 
     // ========================================================================
@@ -68,7 +69,9 @@ module rx_levels (
     // One level is tracked at a time, until it dithers, so the error slicer
     // jumps between levels only four times in LEVELS. A level dithers at its
     // third reversal, which baseline wander cannot put off as it can four
-    // alternating steps in a row.
+    // alternating steps in a row, and then takes the mean of its last two
+    // codes. Levels are kept in half codes for that mean.
+    logic [8:0]  halves [4];
     logic [1:0]  active;
     logic        entered;
     logic [8:0]  count;
@@ -78,23 +81,33 @@ module rx_levels (
     logic [1:0]  reversals;
     logic [3:0]  matched;
     logic [3:0]  matched_high;
-    logic [7:0]  level;
+    logic [8:0]  level;
     logic        up;
     logic        down;
     logic        step;
+    logic        reversal;
+    logic        settled;
+    logic [1:0]  change;
     logic        moved;
     logic [16:0] used;
 
-    assign level        = levels[8*active +: 8];
-    assign error_code   = level;
+    always_comb
+        for (int k = 0; k < 4; k++)
+            level_halves[9*k +: 9] = halves[k];
+
+    assign level        = halves[active];
+    assign error_code   = level[8:1];
     assign matched      = popcount8(level_match[8*active +: 8]);
     assign matched_high = popcount8(level_match[8*active +: 8] & even_error);
     assign up           = {ones, 1'b0} > {1'b0, count};
     assign down         = {ones, 1'b0} < {1'b0, count};
     assign done         = &dithered;
     assign used         = {1'b0, sample_counts[16*active +: 16]} + {8'b0, count};
-    assign step         = enable && !hold && !load && !restart && count >= {1'b0, window_samples};
-    assign moved        = step && (up || down) && !(up && level == 8'd255) && !(down && level == 8'd0);
+    assign step         = enable && !hold && !load && !restart && count >= {1'b0, window_samples} && (up || down);
+    assign reversal     = started && up != last_up;
+    assign settled      = reversal && reversals == 2'd2;
+    assign change       = settled ? 2'd1 : 2'd2;
+    assign moved        = step && (up ? {1'b0, level} + {8'b0, change} <= 10'd511 : level >= {7'b0, change});
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -109,7 +122,7 @@ module rx_levels (
             error_push    <= 1'b0;
             sample_counts <= '0;
             for (int k = 0; k < 4; k++)
-                levels[8*k +: 8] <= 8'(128 + 50 * k - 75);
+                halves[k] <= 9'(2 * (128 + 50 * k - 75));
         end else begin
             error_push <= 1'b0;
             entered    <= enable;
@@ -124,31 +137,30 @@ module rx_levels (
                 dithered      <= '0;
                 sample_counts <= '0;
                 for (int k = 0; k < 4; k++)
-                    levels[8*k +: 8] <= presets[k];
+                    halves[k] <= {presets[k], 1'b0};
             end else if (!enable || hold) begin
                 count <= '0;
                 ones  <= '0;
-            end else if (step) begin
+            end else if (enable && count >= {1'b0, window_samples}) begin
                 count <= '0;
                 ones  <= '0;
 
                 sample_counts[16*active +: 16] <= used[16] ? 16'hffff : used[15:0];
 
-                if (up || down) begin
+                if (step) begin
                     started <= 1'b1;
                     last_up <= up;
-                    if (started && up != last_up) begin
+                    if (reversal)
                         reversals <= reversals + 2'd1;
-                        if (reversals == 2'd2) begin
-                            dithered[active] <= 1'b1;
-                            active           <= active + 2'd1;
-                            started          <= 1'b0;
-                            reversals        <= '0;
-                        end
+                    if (settled) begin
+                        dithered[active] <= 1'b1;
+                        active           <= active + 2'd1;
+                        started          <= 1'b0;
+                        reversals        <= '0;
                     end
 
                     if (moved)
-                        levels[8*active +: 8] <= up ? level + 8'd1 : level - 8'd1;
+                        halves[active] <= up ? level + 9'(change) : level - 9'(change);
                     else
                         error_push <= 1'b1;
                 end
@@ -165,41 +177,44 @@ module rx_levels (
     // Data codes
     // ========================================================================
 
-    // The data codes are kept in half codes. A level step moves the two
-    // thresholds beside it by half a code, so each code stays its value at
+    // The data codes are kept in quarter codes and rounded to whole codes
+    // for the DACs. A level's change in half codes moves the two thresholds
+    // beside it by as many quarter codes, so each code stays its value at
     // the preset or at CAL plus the change in its levels' midpoint since then.
-    logic [8:0] halves [6];
+    logic [9:0] quarters [6];
 
     always_comb
-        for (int slot = 0; slot < 6; slot++)
-            data_codes[8*slot +: 8] = halves[slot][8:1];
+        for (int slot = 0; slot < 6; slot++) begin
+            data_codes[8*slot +: 8]     = quarters[slot] >= 10'd1022 ? 8'd255 : 8'((quarters[slot] + 10'd2) >> 2);
+            data_quarters[10*slot +: 10] = quarters[slot];
+        end
 
-    assign cal_current = {halves[3 + 32'(cal_slot)], halves[32'(cal_slot)]};
-    assign spacing     = {1'b0, levels[8*cal_slot + 8 +: 8]} - {1'b0, levels[8*cal_slot +: 8]};
+    assign cal_current = {quarters[3 + 32'(cal_slot)], quarters[32'(cal_slot)]};
+    assign spacing     = {1'b0, halves[32'(cal_slot) + 1]} - {1'b0, halves[32'(cal_slot)]};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             data_push <= '0;
             for (int slot = 0; slot < 6; slot++)
-                halves[slot] <= 9'(2 * (128 + 50 * (slot % 3) - 50));
+                quarters[slot] <= 10'(4 * (128 + 50 * (slot % 3) - 50));
         end else begin
             data_push <= '0;
 
             if (restart || load) begin
                 for (int slot = 0; slot < 6; slot++)
-                    halves[slot] <= data_presets[slot];
+                    quarters[slot] <= data_presets[slot];
             end else begin
                 for (int slot = 0; slot < 6; slot++) begin
                     if (moved && (active == 2'(slot % 3) || active == 2'(slot % 3 + 1))) begin
-                        if (up ? halves[slot] == 9'd511 : halves[slot] == 9'd0)
+                        if (up ? {1'b0, quarters[slot]} + {9'b0, change} > 11'd1023 : quarters[slot] < {8'b0, change})
                             data_push[slot] <= 1'b1;
                         else
-                            halves[slot] <= up ? halves[slot] + 9'd1 : halves[slot] - 9'd1;
+                            quarters[slot] <= up ? quarters[slot] + 10'(change) : quarters[slot] - 10'(change);
                     end
                 end
                 for (int bank = 0; bank < 2; bank++)
                     if (cal_write[bank])
-                        halves[3*bank + 32'(cal_slot)] <= cal_value[9*bank +: 9];
+                        quarters[3*bank + 32'(cal_slot)] <= cal_value[10*bank +: 10];
             end
 
             if (enable && !entered)

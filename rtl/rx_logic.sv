@@ -110,9 +110,9 @@ module rx_logic #(
     logic [6:0]  trim_push;
     logic [1:0]  cal_slot;
     logic [1:0]  cal_write;
-    logic [17:0] cal_value;
-    logic [17:0] cal_current;
-    logic [8:0]  spacing;
+    logic [19:0] cal_value;
+    logic [19:0] cal_current;
+    logic [9:0]  spacing;
     logic        cal_done;
     logic        cal_end_held;
     logic [1:0]  cal_push;
@@ -122,7 +122,8 @@ module rx_logic #(
     logic        agc_end_held;
     logic        agc_push;
 
-    logic [31:0] levels;
+    logic [35:0] level_halves;
+    logic [59:0] data_quarters;
     logic [7:0]  level_code;
     logic [47:0] data_codes;
     logic [5:0]  data_push;
@@ -207,7 +208,8 @@ module rx_logic #(
         .state_words     (state_words),
         .thr_codes       (thr_code),
         .trims           (trims),
-        .levels          (levels),
+        .level_halves    (level_halves),
+        .data_quarters   (data_quarters),
         .sample_counts   (sample_counts),
         .prbs_bits       (prbs_bits),
         .prbs_errors     (prbs_errors),
@@ -300,9 +302,10 @@ module rx_logic #(
         .cal_slot       (cal_slot),
         .cal_write      (cal_write),
         .cal_value      (cal_value),
-        .levels         (levels),
+        .level_halves   (level_halves),
         .error_code     (level_code),
         .data_codes     (data_codes),
+        .data_quarters  (data_quarters),
         .cal_current    (cal_current),
         .spacing        (spacing),
         .data_push      (data_push),

@@ -52,7 +52,8 @@ module rx_registers (
     input  logic [13:0] state_words,
     input  logic [55:0] thr_codes,
     input  logic [55:0] trims,
-    input  logic [31:0] levels,
+    input  logic [35:0] level_halves,
+    input  logic [59:0] data_quarters,
     input  logic [63:0] sample_counts,
     input  logic [31:0] prbs_bits,
     input  logic [23:0] prbs_errors,
@@ -91,6 +92,7 @@ module rx_registers (
     localparam logic [7:0] ADDR_BLANK         = 8'h34;
     localparam logic [7:0] ADDR_TIMEOUT       = 8'h38;
     localparam logic [7:0] ADDR_DURATION      = 8'h40;
+    localparam logic [7:0] ADDR_DATA          = 8'h48;
 
     // ========================================================================
     // Reset values
@@ -182,6 +184,7 @@ module rx_registers (
     logic        read_samples;
     logic        read_timeout;
     logic        read_duration;
+    logic        read_data;
 
     assign index         = reg_addr[2:0];
     assign quarter       = reg_addr[1:0];
@@ -191,6 +194,7 @@ module rx_registers (
     assign read_samples  = reg_addr[7:2] == ADDR_SAMPLES[7:2];
     assign read_timeout  = reg_addr[7:3] == ADDR_TIMEOUT[7:3]  && index < 3'd6;
     assign read_duration = reg_addr[7:3] == ADDR_DURATION[7:3] && index < 3'd6;
+    assign read_data     = reg_addr[7:3] == ADDR_DATA[7:3]     && index < 3'd6;
 
     always_comb begin
         read_value = '0;
@@ -216,10 +220,11 @@ module rx_registers (
             default: begin
                 if (read_thr)      read_value = {24'b0, thr_codes[8*index +: 8]};
                 if (read_trim)     read_value = {24'b0, trims[8*index +: 8]};
-                if (read_level)    read_value = {24'b0, levels[8*quarter +: 8]};
+                if (read_level)    read_value = {23'b0, level_halves[9*quarter], level_halves[9*quarter + 1 +: 8]};
                 if (read_samples)  read_value = {16'b0, sample_counts[16*quarter +: 16]};
                 if (read_timeout)  read_value = {24'b0, timeouts[8*index +: 8]};
                 if (read_duration) read_value = {18'b0, durations[14*index +: 14]};
+                if (read_data)     read_value = {22'b0, data_quarters[10*index +: 10]};
             end
         endcase
     end

@@ -14,14 +14,14 @@ module rx_trim (
     input  logic [7:0]  even_error,
     input  logic [5:0]  window_words,
     input  logic [5:0]  cal_window,
-    input  logic [8:0]  spacing,
-    input  logic [17:0] cal_current,
+    input  logic [9:0]  spacing,
+    input  logic [19:0] cal_current,
     output logic [55:0] codes,
     output logic [6:0]  done,
     output logic [6:0]  end_push,
     output logic [1:0]  cal_slot,
     output logic [1:0]  cal_write,
-    output logic [17:0] cal_value,
+    output logic [19:0] cal_value,
     output logic        cal_done,
     output logic        cal_end_held,
     output logic [1:0]  cal_end_push
@@ -128,56 +128,46 @@ module rx_trim (
     // Calibration values
     // ========================================================================
 
-    // Codes in CAL are in half codes, as the data codes are kept
-    logic [8:0]         current  [2];
-    logic [8:0]         mean     [2];
-    logic [8:0]         stepped  [2];
-    logic [8:0]         target   [2];
-    logic [8:0]         midpoint [2];
-    logic [8:0]         upper_mean [2];
-    logic [1:0]         upper_plus;
-    logic [1:0]         plus;
-    logic [1:0]         plus_next;
+    // Codes in CAL are in quarter codes, as the data codes are kept
+    logic [9:0]         current    [2];
+    logic [9:0]         mean       [2];
+    logic [9:0]         stepped    [2];
+    logic [9:0]         target     [2];
+    logic [9:0]         midpoint   [2];
+    logic [9:0]         upper_mean [2];
     logic [1:0]         cal_dithered;
     logic [1:0]         at_end;
 
-    assign current[0] = cal_current[8:0];
-    assign current[1] = cal_current[17:9];
+    assign current[0] = cal_current[9:0];
+    assign current[1] = cal_current[19:10];
 
-    // A jump lands on a whole code, half a level spacing above the threshold
-    // or a whole spacing below the upper mean, inside 0..255
-    function automatic logic [8:0] landing(input logic [8:0] from, input logic [8:0] offset, input logic twice);
-        logic signed [11:0] distance;
-        logic signed [11:0] value;
-        distance = twice ? -($signed({{2{offset[8]}}, offset, 1'b0})) : $signed({{3{offset[8]}}, offset});
-        value    = $signed({3'b000, from}) + distance;
+    // A jump lands on the whole code nearest half a level spacing above the
+    // threshold, or a whole spacing below the upper mean, inside 0..255
+    function automatic logic [9:0] landing(input logic [9:0] from, input logic [9:0] offset, input logic twice);
+        logic signed [12:0] distance;
+        logic signed [12:0] value;
+        distance = twice ? -($signed({{2{offset[9]}}, offset, 1'b0})) : $signed({{3{offset[9]}}, offset});
+        value    = $signed({3'b000, from}) + distance + 13'sd2;
         if (value < 0)
-            return 9'd0;
-        if (value > 12'sd510)
-            return 9'd510;
-        return {value[8:1], 1'b0};
+            return 10'd0;
+        if (value > 13'sd1020)
+            return 10'd1020;
+        return {value[9:2], 2'b00};
     endfunction
 
-    // A mean of a dither between codes c and c + 1 is c + 3/4 when the two
-    // windows' sums add up above zero, as the crossing then lies in the
-    // upper half, and c + 1/4 otherwise. The threshold is the midpoint of the
-    // two means in quarter codes, rounded to a whole code.
-    function automatic logic [7:0] rounded(input logic [8:0] upper_half, input logic [8:0] lower_half,
-                                           input logic upper_high, input logic lower_high);
-        logic [10:0] quarters;
-        quarters = {2'b00, upper_half} + {2'b00, lower_half} + {10'b0, upper_high} + {10'b0, lower_high} + 11'd1;
-        return 8'(quarters >> 2);
-    endfunction
-
+    // The mean of a dither between codes c and c + 1 is c + 3/4 when the
+    // sums of its last two windows add up above zero, as the crossing then
+    // lies in the upper half, and c + 1/4 otherwise
     always_comb
         for (int bank = 0; bank < 2; bank++) begin
-            stepped[bank]  = up[3*bank] ? current[bank] + 9'd2 : current[bank] - 9'd2;
-            mean[bank]     = up[3*bank] ? current[bank] + 9'd1 : current[bank] - 9'd1;
-            at_end[bank]   = up[3*bank] ? current[bank][8:1] == 8'd255 : current[bank][8:1] == 8'd0;
-            target[bank]   = phase == CAL_TURN ? landing(current[bank], spacing, 1'b1)
-                                               : landing(current[bank], spacing, 1'b0);
-            midpoint[bank] = {rounded(upper_mean[bank], current[bank], upper_plus[bank], plus[bank]), 1'b0};
-            plus_next[bank] = sums[3*bank] + sums[3*bank + 1] > 0;
+            logic high;
+            high           = sums[3*bank] + sums[3*bank + 1] > 0;
+            stepped[bank]  = up[3*bank] ? current[bank] + 10'd4 : current[bank] - 10'd4;
+            mean[bank]     = (up[3*bank] ? current[bank] + 10'd2 : current[bank] - 10'd2)
+                           + (high ? 10'd1 : 10'h3ff);
+            at_end[bank]   = up[3*bank] ? current[bank][9:2] == 8'd255 : current[bank][9:2] == 8'd0;
+            target[bank]   = landing(current[bank], spacing, phase == CAL_TURN);
+            midpoint[bank] = 10'(({1'b0, upper_mean[bank]} + {1'b0, current[bank]} + 11'd1) >> 1);
         end
 
     // In CAL a bank's history holds whether it has decided (bit 1) and its
@@ -215,8 +205,6 @@ module rx_trim (
             cal_dithered <= '0;
             upper_mean[0] <= '0;
             upper_mean[1] <= '0;
-            upper_plus    <= '0;
-            plus          <= '0;
             for (int s = 0; s < 7; s++) begin
                 codes[8*s +: 8] <= 8'd128;
                 sums[s]         <= '0;
@@ -256,7 +244,6 @@ module rx_trim (
                             if (phase == CAL_TURN) begin
                                 upper_mean[0] <= current[0];
                                 upper_mean[1] <= current[1];
-                                upper_plus    <= plus;
                                 phase         <= CAL_LOWER;
                             end else begin
                                 phase <= CAL_UPPER;
@@ -324,8 +311,7 @@ module rx_trim (
                             if (reversed[bank])
                                 decided[3*bank] <= decided[3*bank] + 2'd1;
                             cal_write[bank]        <= !at_end[bank];
-                            cal_value[9*bank +: 9] <= finished[bank] ? mean[bank] : stepped[bank];
-                            plus[bank]             <= plus_next[bank];
+                            cal_value[10*bank +: 10] <= finished[bank] ? mean[bank] : stepped[bank];
                             cal_end_push[bank]     <= at_end[bank];
                         end
                     cal_dithered <= finished;
