@@ -87,7 +87,8 @@ module rx_levels (
     logic        step;
     logic        reversal;
     logic        settled;
-    logic [1:0]  change;
+    logic [8:0]  target;
+    logic [2:0]  change;
     logic        moved;
     logic [16:0] used;
 
@@ -106,8 +107,18 @@ module rx_levels (
     assign step         = enable && !hold && !load && !restart && count >= {1'b0, window_samples} && (up || down);
     assign reversal     = started && up != last_up;
     assign settled      = reversal && reversals == 2'd2;
-    assign change       = settled ? 2'd1 : 2'd2;
-    assign moved        = step && (up ? {1'b0, level} + {8'b0, change} <= 10'd511 : level >= {7'b0, change});
+    assign moved        = step && (up ? level[8:1] != 8'd255 : level[8:1] != 8'd0);
+
+    // A step takes the error slicer's code, level[8:1], one code on, and a
+    // level left at a mean steps from that code too. The last step of a
+    // dither stops halfway. The change in half codes is at most 3.
+    always_comb begin
+        if (settled)
+            target = up ? {level[8:1], 1'b1} : {level[8:1] - 8'd1, 1'b1};
+        else
+            target = up ? {level[8:1] + 8'd1, 1'b0} : {level[8:1] - 8'd1, 1'b0};
+        change = up ? 3'(target - level) : 3'(level - target);
+    end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -160,7 +171,7 @@ module rx_levels (
                     end
 
                     if (moved)
-                        halves[active] <= up ? level + 9'(change) : level - 9'(change);
+                        halves[active] <= target;
                     else
                         error_push <= 1'b1;
                 end
@@ -183,9 +194,12 @@ module rx_levels (
     // the preset or at CAL plus the change in its levels' midpoint since then.
     logic [9:0] quarters [6];
 
+    // Halves round to the even code, so that rounding adds no bias
     always_comb
         for (int slot = 0; slot < 6; slot++) begin
-            data_codes[8*slot +: 8]     = quarters[slot] >= 10'd1022 ? 8'd255 : 8'((quarters[slot] + 10'd2) >> 2);
+            logic [9:0] value;
+            value = quarters[slot] + {8'b0, quarters[slot][2], !quarters[slot][2]};
+            data_codes[8*slot +: 8]     = quarters[slot] >= 10'd1021 ? 8'd255 : 8'(value >> 2);
             data_quarters[10*slot +: 10] = quarters[slot];
         end
 
@@ -206,7 +220,7 @@ module rx_levels (
             end else begin
                 for (int slot = 0; slot < 6; slot++) begin
                     if (moved && (active == 2'(slot % 3) || active == 2'(slot % 3 + 1))) begin
-                        if (up ? {1'b0, quarters[slot]} + {9'b0, change} > 11'd1023 : quarters[slot] < {8'b0, change})
+                        if (up ? {1'b0, quarters[slot]} + {8'b0, change} > 11'd1023 : quarters[slot] < {7'b0, change})
                             data_push[slot] <= 1'b1;
                         else
                             quarters[slot] <= up ? quarters[slot] + 10'(change) : quarters[slot] - 10'(change);

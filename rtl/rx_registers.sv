@@ -101,7 +101,7 @@ module rx_registers (
     // Time-outs in units of 64 words, SETTLE first
     localparam logic [11:0] WAIT_DEFAULT    = 12'd2100;
     localparam logic [7:0]  BLANK_DEFAULT   = 8'd64;
-    localparam logic [47:0] TIMEOUT_DEFAULT = {8'd200, 8'd150, 8'd180, 8'd40, 8'd128, 8'd40};
+    localparam logic [47:0] TIMEOUT_DEFAULT = {8'd200, 8'd200, 8'd180, 8'd40, 8'd128, 8'd40};
 
     // ========================================================================
     // Writes
@@ -129,8 +129,8 @@ module rx_registers (
             wait_release  <= WAIT_DEFAULT;
             trim_window   <= 6'd16;
             agc_window    <= 8'd64;
-            level_window  <= 8'd128;
-            cal_window    <= 6'd32;
+            level_window  <= 8'd255;
+            cal_window    <= 6'd63;
             blank_words   <= BLANK_DEFAULT;
             timeouts      <= TIMEOUT_DEFAULT;
         end else begin

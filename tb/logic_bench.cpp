@@ -592,7 +592,12 @@ Snapshot snapshot(Link& link)
     return result;
 }
 
-int rounded_code(int quarters) { return quarters >= 1022 ? 255 : (quarters + 2) / 4; }
+// Nearest code, a half to the even one
+int rounded_code(int quarters)
+{
+    const int code = quarters / 4, rest = quarters % 4;
+    return quarters >= 1021 ? 255 : code + (rest > 2 || (rest == 2 && code % 2 == 1));
+}
 
 // Every data code across the entry to READY and over a long READY run: the
 // CAL code, then exactly the CAL code plus the change in its two levels'
