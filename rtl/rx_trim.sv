@@ -107,19 +107,12 @@ module rx_trim (
         for (int s = 0; s < 7; s++) begin
             logic [3:0] high;
             logic [3:0] low;
-            high = popcount8(samples[s]);
-            low  = 4'd8 - high;
-            if (tracking_cal && (s == 0 || s == 3)) begin
-                high = popcount8(counted[s / 3] & exceeds[s / 3]);
-                low  = popcount8(counted[s / 3] & ~exceeds[s / 3]);
-            end
-            gains[s] = SUM_BITS'(high) - SUM_BITS'(low);
-            if (tracking_cal && upper)
-                gains[s] = gains[s] + SUM_BITS'({high, 1'b0});
-            if (tracking_cal && !upper)
-                gains[s] = gains[s] - SUM_BITS'({low, 1'b0});
-            if (tracking_cal && (s == 1 || s == 4))
-                gains[s] = '0;
+            high     = popcount8(counted[(s / 3) % 2] & exceeds[(s / 3) % 2]);
+            low      = popcount8(counted[(s / 3) % 2] & ~exceeds[(s / 3) % 2]);
+            gains[s] = SUM_BITS'({popcount8(samples[s]), 1'b0}) - SUM_BITS'(8);
+            if (tracking_cal && s != 2 && s < 5)
+                gains[s] = SUM_BITS'(high) - SUM_BITS'(low)
+                         + (upper ? SUM_BITS'({high, 1'b0}) : -SUM_BITS'({low, 1'b0}));
             up[s]   = sums[s] > 0;
             down[s] = sums[s] < 0;
         end
@@ -128,55 +121,58 @@ module rx_trim (
     // Calibration values
     // ========================================================================
 
-    // Codes in CAL are in quarter codes, as the data codes are kept
-    logic [9:0]         current    [2];
-    logic [9:0]         mean       [2];
-    logic [9:0]         stepped    [2];
-    logic [9:0]         target     [2];
-    logic [9:0]         midpoint   [2];
-    logic [9:0]         upper_mean [2];
-    logic [1:0]         cal_dithered;
-    logic [1:0]         at_end;
+    // Codes in CAL are in quarter codes, as the data codes are kept. Each
+    // bank has one adder for its jumps, steps, means and midpoint.
+    logic [9:0] current    [2];
+    logic [9:0] value      [2];
+    logic [9:0] upper_mean [2];
+    logic [1:0] cal_dithered;
+    logic [1:0] at_end;
+    logic [1:0] finished;
 
     assign current[0] = cal_current[9:0];
     assign current[1] = cal_current[19:10];
 
-    // A jump lands on the whole code nearest half a level spacing above the
-    // threshold, or a whole spacing below the upper mean, inside 0..255
-    function automatic logic [9:0] landing(input logic [9:0] from, input logic [9:0] offset, input logic twice);
-        logic signed [12:0] distance;
-        logic signed [12:0] value;
-        distance = twice ? -($signed({{2{offset[9]}}, offset, 1'b0})) : $signed({{3{offset[9]}}, offset});
-        value    = $signed({3'b000, from}) + distance + 13'sd2;
-        if (value < 0)
-            return 10'd0;
-        if (value > 13'sd1020)
-            return 10'd1020;
-        return {value[9:2], 2'b00};
-    endfunction
-
-    // The mean of a dither between codes c and c + 1 is c + 3/4 when the
-    // sums of its last two windows add up above zero, as the crossing then
-    // lies in the upper half, and c + 1/4 otherwise
+    // A jump lands on a whole code half a level spacing above the threshold,
+    // or a whole spacing below the upper mean, inside 0..255. The mean of a
+    // dither between codes c and c + 1 is c + 3/4 when the sums of its last
+    // two windows add up above zero, as the crossing then lies in the upper
+    // half, and c + 1/4 otherwise.
     always_comb
         for (int bank = 0; bank < 2; bank++) begin
-            logic high;
-            high           = sums[3*bank] + sums[3*bank + 1] > 0;
-            stepped[bank]  = up[3*bank] ? current[bank] + 10'd4 : current[bank] - 10'd4;
-            mean[bank]     = (up[3*bank] ? current[bank] + 10'd2 : current[bank] - 10'd2)
-                           + (high ? 10'd1 : 10'h3ff);
-            at_end[bank]   = up[3*bank] ? current[bank][9:2] == 8'd255 : current[bank][9:2] == 8'd0;
-            target[bank]   = landing(current[bank], spacing, phase == CAL_TURN);
-            midpoint[bank] = 10'(({1'b0, upper_mean[bank]} + {1'b0, current[bank]} + 11'd1) >> 1);
+            logic [12:0] operand;
+            logic [12:0] sum;
+            logic        subtract;
+            logic        high;
+
+            high     = sums[3*bank + 1] > 0;
+            subtract = 1'b0;
+            case (phase)
+                CAL_JUMP: operand = {{3{spacing[9]}}, spacing};
+                CAL_TURN: begin operand = {{2{spacing[9]}}, spacing, 1'b0}; subtract = 1'b1; end
+                CAL_SET:  operand = {3'b000, upper_mean[bank]};
+                default: begin
+                    subtract = !up[3*bank];
+                    operand  = !finished[bank] ? 13'd4 : high == up[3*bank] ? 13'd3 : 13'd1;
+                end
+            endcase
+            sum = {3'b000, current[bank]} + (subtract ? ~operand : operand) + {12'b0, subtract};
+
+            at_end[bank] = up[3*bank] ? current[bank][9:2] == 8'd255 : current[bank][9:2] == 8'd0;
+            if (phase == CAL_SET)
+                value[bank] = sum[10:1];
+            else if (phase == CAL_JUMP || phase == CAL_TURN)
+                value[bank] = sum[12] ? 10'd0 : sum[11:10] != 2'b00 ? 10'd1020 : {sum[9:2], 2'b00};
+            else
+                value[bank] = sum[9:0];
         end
 
     // In CAL a bank's history holds whether it has decided (bit 1) and its
     // last direction (bit 0), and decided counts its reversals. It dithers
-    // at the third, as the level trackers do. The sums of slots 1 and 4 keep
-    // each bank's sum of the window before its last step.
+    // at the third, as the level trackers do. The sums of slots 1 and 4 run
+    // over each bank's last two windows.
     logic [1:0] cal_step;
     logic [1:0] reversed;
-    logic [1:0] finished;
 
     always_comb
         for (int bank = 0; bank < 2; bank++) begin
@@ -239,7 +235,7 @@ module rx_trim (
                     case (phase)
                         CAL_JUMP, CAL_TURN: begin
                             cal_write    <= 2'b11;
-                            cal_value    <= {target[1], target[0]};
+                            cal_value    <= {value[1], value[0]};
                             cal_dithered <= '0;
                             if (phase == CAL_TURN) begin
                                 upper_mean[0] <= current[0];
@@ -256,7 +252,7 @@ module rx_trim (
                         end
                         CAL_SET: begin
                             cal_write <= 2'b11;
-                            cal_value <= {midpoint[1], midpoint[0]};
+                            cal_value <= {value[1], value[0]};
                             phase     <= CAL_NEXT;
                         end
                         CAL_NEXT: begin
@@ -311,7 +307,7 @@ module rx_trim (
                             if (reversed[bank])
                                 decided[3*bank] <= decided[3*bank] + 2'd1;
                             cal_write[bank]        <= !at_end[bank];
-                            cal_value[10*bank +: 10] <= finished[bank] ? mean[bank] : stepped[bank];
+                            cal_value[10*bank +: 10] <= value[bank];
                             cal_end_push[bank]     <= at_end[bank];
                         end
                     cal_dithered <= finished;
