@@ -26,6 +26,7 @@ module rx_levels (
     output logic [5:0]  data_push,
     output logic [3:0]  dithered,
     output logic        done,
+    output logic        switched,
     output logic [63:0] sample_counts,
     output logic        error_push
 );
@@ -131,11 +132,13 @@ module rx_levels (
             reversals     <= '0;
             dithered      <= '0;
             error_push    <= 1'b0;
+            switched      <= 1'b0;
             sample_counts <= '0;
             for (int k = 0; k < 4; k++)
                 halves[k] <= 9'(2 * (128 + 50 * k - 75));
         end else begin
             error_push <= 1'b0;
+            switched   <= 1'b0;
             entered    <= enable;
 
             if (restart || load) begin
@@ -166,6 +169,7 @@ module rx_levels (
                     if (settled) begin
                         dithered[active] <= 1'b1;
                         active           <= active + 2'd1;
+                        switched         <= 1'b1;
                         started          <= 1'b0;
                         reversals        <= '0;
                     end
@@ -195,12 +199,18 @@ module rx_levels (
     logic [9:0] quarters [6];
 
     // Halves round to the even code, so that rounding adds no bias
+    logic [10:0] followed [6];
+    logic [10:0] delta;
+
+    assign delta = up ? {8'b0, change} : -{8'b0, change};
+
     always_comb
         for (int slot = 0; slot < 6; slot++) begin
-            logic [9:0] value;
-            value = quarters[slot] + {8'b0, quarters[slot][2], !quarters[slot][2]};
-            data_codes[8*slot +: 8]     = quarters[slot] >= 10'd1021 ? 8'd255 : 8'(value >> 2);
+            logic       round_up;
+            round_up = quarters[slot][1] && (quarters[slot][0] || quarters[slot][2]);
+            data_codes[8*slot +: 8]      = quarters[slot][9:2] + {7'b0, round_up && quarters[slot][9:2] != 8'd255};
             data_quarters[10*slot +: 10] = quarters[slot];
+            followed[slot]               = {1'b0, quarters[slot]} + delta;
         end
 
     assign cal_current = {quarters[3 + 32'(cal_slot)], quarters[32'(cal_slot)]};
@@ -220,10 +230,10 @@ module rx_levels (
             end else begin
                 for (int slot = 0; slot < 6; slot++) begin
                     if (moved && (active == 2'(slot % 3) || active == 2'(slot % 3 + 1))) begin
-                        if (up ? {1'b0, quarters[slot]} + {8'b0, change} > 11'd1023 : quarters[slot] < {7'b0, change})
+                        if (followed[slot][10])
                             data_push[slot] <= 1'b1;
                         else
-                            quarters[slot] <= up ? quarters[slot] + 10'(change) : quarters[slot] - 10'(change);
+                            quarters[slot] <= followed[slot][9:0];
                     end
                 end
                 for (int bank = 0; bank < 2; bank++)

@@ -114,6 +114,7 @@ module rx_logic #(
     logic [19:0] cal_current;
     logic [9:0]  spacing;
     logic        cal_done;
+    logic        cal_jump;
     logic        cal_end_held;
     logic [1:0]  cal_push;
 
@@ -129,6 +130,7 @@ module rx_logic #(
     logic [5:0]  data_push;
     logic [3:0]  level_dithered;
     logic        levels_done;
+    logic        level_switched;
     logic [63:0] sample_counts;
     logic        level_push;
 
@@ -269,6 +271,7 @@ module rx_logic #(
         .cal_write    (cal_write),
         .cal_value    (cal_value),
         .cal_done     (cal_done),
+        .cal_jump     (cal_jump),
         .cal_end_held (cal_end_held),
         .cal_end_push (cal_push)
     );
@@ -311,6 +314,7 @@ module rx_logic #(
         .data_push      (data_push),
         .dithered       (level_dithered),
         .done           (levels_done),
+        .switched       (level_switched),
         .sample_counts  (sample_counts),
         .error_push     (level_push)
     );
@@ -383,7 +387,6 @@ module rx_logic #(
     logic        agc_clamped;
     logic [55:0] thr_next;
     logic [7:0]  push;
-    logic [6:0]  near;
     logic        code_change;
     logic        jump;
     logic [8:0]  blank;
@@ -410,17 +413,15 @@ module rx_logic #(
 
     // A new code can take three clk2g cycles through the analog part and the
     // demux, and two pipeline ranks follow. The DACs then settle, so samples
-    // are dropped on the word in which a change is pending and for
-    // BLANK words after it, twice that after a change of more than one code.
-    always_comb
-        for (int s = 0; s < 7; s++) begin
-            logic [7:0] difference;
-            difference = thr_next[8*s +: 8] - thr_code[8*s +: 8];
-            near[s] = difference == 8'd0 || difference == 8'd1 || difference == 8'hff;
-        end
+    // are dropped on the word in which a change is pending and for BLANK
+    // words after it. A jump of more than a code waits twice as long: a new
+    // state, another level or the scan's start and end for the error slicer,
+    // and CAL's moves of a data slicer between its levels and its threshold.
+    state_t state_before;
+    logic   scan_before;
 
     assign code_change  = gain != gain_code || thr_next != thr_code;
-    assign jump         = !(&near);
+    assign jump         = state != state_before || scan_active != scan_before || level_switched || cal_jump;
     assign sample_valid = !code_change && blank == 9'd0;
 
     always_ff @(posedge word_clk or negedge rst_word_n)
@@ -430,10 +431,14 @@ module rx_logic #(
             input_short <= 1'b0;
             loop_fast   <= 1'b1;
             loop_preset <= 1'b1;
-            ready       <= 1'b0;
-            code_flag   <= '0;
-            blank       <= '0;
+            ready        <= 1'b0;
+            code_flag    <= '0;
+            blank        <= '0;
+            state_before <= STATE_PRESET;
+            scan_before  <= 1'b0;
         end else begin
+            state_before <= state;
+            scan_before  <= scan_active;
             gain_code   <= gain;
             thr_code    <= thr_next;
             input_short <= state == STATE_TRIM;

@@ -23,6 +23,7 @@ module rx_trim (
     output logic [1:0]  cal_write,
     output logic [19:0] cal_value,
     output logic        cal_done,
+    output logic        cal_jump,
     output logic        cal_end_held,
     output logic [1:0]  cal_end_push
 );
@@ -127,6 +128,7 @@ module rx_trim (
     logic [9:0] value      [2];
     logic [9:0] upper_mean [2];
     logic [1:0] cal_dithered;
+    logic       jump_write;
     logic [1:0] at_end;
     logic [1:0] finished;
 
@@ -195,6 +197,8 @@ module rx_trim (
             cal_slot     <= '0;
             cal_write    <= '0;
             cal_value    <= '0;
+            jump_write   <= 1'b0;
+            cal_jump     <= 1'b0;
             cal_done     <= 1'b0;
             cal_end_held <= 1'b0;
             cal_end_push <= '0;
@@ -211,6 +215,8 @@ module rx_trim (
             end_push     <= '0;
             cal_write    <= '0;
             cal_end_push <= '0;
+            jump_write   <= 1'b0;
+            cal_jump     <= jump_write;
 
             if (restart) begin
                 words        <= '0;
@@ -235,6 +241,7 @@ module rx_trim (
                     case (phase)
                         CAL_JUMP, CAL_TURN: begin
                             cal_write    <= 2'b11;
+                            jump_write   <= 1'b1;
                             cal_value    <= {value[1], value[0]};
                             cal_dithered <= '0;
                             if (phase == CAL_TURN) begin
@@ -251,7 +258,8 @@ module rx_trim (
                             end
                         end
                         CAL_SET: begin
-                            cal_write <= 2'b11;
+                            cal_write  <= 2'b11;
+                            jump_write <= 1'b1;
                             cal_value <= {value[1], value[0]};
                             phase     <= CAL_NEXT;
                         end
