@@ -128,7 +128,6 @@ module rx_trim (
     logic [9:0] value      [2];
     logic [9:0] upper_mean [2];
     logic [1:0] cal_dithered;
-    logic       jump_write;
     logic [1:0] at_end;
     logic [1:0] finished;
 
@@ -184,6 +183,17 @@ module rx_trim (
                           || (cal_step[bank] && !at_end[bank] && reversed[bank] && decided[3*bank] == 2'd2);
         end
 
+    // The data codes take each write at the clock edge that makes it, and
+    // CAL's next step reads them back from the next cycle on
+    always_comb begin
+        cal_write = '0;
+        if (cal_enable && !tracking_cal && (phase == CAL_JUMP || phase == CAL_TURN || phase == CAL_SET))
+            cal_write = 2'b11;
+        if (tracking_cal && words == window)
+            cal_write = cal_step & ~at_end;
+        cal_value = {value[1], value[0]};
+    end
+
     // ========================================================================
     // Steps
     // ========================================================================
@@ -195,9 +205,6 @@ module rx_trim (
             end_push     <= '0;
             phase        <= CAL_JUMP;
             cal_slot     <= '0;
-            cal_write    <= '0;
-            cal_value    <= '0;
-            jump_write   <= 1'b0;
             cal_jump     <= 1'b0;
             cal_done     <= 1'b0;
             cal_end_held <= 1'b0;
@@ -213,10 +220,8 @@ module rx_trim (
             end
         end else begin
             end_push     <= '0;
-            cal_write    <= '0;
             cal_end_push <= '0;
-            jump_write   <= 1'b0;
-            cal_jump     <= jump_write;
+            cal_jump     <= cal_enable && !tracking_cal && cal_write != 2'b00;
 
             if (restart) begin
                 words        <= '0;
@@ -233,49 +238,38 @@ module rx_trim (
                     decided[s]      <= '0;
                 end
 
-            // Calibration steps between the tracking windows, each after the
-            // last write has reached the data codes
+            // Calibration steps between the tracking windows
             end else if (cal_enable && !tracking_cal) begin
                 words <= '0;
-                if (cal_write == 2'b00) begin
-                    case (phase)
-                        CAL_JUMP, CAL_TURN: begin
-                            cal_write    <= 2'b11;
-                            jump_write   <= 1'b1;
-                            cal_value    <= {value[1], value[0]};
-                            cal_dithered <= '0;
-                            if (phase == CAL_TURN) begin
-                                upper_mean[0] <= current[0];
-                                upper_mean[1] <= current[1];
-                                phase         <= CAL_LOWER;
-                            end else begin
-                                phase <= CAL_UPPER;
-                            end
-                            for (int s = 0; s < 7; s++) begin
-                                sums[s]    <= '0;
-                                history[s] <= '0;
-                                decided[s] <= '0;
-                            end
+                case (phase)
+                    CAL_JUMP, CAL_TURN: begin
+                        cal_dithered <= '0;
+                        if (phase == CAL_TURN) begin
+                            upper_mean[0] <= current[0];
+                            upper_mean[1] <= current[1];
+                            phase         <= CAL_LOWER;
+                        end else begin
+                            phase <= CAL_UPPER;
                         end
-                        CAL_SET: begin
-                            cal_write  <= 2'b11;
-                            jump_write <= 1'b1;
-                            cal_value <= {value[1], value[0]};
-                            phase     <= CAL_NEXT;
+                        for (int s = 0; s < 7; s++) begin
+                            sums[s]    <= '0;
+                            history[s] <= '0;
+                            decided[s] <= '0;
                         end
-                        CAL_NEXT: begin
-                            if (cal_slot == 2'd2) begin
-                                phase <= CAL_END;
-                            end else begin
-                                cal_slot <= cal_slot + 2'd1;
-                                phase    <= CAL_JUMP;
-                            end
+                    end
+                    CAL_SET:  phase <= CAL_NEXT;
+                    CAL_NEXT: begin
+                        if (cal_slot == 2'd2) begin
+                            phase <= CAL_END;
+                        end else begin
+                            cal_slot <= cal_slot + 2'd1;
+                            phase    <= CAL_JUMP;
                         end
+                    end
 
-                        // The last threshold's jump is waited out before READY
-                        default: if (sample_valid) cal_done <= 1'b1;
-                    endcase
-                end
+                    // The last threshold's jump is waited out before READY
+                    default: if (sample_valid) cal_done <= 1'b1;
+                endcase
 
             end else if (!enable && !tracking_cal) begin
                 words <= '0;
@@ -314,8 +308,6 @@ module rx_trim (
                             history[3*bank]  <= {1'b0, 1'b1, up[3*bank]};
                             if (reversed[bank])
                                 decided[3*bank] <= decided[3*bank] + 2'd1;
-                            cal_write[bank]        <= !at_end[bank];
-                            cal_value[10*bank +: 10] <= value[bank];
                             cal_end_push[bank]     <= at_end[bank];
                         end
                     cal_dithered <= finished;
