@@ -779,6 +779,62 @@ fix. Entries are grouped by block and kept in the order they were met.
      - SKIP_REPORT_METRICS = 1. The bench takes its figures from its own
        timing of each corner.
 
+1.10 Training logic and calibration
+-----------------------------------
+
+Each failure below was seen in the logic bench (``make logic``, link model of
+the committed typical characterisation, fixed seeds) or in a sweep of the
+same cases over eight seeds each, built from the same RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the level trackers taking turns each window, PRBS15 timed out in
+       LEVELS (level 2 tracked for 2,192 samples without four alternating
+       steps).
+     - Baseline wander on the fast loop moves a level by a code or two, so
+       four alternating decisions in a row rarely come.
+     - A level, and a CAL code, dither at their third reversal.
+   * - Calibrated thresholds 1 to 2 codes off, the upper means one half
+       code high.
+     - CAL read the data code in the cycle in which its own last write was
+       still on its way to rx_levels.
+     - CAL's writes reach the data codes at the edge that makes them, and its
+       next step reads them from the next cycle on.
+   * - With the first-order DAC states in the model, the PRBS checker
+       counted 1 and 5 errors before any were planted (DAC at 153 ns).
+     - READY was entered on the word after the last threshold's jump, before
+       its DAC had settled.
+     - CAL ends only once the blank after that jump has passed.
+   * - Thresholds 3.1 to 3.3 mV from the midpoint of their level medians on a
+       20 ns DAC, although CAL had set them within 0.5 mV.
+     - READY follows the change of each level midpoint from its value at CAL.
+       A level left LEVELS at one of its two dither codes, half a code from
+       its mean, and READY's tracking then moved the data codes by that
+       error.
+     - Levels in half codes, left at the mean of their dither; data codes in
+       quarter codes, so that CAL's means and READY's following keep their
+       fractions.
+   * - A positive bias of 0.3 to 0.9 mV on the thresholds in READY over eight
+       seeds, none at CAL.
+     - A level left at its mean (c + 1/2) stepped by whole codes from there,
+       so the stored level stayed half a code above the error slicer's code;
+       rounding a half up added an eighth of a code.
+     - A level steps from its DAC code, and a half rounds to the even code.
+       Over eight seeds each of four cases, the largest threshold error is
+       2.44 mV and 99 % are within 2.43 mV.
+   * - Synthesis grew from 8,546 to 11,187 cells (hierarchical count) with
+       CAL.
+     - Weighted sums on every slot, four adders a bank in CAL and seven
+       code comparators for the jump blank.
+     - CAL weighs slots 0 and 3 only, one adder a bank serves its jumps,
+       steps, means and midpoint, and the jumps are flagged by their sources:
+       10,361 cells.
+
 2. Swapping behavioural blocks for transistors
 ==============================================
 
