@@ -104,16 +104,24 @@ module rx_trim (
 
     assign window = tracking_cal ? cal_window : window_words;
 
+    // With n samples counted and h of them above, CAL weighs 4h - n at the
+    // upper level and 4h - 3n at the lower
+    logic signed [SUM_BITS-1:0] cal_gains [2];
+
+    always_comb
+        for (int bank = 0; bank < 2; bank++) begin
+            logic [3:0] high;
+            logic [3:0] count;
+            high            = popcount8(counted[bank] & exceeds[bank]);
+            count           = popcount8(counted[bank]);
+            cal_gains[bank] = SUM_BITS'({high, 2'b00}) - SUM_BITS'(count) - (upper ? '0 : SUM_BITS'({count, 1'b0}));
+        end
+
     always_comb
         for (int s = 0; s < 7; s++) begin
-            logic [3:0] high;
-            logic [3:0] low;
-            high     = popcount8(counted[(s / 3) % 2] & exceeds[(s / 3) % 2]);
-            low      = popcount8(counted[(s / 3) % 2] & ~exceeds[(s / 3) % 2]);
             gains[s] = SUM_BITS'({popcount8(samples[s]), 1'b0}) - SUM_BITS'(8);
             if (tracking_cal && s != 2 && s < 5)
-                gains[s] = SUM_BITS'(high) - SUM_BITS'(low)
-                         + (upper ? SUM_BITS'({high, 1'b0}) : -SUM_BITS'({low, 1'b0}));
+                gains[s] = cal_gains[s / 3];
             up[s]   = sums[s] > 0;
             down[s] = sums[s] < 0;
         end

@@ -52,6 +52,7 @@ constexpr double   calibration_tol_mv = 3;      // calibrated threshold against 
 constexpr uint64_t median_words      = 8000;
 constexpr uint64_t ready_run_words   = 40000;
 constexpr double   spread_offset_mv  = 40;
+constexpr double   cal_end_offset_mv = -100;    // e2's trim near 182, its upper level past code 255
 constexpr double   spread_gain       = 0.08;
 constexpr double   plan_dac_tau_ns   = 10;      // largest threshold DAC time constant at ss (plan)
 constexpr double   slow_dac_tau_ns   = 20;      // twice that
@@ -684,6 +685,26 @@ CaseResult case_codes_through_ready()
     return result;
 }
 
+// A data slicer whose upper level lies past code 255: CAL holds its code at
+// the end, flags it and stops
+CaseResult case_cal_code_at_end()
+{
+    CaseResult result{"p_cal_code_at_end"};
+    Impairments impairments;
+    impairments.slicer_offset_mv[2] = cal_end_offset_mv;
+    Link link(params, make_rx_logic(), setup(nominal_mvppd, impairments));
+    Training training = run_training(link, run_limit, false);
+    const uint32_t slot_flag = 1u << (1 + 2);
+    result.pass = training.timeout_flag && !training.converged && training.timeout_state == reg::cal &&
+                  (training.code_flag & slot_flag) && training.thr_code[2] == 255;
+    result.figures = "e2 offset " + fmt(cal_end_offset_mv, 0) + " mV, timeout_flag = " +
+                     std::to_string(training.timeout_flag) + ", in state " + reg::state_name(training.timeout_state) +
+                     ", code_flag = " + hex(training.code_flag) + " (bit 3 for e2), e2 code = " +
+                     std::to_string(training.thr_code[2]) + ", trims = " + list(training.trim_code) +
+                     ", words = " + std::to_string(training.words_run);
+    return result;
+}
+
 // Longest sequence that the time-outs allow, from the registers after reset
 CaseResult case_timeout_sum()
 {
@@ -884,12 +905,12 @@ int main(int argc, char** argv)
         case_training, case_error_offset, case_threshold_offsets, case_pair_step, case_railed_start, case_small_input,
         [] { return case_planted(PrbsKind::prbs7); }, [] { return case_planted(PrbsKind::prbs15); }, case_registers,
         case_high_gain, case_slow_dacs, case_spread_slicers, case_prbs15_calibration, case_codes_through_ready,
-        case_timeout_sum, case_committed_dacs};
+        case_timeout_sum, case_committed_dacs, case_cal_code_at_end};
     const char* const names[] = {"a_training_300mv", "b_error_slicer_plus_40mv", "c_offsets_in_thresholds",
                                  "d_pair_offset_step_20mv", "e_railed_integrator_start", "f_60mv_times_out",
                                  "g_prbs7_planted_errors", "g_prbs15_planted_errors", "h_register_access",
                                  "i_high_gain_training", "j_slow_dacs", "k_spread_slicers", "l_prbs15_calibration",
-                                 "m_codes_through_ready", "n_timeout_sum", "o_committed_dacs"};
+                                 "m_codes_through_ready", "n_timeout_sum", "o_committed_dacs", "p_cal_code_at_end"};
     int failures = 0;
     for (std::size_t i = 0; i < cases.size(); ++i) {
         CaseResult result;
