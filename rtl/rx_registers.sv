@@ -101,7 +101,7 @@ module rx_registers (
     // Time-outs in units of 64 words, SETTLE first
     localparam logic [11:0] WAIT_DEFAULT    = 12'd2100;
     localparam logic [7:0]  BLANK_DEFAULT   = 8'd64;
-    localparam logic [47:0] TIMEOUT_DEFAULT = {8'd200, 8'd200, 8'd180, 8'd40, 8'd128, 8'd40};
+    localparam logic [47:0] TIMEOUT_DEFAULT = {8'd200, 8'd200, 8'd180, 8'd34, 8'd128, 8'd34};
 
     // ========================================================================
     // Writes

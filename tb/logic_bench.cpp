@@ -706,6 +706,8 @@ CaseResult case_cal_code_at_end()
 }
 
 // Longest sequence that the time-outs allow, from the registers after reset
+long timeout_sum_words = -1;
+
 CaseResult case_timeout_sum()
 {
     CaseResult result{"n_timeout_sum"};
@@ -719,8 +721,13 @@ CaseResult case_timeout_sum()
     const uint32_t preset_words = 16;
     const uint32_t sum = preset_words + std::min(settle, timeouts[0]) + timeouts[1] + std::min(release, timeouts[2]) +
                          timeouts[3] + timeouts[4] + timeouts[5];
-    result.pass = sum <= training_limit;
-    result.figures = "timeout_sum_words = " + std::to_string(sum) + " (PRESET " + std::to_string(preset_words) +
+    uint32_t registers_sum = preset_words;
+    for (uint32_t words : timeouts)
+        registers_sum += words;
+    timeout_sum_words = sum;
+    result.pass = sum <= training_limit && registers_sum <= training_limit;
+    result.figures = "time-outs and PRESET " + std::to_string(registers_sum) + " words, timeout_sum_words = " +
+                     std::to_string(sum) + " (PRESET " + std::to_string(preset_words) +
                      ", SETTLE " + std::to_string(std::min(settle, timeouts[0])) + ", TRIM " + std::to_string(timeouts[1]) +
                      ", RELEASE " + std::to_string(std::min(release, timeouts[2])) + ", AGC " + std::to_string(timeouts[3]) +
                      ", LEVELS " + std::to_string(timeouts[4]) + ", CAL " + std::to_string(timeouts[5]) + "; limit " +
@@ -925,6 +932,8 @@ int main(int argc, char** argv)
         failures += result.pass ? 0 : 1;
     }
     std::cout << "cases = " << cases.size() << "\nfailures = " << failures << "\n";
+    if (timeout_sum_words >= 0)
+        std::cout << "timeout_sum_words = " << timeout_sum_words << "\n";
 
     // Icarus reset test
     try {
