@@ -921,6 +921,16 @@ same cases over eight seeds each, built from the same RTL.
      - A level steps from its DAC code, and a half rounds to the even code.
        Over eight seeds each of four cases, the largest threshold error is
        2.44 mV and 99 % are within 2.43 mV.
+   * - With BLANK at 8 words, training on a 20 ns threshold DAC and twice
+       the characterised gain DAC timed out in 4 of six seeds, and at 16
+       words in 1 of six. PRBS15 thresholds reached 3.41 mV from their
+       midpoints at 8 words.
+     - A one-code step of a 20 ns DAC is still a third of a code out after
+       8 words, and a jump much further, so the loops decided on samples
+       taken against the old code.
+     - BLANK resets to 64 words (6.4 time constants of the plan's 10 ns at
+       ss, twice that after a jump). At 32 and 64 words every seed trained
+       on the 20 ns DAC, with thresholds within 2.62 and 2.44 mV.
    * - Synthesis grew from 8,546 to 11,187 cells (hierarchical count) with
        CAL.
      - Weighted sums on every slot, four adders a bank in CAL and seven
