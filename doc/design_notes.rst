@@ -931,13 +931,13 @@ same cases over eight seeds each, built from the same RTL.
      - BLANK resets to 64 words (6.4 time constants of the plan's 10 ns at
        ss, twice that after a jump). At 32 and 64 words every seed trained
        on the 20 ns DAC, with thresholds within 2.62 and 2.44 mV.
-   * - Synthesis grew from 8,546 to 11,187 cells (hierarchical count) with
-       CAL.
+   * - ``make synth`` grew from 8,645 to 11,171 cells with CAL.
      - Weighted sums on every slot, four adders a bank in CAL and seven
        code comparators for the jump blank.
      - CAL weighs slots 0 and 3 only, one adder a bank serves its jumps,
-       steps, means and midpoint, and the jumps are flagged by their sources:
-       10,361 cells.
+       steps, means and midpoint, CAL writes the data codes without a
+       register between, and the jumps are flagged by their sources: 10,299
+       cells and 1,282 flops (1,281 before CAL).
 
 2. Swapping behavioural blocks for transistors
 ==============================================
