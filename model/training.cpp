@@ -46,10 +46,12 @@ Training run_training(Link& link, uint64_t max_words, bool keep_trace)
     link.reset();
     link.logic().set_register_port(false, polled[0], 0);
     while (link.words() < max_words) {
+        result.thr_code_before_ready = link.outputs().controls.thr_code;
         link.word();
         if (link.outputs().ready) {
-            result.converged      = true;
-            result.converge_words = link.words();
+            result.converged         = true;
+            result.converge_words    = link.words();
+            result.thr_code_at_ready = link.outputs().controls.thr_code;
             break;
         }
         if (link.outputs().timeout_flag)
@@ -76,7 +78,7 @@ Training run_training(Link& link, uint64_t max_words, bool keep_trace)
         result.level_code[k]      = int(link.read(reg::level + k) & 0xffu);
         result.tracker_samples[k] = link.read(reg::samples + k);
     }
-    for (int k = 0; k < 5; ++k)
+    for (int k = 0; k < reg::timed_states; ++k)
         result.state_durations[k] = link.read(reg::duration + k) & 0xffffu;
     return result;
 }

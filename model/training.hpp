@@ -37,10 +37,12 @@ struct Training {
     uint8_t  code_flag      = 0;
     int      gain_code      = 0;
     std::array<int, slots>      thr_code{};
+    std::array<int, slots>      thr_code_before_ready{};   // on the last word before ready rose
+    std::array<int, slots>      thr_code_at_ready{};       // on the word it rose
     std::array<int, slots>      trim_code{};
     std::array<int, 4>          level_code{};
     std::array<uint32_t, 4>     tracker_samples{};
-    std::array<uint32_t, 5>     state_durations{};   // words in SETTLE..LEVELS, as the logic counted them
+    std::array<uint32_t, 6>     state_durations{};   // words in SETTLE..CAL, as the logic counted them
     double                      symbols_per_second = 0;
     std::vector<TraceRow>       trace;
 };
