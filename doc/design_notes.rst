@@ -779,6 +779,80 @@ fix. Entries are grouped by block and kept in the order they were met.
      - SKIP_REPORT_METRICS = 1. The bench takes its figures from its own
        timing of each corner.
 
+1.10 Threshold DAC settling and ladder taps
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Each threshold DAC settled with a time constant of about 150 ns at
+       tt and 200 ns at ss, while the logic blanks 4 words after a code
+       change (design review 32).
+     - 1 Mohm of R-2R on the 150 fF hold capacitors.
+     - R cut to 40 kohm with the 150 fF kept for the kickback ripple. The
+       estimate for 50 kohm was 12 ns at ss, because rfactor and cfactor
+       together raise the product by 1.32 and the slicer's threshold pair
+       adds to the load. Bench ``dac`` reads 6.25 ns at tt, 8.22 ns at ss
+       and 4.56 ns at ff for a full-scale step and for a one-code step
+       across the MSB alike.
+   * - At 40 kohm each DAC draws 0 to 12 uA from thr_hi into thr_lo with
+       its code. On the 100 uA ladder that moves the span by up to 5 % for
+       each DAC (design review 37).
+     - The span is the ladder current less every DAC's current, times the
+       middle resistors.
+     - Attempt 1, estimated and not simulated: the ladder at twenty times
+       its current still moves the span by 0.5 % for a full sweep of one
+       DAC, 1.3 mV at a full-scale threshold, and 0.5 mV would need about
+       5 mA. Attempt 2, kept: thr_lo is a node of its own, sunk by 800 ohm,
+       with a pMOS shunt from thr_hi that an error amplifier drives to hold
+       thr_lo at the ladder's own low end. R0's current then passes Rtop
+       whatever the codes, so thr_hi holds too. On a scratch deck of the
+       ladder with 0 to 100 uA drawn between the taps (tt, ss, ff), a
+       64-fin shunt and four-device amplifier stacks moved the span by 10,
+       28 and 7 ohm times the load, with 2.8 to 4.3 mV of systematic offset;
+       a 192-fin shunt by 2.3, 4.5 and 1.7 ohm with 0.7 to 0.8 mV; the
+       192-fin shunt with eight-device stacks by 1.5, 6.3 and 1.1 ohm with
+       under 0.1 mV at tt (kept). Bench ``dac`` reads cross moves of 0.019,
+       0.040 and 0.016 mV and code steps within 0.28, 0.36 and 0.25 LSB of
+       one LSB at tt, ss and ff.
+   * - A 12 uA step between the taps moved the span by 5 mV for about 3 ns
+       (scratch deck, ss), and by 3 mV for 6 ns with 10 pF on the taps and
+       1 pF on the shunt's gate.
+     - The amplifier's output was the dominant pole, so the loop took
+       nanoseconds to answer a step that the 1 pF tap capacitors could not
+       hold.
+     - 10 pF on each tap as the dominant pole and 0.1 pF on the shunt's
+       gate: 1.1 to 1.7 mV peak at the three corners, and within 0.3 mV
+       after 6 ns.
+   * - The first ripple run of bench ``dac`` read 0.013 mV, and the slicer
+       under test never toggled.
+     - The code source's DC value was changed for the ripple run, but a
+       transient follows the source's pulse, which still held code 128, so
+       the input sat 96 mV above the threshold.
+     - The pulse's codes are set for that run too, and the bench now fails
+       unless the slicer's decisions alternate at every sampling instant.
+   * - The settling run of bench ``dac`` at ss stopped with "timestep too
+       small" at 18.15 ns, on the ladder's sink node.
+     - The bench's ideal sink leaves that node with 1 ohm to lo_ref and
+       1 fF, the stiff node that bench ``trim`` met on iref and ib_thr.
+     - A 1e12 ohm shunt on every node, as in bench ``trim``. The run then
+       reaches 40 ns at every corner.
+   * - Bench ``dac`` took 475 CPU seconds at tt and 642 at ff, against
+       about one CPU minute planned.
+     - Every point of a DC sweep of the code needs gmin stepping at 40 kohm,
+       0.3 to 0.8 CPU seconds a point with seven DACs. A single leg toggled
+       by a behavioural source converges, two of the LSB legs switched
+       together do not, and the same sweep of the 1 Mohm DAC converges at
+       most points. The cause was not found.
+     - The sweep with the other six DACs at code 0 was dropped (it read
+       within 0.002 LSB of the one at code 85 at tt and ss), and the cross
+       sweep steps 5 codes. The bench still takes several CPU minutes a
+       corner (section 1.10 figures in the datasheet's DAC table).
+
 2. Swapping behavioural blocks for transistors
 ==============================================
 
