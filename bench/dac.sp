@@ -1,4 +1,4 @@
-dac: seven threshold DACs on the ladder, each loaded by its slicer
+dac: seven threshold DACs on the ladder, the one under test loaded by its slicer
 * ----------------------------------------------------------------------------
 * dac.sp  --  threshold DAC settling, steps, cross moves and ripple
 * ----------------------------------------------------------------------------
@@ -70,10 +70,10 @@ Xdac_o2  h7 h6 h5 h4 h3 h2 h1 h0 thr_hi thr_lo refp_o2 refn_o2 vtaps lo  rx_thr_
 Xdac_err k7 k6 k5 k4 k3 k2 k1 k0 thr_hi thr_lo refp_err refn_err vtaps lo  rx_thr_dac
 
 * Only the DAC under test carries its slicer, because no figure here reads a
-* slicer's load on another DAC. Slicer inputs sit at thr_mid, as the servoed bank buffers hold them. The
-* static runs overdrive every slicer by 300 mV, above any threshold, so each
-* latch holds one state. The ripple run places the input 40 mV either side of
-* the threshold under test, alternating each clock period.
+* slicer's load on another DAC. The slicer's inputs sit at thr_mid, as the
+* servoed bank buffers hold them. The static runs overdrive it by 300 mV,
+* above any threshold, so its latch holds one state. The ripple run places
+* the input 40 mV either side of the threshold, alternating each period.
 .param level=0.3 swing=0
 Vinp    inp  thr_mid  dc {level/2} pulse({level/2-swing/4} {level/2+swing/4} 150p 5p 5p 120p 250p)
 Vinn    inn  thr_mid  dc {-level/2} pulse({-level/2+swing/4} {-level/2-swing/4} 150p 5p 5p 120p 250p)
@@ -95,13 +95,9 @@ Cw_ck       ck       0  {1f*wire}
 Cw_refp_e0  refp_e0  0  {1f*wire}
 Cw_refn_e0  refn_e0  0  {1f*wire}
 
-* The 1e12 ohm shunt, a 40-millionth of a DAC's output resistance, keeps the
-* settling runs at ss from stopping on the ladder's sink node.
-.option klu rshunt=1e12
+.option klu
 
 .control
-set wr_singlescale
-let failed = 0
 
 * ============================================================================
 * Operating point and power
@@ -123,45 +119,34 @@ echo "dac_thr_mid_mv = $&mid"
 * the most current from the taps. Every DC point needs gmin stepping here, so
 * the sweep with the others at code 0, which draw nothing, is left out: it
 * read within 0.002 LSB of this one at tt and ss.
-set lsb = 0
-set worst_step = 0
-foreach others 85
-  foreach source vcode_e1 vcode_e2 vcode_o0 vcode_o1 vcode_o2 vcode_err
-    alter $source dc = $others
-  end
-  dc vcode_e0 0 255 1
-  let out = v(refp_e0) - v(refn_e0)
-  if length(out) lt 256
-    echo "error: sweep of e0 with the others at $others stopped"
-    let failed = 1
-    break
-  end
-  let steps = out[1,255] - out[0,254]
-  if $lsb eq 0
-    let lsb = (out[255] - out[0]) / 255
-    let fit = out[0] + lsb * v(code_e0)
-    let inl = vecmax(abs(out - fit)) / lsb
-    let dnl = vecmax(abs(steps / lsb - 1))
-    let smallest = vecmin(steps) / lsb
-    let monotonic = 0
-    if smallest gt 0
-      let monotonic = 1
-    end
-    let lsb_mv = lsb * 1000
-    set lsb = "$&lsb"
-    echo "dac_lsb_mv = $&lsb_mv"
-    echo "dac_dnl_lsb = $&dnl"
-    echo "dac_inl_lsb = $&inl"
-    echo "dac_smallest_step_lsb = $&smallest"
-    echo "dac_monotonic = $&monotonic"
-  end
-  let step_error = vecmax(abs(steps / $lsb - 1))
-  echo "dac_step_others_{$others}_lsb = $&step_error"
-  if step_error gt $worst_step
-    set worst_step = "$&step_error"
-  end
+foreach source vcode_e1 vcode_e2 vcode_o0 vcode_o1 vcode_o2 vcode_err
+  alter $source dc = 85
 end
-echo "dac_worst_step_lsb = $worst_step"
+dc vcode_e0 0 255 1
+let out = v(refp_e0) - v(refn_e0)
+set lsb = 0
+if length(out) lt 256
+  echo "error: sweep of e0 stopped"
+else
+  let lsb = (out[255] - out[0]) / 255
+  let steps = out[1,255] - out[0,254]
+  let fit = out[0] + lsb * v(code_e0)
+  let inl = vecmax(abs(out - fit)) / lsb
+  let dnl = vecmax(abs(steps / lsb - 1))
+  let smallest = vecmin(steps) / lsb
+  let monotonic = 0
+  if smallest gt 0
+    let monotonic = 1
+  end
+  let lsb_mv = lsb * 1000
+  set lsb = "$&lsb"
+  echo "dac_lsb_mv = $&lsb_mv"
+  echo "dac_dnl_lsb = $&dnl"
+  echo "dac_inl_lsb = $&inl"
+  echo "dac_worst_step_lsb = $&dnl"
+  echo "dac_smallest_step_lsb = $&smallest"
+  echo "dac_monotonic = $&monotonic"
+end
 
 * Cross moves: the error slicer's DAC sweeps its whole range in steps of 5
 * codes, which hold 0 and 255 (no current from the taps) and 85 and 170 (the
@@ -175,26 +160,28 @@ alter vcode_o1 dc = 128
 alter vcode_o2 dc = 203
 dc vcode_err 0 255 5
 set cross = 0
-foreach name e0 e1 e2 o0 o1 o2
-  let out = v(refp_{$name}) - v(refn_{$name})
-  if length(out) lt 52
-    echo "error: sweep of err stopped"
-    let failed = 1
-    break
-  end
-  let move = (vecmax(out) - vecmin(out)) / $lsb * 2
-  let cm = (v(refp_{$name}) + v(refn_{$name})) / 2
-  let cm_move = (vecmax(cm) - vecmin(cm)) * 1000
-  echo "dac_cross_{$name}_mv = $&move"
-  echo "dac_cross_cm_{$name}_mv = $&cm_move"
-  if move gt $cross
-    set cross = "$&move"
-  end
+if length(v(code_err)) lt 52 | $lsb eq 0
+  echo "error: sweep of err stopped"
+  set cross = -1
 end
-echo "dac_cross_mv = $cross"
+if $cross ge 0
+  foreach name e0 e1 e2 o0 o1 o2
+    let out = v(refp_{$name}) - v(refn_{$name})
+    let move = (vecmax(out) - vecmin(out)) / $lsb * 2
+    let cm = (v(refp_{$name}) + v(refn_{$name})) / 2
+    let cm_move = (vecmax(cm) - vecmin(cm)) * 1000
+    echo "dac_cross_{$name}_mv = $&move"
+    echo "dac_cross_cm_{$name}_mv = $&cm_move"
+    if move gt $cross
+      set cross = "$&move"
+    end
+  end
+  echo "dac_cross_mv = $cross"
+end
 foreach source vcode_e0 vcode_e1 vcode_e2 vcode_o0 vcode_o1 vcode_o2 vcode_err
   alter $source dc = 128
 end
+
 * ============================================================================
 * Settling
 * ============================================================================
@@ -204,6 +191,10 @@ end
 * half the time between the crossings at 1 - 1/e and 1 - 1/e^3 of the final
 * value, read from an operating point at the second code, so the delay of the
 * code inverters drops out.
+* A 1e12 ohm shunt on every node keeps these runs at ss from stopping on the
+* ladder's sink node, and loads a DAC output by 40 ppb. The DC sweeps run
+* without it, because with it the sweep at ff stopped at code 187.
+option rshunt=1e12
 set slowest = 0
 foreach to 255 128
   if $to eq 255
@@ -223,10 +214,6 @@ foreach to 255 128
   alter vcode_e0 dc = $from
   tran 10p 40n 0 200p
   let tend = time[length(time) - 1]
-  if tend lt 39.9n
-    echo "error: $case step stopped at $&tend"
-    let failed = 1
-  end
   let out = v(refp_e0) - v(refn_e0)
   let start = out[0]
   let level1 = start + ($final - start) * (1 - exp(-1))
@@ -235,17 +222,25 @@ foreach to 255 128
   let t3 = -1
   meas tran t1 when out = $&level1 cross=last
   meas tran t3 when out = $&level3 cross=last
-  if t1 lt 0 | t3 lt 0
-    echo "error: $case step never settled"
-    let failed = 1
-  end
-  let tau = (t3 - t1) / 2 * 1e9
-  echo "dac_tau_{$case}_ns = $&tau"
-  if tau gt $slowest
-    set slowest = "$&tau"
+  if tend lt 39.9n
+    echo "error: $case step stopped at $&tend"
+    set slowest = -1
+  else
+    if t1 lt 0 | t3 lt 0
+      echo "error: $case step never settled"
+      set slowest = -1
+    else
+      let tau = (t3 - t1) / 2 * 1e9
+      echo "dac_tau_{$case}_ns = $&tau"
+      if tau gt $slowest & $slowest ge 0
+        set slowest = "$&tau"
+      end
+    end
   end
 end
-echo "dac_tau_ns = $slowest"
+if $slowest gt 0
+  echo "dac_tau_ns = $slowest"
+end
 alterparam from = 128
 alterparam to = 128
 reset
@@ -272,10 +267,6 @@ reset
 alter vcode_e0 dc = 178
 tran 1p 2.2n 0 2p
 let tend = time[length(time) - 1]
-if tend lt 2.19n
-  echo "error: ripple run stopped at $&tend"
-  let failed = 1
-end
 let out = v(refp_e0) - v(refn_e0)
 let half = v(vsupply)[0] / 2
 let samples = vector(16)
@@ -304,11 +295,15 @@ while edge lt 15
   end
   let edge = edge + 1
 end
-if toggles lt 13
-  echo "error: the slicer under test did not alternate ($&toggles toggles)"
-  let failed = 1
+if tend lt 2.19n
+  echo "error: ripple run stopped at $&tend"
+else
+  if toggles lt 13
+    echo "error: the slicer under test did not alternate ($&toggles toggles)"
+  else
+    echo "dac_ripple_mv = $&ripple"
+  end
 end
-echo "dac_ripple_mv = $&ripple"
 
 rusage all
 
