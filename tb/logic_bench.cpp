@@ -55,7 +55,7 @@ constexpr double   spread_offset_mv  = 40;
 constexpr double   cal_end_offset_mv = -100;    // e2's trim near 182, its upper level past code 255
 constexpr double   spread_gain       = 0.08;
 constexpr double   plan_dac_tau_ns   = 10;      // largest threshold DAC time constant at ss (plan)
-constexpr double   slow_dac_tau_ns   = 20;      // twice that
+constexpr double   slow_dac_tau_ns   = 2 * plan_dac_tau_ns;
 constexpr double   slow_gain_dac     = 2;       // times the characterised gain DAC time constant
 
 const char* const slot_names[slots] = {"e0", "e1", "e2", "o0", "o1", "o2", "err"};
@@ -538,13 +538,11 @@ CaseResult case_slow_dacs()
     return result;
 }
 
-// The DACs as committed, which may be slower than the plan allows: training
-// only, with the calibration printed
+// The DACs as characterised, training and calibration both judged
 CaseResult case_committed_dacs()
 {
-    CaseResult result = calibration_case("o_committed_dacs", committed_params, {}, PrbsKind::prbs7, false);
-    result.figures = "dac_tau_ns = " + fmt(committed_params.dac_tau_ns) + ", READY within " +
-                     std::to_string(training_limit) + " words judged and the calibration not, " + result.figures;
+    CaseResult result = calibration_case("o_committed_dacs", committed_params, {}, PrbsKind::prbs7);
+    result.figures = "dac_tau_ns = " + fmt(committed_params.dac_tau_ns) + ", " + result.figures;
     return result;
 }
 
@@ -869,7 +867,6 @@ int main(int argc, char** argv)
     try {
         committed_params = read_params(argv[1]);
         params = committed_params;
-        params.dac_tau_ns = std::min(params.dac_tau_ns, plan_dac_tau_ns);
         const char* folder = std::getenv("SIGNOFF_DIR");
         output_dir = folder && *folder ? folder : "build/logic_bench";
         if (std::system(("mkdir -p '" + output_dir + "'").c_str()) != 0)
@@ -880,7 +877,6 @@ int main(int argc, char** argv)
         clock_phase = centre_clock_phase_ps(params, nominal_mvppd, code, pattern);
 
         high_gain_params = read_params(argv[2]);
-        high_gain_params.dac_tau_ns = std::min(high_gain_params.dac_tau_ns, plan_dac_tau_ns);
         high_gain_phase = centre_clock_phase_ps(high_gain_params, nominal_mvppd, nominal_code(high_gain_params), pattern);
     } catch (const std::exception& error) {
         std::cerr << "logic_bench: cannot run: " << error.what() << "\n";
@@ -889,9 +885,8 @@ int main(int argc, char** argv)
 
     std::cout << "parameters file " << argv[1] << ", corner " << params.corner << "\n"
               << "high-gain parameters file " << argv[2] << ", corner " << high_gain_params.corner << "\n"
-              << "dac_tau_ns = " << fmt(committed_params.dac_tau_ns) << " in the file, " << fmt(params.dac_tau_ns)
-              << " in the cases (the plan's largest at ss is " << fmt(plan_dac_tau_ns, 0) << "), " << fmt(slow_dac_tau_ns, 0)
-              << " in case j and " << fmt(committed_params.dac_tau_ns) << " in case o; gain_dac_tau_ns = "
+              << "dac_tau_ns = " << fmt(committed_params.dac_tau_ns) << " in the file and the cases, " << fmt(slow_dac_tau_ns, 0)
+              << " in case j; gain_dac_tau_ns = "
               << fmt(params.gain_dac_tau_ns) << "\n"
               << "clock_phase_ps = " << fmt(clock_phase) << " (eye centre at gain code " << code << ")\n";
 
