@@ -193,8 +193,8 @@ end
 * code inverters drops out.
 * A 1e12 ohm shunt on every node keeps these runs at ss from stopping on the
 * ladder's sink node, and loads a DAC output by 40 ppb. The DC sweeps run
-* without it, because with it the sweep at ff stopped at code 187.
-option rshunt=1e12
+* without it, because with it the sweep at ff stopped at code 187. It is set
+* after each reset, which drops it.
 set slowest = 0
 foreach to 255 128
   if $to eq 255
@@ -211,6 +211,7 @@ foreach to 255 128
   alterparam from = $from
   alterparam to = $to
   reset
+  option rshunt=1e12
   alter vcode_e0 dc = $from
   tran 10p 40n 0 200p
   let tend = time[length(time) - 1]

@@ -798,7 +798,8 @@ fix. Entries are grouped by block and kept in the order they were met.
        together raise the product by 1.32 and the slicer's threshold pair
        adds to the load. Bench ``dac`` reads 6.25 ns at tt, 8.22 ns at ss
        and 4.56 ns at ff for a full-scale step and for a one-code step
-       across the MSB alike.
+       across the MSB alike, and a differential ripple of 0.031, 0.041 and
+       0.048 mV at the sampling instant.
    * - At 40 kohm each DAC draws 0 to 12 uA from thr_hi into thr_lo with
        its code. On the 100 uA ladder that moves the span by up to 5 % for
        each DAC (design review 37).
@@ -818,7 +819,10 @@ fix. Entries are grouped by block and kept in the order they were met.
        192-fin shunt with eight-device stacks by 1.5, 6.3 and 1.1 ohm with
        under 0.1 mV at tt (kept). Bench ``dac`` reads cross moves of 0.019,
        0.040 and 0.016 mV and code steps within 0.28, 0.36 and 0.25 LSB of
-       one LSB at tt, ss and ff.
+       one LSB at tt, ss and ff. The ladder, tap and DACs draw 0.43 mW at
+       tt (0.07 mW before), and with the bias, gain DAC and balancing loop
+       0.79 mW against the plan's 1.7 mW (scratch operating point of those
+       blocks at gain code 40).
    * - A 12 uA step between the taps moved the span by 5 mV for about 3 ns
        (scratch deck, ss), and by 3 mV for 6 ns with 10 pF on the taps and
        1 pF on the shunt's gate.
@@ -846,12 +850,23 @@ fix. Entries are grouped by block and kept in the order they were met.
      - Every point of a DC sweep of the code needs gmin stepping at 40 kohm,
        0.3 to 0.8 CPU seconds a point with seven DACs. A single leg toggled
        by a behavioural source converges, two of the LSB legs switched
-       together do not, and the same sweep of the 1 Mohm DAC converges at
-       most points. The cause was not found.
+       together do not, and the same sweep of the DAC at 1 Mohm converges
+       at most points. The cause was not found.
      - The sweep with the other six DACs at code 0 was dropped (it read
        within 0.002 LSB of the one at code 85 at tt and ss), and the cross
-       sweep steps 5 codes. The bench still takes several CPU minutes a
-       corner (section 1.10 figures in the datasheet's DAC table).
+       sweep steps 5 codes. The bench then took 386 CPU seconds at tt, 228
+       at ss and 455 at ff, still well above the plan.
+   * - The regulated tap adds its amplifier's offset to the span and to
+       the DAC outputs' common mode against thr_mid.
+     - thr_hi is set by Rtop, and the amplifier holds thr_lo, so its input
+       offset lands on thr_lo alone.
+     - Eight-device stacks of 32-fin input and 16-fin load devices. On a
+       scratch deck of 20 ladders with DELVTRAND on every device (25 mV over
+       the root of the fins), the offset is 3.3 mV sigma at tt (6.3 mV
+       worst) and 3.2 mV at ss, so the span moves by 1.35 % sigma (2.6 %
+       worst) and the common mode by half the offset. Bench ``trim`` has
+       not been run with the new tap, so each seed's mean threshold slope
+       is not yet read against its 5 % limit.
 
 2. Swapping behavioural blocks for transistors
 ==============================================
