@@ -854,8 +854,8 @@ fix. Entries are grouped by block and kept in the order they were met.
        at most points. The cause was not found.
      - The sweep with the other six DACs at code 0 was dropped (it read
        within 0.002 LSB of the one at code 85 at tt and ss), and the cross
-       sweep steps 5 codes. The bench then took 386 CPU seconds at tt, 228
-       at ss and 455 at ff, still well above the plan.
+       sweep steps 5 codes. The bench then took 206 CPU seconds at tt, 246
+       at ss and 333 at ff (``signoff sim``), still well above the plan.
    * - The regulated tap adds its amplifier's offset to the span and to
        the DAC outputs' common mode against thr_mid.
      - thr_hi is set by Rtop, and the amplifier holds thr_lo, so its input
