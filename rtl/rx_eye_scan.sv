@@ -24,8 +24,7 @@ module rx_eye_scan (
 );
 
     logic [15:0] words;
-    logic [3:0]  below;
-    logic [3:0]  above;
+    logic        window_end;
     logic [3:0]  below_now;
     logic [3:0]  above_now;
 
@@ -36,14 +35,17 @@ module rx_eye_scan (
             above_now[k] = |(level_match[8*k +: 8] & even_error);
         end
 
+    assign window_end = words == window_words;
+
+    // Each sample in the window updates the results at once, which gives
+    // the same codes as an update at the end of the window because the code
+    // only rises
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             active        <= 1'b0;
             done          <= 1'b0;
             code          <= '0;
             words         <= '0;
-            below         <= '0;
-            above         <= '0;
             lowest_below  <= '0;
             highest_above <= '0;
             seen_below    <= '0;
@@ -51,8 +53,6 @@ module rx_eye_scan (
         end else if (restart || !enable) begin
             active <= 1'b0;
             words  <= '0;
-            below  <= '0;
-            above  <= '0;
             if (restart)
                 done <= 1'b0;
         end else if (start) begin
@@ -60,27 +60,13 @@ module rx_eye_scan (
             done          <= 1'b0;
             code          <= code_low;
             words         <= '0;
-            below         <= '0;
-            above         <= '0;
             lowest_below  <= '0;
             highest_above <= '0;
             seen_below    <= '0;
             seen_above    <= '0;
         end else if (active) begin
-            if (words == window_words) begin
+            if (window_end) begin
                 words <= '0;
-                below <= '0;
-                above <= '0;
-                for (int k = 0; k < 4; k++) begin
-                    if (below[k] && !seen_below[k]) begin
-                        lowest_below[8*k +: 8] <= code;
-                        seen_below[k]          <= 1'b1;
-                    end
-                    if (above[k]) begin
-                        highest_above[8*k +: 8] <= code;
-                        seen_above[k]           <= 1'b1;
-                    end
-                end
                 if (code >= code_high) begin
                     active <= 1'b0;
                     done   <= 1'b1;
@@ -89,8 +75,16 @@ module rx_eye_scan (
                 end
             end else if (sample_valid) begin
                 words <= words + 16'd1;
-                below <= below | below_now;
-                above <= above | above_now;
+                for (int k = 0; k < 4; k++) begin
+                    if (below_now[k] && !seen_below[k]) begin
+                        lowest_below[8*k +: 8] <= code;
+                        seen_below[k]          <= 1'b1;
+                    end
+                    if (above_now[k]) begin
+                        highest_above[8*k +: 8] <= code;
+                        seen_above[k]           <= 1'b1;
+                    end
+                end
             end
         end
 

@@ -54,53 +54,39 @@ module rx_frontend (
         end
 
     // ========================================================================
-    // Thermometer to Gray
-    // ========================================================================
-
-    logic [55:0] pair;
-    logic [31:0] word_next;
-    logic [15:0] illegal_next;
-    logic [23:0] even_next;
-    logic [23:0] odd_next;
-    logic [7:0]  error_next;
-
-    assign pair = {pair_late, pair_early};
-
-    for (genvar c = 0; c < 2; c++) begin : g_cycle
-        for (genvar p = 0; p < 4; p++) begin : g_phase
-            for (genvar bank = 0; bank < 2; bank++) begin : g_bank
-                localparam int LOWER  = 28*c + 12*bank + 3*p;
-                localparam int SYMBOL = 8*c + 2*p + bank;
-
-                assign word_next[2*SYMBOL + 1] = pair[LOWER + 1];
-                assign word_next[2*SYMBOL]     = pair[LOWER] ^ pair[LOWER + 2];
-                assign illegal_next[SYMBOL]    = (pair[LOWER + 2] & ~pair[LOWER + 1])
-                                               | (pair[LOWER + 1] & ~pair[LOWER]);
-            end
-        end
-
-        assign even_next[12*c +: 12] = pair[28*c      +: 12];
-        assign odd_next[12*c +: 12]  = pair[28*c + 12 +: 12];
-        assign error_next[4*c +: 4]  = pair[28*c + 24 +: 4];
-    end
-
-    // ========================================================================
     // Word clock side
     // ========================================================================
 
+    // The word and its illegal flags are decoded after these registers
     always_ff @(posedge word_clk or negedge rst_word_n)
         if (!rst_word_n) begin
-            word       <= '0;
-            illegal    <= '0;
             even_data  <= '0;
             odd_data   <= '0;
             even_error <= '0;
         end else begin
-            word       <= word_next;
-            illegal    <= illegal_next;
-            even_data  <= even_next;
-            odd_data   <= odd_next;
-            even_error <= error_next;
+            even_data  <= {pair_late[11:0],  pair_early[11:0]};
+            odd_data   <= {pair_late[23:12], pair_early[23:12]};
+            even_error <= {pair_late[27:24], pair_early[27:24]};
         end
+
+    // ========================================================================
+    // Thermometer to Gray
+    // ========================================================================
+
+    for (genvar c = 0; c < 2; c++) begin : g_cycle
+        for (genvar p = 0; p < 4; p++) begin : g_phase
+            for (genvar bank = 0; bank < 2; bank++) begin : g_bank
+                localparam int SYMBOL = 8*c + 2*p + bank;
+
+                logic [2:0] thermometer;
+
+                assign thermometer = bank == 0 ? even_data[12*c + 3*p +: 3] : odd_data[12*c + 3*p +: 3];
+
+                assign word[2*SYMBOL + 1] = thermometer[1];
+                assign word[2*SYMBOL]     = thermometer[0] ^ thermometer[2];
+                assign illegal[SYMBOL]    = (thermometer[2] & ~thermometer[1]) | (thermometer[1] & ~thermometer[0]);
+            end
+        end
+    end
 
 endmodule
