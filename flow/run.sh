@@ -16,7 +16,7 @@ esac
 root=$(pwd)
 work=build/flow
 results=$work/results/asap7/rx_logic/base
-cores=${FLOW_CORES:-2}
+cores=${NUM_CORES:-$(nproc)}
 
 rm -rf "$work"
 mkdir -p "$work"
@@ -69,8 +69,6 @@ for file in 6_final.odb 6_final.gds 6_final.spef; do
     fi
 done
 
-end=$(date +%s)
-
 # ============================================================================
 # Each corner alone
 # ============================================================================
@@ -85,4 +83,13 @@ for corner in slow fast; do
     fi
 done
 
-echo "flow_minutes = $(awk -v s="$((end - start))" 'BEGIN { printf "%.1f", s / 60 }')"
+# ============================================================================
+# Run time
+# ============================================================================
+
+# times gives the CPU of the script and of every process it waited for
+{
+    echo "threads $cores"
+    echo "wall_seconds $(($(date +%s) - start))"
+    times
+} > "$work/run_times.txt"

@@ -95,13 +95,34 @@ int main(int argc, char** argv)
                throws([] { flowreport::route_violations(path("route_clean.log"), path("drc_missing.rpt")); });
     });
 
-    // Cell count
-    run("cells_known", [] { return flowreport::cell_count(path("synth_stat_known.txt")) == 9046; });
-
-    run("cells_absent_refused", [] {
-        return throws([] { flowreport::cell_count(path("synth_stat_none.txt")); }) &&
-               throws([] { flowreport::cell_count(path("synth_stat_missing.txt")); });
+    // Synthesis statistics
+    run("synth_known", [] {
+        const flowreport::SynthStat stat = flowreport::synth_stat(path("synth_stat_known.txt"));
+        return stat.cells == 9012 && stat.flops == 1226;
     });
+
+    run("synth_flops_of_every_kind", [] {
+        const flowreport::SynthStat stat = flowreport::synth_stat(path("synth_stat_flop_kinds.txt"));
+        return stat.cells == 24 && stat.flops == 10;
+    });
+
+    for (const char* name : {"synth_stat_none.txt", "synth_stat_short.txt", "synth_stat_garbled.txt",
+                             "synth_stat_no_flops.txt", "synth_stat_missing.txt"})
+        run(std::string("synth_refused_") + name,
+            [name] { return throws([name] { flowreport::synth_stat(path(name)); }); });
+
+    // Run time
+    run("times_known", [] {
+        const flowreport::RunTimes times = flowreport::run_times(path("run_times_known.txt"));
+        const double cpu_seconds = 6.0 + 0.6 + 85 * 60 + 12.3 + 3 * 60 + 1.2;
+        return times.threads == 3 && near(times.wall_minutes, 59.7, 1e-9, "wall") &&
+               near(times.cpu_minutes, cpu_seconds / 60, 1e-9, "cpu");
+    });
+
+    for (const char* name : {"run_times_one_line.txt", "run_times_past_minute.txt", "run_times_garbled.txt",
+                             "run_times_no_threads.txt", "run_times_zero_threads.txt", "run_times_missing.txt"})
+        run(std::string("times_refused_") + name,
+            [name] { return throws([name] { flowreport::run_times(path(name)); }); });
 
     return check::summary();
 }

@@ -26,7 +26,8 @@ int main(int argc, char** argv)
         const flowreport::Corner fast = flowreport::read_corner(work + "/timing_fast.log");
         const int violations = flowreport::route_violations(logs + "/5_2_route.log", reports + "/5_route_drc.rpt");
         const double derate  = flowreport::derate_percent({slow, fast});
-        const int cells      = flowreport::cell_count(reports + "/synth_stat.txt");
+        const flowreport::SynthStat synth = flowreport::synth_stat(reports + "/synth_stat.txt");
+        const flowreport::RunTimes times  = flowreport::run_times(work + "/run_times.txt");
 
         std::printf("setup_slack_slow_ps = %.2f\n", slow.setup_ps);
         std::printf("setup_slack_fast_ps = %.2f\n", fast.setup_ps);
@@ -34,7 +35,11 @@ int main(int argc, char** argv)
         std::printf("hold_slack_fast_ps = %.2f\n", fast.hold_ps);
         std::printf("route_violations = %d\n", violations);
         std::printf("derate_pct = %.2f\n", derate);
-        std::printf("cell_count = %d\n", cells);
+        std::printf("cell_count = %d\n", synth.cells);
+        std::printf("flop_count = %d\n", synth.flops);
+        std::printf("threads = %d\n", times.threads);
+        std::printf("flow_minutes = %.1f\n", times.wall_minutes);
+        std::printf("cpu_minutes = %.2f\n", times.cpu_minutes);
     } catch (const std::exception& error) {
         std::cerr << "flow_report: " << error.what() << "\n";
         return 1;

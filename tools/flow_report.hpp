@@ -224,25 +224,116 @@ inline int route_violations(const std::string& log_path, const std::string& drc_
 }
 
 // ============================================================================
-// Cell count
+// Synthesis statistics
 // ============================================================================
 
-// Yosys's stat: the line "N [area] cells"
-inline int cell_count(const std::string& path)
+struct SynthStat {
+    int cells = 0;
+    int flops = 0;
+};
+
+// ASAP7's flops: DFF* (plain, with set and reset, async), SDF* (scan)
+inline bool is_flop(const std::string& cell)
 {
-    const std::regex cells_line(R"(^\s*(\d+)(\s+\S+)?\s+cells\s*$)");
-    int count = -1;
+    return cell.find("DFF") != std::string::npos || cell.rfind("SDF", 0) == 0;
+}
+
+// Yosys's stat: the line "N [area] cells", then one line "N [area] CELL" for
+// each cell type up to a blank line. The types must add up to the total.
+inline SynthStat synth_stat(const std::string& path)
+{
+    const std::regex total_line(R"(^\s*(\d+)(\s+\S+)?\s+cells\s*$)");
+    const std::regex type_line(R"(^\s*(\d+)(\s+[-+.0-9Ee]+)?\s+([A-Za-z_]\w*)\s*$)");
+    SynthStat stat;
+    int totals = 0, listed = 0, types = 0;
+    bool in_list = false;
+    int number_of_line = 0;
     for (const std::string& line : read_lines(path)) {
+        ++number_of_line;
         std::smatch match;
-        if (std::regex_match(line, match, cells_line)) {
-            if (count >= 0)
+        if (std::regex_match(line, match, total_line)) {
+            if (++totals > 1)
                 throw std::runtime_error(path + ": more than one cell count");
-            count = std::stoi(match[1]);
+            stat.cells = std::stoi(match[1]);
+            in_list = true;
+        } else if (in_list) {
+            if (line.find_first_not_of(" \t") == std::string::npos) {
+                in_list = false;
+                continue;
+            }
+            if (!std::regex_match(line, match, type_line))
+                throw std::runtime_error(path + ":" + std::to_string(number_of_line) + ": unread cell line: " + line);
+            const int count = std::stoi(match[1]);
+            listed += count;
+            ++types;
+            if (is_flop(match[3]))
+                stat.flops += count;
         }
     }
-    if (count <= 0)
+    if (totals == 0 || stat.cells <= 0)
         throw std::runtime_error(path + ": no cell count");
-    return count;
+    if (types == 0 || listed != stat.cells)
+        throw std::runtime_error(path + ": the cell types add up to " + std::to_string(listed) + ", not " +
+                                 std::to_string(stat.cells));
+    if (stat.flops == 0)
+        throw std::runtime_error(path + ": no flop among the cells");
+    return stat;
+}
+
+// ============================================================================
+// Run time
+// ============================================================================
+
+struct RunTimes {
+    int threads = 0;
+    double wall_minutes = 0;
+    double cpu_minutes = 0;
+};
+
+// "XmY.Ys" of the shell's times
+inline double shell_seconds(const std::string& minutes, const std::string& seconds, const std::string& where)
+{
+    const double whole = number(minutes, where), part = number(seconds, where);
+    if (part >= 60)
+        throw std::runtime_error(where + ": " + seconds + " s past the minute");
+    return 60 * whole + part;
+}
+
+// The run script's record: "threads N", "wall_seconds N", then the two lines
+// of times, user and system CPU of the script and of its children
+inline RunTimes run_times(const std::string& path)
+{
+    const std::regex field_line(R"(^(threads|wall_seconds) (\d+)$)");
+    const std::regex times_line(R"(^(\d+)m(\d+(?:\.\d+)?)s (\d+)m(\d+(?:\.\d+)?)s$)");
+    RunTimes times;
+    int threads = 0, walls = 0, cpu_lines = 0;
+    double cpu_seconds = 0;
+    int number_of_line = 0;
+    for (const std::string& line : read_lines(path)) {
+        ++number_of_line;
+        const std::string where = path + ":" + std::to_string(number_of_line);
+        std::smatch match;
+        if (std::regex_match(line, match, field_line)) {
+            const int value = std::stoi(match[2]);
+            if (match[1] == "threads") {
+                times.threads = value;
+                ++threads;
+            } else {
+                times.wall_minutes = value / 60.0;
+                ++walls;
+            }
+        } else if (std::regex_match(line, match, times_line)) {
+            cpu_seconds += shell_seconds(match[1], match[2], where) + shell_seconds(match[3], match[4], where);
+            ++cpu_lines;
+        } else
+            throw std::runtime_error(where + ": unread line: " + line);
+    }
+    if (threads != 1 || walls != 1 || cpu_lines != 2)
+        throw std::runtime_error(path + ": not one thread count, one wall time and two lines of times");
+    if (times.threads < 1)
+        throw std::runtime_error(path + ": no thread");
+    times.cpu_minutes = cpu_seconds / 60;
+    return times;
 }
 
 }  // namespace flowreport
