@@ -37,11 +37,12 @@ module rx_frontend (
 
     // The pair registers load on the clk2g edge that takes word_clk low, so
     // they hold still for a whole word clock around its rising edge. The rx
-    // inputs go straight into flops with no logic ahead of them.
+    // inputs go straight into flops with no logic ahead of them. first_cycle
+    // loads on every edge, as the pairs only take it on alternate ones.
     always_ff @(posedge clk2g or negedge rst_fast_n)
         if (!rst_fast_n)
             first_cycle <= '0;
-        else if (!word_clk)
+        else
             first_cycle <= rx_now;
 
     always_ff @(posedge clk2g or negedge rst_fast_n)
