@@ -16,8 +16,7 @@ module rx_prbs_checker (
 
     import rx_pkg::*;
 
-    // Ones of a word as a tree of pairwise sums, five adders deep. The
-    // package's popcount32 chains its adds and set the error count's path.
+    // Ones of a word as a tree of pairwise sums, five adders deep
     function automatic logic [5:0] count_ones(input logic [31:0] value);
         logic [1:0] twos  [16];
         logic [2:0] fours [8];
@@ -34,57 +33,66 @@ module rx_prbs_checker (
         return {1'b0, sixteens[0]} + {1'b0, sixteens[1]};
     endfunction
 
-    logic [31:0] expected;
-    logic [31:0] stream;
     logic [14:0] history;
     logic        loaded;
-    logic [5:0]  wrong;
+    logic [31:0] stream;
+    logic [31:0] expected;
+    logic        seeded;
     logic [26:0] words;
+    logic [23:0] count;
+    logic [5:0]  pending;
     logic [5:0]  low_sum;
     logic        saturate;
 
-    // The prediction for the coming word is registered, so the LFSR's
-    // lookahead is off the path from the word to the error count
-    assign stream  = swap_pairs(word);
-    assign history = prbs_history(locked ? expected : stream);
-    assign wrong   = count_ones(stream ^ expected);
-    assign bits    = {words, 5'b00000};
+    assign stream   = swap_pairs(word);
+    assign expected = prbs_stream(history, long_pattern);
+    assign bits     = {words, 5'b00000};
 
-    // At most 32 errors a word, so the count's upper bits only increment
-    assign low_sum  = {1'b0, errors[4:0]} + wrong;
-    assign saturate = &errors[23:5] && low_sum[5];
+    // A stream of zeros would seed an LFSR that matches it for ever, so a
+    // zero seed never locks
+    assign seeded = long_pattern ? |history : |history[6:0];
+
+    // Each word's errors are held in pending and added to the count on the
+    // next word, while errors reads their sum at once. The popcount and the
+    // add then take a word clock each. A word holds at most 32 errors, so
+    // the count's upper bits only increment.
+    assign low_sum  = {1'b0, count[4:0]} + pending;
+    assign saturate = &count[23:5] && low_sum[5];
+    assign errors   = saturate ? 24'hffffff : {count[23:5] + 19'(low_sum[5]), low_sum[4:0]};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            expected <= '0;
-            loaded   <= 1'b0;
-            locked   <= 1'b0;
-            words    <= '0;
-            errors   <= '0;
+            history <= '0;
+            loaded  <= 1'b0;
+            locked  <= 1'b0;
+            words   <= '0;
+            count   <= '0;
+            pending <= '0;
         end else if (clear) begin
-            expected <= '0;
-            loaded   <= 1'b0;
-            locked   <= 1'b0;
-            words    <= '0;
-            errors   <= '0;
-        end else if (!enable) begin
-            loaded <= 1'b0;
-            locked <= 1'b0;
+            history <= '0;
+            loaded  <= 1'b0;
+            locked  <= 1'b0;
+            words   <= '0;
+            count   <= '0;
+            pending <= '0;
         end else begin
-            expected <= prbs_stream(history, long_pattern);
-
-            // Seed from the received stream until one whole word follows. A
-            // zero seed predicts zeros, which a stream of zeros would match
-            // for ever, so it never locks.
-            if (!locked) begin
-                loaded <= 1'b1;
-                if (loaded && expected != '0 && wrong == 6'd0)
+            count   <= errors;
+            pending <= '0;
+            if (!enable) begin
+                loaded <= 1'b0;
+                locked <= 1'b0;
+            end else if (!locked) begin
+                // Seed from the received stream until one whole word follows
+                history <= prbs_history(stream);
+                loaded  <= 1'b1;
+                if (loaded && seeded && stream == expected)
                     locked <= 1'b1;
             end else begin
                 // Free-run so that each received error is counted once
+                history <= prbs_history(expected);
                 if (words != '1)
                     words <= words + 27'd1;
-                errors <= saturate ? 24'hffffff : {errors[23:5] + 19'(low_sum[5]), low_sum[4:0]};
+                pending <= count_ones(stream ^ expected);
             end
         end
 
