@@ -779,6 +779,66 @@ fix. Entries are grouped by block and kept in the order they were met.
      - SKIP_REPORT_METRICS = 1. The bench takes its figures from its own
        timing of each corner.
 
+1.10 Logic size and flow time
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The flow took about 88 CPU minutes in the CI run (59.7 minutes on
+       two threads) against its allowance of 35.
+     - Its cost follows the cell count, and part of the front end, the eye
+       scan and the PRBS generator held state that other registers of the
+       same block already hold: the decoded word and illegal flags beside
+       the slicer bits they come from (32 flops), the eye scan's readings of
+       each code before its results were written (8), and the generator's
+       LFSR state, which is the last 15 stream bits of its own word
+       register (15). first_cycle had a load enable that the pair registers
+       make needless.
+     - The word and illegal flags are decoded after the word registers,
+       the scan writes its results on each sample, the generator reads its
+       state from its word register, and first_cycle loads on every clk2g
+       edge. The flow runs on as many threads as the machine has.
+   * - In the first flow after the front end change (stopped in detailed
+       routing), the repair after the tree stayed at -68.6 ps and the one
+       after global routing at -22.1 ps, both on the PRBS checker's error
+       count.
+     - The path runs from the LFSR state through the 32-bit lookahead, the
+       package's chained popcount32, a 25-bit add and the saturation, about
+       1 ns at the slow corner. ABC's mapping of it moves by tens of
+       picoseconds with changes elsewhere: +33.8 ps on the unchanged logic,
+       +5.9 ps after the front end change and -51 ps with a tree popcount
+       alone (timing of the synthesised netlist at the slow corner with
+       ideal clocks).
+     - Attempt 1: the prediction registered (32 flops for the 15 of the
+       state), a tree popcount and the count's upper bits incremented,
+       +62.7 ps before placement and every flow row met. A comparison with
+       the old checker on random words then showed that it stayed locked
+       across a change of pattern, where the old one loses lock. Attempt 2,
+       kept: each word's error count waits one word in a 6-bit register and
+       is added on the next, while the errors output reads the sum at once,
+       so the popcount and the add each have a word clock. +175 ps on that
+       register and +299 ps on the count before placement, and no
+       difference from the old checker in 200,000 random words with
+       clears, pattern changes and enable changes, under Icarus and
+       Verilator.
+   * - The cell count after the flow's synthesis moved between 8,805 and
+       9,241 with changes that kept the flop count.
+     - ABC maps every path for the 500 ps clk2g period
+       (ABC_CLOCK_PERIOD_IN_PS), so the buffering and gate choices shift
+       with any change to a long path.
+     - None. A cell count is compared only between runs of the flow, and
+       a change of under about 3 % is not read as a gain.
+   * - The planted SDC fault applied only with fuzz, and ``git apply``
+       refused it.
+     - The pair registers' multicycle block was added to the SDC after
+       the patch was made, so its trailing context no longer matched.
+     - The context is taken from the present SDC.
+
 2. Swapping behavioural blocks for transistors
 ==============================================
 
