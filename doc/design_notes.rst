@@ -833,6 +833,14 @@ fix. Entries are grouped by block and kept in the order they were met.
        with any change to a long path.
      - None. A cell count is compared only between runs of the flow, and
        a change of under about 3 % is not read as a gain.
+   * - With the calibration logic and the earlier front end, the flow
+       stopped in synthesis with no single inverter after the word clock
+       divider.
+     - ABC had put a buffer between the divider and its inverter, and the
+       SDC looked for the inverter on the divider's own net.
+     - The SDC searches through buffers one rank at a time and takes the
+       first rank that holds inverters. It finds the same inverter as
+       before on the netlists of the flow runs above.
    * - The planted SDC fault applied only with fuzz, and ``git apply``
        refused it.
      - The pair registers' multicycle block was added to the SDC after

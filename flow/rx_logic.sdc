@@ -14,16 +14,26 @@ create_clock -name clk2g -period 500 [get_ports clk2g]
 # because the tree builder fails on a generated clock at a register's own
 # output. The inverter is found from the register, whose name synthesis keeps.
 # The flow adds a second inverter there for the front end's enables
-# (word_clk_enable_inverter), which carries no clock.
+# (word_clk_enable_inverter), which carries no clock. Synthesis may buffer
+# the divider's output ahead of the inverter, so the search goes through
+# buffers one rank at a time and takes the first rank that holds inverters.
 set divider      [get_cells {u_frontend.word_clk*}]
-set divider_net  [get_nets -of_objects [get_pins -of_objects $divider -filter "direction == output"]]
+set outputs      [get_pins -of_objects $divider -filter "direction == output"]
 set word_clk_pin {}
-foreach load [get_pins -of_objects $divider_net -filter "direction == input"] {
-    set gate [get_cells -of_objects $load]
-    if {[string match INV* [get_property $gate ref_name]]
-            && [get_full_name $gate] ne "word_clk_enable_inverter"} {
-        lappend word_clk_pin [get_pins -of_objects $gate -filter "direction == output"]
+while {[llength $word_clk_pin] == 0 && [llength $outputs] > 0} {
+    set buffer_outputs {}
+    foreach output $outputs {
+        foreach load [get_pins -of_objects [get_nets -of_objects $output] -filter "direction == input"] {
+            set gate   [get_cells -of_objects $load]
+            set master [get_property $gate ref_name]
+            if {[string match INV* $master] && [get_full_name $gate] ne "word_clk_enable_inverter"} {
+                lappend word_clk_pin [get_pins -of_objects $gate -filter "direction == output"]
+            } elseif {[string match BUF* $master]} {
+                lappend buffer_outputs [get_pins -of_objects $gate -filter "direction == output"]
+            }
+        }
     }
+    set outputs $buffer_outputs
 }
 if {[llength $word_clk_pin] != 1} {
     error "rx_logic.sdc: no single inverter after the word clock divider"
