@@ -791,18 +791,23 @@ fix. Entries are grouped by block and kept in the order they were met.
      - Fix
    * - The flow took about 88 CPU minutes in the CI run (59.7 minutes on
        two threads) against its allowance of 35.
-     - Its cost follows the cell count, and part of the front end, the eye
-       scan and the PRBS generator held state that other registers of the
-       same block already hold: the decoded word and illegal flags beside
-       the slicer bits they come from (32 flops), the eye scan's readings of
-       each code before its results were written (8), and the generator's
-       LFSR state, which is the last 15 stream bits of its own word
-       register (15). first_cycle had a load enable that the pair registers
-       make needless.
+     - Mostly the CI run's conditions (two threads beside the trim
+       benches). On this machine the unchanged logic took 38.8 CPU minutes
+       (16.5 minutes on three threads), 29.2 of them in detailed routing.
+       Part of the front end, the eye scan and the PRBS generator also held
+       state that other registers of the same block already hold: the
+       decoded word and illegal flags beside the slicer bits they come from
+       (32 flops), the eye scan's readings of each code before its results
+       were written (8), and the generator's LFSR state, which is the last
+       15 stream bits of its own word register (15). first_cycle had a load
+       enable that the pair registers make needless.
      - The word and illegal flags are decoded after the word registers,
        the scan writes its results on each sample, the generator reads its
        state from its word register, and first_cycle loads on every clk2g
-       edge. The flow runs on as many threads as the machine has.
+       edge. The flow runs on as many threads as the machine has. It then
+       took 38.8 CPU minutes (15.5 minutes on three threads) with 9,041
+       cells against 9,121, so the change left the cost where it was and
+       the allowance is still missed.
    * - In the first flow after the front end change (stopped in detailed
        routing), the repair after the tree stayed at -68.6 ps and the one
        after global routing at -22.1 ps, both on the PRBS checker's error
