@@ -507,3 +507,92 @@ run that covers it; every figure is from the schematic.
        phase; the lane's figures print before a side measurement fails.
      - The cursor code's known-answer test at both UIs; bench
        ``lane_late`` at tt: 0 errors in 640 bits, bank match 0.34 %.
+
+6. Review of the flow landing
+=============================
+
+The landing that routed the logic and ran the eye scan was reviewed by
+reading the changed netlists and logic against the datasheet, and by working
+the threshold calibration and the CPU allowances through concrete cases. A
+second reading of the changed plan replayed the DAC and the training loops'
+word counts (findings 37 to 40). Each finding is entered with its fix and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 32
+     - Each threshold DAC settled with 150 ns at tt and about 200 ns at ss,
+       while the logic blanked 4 words after a code change and the model
+       moved a code at once.
+     - serious
+     - R-2R at 40 kohm on the kept 150 fF; a blank register of 64 words;
+       LEVELS tracks one level to its dither at a time; every threshold DAC
+       and the gain DAC a first-order state in the model, at the time
+       constants of the characterisation's step decks.
+     - Bench ``dac`` (schematic): 6.25, 8.22 and 4.56 ns at tt, ss and ff.
+       The lane bench's characterisation prints dac_tau_ns and
+       gain_dac_tau_ns at every corner and trains with them (datasheet,
+       section 11). The logic bench's case j trains with 20 ns threshold
+       DACs and twice the gain DAC's figure.
+   * - 33
+     - The CPU allowances did not hold for the parts left as they were.
+     - serious for CI
+     - Each bench prints its CPU minutes. The characterisation's decks
+       leave out the demuxes and unloaded dividers, the lane runs 528 bits
+       with a shorter warm-up, and the flow runs on every thread.
+     - The whole CI run, timed (datasheet, section 12.2).
+   * - 34
+     - The time-outs left CAL 4,824 words of the 50,000.
+     - minor
+     - Time-outs in units of 64 words: PRESET 16, SETTLE 2,101, TRIM
+       8,192, RELEASE 2,101, AGC 11,520, LEVELS 12,800 and CAL 12,800.
+     - Logic bench case n: timeout_sum_words = 49,530.
+   * - 35
+     - PRBS15 wander would be frozen into the calibrated codes.
+     - minor
+     - The balancing loop goes to its slow setting on entering CAL.
+     - Logic bench case l (PRBS15, model): worst calibrated threshold
+       1.25 mV from the midpoint of its level medians, against 3 mV.
+   * - 36
+     - The outer thresholds' distance from the eye centre was not measured.
+     - minor
+     - The lane bench prints each eye's distance above and below its
+       threshold at the effective sampling instants.
+     - Bench ``lane`` at every corner (datasheet, section 11).
+   * - 37
+     - A 10 ns DAC draws the ladder's taps out of shape.
+     - serious
+     - thr_lo is regulated by an error amplifier and a 192-fin shunt from
+       thr_hi, so the DACs' current no longer passes the ladder, with 10 pF
+       on each tap.
+     - Bench ``dac`` (schematic): worst code step 0.28, 0.36 and 0.25 LSB
+       from one LSB with the other DACs at their heaviest code, and a full
+       sweep of another DAC moves a threshold by 0.019, 0.040 and
+       0.016 mV, at tt, ss and ff.
+   * - 38
+     - READY would throw away what CAL calibrated.
+     - serious
+     - The levels are held through CAL, and from CAL on each data code is
+       its CAL code plus the change in its two levels' midpoint, kept in
+       quarter codes.
+     - Logic bench case m: no data code changed across the entry to READY,
+       and none left CAL code plus midpoint change over 40,000 READY words.
+   * - 39
+     - The allowances did not add up at the measured costs.
+     - serious for CI
+     - The model's rows are read from the lane bench, so each corner is
+       characterised once, and the model bench is a make target.
+     - The whole CI run, timed on eight cores and on two (datasheet,
+       section 12.2).
+   * - 40
+     - The CAL row said the balancing loop was fast.
+     - minor
+     - CAL runs the loop slow, as in finding 35.
+     - As finding 35.
