@@ -33,10 +33,6 @@ constexpr int code_bits = 8;
 constexpr int slots      = 7;   // e0 e1 e2 o0 o1 o2 err, as bench::slot_names
 constexpr int error_slot = 6;
 
-// Settings in codes from each slicer's trim
-constexpr std::array<int, 3> settings = {-50, 0, 50};
-constexpr int                setting_zero = 1;
-
 inline void need_decision(int decision) {
     if (decision != 0 && decision != 1)
         throw std::invalid_argument("a decision is " + std::to_string(decision) + ", not 0 or 1");
@@ -105,39 +101,44 @@ inline bool even_toggle(const std::vector<int>& codes, const std::vector<int>& d
 // Plan of one run
 // ============================================================================
 
-// Both banks follow the same plan of clock periods, each at its own edges.
-// Period 0 follows the operating point and is not read. Periods 1 to 8 search
-// every slicer's code at zero input, MSB first, and periods 9 and 10 hold the
-// code above the result and then the result, the two codes of the even
-// toggle. The rest find trips on the shared input, one slicer of each bank at
-// a time, at the trim code, at trim - 50 and at trim + 50. At -50 and +50 the
-// error slicer is found first while the odd bank reads along, and every data
-// slicer's search is then centred on its result.
-enum class Role { lead, code_test, toggle_up, toggle_down, search, along };
+// Levels at the slicer input, in the order of the eye, and each data
+// slicer's pair of them: slicer 0 of a bank sits between levels 0 and 1,
+// slicer 1 between 1 and 2, slicer 2 between 2 and 3
+constexpr std::array<double, 4> levels     = {-150e-3, -50e-3, 50e-3, 150e-3};
+constexpr double                code_step  = 2e-3;   // V a code at the slicer input, as planned
+constexpr int                   unknown    = std::numeric_limits<int>::min();
+
+// The bank input is held at each level in this order, so that the outer
+// windows can be placed from the inner codes. Inner searches cover +-16
+// codes around the trim code +-25, outer ones +-8 codes around three times
+// the inner code's distance from the trim code.
+constexpr std::array<int, 4> hold_order = {1, 2, 0, 3};
+constexpr std::array<int, 4> level_bits = {4, 5, 5, 4};
+
+// Inputs of the sweep at the trim codes, which trip within one code below
+// zero; 0.5 mV apart, so a trip reads to +-0.25 mV
+constexpr std::array<double, 6> sweep_inputs = {0.25e-3, -0.25e-3, -0.75e-3, -1.25e-3, -1.75e-3, -2.25e-3};
+constexpr double                sweep_closure = 0.55e-3;
+
+// Trip at the calibrated code: 4, 2, 1 and 0.5 mV steps from the level
+// midpoint, 7.5 mV each side
+constexpr int    trip_tests   = 5;
+constexpr double trip_step    = 4e-3;
+constexpr double trip_closure = 0.55e-3;
+
+enum class Role { lead, zero_test, toggle_up, toggle_down, sweep, level_test, trip_test };
 
 struct Period {
-    Role role    = Role::lead;
-    int  setting = setting_zero;   // index into settings
-    int  bit     = -1;             // code_test
-    int  segment = -1;             // search
-    int  test    = -1;             // search, from 0
-};
-
-struct Segment {
-    int    slot       = 0;
-    int    setting    = setting_zero;
-    int    first      = 0;      // period of the first test
-    int    tests      = 0;
-    double first_step = 0;      // V, after the first test; each later step halves
-    bool   on_error   = false;  // centred on the error slicer's result at this setting
-    double centre     = 0;      // V, when not on_error
-    bool   estimate   = false;  // the search steps once more after its last test and keeps the result
+    Role role  = Role::lead;
+    int  bit   = -1;   // zero_test, level_test
+    int  level = -1;   // level_test
+    int  test  = -1;   // sweep, trip_test, from 0
+    int  slot  = -1;   // trip_test
 };
 
 struct BankPlan {
-    std::vector<int>     slots;   // data slicers, then the error slicer on the even bank
-    std::vector<Period>  period;
-    std::vector<Segment> segment;
+    std::vector<int>    slots;   // data slicers, then the error slicer on the even bank
+    std::vector<Period> period;
 };
 
 struct Plan {
@@ -145,29 +146,51 @@ struct Plan {
     std::size_t             periods = 0;
 };
 
-constexpr int    code_tests      = code_bits;
-constexpr int    zero_tests      = 6;       // 8, 4, 2, 1, 0.5 mV steps, so 15.5 mV each side
-constexpr double zero_step       = 8e-3;
-constexpr double zero_centre     = -1e-3;   // the trim code's trip lies within one code below zero
-constexpr int    error_tests     = 10;      // 128 mV down to 0.5 mV steps, 255.5 mV each side
-constexpr double error_step      = 128e-3;
-constexpr int    data_tests      = 6;       // 15.5 mV each side of the error slicer
-constexpr double data_step       = 8e-3;
-constexpr double code_step       = 2e-3;    // V a code at the slicer input, as planned
-
-// Reach of a search on each side of its centre
-inline double reach(int tests, double first_step) {
-    double total = 0;
-    for (int t = 1; t < tests; ++t)
-        total += first_step / std::pow(2.0, t - 1);
-    return total;
+inline void need_slot(int slot) {
+    if (slot < 0 || slot >= slots)
+        throw std::invalid_argument("no slicer " + std::to_string(slot));
 }
 
-// Step after test `test` (from 0) of a segment; the estimate step follows the last test
-inline double step_after(const Segment& segment, int test) {
-    if (test < 0 || test >= segment.tests)
-        throw std::invalid_argument("no test " + std::to_string(test) + " in a search of " + std::to_string(segment.tests));
-    return segment.first_step / std::pow(2.0, test);
+inline void need_level(int level) {
+    if (level < 0 || level >= static_cast<int>(levels.size()))
+        throw std::invalid_argument("no level " + std::to_string(level));
+}
+
+// Lower level of a data slicer's pair
+inline int pair_low(int slot) {
+    need_slot(slot);
+    if (slot == error_slot)
+        throw std::invalid_argument("the error slicer has no level pair");
+    return slot % 3;
+}
+
+inline double level_midpoint(int slot) { return (levels[pair_low(slot)] + levels[pair_low(slot) + 1]) / 2; }
+
+// The error slicer searches every level for the mapped thresholds
+inline bool uses_level(int slot, int level) {
+    need_level(level);
+    return slot == error_slot || level == pair_low(slot) || level == pair_low(slot) + 1;
+}
+
+// Nominal distance of a level from the trim code, in codes
+inline int nominal_codes(int level) {
+    need_level(level);
+    return static_cast<int>(std::lround(levels[level] / code_step));
+}
+
+// Lowest code of a level's search window. An outer window needs the inner
+// level's code on its own side.
+inline int level_base(int level, int zero, const std::array<int, 4>& found) {
+    need_level(level);
+    if (zero == unknown)
+        throw std::invalid_argument("a level window needs the trim code");
+    const int half = 1 << (level_bits[level] - 1);
+    if (level == 1 || level == 2)
+        return zero + nominal_codes(level) - half;
+    const int inner = level == 0 ? 1 : 2;
+    if (found[inner] == unknown)
+        throw std::invalid_argument("the outer window of level " + std::to_string(level) + " needs the inner code");
+    return zero + 3 * (found[inner] - zero) - half;
 }
 
 inline Plan trim_plan() {
@@ -178,36 +201,54 @@ inline Plan trim_plan() {
         bank.slots = data[b];
         if (b == 0)
             bank.slots.push_back(error_slot);
-        bank.period.push_back({Role::lead, setting_zero});
+        auto add = [&](Period period) { bank.period.push_back(period); };
+        add({Role::lead});
         for (int bit = code_bits - 1; bit >= 0; --bit)
-            bank.period.push_back({Role::code_test, setting_zero, bit});
-        bank.period.push_back({Role::toggle_up, setting_zero});
-        bank.period.push_back({Role::toggle_down, setting_zero});
-
-        auto search = [&](int slot, int setting, int tests, double step, bool on_error, double centre, bool estimate) {
-            Segment segment{slot, setting, static_cast<int>(bank.period.size()), tests, step, on_error, centre, estimate};
-            const int index = static_cast<int>(bank.segment.size());
-            bank.segment.push_back(segment);
-            for (int t = 0; t < tests; ++t)
-                bank.period.push_back({Role::search, setting, -1, index, t});
-        };
+            add({Role::zero_test, bit});
+        add({Role::toggle_up});
+        add({Role::toggle_down});
+        for (int test = 0; test < static_cast<int>(sweep_inputs.size()); ++test)
+            add({Role::sweep, -1, -1, test});
+        for (int level : hold_order)
+            for (int bit = level_bits[level] - 1; bit >= 0; --bit)
+                add({Role::level_test, bit, level});
         for (int slot : data[b])
-            search(slot, setting_zero, zero_tests, zero_step, false, zero_centre, false);
-        for (int setting : {0, 2}) {
-            const double nominal = settings[setting] * code_step;
-            if (b == 0)
-                search(error_slot, setting, error_tests, error_step, false, nominal, true);
-            else
-                for (int t = 0; t < error_tests; ++t)
-                    bank.period.push_back({Role::along, setting});
-            for (int slot : data[b])
-                search(slot, setting, data_tests, data_step, true, 0, false);
-        }
+            for (int test = 0; test < trip_tests; ++test)
+                add({Role::trip_test, -1, -1, test, slot});
     }
     if (plan.bank[0].period.size() != plan.bank[1].period.size())
         throw std::logic_error("the two banks' plans differ in length");
     plan.periods = plan.bank[0].period.size();
     return plan;
+}
+
+// Input of a period at the slicer input: zero, a sweep point, a held level,
+// or the searched slicer's level midpoint, from which the search steps
+inline double planned_input(const Period& period) {
+    switch (period.role) {
+    case Role::sweep:
+        return sweep_inputs.at(period.test);
+    case Role::level_test:
+        return levels.at(period.level);
+    case Role::trip_test:
+        return level_midpoint(period.slot);
+    default:
+        return 0;
+    }
+}
+
+// Step after trip test `test`; none after the last
+inline double trip_step_after(int test) {
+    if (test < 0 || test >= trip_tests)
+        throw std::invalid_argument("no trip test " + std::to_string(test));
+    return test + 1 < trip_tests ? trip_step / std::pow(2.0, test) : 0.0;
+}
+
+inline double trip_reach() {
+    double total = 0;
+    for (int test = 0; test < trip_tests; ++test)
+        total += trip_step_after(test);
+    return total;
 }
 
 // ============================================================================
@@ -480,39 +521,119 @@ inline Trip read_trip(const std::vector<double>& input, const std::vector<int>& 
 }
 
 // ============================================================================
+// Codes of one slicer through the plan
+// ============================================================================
+
+// Each slicer's code at every period follows from its own decisions so far,
+// and the bench's fixture applies the same rules
+struct SlotCodes {
+    int                              slot = 0;
+    std::vector<int>                 zero_decisions;
+    int                              zero = unknown;   // trim code
+    std::array<std::vector<int>, 4>  level_decisions;
+    std::array<int, 4>               base{unknown, unknown, unknown, unknown};
+    std::array<int, 4>               found{unknown, unknown, unknown, unknown};   // highest code that reads 1
+    std::array<bool, 4>              edge{};   // found at an end of its window or of the DAC
+
+    explicit SlotCodes(int slicer) : slot(slicer) { need_slot(slicer); }
+
+    // Midpoint of the two level codes, each taken as the middle of its
+    // toggle and rounded down, as CAL sets it
+    int calibrated() const {
+        const int low = pair_low(slot);
+        if (found[low] == unknown || found[low + 1] == unknown)
+            throw std::invalid_argument("slicer " + std::to_string(slot) + " has no code at one of its levels");
+        return clamp_code(static_cast<int>(std::floor((found[low] + found[low + 1] + 1) / 2.0)));
+    }
+
+    int code(const Period& period) const {
+        switch (period.role) {
+        case Role::lead:
+            return code_zero;
+        case Role::zero_test:
+            return sar_trial(zero_decisions, period.bit);
+        case Role::toggle_up:
+            return clamp_code(need_zero() + 1);
+        case Role::toggle_down:
+        case Role::sweep:
+            return need_zero();
+        case Role::level_test: {
+            if (!uses_level(slot, period.level))
+                return need_zero();
+            const int bits = level_bits[period.level];
+            const std::vector<int>& decisions = level_decisions[period.level];
+            if (period.bit < 0 || period.bit >= bits || decisions.size() != static_cast<std::size_t>(bits - 1 - period.bit))
+                throw std::invalid_argument("no trial for bit " + std::to_string(period.bit) + " of level " +
+                                            std::to_string(period.level));
+            int offset = 1 << period.bit;
+            for (int k = 0; k < bits - 1 - period.bit; ++k)
+                offset |= decisions[k] << (bits - 1 - k);
+            return clamp_code(level_base(period.level, need_zero(), found) + offset);
+        }
+        case Role::trip_test:
+            return slot == error_slot ? need_zero() : calibrated();
+        }
+        throw std::logic_error("a period has no role");
+    }
+
+    void decide(const Period& period, int decision) {
+        need_decision(decision);
+        if (period.role == Role::zero_test) {
+            zero_decisions.push_back(decision);
+            if (zero_decisions.size() == static_cast<std::size_t>(code_bits))
+                zero = sar_code(zero_decisions);
+        } else if (period.role == Role::level_test && uses_level(slot, period.level)) {
+            std::vector<int>& decisions = level_decisions[period.level];
+            if (decisions.empty())
+                base[period.level] = level_base(period.level, need_zero(), found);
+            decisions.push_back(decision);
+            const int bits = level_bits[period.level];
+            if (decisions.size() == static_cast<std::size_t>(bits)) {
+                int offset = 0;
+                for (int k = 0; k < bits; ++k)
+                    offset |= decisions[k] << (bits - 1 - k);
+                found[period.level] = base[period.level] + offset;
+                const int top = base[period.level] + (1 << bits) - 1;
+                edge[period.level] = offset == 0 || offset == (1 << bits) - 1 || base[period.level] <= code_low ||
+                                     top >= code_high;
+            }
+        }
+    }
+
+  private:
+    int need_zero() const {
+        if (zero == unknown)
+            throw std::invalid_argument("slicer " + std::to_string(slot) + " has no trim code yet");
+        return zero;
+    }
+};
+
+// ============================================================================
 // Readings of one run
 // ============================================================================
 
-struct RunTrips {
-    int                                          seed = 0;
-    std::array<int, slots>                       code{};
-    std::array<int, slots>                       toggle{};   // 1 for an even toggle
-    std::array<std::array<Trip, slots>, 3>       trip{};     // [setting][slot]; no error slicer at zero
+struct SlotResult {
+    int                zero   = unknown;
+    int                toggle = 0;   // 1 for an even toggle at the trim code
+    Trip               zero_trip;    // V at the slicer input, from the sweep
+    std::array<int, 4> found{unknown, unknown, unknown, unknown};
+    std::array<bool, 4> edge{};
+    int                calibrated = unknown;
+    Trip               trip;         // at the calibrated code
 };
 
-// Expected code of a slot at each period, from its decisions so far
-inline double applied_code(const Period& period, const std::vector<int>& code_decisions, int code) {
-    switch (period.role) {
-    case Role::lead:
-        return code_zero;
-    case Role::code_test:
-        return sar_trial(code_decisions, period.bit);
-    case Role::toggle_up:
-        return clamp_code(code + 1);
-    case Role::toggle_down:
-        return code;
-    default:
-        return clamp_code(code + settings[period.setting]);
-    }
-}
+struct RunResult {
+    int                            seed = 0;
+    std::array<SlotResult, slots>  slot;
+};
 
-// Codes, toggles and trips of one run from the readings of both banks at the
-// plan's periods, bank b's slots in the order of plan.bank[b].slots. Each
-// slot's code as the deck applied it is read back at every edge and must be
-// the code that its own decisions call for.
-inline RunTrips read_run(const Plan& plan, const std::array<BankReadings, 2>& banks, double closure, int seed,
-                         double widest = 0) {
-    RunTrips run;
+// Codes, toggles and trips of one run from both banks' readings at the
+// plan's periods, bank b's slots in the order of plan.bank[b].slots, with
+// the input already referred to the slicer input. The code each DAC was
+// given is read back at every edge and must be the one that the slicer's
+// own decisions call for.
+inline RunResult read_run(const Plan& plan, const std::array<BankReadings, 2>& banks, int seed, double widest = 0) {
+    RunResult run;
     run.seed = seed;
     for (int b = 0; b < 2; ++b) {
         const BankPlan& bank = plan.bank[b];
@@ -526,44 +647,50 @@ inline RunTrips read_run(const Plan& plan, const std::array<BankReadings, 2>& ba
 
         for (std::size_t s = 0; s < bank.slots.size(); ++s) {
             const int slot = bank.slots[s];
-            std::vector<int> code_decisions;
-            int up = -1, down = -1, code = -1;
+            SlotCodes codes(slot);
+            int up = -1, down = -1;
+            std::vector<double> sweep_input, trip_input;
+            std::vector<int> sweep_decision, trip_decision;
             for (std::size_t m = 0; m < plan.periods; ++m) {
                 const Period& period = bank.period[m];
                 const int decision = readings.decision[s][m];
                 need_decision(decision);
-                const double expected = applied_code(period, code_decisions, code);
+                const int expected = codes.code(period);
                 if (!(std::fabs(readings.level[s][m] - expected) < 0.3))
                     throw std::runtime_error("slicer " + std::to_string(slot) + " held code " +
                                              std::to_string(readings.level[s][m]) + " at period " + std::to_string(m) +
                                              " where its decisions call for " + std::to_string(expected));
-                if (period.role == Role::code_test) {
-                    code_decisions.push_back(decision);
-                    if (code_decisions.size() == static_cast<std::size_t>(code_bits))
-                        code = sar_code(code_decisions);
-                } else if (period.role == Role::toggle_up)
+                codes.decide(period, decision);
+                if (period.role == Role::toggle_up)
                     up = decision;
                 else if (period.role == Role::toggle_down)
                     down = decision;
+                else if (period.role == Role::sweep) {
+                    sweep_input.push_back(readings.input[m]);
+                    sweep_decision.push_back(decision);
+                } else if (period.role == Role::trip_test && period.slot == slot) {
+                    trip_input.push_back(readings.input[m]);
+                    trip_decision.push_back(decision);
+                }
             }
-            if (code < 0 || up < 0 || down < 0)
-                throw std::invalid_argument("the plan lacks a code search or a toggle");
-            run.code[slot] = code;
-            run.toggle[slot] = even_toggle({clamp_code(code + 1), code}, {up, down}) ? 1 : 0;
-        }
-
-        for (const Segment& segment : bank.segment) {
-            const auto at = std::find(bank.slots.begin(), bank.slots.end(), segment.slot);
-            if (at == bank.slots.end())
-                throw std::invalid_argument("a search names a slicer outside its bank");
-            const std::size_t s = at - bank.slots.begin();
-            std::vector<double> input;
-            std::vector<int> decision;
-            for (int t = 0; t < segment.tests; ++t) {
-                input.push_back(readings.input.at(segment.first + t));
-                decision.push_back(readings.decision[s].at(segment.first + t));
+            if (codes.zero == unknown || up < 0 || down < 0 || sweep_input.size() < 2)
+                throw std::invalid_argument("the plan lacks a code search, a toggle or a sweep");
+            SlotResult& result = run.slot[slot];
+            result.zero = codes.zero;
+            result.toggle = even_toggle({clamp_code(codes.zero + 1), codes.zero}, {up, down}) ? 1 : 0;
+            result.zero_trip = read_trip(sweep_input, sweep_decision, sweep_closure, widest);
+            result.found = codes.found;
+            result.edge = codes.edge;
+            for (int level = 0; level < 4; ++level)
+                if (uses_level(slot, level) && codes.found[level] == unknown)
+                    throw std::invalid_argument("slicer " + std::to_string(slot) + " has no code at level " +
+                                                std::to_string(level));
+            if (slot != error_slot) {
+                if (trip_input.size() != static_cast<std::size_t>(trip_tests))
+                    throw std::invalid_argument("slicer " + std::to_string(slot) + " has no trip search");
+                result.calibrated = codes.calibrated();
+                result.trip = read_trip(trip_input, trip_decision, trip_closure, widest);
             }
-            run.trip[segment.setting][segment.slot] = read_trip(input, decision, closure, widest);
         }
     }
     return run;
@@ -573,18 +700,19 @@ inline RunTrips read_run(const Plan& plan, const std::array<BankReadings, 2>& ba
 // Threshold figures
 // ============================================================================
 
-// An error of one slicer in one run. A bound is at least its value, because a
-// trip behind it lies beyond its search.
+// An error of one slicer in one run. A bound is at least its value, because
+// the trip or a level code behind it lies beyond its search.
+enum class Kind { zero, calibrated, mapped };
+
 struct Residual {
-    int    seed    = 0;
-    int    slicer  = 0;
-    int    setting = 0;   // codes
-    double value   = 0;   // V
-    bool   bound   = false;
+    int    seed   = 0;
+    int    slicer = 0;
+    Kind   kind   = Kind::zero;
+    double value  = 0;   // V at the slicer input
+    bool   bound  = false;
 };
 
-// A residual moved away from zero by the spread of the wide trips behind it,
-// and then a bound
+// A residual moved away from zero by the spread of a wide trip, and then a bound
 inline void widen(Residual& residual, double spread) {
     if (spread > 0) {
         residual.value += std::copysign(spread, residual.value == 0 ? 1.0 : residual.value);
@@ -592,36 +720,112 @@ inline void widen(Residual& residual, double spread) {
     }
 }
 
-// Offsets after trim of the data slicers (the trip at the trim code against
-// zero input), and at -50 and +50 codes each data slicer's trip against the
-// error slicer's at the same setting. A difference from an error slicer
-// beyond its search is given as at least `error_reach`, and a wide trip's
-// spread is added to its magnitude.
-inline std::vector<Residual> run_residuals(const RunTrips& run, double error_reach) {
+inline const SlotResult& data_result(const RunResult& run, int slot) {
+    if (slot == error_slot)
+        throw std::invalid_argument("the error slicer has no calibrated threshold");
+    need_slot(slot);
+    return run.slot[slot];
+}
+
+// The figures' residuals of the data slicers: each trip at its trim code
+// against zero input, and each trip at its calibrated code against its
+// levels' midpoint
+inline std::vector<Residual> run_residuals(const RunResult& run) {
     std::vector<Residual> residuals;
     for (int slot = 0; slot < slots; ++slot) {
         if (slot == error_slot)
             continue;
-        const Trip& zero = run.trip[setting_zero][slot];
-        if (!std::isfinite(zero.value))
-            throw std::invalid_argument("slicer " + std::to_string(slot) + " has no trip at its trim code");
-        residuals.push_back({run.seed, slot, 0, zero.value, zero.beyond != Beyond::none});
-        widen(residuals.back(), zero.spread);
-        for (int setting : {0, 2}) {
-            const Trip& data = run.trip[setting][slot];
-            const Trip& error = run.trip[setting][error_slot];
-            if (!std::isfinite(data.value) || !std::isfinite(error.value))
-                throw std::invalid_argument("slicer " + std::to_string(slot) + " or the error slicer has no trip at " +
-                                            std::to_string(settings[setting]) + " codes");
-            Residual residual{run.seed, slot, settings[setting], data.value - error.value, data.beyond != Beyond::none};
-            if (error.beyond != Beyond::none) {
-                residual.bound = true;
-                if (std::fabs(residual.value) < error_reach)
-                    residual.value = std::copysign(error_reach, residual.value == 0 ? 1.0 : residual.value);
-            }
-            widen(residual, data.spread + error.spread);
-            residuals.push_back(residual);
+        const SlotResult& result = data_result(run, slot);
+        if (!std::isfinite(result.zero_trip.value) || !std::isfinite(result.trip.value))
+            throw std::invalid_argument("slicer " + std::to_string(slot) + " has no trip");
+        Residual zero{run.seed, slot, Kind::zero, result.zero_trip.value, result.zero_trip.beyond != Beyond::none};
+        widen(zero, result.zero_trip.spread);
+        residuals.push_back(zero);
+        const int low = pair_low(slot);
+        Residual calibrated{run.seed, slot, Kind::calibrated, result.trip.value - level_midpoint(slot),
+                            result.trip.beyond != Beyond::none || result.edge[low] || result.edge[low + 1]};
+        widen(calibrated, result.trip.spread);
+        residuals.push_back(calibrated);
+    }
+    return residuals;
+}
+
+// Codes a slicer would read the two ends of a line through its level codes
+// and trim code, least squares, each code at the middle of its toggle:
+// code = intercept + slope x level
+struct CodeLine {
+    double intercept = 0;   // codes
+    double slope     = 0;   // codes a volt
+};
+
+inline CodeLine code_line(const SlotResult& result, int slot) {
+    need_slot(slot);
+    if (result.zero == unknown)
+        throw std::invalid_argument("slicer " + std::to_string(slot) + " has no trim code");
+    std::vector<double> x = {0}, y = {result.zero + 0.5};
+    for (int level = 0; level < 4; ++level)
+        if (uses_level(slot, level)) {
+            if (result.found[level] == unknown)
+                throw std::invalid_argument("slicer " + std::to_string(slot) + " has no code at level " + std::to_string(level));
+            x.push_back(levels[level]);
+            y.push_back(result.found[level] + 0.5);
         }
+    const double mx = mean(x), my = mean(y);
+    double sxy = 0, sxx = 0;
+    for (std::size_t k = 0; k < x.size(); ++k) {
+        sxy += (x[k] - mx) * (y[k] - my);
+        sxx += (x[k] - mx) * (x[k] - mx);
+    }
+    if (!(sxy > 0))
+        throw std::runtime_error("slicer " + std::to_string(slot) + "'s level codes do not rise with the level");
+    return {my - sxy / sxx * mx, sxy / sxx};
+}
+
+// Threshold gain against code_step a code, from the slicer's own codes;
+// NaN where a level code lies at its window's edge
+inline double threshold_gain(const RunResult& run, int slot) {
+    const SlotResult& result = run.slot.at(slot);
+    for (int level = 0; level < 4; ++level)
+        if (uses_level(slot, level) && result.edge[level])
+            return std::numeric_limits<double>::quiet_NaN();
+    return 1 / (code_line(result, slot).slope * code_step);
+}
+
+// Code that a data slicer takes from the error slicer's levels without
+// calibration: its trim plus the midpoint of the error slicer's two level
+// codes, measured from the error slicer's trim
+inline int mapped_code(const RunResult& run, int slot) {
+    const SlotResult& data = data_result(run, slot);
+    const SlotResult& error = run.slot[error_slot];
+    const int low = pair_low(slot);
+    if (data.zero == unknown || error.zero == unknown || error.found[low] == unknown || error.found[low + 1] == unknown)
+        throw std::invalid_argument("slicer " + std::to_string(slot) + " has no mapped code");
+    const int midpoint = static_cast<int>(std::floor((error.found[low] + error.found[low + 1] + 1) / 2.0));
+    return clamp_code(data.zero + midpoint - error.zero);
+}
+
+// Trip of a data slicer at a code, between its two level codes. Not a
+// measurement: each level code stands for its level at the toggle's middle.
+inline double interpolated_trip(const SlotResult& result, int slot, int code) {
+    const int low = pair_low(slot);
+    if (result.found[low] == unknown || result.found[low + 1] == unknown || result.found[low + 1] <= result.found[low])
+        throw std::invalid_argument("slicer " + std::to_string(slot) + " has no rising pair of level codes");
+    const double lower = result.found[low] + 0.5, upper = result.found[low + 1] + 0.5;
+    return levels[low] + (code - lower) * (levels[low + 1] - levels[low]) / (upper - lower);
+}
+
+// Distance of each data slicer's mapped threshold from its levels' midpoint
+inline std::vector<Residual> mapped_residuals(const RunResult& run) {
+    std::vector<Residual> residuals;
+    for (int slot = 0; slot < slots; ++slot) {
+        if (slot == error_slot)
+            continue;
+        const SlotResult& result = data_result(run, slot);
+        const int low = pair_low(slot);
+        const bool edge = result.edge[low] || result.edge[low + 1] || run.slot[error_slot].edge[low] ||
+                          run.slot[error_slot].edge[low + 1];
+        residuals.push_back({run.seed, slot, Kind::mapped,
+                             interpolated_trip(result, slot, mapped_code(run, slot)) - level_midpoint(slot), edge});
     }
     return residuals;
 }
@@ -640,16 +844,12 @@ inline Residual worst_of(const std::vector<Residual>& residuals) {
     return *worst;
 }
 
-// Threshold gain of one slicer against `code_step` a code, from its trips at
-// -50 and +50 codes; NaN when either lies beyond its search
-inline double threshold_gain(const RunTrips& run, int slot) {
-    const Trip& low = run.trip[0][slot];
-    const Trip& high = run.trip[2][slot];
-    if (!std::isfinite(low.value) || !std::isfinite(high.value))
-        throw std::invalid_argument("slicer " + std::to_string(slot) + " has no trips at -50 and +50 codes");
-    if (low.beyond != Beyond::none || high.beyond != Beyond::none)
-        return std::numeric_limits<double>::quiet_NaN();
-    return (high.value - low.value) / ((settings[2] - settings[0]) * code_step);
+inline std::vector<Residual> of_kind(const std::vector<Residual>& residuals, Kind kind) {
+    std::vector<Residual> kept;
+    for (const Residual& residual : residuals)
+        if (residual.kind == kind)
+            kept.push_back(residual);
+    return kept;
 }
 
 // Offset that a trim code takes out, in the code step's unit
@@ -692,16 +892,16 @@ inline double sigma_one_fin(const std::string& netlist) {
 
 // Two runs with the same codes and trips drew the same mismatch, so a seed
 // never reached the simulator
-inline void require_distinct(const std::vector<RunTrips>& runs) {
-    auto same = [](const RunTrips& a, const RunTrips& b) {
-        if (a.code != b.code)
-            return false;
-        for (int setting = 0; setting < 3; ++setting)
-            for (int slot = 0; slot < slots; ++slot) {
-                const Trip &x = a.trip[setting][slot], &y = b.trip[setting][slot];
-                if (x.beyond != y.beyond || !(x.value == y.value || (std::isnan(x.value) && std::isnan(y.value))))
-                    return false;
-            }
+inline void require_distinct(const std::vector<RunResult>& runs) {
+    auto same_trip = [](const Trip& x, const Trip& y) {
+        return x.beyond == y.beyond && (x.value == y.value || (std::isnan(x.value) && std::isnan(y.value)));
+    };
+    auto same = [&](const RunResult& a, const RunResult& b) {
+        for (int slot = 0; slot < slots; ++slot) {
+            const SlotResult &x = a.slot[slot], &y = b.slot[slot];
+            if (x.zero != y.zero || x.found != y.found || !same_trip(x.zero_trip, y.zero_trip) || !same_trip(x.trip, y.trip))
+                return false;
+        }
         return true;
     };
     for (std::size_t a = 0; a < runs.size(); ++a)

@@ -1,23 +1,20 @@
 // ----------------------------------------------------------------------------
-// trim_bench.cpp  --  slicer trim and thresholds over mismatch runs
+// trim_bench.cpp  --  slicer trim and calibrated thresholds over mismatch runs
 // ----------------------------------------------------------------------------
 
 #include "lanelib.hpp"
 #include "spice_bench.hpp"
 #include "trim.hpp"
 
-#include <sys/stat.h>
-
 #include <algorithm>
 #include <array>
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <cstring>
 #include <iostream>
 #include <limits>
 #include <mutex>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -35,31 +32,26 @@ using trim::Role;
 
 constexpr int         seed_count     = 20;
 constexpr double      mismatch_sigma = 0.025;   // V, one fin
-constexpr std::size_t workers        = 2;
+constexpr std::size_t workers        = 3;
 
 constexpr double      crossing      = 20e-12;   // bench clock's first rising crossing
 constexpr double      read_delay    = 75e-12;   // edge to the decision read at q
-constexpr double      edge_slack    = 8e-12;    // a run's edges against the corner's first run
-constexpr double      closure       = 0.75e-3;  // V, last 0 to last 1 of a search
-// At ss one search (seed 15) left 1.0 mV between its last 0 and 1, twice
-// its last step, which a slicer monotone in its input on exact steps would
-// not; the cause is not isolated. Such a trip is kept up to 2 mV, its half
-// gap added to its residuals as a bound, and counted in wide_trips.
+constexpr double      edge_slack    = 8e-12;    // a run's edges against the corner's timing run
+// A trip whose last 0 and 1 lie further apart than the closure, up to this,
+// is kept with its half gap added to its residual as a bound
 constexpr double      widest        = 2e-3;     // V
-// A largest step of 5 ps halves the run time of 2 ps. The threshold gains
-// then read 1.2 % lower at tt, and the differences between slicers agree
-// within 0.01 mV.
-constexpr const char* run_max_step   = "5p";
+constexpr const char* run_max_step  = "5p";
 constexpr const char* retry_max_step = "4p";
+constexpr double      level_probe   = 100e-3;   // V, source steps of the buffer gain's operating points
 
 // Fixture times after each edge of a bank. q has settled by the end of the
 // evaluation phase (62.5 ps), and the next edge is at 125 ps.
-constexpr double track_start  = 66e-12;    // q copied to the code bits
-constexpr double change_start = 84e-12;
-constexpr double change_at    = 87e-12;    // new codes
+constexpr double track_start = 66e-12;   // decision holds follow q
+constexpr double track_end   = 78e-12;
+constexpr double switch_at   = 80e-12;   // code phases and trials move on
 
-constexpr double hold_farads  = 1e-12;     // input accumulators and result holds
-constexpr double bit_farads   = 0.1e-12;   // decision holds
+constexpr double hold_farads = 1e-12;    // input accumulators
+constexpr double bit_farads  = 0.1e-12;  // decision and code-bit holds
 
 // Ladder current of every DAC narrows the tap span: span = I x 2 x 1219 ohm
 // with I the sink's current less what the DACs draw, and each DAC draws twice
@@ -67,13 +59,19 @@ constexpr double bit_farads   = 0.1e-12;   // decision holds
 constexpr double span_load = 2 * 2 * 1219.0 / 1e6;
 
 // wrdata columns
-constexpr std::size_t col_src_p = 0, col_src_n = 1, col_ck = 2, col_ckb = 3, col_q = 4;
+constexpr std::size_t col_src_p = 0, col_src_n = 1, col_ck = 2, col_q = 4;
 constexpr std::size_t col_bep = 11, col_ben = 12, col_bop = 13, col_bon = 14;
 constexpr std::size_t col_mid = 16, col_code = 18, col_dac = 25;
 constexpr std::size_t wave_count = 32;
 
 const std::array<const char*, 2> bank_tag   = {"e", "o"};
 const std::array<const char*, 2> bank_clock = {"ck", "ckb"};
+
+// The bench's nets on rx_bias's ports in order; the rest are loaded by
+// nothing here, and their copies are left out
+const std::array<const char*, 13> bias_nets = {"iref",    "vcm",     "ib_ctle", "ib_vga1", "ib_vga2", "ib_vga3", "ib_gain",
+                                               "ib_bal",  "ib_thr",  "ib_bufe", "ib_bufo", "vsupply", "lo"};
+const std::set<std::string> bias_loaded = {"iref", "ib_thr", "ib_bufe", "ib_bufo", "vsupply", "lo"};
 
 std::string slot_name(int slot) { return slot_names.at(slot); }
 int bank_of(int slot) { return slot_names.at(slot)[0] == 'o' ? 1 : 0; }
@@ -92,16 +90,166 @@ std::string wave_vectors() {
 }
 
 // ============================================================================
+// Netlist reading
+// ============================================================================
+
+// Element lines of a subcircuit, continuations joined and comments dropped,
+// with its port names
+struct Subcircuit {
+    std::vector<std::string> ports;
+    std::vector<std::string> lines;
+};
+
+std::vector<std::string> words(const std::string& line) {
+    std::istringstream in(line);
+    std::vector<std::string> out;
+    std::string word;
+    while (in >> word)
+        out.push_back(word);
+    return out;
+}
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+Subcircuit find_subcircuit(const std::string& netlist, const std::string& name) {
+    std::istringstream in(netlist);
+    std::vector<std::string> joined;
+    std::string line;
+    while (std::getline(in, line)) {
+        const auto start = line.find_first_not_of(" \t");
+        if (start == std::string::npos || line[start] == '*')
+            continue;
+        line = line.substr(start);
+        const auto comment = line.find('$');
+        if (comment != std::string::npos)
+            line = line.substr(0, comment);
+        if (line[0] == '+' && !joined.empty())
+            joined.back() += " " + line.substr(1);
+        else
+            joined.push_back(line);
+    }
+    Subcircuit found;
+    bool inside = false, seen = false;
+    for (const std::string& text : joined) {
+        const std::vector<std::string> parts = words(lower(text));
+        if (parts.empty())
+            continue;
+        if (!inside && parts[0] == ".subckt" && parts.size() > 1 && parts[1] == name) {
+            if (seen)
+                throw std::runtime_error("the netlist defines " + name + " twice");
+            inside = seen = true;
+            for (std::size_t k = 2; k < parts.size() && parts[k].find('=') == std::string::npos; ++k)
+                found.ports.push_back(parts[k]);
+        } else if (inside && parts[0] == ".ends")
+            inside = false;
+        else if (inside)
+            found.lines.push_back(text);
+    }
+    if (!seen)
+        throw std::runtime_error("the netlist defines no subcircuit " + name);
+    return found;
+}
+
+// rx_bias without the copies whose outputs nothing here loads, as
+// subcircuit trim_bias with the same ports. Every element that touches an
+// unloaded port goes, found by the port's place, not its name.
+std::string trimmed_bias(const std::string& netlist) {
+    const Subcircuit bias = find_subcircuit(netlist, "rx_bias");
+    if (bias.ports.size() != bias_nets.size())
+        throw std::runtime_error("rx_bias has " + std::to_string(bias.ports.size()) + " ports, the bench connects " +
+                                 std::to_string(bias_nets.size()));
+    std::set<std::string> unloaded;
+    for (std::size_t k = 0; k < bias_nets.size(); ++k)
+        if (!bias_loaded.count(bias_nets[k]))
+            unloaded.insert(bias.ports[k]);
+    std::ostringstream out;
+    out << ".subckt trim_bias";
+    for (const std::string& port : bias.ports)
+        out << " " << port;
+    out << "\n";
+    std::size_t kept = 0;
+    for (const std::string& line : bias.lines) {
+        const std::vector<std::string> parts = words(lower(line));
+        if (std::any_of(parts.begin() + 1, parts.end(), [&](const std::string& word) { return unloaded.count(word) > 0; }))
+            continue;
+        out << line << "\n";
+        ++kept;
+    }
+    if (kept == 0 || kept == bias.lines.size())
+        throw std::runtime_error("trimming rx_bias kept " + std::to_string(kept) + " of its " +
+                                 std::to_string(bias.lines.size()) + " elements");
+    return out.str() + ".ends trim_bias\n";
+}
+
+// First transistor of an instance of a subcircuit, through its own
+// instances, as the path that ngspice names it by
+std::string first_device(const std::string& netlist, const std::string& instance, const std::string& subcircuit,
+                         int depth = 0) {
+    if (depth > 8)
+        throw std::runtime_error("subcircuits nest too deep under " + instance);
+    const Subcircuit cell = find_subcircuit(netlist, subcircuit);
+    for (const std::string& line : cell.lines) {
+        const std::vector<std::string> parts = words(lower(line));
+        if (parts[0][0] == 'n')
+            return instance + "." + parts[0];
+        if (parts[0][0] == 'x') {
+            std::string inner;
+            for (std::size_t k = parts.size(); k-- > 1;)
+                if (parts[k].find('=') == std::string::npos) {
+                    inner = parts[k];
+                    break;
+                }
+            try {
+                return first_device(netlist, instance + "." + parts[0], inner, depth + 1);
+            } catch (const std::runtime_error&) {
+                continue;
+            }
+        }
+    }
+    throw std::runtime_error(subcircuit + " holds no transistor");
+}
+
+// The twin R-2R ladder's inner nodes, when the DAC has them; without them
+// only its outputs are preset
+bool dac_has_ladder_nodes(const std::string& netlist) {
+    const Subcircuit dac = find_subcircuit(netlist, "rx_thr_dac");
+    std::set<std::string> nodes;
+    for (const std::string& line : dac.lines) {
+        const std::vector<std::string> parts = words(lower(line));
+        if (parts.size() >= 3 && parts[0][0] == 'r') {
+            nodes.insert(parts[1]);
+            nodes.insert(parts[2]);
+        }
+    }
+    for (const char* side : {"p", "n"})
+        for (int k = 0; k < 7; ++k)
+            if (!nodes.count(side + std::to_string(k)))
+                return false;
+    return true;
+}
+
+// ============================================================================
 // Circuit
 // ============================================================================
+
+struct Cells {
+    std::string bias;                   // trim_bias
+    bool        ladder_nodes = false;   // the DACs' R-2R nodes are preset too
+    std::array<std::string, 3> draws;   // devices whose offsets the DC run and the transient must share
+};
 
 // Bias, ladder and DACs lead every deck, then the bank buffers, ahead of the
 // slicers and the clock that the seed's DC run leaves out, because ngspice
 // draws the offsets in instance order
-std::string lead_blocks(const Corner& run) {
+std::string lead_blocks(const Corner& run, const Cells& cells) {
     std::ostringstream out;
-    out << deck_head(run, "slicer trim")
-        << "Xbias   iref vcm ib_ctle ib_vga1 ib_vga2 ib_vga3 ib_gain ib_bal ib_thr ib_bufe ib_bufo vsupply lo  rx_bias\n"
+    out << deck_head(run, "slicer trim") << cells.bias << "Xbias  ";
+    for (const char* net : bias_nets)
+        out << " " << net;
+    out << "  trim_bias\n"
         << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
     for (int slot = 0; slot < trim::slots; ++slot) {
         const std::string name = slot_name(slot);
@@ -120,9 +268,9 @@ const char* const buffer_lines = "Rbus_p  src_p busp  {300*rfactor}\n"
                                  "Xbuf_e  busp busn thr_mid bep ben ib_bufe vsupply lo  rx_slicer_buf\n"
                                  "Xbuf_o  busp busn thr_mid bop bon ib_bufo vsupply lo  rx_slicer_buf\n";
 
-std::string circuit(const Corner& run, const std::string& dac_codes) {
+std::string circuit(const Corner& run, const Cells& cells, const std::string& dac_codes) {
     std::ostringstream out;
-    out << lead_blocks(run) << dac_codes << buffer_lines;
+    out << lead_blocks(run, cells) << dac_codes << buffer_lines;
     for (int slot = 0; slot < trim::slots; ++slot) {
         const std::string name = slot_name(slot);
         const bool odd = bank_of(slot) == 1;
@@ -135,14 +283,15 @@ std::string circuit(const Corner& run, const std::string& dac_codes) {
     out << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
         << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n"
         << clock_lines(crossing);
-    for (const char* net : {"busp", "busn", "bep", "ben", "bop", "bon", "vcm", "ib_bufe", "ib_bufo", "ib_thr", "thr_hi",
-                            "thr_mid", "thr_lo", "ck", "ckb", "ck4", "ck4b", "ck2", "clk2g", "q_dum"})
+    for (const char* net : {"busp", "busn", "bep", "ben", "bop", "bon", "ib_bufe", "ib_bufo", "ib_thr", "thr_hi", "thr_mid",
+                            "thr_lo", "ck", "ckb", "ck4", "ck4b", "ck2", "clk2g", "q_dum"})
         out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
     return out.str();
 }
 
-std::string source_lines(double common_mode) {
-    return "Vsrc_p  src_p 0  " + fmt(common_mode) + "\nVsrc_n  src_n 0  " + fmt(common_mode) + "\n";
+std::string source_lines(double common_mode, double differential = 0) {
+    return "Vsrc_p  src_p 0  " + fmt(common_mode + differential / 2) + "\nVsrc_n  src_n 0  " +
+           fmt(common_mode - differential / 2) + "\n";
 }
 
 // Every DAC at one code, as sources
@@ -153,6 +302,96 @@ std::string fixed_codes(const std::array<int, trim::slots>& codes) {
             out << "Vc_" << slot_name(slot) << "_" << bit << " c_" << slot_name(slot) << "_" << bit << " 0  "
                 << ((codes[slot] >> bit) & 1 ? "{vdd}" : "0") << "\n";
     return out.str();
+}
+
+std::array<int, trim::slots> all_codes(int code) {
+    std::array<int, trim::slots> codes;
+    codes.fill(code);
+    return codes;
+}
+
+// ============================================================================
+// Operating points
+// ============================================================================
+
+struct DcPoint {
+    trim::NodeVolts volts;
+    std::array<double, trim::slots> refp{}, refn{};   // V
+    double hi   = 0;                                  // V, thr_hi
+    double span = 0;                                  // V, thr_hi - thr_lo
+    double mid  = 0;                                  // V, thr_mid
+    std::string draws;
+};
+
+std::string draw_lines(const Cells& cells) {
+    std::ostringstream out;
+    for (std::size_t k = 0; k < cells.draws.size(); ++k)
+        out << "let draw" << k << " = @n." << cells.draws[k] << "[delvtrand]\n";
+    out << "echo TRIM_DRAWS =";
+    for (std::size_t k = 0; k < cells.draws.size(); ++k)
+        out << " $&draw" << k;
+    return out.str() + "\n";
+}
+
+std::string drawn(const std::string& log, const std::string& run) {
+    const auto at = log.find("TRIM_DRAWS = ");
+    if (at == std::string::npos)
+        throw std::runtime_error(run + " printed no draws");
+    return log.substr(at, log.find('\n', at) - at);
+}
+
+// The seed's own operating point at code 128 of bias, ladder, DACs and bank
+// buffers on the bench source, which lead every run's circuit, so that
+// ngspice draws their offsets as there. The DAC outputs settle far slower
+// than a run lasts, and the bias and buffers would take a nanosecond to
+// settle from the corner's operating point without mismatch.
+DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode) {
+    std::ostringstream deck;
+    deck << lead_blocks(run, cells) << fixed_codes(all_codes(trim::code_zero)) << buffer_lines << source_lines(common_mode)
+         << klu_option << ".control\nop\nset width=1000\nprint all > point.txt\n" << (run.seed > 0 ? draw_lines(cells) : "")
+         << "echo LANE_DONE\n.endc\n.end\n";
+    const std::string log = run_ngspice(run, "dc", deck.str());
+    DcPoint point;
+    point.volts = trim::read_operating_point(read_text(run.folder + "/point.txt"));
+    for (int slot = 0; slot < trim::slots; ++slot) {
+        point.refp[slot] = trim::node_volts(point.volts, "refp_" + slot_name(slot));
+        point.refn[slot] = trim::node_volts(point.volts, "refn_" + slot_name(slot));
+    }
+    point.hi = trim::node_volts(point.volts, "thr_hi");
+    point.span = point.hi - trim::node_volts(point.volts, "thr_lo");
+    point.mid = trim::node_volts(point.volts, "thr_mid");
+    if (run.seed > 0)
+        point.draws = drawn(log, "dc");
+    return point;
+}
+
+// Bus common mode from the unclocked chain at gain code 32, input at the
+// driver's common mode
+double bus_common_mode(const Corner& corner) {
+    const Corner folder = subfolder(corner, "bus");
+    const std::string driver = "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n";
+    const std::string analysis =
+        std::string(klu_option) + ".control\nop\nlet cm = (v(busp)+v(busn))/2\necho TRIM_BUS_CM = $&cm\necho LANE_DONE\n.endc\n.end\n";
+    const std::string log =
+        run_ngspice(folder, "bus_cm", chain_circuit(folder, 32, all_codes(trim::code_zero), driver, false, 0) + analysis);
+    return log_value(log, "TRIM_BUS_CM", "bus_cm");
+}
+
+// Even bank buffer's DC gain without mismatch, from the source to the
+// slicer input, as the secant over +-level_probe
+double buffer_gain(const Corner& corner, const Cells& cells, double common_mode) {
+    const Corner folder = subfolder(corner, "gain");
+    write_driver(folder, "");
+    std::ostringstream deck;
+    deck << lead_blocks(folder, cells) << fixed_codes(all_codes(trim::code_zero)) << buffer_lines
+         << source_lines(common_mode, level_probe) << klu_option << ".control\nop\nlet up = v(bep)-v(ben)\necho TRIM_UP = $&up\n"
+         << "alter vsrc_p dc = " << fmt(common_mode - level_probe / 2) << "\nalter vsrc_n dc = " << fmt(common_mode + level_probe / 2)
+         << "\nop\nlet down = v(bep)-v(ben)\necho TRIM_DOWN = $&down\necho LANE_DONE\n.endc\n.end\n";
+    const std::string log = run_ngspice(folder, "gain", deck.str());
+    const double gain = (log_value(log, "TRIM_UP", "gain") - log_value(log, "TRIM_DOWN", "gain")) / (2 * level_probe);
+    if (!(gain > 0.5 && gain < 2))
+        throw std::runtime_error("the bank buffer's gain reads " + fmt(gain));
+    return gain;
 }
 
 // ============================================================================
@@ -178,10 +417,10 @@ struct Span {
     double to;
 };
 
-constexpr Span probe_span  = {-20e-12, 70e-12};   // each bank's last input held, from 13 ps after its step
-constexpr Span acc_span    = {78e-12, 92e-12};    // input steps and presets, while the source shows the other bank
-constexpr Span dac_span    = {90e-12, 121e-12};   // DAC presets, after the code step and before the next edge
-constexpr Span result_span = {95e-12, 112e-12};   // the error slicer's result held
+constexpr Span probe_span = {-20e-12, 70e-12};   // each bank's last input held, from 13 ps after its step
+constexpr Span acc_span   = {78e-12, 92e-12};    // input steps and presets, while the source shows the other bank
+constexpr Span code_span  = {86e-12, 100e-12};   // code bits follow their slicer's code
+constexpr Span dac_span   = {90e-12, 121e-12};   // DAC presets, after the code step and before the next edge
 
 // A value for each period of a bank, times its window. The period index
 // changes half a period away from the window's middle, where the window is
@@ -201,207 +440,197 @@ std::string per_period(const Timing& timing, int bank, const Span& span, const s
     return out.str();
 }
 
-// The odd bank's reading along in each period, changing at the even edges
-std::string reading_along(const Timing& timing, const std::vector<double>& along) {
-    std::ostringstream out;
-    out << "pwl(floor((time-" << fmt(timing.first[0]) << ")/" << fmt(clock_period) << "),-1,0";
-    for (std::size_t m = 0; m < along.size(); ++m)
-        out << (m % 8 == 0 ? "\n+ " : "") << "," << m << "," << fmt(along[m]);
-    return out.str() + ")";
-}
+// Code phases: the zero search, the code above its result, the trim code
+// with the sweep, each level's search in hold order, and the trip searches
+constexpr int phases = 8;
 
-// Code phase of a period: the search, the code above its result, the result,
-// then the result less 50 and plus 50
 int phase_of(const trim::Period& period) {
     switch (period.role) {
     case Role::lead:
-    case Role::code_test:
+    case Role::zero_test:
         return 0;
     case Role::toggle_up:
         return 1;
     case Role::toggle_down:
+    case Role::sweep:
         return 2;
-    default:
-        return period.setting == trim::setting_zero ? 2 : period.setting == 0 ? 3 : 4;
+    case Role::level_test:
+        return 3 + static_cast<int>(std::find(trim::hold_order.begin(), trim::hold_order.end(), period.level) -
+                                    trim::hold_order.begin());
+    case Role::trip_test:
+        return 7;
     }
+    throw std::logic_error("a period has no role");
 }
 
-constexpr std::array<int, 5> phase_offset = {0, 1, 0, -50, 50};
-
-bool code_changes(const trim::BankPlan& bank, std::size_t m) {
-    const trim::Period& next = bank.period[m];
-    if (next.role == Role::code_test)
-        return next.bit < trim::code_bits - 1;
-    return phase_of(next) != phase_of(bank.period[m - 1]);
+// Codes may differ between period m and the next
+bool code_moves(const trim::BankPlan& bank, std::size_t m) {
+    if (m + 1 >= bank.period.size())
+        return false;
+    const int now = phase_of(bank.period[m]), next = phase_of(bank.period[m + 1]);
+    return now != next || now == 0 || (now >= 3 && now < 7);
 }
 
-std::string code_sum(const std::string& prefix, const std::string& scale = "") {
-    std::ostringstream out;
-    out << "(";
-    for (int bit = 7; bit >= 0; --bit)
-        out << (bit < 7 ? "+" : "") << (1 << bit) << "*v(" << prefix << bit << ")" << scale;
-    out << ")";
-    return out.str();
+std::string logic_of(const std::string& node, const std::string& half) {
+    return "(0.5+0.5*tanh((v(" + node + ")-" + half + ")/0.02))";
 }
 
-// The seed's own operating point at code 128 of bias, ladder, DACs and bank
-// buffers on the bench source, which lead every run's circuit, so that
-// ngspice draws their offsets as there. Each DAC output sits behind about
-// 1 Mohm on 150 fF, so the transient cannot settle it and takes it from here,
-// and the bias and buffers would take a nanosecond to settle from the
-// corner's operating point without mismatch.
-struct DcPoint {
-    trim::NodeVolts volts;
-    std::array<double, trim::slots> refp{}, refn{};   // V
-    double hi   = 0;                                  // V, thr_hi
-    double span = 0;                                  // V, thr_hi - thr_lo
-    double mid  = 0;                                  // V, thr_mid
-    std::string draws;
-};
+// A settled decision hold as 0 or 1, smooth while it moves
+std::string settled(const std::string& node) { return "(0.5+0.5*tanh((v(" + node + ")-0.5)/0.05))"; }
 
-// The offsets drawn for a few devices of the bias, ladder, last DAC and odd
-// buffer, which the DC run and the transient must agree on
-std::string draw_lines() {
-    const std::array<const char*, 4> devices = {"xbias.xref1.n1", "xbias.xthr1.n1", "xdac_err.xlp7.nn", "xbuf_o.ntailn"};
-    std::ostringstream out;
-    for (std::size_t k = 0; k < devices.size(); ++k)
-        out << "let draw" << k << " = @n." << devices[k] << "[delvtrand]\n";
-    out << "echo TRIM_DRAWS =";
-    for (std::size_t k = 0; k < devices.size(); ++k)
-        out << " $&draw" << k;
-    return out.str() + "\n";
-}
-
-std::string drawn(const std::string& log, const std::string& run) {
-    const auto at = log.find("TRIM_DRAWS = ");
-    if (at == std::string::npos)
-        throw std::runtime_error(run + " printed no draws");
-    return log.substr(at, log.find('\n', at) - at);
-}
-
-DcPoint dc_point(const Corner& run, double common_mode) {
-    std::array<int, trim::slots> codes;
-    codes.fill(trim::code_zero);
-    std::ostringstream deck;
-    deck << lead_blocks(run) << fixed_codes(codes) << buffer_lines << source_lines(common_mode) << ".control\nop\nset width=1000\nprint all > point.txt\n" << (run.seed > 0 ? draw_lines() : "")
-         << "echo LANE_DONE\n.endc\n.end\n";
-    const std::string log = run_ngspice(run, "dc", deck.str());
-    DcPoint point;
-    point.volts = trim::read_operating_point(read_text(run.folder + "/point.txt"));
-    for (int slot = 0; slot < trim::slots; ++slot) {
-        point.refp[slot] = trim::node_volts(point.volts, "refp_" + slot_name(slot));
-        point.refn[slot] = trim::node_volts(point.volts, "refn_" + slot_name(slot));
-    }
-    point.hi = trim::node_volts(point.volts, "thr_hi");
-    point.span = point.hi - trim::node_volts(point.volts, "thr_lo");
-    point.mid = trim::node_volts(point.volts, "thr_mid");
-    if (run.seed > 0)
-        point.draws = drawn(log, "dc");
-    return point;
+std::string hold_node(const std::string& name, const std::string& search, int bit) {
+    return "s_" + name + "_" + search + std::to_string(bit);
 }
 
 // The bench's fixture around the real circuit. Each slicer's code comes from
-// its own decisions: the search copies q into one hold a bit, and later codes
-// are that result plus a phase offset. A code step moves a DAC's settled
-// outputs at once, which its 150 ns output time constant would not, so every
-// DAC node is preset at each code step, in the bank's precharge phase, to its
-// settled value: the R-2R ladder's own solution on the tap span, the span
-// narrowed by every DAC's ladder current at its code, and refp and refn
-// referred to the DACs' own operating point at code 128. The shared input is two
-// accumulators, one a bank, each stepped by its searched slicer's q, and the
-// source shows each bank its own accumulator around that bank's edges.
-std::string fixture(const Plan& plan, const Timing& timing, const DcPoint& point, double common_mode, double vdd) {
+// its own decisions, as trim::SlotCodes gives it: each search copies q into
+// one hold a bit, each slicer's code is one node (t_), and each code bit
+// follows it in the bank's precharge phase. A code step moves a DAC's
+// settled outputs at once, which its own settling would not, so every DAC
+// output is preset after the step to its settled value on the tap span, the
+// span narrowed by every DAC's ladder current at its code. The shared input
+// is two accumulators, one a bank, and the source shows each bank its own
+// around that bank's edges.
+std::string fixture(const Plan& plan, const Timing& timing, const DcPoint& point, const Cells& cells, double common_mode,
+                    double vdd, double gain) {
     std::ostringstream out;
     const std::string v = fmt(vdd), half = fmt(vdd / 2), span0 = fmt(point.span);
     out << "Vone one 0 1\n";
 
-    // Code windows of each bank
+    // Phase, trial and track windows of each bank
     for (int b = 0; b < 2; ++b) {
         const trim::BankPlan& bank = plan.bank[b];
         const std::string tag = bank_tag[b];
-        std::array<double, 5> phase_start, phase_end;
-        phase_start.fill(-1);
-        phase_end.fill(-1);
-        phase_start[0] = 0;
-        std::vector<double> dac(plan.periods, 0);
-        dac[0] = 1;
+        std::array<double, phases> opens, closes;
+        opens.fill(-1);
+        closes.fill(-1);
         for (std::size_t m = 0; m < plan.periods; ++m) {
-            const double edge = timing.edge(b, m);
+            const int phase = phase_of(bank.period[m]);
+            if (opens[phase] < 0)
+                opens[phase] = m == 0 ? 0 : timing.edge(b, m - 1) + switch_at;
+            closes[phase] = m + 1 < plan.periods ? timing.edge(b, m) + switch_at : -1;
+        }
+        for (int p = 0; p < phases; ++p) {
+            if (opens[p] < 0)
+                throw std::logic_error("code phase " + std::to_string(p) + " never opens");
+            out << "Bphase_" << tag << p << " w_phase_" << tag << p << " 0  V = " << (p == 0 ? "1" : step_at(opens[p])) << "-"
+                << (closes[p] < 0 ? "0" : step_at(closes[p])) << "\n";
+        }
+        std::vector<double> code_flags(plan.periods, 1), dac_flags(plan.periods, 0);
+        for (std::size_t m = 0; m < plan.periods; ++m) {
             const trim::Period& period = bank.period[m];
-            if (period.role == Role::code_test)
-                out << "Btrack_" << tag << period.bit << " w_track_" << tag << period.bit << " 0  V = "
-                    << window(edge + track_start, edge + change_start) << "\n";
-            // A bank is preset again after the other bank's code step, which
-            // comes half a period later and moves the span
-            const trim::BankPlan& other = plan.bank[1 - b];
-            if (m + 1 < plan.periods && (b == 0 ? m > 0 && code_changes(other, m) : code_changes(other, m + 1)))
-                dac[m] = 1;
-            if (m + 1 < plan.periods && code_changes(bank, m + 1)) {
-                const trim::Period& next = bank.period[m + 1];
-                if (next.role == Role::code_test)
-                    out << "Btrial_" << tag << next.bit << " w_trial_" << tag << next.bit << " 0  V = " << step_at(edge + change_at)
-                        << "\n";
-                const int from = phase_of(period), to = phase_of(next);
-                if (from != to) {
-                    phase_end[from] = edge + change_at;
-                    phase_start[to] = edge + change_at;
-                }
-                dac[m] = 1;
-            }
+            const double edge = timing.edge(b, m);
+            dac_flags[m] = m == 0 || code_moves(bank, m) || (b == 0 && m > 0 && code_moves(plan.bank[1], m - 1)) ? 1 : 0;
+            std::string search;
+            if (period.role == Role::zero_test)
+                search = "z";
+            else if (period.role == Role::level_test)
+                search = "l" + std::to_string(period.level);
+            else
+                continue;
+            out << "Btrack_" << tag << search << period.bit << " w_track_" << tag << search << period.bit << " 0  V = "
+                << window(edge + track_start, edge + track_end) << "\n";
+            const int top = period.role == Role::zero_test ? trim::code_bits - 1 : trim::level_bits[period.level] - 1;
+            if (period.bit == top)
+                out << "Vtrial_" << tag << search << period.bit << " w_trial_" << tag << search << period.bit << " 0  1\n";
+            else
+                out << "Btrial_" << tag << search << period.bit << " w_trial_" << tag << search << period.bit << " 0  V = "
+                    << step_at(timing.edge(b, m - 1) + switch_at) << "\n";
         }
-        out << "Vtrial_" << tag << "7 w_trial_" << tag << "7 0  1\n";
-        for (int p = 0; p < 5; ++p) {
-            if (phase_start[p] < 0)
-                throw std::logic_error("code phase " + std::to_string(p) + " never starts");
-            const std::string opened = p == 0 ? "1" : step_at(phase_start[p]);
-            const std::string closed = phase_end[p] < 0 ? "0" : step_at(phase_end[p]);
-            out << "Bphase_" << tag << p << " w_phase_" << tag << p << " 0  V = " << opened << "-" << closed << "\n";
-        }
-        out << "Bdac_" << tag << " w_dac_" << tag << " 0  V = " << per_period(timing, b, dac_span, dac) << "\n";
+        out << "Bcodew_" << tag << " w_code_" << tag << " 0  V = " << per_period(timing, b, code_span, code_flags) << "\n"
+            << "Bdacw_" << tag << " w_dac_" << tag << " 0  V = " << per_period(timing, b, dac_span, dac_flags) << "\n";
     }
 
-    // Code bits of each slicer
+    // Decision holds, results and the code of each slicer
     for (int slot = 0; slot < trim::slots; ++slot) {
         const std::string name = slot_name(slot), tag = bank_tag[bank_of(slot)];
-        for (int bit = 0; bit < trim::code_bits; ++bit) {
-            const std::string hold_node = "s_" + name + "_" + std::to_string(bit);
-            out << "C" << hold_node << " " << hold_node << " 0  " << fmt(bit_farads) << "\n"
-                << "R" << hold_node << " " << hold_node << " one  1e12\n"
-                << "B" << hold_node << " 0 " << hold_node << "  I = 0.05*v(w_track_" << tag << bit << ")*(0.5+0.5*tanh((v(q_"
-                << name << ")-" << half << ")/0.02) - v(" << hold_node << "))\n";
+        auto hold = [&](const std::string& search, int bit) {
+            const std::string node = hold_node(name, search, bit);
+            out << "C" << node << " " << node << " 0  " << fmt(bit_farads) << "\n"
+                << "R" << node << " " << node << " one  1e12\n"
+                << "B" << node << " 0 " << node << "  I = 0.05*v(w_track_" << tag << search << bit << ")*("
+                << logic_of("q_" + name, half) << "-v(" << node << "))\n";
+        };
+        auto sum = [&](const std::string& search, int bits, bool trials) {
+            std::string text = "(0";
+            for (int bit = bits - 1; bit >= 0; --bit)
+                text += "+" + std::to_string(1 << bit) + (trials ? "*v(w_trial_" + tag + search + std::to_string(bit) + ")" : "") +
+                        "*" + settled(hold_node(name, search, bit));
+            return text + ")";
+        };
+        for (int bit = 0; bit < trim::code_bits; ++bit)
+            hold("z", bit);
+        out << "Bz_" << name << " z_" << name << " 0  V = " << sum("z", trim::code_bits, false) << "\n";
+
+        std::array<std::string, 4> base;
+        for (int level : trim::hold_order) {
+            if (!trim::uses_level(slot, level))
+                continue;
+            const std::string search = "l" + std::to_string(level);
+            const int bits = trim::level_bits[level], half_window = 1 << (bits - 1);
+            for (int bit = 0; bit < bits; ++bit)
+                hold(search, bit);
+            if (level == 1 || level == 2)
+                base[level] = "(v(z_" + name + ")+(" + std::to_string(trim::nominal_codes(level) - half_window) + "))";
+            else
+                base[level] = "(3*v(r_" + name + "_" + std::to_string(level == 0 ? 1 : 2) + ")-2*v(z_" + name + ")-" +
+                              std::to_string(half_window) + ")";
+            out << "Br_" << name << "_" << level << " r_" << name << "_" << level << " 0  V = " << base[level] << "+"
+                << sum(search, bits, false) << "\n";
         }
-        // The result stays inside each bit's expression: as a node of its
-        // own its steps during the search stop the transient converging.
-        std::string result = "(";
+
+        std::ostringstream code;
+        code << "v(w_phase_" << tag << "0)*" << sum("z", trim::code_bits, true) << "\n+ + v(w_phase_" << tag << "1)*min(v(z_"
+             << name << ")+1,255)\n+ + v(w_phase_" << tag << "2)*v(z_" << name << ")";
+        for (std::size_t h = 0; h < trim::hold_order.size(); ++h) {
+            const int level = trim::hold_order[h];
+            code << "\n+ + v(w_phase_" << tag << 3 + h << ")*";
+            if (trim::uses_level(slot, level))
+                code << "min(max(" << base[level] << "+" << sum("l" + std::to_string(level), trim::level_bits[level], true)
+                     << ",0),255)";
+            else
+                code << "v(z_" << name << ")";
+        }
+        code << "\n+ + v(w_phase_" << tag << "7)*";
+        if (slot == trim::error_slot)
+            code << "v(z_" << name << ")";
+        else {
+            const int low = trim::pair_low(slot);
+            code << "min(max(floor((floor(v(r_" << name << "_" << low << ")+0.5)+floor(v(r_" << name << "_" << low + 1
+                 << ")+0.5)+1)/2),0),255)";
+        }
+        out << "Bt_" << name << " t_" << name << " 0  V = floor(" << code.str() << "\n+ +0.5)\n";
+
+        for (int bit = 0; bit < trim::code_bits; ++bit) {
+            const std::string node = "c_" + name + "_" + std::to_string(bit);
+            out << "C" << node << " " << node << " 0  " << fmt(bit_farads) << "\n"
+                << "B" << node << " 0 " << node << "  I = 0.05*v(w_code_" << tag << ")*(" << v << "*(floor(v(t_" << name << ")/"
+                << (1 << bit) << ")-2*floor(v(t_" << name << ")/" << (2 << bit) << "))-v(" << node << "))\n";
+        }
+        out << "Bcode_" << name << " code_" << name << " 0  V = (0";
         for (int bit = 7; bit >= 0; --bit)
-            result += (bit < 7 ? "+" : "") + std::to_string(1 << bit) + "*floor(v(s_" + name + "_" + std::to_string(bit) + ")+0.5)";
-        result += ")";
-        for (int bit = 0; bit < trim::code_bits; ++bit) {
-            out << "Bc_" << name << "_" << bit << " c_" << name << "_" << bit << " 0  V = " << v << "*(v(w_phase_" << tag
-                << "0)*v(w_trial_" << tag << bit << ")*v(s_" << name << "_" << bit << ")";
-            for (int p = 1; p < 5; ++p) {
-                const std::string code = "min(max(" + result + "+(" + std::to_string(phase_offset[p]) + "),0),255)";
-                out << "\n+ + v(w_phase_" << tag << p << ")*(floor(" << code << "/" << (1 << bit) << ")-2*floor(" << code << "/"
-                    << (2 << bit) << "))";
-            }
-            out << ")\n";
-        }
-        out << "Bcode_" << name << " code_" << name << " 0  V = " << code_sum("c_" + name + "_", "/" + v) << "\n";
+            out << "+" << (1 << bit) << "*v(c_" << name << "_" << bit << ")";
+        out << ")/" << v << "\n";
     }
 
     // Tap span at the present codes. Each ladder's current is a quadratic in
     // its bits, which stays smooth where a table of the codes would kink.
     const trim::LadderModel refp_ladder = trim::ladder_model(false);
-    out << "Bspan span 0  V = " << span0 << "*(1+" << fmt(span_load * trim::slots * trim::ladder_current(trim::code_zero)) << ")/(1+"
-        << fmt(span_load) << "*(0";
-    for (int slot = 0; slot < trim::slots; ++slot)
+    for (int slot = 0; slot < trim::slots; ++slot) {
+        const std::string name = slot_name(slot);
+        out << "Bdraw_" << name << " draw_" << name << " 0  V = (0";
         for (int bit = 0; bit < trim::code_bits; ++bit) {
-            const std::string b = "v(c_" + slot_name(slot) + "_" + std::to_string(bit) + ")/" + v;
-            out << "\n+ +" << b << "*(0.5";
+            out << "\n+ +v(c_" << name << "_" << bit << ")*(0.5";
             for (int other = 0; other < trim::code_bits; ++other)
-                out << "-" << fmt(refp_ladder.weight[bit][other] / 2) << "*v(c_" << slot_name(slot) << "_" << other << ")/" << v;
+                out << "-" << fmt(refp_ladder.weight[bit][other] / 2 / vdd) << "*v(c_" << name << "_" << other << ")";
             out << ")";
         }
+        out << ")/" << v << "\n";
+    }
+    out << "Bspan span 0  V = " << span0 << "*(1+" << fmt(span_load * trim::slots * trim::ladder_current(trim::code_zero))
+        << ")/(1+" << fmt(span_load) << "*(0";
+    for (int slot = 0; slot < trim::slots; ++slot)
+        out << "+v(draw_" << slot_name(slot) << ")";
     out << "))\n";
 
     // DAC presets
@@ -413,51 +642,43 @@ std::string fixture(const Plan& plan, const Timing& timing, const DcPoint& point
             << span0 << "-v(span)*(1-" << code << "/256) - v(refp_" << name << "))\n"
             << "Bpre_n_" << name << " 0 refn_" << name << "  I = 0.1*" << window_node << "*(" << fmt(point.refn[slot]) << "+0.5*"
             << span0 << "-v(span)*" << code << "/256 - v(refn_" << name << "))\n";
+        if (!cells.ladder_nodes)
+            continue;
         for (int side = 0; side < 2; ++side)
             for (int k = 0; k < 7; ++k) {
                 const std::string node = "xdac_" + name + "." + (side ? "n" : "p") + std::to_string(k);
                 out << "Bpre_" << (side ? "n" : "p") << k << "_" << name << " 0 " << node << "  I = 1e-4*" << window_node
                     << "*(" << fmt(point.hi) << "-v(span)*(1-(" << fmt(ladder[side].offset[k]);
                 for (int bit = 0; bit < 8; ++bit)
-                    out << "+" << fmt(ladder[side].weight[k][bit]) << "*v(c_" << name << "_" << bit << ")/" << v;
+                    out << "+" << fmt(ladder[side].weight[k][bit] / vdd) << "*v(c_" << name << "_" << bit << ")";
                 out << ")) - v(" << node << "))\n";
             }
     }
 
-    // Input searches. Each step presets the accumulator to the held last
-    // input plus or minus the step, so that no step's error carries into the
-    // next; an integrated step came out 1.7 % short with 5 ps time steps.
-    std::vector<std::vector<double>> drive(trim::slots, std::vector<double>(plan.periods, 0));
-    std::array<std::vector<double>, 2> stepping, absolute, centre, shared;
-    std::string result_window = "0";
+    // Inputs. A held input presets its bank's accumulator; each trip search
+    // step presets it to the held last input plus or minus the step, so that
+    // no step's error carries into the next.
     for (int b = 0; b < 2; ++b) {
         const trim::BankPlan& bank = plan.bank[b];
-        for (auto* values : {&stepping[b], &absolute[b], &centre[b], &shared[b]})
-            values->assign(plan.periods, 0);
-        for (std::size_t s = 0; s < bank.segment.size(); ++s) {
-            const trim::Segment& segment = bank.segment[s];
-            const int before = segment.first - 1;
-            if (!segment.on_error) {
-                absolute[b][before] = 1;
-                centre[b][before] = segment.centre;
-            } else if (b == 1 || bank.segment[s - 1].slot != trim::error_slot)
-                shared[b][before] = 1;
-            for (int t = 0; t < segment.tests; ++t) {
-                if (t + 1 < segment.tests || segment.estimate) {
-                    drive[segment.slot][segment.first + t] = trim::step_after(segment, t);
-                    stepping[b][segment.first + t] = 1;
-                }
-                if (t + 1 == segment.tests && segment.estimate) {
-                    const double edge = timing.edge(b, segment.first + t);
-                    result_window += "+" + window(edge + result_span.from, edge + result_span.to);
-                }
+        const std::string tag = bank_tag[b], acc = "acc_" + tag, probe = "probe_" + tag;
+        std::vector<double> stepping(plan.periods, 0), absolute(plan.periods, 0), centre(plan.periods, 0);
+        std::vector<std::vector<double>> drive(trim::slots, std::vector<double>(plan.periods, 0));
+        for (std::size_t m = 1; m < plan.periods; ++m) {
+            const trim::Period &period = bank.period[m], &before = bank.period[m - 1];
+            const bool held = period.role == Role::sweep ||
+                              (period.role == Role::level_test && (before.role != Role::level_test || before.level != period.level)) ||
+                              (period.role == Role::trip_test && period.test == 0);
+            if (held) {
+                absolute[m - 1] = 1;
+                centre[m - 1] = trim::planned_input(period) / gain;
+            }
+            if (period.role == Role::trip_test && period.test + 1 < trim::trip_tests) {
+                stepping[m] = 1;
+                drive[period.slot][m] = trim::trip_step_after(period.test) / gain;
             }
         }
-    }
-    for (int b = 0; b < 2; ++b) {
-        const std::string tag = bank_tag[b], acc = "acc_" + tag, probe = "probe_" + tag;
         std::ostringstream steps;
-        for (int slot : plan.bank[b].slots)
+        for (int slot : bank.slots)
             if (std::any_of(drive[slot].begin(), drive[slot].end(), [](double step) { return step != 0; }))
                 steps << "\n+ + (" << per_period(timing, b, acc_span, drive[slot]) << ")*tanh((" << half << "-v(q_" << slot_name(slot)
                       << "))/0.02)";
@@ -467,25 +688,16 @@ std::string fixture(const Plan& plan, const Timing& timing, const DcPoint& point
             << ")*(v(" << acc << ")-v(" << probe << "))\n"
             << "C" << acc << " " << acc << " 0  " << fmt(hold_farads) << "\n"
             << "R" << acc << " " << acc << " 0  1e12\n"
-            << "Bpre_" << tag << " 0 " << acc << "  I = 0.8*((" << per_period(timing, b, acc_span, stepping[b]) << ")*(v(" << probe
-            << ")-v(" << acc << "))" << steps.str() << "\n+ + " << per_period(timing, b, acc_span, centre[b]) << "\n+ - ("
-            << per_period(timing, b, acc_span, absolute[b]) << ")*v(" << acc << ")\n+ + ("
-            << per_period(timing, b, acc_span, shared[b]) << ")*(v(result)-v(" << acc << ")))\n";
+            << "Bpre_" << tag << " 0 " << acc << "  I = 0.8*((" << per_period(timing, b, acc_span, stepping) << ")*(v(" << probe
+            << ")-v(" << acc << "))" << steps.str() << "\n+ + " << per_period(timing, b, acc_span, centre) << "\n+ - ("
+            << per_period(timing, b, acc_span, absolute) << ")*v(" << acc << "))\n";
     }
 
     // The source shows the even accumulator around even edges and the odd one
-    // around odd edges, switching 31 ps after each edge, and the even one
-    // throughout while the odd bank reads along. The reading-along value
-    // changes at the even edges, where the odd accumulator is not shown.
-    std::vector<double> along(plan.periods, 0);
-    for (std::size_t m = 0; m < plan.periods; ++m)
-        along[m] = plan.bank[1].period[m].role == Role::along ? 1 : 0;
+    // around odd edges, switching 31 ps after each edge
     const std::string alternate =
         "(0.5+0.5*tanh(10*cos(" + fmt(2 * M_PI / clock_period) + "*(time-" + fmt(timing.first[0]) + "))))";
-    out << "Cresult result 0  " << fmt(hold_farads) << "\n"
-        << "Rresult result 0  1e12\n"
-        << "Bresult 0 result  I = (" << result_window << ")*(v(acc_e)-v(result))\n"
-        << "Bselect w_select 0  V = " << alternate << "+(1-" << alternate << ")*" << reading_along(timing, along) << "\n"
+    out << "Bselect w_select 0  V = " << alternate << "\n"
         << "Bsrc_p  src_p 0  V = " << fmt(common_mode) << " + 0.5*(v(w_select)*v(acc_e)+(1-v(w_select))*v(acc_o))\n"
         << "Bsrc_n  src_n 0  V = " << fmt(common_mode) << " - 0.5*(v(w_select)*v(acc_e)+(1-v(w_select))*v(acc_o))\n";
     return out.str();
@@ -496,15 +708,16 @@ std::string fixture(const Plan& plan, const Timing& timing, const DcPoint& point
 // ============================================================================
 
 struct Run {
-    Corner              corner;
-    std::string         name;      // "reference" or the seed
-    trim::RunTrips      trips;
+    Corner                corner;
+    std::string           name;
+    trim::RunResult       result;
     std::array<double, 2> buffer_cm{};   // V, each bank buffer's output common mode less thr_mid
-    double              span    = 0;     // V, at the operating point
-    double              thr_mid = 0;     // V, at the operating point
+    double                span    = 0;   // V, at the operating point
+    double                thr_mid = 0;   // V, at the operating point
     std::array<double, trim::slots> gain{};
-    std::array<std::array<double, trim::slots>, 5> preset{};   // V, refp - refn before each phase's last edge
-    bool                retried = false;
+    std::vector<std::array<int, trim::slots>>    checked_codes;   // codes at the preset checks
+    std::vector<std::array<double, trim::slots>> checked_preset;  // V, refp - refn there
+    bool                  retried = false;
 };
 
 lane::WaveTable read_table(const std::string& path, double stop) {
@@ -525,40 +738,34 @@ double time_mean(const lane::Waveform& wave, double from, double to) {
     return sum / (to - from);
 }
 
-// Bus common mode from the unclocked chain at gain code 32, input at the
-// driver's common mode
-double bus_common_mode(const Corner& corner) {
-    const Corner folder = subfolder(corner, "bus");
-    std::array<int, slicers> codes;
-    codes.fill(trim::code_zero);
-    const std::string driver = "Vdrvp   drvp  0  {vdd-0.2}\nVdrvn   drvn  0  {vdd-0.2}\n";
-    const std::string analysis = ".control\nop\nlet cm = (v(busp)+v(busn))/2\necho TRIM_BUS_CM = $&cm\necho LANE_DONE\n.endc\n.end\n";
-    const std::string log = run_ngspice(folder, "bus_cm", chain_circuit(folder, 32, codes, driver, false, 0) + analysis);
-    return log_value(log, "TRIM_BUS_CM", "bus_cm");
-}
-
 // Corner setup: the clock flops' state from a shunted operating point, which
 // every run then holds with .ic because the flops' dynamic nodes have no DC
-// path, and the edges of ck and ckb in a short run at code 128
+// path, the edges of ck and ckb in a short run at code 128, and the even
+// buffer's gain
 struct Setup {
-    double      common_mode = 0;
-    Timing      timing;
+    Cells           cells;
+    double          common_mode = 0;
+    double          gain        = 0;
+    Timing          timing;
     std::string     flops;   // .ic lines of the clock flops
     trim::NodeVolts state;   // every node at the operating point
 };
 
-Setup corner_setup(const Corner& corner) {
+Setup corner_setup(const Corner& corner, const std::string& netlist) {
     Setup setup;
+    setup.cells.bias = trimmed_bias(netlist);
+    setup.cells.ladder_nodes = dac_has_ladder_nodes(netlist);
+    setup.cells.draws = {first_device(netlist + setup.cells.bias, "xbias", "trim_bias"),
+                         first_device(netlist, "xdac_err", "rx_thr_dac"), first_device(netlist, "xbuf_o", "rx_slicer_buf")};
     setup.common_mode = bus_common_mode(corner);
+    setup.gain = buffer_gain(corner, setup.cells, setup.common_mode);
     const Corner folder = subfolder(corner, "timing");
     write_driver(folder, "");
-    std::array<int, trim::slots> codes;
-    codes.fill(trim::code_zero);
-    const std::string deck = circuit(folder, fixed_codes(codes)) + source_lines(setup.common_mode);
+    const std::string deck = circuit(folder, setup.cells, fixed_codes(all_codes(trim::code_zero))) + source_lines(setup.common_mode);
     setup.flops = digital_state(folder, "flops", deck);
     const double stop = crossing + 3 * clock_period;
     run_ngspice(folder, "timing",
-                deck + setup.flops + ".option klu\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1p " + fmt(stop) + " 0 " +
+                deck + setup.flops + klu_option + ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p " + fmt(stop) + " 0 " +
                     run_max_step + "\nwrdata timing.txt v(ck) v(ckb)\nwrdata state.txt all\necho LANE_DONE\n.endc\n.end\n");
     setup.state = trim::read_first_point(read_text(folder.folder + "/state.txt"));
     const lane::WaveTable table = lane::read_wrdata(folder.folder + "/timing.txt", 2, lane::WrdataLayout::single_scale);
@@ -575,6 +782,21 @@ Setup corner_setup(const Corner& corner) {
     return setup;
 }
 
+// Periods whose DAC outputs are checked against their settled values: the
+// last of the sweep, of the outer levels' searches and of the run
+std::vector<std::size_t> check_periods(const Plan& plan) {
+    std::vector<std::size_t> periods;
+    const trim::BankPlan& bank = plan.bank[0];
+    for (std::size_t m = 0; m + 1 < plan.periods; ++m) {
+        const trim::Period &now = bank.period[m], &next = bank.period[m + 1];
+        if ((now.role == Role::sweep && next.role != Role::sweep) ||
+            (now.role == Role::level_test && next.role != Role::level_test))
+            periods.push_back(m);
+    }
+    periods.push_back(plan.periods - 1);
+    return periods;
+}
+
 // The transient's operating point holds every node at the seed's own
 // operating point of bias, ladder, DACs and buffers, and the rest at the
 // corner's operating point without mismatch, so that it converges with the
@@ -584,45 +806,40 @@ Setup corner_setup(const Corner& corner) {
 void run_plan(Run& run, const Plan& plan, const Setup& setup) {
     const Timing& timing = setup.timing;
     write_driver(run.corner, "");
-    const DcPoint point = dc_point(run.corner, setup.common_mode);
+    const DcPoint point = dc_point(run.corner, setup.cells, setup.common_mode);
     const double stop = timing.edge(1, plan.periods - 1) + read_delay + 5e-12;
     const std::regex driven(R"(^(vsupply|vbench|lo|cks_p|cks_n|src_p|src_n|c_[a-z0-9]+_[0-7])$)");
     std::ostringstream deck;
-    deck << circuit(run.corner, "") << ".option klu rshunt=1e12\n" << fixture(plan, timing, point, setup.common_mode, run.corner.vdd)
+    deck << circuit(run.corner, setup.cells, "") << ".option klu rshunt=1e12\n"
+         << fixture(plan, timing, point, setup.cells, setup.common_mode, run.corner.vdd, setup.gain)
          << trim::initial_conditions(setup.state, point.volts, driven);
-    for (int slot = 0; slot < trim::slots; ++slot)
+    for (int slot = 0; slot < trim::slots; ++slot) {
+        const std::string name = slot_name(slot);
         for (int bit = 0; bit < trim::code_bits; ++bit)
-            deck << ".ic v(s_" << slot_name(slot) << "_" << bit << ")=1\n";
-    deck << ".ic v(acc_e)=0 v(acc_o)=0 v(probe_e)=0 v(probe_o)=0 v(result)=0\n";
-    auto transient = [&](const char* max_step, const char* options) {
-        return deck.str() + options + ".control\nset wr_singlescale\ntran 1p " + fmt(stop) + " 0 " + max_step + "\nwrdata trim_wave.txt " +
-               wave_vectors() + "\n" + (run.corner.seed > 0 ? draw_lines() : "") + "echo LANE_DONE\n.endc\n.end\n";
+            deck << ".ic v(" << hold_node(name, "z", bit) << ")=1 v(c_" << name << "_" << bit << ")="
+                 << (bit == 7 ? fmt(run.corner.vdd) : "0") << "\n";
+        for (int level = 0; level < 4; ++level)
+            if (trim::uses_level(slot, level))
+                for (int bit = 0; bit < trim::level_bits[level]; ++bit)
+                    deck << ".ic v(" << hold_node(name, "l" + std::to_string(level), bit) << ")=1\n";
+    }
+    deck << ".ic v(acc_e)=0 v(acc_o)=0 v(probe_e)=0 v(probe_o)=0\n";
+    auto transient = [&](const char* max_step) {
+        return deck.str() + ".control\nset wr_singlescale\ntran 1p " + fmt(stop) + " 0 " + max_step + "\nwrdata trim_wave.txt " +
+               wave_vectors() + "\n" + (run.corner.seed > 0 ? draw_lines(setup.cells) : "") + "echo LANE_DONE\n.endc\n.end\n";
     };
 
-    // A slicer resolving a balanced input on a clock corner can still stop
-    // the time step, though rarely (seed 6 at tt at 4.9675 ns). A run that
-    // stops so is run once more with a 4 ps largest step, and a run that
-    // stops again (seed 3 at ff at its first step, on node iref) once more
-    // with Gear integration as well; each is counted. The stop is read from
-    // the run's log, because ngspice also prints an Error line after it,
-    // which names the failure first.
-    auto stopped = [&](const char* name) {
-        return read_text(run.corner.folder + "/" + name + ".log").find("Timestep too small") != std::string::npos;
-    };
+    // A run that stops its time step is run once more with a 4 ps largest
+    // step and counted. The stop is read from the run's log, because
+    // ngspice also prints an Error line after it.
     std::string log;
     try {
-        log = run_ngspice(run.corner, "trim", transient(run_max_step, ""));
+        log = run_ngspice(run.corner, "trim", transient(run_max_step));
     } catch (const std::runtime_error&) {
-        if (!stopped("trim"))
+        if (read_text(run.corner.folder + "/trim.log").find("Timestep too small") == std::string::npos)
             throw;
         run.retried = true;
-        try {
-            log = run_ngspice(run.corner, "trim_retry", transient(retry_max_step, ""));
-        } catch (const std::runtime_error&) {
-            if (!stopped("trim_retry"))
-                throw;
-            log = run_ngspice(run.corner, "trim_gear", transient(retry_max_step, ".options method=gear maxord=2\n"));
-        }
+        log = run_ngspice(run.corner, "trim_retry", transient(retry_max_step));
     }
     if (run.corner.seed > 0 && drawn(log, "trim") != point.draws)
         throw std::runtime_error(run.name + ": the transient drew other offsets (" + drawn(log, "trim") + ") than the DC run (" +
@@ -642,15 +859,17 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
             if (std::fabs(banks[b].edge[m] - timing.edge(b, m)) > edge_slack)
                 throw std::runtime_error(run.name + ": " + bank_clock[b] + " edge " + std::to_string(m) + " at " +
                                          fmt(banks[b].edge[m] * 1e12) + " ps, planned at " + fmt(timing.edge(b, m) * 1e12) + " ps");
+        for (double& input : banks[b].input)
+            input *= setup.gain;
     }
-    run.trips = trim::read_run(plan, banks, closure, run.corner.seed, widest);
+    run.result = trim::read_run(plan, banks, run.corner.seed, widest);
 
-    // Ladder at the DACs' operating point, buffers over the trim-code searches
+    // Ladder at the DACs' operating point, buffers over the sweep at zero
     run.span = point.span;
     run.thr_mid = point.mid;
     std::size_t first = plan.periods, last = 0;
     for (std::size_t m = 0; m < plan.periods; ++m)
-        if (plan.bank[0].period[m].role == Role::search && plan.bank[0].period[m].setting == trim::setting_zero) {
+        if (plan.bank[0].period[m].role == Role::sweep) {
             first = std::min(first, m);
             last = std::max(last, m);
         }
@@ -660,51 +879,54 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
     for (int b = 0; b < 2; ++b)
         run.buffer_cm[b] = (time_mean(table.signal(buffer[2 * b]), from, to) + time_mean(table.signal(buffer[2 * b + 1]), from, to)) / 2 - mid;
     for (int slot = 0; slot < trim::slots; ++slot)
-        run.gain[slot] = trim::threshold_gain(run.trips, slot);
+        run.gain[slot] = trim::threshold_gain(run.result, slot);
 
-    // DAC outputs just before the last edge of each code phase, once both
-    // banks have stepped
-    for (int slot = 0; slot < trim::slots; ++slot) {
-        const int b = bank_of(slot);
-        const trim::BankPlan& bank = plan.bank[b];
-        for (std::size_t m = 1; m < plan.periods; ++m)
-            if (m + 1 == plan.periods || phase_of(bank.period[m + 1]) != phase_of(bank.period[m]))
-                run.preset[phase_of(bank.period[m])][slot] = lane::sample(table.signal(col_dac + slot), timing.edge(b, m) - 3e-12);
+    // DAC outputs and codes just before each bank's edge that follows each
+    // checked period, after the bank's last kick has settled
+    for (std::size_t m : check_periods(plan)) {
+        std::array<int, trim::slots> codes;
+        std::array<double, trim::slots> preset;
+        for (int slot = 0; slot < trim::slots; ++slot) {
+            const int b = bank_of(slot);
+            const double at = m + 1 < plan.periods ? timing.edge(b, m + 1) - 3e-12 : table.time.back();
+            codes[slot] = static_cast<int>(std::lround(lane::sample(table.signal(col_code + slot), at)));
+            preset[slot] = lane::sample(table.signal(col_dac + slot), at);
+        }
+        run.checked_codes.push_back(codes);
+        run.checked_preset.push_back(preset);
     }
 }
 
-// Settled DAC outputs of the reference run's codes at each phase from the
-// DACs' own operating points, against the preset values
-double dac_preset_error(const Run& reference) {
-    const Corner folder = subfolder(reference.corner, "dac_check");
+// Settled DAC outputs at the checked codes of one run from the DACs' own
+// operating points with the run's own mismatch, against the preset values
+double dac_preset_error(const Run& run, const Setup& setup) {
+    const Corner folder = subfolder(run.corner, "dac_check");
     write_driver(folder, "");
-    std::array<int, trim::slots> start;
-    for (int slot = 0; slot < trim::slots; ++slot)
-        start[slot] = trim::clamp_code(reference.trips.code[slot] + 1);
     std::ostringstream deck;
-    deck << lead_blocks(folder);
-    deck << fixed_codes(start) << ".control\n";
-    std::array<int, trim::slots> present = start;
-    for (int p = 1; p < 5; ++p) {
+    deck << lead_blocks(folder, setup.cells) << fixed_codes(run.checked_codes.front()) << buffer_lines
+         << source_lines(setup.common_mode) << klu_option << ".control\n";
+    std::array<int, trim::slots> present = run.checked_codes.front();
+    for (std::size_t c = 0; c < run.checked_codes.size(); ++c) {
         for (int slot = 0; slot < trim::slots; ++slot) {
-            const int code = trim::clamp_code(reference.trips.code[slot] + phase_offset[p]);
+            const int code = run.checked_codes[c][slot];
             for (int bit = 0; bit < 8; ++bit)
                 if (((code >> bit) & 1) != ((present[slot] >> bit) & 1))
-                    deck << "alter vc_" << slot_name(slot) << "_" << bit << " dc = " << fmt((code >> bit) & 1 ? reference.corner.vdd : 0) << "\n";
+                    deck << "alter vc_" << slot_name(slot) << "_" << bit << " dc = " << fmt((code >> bit) & 1 ? run.corner.vdd : 0)
+                         << "\n";
             present[slot] = code;
         }
         deck << "op\n";
         for (int slot = 0; slot < trim::slots; ++slot)
-            deck << "let trim_dac_" << p << "_" << slot_name(slot) << " = v(refp_" << slot_name(slot) << ")-v(refn_" << slot_name(slot)
-                 << ")\nprint trim_dac_" << p << "_" << slot_name(slot) << "\n";
+            deck << "let trim_dac_" << c << "_" << slot_name(slot) << " = v(refp_" << slot_name(slot) << ")-v(refn_"
+                 << slot_name(slot) << ")\nprint trim_dac_" << c << "_" << slot_name(slot) << "\n";
     }
     deck << "echo LANE_DONE\n.endc\n.end\n";
     const std::string log = run_ngspice(folder, "dac_check", deck.str());
     double worst = 0;
-    for (int p = 1; p < 5; ++p)
+    for (std::size_t c = 0; c < run.checked_codes.size(); ++c)
         for (int slot = 0; slot < trim::slots; ++slot) {
-            const double settled = log_value(log, "trim_dac_" + std::to_string(p) + "_" + slot_name(slot), "dac_check");
-            worst = std::max(worst, std::fabs(reference.preset[p][slot] - settled));
+            const double settled = log_value(log, "trim_dac_" + std::to_string(c) + "_" + slot_name(slot), "dac_check");
+            worst = std::max(worst, std::fabs(run.checked_preset[c][slot] - settled));
         }
     return worst;
 }
@@ -713,14 +935,14 @@ double dac_preset_error(const Run& reference) {
 // Report
 // ============================================================================
 
-std::string setting_name(int offset) {
-    return offset < 0 ? "minus" + std::to_string(-offset) : offset > 0 ? "plus" + std::to_string(offset) : "zero";
-}
-
 std::string trip_text(const trim::Trip& trip) {
     if (!std::isfinite(trip.value))
         return "-";
     return (trip.beyond == trim::Beyond::below ? "<" : trip.beyond == trim::Beyond::above ? ">" : "") + fmt(trip.value * 1e3);
+}
+
+std::string mv_text(const trim::Residual& residual) {
+    return (residual.bound ? ">" : "") + fmt(std::fabs(residual.value) * 1e3);
 }
 
 // One row a run; a run that failed gets a comment line with the reason
@@ -732,104 +954,120 @@ void write_table(const Corner& corner, const std::vector<Run>& runs, const std::
         out << " code_" << name;
     for (const char* name : slot_names)
         out << " toggle_" << name;
-    for (int setting = 0; setting < 3; ++setting)
-        for (int slot = 0; slot < trim::slots; ++slot)
-            if (!(setting == trim::setting_zero && slot == trim::error_slot))
-                out << " " << slot_name(slot) << "_" << setting_name(trim::settings[setting]) << "_mv";
+    for (const char* name : slot_names)
+        out << " zero_" << name << "_mv";
+    for (int slot = 0; slot < trim::slots; ++slot)
+        for (int level = 0; level < 4; ++level)
+            if (trim::uses_level(slot, level))
+                out << " level" << level << "_" << slot_name(slot);
+    for (int slot = 0; slot < trim::slots; ++slot)
+        if (slot != trim::error_slot)
+            out << " cal_" << slot_name(slot) << " trip_" << slot_name(slot) << "_mv mapped_" << slot_name(slot);
     for (const char* name : slot_names)
         out << " gain_" << name;
-    out << " mean_gain span_mv thr_mid_mv cm_even_mv cm_odd_mv retried worst_mv\n";
+    out << " span_mv thr_mid_mv cm_even_mv cm_odd_mv retried worst_mv mapped_worst_mv\n";
     for (std::size_t k = 0; k < runs.size(); ++k) {
         if (!done[k]) {
             out << "# " << runs[k].name << " failed: " << failures[k] << "\n";
             continue;
         }
         const Run& run = runs[k];
+        const trim::RunResult& result = run.result;
         out << run.name;
-        for (int code : run.trips.code)
-            out << " " << code;
-        for (int toggle : run.trips.toggle)
-            out << " " << toggle;
-        for (int setting = 0; setting < 3; ++setting)
-            for (int slot = 0; slot < trim::slots; ++slot)
-                if (!(setting == trim::setting_zero && slot == trim::error_slot))
-                    out << " " << trip_text(run.trips.trip[setting][slot]);
-        std::vector<double> gains;
-        for (double gain : run.gain) {
+        for (const trim::SlotResult& slot : result.slot)
+            out << " " << slot.zero;
+        for (const trim::SlotResult& slot : result.slot)
+            out << " " << slot.toggle;
+        for (const trim::SlotResult& slot : result.slot)
+            out << " " << trip_text(slot.zero_trip);
+        for (int slot = 0; slot < trim::slots; ++slot)
+            for (int level = 0; level < 4; ++level)
+                if (trim::uses_level(slot, level))
+                    out << " " << (result.slot[slot].edge[level] ? "!" : "") << result.slot[slot].found[level];
+        for (int slot = 0; slot < trim::slots; ++slot)
+            if (slot != trim::error_slot)
+                out << " " << result.slot[slot].calibrated << " " << trip_text(result.slot[slot].trip) << " "
+                    << trim::mapped_code(result, slot);
+        for (double gain : run.gain)
             out << " " << (std::isfinite(gain) ? fmt(gain) : "-");
-            if (std::isfinite(gain))
-                gains.push_back(gain);
-        }
-        out << " " << (gains.size() == run.gain.size() ? fmt(trim::mean(gains)) : "-") << " " << fmt(run.span * 1e3) << " "
-            << fmt(run.thr_mid * 1e3) << " " << fmt(run.buffer_cm[0] * 1e3) << " " << fmt(run.buffer_cm[1] * 1e3) << " "
-            << (run.retried ? 1 : 0);
-        const trim::Residual worst = trim::worst_of(trim::run_residuals(run.trips, trim::reach(trim::error_tests, trim::error_step)));
-        out << " " << (worst.bound ? ">" : "") << fmt(std::fabs(worst.value) * 1e3) << "\n";
+        out << " " << fmt(run.span * 1e3) << " " << fmt(run.thr_mid * 1e3) << " " << fmt(run.buffer_cm[0] * 1e3) << " "
+            << fmt(run.buffer_cm[1] * 1e3) << " " << (run.retried ? 1 : 0) << " "
+            << mv_text(trim::worst_of(trim::run_residuals(result))) << " " << mv_text(trim::worst_of(trim::mapped_residuals(result)))
+            << "\n";
     }
     write_text(corner.folder + "/trim_table.txt", out.str());
 }
 
-// Figures over the seeds, with the reference run beside them
-void print_figures(const Run& reference, const std::vector<const Run*>& seeds, double sigma_fin, double preset_error) {
-    const double error_reach = trim::reach(trim::error_tests, trim::error_step);
-    std::vector<trim::Residual> residuals;
-    std::array<std::vector<trim::Residual>, 3> by_setting;
-    std::vector<trim::RunTrips> trips;
+double lowest(const std::vector<double>& values) { return *std::min_element(values.begin(), values.end()); }
+double highest(const std::vector<double>& values) { return *std::max_element(values.begin(), values.end()); }
+
+// Figures over the seeds
+void print_figures(const std::vector<const Run*>& seeds, double sigma_fin, double preset_error, const Setup& setup) {
+    std::vector<trim::Residual> residuals, mapped;
+    std::vector<trim::RunResult> results;
     std::vector<double> raw;
-    int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0, retried = reference.retried ? 1 : 0;
-    int wide = 0;
+    int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0, retried = 0, wide = 0, edges = 0;
     double widest_gap = 0;
     for (const Run* run : seeds) {
-        trips.push_back(run->trips);
+        results.push_back(run->result);
         retried += run->retried ? 1 : 0;
-        for (const auto& setting : run->trips.trip)
-            for (const trim::Trip& trip : setting) {
-                beyond += trip.beyond != trim::Beyond::none ? 1 : 0;
-                if (trip.spread > 0) {
+        for (int slot = 0; slot < trim::slots; ++slot) {
+            const trim::SlotResult& result = run->result.slot[slot];
+            for (const trim::Trip* trip : {&result.zero_trip, &result.trip}) {
+                beyond += trip->beyond != trim::Beyond::none ? 1 : 0;
+                if (trip->spread > 0) {
                     ++wide;
-                    widest_gap = std::max(widest_gap, 2 * trip.spread);
+                    widest_gap = std::max(widest_gap, 2 * trip->spread);
                 }
             }
-        for (const trim::Residual& residual : trim::run_residuals(run->trips, error_reach)) {
+            for (int level = 0; level < 4; ++level)
+                edges += result.edge[level] ? 1 : 0;
+            raw.push_back(trim::raw_offset(result.zero, trim::code_step));
+            code_min = std::min(code_min, result.zero);
+            code_max = std::max(code_max, result.zero);
+            toggles += result.toggle ? 0 : 1;
+        }
+        for (const trim::Residual& residual : trim::run_residuals(run->result))
             residuals.push_back(residual);
-            by_setting[residual.setting < 0 ? 0 : residual.setting == 0 ? 1 : 2].push_back(residual);
-        }
-        for (int slot = 0; slot < trim::slots; ++slot) {
-            const int code = run->trips.code[slot];
-            raw.push_back(trim::raw_offset(code, trim::code_step));
-            code_min = std::min(code_min, code);
-            code_max = std::max(code_max, code);
-            toggles += run->trips.toggle[slot] ? 0 : 1;
-        }
+        for (const trim::Residual& residual : trim::mapped_residuals(run->result))
+            mapped.push_back(residual);
     }
-    trim::require_distinct(trips);
+    trim::require_distinct(results);
     const trim::Residual worst = trim::worst_of(residuals);
-    const Run* worst_run = nullptr;
-    for (const Run* run : seeds)
-        if (run->trips.seed == worst.seed)
-            worst_run = run;
-    double raw_worst = 0;
-    for (double value : raw)
-        raw_worst = std::max(raw_worst, std::fabs(value));
+    const trim::Residual worst_zero = trim::worst_of(trim::of_kind(residuals, trim::Kind::zero));
+    const trim::Residual worst_calibrated = trim::worst_of(trim::of_kind(residuals, trim::Kind::calibrated));
+    const trim::Residual worst_mapped = trim::worst_of(mapped);
+    std::vector<double> calibrated_values;
+    for (const trim::Residual& residual : trim::of_kind(residuals, trim::Kind::calibrated))
+        calibrated_values.push_back(residual.value);
+    std::vector<double> mapped_values;
+    for (const trim::Residual& residual : mapped)
+        mapped_values.push_back(residual.value);
 
     std::cout << "worst_mv = " << fmt(std::fabs(worst.value) * 1e3) << "\n"
               << "runs = " << seeds.size() << "\n"
               << "sigma_fin_mv = " << fmt(sigma_fin * 1e3) << "\n"
               << "worst_seed = " << worst.seed << "\n"
               << "worst_slicer = " << worst.slicer << "\n"
-              << "worst_setting = " << worst.setting << "\n"
+              << "worst_is_calibrated = " << (worst.kind == trim::Kind::calibrated ? 1 : 0) << "\n"
               << "worst_is_bound = " << (worst.bound ? 1 : 0) << "\n"
-              << "worst_zero_mv = " << fmt(std::fabs(trim::worst_of(by_setting[1]).value) * 1e3) << "\n"
-              << "worst_minus50_mv = " << fmt(std::fabs(trim::worst_of(by_setting[0]).value) * 1e3) << "\n"
-              << "worst_plus50_mv = " << fmt(std::fabs(trim::worst_of(by_setting[2]).value) * 1e3) << "\n"
+              << "worst_zero_mv = " << fmt(std::fabs(worst_zero.value) * 1e3) << "\n"
+              << "worst_calibrated_mv = " << fmt(std::fabs(worst_calibrated.value) * 1e3) << "\n"
+              << "calibrated_sigma_mv = " << fmt(trim::sigma(calibrated_values) * 1e3) << "\n"
+              << "mapped_worst_mv = " << fmt(std::fabs(worst_mapped.value) * 1e3) << "\n"
+              << "mapped_sigma_mv = " << fmt(trim::sigma(mapped_values) * 1e3) << "\n"
+              << "mapped_worst_seed = " << worst_mapped.seed << "\n"
+              << "mapped_worst_slicer = " << worst_mapped.slicer << "\n"
               << "beyond_search = " << beyond << "\n"
+              << "level_codes_at_window_edge = " << edges << "\n"
               << "toggle_missing = " << toggles << "\n"
               << "retried_runs = " << retried << "\n"
               << "wide_trips = " << wide << "\n"
-              << "widest_gap_mv = " << fmt(widest_gap * 1e3) << "\n";
+              << "widest_gap_mv = " << fmt(widest_gap * 1e3) << "\n"
+              << "buffer_gain = " << fmt(setup.gain) << "\n"
+              << "dac_ladder_presets = " << (setup.cells.ladder_nodes ? 1 : 0) << "\n";
 
     // Threshold gains
-    std::vector<double> reference_gains;
     for (int slot = 0; slot < trim::slots; ++slot) {
         const std::string name = slot_name(slot);
         std::vector<double> gains, relative;
@@ -839,63 +1077,34 @@ void print_figures(const Run& reference, const std::vector<const Run*>& seeds, d
             if (slot != trim::error_slot && std::isfinite(run->gain[slot]) && std::isfinite(run->gain[trim::error_slot]))
                 relative.push_back(run->gain[slot] / run->gain[trim::error_slot] - 1);
         }
-        std::cout << "gain_ref_" << name << " = " << fmt(reference.gain[slot]) << "\n";
-        reference_gains.push_back(reference.gain[slot]);
         if (!gains.empty())
-            std::cout << "gain_min_" << name << " = " << fmt(*std::min_element(gains.begin(), gains.end())) << "\n"
-                      << "gain_max_" << name << " = " << fmt(*std::max_element(gains.begin(), gains.end())) << "\n";
-        if (relative.size() >= 2) {
-            double worst_relative = 0;
-            for (double value : relative)
-                worst_relative = std::max(worst_relative, std::fabs(value));
-            std::cout << "gain_vs_error_sigma_pct_" << name << " = " << fmt(trim::sigma(relative) * 100) << "\n"
-                      << "gain_vs_error_worst_pct_" << name << " = " << fmt(worst_relative * 100) << "\n";
-        }
+            std::cout << "gain_min_" << name << " = " << fmt(lowest(gains)) << "\n"
+                      << "gain_max_" << name << " = " << fmt(highest(gains)) << "\n";
+        if (relative.size() >= 2)
+            std::cout << "gain_vs_error_sigma_pct_" << name << " = " << fmt(trim::sigma(relative) * 100) << "\n";
         std::cout << "gain_seeds_" << name << " = " << gains.size() << "\n";
     }
-    double odd_against_error = 0;
-    for (int slot = 3; slot < 6; ++slot)
-        odd_against_error = std::max(odd_against_error, std::fabs(reference.gain[slot] / reference.gain[trim::error_slot] - 1));
-    const double reference_mean = trim::mean(reference_gains);
-    double mean_worst = 0;
-    for (const Run* run : seeds) {
-        std::vector<double> gains(run->gain.begin(), run->gain.end());
-        if (std::all_of(gains.begin(), gains.end(), [](double g) { return std::isfinite(g); }))
-            mean_worst = std::max(mean_worst, std::fabs(trim::mean(gains) / reference_mean - 1));
-    }
-    std::cout << "gain_ref_odd_vs_error_pct = " << fmt(odd_against_error * 100) << "\n"
-              << "mean_gain_ref = " << fmt(reference_mean) << "\n"
-              << "mean_gain_worst_pct = " << fmt(mean_worst * 100) << "\n";
 
     // Ladder and buffers
-    std::vector<double> spans, mids;
-    std::array<double, 2> cm_worst{};
+    std::vector<double> spans, mids, cm_even, cm_odd;
     for (const Run* run : seeds) {
         spans.push_back(run->span);
         mids.push_back(run->thr_mid);
-        for (int b = 0; b < 2; ++b)
-            if (std::fabs(run->buffer_cm[b]) > std::fabs(cm_worst[b]))
-                cm_worst[b] = run->buffer_cm[b];
+        cm_even.push_back(run->buffer_cm[0]);
+        cm_odd.push_back(run->buffer_cm[1]);
     }
-    std::cout << "span_ref_mv = " << fmt(reference.span * 1e3) << "\n"
-              << "span_min_mv = " << fmt(*std::min_element(spans.begin(), spans.end()) * 1e3) << "\n"
-              << "span_max_mv = " << fmt(*std::max_element(spans.begin(), spans.end()) * 1e3) << "\n"
-              << "thr_mid_ref_mv = " << fmt(reference.thr_mid * 1e3) << "\n"
-              << "thr_mid_min_mv = " << fmt(*std::min_element(mids.begin(), mids.end()) * 1e3) << "\n"
-              << "thr_mid_max_mv = " << fmt(*std::max_element(mids.begin(), mids.end()) * 1e3) << "\n"
-              << "cm_even_ref_mv = " << fmt(reference.buffer_cm[0] * 1e3) << "\n"
-              << "cm_odd_ref_mv = " << fmt(reference.buffer_cm[1] * 1e3) << "\n"
-              << "cm_even_worst_mv = " << fmt(cm_worst[0] * 1e3) << "\n"
-              << "cm_odd_worst_mv = " << fmt(cm_worst[1] * 1e3) << "\n";
-
-    // Trim codes
-    if (worst_run)
-        for (int slot = 0; slot < trim::slots; ++slot)
-            std::cout << "trim_code_" << slot_name(slot) << " = " << worst_run->trips.code[slot] << "\n";
-    std::cout << "trim_code_min = " << code_min << "\n"
+    auto worst_signed = [](const std::vector<double>& values) {
+        return std::fabs(lowest(values)) > std::fabs(highest(values)) ? lowest(values) : highest(values);
+    };
+    std::cout << "span_min_mv = " << fmt(lowest(spans) * 1e3) << "\n"
+              << "span_max_mv = " << fmt(highest(spans) * 1e3) << "\n"
+              << "thr_mid_min_mv = " << fmt(lowest(mids) * 1e3) << "\n"
+              << "thr_mid_max_mv = " << fmt(highest(mids) * 1e3) << "\n"
+              << "cm_even_worst_mv = " << fmt(worst_signed(cm_even) * 1e3) << "\n"
+              << "cm_odd_worst_mv = " << fmt(worst_signed(cm_odd) * 1e3) << "\n"
+              << "trim_code_min = " << code_min << "\n"
               << "trim_code_max = " << code_max << "\n"
               << "raw_offset_sigma_mv = " << fmt(trim::sigma(raw) * 1e3) << "\n"
-              << "raw_offset_worst_mv = " << fmt(raw_worst * 1e3) << "\n"
               << "dac_preset_error_uv = " << fmt(preset_error * 1e6) << "\n";
 }
 
@@ -906,61 +1115,57 @@ int main() {
         const Corner corner = read_corner();
         const Plan plan = trim::trim_plan();
         const std::string netlist = corner.folder + "/cells_mismatch.spice";
-        write_text(netlist, with_mismatch(read_text(corner.netlist), mismatch_sigma));
+        const std::string cells = read_text(corner.netlist);
+        write_text(netlist, with_mismatch(cells, mismatch_sigma));
+        const Setup setup = corner_setup(corner, cells);
 
-        const Setup setup = corner_setup(corner);
-
-        // Run 0 is the reference without mismatch, runs 1 to 20 the seeds
-        std::vector<Run> runs(seed_count + 1);
+        std::vector<Run> runs(seed_count);
         std::vector<std::string> failures(runs.size());
         std::vector<bool> done(runs.size(), false);
         for (std::size_t k = 0; k < runs.size(); ++k) {
             char folder[32];
-            std::snprintf(folder, sizeof folder, k ? "seed_%02zu" : "reference", k);
+            std::snprintf(folder, sizeof folder, "seed_%02zu", k + 1);
             runs[k].corner = subfolder(corner, folder);
-            runs[k].corner.seed = static_cast<int>(k);
-            if (k > 0)
-                runs[k].corner.netlist = netlist;
-            runs[k].name = k ? std::to_string(k) : "reference";
+            runs[k].corner.seed = static_cast<int>(k + 1);
+            runs[k].corner.netlist = netlist;
+            runs[k].name = std::to_string(k + 1);
         }
         std::mutex progress;
         double preset_error = std::numeric_limits<double>::quiet_NaN();
+        auto report = [&](bool failed) {
+            write_table(corner, runs, failures, done);
+            std::vector<const Run*> seeds;
+            for (std::size_t k = 0; k < runs.size(); ++k)
+                if (done[k])
+                    seeds.push_back(&runs[k]);
+            if (!failed || seeds.size() >= 2)
+                print_figures(seeds, trim::sigma_one_fin(read_text(netlist)), preset_error, setup);
+        };
         try {
             run_jobs(runs.size(), workers, [&](std::size_t k) {
                 try {
                     run_plan(runs[k], plan, setup);
                     if (k == 0)
-                        preset_error = dac_preset_error(runs[0]);
+                        preset_error = dac_preset_error(runs[0], setup);
                 } catch (const std::exception& error) {
                     failures[k] = error.what();
                     throw;
                 }
                 done[k] = true;
                 std::lock_guard<std::mutex> hold(progress);
-                std::cerr << "trim_bench: " << runs[k].name << " done\n";
+                std::cerr << "trim_bench: seed " << runs[k].name << " done\n";
             });
         } catch (const std::exception& error) {
-            write_table(corner, runs, failures, done);
             std::cerr << "trim_bench: " << error.what() << "\n";
-            std::vector<const Run*> seeds;
-            for (std::size_t k = 1; k < runs.size(); ++k)
-                if (done[k])
-                    seeds.push_back(&runs[k]);
             try {
-                if (done[0] && seeds.size() >= 2)
-                    print_figures(runs[0], seeds, trim::sigma_one_fin(read_text(netlist)), preset_error);
+                report(true);
             } catch (const std::exception& partial) {
                 std::cerr << "trim_bench: " << partial.what() << "\n";
             }
             std::cout << "cpu_minutes = " << fmt(lane::cpu_minutes_used(lane::CpuOf::children)) << "\n";
             return 1;
         }
-        write_table(corner, runs, failures, done);
-
-        std::vector<const Run*> seeds;
-        for (std::size_t k = 1; k < runs.size(); ++k)
-            seeds.push_back(&runs[k]);
-        print_figures(runs[0], seeds, trim::sigma_one_fin(read_text(netlist)), preset_error);
+        report(false);
         std::cout << "cpu_minutes = " << fmt(lane::cpu_minutes_used(lane::CpuOf::children)) << "\n";
         return 0;
     } catch (const std::exception& error) {
