@@ -9,6 +9,7 @@
 #include <cmath>
 #include <functional>
 #include <regex>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -41,8 +42,11 @@ struct Slicer {
 using Slicers = std::array<Slicer, trim::slots>;
 
 // The plan run on ideal slicers, as the bench's fixture runs it: held inputs,
-// and each trip search stepped by its slicer's decisions from the midpoint
-std::array<trim::BankReadings, 2> run_plan(const trim::Plan& plan, const Slicers& slicers) {
+// and each trip search stepped by its slicer's decisions from the midpoint.
+// A buffer curve, where given, lies between the input and the slicers, and
+// its output is read as the slicer input.
+std::array<trim::BankReadings, 2> run_plan(const trim::Plan& plan, const Slicers& slicers,
+                                           const std::function<double(double)>& buffer = {}) {
     std::array<trim::BankReadings, 2> banks;
     for (int b = 0; b < 2; ++b) {
         const trim::BankPlan& bank = plan.bank[b];
@@ -58,10 +62,13 @@ std::array<trim::BankReadings, 2> run_plan(const trim::Plan& plan, const Slicers
                 input = trim::planned_input(period);
             banks[b].edge.push_back(m * 125e-12);
             banks[b].input.push_back(input);
+            const double shown = buffer ? buffer(input) : input;
+            if (buffer)
+                banks[b].shown.push_back(shown);
             int searched = -1;
             for (std::size_t s = 0; s < bank.slots.size(); ++s) {
                 const int code = codes[s].code(period);
-                const int decision = input > slicers[bank.slots[s]].threshold(code) ? 1 : 0;
+                const int decision = shown > slicers[bank.slots[s]].threshold(code) ? 1 : 0;
                 banks[b].decision[s].push_back(decision);
                 banks[b].level[s].push_back(code);
                 codes[s].decide(period, decision);
@@ -197,11 +204,11 @@ int main(int argc, char** argv) {
                         even.period[0].role == Role::lead && even.period[1].bit == 7 && even.period[8].bit == 0 &&
                         even.period[9].role == Role::toggle_up && even.period[10].role == Role::toggle_down &&
                         even.period[11].role == Role::sweep && even.period[16].test == 5 && even.period[17].level == 1 &&
-                        even.period[17].bit == 4 && even.period[22].level == 2 && even.period[27].level == 0 &&
-                        even.period[27].bit == 3 && even.period[34].level == 3 && even.period[34].bit == 0 &&
+                        even.period[17].bit == 3 && even.period[21].level == 2 && even.period[25].level == 0 &&
+                        even.period[25].bit == 4 && even.period[34].level == 3 && even.period[34].bit == 0 &&
                         even.period[35].role == Role::trip_test && even.period[35].slot == 0 && even.period[40].slot == 1 &&
                         even.period[49].slot == 2 && even.period[49].test == 4 && odd.period[35].slot == 3;
-        return ok && near(trim::trip_reach(), 7.5e-3, 1e-15) && near(trim::trip_step_after(3), 0.5e-3, 1e-15) &&
+        return ok && near(trim::trip_reach(), 15e-3, 1e-15) && near(trim::trip_step_after(3), 1e-3, 1e-15) &&
                trim::trip_step_after(4) == 0 && near(trim::planned_input(even.period[45]), 0.1, 1e-15) &&
                near(trim::planned_input(odd.period[35]), -0.1, 1e-15) && near(trim::planned_input(even.period[28]), -0.15, 1e-15);
     });
@@ -209,8 +216,8 @@ int main(int argc, char** argv) {
     run("level_windows_known_answers", [] {
         const std::array<int, 4> none = {trim::unknown, trim::unknown, trim::unknown, trim::unknown};
         const std::array<int, 4> inner = {trim::unknown, 104, 157, trim::unknown};
-        return trim::level_base(1, 130, none) == 89 && trim::level_base(2, 130, none) == 139 &&
-               trim::level_base(0, 130, inner) == 44 && trim::level_base(3, 130, inner) == 203 &&
+        return trim::level_base(1, 130, none) == 97 && trim::level_base(2, 130, none) == 147 &&
+               trim::level_base(0, 130, inner) == 36 && trim::level_base(3, 130, inner) == 195 &&
                throws([&] { trim::level_base(0, 130, none); }) && throws([&] { trim::level_base(1, trim::unknown, none); }) &&
                throws([&] { trim::level_base(4, 130, none); });
     });
@@ -230,14 +237,14 @@ int main(int argc, char** argv) {
             const trim::SlotResult& own = result.slot[slot];
             const Slicer& slicer = slicers[slot];
             ok = own.zero == code_below(slicer, 0) && own.toggle == 1 &&
-                 near(own.zero_trip.value, slicer.threshold(own.zero), 0.26e-3, "zero trip");
+                 near(own.zero_trip.value, slicer.threshold(own.zero), 0.38e-3, "zero trip");
             for (int level = 0; level < 4 && ok; ++level)
                 if (trim::uses_level(slot, level))
                     ok = own.found[level] == code_below(slicer, trim::levels[level]) && !own.edge[level];
             if (ok && slot != trim::error_slot) {
                 const int low = trim::pair_low(slot);
                 ok = own.calibrated == midpoint_code(own.found[low], own.found[low + 1]) &&
-                     near(own.trip.value, slicer.threshold(own.calibrated), 0.26e-3, "calibrated trip") &&
+                     near(own.trip.value, slicer.threshold(own.calibrated), 0.51e-3, "calibrated trip") &&
                      own.trip.beyond == trim::Beyond::none;
             }
         }
@@ -256,7 +263,22 @@ int main(int argc, char** argv) {
         const trim::Residual* calibrated = find(residuals, 0, trim::Kind::calibrated);
         return residuals.size() == 12 && result.slot[0].zero == 127 && result.slot[0].found[0] == 52 &&
                result.slot[0].found[1] == 102 && result.slot[0].calibrated == 77 && zero && calibrated &&
-               near(zero->value, -1.3e-3, 0.26e-3) && near(calibrated->value, -1.3e-3, 0.26e-3) && !calibrated->bound;
+               near(zero->value, -1.3e-3, 0.38e-3) && near(calibrated->value, -1.3e-3, 0.51e-3) && !calibrated->bound;
+    });
+
+    run("calibrated_residual_taken_at_the_slicer_input", [] {
+        // A buffer 5 % short at 150 mV puts the levels at -142.5 and -49.72 mV
+        // at the slicer, its codes at 56 and 102 and the calibrated code at
+        // 79, whose trip of -97.3 mV lies 1.19 mV below the levels' midpoint
+        // there, though 0.65 mV above the input's midpoint before the buffer
+        Slicers slicers = typical();
+        slicers[0] = {0.7e-3, 1.0};
+        const auto buffer = [](double input) { return input * (1 - 0.05 * (input / 0.15) * (input / 0.15)); };
+        const trim::Plan plan = trim::trim_plan();
+        const trim::RunResult result = trim::read_run(plan, run_plan(plan, slicers, buffer), 1);
+        const trim::Residual* calibrated = find(trim::run_residuals(result), 0, trim::Kind::calibrated);
+        return result.slot[0].found[0] == 56 && result.slot[0].found[1] == 102 && result.slot[0].calibrated == 79 &&
+               near(result.slot[0].level_input[0], -0.1425, 1e-12) && calibrated && near(calibrated->value, -1.19e-3, 0.51e-3);
     });
 
     run("mapped_residual_known_answer", [] {
@@ -294,10 +316,10 @@ int main(int argc, char** argv) {
 
     run("threshold_gain_catches_a_factor_of_two", [] {
         Slicers slicers = typical();
-        slicers[1] = {1.1e-3, 2.0};
-        slicers[4] = {-2.3e-3, 1.0};
+        slicers[1] = {1.1e-3, 1.3};
+        slicers[4] = {-2.3e-3, 0.8};
         const trim::RunResult result = run_slicers(slicers);
-        return near(trim::threshold_gain(result, 1), 2.0, 0.08) && near(trim::threshold_gain(result, 4), 1.0, 0.03) &&
+        return near(trim::threshold_gain(result, 1), 1.3, 0.04) && near(trim::threshold_gain(result, 4), 0.8, 0.025) &&
                near(trim::threshold_gain(result, trim::error_slot), 1.0, 0.02);
     });
 
@@ -312,14 +334,14 @@ int main(int argc, char** argv) {
     });
 
     run("trip_beyond_its_search_is_a_bound", [] {
-        // A 12 mV step in the DAC around the calibrated code puts the trip
-        // outside the 7.5 mV search
+        // A 20 mV step in the DAC around the calibrated code puts the trip
+        // outside the 15 mV search
         Slicers slicers = typical();
-        slicers[5] = {-0.9e-3, 1.004, 12e-3, 170, 190};
+        slicers[5] = {-0.9e-3, 1.004, 20e-3, 170, 190};
         const trim::RunResult result = run_slicers(slicers);
         const trim::Residual* calibrated = find(trim::run_residuals(result), 5, trim::Kind::calibrated);
         return result.slot[5].trip.beyond == trim::Beyond::above && calibrated && calibrated->bound &&
-               std::fabs(calibrated->value) >= 7.5e-3;
+               std::fabs(calibrated->value) >= 15e-3;
     });
 
     run("read_run_rejects_a_code_the_decisions_do_not_call_for", [] {
@@ -572,6 +594,21 @@ int main(int argc, char** argv) {
     });
 
 
+    // Buffer curve
+    run("curve_known_answers", [] {
+        const trim::Curve curve{{-0.2, -0.1, 0, 0.1, 0.2}, {-0.19, -0.105, 0.002, 0.109, 0.2}};
+        return near(curve.at(-0.15), -0.1475, 1e-12) && near(curve.at(0.05), 0.0555, 1e-12) && near(curve.at(0.2), 0.2, 1e-12) &&
+               near(curve.at(-0.2), -0.19, 1e-12) && near(curve.at(0), 0.002, 1e-12);
+    });
+
+    run("curve_rejects_garbled_or_outside_input", [] {
+        const trim::Curve falling{{0.1, 0, -0.1}, {0.1, 0, -0.1}}, garbled{{-0.1, 0, 0.1}, {-0.1, NAN, 0.1}};
+        const trim::Curve short_curve{{0}, {0}}, unequal{{-0.1, 0, 0.1}, {-0.1, 0}};
+        const trim::Curve good{{-0.1, 0, 0.1}, {-0.1, 0, 0.1}};
+        return throws([&] { falling.at(0.05); }) && throws([&] { garbled.at(0.05); }) && throws([&] { short_curve.at(0); }) &&
+               throws([&] { unequal.at(0); }) && throws([&] { good.at(0.11); }) && throws([&] { good.at(NAN); });
+    });
+
     // Statistics
     run("mean_and_sigma_known_answers", [] {
         return near(trim::mean({1, 2, 3, 4}), 2.5, 1e-12) && near(trim::sigma({1, 2, 3, 4}), std::sqrt(5.0 / 3), 1e-12) &&
@@ -583,6 +620,51 @@ int main(int argc, char** argv) {
         return throws([] { trim::mean({}); }) && throws([] { trim::sigma({1}); }) && throws([] { trim::mean({1, NAN}); });
     });
 
+
+    // Netlist readers
+    run("pruned_cell_keeps_what_its_loaded_ports_need_in_both_orders", [] {
+        const std::string netlist = bench::read_text(path("cells.spice"));
+        const std::vector<std::string> nets = {"iref", "a", "b", "d", "vdd", "vss"};
+        const std::set<std::string> supplies = {"vdd", "vss"};
+        const std::string a = trim::pruned(netlist, "bias", "kept", nets, {"iref", "a"}, supplies);
+        const std::string b = trim::pruned(netlist, "bias", "kept", nets, {"b"}, supplies);
+        auto has = [](const std::string& text, const std::string& line) { return text.find("\n" + line + " ") != std::string::npos; };
+        return a.rfind(".subckt kept iref out_a out_b dead vdd vss\n", 0) == 0 && has(a, "Xref") && has(a, "Xa") && !has(a, "Xb") &&
+               !has(a, "Rb") && !has(a, "Xd") && !has(a, "Ndead2") && !has(a, "Cw_dead") && !has(a, "Cw_mid") && has(b, "Xref") &&
+               has(b, "Xb") && has(b, "Rb") && has(b, "Cw_mid") && !has(b, "Xa") && !has(b, "Xd") && !has(b, "Cw_dead");
+    });
+
+    run("pruned_clock_drops_the_ring_and_keeps_the_driver", [] {
+        const std::string netlist = bench::read_text(path("cells.spice"));
+        const std::vector<std::string> nets = {"ck", "out", "q", "vdd", "vss"};
+        const std::string driver = trim::pruned(netlist, "ring", "kept", nets, {"ck", "out"}, {"vdd", "vss"});
+        const std::string ring = trim::pruned(netlist, "ring", "kept", nets, {"q"}, {"vdd", "vss"});
+        auto has = [](const std::string& text, const std::string& line) { return text.find("\n" + line + " ") != std::string::npos; };
+        return has(driver, "Ninv1") && has(driver, "Ninv2") && has(driver, "Nout2") && has(driver, "Cw_n1") &&
+               driver.find("nfin=4  asej=3.68e-15 adej=3.68e-15\n") != std::string::npos && !has(driver, "Xf1") && !has(driver, "Xf2") &&
+               !has(driver, "Nq") && !has(driver, "Cw_q1") && has(ring, "Xf1") && has(ring, "Xf2") && has(ring, "Nq") &&
+               has(ring, "Cw_q1") && !has(ring, "Ninv1") && !has(ring, "Nout1");
+    });
+
+    run("netlist_readers_find_devices_and_ladder_nodes", [] {
+        const std::string netlist = bench::read_text(path("cells.spice"));
+        return trim::first_device(netlist, "xbias", "bias") == "xbias.xref.n1" &&
+               trim::first_device(netlist, "xclk", "ring") == "xclk.ninv1" && trim::has_ladder_nodes(netlist, "ladder_dac", 1) &&
+               !trim::has_ladder_nodes(netlist, "ladder_dac", 2) && !trim::has_ladder_nodes(netlist, "bias", 1) &&
+               trim::current_ports(netlist, "flop") == std::vector<bool>{false, false, true, false, true} &&
+               throws([&] { trim::first_device(netlist, "xdac", "ladder_dac"); });
+    });
+
+    run("netlist_readers_reject_garbled_or_missing_cells", [] {
+        const std::string netlist = bench::read_text(path("cells.spice"));
+        const std::vector<std::string> nets = {"ck", "out", "q", "vdd", "vss"};
+        return throws([&] { trim::pruned(bench::read_text(path("cells_garbled.spice")), "ring", "kept", nets, {"out"}, {}); }) &&
+               throws([&] { trim::find_subcircuit(bench::read_text(path("cells_twice.spice")), "ring"); }) &&
+               throws([&] { trim::find_subcircuit(netlist, "nokit_cell"); }) &&
+               throws([&] { trim::pruned(netlist, "ring", "kept", {"ck", "out", "vdd", "vss"}, {"out"}, {}); }) &&
+               throws([&] { trim::pruned(netlist, "ring", "kept", nets, {}, {"vdd", "vss"}); }) &&
+               throws([&] { bench::read_text(path("cells_missing.spice")); });
+    });
 
     // Mismatch applied
     run("sigma_one_fin_from_a_mismatched_netlist", [] {

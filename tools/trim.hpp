@@ -8,12 +8,14 @@
 
 #include <algorithm>
 #include <array>
+#include <cctype>
 #include <cmath>
 #include <cstddef>
 #include <cstdio>
 #include <limits>
 #include <map>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -109,22 +111,24 @@ constexpr double                code_step  = 2e-3;   // V a code at the slicer i
 constexpr int                   unknown    = std::numeric_limits<int>::min();
 
 // The bank input is held at each level in this order, so that the outer
-// windows can be placed from the inner codes. Inner searches cover +-16
-// codes around the trim code +-25, outer ones +-8 codes around three times
-// the inner code's distance from the trim code.
+// windows can be placed from the inner codes. The inner searches cover 16
+// codes around the trim code +-25, which holds threshold gains of 0.78 to
+// 1.47. The outer ones cover 32 codes around three times the inner code's
+// distance from the trim code, because the slicer's curve puts the outer
+// codes up to 7 codes off that line.
 constexpr std::array<int, 4> hold_order = {1, 2, 0, 3};
-constexpr std::array<int, 4> level_bits = {4, 5, 5, 4};
+constexpr std::array<int, 4> level_bits = {5, 4, 4, 5};
 
-// Inputs of the sweep at the trim codes, which trip within one code below
-// zero; 0.5 mV apart, so a trip reads to +-0.25 mV
-constexpr std::array<double, 6> sweep_inputs = {0.25e-3, -0.25e-3, -0.75e-3, -1.25e-3, -1.75e-3, -2.25e-3};
-constexpr double                sweep_closure = 0.55e-3;
+// Inputs of the sweep at the trim codes, which trip within about one code
+// below zero; 0.75 mV apart, so a trip reads to +-0.375 mV
+constexpr std::array<double, 6> sweep_inputs = {0.75e-3, 0, -0.75e-3, -1.5e-3, -2.25e-3, -3e-3};
+constexpr double                sweep_closure = 0.8e-3;
 
-// Trip at the calibrated code: 4, 2, 1 and 0.5 mV steps from the level
-// midpoint, 7.5 mV each side
+// Trip at the calibrated code: 8, 4, 2 and 1 mV steps from the level
+// midpoint, 15 mV each side, so a trip reads to +-0.5 mV
 constexpr int    trip_tests   = 5;
-constexpr double trip_step    = 4e-3;
-constexpr double trip_closure = 0.55e-3;
+constexpr double trip_step    = 8e-3;
+constexpr double trip_closure = 1.1e-3;
 
 enum class Role { lead, zero_test, toggle_up, toggle_down, sweep, level_test, trip_test };
 
@@ -258,6 +262,7 @@ inline double trip_reach() {
 struct BankReadings {
     std::vector<double>              edge;       // s
     std::vector<double>              input;      // V, differential at the edge
+    std::vector<double>              shown;      // V, at the slicer input through the bank buffer, where known
     std::vector<std::vector<int>>    decision;   // per output, per edge
     std::vector<std::vector<double>> level;      // per level column, per edge
 };
@@ -293,6 +298,29 @@ inline BankReadings read_bank(const lane::WaveTable& table, std::size_t input_p,
     }
     return readings;
 }
+
+// A measured transfer, by linear interpolation between its points, whose
+// inputs must rise; outside them it is not extrapolated
+struct Curve {
+    std::vector<double> input;
+    std::vector<double> output;
+
+    double at(double x) const {
+        if (input.size() != output.size() || input.size() < 2)
+            throw std::invalid_argument("a curve needs matching inputs and outputs, two or more");
+        for (std::size_t k = 0; k < input.size(); ++k) {
+            if (!std::isfinite(input[k]) || !std::isfinite(output[k]))
+                throw std::invalid_argument("a curve point is not finite");
+            if (k > 0 && !(input[k] > input[k - 1]))
+                throw std::invalid_argument("a curve's inputs do not rise");
+        }
+        if (!std::isfinite(x) || x < input.front() || x > input.back())
+            throw std::invalid_argument("an input lies outside the curve");
+        const std::size_t k = std::upper_bound(input.begin(), input.end(), x) - input.begin();
+        const std::size_t upper = std::min(k, input.size() - 1), lower = upper - 1;
+        return output[lower] + (x - input[lower]) * (output[upper] - output[lower]) / (input[upper] - input[lower]);
+    }
+};
 
 // ============================================================================
 // Statistics
@@ -618,8 +646,9 @@ struct SlotResult {
     Trip               zero_trip;    // V at the slicer input, from the sweep
     std::array<int, 4> found{unknown, unknown, unknown, unknown};
     std::array<bool, 4> edge{};
+    std::array<double, 4> level_input{NAN, NAN, NAN, NAN};   // V at the slicer input, each held level
     int                calibrated = unknown;
-    Trip               trip;         // at the calibrated code
+    Trip               trip;         // at the calibrated code, V at the slicer input
 };
 
 struct RunResult {
@@ -629,9 +658,11 @@ struct RunResult {
 
 // Codes, toggles and trips of one run from both banks' readings at the
 // plan's periods, bank b's slots in the order of plan.bank[b].slots, with
-// the input already referred to the slicer input. The code each DAC was
-// given is read back at every edge and must be the one that the slicer's
-// own decisions call for.
+// the input already referred to the slicer input. The held levels and the
+// calibrated trips are taken at the slicer input through the bank buffer's
+// own curve where it is known, so that the curve drops out, as in CAL.
+// The code each DAC was given is read back at every edge and must be the
+// one that the slicer's own decisions call for.
 inline RunResult read_run(const Plan& plan, const std::array<BankReadings, 2>& banks, int seed, double widest = 0) {
     RunResult run;
     run.seed = seed;
@@ -639,11 +670,16 @@ inline RunResult read_run(const Plan& plan, const std::array<BankReadings, 2>& b
         const BankPlan& bank = plan.bank[b];
         const BankReadings& readings = banks[b];
         if (readings.input.size() != plan.periods || readings.decision.size() != bank.slots.size() ||
-            readings.level.size() != bank.slots.size())
+            readings.level.size() != bank.slots.size() || (!readings.shown.empty() && readings.shown.size() != plan.periods))
             throw std::invalid_argument("the readings of a bank do not match its plan");
         for (std::size_t s = 0; s < bank.slots.size(); ++s)
             if (readings.decision[s].size() != plan.periods || readings.level[s].size() != plan.periods)
                 throw std::invalid_argument("a slicer's readings do not match the plan");
+        const std::vector<double>& shown = readings.shown.empty() ? readings.input : readings.shown;
+        std::array<std::vector<double>, 4> held;
+        for (std::size_t m = 0; m < plan.periods; ++m)
+            if (bank.period[m].role == Role::level_test)
+                held.at(bank.period[m].level).push_back(shown[m]);
 
         for (std::size_t s = 0; s < bank.slots.size(); ++s) {
             const int slot = bank.slots[s];
@@ -669,7 +705,7 @@ inline RunResult read_run(const Plan& plan, const std::array<BankReadings, 2>& b
                     sweep_input.push_back(readings.input[m]);
                     sweep_decision.push_back(decision);
                 } else if (period.role == Role::trip_test && period.slot == slot) {
-                    trip_input.push_back(readings.input[m]);
+                    trip_input.push_back(shown[m]);
                     trip_decision.push_back(decision);
                 }
             }
@@ -681,10 +717,12 @@ inline RunResult read_run(const Plan& plan, const std::array<BankReadings, 2>& b
             result.zero_trip = read_trip(sweep_input, sweep_decision, sweep_closure, widest);
             result.found = codes.found;
             result.edge = codes.edge;
-            for (int level = 0; level < 4; ++level)
+            for (int level = 0; level < 4; ++level) {
                 if (uses_level(slot, level) && codes.found[level] == unknown)
                     throw std::invalid_argument("slicer " + std::to_string(slot) + " has no code at level " +
                                                 std::to_string(level));
+                result.level_input[level] = mean(held[level]);
+            }
             if (slot != error_slot) {
                 if (trip_input.size() != static_cast<std::size_t>(trip_tests))
                     throw std::invalid_argument("slicer " + std::to_string(slot) + " has no trip search");
@@ -742,7 +780,8 @@ inline std::vector<Residual> run_residuals(const RunResult& run) {
         widen(zero, result.zero_trip.spread);
         residuals.push_back(zero);
         const int low = pair_low(slot);
-        Residual calibrated{run.seed, slot, Kind::calibrated, result.trip.value - level_midpoint(slot),
+        const double midpoint = (result.level_input[low] + result.level_input[low + 1]) / 2;
+        Residual calibrated{run.seed, slot, Kind::calibrated, result.trip.value - midpoint,
                             result.trip.beyond != Beyond::none || result.edge[low] || result.edge[low + 1]};
         widen(calibrated, result.trip.spread);
         residuals.push_back(calibrated);
@@ -804,14 +843,18 @@ inline int mapped_code(const RunResult& run, int slot) {
     return clamp_code(data.zero + midpoint - error.zero);
 }
 
-// Trip of a data slicer at a code, between its two level codes. Not a
-// measurement: each level code stands for its level at the toggle's middle.
-inline double interpolated_trip(const SlotResult& result, int slot, int code) {
+// Trip of a data slicer at a code, between its two level codes, against
+// the midpoint of the two levels. Not a measurement: each level code stands
+// for its level at the toggle's middle.
+inline double interpolated_distance(const SlotResult& result, int slot, int code) {
     const int low = pair_low(slot);
     if (result.found[low] == unknown || result.found[low + 1] == unknown || result.found[low + 1] <= result.found[low])
         throw std::invalid_argument("slicer " + std::to_string(slot) + " has no rising pair of level codes");
     const double lower = result.found[low] + 0.5, upper = result.found[low + 1] + 0.5;
-    return levels[low] + (code - lower) * (levels[low + 1] - levels[low]) / (upper - lower);
+    const double below = result.level_input[low], above = result.level_input[low + 1];
+    if (!std::isfinite(below) || !std::isfinite(above))
+        throw std::invalid_argument("slicer " + std::to_string(slot) + " has no held level");
+    return (code - lower) * (above - below) / (upper - lower) - (above - below) / 2;
 }
 
 // Distance of each data slicer's mapped threshold from its levels' midpoint
@@ -824,8 +867,7 @@ inline std::vector<Residual> mapped_residuals(const RunResult& run) {
         const int low = pair_low(slot);
         const bool edge = result.edge[low] || result.edge[low + 1] || run.slot[error_slot].edge[low] ||
                           run.slot[error_slot].edge[low + 1];
-        residuals.push_back({run.seed, slot, Kind::mapped,
-                             interpolated_trip(result, slot, mapped_code(run, slot)) - level_midpoint(slot), edge});
+        residuals.push_back({run.seed, slot, Kind::mapped, interpolated_distance(result, slot, mapped_code(run, slot)), edge});
     }
     return residuals;
 }
@@ -857,6 +899,246 @@ inline double raw_offset(int code, double step) {
     if (code < code_low || code > code_high)
         throw std::invalid_argument("code " + std::to_string(code) + " is outside the DAC range");
     return (code - code_zero) * step;
+}
+
+// ============================================================================
+// Netlist reading
+// ============================================================================
+
+// Element lines of a subcircuit, continuations joined and comments dropped,
+// with its port names
+struct Subcircuit {
+    std::vector<std::string> ports;
+    std::vector<std::string> lines;
+};
+
+inline std::vector<std::string> words(const std::string& line) {
+    std::istringstream in(line);
+    std::vector<std::string> out;
+    std::string word;
+    while (in >> word)
+        out.push_back(word);
+    return out;
+}
+
+inline std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+inline Subcircuit find_subcircuit(const std::string& netlist, const std::string& name) {
+    std::istringstream in(netlist);
+    std::vector<std::string> joined;
+    std::string line;
+    while (std::getline(in, line)) {
+        const auto start = line.find_first_not_of(" \t");
+        if (start == std::string::npos || line[start] == '*')
+            continue;
+        line = line.substr(start);
+        const auto comment = line.find('$');
+        if (comment != std::string::npos)
+            line = line.substr(0, comment);
+        if (line[0] == '+' && !joined.empty())
+            joined.back() += " " + line.substr(1);
+        else
+            joined.push_back(line);
+    }
+    Subcircuit found;
+    bool inside = false, seen = false;
+    for (const std::string& text : joined) {
+        const std::vector<std::string> parts = words(lower(text));
+        if (parts.empty())
+            continue;
+        if (!inside && parts[0] == ".subckt" && parts.size() > 1 && parts[1] == name) {
+            if (seen)
+                throw std::runtime_error("the netlist defines " + name + " twice");
+            inside = seen = true;
+            for (std::size_t k = 2; k < parts.size() && parts[k].find('=') == std::string::npos; ++k)
+                found.ports.push_back(parts[k]);
+        } else if (inside && parts[0] == ".ends")
+            inside = false;
+        else if (inside)
+            found.lines.push_back(text);
+    }
+    if (!seen)
+        throw std::runtime_error("the netlist defines no subcircuit " + name);
+    return found;
+}
+
+// Nets of an element line: a transistor's four, a two-terminal element's
+// two, and an instance's ports before its subcircuit name
+struct Element {
+    char                     kind = 0;   // n, x, r, c or another letter
+    std::vector<std::string> nets;
+    std::string              cell;       // x: subcircuit
+};
+
+inline Element element(const std::string& line) {
+    const std::vector<std::string> parts = words(lower(line));
+    Element out;
+    out.kind = parts.at(0)[0];
+    if (out.kind == 'n') {
+        if (parts.size() < 5)
+            throw std::runtime_error("a transistor line has no four nets: " + line);
+        out.nets.assign(parts.begin() + 1, parts.begin() + 5);
+    } else if (out.kind == 'x') {
+        std::size_t last = parts.size();
+        while (last > 1 && parts[last - 1].find('=') != std::string::npos)
+            --last;
+        if (last < 3)
+            throw std::runtime_error("an instance line has no nets: " + line);
+        out.cell = parts[last - 1];
+        out.nets.assign(parts.begin() + 1, parts.begin() + last - 1);
+    } else {
+        if (parts.size() < 3)
+            throw std::runtime_error("an element line has no two nets: " + line);
+        out.nets.assign(parts.begin() + 1, parts.begin() + 3);
+    }
+    return out;
+}
+
+// Which ports of a subcircuit carry current inside it (a transistor's
+// drain or source, a resistor, or such a port of an instance), as against
+// gates and capacitors alone
+inline std::vector<bool> current_ports(const std::string& netlist, const std::string& name, int depth = 0) {
+    if (depth > 8)
+        throw std::runtime_error("subcircuits nest too deep under " + name);
+    const Subcircuit cell = find_subcircuit(netlist, name);
+    std::set<std::string> carrying;
+    for (const std::string& line : cell.lines) {
+        const Element part = element(line);
+        if (part.kind == 'n') {
+            carrying.insert(part.nets[0]);
+            carrying.insert(part.nets[2]);
+        } else if (part.kind == 'x') {
+            const std::vector<bool> inner = current_ports(netlist, part.cell, depth + 1);
+            for (std::size_t k = 0; k < part.nets.size() && k < inner.size(); ++k)
+                if (inner[k])
+                    carrying.insert(part.nets[k]);
+        } else if (part.kind != 'c')
+            carrying.insert(part.nets.begin(), part.nets.end());
+    }
+    std::vector<bool> out;
+    for (const std::string& port : cell.ports)
+        out.push_back(carrying.count(port) > 0);
+    return out;
+}
+
+// A subcircuit without what nothing loaded depends on, as `renamed` with
+// the same ports. An element lives when current flows from a living net
+// through it; a living element's nets all live, and the loaded ports and
+// their drivers live from the start. Supplies bring nothing to life.
+// Capacitors stay where a net of theirs lives.
+inline std::string pruned(const std::string& netlist, const std::string& name, const std::string& renamed,
+                   const std::vector<std::string>& nets, const std::set<std::string>& loaded,
+                   const std::set<std::string>& supplies) {
+    const Subcircuit cell = find_subcircuit(netlist, name);
+    if (cell.ports.size() != nets.size())
+        throw std::runtime_error(name + " has " + std::to_string(cell.ports.size()) + " ports, the bench connects " +
+                                 std::to_string(nets.size()));
+    std::set<std::string> rails, living;
+    for (std::size_t k = 0; k < nets.size(); ++k) {
+        if (supplies.count(nets[k]))
+            rails.insert(cell.ports[k]);
+        else if (loaded.count(nets[k]))
+            living.insert(cell.ports[k]);
+    }
+    std::vector<Element> parts;
+    std::vector<std::vector<std::string>> carrying;
+    for (const std::string& line : cell.lines) {
+        parts.push_back(element(line));
+        const Element& part = parts.back();
+        std::vector<std::string> through;
+        if (part.kind == 'n')
+            through = {part.nets[0], part.nets[2]};
+        else if (part.kind == 'x') {
+            const std::vector<bool> inner = current_ports(netlist, part.cell);
+            for (std::size_t k = 0; k < part.nets.size() && k < inner.size(); ++k)
+                if (inner[k])
+                    through.push_back(part.nets[k]);
+        } else if (part.kind != 'c')
+            through = part.nets;
+        carrying.push_back(through);
+    }
+    std::vector<bool> alive(parts.size(), false);
+    for (bool grew = true; grew;) {
+        grew = false;
+        for (std::size_t k = 0; k < parts.size(); ++k) {
+            if (alive[k] || !std::any_of(carrying[k].begin(), carrying[k].end(),
+                                         [&](const std::string& net) { return living.count(net) && !rails.count(net); }))
+                continue;
+            alive[k] = grew = true;
+            for (const std::string& net : parts[k].nets)
+                if (!rails.count(net))
+                    living.insert(net);
+        }
+    }
+    std::ostringstream out;
+    out << ".subckt " << renamed;
+    for (const std::string& port : cell.ports)
+        out << " " << port;
+    out << "\n";
+    std::size_t kept = 0;
+    for (std::size_t k = 0; k < parts.size(); ++k) {
+        const bool load = parts[k].kind == 'c' && std::any_of(parts[k].nets.begin(), parts[k].nets.end(), [&](const std::string& net) {
+                              return living.count(net) && !rails.count(net);
+                          });
+        if (alive[k] || load) {
+            out << cell.lines[k] << "\n";
+            ++kept;
+        }
+    }
+    if (kept == 0)
+        throw std::runtime_error("pruning " + name + " kept none of its " + std::to_string(cell.lines.size()) + " elements");
+    return out.str() + ".ends " + renamed + "\n";
+}
+
+// First transistor of an instance of a subcircuit, through its own
+// instances, as the path that ngspice names it by
+inline std::string first_device(const std::string& netlist, const std::string& instance, const std::string& subcircuit,
+                         int depth = 0) {
+    if (depth > 8)
+        throw std::runtime_error("subcircuits nest too deep under " + instance);
+    const Subcircuit cell = find_subcircuit(netlist, subcircuit);
+    for (const std::string& line : cell.lines) {
+        const std::vector<std::string> parts = words(lower(line));
+        if (parts[0][0] == 'n')
+            return instance + "." + parts[0];
+        if (parts[0][0] == 'x') {
+            std::string inner;
+            for (std::size_t k = parts.size(); k-- > 1;)
+                if (parts[k].find('=') == std::string::npos) {
+                    inner = parts[k];
+                    break;
+                }
+            try {
+                return first_device(netlist, instance + "." + parts[0], inner, depth + 1);
+            } catch (const std::runtime_error&) {
+                continue;
+            }
+        }
+    }
+    throw std::runtime_error(subcircuit + " holds no transistor");
+}
+
+// The twin ladder's inner nodes p0 .. p(count-1) and n0 .. n(count-1) on
+// resistors of a DAC cell, when it has them; without them only the DAC's
+// outputs are preset
+inline bool has_ladder_nodes(const std::string& netlist, const std::string& name, int count) {
+    const Subcircuit dac = find_subcircuit(netlist, name);
+    std::set<std::string> nodes;
+    for (const std::string& line : dac.lines) {
+        const std::vector<std::string> parts = words(lower(line));
+        if (parts.size() >= 3 && parts[0][0] == 'r') {
+            nodes.insert(parts[1]);
+            nodes.insert(parts[2]);
+        }
+    }
+    for (const char* side : {"p", "n"})
+        for (int k = 0; k < count; ++k)
+            if (!nodes.count(side + std::to_string(k)))
+                return false;
+    return true;
 }
 
 // ============================================================================

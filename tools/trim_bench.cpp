@@ -25,6 +25,8 @@ namespace {
 using namespace bench;
 using trim::Plan;
 using trim::Role;
+using trim::pruned;
+using trim::first_device;
 
 // ============================================================================
 // Run conditions
@@ -43,6 +45,7 @@ constexpr double      widest        = 2e-3;     // V
 constexpr const char* run_max_step  = "5p";
 constexpr const char* retry_max_step = "4p";
 constexpr double      level_probe   = 100e-3;   // V, source steps of the buffer gain's operating points
+constexpr int         curve_points  = 8;        // each side of zero, every 25 mV at the slicer input
 
 // Fixture times after each edge of a bank. q has settled by the end of the
 // evaluation phase (62.5 ps), and the next edge is at 125 ps.
@@ -67,11 +70,14 @@ constexpr std::size_t wave_count = 32;
 const std::array<const char*, 2> bank_tag   = {"e", "o"};
 const std::array<const char*, 2> bank_clock = {"ck", "ckb"};
 
-// The bench's nets on rx_bias's ports in order; the rest are loaded by
-// nothing here, and their copies are left out
-const std::array<const char*, 13> bias_nets = {"iref",    "vcm",     "ib_ctle", "ib_vga1", "ib_vga2", "ib_vga3", "ib_gain",
-                                               "ib_bal",  "ib_thr",  "ib_bufe", "ib_bufo", "vsupply", "lo"};
-const std::set<std::string> bias_loaded = {"iref", "ib_thr", "ib_bufe", "ib_bufo", "vsupply", "lo"};
+// The bench's nets on the ports of rx_bias and rx_clk in order. What drives
+// only the other nets (bias copies, the clock dividers) is left out.
+const std::vector<std::string> bias_nets   = {"iref",   "vcm",    "ib_ctle", "ib_vga1", "ib_vga2", "ib_vga3", "ib_gain",
+                                              "ib_bal", "ib_thr", "ib_bufe", "ib_bufo", "vsupply", "lo"};
+const std::set<std::string>    bias_loaded = {"iref", "ib_thr", "ib_bufe", "ib_bufo"};
+const std::vector<std::string> clock_nets  = {"ck8p", "ck8n", "ck", "ckb", "ck4", "ck4b", "ck2", "clk2g", "vsupply", "lo"};
+const std::set<std::string>    clock_loaded = {"ck8p", "ck8n", "ck", "ckb"};
+const std::set<std::string>    supply_nets = {"vsupply", "lo"};
 
 std::string slot_name(int slot) { return slot_names.at(slot); }
 int bank_of(int slot) { return slot_names.at(slot)[0] == 'o' ? 1 : 0; }
@@ -90,153 +96,12 @@ std::string wave_vectors() {
 }
 
 // ============================================================================
-// Netlist reading
-// ============================================================================
-
-// Element lines of a subcircuit, continuations joined and comments dropped,
-// with its port names
-struct Subcircuit {
-    std::vector<std::string> ports;
-    std::vector<std::string> lines;
-};
-
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream in(line);
-    std::vector<std::string> out;
-    std::string word;
-    while (in >> word)
-        out.push_back(word);
-    return out;
-}
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-Subcircuit find_subcircuit(const std::string& netlist, const std::string& name) {
-    std::istringstream in(netlist);
-    std::vector<std::string> joined;
-    std::string line;
-    while (std::getline(in, line)) {
-        const auto start = line.find_first_not_of(" \t");
-        if (start == std::string::npos || line[start] == '*')
-            continue;
-        line = line.substr(start);
-        const auto comment = line.find('$');
-        if (comment != std::string::npos)
-            line = line.substr(0, comment);
-        if (line[0] == '+' && !joined.empty())
-            joined.back() += " " + line.substr(1);
-        else
-            joined.push_back(line);
-    }
-    Subcircuit found;
-    bool inside = false, seen = false;
-    for (const std::string& text : joined) {
-        const std::vector<std::string> parts = words(lower(text));
-        if (parts.empty())
-            continue;
-        if (!inside && parts[0] == ".subckt" && parts.size() > 1 && parts[1] == name) {
-            if (seen)
-                throw std::runtime_error("the netlist defines " + name + " twice");
-            inside = seen = true;
-            for (std::size_t k = 2; k < parts.size() && parts[k].find('=') == std::string::npos; ++k)
-                found.ports.push_back(parts[k]);
-        } else if (inside && parts[0] == ".ends")
-            inside = false;
-        else if (inside)
-            found.lines.push_back(text);
-    }
-    if (!seen)
-        throw std::runtime_error("the netlist defines no subcircuit " + name);
-    return found;
-}
-
-// rx_bias without the copies whose outputs nothing here loads, as
-// subcircuit trim_bias with the same ports. Every element that touches an
-// unloaded port goes, found by the port's place, not its name.
-std::string trimmed_bias(const std::string& netlist) {
-    const Subcircuit bias = find_subcircuit(netlist, "rx_bias");
-    if (bias.ports.size() != bias_nets.size())
-        throw std::runtime_error("rx_bias has " + std::to_string(bias.ports.size()) + " ports, the bench connects " +
-                                 std::to_string(bias_nets.size()));
-    std::set<std::string> unloaded;
-    for (std::size_t k = 0; k < bias_nets.size(); ++k)
-        if (!bias_loaded.count(bias_nets[k]))
-            unloaded.insert(bias.ports[k]);
-    std::ostringstream out;
-    out << ".subckt trim_bias";
-    for (const std::string& port : bias.ports)
-        out << " " << port;
-    out << "\n";
-    std::size_t kept = 0;
-    for (const std::string& line : bias.lines) {
-        const std::vector<std::string> parts = words(lower(line));
-        if (std::any_of(parts.begin() + 1, parts.end(), [&](const std::string& word) { return unloaded.count(word) > 0; }))
-            continue;
-        out << line << "\n";
-        ++kept;
-    }
-    if (kept == 0 || kept == bias.lines.size())
-        throw std::runtime_error("trimming rx_bias kept " + std::to_string(kept) + " of its " +
-                                 std::to_string(bias.lines.size()) + " elements");
-    return out.str() + ".ends trim_bias\n";
-}
-
-// First transistor of an instance of a subcircuit, through its own
-// instances, as the path that ngspice names it by
-std::string first_device(const std::string& netlist, const std::string& instance, const std::string& subcircuit,
-                         int depth = 0) {
-    if (depth > 8)
-        throw std::runtime_error("subcircuits nest too deep under " + instance);
-    const Subcircuit cell = find_subcircuit(netlist, subcircuit);
-    for (const std::string& line : cell.lines) {
-        const std::vector<std::string> parts = words(lower(line));
-        if (parts[0][0] == 'n')
-            return instance + "." + parts[0];
-        if (parts[0][0] == 'x') {
-            std::string inner;
-            for (std::size_t k = parts.size(); k-- > 1;)
-                if (parts[k].find('=') == std::string::npos) {
-                    inner = parts[k];
-                    break;
-                }
-            try {
-                return first_device(netlist, instance + "." + parts[0], inner, depth + 1);
-            } catch (const std::runtime_error&) {
-                continue;
-            }
-        }
-    }
-    throw std::runtime_error(subcircuit + " holds no transistor");
-}
-
-// The twin R-2R ladder's inner nodes, when the DAC has them; without them
-// only its outputs are preset
-bool dac_has_ladder_nodes(const std::string& netlist) {
-    const Subcircuit dac = find_subcircuit(netlist, "rx_thr_dac");
-    std::set<std::string> nodes;
-    for (const std::string& line : dac.lines) {
-        const std::vector<std::string> parts = words(lower(line));
-        if (parts.size() >= 3 && parts[0][0] == 'r') {
-            nodes.insert(parts[1]);
-            nodes.insert(parts[2]);
-        }
-    }
-    for (const char* side : {"p", "n"})
-        for (int k = 0; k < 7; ++k)
-            if (!nodes.count(side + std::to_string(k)))
-                return false;
-    return true;
-}
-
-// ============================================================================
 // Circuit
 // ============================================================================
 
 struct Cells {
     std::string bias;                   // trim_bias
+    std::string clock;                  // trim_clk
     bool        ladder_nodes = false;   // the DACs' R-2R nodes are preset too
     std::array<std::string, 3> draws;   // devices whose offsets the DC run and the transient must share
 };
@@ -247,7 +112,7 @@ struct Cells {
 std::string lead_blocks(const Corner& run, const Cells& cells) {
     std::ostringstream out;
     out << deck_head(run, "slicer trim") << cells.bias << "Xbias  ";
-    for (const char* net : bias_nets)
+    for (const std::string& net : bias_nets)
         out << " " << net;
     out << "  trim_bias\n"
         << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
@@ -281,10 +146,10 @@ std::string circuit(const Corner& run, const Cells& cells, const std::string& da
             << "Cw_q_" << name << " q_" << name << " 0 {1f*wire}\n";
     }
     out << "Xsl_dum bop bon thr_mid thr_mid ckb q_dum qb_dum vsupply lo  rx_slicer\n"
-        << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  rx_clk\n"
+        << cells.clock << "Xclk    ck8p ck8n ck ckb ck4 ck4b ck2 clk2g vsupply lo  trim_clk\n"
         << clock_lines(crossing);
     for (const char* net : {"busp", "busn", "bep", "ben", "bop", "bon", "ib_bufe", "ib_bufo", "ib_thr", "thr_hi", "thr_mid",
-                            "thr_lo", "ck", "ckb", "ck4", "ck4b", "ck2", "clk2g", "q_dum"})
+                            "thr_lo", "ck", "ckb", "q_dum"})
         out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
     return out.str();
 }
@@ -320,6 +185,7 @@ struct DcPoint {
     double hi   = 0;                                  // V, thr_hi
     double span = 0;                                  // V, thr_hi - thr_lo
     double mid  = 0;                                  // V, thr_mid
+    std::array<trim::Curve, 2> buffer;                // source to slicer input, each bank
     std::string draws;
 };
 
@@ -344,12 +210,17 @@ std::string drawn(const std::string& log, const std::string& run) {
 // buffers on the bench source, which lead every run's circuit, so that
 // ngspice draws their offsets as there. The DAC outputs settle far slower
 // than a run lasts, and the bias and buffers would take a nanosecond to
-// settle from the corner's operating point without mismatch.
-DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode) {
+// settle from the corner's operating point without mismatch. Each bank
+// buffer's DC curve from the source to the slicer input follows.
+DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, double gain) {
+    const double reach = curve_points * 25e-3 / gain;
     std::ostringstream deck;
-    deck << lead_blocks(run, cells) << fixed_codes(all_codes(trim::code_zero)) << buffer_lines << source_lines(common_mode)
-         << klu_option << ".control\nop\nset width=1000\nprint all > point.txt\n" << (run.seed > 0 ? draw_lines(cells) : "")
-         << "echo LANE_DONE\n.endc\n.end\n";
+    deck << lead_blocks(run, cells) << fixed_codes(all_codes(trim::code_zero)) << buffer_lines << "Vcm     cm    0  "
+         << fmt(common_mode) << "\nVd      vd    0  0\nEsrc_p  src_p cm  vd 0  0.5\nEsrc_n  src_n cm  vd 0  -0.5\n" << klu_option
+         << ".control\nop\nset width=1000\nprint all > point.txt\n" << (run.seed > 0 ? draw_lines(cells) : "")
+         << "dc vd " << fmt(-reach) << " " << fmt(reach) << " " << fmt(reach / curve_points)
+         << "\nlet curve_e = v(bep)-v(ben)\nlet curve_o = v(bop)-v(bon)\nset wr_singlescale\nset wr_vecnames\n"
+         << "wrdata curve.txt curve_e curve_o\necho LANE_DONE\n.endc\n.end\n";
     const std::string log = run_ngspice(run, "dc", deck.str());
     DcPoint point;
     point.volts = trim::read_operating_point(read_text(run.folder + "/point.txt"));
@@ -362,6 +233,13 @@ DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode) {
     point.mid = trim::node_volts(point.volts, "thr_mid");
     if (run.seed > 0)
         point.draws = drawn(log, "dc");
+    const lane::WaveTable curve = lane::read_wrdata(run.folder + "/curve.txt", 2, lane::WrdataLayout::single_scale);
+    if (curve.time.size() < 2 * curve_points + 1)
+        throw std::runtime_error("the buffer curve has " + std::to_string(curve.time.size()) + " points");
+    for (int b = 0; b < 2; ++b) {
+        point.buffer[b].input = curve.time;
+        point.buffer[b].output = curve.signals.at(b);
+    }
     return point;
 }
 
@@ -753,8 +631,9 @@ struct Setup {
 
 Setup corner_setup(const Corner& corner, const std::string& netlist) {
     Setup setup;
-    setup.cells.bias = trimmed_bias(netlist);
-    setup.cells.ladder_nodes = dac_has_ladder_nodes(netlist);
+    setup.cells.bias = pruned(netlist, "rx_bias", "trim_bias", bias_nets, bias_loaded, supply_nets);
+    setup.cells.clock = pruned(netlist, "rx_clk", "trim_clk", clock_nets, clock_loaded, supply_nets);
+    setup.cells.ladder_nodes = trim::has_ladder_nodes(netlist, "rx_thr_dac", 7);
     setup.cells.draws = {first_device(netlist + setup.cells.bias, "xbias", "trim_bias"),
                          first_device(netlist, "xdac_err", "rx_thr_dac"), first_device(netlist, "xbuf_o", "rx_slicer_buf")};
     setup.common_mode = bus_common_mode(corner);
@@ -806,7 +685,7 @@ std::vector<std::size_t> check_periods(const Plan& plan) {
 void run_plan(Run& run, const Plan& plan, const Setup& setup) {
     const Timing& timing = setup.timing;
     write_driver(run.corner, "");
-    const DcPoint point = dc_point(run.corner, setup.cells, setup.common_mode);
+    const DcPoint point = dc_point(run.corner, setup.cells, setup.common_mode, setup.gain);
     const double stop = timing.edge(1, plan.periods - 1) + read_delay + 5e-12;
     const std::regex driven(R"(^(vsupply|vbench|lo|cks_p|cks_n|src_p|src_n|c_[a-z0-9]+_[0-7])$)");
     std::ostringstream deck;
@@ -861,6 +740,8 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
                                          fmt(banks[b].edge[m] * 1e12) + " ps, planned at " + fmt(timing.edge(b, m) * 1e12) + " ps");
         for (double& input : banks[b].input)
             input *= setup.gain;
+        for (double input : banks[b].input)
+            banks[b].shown.push_back(point.buffer[b].at(input / setup.gain));
     }
     run.result = trim::read_run(plan, banks, run.corner.seed, widest);
 
