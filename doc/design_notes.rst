@@ -779,6 +779,75 @@ fix. Entries are grouped by block and kept in the order they were met.
      - SKIP_REPORT_METRICS = 1. The bench takes its figures from its own
        timing of each corner.
 
+1.10 Trim bench
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Bench ``trim`` took 79.9 CPU minutes at tt in CI against 40 for all
+       three corners, and it read thresholds mapped from the error slicer's
+       levels, not the calibrated ones. One seed's transient of 85 clock
+       periods (10.7 ns) took 92.5 CPU seconds run alone at tt.
+     - Every trip was searched on the bank input one slicer at a time, at
+       three settings. The fixture rebuilt each slicer's result in every
+       code-bit source and the tap span from 56 code bits, and the deck
+       carried the bias copies and clock dividers that nothing loads.
+     - The plan now searches codes side by side (``tools/trim.hpp``): all
+       slicers at zero input, then at each held level every slicer that
+       uses it, and one shared sweep reads every trip at its trim code.
+       Only the trip at each calibrated code is searched on the input, in
+       50 periods a seed. Each slicer's code is one node that its code bits
+       follow, the span is a sum of per-slicer ladder currents, and the
+       bias copies and dividers are pruned from the deck by what the loaded
+       ports need. The same seed's transient then took 38.8 CPU seconds for
+       6.3 ns (tt, run alone).
+   * - The DAC preset check read 1.58 mV between the preset output and its
+       settled value (seed 1, o2 at code 207, tt).
+     - The check sampled 59.5 ps after the odd bank's edge, in its slicers'
+       kick, and its last point followed an even edge after the plan.
+     - Each bank is sampled 3 ps before its own next edge, and the last
+       check falls on the last period but one.
+   * - At tt, 4 of the 20 seeds' outer level codes lay at an end of their
+       16-code windows.
+     - The code at +-150 mV lay up to 7 codes off three times the code at
+       +-50 mV, because the slicer's code against its input is curved.
+     - The outer windows cover 32 codes around that estimate. Every level
+       code of the next tt run lay inside its window.
+   * - Read at the bench source, seed 1's outer calibrated trips lay 2.3 to
+       4.3 mV inside the midpoint of their levels (tt).
+     - The bank buffer compresses (-188 mV at the slicer for 200 mV at its
+       gain of 1.086), so the midpoint of two levels at the source is not
+       the midpoint at the slicer input, where CAL puts the threshold.
+     - Attempt 1: the buffer output was sampled before each edge. The
+       source alternates between the two banks' inputs, and the sampled
+       trips then overlapped by up to 1.9 mV. Attempt 2: each seed's DC
+       curve of both buffers (17 points over +-200 mV at the slicer) maps
+       the held levels and the trips to the slicer input. Seed 1's outer
+       trips then lie within 1.2 to 3.8 mV of their midpoints.
+   * - Three zero-input trips of 140 lay outside the sweep of +0.25 to
+       -2.25 mV, and one calibrated trip lay 6.75 mV from its midpoint
+       against a search of 7.5 mV each side (tt).
+     - Slicers whose trim code missed the even toggle trip just above zero,
+       and a threshold gain of 1.1 puts the trip 2.2 mV below it.
+     - The sweep runs from +0.75 to -3 mV in 0.75 mV steps, and the trip
+       search steps 8, 4, 2 and 1 mV, 15 mV each side, to +-0.5 mV.
+   * - With the rerun at a 4 ps largest step taken out, 5 of 20 seeds at ff
+       stopped at 5.12 ps with "timestep too small" on node iref (seeds 6,
+       8, 9, 11 and 15), as the earlier bench's retried runs had.
+     - iref itself does not move. The operating point leaves the slicers of
+       the bank that evaluates at t = 0 at their balanced point, every
+       latch regenerates in the first picoseconds, and with a print step
+       of 1 ps the first time step grew to a point where no step converged.
+       Gear integration, and leaving out the initial conditions of the bias
+       and ladder, stopped at the same time.
+     - The transient's first step is set by a print step of 0.1 ps. All five
+       seeds then passed their first 300 ps, and the bench has no rerun.
+
 2. Swapping behavioural blocks for transistors
 ==============================================
 

@@ -43,7 +43,10 @@ constexpr double      edge_slack    = 8e-12;    // a run's edges against the cor
 // is kept with its half gap added to its residual as a bound
 constexpr double      widest        = 2e-3;     // V
 constexpr const char* run_max_step  = "5p";
-constexpr const char* retry_max_step = "4p";
+// The operating point leaves the evaluating bank's slicers balanced, and
+// at ff a first step of 1 ps out of that point stopped 5 of 20 seeds at
+// 5.12 ps ("timestep too small", node iref). A step of 0.1 ps passes them.
+constexpr const char* first_step    = "0.1p";
 constexpr double      level_probe   = 100e-3;   // V, source steps of the buffer gain's operating points
 constexpr int         curve_points  = 8;        // each side of zero, every 25 mV at the slicer input
 
@@ -595,7 +598,6 @@ struct Run {
     std::array<double, trim::slots> gain{};
     std::vector<std::array<int, trim::slots>>    checked_codes;   // codes at the preset checks
     std::vector<std::array<double, trim::slots>> checked_preset;  // V, refp - refn there
-    bool                  retried = false;
 };
 
 lane::WaveTable read_table(const std::string& path, double stop) {
@@ -644,7 +646,7 @@ Setup corner_setup(const Corner& corner, const std::string& netlist) {
     setup.flops = digital_state(folder, "flops", deck);
     const double stop = crossing + 3 * clock_period;
     run_ngspice(folder, "timing",
-                deck + setup.flops + klu_option + ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p " + fmt(stop) + " 0 " +
+                deck + setup.flops + klu_option + ".control\nset wr_singlescale\nset wr_vecnames\ntran " + first_step + " " + fmt(stop) + " 0 " +
                     run_max_step + "\nwrdata timing.txt v(ck) v(ckb)\nwrdata state.txt all\necho LANE_DONE\n.endc\n.end\n");
     setup.state = trim::read_first_point(read_text(folder.folder + "/state.txt"));
     const lane::WaveTable table = lane::read_wrdata(folder.folder + "/timing.txt", 2, lane::WrdataLayout::single_scale);
@@ -661,8 +663,9 @@ Setup corner_setup(const Corner& corner, const std::string& netlist) {
     return setup;
 }
 
-// Periods whose DAC outputs are checked against their settled values: the
-// last of the sweep, of the outer levels' searches and of the run
+// Periods whose DAC outputs are checked against their settled values,
+// each before the next edge: the last of the sweep, of the level searches
+// and the last but one of the run
 std::vector<std::size_t> check_periods(const Plan& plan) {
     std::vector<std::size_t> periods;
     const trim::BankPlan& bank = plan.bank[0];
@@ -672,7 +675,7 @@ std::vector<std::size_t> check_periods(const Plan& plan) {
             (now.role == Role::level_test && next.role != Role::level_test))
             periods.push_back(m);
     }
-    periods.push_back(plan.periods - 1);
+    periods.push_back(plan.periods - 2);
     return periods;
 }
 
@@ -703,23 +706,9 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
                     deck << ".ic v(" << hold_node(name, "l" + std::to_string(level), bit) << ")=1\n";
     }
     deck << ".ic v(acc_e)=0 v(acc_o)=0 v(probe_e)=0 v(probe_o)=0\n";
-    auto transient = [&](const char* max_step) {
-        return deck.str() + ".control\nset wr_singlescale\ntran 1p " + fmt(stop) + " 0 " + max_step + "\nwrdata trim_wave.txt " +
-               wave_vectors() + "\n" + (run.corner.seed > 0 ? draw_lines(setup.cells) : "") + "echo LANE_DONE\n.endc\n.end\n";
-    };
-
-    // A run that stops its time step is run once more with a 4 ps largest
-    // step and counted. The stop is read from the run's log, because
-    // ngspice also prints an Error line after it.
-    std::string log;
-    try {
-        log = run_ngspice(run.corner, "trim", transient(run_max_step));
-    } catch (const std::runtime_error&) {
-        if (read_text(run.corner.folder + "/trim.log").find("Timestep too small") == std::string::npos)
-            throw;
-        run.retried = true;
-        log = run_ngspice(run.corner, "trim_retry", transient(retry_max_step));
-    }
+    deck << ".control\nset wr_singlescale\ntran " << first_step << " " << fmt(stop) << " 0 " << run_max_step << "\nwrdata trim_wave.txt "
+         << wave_vectors() << "\n" << (run.corner.seed > 0 ? draw_lines(setup.cells) : "") << "echo LANE_DONE\n.endc\n.end\n";
+    const std::string log = run_ngspice(run.corner, "trim", deck.str());
     if (run.corner.seed > 0 && drawn(log, "trim") != point.draws)
         throw std::runtime_error(run.name + ": the transient drew other offsets (" + drawn(log, "trim") + ") than the DC run (" +
                                  point.draws + ")");
@@ -768,8 +757,7 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
         std::array<int, trim::slots> codes;
         std::array<double, trim::slots> preset;
         for (int slot = 0; slot < trim::slots; ++slot) {
-            const int b = bank_of(slot);
-            const double at = m + 1 < plan.periods ? timing.edge(b, m + 1) - 3e-12 : table.time.back();
+            const double at = banks[bank_of(slot)].edge.at(m + 1) - 3e-12;
             codes[slot] = static_cast<int>(std::lround(lane::sample(table.signal(col_code + slot), at)));
             preset[slot] = lane::sample(table.signal(col_dac + slot), at);
         }
@@ -846,7 +834,7 @@ void write_table(const Corner& corner, const std::vector<Run>& runs, const std::
             out << " cal_" << slot_name(slot) << " trip_" << slot_name(slot) << "_mv mapped_" << slot_name(slot);
     for (const char* name : slot_names)
         out << " gain_" << name;
-    out << " span_mv thr_mid_mv cm_even_mv cm_odd_mv retried worst_mv mapped_worst_mv\n";
+    out << " span_mv thr_mid_mv cm_even_mv cm_odd_mv worst_mv mapped_worst_mv\n";
     for (std::size_t k = 0; k < runs.size(); ++k) {
         if (!done[k]) {
             out << "# " << runs[k].name << " failed: " << failures[k] << "\n";
@@ -872,7 +860,7 @@ void write_table(const Corner& corner, const std::vector<Run>& runs, const std::
         for (double gain : run.gain)
             out << " " << (std::isfinite(gain) ? fmt(gain) : "-");
         out << " " << fmt(run.span * 1e3) << " " << fmt(run.thr_mid * 1e3) << " " << fmt(run.buffer_cm[0] * 1e3) << " "
-            << fmt(run.buffer_cm[1] * 1e3) << " " << (run.retried ? 1 : 0) << " "
+            << fmt(run.buffer_cm[1] * 1e3) << " "
             << mv_text(trim::worst_of(trim::run_residuals(result))) << " " << mv_text(trim::worst_of(trim::mapped_residuals(result)))
             << "\n";
     }
@@ -887,11 +875,10 @@ void print_figures(const std::vector<const Run*>& seeds, double sigma_fin, doubl
     std::vector<trim::Residual> residuals, mapped;
     std::vector<trim::RunResult> results;
     std::vector<double> raw;
-    int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0, retried = 0, wide = 0, edges = 0;
+    int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0, wide = 0, edges = 0;
     double widest_gap = 0;
     for (const Run* run : seeds) {
         results.push_back(run->result);
-        retried += run->retried ? 1 : 0;
         for (int slot = 0; slot < trim::slots; ++slot) {
             const trim::SlotResult& result = run->result.slot[slot];
             for (const trim::Trip* trip : {&result.zero_trip, &result.trip}) {
@@ -942,7 +929,6 @@ void print_figures(const std::vector<const Run*>& seeds, double sigma_fin, doubl
               << "beyond_search = " << beyond << "\n"
               << "level_codes_at_window_edge = " << edges << "\n"
               << "toggle_missing = " << toggles << "\n"
-              << "retried_runs = " << retried << "\n"
               << "wide_trips = " << wide << "\n"
               << "widest_gap_mv = " << fmt(widest_gap * 1e3) << "\n"
               << "buffer_gain = " << fmt(setup.gain) << "\n"
