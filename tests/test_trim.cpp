@@ -646,13 +646,12 @@ int main(int argc, char** argv) {
                has(ring, "Cw_q1") && !has(ring, "Ninv1") && !has(ring, "Nout1");
     });
 
-    run("netlist_readers_find_devices_and_ladder_nodes", [] {
+    run("netlist_readers_find_devices_and_current_ports", [] {
         const std::string netlist = bench::read_text(path("cells.spice"));
         return trim::first_device(netlist, "xbias", "bias") == "xbias.xref.n1" &&
-               trim::first_device(netlist, "xclk", "ring") == "xclk.ninv1" && trim::has_ladder_nodes(netlist, "ladder_dac", 1) &&
-               !trim::has_ladder_nodes(netlist, "ladder_dac", 2) && !trim::has_ladder_nodes(netlist, "bias", 1) &&
+               trim::first_device(netlist, "xclk", "ring") == "xclk.ninv1" &&
                trim::current_ports(netlist, "flop") == std::vector<bool>{false, false, true, false, true} &&
-               throws([&] { trim::first_device(netlist, "xdac", "ladder_dac"); });
+               throws([&] { trim::first_device(netlist, "xladder", "ladder"); });
     });
 
     run("netlist_readers_reject_garbled_or_missing_cells", [] {

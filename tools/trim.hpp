@@ -1121,26 +1121,6 @@ inline std::string first_device(const std::string& netlist, const std::string& i
     throw std::runtime_error(subcircuit + " holds no transistor");
 }
 
-// The twin ladder's inner nodes p0 .. p(count-1) and n0 .. n(count-1) on
-// resistors of a DAC cell, when it has them; without them only the DAC's
-// outputs are preset
-inline bool has_ladder_nodes(const std::string& netlist, const std::string& name, int count) {
-    const Subcircuit dac = find_subcircuit(netlist, name);
-    std::set<std::string> nodes;
-    for (const std::string& line : dac.lines) {
-        const std::vector<std::string> parts = words(lower(line));
-        if (parts.size() >= 3 && parts[0][0] == 'r') {
-            nodes.insert(parts[1]);
-            nodes.insert(parts[2]);
-        }
-    }
-    for (const char* side : {"p", "n"})
-        for (int k = 0; k < count; ++k)
-            if (!nodes.count(side + std::to_string(k)))
-                return false;
-    return true;
-}
-
 // ============================================================================
 // Mismatch applied
 // ============================================================================

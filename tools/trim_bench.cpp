@@ -59,10 +59,6 @@ constexpr double switch_at   = 80e-12;   // code phases and trials move on
 constexpr double hold_farads = 1e-12;    // input accumulators
 constexpr double bit_farads  = 0.1e-12;  // decision and code-bit holds
 
-// Ladder current of every DAC narrows the tap span: span = I x 2 x 1219 ohm
-// with I the sink's current less what the DACs draw, and each DAC draws twice
-// ladder_current() x span / 1 Mohm. The ratio holds at every rfactor.
-constexpr double span_load = 2 * 2 * 1219.0 / 1e6;
 
 // wrdata columns
 constexpr std::size_t col_src_p = 0, col_src_n = 1, col_ck = 2, col_q = 4;
@@ -105,7 +101,6 @@ std::string wave_vectors() {
 struct Cells {
     std::string bias;                   // trim_bias
     std::string clock;                  // trim_clk
-    bool        ladder_nodes = false;   // the DACs' R-2R nodes are preset too
     std::array<std::string, 3> draws;   // devices whose offsets the DC run and the transient must share
 };
 
@@ -188,6 +183,7 @@ struct DcPoint {
     double hi   = 0;                                  // V, thr_hi
     double span = 0;                                  // V, thr_hi - thr_lo
     double mid  = 0;                                  // V, thr_mid
+    double load = 0;                                  // span's load a unit of ladder current
     std::array<trim::Curve, 2> buffer;                // source to slicer input, each bank
     std::string draws;
 };
@@ -209,12 +205,26 @@ std::string drawn(const std::string& log, const std::string& run) {
     return log.substr(at, log.find('\n', at) - at);
 }
 
+// The tap span narrows with what the DACs draw, as span0 x (1 + load x D0)
+// / (1 + load x D) with D the sum of every DAC's ladder_current(). The load
+// comes from the span at code 128 and at code 0, where the DACs draw
+// nothing, so that it holds for whatever ladder and DACs are in the deck.
+double span_load(double span_mid, double span_zero) {
+    const double drawn = trim::slots * trim::ladder_current(trim::code_zero);
+    const double load = (span_zero - span_mid) / (span_mid * drawn);
+    if (!std::isfinite(load) || load < -1e-3 || load > 1)
+        throw std::runtime_error("the span's load reads " + fmt(load) + " from spans of " + fmt(span_mid * 1e3) + " and " +
+                                 fmt(span_zero * 1e3) + " mV");
+    return load;
+}
+
 // The seed's own operating point at code 128 of bias, ladder, DACs and bank
 // buffers on the bench source, which lead every run's circuit, so that
 // ngspice draws their offsets as there. The DAC outputs settle far slower
 // than a run lasts, and the bias and buffers would take a nanosecond to
 // settle from the corner's operating point without mismatch. Each bank
-// buffer's DC curve from the source to the slicer input follows.
+// buffer's DC curve from the source to the slicer input follows, and the
+// span with every DAC at code 0.
 DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, double gain) {
     const double reach = curve_points * 25e-3 / gain;
     std::ostringstream deck;
@@ -223,7 +233,10 @@ DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, doub
          << ".control\nop\nset width=1000\nprint all > point.txt\n" << (run.seed > 0 ? draw_lines(cells) : "")
          << "dc vd " << fmt(-reach) << " " << fmt(reach) << " " << fmt(reach / curve_points)
          << "\nlet curve_e = v(bep)-v(ben)\nlet curve_o = v(bop)-v(bon)\nset wr_singlescale\nset wr_vecnames\n"
-         << "wrdata curve.txt curve_e curve_o\necho LANE_DONE\n.endc\n.end\n";
+         << "wrdata curve.txt curve_e curve_o\nalter vd dc = 0\n";
+    for (int slot = 0; slot < trim::slots; ++slot)
+        deck << "alter vc_" << slot_name(slot) << "_7 dc = 0\n";
+    deck << "op\nlet span_zero = v(thr_hi)-v(thr_lo)\necho TRIM_SPAN_ZERO = $&span_zero\necho LANE_DONE\n.endc\n.end\n";
     const std::string log = run_ngspice(run, "dc", deck.str());
     DcPoint point;
     point.volts = trim::read_operating_point(read_text(run.folder + "/point.txt"));
@@ -233,6 +246,7 @@ DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, doub
     }
     point.hi = trim::node_volts(point.volts, "thr_hi");
     point.span = point.hi - trim::node_volts(point.volts, "thr_lo");
+    point.load = span_load(point.span, log_value(log, "TRIM_SPAN_ZERO", "dc"));
     point.mid = trim::node_volts(point.volts, "thr_mid");
     if (run.seed > 0)
         point.draws = drawn(log, "dc");
@@ -508,14 +522,13 @@ std::string fixture(const Plan& plan, const Timing& timing, const DcPoint& point
         }
         out << ")/" << v << "\n";
     }
-    out << "Bspan span 0  V = " << span0 << "*(1+" << fmt(span_load * trim::slots * trim::ladder_current(trim::code_zero))
-        << ")/(1+" << fmt(span_load) << "*(0";
+    out << "Bspan span 0  V = " << span0 << "*(1+" << fmt(point.load * trim::slots * trim::ladder_current(trim::code_zero))
+        << ")/(1+" << fmt(point.load) << "*(0";
     for (int slot = 0; slot < trim::slots; ++slot)
         out << "+v(draw_" << slot_name(slot) << ")";
     out << "))\n";
 
     // DAC presets
-    const std::array<trim::LadderModel, 2> ladder = {trim::ladder_model(false), trim::ladder_model(true)};
     for (int slot = 0; slot < trim::slots; ++slot) {
         const std::string name = slot_name(slot), window_node = "v(w_dac_" + std::string(bank_tag[bank_of(slot)]) + ")";
         const std::string code = "v(code_" + name + ")";
@@ -523,17 +536,6 @@ std::string fixture(const Plan& plan, const Timing& timing, const DcPoint& point
             << span0 << "-v(span)*(1-" << code << "/256) - v(refp_" << name << "))\n"
             << "Bpre_n_" << name << " 0 refn_" << name << "  I = 0.1*" << window_node << "*(" << fmt(point.refn[slot]) << "+0.5*"
             << span0 << "-v(span)*" << code << "/256 - v(refn_" << name << "))\n";
-        if (!cells.ladder_nodes)
-            continue;
-        for (int side = 0; side < 2; ++side)
-            for (int k = 0; k < 7; ++k) {
-                const std::string node = "xdac_" + name + "." + (side ? "n" : "p") + std::to_string(k);
-                out << "Bpre_" << (side ? "n" : "p") << k << "_" << name << " 0 " << node << "  I = 1e-4*" << window_node
-                    << "*(" << fmt(point.hi) << "-v(span)*(1-(" << fmt(ladder[side].offset[k]);
-                for (int bit = 0; bit < 8; ++bit)
-                    out << "+" << fmt(ladder[side].weight[k][bit] / vdd) << "*v(c_" << name << "_" << bit << ")";
-                out << ")) - v(" << node << "))\n";
-            }
     }
 
     // Inputs. A held input presets its bank's accumulator; each trip search
@@ -595,6 +597,7 @@ struct Run {
     std::array<double, 2> buffer_cm{};   // V, each bank buffer's output common mode less thr_mid
     double                span    = 0;   // V, at the operating point
     double                thr_mid = 0;   // V, at the operating point
+    double                load    = 0;   // span's load a unit of ladder current
     std::array<double, trim::slots> gain{};
     std::vector<std::array<int, trim::slots>>    checked_codes;   // codes at the preset checks
     std::vector<std::array<double, trim::slots>> checked_preset;  // V, refp - refn there
@@ -635,7 +638,6 @@ Setup corner_setup(const Corner& corner, const std::string& netlist) {
     Setup setup;
     setup.cells.bias = pruned(netlist, "rx_bias", "trim_bias", bias_nets, bias_loaded, supply_nets);
     setup.cells.clock = pruned(netlist, "rx_clk", "trim_clk", clock_nets, clock_loaded, supply_nets);
-    setup.cells.ladder_nodes = trim::has_ladder_nodes(netlist, "rx_thr_dac", 7);
     setup.cells.draws = {first_device(netlist + setup.cells.bias, "xbias", "trim_bias"),
                          first_device(netlist, "xdac_err", "rx_thr_dac"), first_device(netlist, "xbuf_o", "rx_slicer_buf")};
     setup.common_mode = bus_common_mode(corner);
@@ -737,6 +739,7 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
     // Ladder at the DACs' operating point, buffers over the sweep at zero
     run.span = point.span;
     run.thr_mid = point.mid;
+    run.load = point.load;
     std::size_t first = plan.periods, last = 0;
     for (std::size_t m = 0; m < plan.periods; ++m)
         if (plan.bank[0].period[m].role == Role::sweep) {
@@ -876,8 +879,9 @@ void print_figures(const std::vector<const Run*>& seeds, double sigma_fin, doubl
     std::vector<trim::RunResult> results;
     std::vector<double> raw;
     int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0, wide = 0, edges = 0;
-    double widest_gap = 0;
+    double widest_gap = 0, span_load_worst = 0;
     for (const Run* run : seeds) {
+        span_load_worst = std::max(span_load_worst, run->load);
         results.push_back(run->result);
         for (int slot = 0; slot < trim::slots; ++slot) {
             const trim::SlotResult& result = run->result.slot[slot];
@@ -932,7 +936,7 @@ void print_figures(const std::vector<const Run*>& seeds, double sigma_fin, doubl
               << "wide_trips = " << wide << "\n"
               << "widest_gap_mv = " << fmt(widest_gap * 1e3) << "\n"
               << "buffer_gain = " << fmt(setup.gain) << "\n"
-              << "dac_ladder_presets = " << (setup.cells.ladder_nodes ? 1 : 0) << "\n";
+              << "span_load_worst = " << fmt(span_load_worst) << "\n";
 
     // Threshold gains
     for (int slot = 0; slot < trim::slots; ++slot) {

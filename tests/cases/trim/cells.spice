@@ -38,12 +38,8 @@ Cw_n1   n1     vss    {0.15f*wire}
 Cw_q1   q1     vss    {0.15f*wire}
 .ends ring
 
-* two-bit twin ladder with its inner nodes
-.subckt ladder_dac code1 code0 hi lo refp refn vdd vss
-Rp1  refp   l1     {2meg*rfactor}
-Rp0  p0     l0     {2meg*rfactor}
-Rps  refp   p0     {1meg*rfactor}
-Rn1  refn   m1     {2meg*rfactor}
-Rn0  n0     m0     {2meg*rfactor}
-Rns  refn   n0     {1meg*rfactor}
-.ends ladder_dac
+* a resistor ladder with no transistor
+.subckt ladder hi mid lo
+Rhi  hi     mid    {1k*rfactor}
+Rlo  mid    lo     {1k*rfactor}
+.ends ladder
