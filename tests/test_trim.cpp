@@ -464,6 +464,14 @@ int main(int argc, char** argv) {
     });
 
 
+    run("span_load_known_answers", [] {
+        // Seven DACs at code 128 draw 1.75 units; a span of 245 mV that
+        // widens to 247.1 mV at code 0 has a load of 2.1 / (245 x 1.75)
+        return near(trim::span_load(0.245, 0.2471), 2.1 / (245 * 1.75), 1e-12) &&
+               near(trim::span_load(0.245, 0.245), 0, 1e-15) && throws([] { trim::span_load(0.245, 0.2); }) &&
+               throws([] { trim::span_load(0, 0.245); }) && throws([] { trim::span_load(0.245, NAN); });
+    });
+
     // Trips
     run("read_trip_known_answers_in_both_orders", [] {
         const trim::Trip bracket = trim::read_trip({0, 0.010, 0.005, 0.0075, 0.00625}, {0, 1, 0, 1, 0}, 2e-3);

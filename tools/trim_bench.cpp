@@ -205,19 +205,6 @@ std::string drawn(const std::string& log, const std::string& run) {
     return log.substr(at, log.find('\n', at) - at);
 }
 
-// The tap span narrows with what the DACs draw, as span0 x (1 + load x D0)
-// / (1 + load x D) with D the sum of every DAC's ladder_current(). The load
-// comes from the span at code 128 and at code 0, where the DACs draw
-// nothing, so that it holds for whatever ladder and DACs are in the deck.
-double span_load(double span_mid, double span_zero) {
-    const double drawn = trim::slots * trim::ladder_current(trim::code_zero);
-    const double load = (span_zero - span_mid) / (span_mid * drawn);
-    if (!std::isfinite(load) || load < -1e-3 || load > 1)
-        throw std::runtime_error("the span's load reads " + fmt(load) + " from spans of " + fmt(span_mid * 1e3) + " and " +
-                                 fmt(span_zero * 1e3) + " mV");
-    return load;
-}
-
 // The seed's own operating point at code 128 of bias, ladder, DACs and bank
 // buffers on the bench source, which lead every run's circuit, so that
 // ngspice draws their offsets as there. The DAC outputs settle far slower
@@ -246,7 +233,7 @@ DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, doub
     }
     point.hi = trim::node_volts(point.volts, "thr_hi");
     point.span = point.hi - trim::node_volts(point.volts, "thr_lo");
-    point.load = span_load(point.span, log_value(log, "TRIM_SPAN_ZERO", "dc"));
+    point.load = trim::span_load(point.span, log_value(log, "TRIM_SPAN_ZERO", "dc"));
     point.mid = trim::node_volts(point.volts, "thr_mid");
     if (run.seed > 0)
         point.draws = drawn(log, "dc");
