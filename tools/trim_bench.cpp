@@ -211,19 +211,23 @@ std::string drawn(const std::string& log, const std::string& run) {
 // than a run lasts, and the bias and buffers would take a nanosecond to
 // settle from the corner's operating point without mismatch. Each bank
 // buffer's DC curve from the source to the slicer input follows, and the
-// span with every DAC at code 0.
+// span as every DAC's top bit falls to code 0. A fresh operating point at
+// code 0 after the curve failed to converge on seed 9 at tt.
 DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, double gain) {
     const double reach = curve_points * 25e-3 / gain;
     std::ostringstream deck;
-    deck << lead_blocks(run, cells) << fixed_codes(all_codes(trim::code_zero)) << buffer_lines << "Vcm     cm    0  "
-         << fmt(common_mode) << "\nVd      vd    0  0\nEsrc_p  src_p cm  vd 0  0.5\nEsrc_n  src_n cm  vd 0  -0.5\n" << klu_option
-         << ".control\nop\nset width=1000\nprint all > point.txt\n" << (run.seed > 0 ? draw_lines(cells) : "")
-         << "dc vd " << fmt(-reach) << " " << fmt(reach) << " " << fmt(reach / curve_points)
-         << "\nlet curve_e = v(bep)-v(ben)\nlet curve_o = v(bop)-v(bon)\nset wr_singlescale\nset wr_vecnames\n"
-         << "wrdata curve.txt curve_e curve_o\nalter vd dc = 0\n";
+    deck << lead_blocks(run, cells);
     for (int slot = 0; slot < trim::slots; ++slot)
-        deck << "alter vc_" << slot_name(slot) << "_7 dc = 0\n";
-    deck << "op\nlet span_zero = v(thr_hi)-v(thr_lo)\necho TRIM_SPAN_ZERO = $&span_zero\necho LANE_DONE\n.endc\n.end\n";
+        for (int bit = 7; bit >= 0; --bit)
+            deck << "Vc_" << slot_name(slot) << "_" << bit << " c_" << slot_name(slot) << "_" << bit << " " << (bit == 7 ? "c7" : "0")
+                 << "  0\n";
+    deck << "Vc7     c7    0  {vdd}\n" << buffer_lines << "Vcm     cm    0  " << fmt(common_mode)
+         << "\nVd      vd    0  0\nEsrc_p  src_p cm  vd 0  0.5\nEsrc_n  src_n cm  vd 0  -0.5\n" << klu_option
+         << ".control\nop\nset width=1000\nprint all > point.txt\n" << (run.seed > 0 ? draw_lines(cells) : "")
+         << "set wr_singlescale\nset wr_vecnames\ndc vd " << fmt(-reach) << " " << fmt(reach) << " " << fmt(reach / curve_points)
+         << "\nlet curve_e = v(bep)-v(ben)\nlet curve_o = v(bop)-v(bon)\nwrdata curve.txt curve_e curve_o\n"
+         << "dc vc7 " << fmt(run.vdd) << " 0 " << fmt(-run.vdd / 4)
+         << "\nlet span_code = v(thr_hi)-v(thr_lo)\nwrdata span.txt span_code\necho LANE_DONE\n.endc\n.end\n";
     const std::string log = run_ngspice(run, "dc", deck.str());
     DcPoint point;
     point.volts = trim::read_operating_point(read_text(run.folder + "/point.txt"));
@@ -233,7 +237,15 @@ DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, doub
     }
     point.hi = trim::node_volts(point.volts, "thr_hi");
     point.span = point.hi - trim::node_volts(point.volts, "thr_lo");
-    point.load = trim::span_load(point.span, log_value(log, "TRIM_SPAN_ZERO", "dc"));
+    std::istringstream spans(read_text(run.folder + "/span.txt"));
+    std::string line, last;
+    while (std::getline(spans, line))
+        if (line.find_first_not_of(" \t") != std::string::npos)
+            last = line;
+    const std::vector<std::string> end = trim::words(last);
+    if (end.size() != 2 || std::fabs(trim::read_number(end[0], "the span sweep")) > 1e-9)
+        throw std::runtime_error("the span sweep does not end at code 0: " + last);
+    point.load = trim::span_load(point.span, trim::read_number(end[1], "the span sweep"));
     point.mid = trim::node_volts(point.volts, "thr_mid");
     if (run.seed > 0)
         point.draws = drawn(log, "dc");
@@ -585,6 +597,7 @@ struct Run {
     double                span    = 0;   // V, at the operating point
     double                thr_mid = 0;   // V, at the operating point
     double                load    = 0;   // span's load a unit of ladder current
+    trim::NodeVolts       point;         // the seed's own operating point
     std::array<double, trim::slots> gain{};
     std::vector<std::array<int, trim::slots>>    checked_codes;   // codes at the preset checks
     std::vector<std::array<double, trim::slots>> checked_preset;  // V, refp - refn there
@@ -727,6 +740,7 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
     run.span = point.span;
     run.thr_mid = point.mid;
     run.load = point.load;
+    run.point = point.volts;
     std::size_t first = plan.periods, last = 0;
     for (std::size_t m = 0; m < plan.periods; ++m)
         if (plan.bank[0].period[m].role == Role::sweep) {
@@ -757,13 +771,20 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
 }
 
 // Settled DAC outputs at the checked codes of one run from the DACs' own
-// operating points with the run's own mismatch, against the preset values
+// operating points with the run's own mismatch, against the preset values.
+// Each operating point starts from the seed's own at code 128: from scratch,
+// seed 9's failed at tt.
 double dac_preset_error(const Run& run, const Setup& setup) {
     const Corner folder = subfolder(run.corner, "dac_check");
     write_driver(folder, "");
     std::ostringstream deck;
     deck << lead_blocks(folder, setup.cells) << fixed_codes(run.checked_codes.front()) << buffer_lines
-         << source_lines(setup.common_mode) << klu_option << ".control\n";
+         << source_lines(setup.common_mode) << klu_option;
+    const std::regex driven(R"(^(vsupply|vbench|lo|c7|cm|vd|src_p|src_n|c_[a-z0-9]+_[0-7])$)");
+    for (const auto& [node, value] : run.point)
+        if (node.find('#') == std::string::npos && !std::regex_match(node, driven))
+            deck << ".nodeset v(" << node << ")=" << fmt(value) << "\n";
+    deck << ".control\n";
     std::array<int, trim::slots> present = run.checked_codes.front();
     for (std::size_t c = 0; c < run.checked_codes.size(); ++c) {
         for (int slot = 0; slot < trim::slots; ++slot) {
