@@ -852,6 +852,17 @@ fix. Entries are grouped by block and kept in the order they were met.
        and ladder, stopped at the same time.
      - The transient's first step is set by a print step of 0.1 ps. All five
        seeds then passed their first 300 ps, and the bench has no rerun.
+   * - Seed 9 stopped the bench at tt twice: its operating point with every
+       DAC at code 0, after the buffer curve, and then the DAC check's
+       operating points at the checked codes, each failed gmin and source
+       stepping (singular matrix at xdac_e0.lp7).
+     - From scratch, the DAC cells' operating point at codes away from 128
+       does not always converge on this seed's mismatch; the first
+       operating point at code 128 always did.
+     - The span at code 0 is the end of a DC sweep that lowers every DAC's
+       top bit from code 128, and the DAC check's operating points start
+       from the seed's own at code 128 (.nodeset). Both then converge on
+       seed 9.
 
 2. Swapping behavioural blocks for transistors
 ==============================================

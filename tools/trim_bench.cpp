@@ -59,7 +59,6 @@ constexpr double switch_at   = 80e-12;   // code phases and trials move on
 constexpr double hold_farads = 1e-12;    // input accumulators
 constexpr double bit_farads  = 0.1e-12;  // decision and code-bit holds
 
-
 // wrdata columns
 constexpr std::size_t col_src_p = 0, col_src_n = 1, col_ck = 2, col_q = 4;
 constexpr std::size_t col_bep = 11, col_ben = 12, col_bop = 13, col_bon = 14;
@@ -957,7 +956,8 @@ void print_figures(const std::vector<const Run*>& seeds, double sigma_fin, doubl
                 relative.push_back(run->gain[slot] / run->gain[trim::error_slot] - 1);
         }
         if (!gains.empty())
-            std::cout << "gain_min_" << name << " = " << fmt(lowest(gains)) << "\n"
+            std::cout << "gain_mean_" << name << " = " << fmt(trim::mean(gains)) << "\n"
+                      << "gain_min_" << name << " = " << fmt(lowest(gains)) << "\n"
                       << "gain_max_" << name << " = " << fmt(highest(gains)) << "\n";
         if (relative.size() >= 2)
             std::cout << "gain_vs_error_sigma_pct_" << name << " = " << fmt(trim::sigma(relative) * 100) << "\n";

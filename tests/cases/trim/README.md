@@ -28,3 +28,13 @@ The state files are wrdata tables of every vector with the vector names as a hea
 | state_short.txt | the first point one value short | throws |
 
 The missing files bank_wave_missing.txt, operating_point_missing.txt and state_missing.txt are read too and must throw.
+
+The netlist files hold small cells for the bench's netlist readers, which prune a cell to what its loaded ports need and find the first transistor of an instance. In `bias`, four copies hang on one reference and one copy's output drives a resistor; in `ring`, a clock driver and a two-flop ring share the clock.
+
+| File | Contents | Expected |
+|---|---|---|
+| cells.spice | the cells pair_stack, flop, bias, ring and ladder, one line continued | bias pruned to Xref and Xa for out_a, to Xref, Xb, Rb and Cw_mid for out_b; ring pruned to its driver for out, to its ring for q; first transistors xbias.xref.n1 and xclk.ninv1; none in ladder |
+| cells_garbled.spice | a transistor line with three nets | throws |
+| cells_twice.spice | the cell ring defined twice | throws |
+
+The missing file cells_missing.spice is read too and must throw.
