@@ -465,11 +465,11 @@ int main(int argc, char** argv) {
 
 
     run("span_load_known_answers", [] {
-        // Seven DACs at code 128 draw 1.75 units; a span of 245 mV that
-        // widens to 247.1 mV at code 0 has a load of 2.1 / (245 x 1.75)
-        return near(trim::span_load(0.245, 0.2471), 2.1 / (245 * 1.75), 1e-12) &&
-               near(trim::span_load(0.245, 0.245), 0, 1e-15) && throws([] { trim::span_load(0.245, 0.2); }) &&
-               throws([] { trim::span_load(0, 0.245); }) && throws([] { trim::span_load(0.245, NAN); });
+        // Seven DACs at code 128 make 1.75 units; 0.86 uA drawn of a 100 uA
+        // sink gives a load of 0.86 / (99.14 x 1.75)
+        return near(trim::span_load(0.86e-6, 100e-6), 0.86 / (99.14 * 1.75), 1e-12) && trim::span_load(0, 100e-6) == 0 &&
+               throws([] { trim::span_load(100e-6, 0.86e-6); }) && throws([] { trim::span_load(-1e-6, 100e-6); }) &&
+               throws([] { trim::span_load(0.86e-6, NAN); });
     });
 
     // Trips

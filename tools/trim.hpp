@@ -504,15 +504,16 @@ inline double ladder_current(int code) {
 }
 
 // The tap span narrows with what the DACs draw, as span0 x (1 + load x D0)
-// / (1 + load x D) with D the sum of every DAC's ladder_current(). The load
-// comes from the span at code 128 and at code 0, where the DACs draw
-// nothing, so that it holds for whatever ladder and DACs are in the deck.
-inline double span_load(double span_mid, double span_zero) {
-    const double drawn = slots * ladder_current(code_zero);
-    const double load = (span_zero - span_mid) / (span_mid * drawn);
-    if (!std::isfinite(load) || load < -1e-3 || load > 1)
-        throw std::runtime_error("the span's load reads " + std::to_string(load) + " from spans of " +
-                                 std::to_string(span_mid * 1e3) + " and " + std::to_string(span_zero * 1e3) + " mV");
+// / (1 + load x D) with D the sum of every DAC's ladder_current(), because
+// the span is the ladder's resistance times the sink's current less the
+// DACs'. At code 128 the DACs draw `drawn` of the `sunk` current, so the
+// load holds for whatever ladder and DACs are in the deck.
+inline double span_load(double drawn, double sunk) {
+    const double units = slots * ladder_current(code_zero);
+    const double load = drawn / ((sunk - drawn) * units);
+    if (!std::isfinite(load) || !(drawn >= 0) || !(sunk > drawn) || load > 1)
+        throw std::runtime_error("the span's load reads " + std::to_string(load) + " from " + std::to_string(drawn * 1e6) +
+                                 " uA drawn of " + std::to_string(sunk * 1e6) + " uA");
     return load;
 }
 

@@ -112,7 +112,9 @@ std::string lead_blocks(const Corner& run, const Cells& cells) {
     for (const std::string& net : bias_nets)
         out << " " << net;
     out << "  trim_bias\n"
-        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
+        << "Xladder thr_top thr_mid thr_lo ib_sink vsupply lo  rx_thr_ladder\n"
+        << "Vtop    thr_top thr_hi  0\n"
+        << "Vsink   ib_sink ib_thr  0\n";
     for (int slot = 0; slot < trim::slots; ++slot) {
         const std::string name = slot_name(slot);
         out << "Xdac_" << name;
@@ -209,24 +211,19 @@ std::string drawn(const std::string& log, const std::string& run) {
 // ngspice draws their offsets as there. The DAC outputs settle far slower
 // than a run lasts, and the bias and buffers would take a nanosecond to
 // settle from the corner's operating point without mismatch. Each bank
-// buffer's DC curve from the source to the slicer input follows, and the
-// span as every DAC's top bit falls to code 0. A fresh operating point at
-// code 0 after the curve failed to converge on seed 9 at tt.
+// buffer's DC curve from the source to the slicer input follows. The
+// currents that the DACs draw from thr_hi and that the ladder sinks give the
+// span's load.
 DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, double gain) {
     const double reach = curve_points * 25e-3 / gain;
     std::ostringstream deck;
-    deck << lead_blocks(run, cells);
-    for (int slot = 0; slot < trim::slots; ++slot)
-        for (int bit = 7; bit >= 0; --bit)
-            deck << "Vc_" << slot_name(slot) << "_" << bit << " c_" << slot_name(slot) << "_" << bit << " " << (bit == 7 ? "c7" : "0")
-                 << "  0\n";
-    deck << "Vc7     c7    0  {vdd}\n" << buffer_lines << "Vcm     cm    0  " << fmt(common_mode)
-         << "\nVd      vd    0  0\nEsrc_p  src_p cm  vd 0  0.5\nEsrc_n  src_n cm  vd 0  -0.5\n" << klu_option
-         << ".control\nop\nset width=1000\nprint all > point.txt\n" << (run.seed > 0 ? draw_lines(cells) : "")
-         << "set wr_singlescale\nset wr_vecnames\ndc vd " << fmt(-reach) << " " << fmt(reach) << " " << fmt(reach / curve_points)
-         << "\nlet curve_e = v(bep)-v(ben)\nlet curve_o = v(bop)-v(bon)\nwrdata curve.txt curve_e curve_o\n"
-         << "dc vc7 " << fmt(run.vdd) << " 0 " << fmt(-run.vdd / 4)
-         << "\nlet span_code = v(thr_hi)-v(thr_lo)\nwrdata span.txt span_code\necho LANE_DONE\n.endc\n.end\n";
+    deck << lead_blocks(run, cells) << fixed_codes(all_codes(trim::code_zero)) << buffer_lines << "Vcm     cm    0  "
+         << fmt(common_mode) << "\nVd      vd    0  0\nEsrc_p  src_p cm  vd 0  0.5\nEsrc_n  src_n cm  vd 0  -0.5\n" << klu_option
+         << ".control\nop\nset width=1000\nprint all > point.txt\nlet drawn = i(vtop)\nlet sunk = i(vsink)\n"
+         << "echo TRIM_DRAWN = $&drawn\necho TRIM_SUNK = $&sunk\n" << (run.seed > 0 ? draw_lines(cells) : "")
+         << "set wr_singlescale\nset wr_vecnames\ndc vd " << fmt(-reach) << " " << fmt(reach * (1 + 0.5 / curve_points)) << " "
+         << fmt(reach / curve_points)
+         << "\nlet curve_e = v(bep)-v(ben)\nlet curve_o = v(bop)-v(bon)\nwrdata curve.txt curve_e curve_o\necho LANE_DONE\n.endc\n.end\n";
     const std::string log = run_ngspice(run, "dc", deck.str());
     DcPoint point;
     point.volts = trim::read_operating_point(read_text(run.folder + "/point.txt"));
@@ -236,20 +233,12 @@ DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, doub
     }
     point.hi = trim::node_volts(point.volts, "thr_hi");
     point.span = point.hi - trim::node_volts(point.volts, "thr_lo");
-    std::istringstream spans(read_text(run.folder + "/span.txt"));
-    std::string line, last;
-    while (std::getline(spans, line))
-        if (line.find_first_not_of(" \t") != std::string::npos)
-            last = line;
-    const std::vector<std::string> end = trim::words(last);
-    if (end.size() != 2 || std::fabs(trim::read_number(end[0], "the span sweep")) > 1e-9)
-        throw std::runtime_error("the span sweep does not end at code 0: " + last);
-    point.load = trim::span_load(point.span, trim::read_number(end[1], "the span sweep"));
+    point.load = trim::span_load(log_value(log, "TRIM_DRAWN", "dc"), log_value(log, "TRIM_SUNK", "dc"));
     point.mid = trim::node_volts(point.volts, "thr_mid");
     if (run.seed > 0)
         point.draws = drawn(log, "dc");
     const lane::WaveTable curve = lane::read_wrdata(run.folder + "/curve.txt", 2, lane::WrdataLayout::single_scale);
-    if (curve.time.size() < 2 * curve_points + 1)
+    if (curve.time.size() < 2 * curve_points + 1 || !(curve.time.back() > reach * 0.999))
         throw std::runtime_error("the buffer curve has " + std::to_string(curve.time.size()) + " points");
     for (int b = 0; b < 2; ++b) {
         point.buffer[b].input = curve.time;
@@ -779,7 +768,7 @@ double dac_preset_error(const Run& run, const Setup& setup) {
     std::ostringstream deck;
     deck << lead_blocks(folder, setup.cells) << fixed_codes(run.checked_codes.front()) << buffer_lines
          << source_lines(setup.common_mode) << klu_option;
-    const std::regex driven(R"(^(vsupply|vbench|lo|c7|cm|vd|src_p|src_n|c_[a-z0-9]+_[0-7])$)");
+    const std::regex driven(R"(^(vsupply|vbench|lo|cm|vd|src_p|src_n|c_[a-z0-9]+_[0-7])$)");
     for (const auto& [node, value] : run.point)
         if (node.find('#') == std::string::npos && !std::regex_match(node, driven))
             deck << ".nodeset v(" << node << ")=" << fmt(value) << "\n";
