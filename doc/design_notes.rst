@@ -853,16 +853,24 @@ fix. Entries are grouped by block and kept in the order they were met.
      - The transient's first step is set by a print step of 0.1 ps. All five
        seeds then passed their first 300 ps, and the bench has no rerun.
    * - Seed 9 stopped the bench at tt twice: its operating point with every
-       DAC at code 0, after the buffer curve, and then the DAC check's
-       operating points at the checked codes, each failed gmin and source
-       stepping (singular matrix at xdac_e0.lp7).
-     - From scratch, the DAC cells' operating point at codes away from 128
-       does not always converge on this seed's mismatch; the first
-       operating point at code 128 always did.
-     - The span at code 0 is the end of a DC sweep that lowers every DAC's
-       top bit from code 128, and the DAC check's operating points start
-       from the seed's own at code 128 (.nodeset). Both then converge on
-       seed 9.
+       DAC at code 0, taken after the buffer curve to measure the span's
+       load, and then the DAC check's operating points at the checked codes,
+       each failed gmin and source stepping (singular matrix at
+       xdac_e0.lp7). A DC sweep that lowered every DAC's top bit to code 0
+       instead then failed on seed 8.
+     - From scratch or by continuation, the DAC cells' operating point at
+       codes away from 128 does not always converge on these seeds'
+       mismatch; the first operating point at code 128 always did.
+     - The span's load comes from the currents that the DACs draw from
+       thr_hi and that the ladder sinks at code 128, through 0 V sources
+       beside the ladder (0.0050 a unit on seed 8 at tt), and the DAC
+       check's operating points start from the seed's own at code 128
+       (.nodeset). Seeds 8 and 9 then pass at tt.
+   * - At ss every seed stopped the bench: its buffer curve held 16 points,
+       not 17.
+     - The DC sweep's last point fell a rounding error beyond its stop.
+     - The sweep stops half a step past its last point, and the curve must
+       reach the level range.
 
 2. Swapping behavioural blocks for transistors
 ==============================================
