@@ -809,8 +809,8 @@ fix. Entries are grouped by block and kept in the order they were met.
        98 presets of the ladders' inner nodes, took a further 14 % off (ff,
        44.3 against 38.0 CPU seconds) and moved no DAC output by more than
        0.1 mV at any edge, and the span's load is measured on each seed
-       (4.89e-3 a unit at tt against 4.88e-3 from the 1 Mohm ladder), so the
-       bench reads no node inside the DAC.
+       (4.98e-3 a unit on seed 8 at tt against 4.88e-3 from the 1 Mohm
+       ladder), so the bench reads no node inside the DAC.
    * - The DAC preset check read 1.58 mV between the preset output and its
        settled value (seed 1, o2 at code 207, tt).
      - The check sampled 59.5 ps after the odd bank's edge, in its slicers'
