@@ -47,6 +47,10 @@ constexpr const char* run_max_step  = "5p";
 // at ff a first step of 1 ps out of that point stopped 5 of 20 seeds at
 // 5.12 ps ("timestep too small", node iref). A step of 0.1 ps passes them.
 constexpr const char* first_step    = "0.1p";
+// The timing run's slicers see this input, so that none resolves a balanced
+// one: at ff the reference at zero input stopped at 37.5 ps (timestep too
+// small, node iref), and its state starts every seed's latches.
+constexpr double      timing_input  = 10e-3;   // V
 constexpr double      level_probe   = 100e-3;   // V, source steps of the buffer gain's operating points
 constexpr int         curve_points  = 8;        // each side of zero, every 25 mV at the slicer input
 
@@ -632,7 +636,8 @@ Setup corner_setup(const Corner& corner, const std::string& netlist) {
     setup.gain = buffer_gain(corner, setup.cells, setup.common_mode);
     const Corner folder = subfolder(corner, "timing");
     write_driver(folder, "");
-    const std::string deck = circuit(folder, setup.cells, fixed_codes(all_codes(trim::code_zero))) + source_lines(setup.common_mode);
+    const std::string deck =
+        circuit(folder, setup.cells, fixed_codes(all_codes(trim::code_zero))) + source_lines(setup.common_mode, timing_input);
     setup.flops = digital_state(folder, "flops", deck);
     const double stop = crossing + 3 * clock_period;
     run_ngspice(folder, "timing",
