@@ -852,6 +852,12 @@ fix. Entries are grouped by block and kept in the order they were met.
        and ladder, stopped at the same time.
      - The transient's first step is set by a print step of 0.1 ps. All five
        seeds then passed their first 300 ps, and the bench has no rerun.
+   * - With that first step, the corner's timing run at ff stopped at 37.5
+       ps with the same message on node iref.
+     - Without mismatch, at zero input and code 128, every slicer of that
+       run resolves an exactly balanced input, and its state at t = 0 starts
+       every seed's latches.
+     - The timing run's input is 10 mV. Its deck then passed at ff.
    * - Seed 9 stopped the bench at tt twice: its operating point with every
        DAC at code 0, taken after the buffer curve to measure the span's
        load, and then the DAC check's operating points at the checked codes,
