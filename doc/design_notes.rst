@@ -858,6 +858,11 @@ fix. Entries are grouped by block and kept in the order they were met.
        run resolves an exactly balanced input, and its state at t = 0 starts
        every seed's latches.
      - The timing run's input is 10 mV. Its deck then passed at ff.
+   * - Seed 2 stopped the bench at ff: its first operating point at code
+       128, from scratch, failed gmin and source stepping.
+     - As for seed 9 at other codes.
+     - The seed's operating point starts from the corner's state (.nodeset
+       on the nets of bias, ladder, DACs and buffers). Seed 2 then passed.
    * - Seed 9 stopped the bench at tt twice: its operating point with every
        DAC at code 0, taken after the buffer curve to measure the span's
        load, and then the DAC check's operating points at the checked codes,

@@ -210,20 +210,34 @@ std::string drawn(const std::string& log, const std::string& run) {
     return log.substr(at, log.find('\n', at) - at);
 }
 
+// .nodeset lines for the nodes of `volts` that `kept` takes, leaving out
+// branch currents and device-internal nodes
+std::string nodesets(const trim::NodeVolts& volts, const std::regex& kept) {
+    std::ostringstream out;
+    for (const auto& [node, value] : volts)
+        if (node.find('#') == std::string::npos && std::regex_match(node, kept))
+            out << ".nodeset v(" << node << ")=" << fmt(value) << "\n";
+    return out.str();
+}
+
+// Nets of the blocks that lead every deck, without the sources' nets
+const std::regex lead_nodes(R"(^(iref|ib_[a-z]+|thr_[a-z]+|refp_[a-z0-9]+|refn_[a-z0-9]+|busp|busn|bep|ben|bop|bon|x(bias|ladder|dac_[a-z0-9]+|buf_[eo])\..+)$)");
+
 // The seed's own operating point at code 128 of bias, ladder, DACs and bank
 // buffers on the bench source, which lead every run's circuit, so that
 // ngspice draws their offsets as there. The DAC outputs settle far slower
 // than a run lasts, and the bias and buffers would take a nanosecond to
-// settle from the corner's operating point without mismatch. Each bank
+// settle from the corner's operating point without mismatch. The corner's
+// state starts it: from scratch it failed on seed 2 at ff. Each bank
 // buffer's DC curve from the source to the slicer input follows. The
 // currents that the DACs draw from thr_hi and that the ladder sinks give the
 // span's load.
-DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, double gain) {
+DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, double gain, const trim::NodeVolts& guess) {
     const double reach = curve_points * 25e-3 / gain;
     std::ostringstream deck;
     deck << lead_blocks(run, cells) << fixed_codes(all_codes(trim::code_zero)) << buffer_lines << "Vcm     cm    0  "
          << fmt(common_mode) << "\nVd      vd    0  0\nEsrc_p  src_p cm  vd 0  0.5\nEsrc_n  src_n cm  vd 0  -0.5\n" << klu_option
-         << ".control\nop\nset width=1000\nprint all > point.txt\nlet drawn = i(vtop)\nlet sunk = i(vsink)\n"
+         << nodesets(guess, lead_nodes) << ".control\nop\nset width=1000\nprint all > point.txt\nlet drawn = i(vtop)\nlet sunk = i(vsink)\n"
          << "echo TRIM_DRAWN = $&drawn\necho TRIM_SUNK = $&sunk\n" << (run.seed > 0 ? draw_lines(cells) : "")
          << "set wr_singlescale\nset wr_vecnames\ndc vd " << fmt(-reach) << " " << fmt(reach * (1 + 0.5 / curve_points)) << " "
          << fmt(reach / curve_points)
@@ -683,7 +697,7 @@ std::vector<std::size_t> check_periods(const Plan& plan) {
 void run_plan(Run& run, const Plan& plan, const Setup& setup) {
     const Timing& timing = setup.timing;
     write_driver(run.corner, "");
-    const DcPoint point = dc_point(run.corner, setup.cells, setup.common_mode, setup.gain);
+    const DcPoint point = dc_point(run.corner, setup.cells, setup.common_mode, setup.gain, setup.state);
     const double stop = timing.edge(1, plan.periods - 1) + read_delay + 5e-12;
     const std::regex driven(R"(^(vsupply|vbench|lo|cks_p|cks_n|src_p|src_n|c_[a-z0-9]+_[0-7])$)");
     std::ostringstream deck;
@@ -773,11 +787,7 @@ double dac_preset_error(const Run& run, const Setup& setup) {
     std::ostringstream deck;
     deck << lead_blocks(folder, setup.cells) << fixed_codes(run.checked_codes.front()) << buffer_lines
          << source_lines(setup.common_mode) << klu_option;
-    const std::regex driven(R"(^(vsupply|vbench|lo|cm|vd|src_p|src_n|c_[a-z0-9]+_[0-7])$)");
-    for (const auto& [node, value] : run.point)
-        if (node.find('#') == std::string::npos && !std::regex_match(node, driven))
-            deck << ".nodeset v(" << node << ")=" << fmt(value) << "\n";
-    deck << ".control\n";
+    deck << nodesets(run.point, lead_nodes) << ".control\n";
     std::array<int, trim::slots> present = run.checked_codes.front();
     for (std::size_t c = 0; c < run.checked_codes.size(); ++c) {
         for (int slot = 0; slot < trim::slots; ++slot) {
