@@ -863,6 +863,18 @@ fix. Entries are grouped by block and kept in the order they were met.
      - As for seed 9 at other codes.
      - The seed's operating point starts from the corner's state (.nodeset
        on the nets of bias, ladder, DACs and buffers). Seed 2 then passed.
+   * - Bench ``trim`` took 15.2, 14.6 and 13.6 CPU minutes at tt, ss and ff
+       (20 seeds each), 43.4 for the three corners against an allowance of
+       40.
+     - A seed takes 50 clock periods against the planned 40: every
+       calibrated trip needs an input search of its own (five periods for
+       each data slicer, three in a bank), and the zero-input sweep and the
+       toggle check take eight more.
+     - Not reached. The plan went from 85 periods to 50, the deck lost the
+       bias copies, the clock dividers and the ladders' inner presets, and
+       the searches share every period they can. A 10 ps largest step
+       ended the transient of an ff seed after 62 points, so the step
+       stays at 5 ps.
    * - Seed 9 stopped the bench at tt twice: its operating point with every
        DAC at code 0, taken after the buffer curve to measure the span's
        load, and then the DAC check's operating points at the checked codes,
