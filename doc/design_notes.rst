@@ -863,9 +863,9 @@ fix. Entries are grouped by block and kept in the order they were met.
      - As for seed 9 at other codes.
      - The seed's operating point starts from the corner's state (.nodeset
        on the nets of bias, ladder, DACs and buffers). Seed 2 then passed.
-   * - Bench ``trim`` took 15.2, 14.6 and 13.6 CPU minutes at tt, ss and ff
-       (20 seeds each), 43.4 for the three corners against an allowance of
-       40.
+   * - Bench ``trim`` took 14.6, 12.4 and 13.6 CPU minutes at tt, ss and ff
+       (20 seeds each, run one corner at a time beside other work), 40.6 for
+       the three corners against an allowance of 40.
      - A seed takes 50 clock periods against the planned 40: every
        calibrated trip needs an input search of its own (five periods for
        each data slicer, three in a bank), and the zero-input sweep and the
