@@ -1228,6 +1228,18 @@ same cases over eight seeds each, built from the same RTL.
      - The DC sweep's last point fell a rounding error beyond its stop.
      - The sweep stops half a step past its last point, and the curve must
        reach the level range.
+   * - With the 40 kohm DACs on the regulated tap, bench ``trim`` at tt
+       read worst_mv 7.78 mV but placed 157 level codes at a window edge,
+       and its DAC check found the presets 38.2 mV from the settled DAC
+       outputs.
+     - The fixture's presets narrowed the span with the current that the
+       DACs draw, a model of the 1 Mohm DACs hung from the bare ladder. With
+       the regulated low tap that current no longer passes the ladder, but
+       the bench still read a load of 0.16 from it.
+     - Each preset is linear in the code on the seed's own span at code
+       128, and the span model and its tests are gone. Bench ``trim`` at
+       tt then read worst_mv 4.88 mV, no level code at a window edge and
+       the presets within 0.70 mV of the settled DACs.
 
 2. Swapping behavioural blocks for transistors
 ==============================================

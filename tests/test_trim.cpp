@@ -414,64 +414,6 @@ int main(int argc, char** argv) {
         return distinct && throws([&] { trim::require_distinct({a, c, b}); });
     });
 
-    // DAC model
-    run("ladder_outputs_follow_the_code", [] {
-        const trim::LadderModel p = trim::ladder_model(false), n = trim::ladder_model(true);
-        bool ok = true;
-        for (int code : {0, 1, 77, 128, 200, 255}) {
-            double refp = p.offset[7], refn = n.offset[7];
-            for (int bit = 0; bit < 8; ++bit) {
-                refp += p.weight[7][bit] * ((code >> bit) & 1);
-                refn += n.weight[7][bit] * ((code >> bit) & 1);
-            }
-            ok = ok && near(refp, code / 256.0, 1e-12, "refp at " + std::to_string(code)) &&
-                 near(refn, (256 - code) / 256.0, 1e-12, "refn at " + std::to_string(code));
-        }
-        std::array<double, 8> legs{};
-        for (int k = 0; k < 8; ++k)
-            legs[k] = (0xa5 >> k) & 1;
-        const std::array<double, 8> nodes = trim::r2r_nodes(legs, 0);
-        double p3 = p.offset[3];
-        for (int bit = 0; bit < 8; ++bit)
-            p3 += p.weight[3][bit] * legs[bit];
-        return ok && near(p3, nodes[3], 1e-12, "inner node");
-    });
-
-
-    run("ladder_current_known_answers", [] {
-        // Code 64: node 6 has 2R to its leg at 1, 2R down the ladder and 3R
-        // up through node 7's leg, so it sits at 0.375
-        return near(trim::ladder_current(0), 0, 1e-12) && near(trim::ladder_current(128), 0.25, 1e-12) &&
-               near(trim::ladder_current(64), 0.3125, 1e-12) && throws([] { trim::ladder_current(256); });
-    });
-
-
-    run("ladder_current_as_a_quadratic_in_the_bits", [] {
-        // The bench's span model writes the current as sum of b_k (1 - v_k) / 2
-        const trim::LadderModel p = trim::ladder_model(false);
-        for (int code = 0; code <= 255; ++code) {
-            double current = 0;
-            for (int k = 0; k < 8; ++k) {
-                double node = p.offset[k];
-                for (int j = 0; j < 8; ++j)
-                    node += p.weight[k][j] * ((code >> j) & 1);
-                current += ((code >> k) & 1) * (1 - node) / 2;
-            }
-            if (!near(current, trim::ladder_current(code), 1e-12, "code " + std::to_string(code)))
-                return false;
-        }
-        return near(p.offset[3], 0, 1e-15);
-    });
-
-
-    run("span_load_known_answers", [] {
-        // Seven DACs at code 128 make 1.75 units; 0.86 uA drawn of a 100 uA
-        // sink gives a load of 0.86 / (99.14 x 1.75)
-        return near(trim::span_load(0.86e-6, 100e-6), 0.86 / (99.14 * 1.75), 1e-12) && trim::span_load(0, 100e-6) == 0 &&
-               throws([] { trim::span_load(100e-6, 0.86e-6); }) && throws([] { trim::span_load(-1e-6, 100e-6); }) &&
-               throws([] { trim::span_load(0.86e-6, NAN); });
-    });
-
     // Trips
     run("read_trip_known_answers_in_both_orders", [] {
         const trim::Trip bracket = trim::read_trip({0, 0.010, 0.005, 0.0075, 0.00625}, {0, 1, 0, 1, 0}, 2e-3);

@@ -116,9 +116,7 @@ std::string lead_blocks(const Corner& run, const Cells& cells) {
     for (const std::string& net : bias_nets)
         out << " " << net;
     out << "  trim_bias\n"
-        << "Xladder thr_top thr_mid thr_lo ib_sink vsupply lo  rx_thr_ladder\n"
-        << "Vtop    thr_top thr_hi  0\n"
-        << "Vsink   ib_sink ib_thr  0\n";
+        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
     for (int slot = 0; slot < trim::slots; ++slot) {
         const std::string name = slot_name(slot);
         out << "Xdac_" << name;
@@ -188,7 +186,6 @@ struct DcPoint {
     double hi   = 0;                                  // V, thr_hi
     double span = 0;                                  // V, thr_hi - thr_lo
     double mid  = 0;                                  // V, thr_mid
-    double load = 0;                                  // span's load a unit of ladder current
     std::array<trim::Curve, 2> buffer;                // source to slicer input, each bank
     std::string draws;
 };
@@ -229,16 +226,13 @@ const std::regex lead_nodes(R"(^(iref|ib_[a-z]+|thr_[a-z]+|refp_[a-z0-9]+|refn_[
 // than a run lasts, and the bias and buffers would take a nanosecond to
 // settle from the corner's operating point without mismatch. The corner's
 // state starts it: from scratch it failed on seed 2 at ff. Each bank
-// buffer's DC curve from the source to the slicer input follows. The
-// currents that the DACs draw from thr_hi and that the ladder sinks give the
-// span's load.
+// buffer's DC curve from the source to the slicer input follows.
 DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, double gain, const trim::NodeVolts& guess) {
     const double reach = curve_points * 25e-3 / gain;
     std::ostringstream deck;
     deck << lead_blocks(run, cells) << fixed_codes(all_codes(trim::code_zero)) << buffer_lines << "Vcm     cm    0  "
          << fmt(common_mode) << "\nVd      vd    0  0\nEsrc_p  src_p cm  vd 0  0.5\nEsrc_n  src_n cm  vd 0  -0.5\n" << klu_option
-         << nodesets(guess, lead_nodes) << ".control\nop\nset width=1000\nprint all > point.txt\nlet drawn = i(vtop)\nlet sunk = i(vsink)\n"
-         << "echo TRIM_DRAWN = $&drawn\necho TRIM_SUNK = $&sunk\n" << (run.seed > 0 ? draw_lines(cells) : "")
+         << nodesets(guess, lead_nodes) << ".control\nop\nset width=1000\nprint all > point.txt\n" << (run.seed > 0 ? draw_lines(cells) : "")
          << "set wr_singlescale\nset wr_vecnames\ndc vd " << fmt(-reach) << " " << fmt(reach * (1 + 0.5 / curve_points)) << " "
          << fmt(reach / curve_points)
          << "\nlet curve_e = v(bep)-v(ben)\nlet curve_o = v(bop)-v(bon)\nwrdata curve.txt curve_e curve_o\necho LANE_DONE\n.endc\n.end\n";
@@ -251,7 +245,6 @@ DcPoint dc_point(const Corner& run, const Cells& cells, double common_mode, doub
     }
     point.hi = trim::node_volts(point.volts, "thr_hi");
     point.span = point.hi - trim::node_volts(point.volts, "thr_lo");
-    point.load = trim::span_load(log_value(log, "TRIM_DRAWN", "dc"), log_value(log, "TRIM_SUNK", "dc"));
     point.mid = trim::node_volts(point.volts, "thr_mid");
     if (run.seed > 0)
         point.draws = drawn(log, "dc");
@@ -513,34 +506,16 @@ std::string fixture(const Plan& plan, const Timing& timing, const DcPoint& point
         out << ")/" << v << "\n";
     }
 
-    // Tap span at the present codes. Each ladder's current is a quadratic in
-    // its bits, which stays smooth where a table of the codes would kink.
-    const trim::LadderModel refp_ladder = trim::ladder_model(false);
-    for (int slot = 0; slot < trim::slots; ++slot) {
-        const std::string name = slot_name(slot);
-        out << "Bdraw_" << name << " draw_" << name << " 0  V = (0";
-        for (int bit = 0; bit < trim::code_bits; ++bit) {
-            out << "\n+ +v(c_" << name << "_" << bit << ")*(0.5";
-            for (int other = 0; other < trim::code_bits; ++other)
-                out << "-" << fmt(refp_ladder.weight[bit][other] / 2 / vdd) << "*v(c_" << name << "_" << other << ")";
-            out << ")";
-        }
-        out << ")/" << v << "\n";
-    }
-    out << "Bspan span 0  V = " << span0 << "*(1+" << fmt(point.load * trim::slots * trim::ladder_current(trim::code_zero))
-        << ")/(1+" << fmt(point.load) << "*(0";
-    for (int slot = 0; slot < trim::slots; ++slot)
-        out << "+v(draw_" << slot_name(slot) << ")";
-    out << "))\n";
-
-    // DAC presets
+    // DAC presets. The regulated low tap holds the span whatever the codes,
+    // so each preset is linear in the code about the seed's own outputs at
+    // code 128; the DAC check reads how far the settled DACs lie from it.
     for (int slot = 0; slot < trim::slots; ++slot) {
         const std::string name = slot_name(slot), window_node = "v(w_dac_" + std::string(bank_tag[bank_of(slot)]) + ")";
         const std::string code = "v(code_" + name + ")";
         out << "Bpre_p_" << name << " 0 refp_" << name << "  I = 0.1*" << window_node << "*(" << fmt(point.refp[slot]) << "+0.5*"
-            << span0 << "-v(span)*(1-" << code << "/256) - v(refp_" << name << "))\n"
+            << span0 << "-" << span0 << "*(1-" << code << "/256) - v(refp_" << name << "))\n"
             << "Bpre_n_" << name << " 0 refn_" << name << "  I = 0.1*" << window_node << "*(" << fmt(point.refn[slot]) << "+0.5*"
-            << span0 << "-v(span)*" << code << "/256 - v(refn_" << name << "))\n";
+            << span0 << "-" << span0 << "*" << code << "/256 - v(refn_" << name << "))\n";
     }
 
     // Inputs. A held input presets its bank's accumulator; each trip search
@@ -602,7 +577,6 @@ struct Run {
     std::array<double, 2> buffer_cm{};   // V, each bank buffer's output common mode less thr_mid
     double                span    = 0;   // V, at the operating point
     double                thr_mid = 0;   // V, at the operating point
-    double                load    = 0;   // span's load a unit of ladder current
     trim::NodeVolts       point;         // the seed's own operating point
     std::array<double, trim::slots> gain{};
     std::vector<std::array<int, trim::slots>>    checked_codes;   // codes at the preset checks
@@ -746,7 +720,6 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
     // Ladder at the DACs' operating point, buffers over the sweep at zero
     run.span = point.span;
     run.thr_mid = point.mid;
-    run.load = point.load;
     run.point = point.volts;
     std::size_t first = plan.periods, last = 0;
     for (std::size_t m = 0; m < plan.periods; ++m)
@@ -890,9 +863,8 @@ void print_figures(const std::vector<const Run*>& seeds, double sigma_fin, doubl
     std::vector<trim::RunResult> results;
     std::vector<double> raw;
     int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0, wide = 0, edges = 0;
-    double widest_gap = 0, span_load_worst = 0;
+    double widest_gap = 0;
     for (const Run* run : seeds) {
-        span_load_worst = std::max(span_load_worst, run->load);
         results.push_back(run->result);
         for (int slot = 0; slot < trim::slots; ++slot) {
             const trim::SlotResult& result = run->result.slot[slot];
@@ -946,8 +918,7 @@ void print_figures(const std::vector<const Run*>& seeds, double sigma_fin, doubl
               << "toggle_missing = " << toggles << "\n"
               << "wide_trips = " << wide << "\n"
               << "widest_gap_mv = " << fmt(widest_gap * 1e3) << "\n"
-              << "buffer_gain = " << fmt(setup.gain) << "\n"
-              << "span_load_worst = " << fmt(span_load_worst) << "\n";
+              << "buffer_gain = " << fmt(setup.gain) << "\n";
 
     // Threshold gains
     for (int slot = 0; slot < trim::slots; ++slot) {
