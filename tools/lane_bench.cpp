@@ -694,7 +694,11 @@ void model_dac_step(const Corner& corner, ModelFigures& figures) {
         out << "Cw_" << net << " " << net << " 0 {1f*wire}\n";
     const std::string analysis = ".control\nset wr_singlescale\ntran 100p " + fmt(dac_step_stop) +
                                  " 0 1n\nwrdata dac_step.txt v(refp) v(refn)\necho LANE_DONE\n.endc\n";
-    run_ngspice(corner, "dac_step", out.str() + klu_option + analysis + ".end\n");
+
+    // The full-scale step stopped the run at ff on iref ("timestep too
+    // small"). A 1e12 ohm shunt on every node, a millionth of the DAC's
+    // output resistance, lets it through.
+    run_ngspice(corner, "dac_step", out.str() + klu_option + ".option rshunt=1e12\n" + analysis + ".end\n");
     figures.dac = read_step(corner, "dac_step.txt", 2, dac_step_stop, 0.1);
 }
 
