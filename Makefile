@@ -20,7 +20,7 @@ BINARIES := build/bin/lane_bench build/bin/offset_bench build/bin/trim_bench bui
             $(TEST_TOOLS)
 
 .PHONY: all test check lane signoff pending lane-behavioural review plots clean \
-        vga levels channel clocks slicer ctle kickback model offset trim model-params logic training-plots bathtub \
+        vga levels channel clocks slicer ctle kickback model offset trim dac model-params logic training-plots bathtub \
         balance-settle chain-ac short-isolation short-release node-shunt gain-loop phase-sweep lane-late wire-loads crossed-corners \
         flow flow-plot eye-scan
 
@@ -109,7 +109,7 @@ pending:
 lane: all
 	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
 
-vga levels channel clocks slicer ctle kickback model offset trim: all
+vga levels channel clocks slicer ctle kickback model offset trim dac: all
 	$(SIGNOFF) sim signoff/lane.toml $@ --corner $(CORNER)
 
 balance-settle chain-ac short-isolation short-release node-shunt gain-loop: all

@@ -126,7 +126,8 @@ Xref3  nr2    vss    iref   vss  rx_bias_nref
 * ladder sink
 * The ladder current sets every DAC step, thr_mid and the AGC target, so it is
 * sunk here straight from the reference rather than through a pMOS copy.
-* Its drain, thr_lo, sits at or above the reference diode's at every corner.
+* Its drain, the ladder's low end, sits at or above the reference diode's at
+* every corner.
 Xthr1  ibias_thr  nt1  iref   vss  rx_bias_n240
 Xthr2  nt1        nt2  iref   vss  rx_bias_n240
 Xthr3  nt2        vss  iref   vss  rx_bias_n240

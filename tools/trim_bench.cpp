@@ -380,8 +380,8 @@ std::string hold_node(const std::string& name, const std::string& search, int bi
 // one hold a bit, each slicer's code is one node (t_), and each code bit
 // follows it in the bank's precharge phase. A code step moves a DAC's
 // settled outputs at once, which its own settling would not, so every DAC
-// output is preset after the step to its settled value on the tap span, the
-// span narrowed by every DAC's ladder current at its code. The shared input
+// output is preset after the step to its settled value on the seed's own
+// tap span, which the regulated low tap holds at every code. The shared input
 // is two accumulators, one a bank, and the source shows each bank its own
 // around that bank's edges.
 std::string fixture(const Plan& plan, const Timing& timing, const DcPoint& point, const Cells& cells, double common_mode,

@@ -7,9 +7,11 @@ balancing offset loop drive two bank buffers, each feeding one half-rate bank
 of StrongARM slicers with 8-bit threshold DACs. The decisions are
 demultiplexed 1:4 in CMOS and handed to the logic with a 2 GHz clock. Every
 block is a hand-written ngspice subcircuit in `circuits/`. The logic in
-`rtl/` trims the slicers, sets the gain and tracks the levels and thresholds
+`rtl/` trims the slicers, sets the gain, tracks the levels, calibrates each
+data slicer's threshold in its own codes on live data and follows the levels
 from the decisions, and the link model in `model/` runs it symbol by symbol
-on figures read from the transistor blocks at each corner. The datasheet is
+on figures read from the transistor blocks at each corner, with every DAC's
+settling. The datasheet is
 `doc/datasheet.rst`.
 
 ```
@@ -139,7 +141,7 @@ every failing item stands in `signoff/pending` with its reason.
 | Command | What it does |
 |---|---|
 | `make lane` | builds the programs, trains the logic on the model and runs the transistor lane at tt, printing its figures |
-| `make model` | the characterisation and the model's training figures at tt (`CORNER=..` for another) |
+| `make model` | the characterisation and the model's training figures at tt (`CORNER=..` for another); in CI the lane bench prints the same rows |
 | `make logic` | the logic bench on the committed characterisation `tests/cases/model/tt.params` |
 | `make model-params` | remakes that characterisation from bench model at tt |
 | `make lint`, `make synth`, `make rtl-test`, `make reset-test` | Verilator lint, Yosys synthesis, the logic's own testbenches, the Icarus reset test |
@@ -149,7 +151,8 @@ every failing item stands in `signoff/pending` with its reason.
 | `make plots`, `make training-plots` | the eye plots from the last lane run and the training plots from the last model run at `CORNER` |
 | `make check` | the tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make lane CORNER=ss` | the lane at another corner (likewise `make model`, `make offset`, `make trim`, `make kickback`, `make vga`, `make levels`, `make channel`, `make ctle`, `make clocks`, `make slicer`) |
-| `make offset`, `make trim` | the mismatch benches, 20 fixed seeds each: chain output offset with the loop closed, and slicer thresholds after trim |
+| `make offset`, `make trim` | the mismatch benches, 20 fixed seeds each: chain output offset with the loop closed, and slicer thresholds after trim and calibration |
+| `make dac` | the threshold DAC bench: settling of a full-scale and a one-code step, code steps with the other DACs loading the taps, cross moves, DNL, INL and ripple |
 | `make phase-sweep` | the transistor lane at ss with the sampling phase moved by -0.3 to +0.3 UI in steps of 0.1 UI from the model's choice, four runs at a time, printing each eye's opening around its trained threshold, the errors of each slicer and the usable width |
 | `make eye-scan` | the transistor lane at tt once for each of twelve error slicer codes over the upper eye, four runs at a time, with each run's rx words scanned through the logic; the table goes to `doc/eye_scan_tt.txt` and its plot to `doc/plots/eye_scan_tt.png` |
 | `make lane-late` | the lane bench with the bench clock one UI later than the trained phase, at `CORNER` |
