@@ -21,7 +21,7 @@ BINARIES := build/bin/lane_bench build/bin/offset_bench build/bin/trim_bench bui
 
 .PHONY: all test check lane signoff pending lane-behavioural review plots clean \
         vga levels channel clocks slicer ctle kickback model offset trim model-params logic training-plots bathtub \
-        balance-settle chain-ac short-isolation short-release node-shunt gain-loop phase-sweep lane-late wire-loads crossed-corners \
+        balance-settle chain-ac short-isolation short-release node-shunt gain-loop dac-blank phase-sweep lane-late wire-loads crossed-corners \
         flow flow-plot eye-scan
 
 all: $(BINARIES)
@@ -114,6 +114,10 @@ vga levels channel clocks slicer ctle kickback model offset trim: all
 
 balance-settle chain-ac short-isolation short-release node-shunt gain-loop: all
 	$(SIGNOFF) sim signoff/lane.toml $(subst -,_,$@) --corner $(CORNER)
+
+# One threshold DAC stepped by a level and its slicer read after the blank
+dac-blank: all
+	$(SIGNOFF) sim signoff/lane.toml dac_blank --corner $(CORNER)
 
 # The logic bench's characterisation: the model bench at tt, its parameters
 # file copied into tests/cases/model, and the high-gain variant made from it
