@@ -1229,6 +1229,101 @@ same cases over eight seeds each, built from the same RTL.
      - The sweep stops half a step past its last point, and the curve must
        reach the level range.
 
+1.15 Threshold DAC against the blank
+------------------------------------
+
+Bench ``dac_blank`` (``make dac-blank``, outside CI) checks that the
+logic's blank covers a threshold DAC on transistors. DAC e0 sits on the
+ladder with the other six DACs at code 128, and its slicer is clocked at
+8 GHz throughout. The DAC starts at its operating point at code 128, steps
+to code 178 at 1 ns and back to 128 at 68 ns, with no preset of its nodes.
+The slicer's trip at each code is first found on slow input ramps, each run
+from the operating point at that code. At 64 ns after each step the slicer
+input is held 1 mV from the trip at the new code, on the side of the old
+code, and the next 16 decisions are read. The DAC output is read at the
+first of those sampling instants, and again 2.5 ns later, against its
+operating point at the new code. CAL's move of a data slicer between its
+threshold and a level is a jump, after which the logic blanks 128 words, so
+the deck reads at half the logic's wait.
+
+The results of ``signoff sim`` at each corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Figure
+     - tt
+     - ss
+   * - Trip at code 128 (mV at the slicer input)
+     - 0.016
+     - 0.179
+   * - Trip at code 178 (mV at the slicer input)
+     - 88.228
+     - 86.498
+   * - Up step, DAC short of its final value after 64 ns (LSB)
+     - 0.450
+     - 0.343
+   * - Up step, the same 2.5 ns later (LSB)
+     - 0.449
+     - 0.336
+   * - Down step, DAC short of its final value after 64 ns (LSB)
+     - 0.013
+     - 0.030
+   * - Down step, the same 2.5 ns later (LSB)
+     - 0.012
+     - 0.025
+   * - Wrong decisions after the up step, of 16
+     - 8
+     - 8
+   * - Wrong decisions after the down step, of 16
+     - 0
+     - 0
+   * - CPU time (s)
+     - 745
+     - 722
+
+The failures met on the way are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 8 of the 16 decisions after the up step were wrong at tt and at ss,
+       where none may be.
+     - The DAC output after the up step lay 0.45 LSB (tt) and 0.34 LSB
+       (ss) below its operating point at code 178 and held there 2.5 ns
+       later, so the DAC had settled, to a value that the clocked slicer
+       likely pulls away from its static one. The down step to code 128
+       ended within 0.03 LSB. Each trip search runs only 4 to 8 ns from the
+       operating point, so it sees part of that offset. An earlier tt run
+       with a fine ramp of 48 edges found the trip at code 178 at
+       88.045 mV, not 88.228 mV, and read no wrong decision.
+     - Not fixed. The DAC and the logic are unchanged. A trip search after
+       a clocked hold of about 50 ns at each code would place the input
+       against the clocked trip, and was not run.
+   * - The deck took 745 CPU seconds at tt and 722 at ss, against a few
+       CPU minutes planned.
+     - The clock runs through both blanks, 135 ns at a largest step of
+       2 ps.
+     - Not reached. With the clock running only in the last 8 ns of each
+       blank and a 10 ps largest step, the first trip search stopped with
+       "timestep too small" on ib_thr at 0.74 ns, and at 0.09 ns with Gear
+       steps. The deck keeps the running clock and the 2 ps step.
+   * - The first trip search stopped on a decision read as missing.
+     - A failed measure keeps its old value, so each read starts from a
+       value it cannot take. That value was tested below 0 V, and the
+       latch's low output sits 5 to 7 mV below ground.
+     - A missing read is now a value below -0.5 V.
+   * - The fine trip search ran before the coarse one and found no trip.
+     - In ngspice a word in an ``if`` condition is a vector name, so the
+       test of the pass's name was false.
+     - The loops run over numbers, the edges of each ramp and the sign of
+       each step.
+
 2. Swapping behavioural blocks for transistors
 ==============================================
 
