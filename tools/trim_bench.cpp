@@ -116,7 +116,8 @@ std::string lead_blocks(const Corner& run, const Cells& cells) {
     for (const std::string& net : bias_nets)
         out << " " << net;
     out << "  trim_bias\n"
-        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
+        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n"
+        << "Cw_ib_thr ib_thr lo  {1f*wire}\n";
     for (int slot = 0; slot < trim::slots; ++slot) {
         const std::string name = slot_name(slot);
         out << "Xdac_" << name;
