@@ -1036,9 +1036,8 @@ same cases over eight seeds each, built from the same RTL.
        scratch deck of 20 ladders with DELVTRAND on every device (25 mV over
        the root of the fins), the offset is 3.3 mV sigma at tt (6.3 mV
        worst) and 3.2 mV at ss, so the span moves by 1.35 % sigma (2.6 %
-       worst) and the common mode by half the offset. Bench ``trim`` has
-       not been run with the new tap, so each seed's mean threshold slope
-       is not yet read against its 5 % limit.
+       worst) and the common mode by half the offset. Bench ``trim`` reads
+       each seed's span on the new tap (section 1.14).
 
 1.13 Logic size and flow time
 -----------------------------
@@ -1240,6 +1239,17 @@ same cases over eight seeds each, built from the same RTL.
        128, and the span model and its tests are gone. Bench ``trim`` at
        tt then read worst_mv 4.88 mV, no level code at a window edge and
        the presets within 0.70 mV of the settled DACs.
+   * - In a CI run on the new tap, seed 1 at ff stopped bench ``trim``
+       with "timestep too small" at 1.835 ns on node ib_thr, after
+       "singular matrix" warnings on thr_lo; the other 59 seeds of the three
+       corners ran.
+     - ib_thr is the ladder's sink net, tied to the ladder's low end by its
+       1 ohm route and nothing else in the bench, a node with a time
+       constant of femtoseconds. The lane puts 1 fF of wire on that net
+       between blocks, and the bench did not.
+     - The bench carries the lane's 1 fF on ib_thr. The stopped deck, run
+       again alone with it, reached its end with no warning (as it did with
+       the route resistor taken out instead).
 
 1.15 Threshold DAC against the blank
 ------------------------------------
