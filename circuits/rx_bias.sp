@@ -14,13 +14,13 @@
 * nMOS sections
 .subckt rx_bias_nref top bottom gate vss
 N1     top    gate   s1     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u  $ 10 uA at 0.42 uA a fin, 1.2 % sigma in three sections
-N2     s1     gate   s2     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u  $ one long device
-N3     s2     gate   s3     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u  $ one long device
-N4     s3     gate   s4     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u  $ one long device
-N5     s4     gate   s5     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u  $ one long device
-N6     s5     gate   s6     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u  $ one long device
-N7     s6     gate   s7     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u  $ one long device
-N8     s7     gate   bottom vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u  $ one long device
+N2     s1     gate   s2     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u
+N3     s2     gate   s3     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u
+N4     s3     gate   s4     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u
+N5     s4     gate   s5     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u
+N6     s5     gate   s6     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u
+N7     s6     gate   s7     vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u
+N8     s7     gate   bottom vss  nmos_slvt  l=20n nfin=24   asej=2.208e-14 adej=2.208e-14 psej=1.632u pdej=1.632u
 
 Cw_s1  s1  vss  {0.15f*wire}
 Cw_s2  s2  vss  {0.15f*wire}
@@ -33,13 +33,13 @@ Cw_s7  s7  vss  {0.15f*wire}
 
 .subckt rx_bias_n240 top bottom gate vss
 N1     top    gate   s1     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u  $ 100 uA ladder sink
-N2     s1     gate   s2     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u  $ one long device
-N3     s2     gate   s3     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u  $ one long device
-N4     s3     gate   s4     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u  $ one long device
-N5     s4     gate   s5     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u  $ one long device
-N6     s5     gate   s6     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u  $ one long device
-N7     s6     gate   s7     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u  $ one long device
-N8     s7     gate   bottom vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u  $ one long device
+N2     s1     gate   s2     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u
+N3     s2     gate   s3     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u
+N4     s3     gate   s4     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u
+N5     s4     gate   s5     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u
+N6     s5     gate   s6     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u
+N7     s6     gate   s7     vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u
+N8     s7     gate   bottom vss  nmos_slvt  l=20n nfin=240  asej=2.208e-13 adej=2.208e-13 psej=16.32u pdej=16.32u
 
 Cw_s1  s1  vss  {0.15f*wire}
 Cw_s2  s2  vss  {0.15f*wire}
@@ -52,13 +52,13 @@ Cw_s7  s7  vss  {0.15f*wire}
 
 .subckt rx_bias_n480 top bottom gate vss
 N1     top    gate   s1     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u  $ 200 uA into the pMOS diode
-N2     s1     gate   s2     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u  $ one long device
-N3     s2     gate   s3     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u  $ one long device
-N4     s3     gate   s4     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u  $ one long device
-N5     s4     gate   s5     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u  $ one long device
-N6     s5     gate   s6     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u  $ one long device
-N7     s6     gate   s7     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u  $ one long device
-N8     s7     gate   bottom vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u  $ one long device
+N2     s1     gate   s2     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u
+N3     s2     gate   s3     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u
+N4     s3     gate   s4     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u
+N5     s4     gate   s5     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u
+N6     s5     gate   s6     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u
+N7     s6     gate   s7     vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u
+N8     s7     gate   bottom vss  nmos_slvt  l=20n nfin=480  asej=4.416e-13 adej=4.416e-13 psej=32.64u pdej=32.64u
 
 Cw_s1  s1  vss  {0.15f*wire}
 Cw_s2  s2  vss  {0.15f*wire}

@@ -11,13 +11,13 @@
 
 .subckt rx_thr_ladder_nin top bottom gate vss
 N1     top    gate   s1     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ 256 fins in all, about 1.6 mV sigma a side
-N2     s1     gate   s2     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ one long device
-N3     s2     gate   s3     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ one long device
-N4     s3     gate   s4     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ one long device
-N5     s4     gate   s5     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ one long device
-N6     s5     gate   s6     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ one long device
-N7     s6     gate   s7     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ one long device
-N8     s7     gate   bottom vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n  $ one long device
+N2     s1     gate   s2     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n
+N3     s2     gate   s3     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n
+N4     s3     gate   s4     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n
+N5     s4     gate   s5     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n
+N6     s5     gate   s6     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n
+N7     s6     gate   s7     vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n
+N8     s7     gate   bottom vss  nmos_slvt  l=20n nfin=32  asej=2.944e-14 adej=2.944e-14 psej=2176n pdej=2176n
 
 Cw_s1  s1  vss  {0.15f*wire}
 Cw_s2  s2  vss  {0.15f*wire}
@@ -30,13 +30,13 @@ Cw_s7  s7  vss  {0.15f*wire}
 
 .subckt rx_thr_ladder_pload top bottom gate vdd
 N1     top    gate   s1     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ mirror load, its share of the offset near the pair's
-N2     s1     gate   s2     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ one long device
-N3     s2     gate   s3     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ one long device
-N4     s3     gate   s4     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ one long device
-N5     s4     gate   s5     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ one long device
-N6     s5     gate   s6     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ one long device
-N7     s6     gate   s7     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ one long device
-N8     s7     gate   bottom vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n  $ one long device
+N2     s1     gate   s2     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n
+N3     s2     gate   s3     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n
+N4     s3     gate   s4     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n
+N5     s4     gate   s5     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n
+N6     s5     gate   s6     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n
+N7     s6     gate   s7     vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n
+N8     s7     gate   bottom vdd  pmos_slvt  l=20n nfin=16  asej=1.472e-14 adej=1.472e-14 psej=1088n pdej=1088n
 
 Cw_s1  s1  vdd  {0.15f*wire}
 Cw_s2  s2  vdd  {0.15f*wire}
