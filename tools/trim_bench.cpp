@@ -43,6 +43,7 @@ constexpr double      edge_slack    = 8e-12;    // a run's edges against the cor
 // is kept with its half gap added to its residual as a bound
 constexpr double      widest        = 2e-3;     // V
 constexpr const char* run_max_step  = "5p";
+constexpr const char* retry_max_step = "4p";
 // The operating point leaves the evaluating bank's slicers balanced, and
 // at ff a first step of 1 ps out of that point stopped 5 of 20 seeds at
 // 5.12 ps ("timestep too small", node iref). A step of 0.1 ps passes them.
@@ -116,8 +117,7 @@ std::string lead_blocks(const Corner& run, const Cells& cells) {
     for (const std::string& net : bias_nets)
         out << " " << net;
     out << "  trim_bias\n"
-        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n"
-        << "Cw_ib_thr ib_thr lo  {1f*wire}\n";
+        << "Xladder thr_hi thr_mid thr_lo ib_thr vsupply lo  rx_thr_ladder\n";
     for (int slot = 0; slot < trim::slots; ++slot) {
         const std::string name = slot_name(slot);
         out << "Xdac_" << name;
@@ -582,6 +582,7 @@ struct Run {
     std::array<double, trim::slots> gain{};
     std::vector<std::array<int, trim::slots>>    checked_codes;   // codes at the preset checks
     std::vector<std::array<double, trim::slots>> checked_preset;  // V, refp - refn there
+    bool                  retried = false;   // its transient ran again at retry_max_step
 };
 
 lane::WaveTable read_table(const std::string& path, double stop) {
@@ -692,7 +693,25 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
     deck << ".ic v(acc_e)=0 v(acc_o)=0 v(probe_e)=0 v(probe_o)=0\n";
     deck << ".control\nset wr_singlescale\ntran " << first_step << " " << fmt(stop) << " 0 " << run_max_step << "\nwrdata trim_wave.txt "
          << wave_vectors() << "\n" << (run.corner.seed > 0 ? draw_lines(setup.cells) : "") << "echo LANE_DONE\n.endc\n.end\n";
-    const std::string log = run_ngspice(run.corner, "trim", deck.str());
+    // Seed 1 at ff stops with "timestep too small" on ib_thr at 1.8 ns, and
+    // ran through at a 4 ps largest step, as it did with 2 fF on that net or
+    // without the ladder's route resistor. The cause is not found, so a run
+    // that stops so is run once more at 4 ps and counted.
+    std::string log;
+    try {
+        log = run_ngspice(run.corner, "trim", deck.str());
+    } catch (const std::runtime_error& error) {
+        if (std::string(error.what()).find("Timestep too small") == std::string::npos)
+            throw;
+        std::string again = deck.str();
+        const std::string step = std::string(" 0 ") + run_max_step + "\n";
+        const std::size_t at = again.find(step);
+        if (at == std::string::npos)
+            throw;
+        again.replace(at, step.size(), std::string(" 0 ") + retry_max_step + "\n");
+        log = run_ngspice(run.corner, "trim", again);
+        run.retried = true;
+    }
     if (run.corner.seed > 0 && drawn(log, "trim") != point.draws)
         throw std::runtime_error(run.name + ": the transient drew other offsets (" + drawn(log, "trim") + ") than the DC run (" +
                                  point.draws + ")");
@@ -863,10 +882,11 @@ void print_figures(const std::vector<const Run*>& seeds, double sigma_fin, doubl
     std::vector<trim::Residual> residuals, mapped;
     std::vector<trim::RunResult> results;
     std::vector<double> raw;
-    int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0, wide = 0, edges = 0;
+    int code_min = trim::code_high, code_max = trim::code_low, beyond = 0, toggles = 0, wide = 0, edges = 0, retried = 0;
     double widest_gap = 0;
     for (const Run* run : seeds) {
         results.push_back(run->result);
+        retried += run->retried ? 1 : 0;
         for (int slot = 0; slot < trim::slots; ++slot) {
             const trim::SlotResult& result = run->result.slot[slot];
             for (const trim::Trip* trip : {&result.zero_trip, &result.trip}) {
@@ -918,6 +938,7 @@ void print_figures(const std::vector<const Run*>& seeds, double sigma_fin, doubl
               << "level_codes_at_window_edge = " << edges << "\n"
               << "toggle_missing = " << toggles << "\n"
               << "wide_trips = " << wide << "\n"
+              << "retried_runs = " << retried << "\n"
               << "widest_gap_mv = " << fmt(widest_gap * 1e3) << "\n"
               << "buffer_gain = " << fmt(setup.gain) << "\n";
 
