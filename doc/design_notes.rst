@@ -1241,15 +1241,18 @@ same cases over eight seeds each, built from the same RTL.
        the presets within 0.70 mV of the settled DACs.
    * - In a CI run on the new tap, seed 1 at ff stopped bench ``trim``
        with "timestep too small" at 1.835 ns on node ib_thr, after
-       "singular matrix" warnings on thr_lo; the other 59 seeds of the three
-       corners ran.
-     - ib_thr is the ladder's sink net, tied to the ladder's low end by its
-       1 ohm route and nothing else in the bench, a node with a time
-       constant of femtoseconds. The lane puts 1 fF of wire on that net
-       between blocks, and the bench did not.
-     - The bench carries the lane's 1 fF on ib_thr. The stopped deck, run
-       again alone with it, reached its end with no warning (as it did with
-       the route resistor taken out instead).
+       "singular matrix" warnings on thr_lo. The other 59 seeds of the
+       three corners ran.
+     - Not found. ib_thr is the ladder's sink net, tied to the ladder's low
+       end by its 1 ohm route, with the lane's 1 fF of wire. The stopped
+       deck, run again alone, reached its end with 2 fF on that net, with
+       the route resistor taken out, and at a 4 ps largest step, and
+       stopped again with Gear integration. A first mend put a second 1 fF
+       on the net from the bench, which duplicated the deck's own wire
+       load and stopped every trim run of the next CI run.
+     - A transient that stops on its time step runs once more at a 4 ps
+       largest step, and the bench prints retried_runs. This is a retry,
+       not a mend, and stands in the pending list.
 
 1.15 Threshold DAC against the blank
 ------------------------------------
