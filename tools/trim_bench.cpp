@@ -700,8 +700,10 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
     std::string log;
     try {
         log = run_ngspice(run.corner, "trim", deck.str());
-    } catch (const std::runtime_error& error) {
-        if (std::string(error.what()).find("Timestep too small") == std::string::npos)
+    } catch (const std::runtime_error&) {
+        // run_ngspice names the first bad word of the log, which is the
+        // Error line that follows a stopped transient, so the log is read
+        if (read_text(run.corner.folder + "/trim.log").find("Timestep too small") == std::string::npos)
             throw;
         std::string again = deck.str();
         const std::string step = std::string(" 0 ") + run_max_step + "\n";

@@ -30,9 +30,10 @@ settling. The datasheet is
 Each figure names its run and says whether it comes from the schematic
 (transistor netlists with estimated wire loads, no layout) or from the link
 model. `lane` is the lane bench (`make lane CORNER=..`): characterisation,
-training of the logic on the model, then 20 ns of PRBS7 (640 bits simulated)
-through the transistor lane with the trained codes and phase. `model` is the
-same characterisation and training with the model's own figures. The others
+training of the logic on the model with every DAC's settling, the model's
+own figures, then 16.5 ns of PRBS7 (528 bits simulated) through the
+transistor lane with the trained codes and phase. `model` rows come from the
+same bench's model part. The others
 are the benches of the same name (`make offset CORNER=..` and so on). Each was
 run once at each corner shown, and rows marked pending stand in
 `signoff/pending`. The mismatch benches `offset` and `trim` each run 20 fixed
@@ -106,25 +107,27 @@ aperture delay (datasheet, section 9), the eye scan from `make eye-scan`
 before the aperture delay (datasheet, section 13), the bathtub from `make
 bathtub` (datasheet, section 5.5), and the margins with doubled wire loads are
 in the datasheet, section 10. The model's speed is taken on the CPU time of
-the thread that runs it. A 640-bit run proves no low error rate.
+the thread that runs it. A 528-bit run proves no low error rate.
 ngspice's devices carry no noise in transient, so the bit counts above are
 noiseless, and the model's margin is an estimate with the noise and jitter
 stated in the table. The plots are in the datasheet, section 11.
 
 Four faults are planted by the sign-off's faults check (datasheet, section
 14): the gain DAC's legs driven from the code rather than its complement,
-which the model's characterisation reads as a gain that falls with the code
-so that training fails (row `training_done`); a half-size output branch of
+which the lane bench's characterisation reads as a gain that falls with the
+code, so that training fails and the bench stops after the model's rows (row
+`training_done`); a half-size output branch of
 the balancing amplifier's mirror, which the offset bench reads as a chain
 offset over 15 mV (row `offset_closed_loop`); a Gray low bit taken from the
 wrong thermometer pair, which keeps the PRBS checker of the logic bench from
 locking (row `logic_failures`); and the error slicer's four rx inputs left out
 of the SDC, which stops the flow script at its constraint check.
 
-Not met, and listed in `signoff/pending` with their best figures:
-the flow's time in CI, the trim row (the data slicers' threshold gain spread
-against the error slicer's), the slicer's common-mode gain sensitivity and
-the other budgets of the plan named there, and the CI's CPU budget. The
+Not met, and listed in `signoff/pending` with their best figures: the CI's
+CPU budget and its run on two cores, the flow's time, the trim bench's retry
+of a stopped time step at ff, the DAC blank deck's own check, the slicer's
+common-mode gain sensitivity and the other budgets of the plan named there.
+No release run of the sign-off has been made. The
 crossed corners, the phase sweep and the margins with every wire load doubled
 are in the datasheet, sections 8, 9 and 10.
 
