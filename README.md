@@ -42,32 +42,32 @@ transistor.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| bit errors in 640 bits | 0 | 0 | 0 | 0 | schematic, lane |
-| bits compared | 640 | 640 | 640 | 500 or more | schematic, lane |
-| eye height lower / middle / upper (mV) | 74.7 / 87.2 / 75.1 | 74.4 / 85.0 / 74.3 | 73.7 / 84.1 / 71.7 | 30 or more at ss | schematic, lane |
-| eye width lower / middle / upper (UI) | 0.72 / 0.72 / 0.72 | 0.65 / 0.65 / 0.65 | 0.75 / 0.75 / 0.74 | 0.30 or more at ss | schematic, lane |
-| energy (pJ/bit) | 0.241 | 0.198 | 0.301 | 0.6 or less at tt | schematic, lane |
-| middle eye, model against transistors (%) | 2.61 | 3.66 | 2.38 | 20 or less | model and schematic, lane |
-| trained phase from the transistor eye centre, at the effective sampling instant (UI) | 0.009 | 0.020 | 0.013 | under 0.05 (plan) | schematic, lane |
-| aperture delay after the clock crossing, even / odd bank (ps) | 7.4 / 7.6 | 8.3 / 10.0 | 5.6 / 6.8 | | schematic, lane (characterisation) |
+| bit errors in 528 bits | 0 | 0 | 0 | 0 | schematic, lane |
+| bits compared | 528 | 528 | 528 | 500 or more | schematic, lane |
+| eye height lower / middle / upper (mV) | 76.8 / 90.1 / 77.3 | 74.2 / 84.9 / 74.1 | 75.9 / 87.4 / 74.2 | 30 or more at ss | schematic, lane |
+| eye width lower / middle / upper (UI) | 0.72 / 0.72 / 0.72 | 0.64 / 0.65 / 0.65 | 0.75 / 0.75 / 0.74 | 0.30 or more at ss | schematic, lane |
+| energy (pJ/bit) | 0.252 | 0.206 | 0.318 | 0.6 or less at tt | schematic, lane |
+| middle eye, model against transistors (%) | 2.43 | 3.67 | 2.24 | 20 or less | model and schematic, lane |
+| trained phase from the transistor eye centre, at the effective sampling instant (UI) | 0.010 | 0.022 | 0.012 | under 0.05 (plan) | schematic, lane |
+| aperture delay after the clock crossing, even / odd bank (ps) | 7.1 / 7.9 | 8.3 / 10.0 | 5.6 / 6.7 |  | schematic, lane (characterisation) |
 | phase range with no error and every eye open around its threshold (UI) | | 0.4 or more, -0.2 and +0.2 both clean | | | schematic, phase_sweep (three steps) |
 | upper eye opening of the even bank, the logic's eye scan at twelve codes (mV) | 57.7 (54.0 to 57.7 for a scan of every code) | | | | schematic and RTL, eye_scan |
-| rx bits replayed through the logic, bit errors | 0 in 512 | 0 in 512 | 0 in 512 | | schematic and RTL, lane |
-| trained gain code | 39 | 46 | 41 | | model |
+| rx bits replayed through the logic, bit errors | 0 in 384 | 0 in 384 | 0 in 384 |  | schematic and RTL, lane |
+| trained gain code | 40 | 46 | 42 |  | model, lane |
 | chain gain at code 63, bench source to even buffer at 125 MHz (dB) | 5.62 | 3.75 | 5.69 | 9 or less at every corner (plan) | schematic, model |
-| word clocks to train at 300 mVppd | 10,428 | 10,010 | 9,933 | 50,000 or less | model |
-| trained at 300 mVppd / time-out flag at 60 mVppd | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | model |
-| margin at 1e-12, estimate (mV) | 24.4 | 29.0 | 29.2 | 15 or more (stretch) | model |
-| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 1.99, 0.7, 2.11 | 1.88, 0.7, 2.01 | 2.07, 0.7, 2.19 | 1.5 (plan, pending) | model |
-| bathtub width at 1e-12, narrowest eye (UI) | 0.49 | | | | model, make bathtub |
-| PRBS15 baseline wander, slow loop (mVpp) | 1.65 | 1.20 | 2.55 | 3 or less (plan) | model |
-| model speed around the Verilated logic (symbols a second of the thread's CPU time) | 3.07 M | 2.64 M | 1.50 M | 1 M or more (plan) | model |
-| logic bench failures / cases / unknown outputs after reset | 0 / 10 / 0 | | | 0 / 3 or more / 0 | model and RTL, logic |
+| word clocks to train at 300 mVppd | 20,838 | 19,873 | 19,278 | 50,000 or less | model, lane |
+| trained at 300 mVppd / time-out flag at 60 mVppd | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | model, lane |
+| margin at 1e-12, estimate (mV) | 25.5 | 28.9 | 30.8 | 15 or more (stretch) | model, lane |
+| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 1.99, 0.7, 2.11 | 1.88, 0.7, 2.01 | 2.08, 0.7, 2.20 | 1.5 (plan, pending) | model, lane |
+| bathtub width at 1e-12, narrowest eye (UI) | 0.49 |  |  |  | model, make bathtub |
+| PRBS15 baseline wander, slow loop (mVpp) | 1.71 | 1.20 | 2.66 | 3 or less (plan) | model, lane |
+| model speed around the Verilated logic (symbols a second of the thread's CPU time) | 4.32 M | 3.64 M | 4.17 M | 1 M or more (plan) | model, lane |
+| logic bench failures / cases / unknown outputs after reset | 0 / 17 / 0 |  |  | 0 / 3 or more / 0 | model and RTL, logic |
 | logic after place and route: setup / hold slack at slow, at fast (ps) | +22.2 / +20.9, +77.9 / +19.0 | | | 0 or more, 5 % derate | flow (OpenROAD, each corner alone) |
 | route violations / cells / flow time (minutes) | 0 / 9,121 / 59.7 | | | 0 / - / about 10 (plan, pending) | flow |
-| kickback at a slicer input (mV) | 3.22 | 1.69 | 4.61 | 5 or less (own row) | schematic, kickback |
+| kickback at a slicer input (mV) | 3.35 | 1.84 | 4.66 | 5 or less (own row) | schematic, kickback |
 | bank buffer bandwidth, bank in precharge (GHz) | 30.2 | 27.0 | 34.6 | 25 or more (own row) | schematic, kickback |
-| odd against even main cursor (%) | 0.38 | 0.28 | 0.37 | 1 or less (own row) | schematic, lane |
+| odd against even main cursor (%) | 0.29 | 0.25 | 0.32 | 1 or less (own row) | schematic, lane |
 | chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 7.95 | 8.70 | 8.00 | 15 or less | schematic, offset |
 | chain output offset, sigma over the 20 seeds (mV) | 3.51 | 3.55 | 3.52 | 4.3 or less (plan) | schematic, offset |
 | bank buffer output offset, worst of 20 seeds (mV) | 17.9 | 12.9 | 19.8 | part of the raw slicer offset | schematic, offset |
