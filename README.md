@@ -73,11 +73,12 @@ transistor.
 | bank buffer output offset, worst of 20 seeds (mV) | 17.9 | 12.9 | 19.8 | part of the raw slicer offset | schematic, offset |
 | output common mode, sigma over 20 seeds, largest of CTLE and VGAs / bank buffers (mV) | 9.40 / 2.48 | 7.50 / 2.29 | 10.5 / 2.58 | 18 or less (plan) | schematic, offset |
 | threshold ladder span, sigma over 20 seeds (%) | 1.05 | 0.90 | 1.11 | 3 or less (plan) | schematic, offset |
-| raw slicer offset with the bank buffer, sigma over 20 seeds (mV) | 12.5 | 12.4 | 12.8 | 13 or less (plan) | schematic, trim |
-| data-slicer offset after trim, worst of 20 seeds against the error slicer (mV) | 13.2 | 14.8 | 15.3 | 10 or less (pending) | schematic, trim |
-| data slicers' threshold gain against the error slicer's, sigma over 20 seeds (%) | 2.4 to 3.4 | 2.8 to 4.1 | 2.0 to 2.8 | 2 or less (plan, pending) | schematic, trim |
-| odd data slicers against the error slicer without mismatch (%) | 0.87 | 0.83 | 0.90 | 0.5 or less (plan, pending) | schematic, trim |
-| bank buffer common mode against thr_mid, worst of 20 seeds, even / odd (mV) | -2.55 / -5.57 | -3.86 / -6.14 | +2.82 / -4.39 | 5 or less (plan, pending) | schematic, trim |
+| raw slicer offset with the bank buffer, sigma over 20 seeds (mV) | 11.8 | 12.2 | 12.0 | 13 or less (plan) | schematic, trim (ff: bench trim once after the CI run, with the retry) |
+| data-slicer offset after trim and calibration, worst of 20 seeds (mV) | 4.88 | 6.54 | 4.93 | 10 or less | schematic, trim (ff: bench trim once after the CI run, with the retry) |
+| thresholds mapped from the error slicer's levels without calibration, worst of 20 seeds (mV) | 21.9 | 16.7 | 24.1 | for comparison | schematic, trim |
+| data slicers' threshold gain against the error slicer's, sigma over 20 seeds (%) | 2.8 to 7.5 | 2.9 to 7.1 | 2.7 to 8.0 | 2 or less (plan, pending) | schematic, trim (calibrated bench, gains fitted over a curved transfer) |
+| odd data slicers against the error slicer without mismatch (%) | 0.87 | 0.83 | 0.90 | 0.5 or less (plan, pending) | schematic, trim (earlier bench, before calibration) |
+| bank buffer common mode against thr_mid, worst of 20 seeds, even / odd (mV) | +2.05 / +2.53 | +3.25 / +4.30 | -3.66 / -4.15 | 5 or less (plan) | schematic, trim (ff: bench trim once after the CI run) |
 | in-situ threshold gain | 0.966 | 0.936 | 0.966 | 1 (plan, pending) | schematic, slicer |
 | threshold gain against the pairs' common-mode difference (% a mV) | 0.78 | 0.77 | 0.81 | 0.15 or less (plan, pending) | schematic, slicer |
 | slicer clock-to-output at 1 mV (ps) | 40.8 | 52.1 | 32.7 | 55 or less at ss (plan) | schematic, slicer |
@@ -86,6 +87,10 @@ transistor.
 | VGA gain span (dB) | 16.5 | 16.2 | 16.1 | 12 or more | schematic, vga |
 | smallest VGA gain step (dB) | 0.172 | 0.152 | 0.177 | 0.01 or more | schematic, vga |
 | VGA3 bandwidth at code 63 (GHz) | 36.1 | 32.2 | 40.9 | 25 or more (plan) | schematic, vga |
+| threshold DAC time constant, full-scale and one-code step (ns) | 6.25 | 8.22 | 4.56 | 10 or less at ss | schematic, dac (before the CI run) |
+| threshold DAC worst code step with the other DACs loading the taps / cross move of another DAC's sweep | 0.28 LSB / 0.019 mV | 0.36 LSB / 0.040 mV | 0.25 LSB / 0.016 mV | 0.5 LSB / 0.5 mV | schematic, dac (before the CI run) |
+| threshold DAC ripple at the sampling instant (mV differential) | 0.031 | 0.041 | 0.048 | 1 or less | schematic, dac (before the CI run) |
+| threshold DAC time constant in the characterisation / gain DAC (ns) | 6.13 / 8.42 | 8.10 / 8.94 | 4.43 / 7.68 | | schematic, lane (characterisation) |
 | gain DAC top tap below vdd (mV) | 226 | 194 | 240 | 50 or more at ss with R at -15 % (plan) | schematic, vga |
 | level-spacing ratio at 300 mVppd, slicer inputs | | 0.952 | | 0.90 or more at ss | schematic, levels |
 | CTLE peaking at 8 GHz into VGA1 (dB) | 5.70 | 5.88 | 4.51 | | schematic, ctle |
