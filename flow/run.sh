@@ -16,7 +16,9 @@ esac
 root=$(pwd)
 work=build/flow
 results=$work/results/asap7/rx_logic/base
-cores=${NUM_CORES:-$(nproc)}
+# The sign-off sets OMP_NUM_THREADS=1 for its simulators, which nproc obeys,
+# so the count is taken without it; the CPU affinity still holds.
+cores=${NUM_CORES:-$(env -u OMP_NUM_THREADS nproc)}
 
 rm -rf "$work"
 mkdir -p "$work"
