@@ -87,9 +87,9 @@ transistor.
 | VGA gain span (dB) | 16.5 | 16.2 | 16.1 | 12 or more | schematic, vga |
 | smallest VGA gain step (dB) | 0.172 | 0.152 | 0.177 | 0.01 or more | schematic, vga |
 | VGA3 bandwidth at code 63 (GHz) | 36.1 | 32.2 | 40.9 | 25 or more (plan) | schematic, vga |
-| threshold DAC time constant, full-scale and one-code step (ns) | 6.25 | 8.22 | 4.56 | 10 or less at ss | schematic, dac (before the CI run) |
-| threshold DAC worst code step with the other DACs loading the taps / cross move of another DAC's sweep | 0.28 LSB / 0.019 mV | 0.36 LSB / 0.040 mV | 0.25 LSB / 0.016 mV | 0.5 LSB / 0.5 mV | schematic, dac (before the CI run) |
-| threshold DAC ripple at the sampling instant (mV differential) | 0.031 | 0.041 | 0.048 | 1 or less | schematic, dac (before the CI run) |
+| threshold DAC time constant, full-scale and one-code step (ns) | 6.25 | 8.22 | 4.56 | 10 or less at ss | schematic, dac |
+| threshold DAC worst code step with the other DACs loading the taps / cross move of another DAC's sweep | 0.28 LSB / 0.019 mV | 0.36 LSB / 0.040 mV | 0.25 LSB / 0.016 mV | 0.5 LSB / 0.5 mV | schematic, dac |
+| threshold DAC ripple at the sampling instant (mV differential) | 0.031 | 0.041 | 0.048 | 1 or less | schematic, dac |
 | threshold DAC time constant in the characterisation / gain DAC (ns) | 6.13 / 8.42 | 8.10 / 8.94 | 4.43 / 7.68 | | schematic, lane (characterisation) |
 | gain DAC top tap below vdd (mV) | 226 | 194 | 240 | 50 or more at ss with R at -15 % (plan) | schematic, vga |
 | level-spacing ratio at 300 mVppd, slicer inputs | | 0.952 | | 0.90 or more at ss | schematic, levels |
