@@ -99,9 +99,11 @@ transistor.
 | input short isolation at 8 GHz (dB) | | 52.7 | 71.4 | 40 or more (plan) | schematic, short_isolation |
 | balancing loop, fast time constant at code 63 (ns) | | 174 | 38 | 300 or less (plan) | schematic, chain_ac |
 
-The lane, model, offset, trim, kickback, vga, levels, channel, logic and flow
-rows come from the one whole CI run of the datasheet, section 12, on the
-final netlists. The slicer rows come from bench slicer once at each corner
+The lane, model, offset, trim, kickback, vga, levels, channel, logic and DAC
+rows come from the CI run of the datasheet, section 12, on the final
+netlists, a run whose flow and faults check did not finish (the trim row at ff
+from bench trim once after it, with its retry). The flow rows are from the
+earlier CI run, on the logic before CAL. The slicer rows come from bench slicer once at each corner
 after the slicer's tail resistors and before the divider flops' output stages
 grew to 2 fins, which adds one fin of gate to each ring flop on the slicer
 clocks; the clocks rows from bench clocks after it. The ctle,
