@@ -9,6 +9,8 @@
 #include <cstdio>
 #include <filesystem>
 #include <string>
+#include <utility>
+#include <vector>
 
 using check::near;
 using check::run;
@@ -106,6 +108,73 @@ int main(int argc, char** argv) {
     run("tables_without_a_spread_rejected", [] {
         return throws([] { offset::spread_of(offset::read_run_table(path("no_nominal.txt")), "ctle"); }) &&
                throws([] { offset::spread_of(offset::read_run_table(path("one_seed.txt")), "ctle"); });
+    });
+
+    // Fixed case
+    run("case_known_answers", [] {
+        const std::vector<offset::CaseDevice> devices = offset::read_case(path("case_known.txt"));
+        return devices.size() == 2 && devices[0].instance == "xvga2" && devices[0].device == "ntailn" &&
+               near(devices[0].delvtrand, 3.952e-3, 1e-12, "first offset") && devices[1].instance == "xctle" &&
+               devices[1].device == "n2" && near(devices[1].delvtrand, -6.768e-3, 1e-12, "second offset") &&
+               offset::device_path(devices[1]) == "@n.xctle.n2[delvtrand]";
+    });
+
+    run("case_of_the_bench_reads", [] {
+        const std::vector<offset::CaseDevice> devices = offset::read_case(path("vga_tail_case.txt"));
+        return devices.size() == 18 && devices[9].instance == "xvga1" && devices[9].device == "ntailn" &&
+               near(devices[9].delvtrand, 2.324e-3, 1e-12, "xvga1 ntailn");
+    });
+
+    run("garbled_cases_rejected", [] {
+        bool ok = true;
+        for (const char* name : {"case_short_row.txt", "case_garbled_value.txt", "case_nan_value.txt", "case_upper_name.txt",
+                                 "case_repeated.txt", "case_empty.txt", "case_bad_path.txt", "no_such_case.txt"})
+            if (!throws([&] { offset::read_case(path(name)); })) {
+                std::fprintf(stderr, "  %s was read\n", name);
+                ok = false;
+            }
+        return ok;
+    });
+
+    // Loop state: 150 uA against 50 uA is a steer of +0.5, the other way -0.5
+    run("steer_known_answers", [] {
+        offset::LoopState state;
+        state.injp = 150e-6;
+        state.injn = 50e-6;
+        const double forward = offset::steer(state);
+        std::swap(state.injp, state.injn);
+        const double backward = offset::steer(state);
+        state.injp = -2e-12;
+        state.injn = 199e-6;
+        return near(forward, 0.5, 1e-12, "steer") && near(backward, -0.5, 1e-12, "swapped steer") &&
+               near(offset::steer(state), -1, 1e-12, "leakage as zero");
+    });
+
+    run("steer_rejects_bad_currents", [] {
+        offset::LoopState negative, none, unknown;
+        negative.injp = -10e-6;
+        negative.injn = 100e-6;
+        unknown.injp = NAN;
+        unknown.injn = 100e-6;
+        return throws([&] { offset::steer(negative); }) && throws([&] { offset::steer(none); }) &&
+               throws([&] { offset::steer(unknown); });
+    });
+
+    run("rail_known_answers", [] {
+        offset::LoopState state;
+        bool ok = true;
+        for (const auto& [vint, railed] : {std::pair{0.0002, true}, {0.049, true}, {0.051, false}, {0.479, false},
+                                           {0.649, false}, {0.651, true}, {0.7, true}}) {
+            state.vint = vint;
+            if (offset::at_rail(state, 0.7) != railed) {
+                std::fprintf(stderr, "  vint %g read %s\n", vint, railed ? "in range" : "at a rail");
+                ok = false;
+            }
+        }
+        state.vint = NAN;
+        offset::LoopState mid;
+        mid.vint = 0.3;
+        return ok && throws([&] { offset::at_rail(state, 0.7); }) && throws([&] { offset::at_rail(mid, 0.05); });
     });
 
     return check::summary();

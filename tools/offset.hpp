@@ -199,4 +199,103 @@ inline double percent_of(double value, double reference) {
     return 100 * value / reference;
 }
 
+// ============================================================================
+// Fixed mismatch case
+// ============================================================================
+
+// A threshold offset on one named device of the chain. Every device that a
+// case does not name stays at zero.
+struct CaseDevice {
+    std::string instance;    // as the chain names it, for example xvga1
+    std::string device;      // inside its subcircuit, for example ntailp
+    double      delvtrand;   // V
+};
+
+// One device a row: instance, device and the offset in mV. '#' starts a
+// comment. Names hold lower-case letters, digits and '_' only, since ngspice
+// alters devices by their lower-case paths.
+inline std::vector<CaseDevice> read_case(const std::string& path) {
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read " + path);
+    const auto plain_name = [](const std::string& name) {
+        return !name.empty() && std::all_of(name.begin(), name.end(), [](char c) {
+            return (c >= 'a' && c <= 'z') || (c >= '0' && c <= '9') || c == '_';
+        });
+    };
+    std::vector<CaseDevice> devices;
+    std::set<std::pair<std::string, std::string>> seen;
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string where = path + ", line " + std::to_string(number);
+        const auto hash = line.find('#');
+        std::istringstream fields(hash == std::string::npos ? line : line.substr(0, hash));
+        std::vector<std::string> tokens;
+        for (std::string token; fields >> token;)
+            tokens.push_back(token);
+        if (tokens.empty())
+            continue;
+        if (tokens.size() != 3)
+            throw std::runtime_error(where + ": " + std::to_string(tokens.size()) + " fields for instance, device and mV");
+        if (!plain_name(tokens[0]) || !plain_name(tokens[1]))
+            throw std::runtime_error(where + ": '" + tokens[0] + " " + tokens[1] + "' is not a device path");
+        std::size_t used = 0;
+        double millivolts = NAN;
+        try {
+            millivolts = std::stod(tokens[2], &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != tokens[2].size() || !std::isfinite(millivolts))
+            throw std::runtime_error(where + ": '" + tokens[2] + "' is not a finite number of mV");
+        if (!seen.insert({tokens[0], tokens[1]}).second)
+            throw std::runtime_error(where + ": " + tokens[0] + "." + tokens[1] + " repeats");
+        devices.push_back({tokens[0], tokens[1], millivolts * 1e-3});
+    }
+    if (devices.empty())
+        throw std::runtime_error(path + " names no device");
+    return devices;
+}
+
+// The ngspice path of a case device
+inline std::string device_path(const CaseDevice& device) {
+    return "@n." + device.instance + "." + device.device + "[delvtrand]";
+}
+
+// ============================================================================
+// Balancing loop state
+// ============================================================================
+
+// The integrator output counts as railed within this distance of ground or
+// vdd, where the injection pair is wholly steered and the loop is open
+constexpr double rail_distance = 0.05;   // V
+
+struct LoopState {
+    double vint = 0;   // V, integrator output, gate of the injp device
+    double vref = 0;   // V, gate of the injn device
+    double injp = 0;   // A, drain current of the injp device
+    double injn = 0;   // A
+};
+
+// The injection tail's share on injp less its share on injn, from -1 to +1.
+// A negative steer takes current off injp, so it raises the CTLE output p.
+// A device wholly off may read a leakage of either sign, which counts as zero.
+inline double steer(const LoopState& state) {
+    constexpr double leakage = 1e-9;   // A
+    if (!std::isfinite(state.injp) || !std::isfinite(state.injn) || state.injp < -leakage || state.injn < -leakage)
+        throw std::invalid_argument("the injection currents must be finite and not negative");
+    const double p = std::max(0.0, state.injp), n = std::max(0.0, state.injn);
+    if (!(p + n > leakage))
+        throw std::invalid_argument("the injection pair carries no current");
+    return (p - n) / (p + n);
+}
+
+inline bool at_rail(const LoopState& state, double vdd) {
+    if (!std::isfinite(state.vint) || !(vdd > 2 * rail_distance))
+        throw std::invalid_argument("the integrator output and the supply must be finite, the supply above the rail distances");
+    return state.vint < rail_distance || state.vint > vdd - rail_distance;
+}
+
 }  // namespace offset
