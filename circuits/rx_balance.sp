@@ -130,10 +130,10 @@ Cref   vref   vss    {1p*cfactor}
 * Offset current into the CTLE load
 * ============================================================================
 
-N41    injp   vint   si     vss  nmos_slvt  l=20n nfin=100 asej=92e-15 adej=92e-15 psej=6.8u pdej=6.8u  $ 1 uA a fin, low gate voltage and gm/Id near 20
-N42    injn   vref   si     vss  nmos_slvt  l=20n nfin=100 asej=92e-15 adej=92e-15 psej=6.8u pdej=6.8u  $ 1 uA a fin, low gate voltage and gm/Id near 20
-N43    si     ibias  ti     vss  nmos_slvt  l=20n nfin=80  asej=73.6e-15 adej=73.6e-15 psej=5.44u pdej=5.44u  $ 200 uA, 100 uA a side at balance
-N44    ti     ibias  vss    vss  nmos_slvt  l=20n nfin=80  asej=73.6e-15 adej=73.6e-15 psej=5.44u pdej=5.44u  $ 200 uA, 100 uA a side at balance
+N41    injp   vint   si     vss  nmos_slvt  l=20n nfin=40 asej=3.68e-14 adej=3.68e-14 psej=2720n pdej=2720n  $ 5 uA a fin at balance, gm/Id near 14
+N42    injn   vref   si     vss  nmos_slvt  l=20n nfin=40 asej=3.68e-14 adej=3.68e-14 psej=2720n pdej=2720n  $ 5 uA a fin at balance, gm/Id near 14
+N43    si     ibias  ti     vss  nmos_slvt  l=20n nfin=160  asej=1.472e-13 adej=1.472e-13 psej=10880n pdej=10880n  $ 400 uA, 200 uA a side at balance
+N44    ti     ibias  vss    vss  nmos_slvt  l=20n nfin=160  asej=1.472e-13 adej=1.472e-13 psej=10880n pdej=10880n  $ 400 uA, 200 uA a side at balance
 
 * local wire loads
 Cw_fp       fp       vss  {0.15f*wire}

@@ -14,8 +14,8 @@ Nn     out    in     vss    vss  nmos_slvt  l=20n nfin=2   asej=1.84e-15 adej=1.
 * Loads
 * ============================================================================
 
-* The balancing loop sinks 100 uA a side into these nets, so the pair's
-* 900 uA and that current together drop 0.18 V.
+* The balancing loop sinks 200 uA a side into these nets at balance, so the
+* pair's 800 uA and that current together drop 0.18 V.
 Rloadp vdd    outp   {180*rfactor}  $ 1 mA for 0.18 V
 Rloadn vdd    outn   {180*rfactor}  $ 1 mA for 0.18 V
 
@@ -39,11 +39,11 @@ Cdeg   srcp   srcn   {110f*cfactor}  $ zero near 3.3 GHz
 N3     outn   inn    outn   vss  nmos_slvt  l=20n nfin=80  asej=73.6e-15 adej=73.6e-15 psej=5.44u pdej=5.44u  $ half the pair, Cgs plus Cgd of the pair
 N4     outp   inp    outp   vss  nmos_slvt  l=20n nfin=80  asej=73.6e-15 adej=73.6e-15 psej=5.44u pdej=5.44u  $ half the pair, Cgs plus Cgd of the pair
 
-* split tails, 900 uA a side
-N5     srcp   vbs    tp     vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=165.6e-15 psej=12.24u pdej=12.24u  $ 9 times the bias stack
-N6     tp     vbs    vss    vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=165.6e-15 psej=12.24u pdej=12.24u  $ stack against DIBL
-N7     srcn   vbs    tn     vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=165.6e-15 psej=12.24u pdej=12.24u  $ 9 times the bias stack
-N8     tn     vbs    vss    vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=165.6e-15 psej=12.24u pdej=12.24u  $ stack against DIBL
+* split tails, 800 uA a side
+N5     srcp   vbs    tp     vss  nmos_slvt  l=20n nfin=160 asej=1.472e-13 adej=1.472e-13 psej=10880n pdej=10880n  $ 8 times the bias stack
+N6     tp     vbs    vss    vss  nmos_slvt  l=20n nfin=160 asej=1.472e-13 adej=1.472e-13 psej=10880n pdej=10880n  $ stack against DIBL
+N7     srcn   vbs    tn     vss  nmos_slvt  l=20n nfin=160 asej=1.472e-13 adej=1.472e-13 psej=10880n pdej=10880n  $ 8 times the bias stack
+N8     tn     vbs    vss    vss  nmos_slvt  l=20n nfin=160 asej=1.472e-13 adej=1.472e-13 psej=10880n pdej=10880n  $ stack against DIBL
 
 * ============================================================================
 * Dummy pair
@@ -51,8 +51,8 @@ N8     tn     vbs    vss    vss  nmos_slvt  l=20n nfin=180 asej=165.6e-15 adej=1
 
 N9     outp   vcm    srcd   vss  nmos_slvt  l=20n nfin=160 asej=147.2e-15 adej=147.2e-15 psej=10.88u pdej=10.88u  $ same density as the signal pair
 N10    outn   vcm    srcd   vss  nmos_slvt  l=20n nfin=160 asej=147.2e-15 adej=147.2e-15 psej=10.88u pdej=10.88u  $ same density as the signal pair
-N11    srcd   vbd    td     vss  nmos_slvt  l=20n nfin=360 asej=331.2e-15 adej=331.2e-15 psej=24.48u pdej=24.48u  $ both signal tails
-N12    td     vbd    vss    vss  nmos_slvt  l=20n nfin=360 asej=331.2e-15 adej=331.2e-15 psej=24.48u pdej=24.48u  $ stack against DIBL
+N11    srcd   vbd    td     vss  nmos_slvt  l=20n nfin=320 asej=2.944e-13 adej=2.944e-13 psej=21760n pdej=21760n  $ both signal tails
+N12    td     vbd    vss    vss  nmos_slvt  l=20n nfin=320 asej=2.944e-13 adej=2.944e-13 psej=21760n pdej=21760n  $ stack against DIBL
 
 * ============================================================================
 * Bias and tail steering

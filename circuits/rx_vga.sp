@@ -28,12 +28,23 @@ Rdeg    srcp   srcn   {800*rfactor}
 * Tail currents
 * ============================================================================
 
-Nbias   ibias  ibias  vss    vss  nmos_slvt  l=20n nfin=40   asej=3.68e-14 adej=3.68e-14 psej=2.72u pdej=2.72u  $ 200 uA reference at the tail density, 5 % sigma in 40 fins
-Ntailp  srcp   ibias  vss    vss  nmos_slvt  l=20n nfin=124  asej=1.141e-13 adej=1.141e-13 psej=8432n pdej=8432n  $ 3.1 x reference, 0.6 mA for 0.18 V on the load
-Ntailn  srcn   ibias  vss    vss  nmos_slvt  l=20n nfin=124  asej=1.141e-13 adej=1.141e-13 psej=8432n pdej=8432n  $ 3.1 x reference, 0.6 mA for 0.18 V on the load
+* The tails are split, so their current difference flows through the
+* degeneration and reaches the output almost whole at the low codes, where
+* the balancing loop has the least gain ahead of this stage. Twice the fins
+* and about 65 mV of degeneration take that difference to under half of a
+* plain 124-fin copy's.
+Nbias   ibias  ibias  sbias  vss  nmos_slvt  l=20n nfin=80   asej=7.36e-14 adej=7.36e-14 psej=5440n pdej=5440n  $ 200 uA reference at the tail density
+Rbias   sbias  vss    {341*rfactor}   $ 3.1 x the tail resistor
+Ntailp  srcp   ibias  stp    vss  nmos_slvt  l=20n nfin=248  asej=2.282e-13 adej=2.282e-13 psej=16864n pdej=16864n  $ 3.1 x reference, 0.6 mA for 0.18 V on the load
+Ntailn  srcn   ibias  stn    vss  nmos_slvt  l=20n nfin=248  asej=2.282e-13 adej=2.282e-13 psej=16864n pdej=16864n  $ 3.1 x reference, 0.6 mA for 0.18 V on the load
+Rtailp  stp    vss    {110*rfactor}   $ leaves the tail 0.12 V at ss
+Rtailn  stn    vss    {110*rfactor}   $ leaves the tail 0.12 V at ss
 
 * local wire loads
 Cw_srcp srcp   vss    {0.15f*wire}
 Cw_srcn srcn   vss    {0.15f*wire}
+Cw_stp  stp    vss    {0.15f*wire}
+Cw_stn  stn    vss    {0.15f*wire}
+Cw_sbias sbias vss    {0.15f*wire}
 
 .ends rx_vga

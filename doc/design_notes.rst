@@ -385,6 +385,34 @@ fix. Entries are grouped by block and kept in the order they were met.
        within 6 % of its earlier times (0.82 us at code 63), and bench
        ``lane`` at tt makes 0 errors in 640 bits with eyes of 74.5, 87.1 and
        74.9 mV. Kept.
+   * - A fixed case of 18 device offsets in the CTLE and the VGAs (the
+       VGA tail case of bench ``offset``) left -20.4 mV at the chain output
+       at code 0 at tt with the integrator at 0 V, and seeds 18, 19 and 20
+       of the bench held the integrator at a rail at code 0 while their
+       outputs stayed under 15 mV.
+     - Each VGA's split tails meet only through the degeneration, so their
+       current difference reaches the stage output almost whole at the low
+       codes. Referred to the CTLE output, where the loop injects, the
+       chain's mismatch asked 102.6 uA sigma of the injection pair's steer
+       at code 0 at tt and 81.9 uA at ss, the three stages' tails 96 uA and
+       75 uA of it, against a range of 200 uA (sensitivity runs on scratch
+       decks of the bench, one device at a time). The case asked about
+       430 uA.
+     - Attempt 1: the injection pair steering 400 uA at the same gm (40
+       fins on a 160-fin tail), with the CTLE's signal tails at 800 uA a
+       side so that its loads keep 1 mA. The case still held the integrator
+       at a rail at code 0 at tt and ff (-5.0 and -6.0 mV at the output) and
+       steered 100 % at ss. Attempt 2: each VGA tail as two stacked 248-fin
+       devices over 83 ohm, with the 200 uA pair. The tails' share fell to
+       a third (VGA3's from 67.9 to 22.6 uA at tt), with a level ratio of
+       0.949 and a span of 15.8 dB at ss, but the case still railed the
+       integrator at tt and ff. Attempt 3, kept: both, with each tail a
+       single 248-fin device over 110 ohm (about 65 mV), which keeps the
+       case's device names, a span of 16.2 dB and a ratio of 0.950 at ss.
+       The case steers 81.5, 72.1 and 81.3 % of the pair at code 0 at tt, ss
+       and ff, and the seeds 47.9 % at most (bench ``offset``). Tails over
+       130 and 150 ohm took the case to 75.7 and 70.5 % at tt and the ratio
+       to 0.949 and 0.948 at ss.
 
 1.5 VGA and gain DAC
 --------------------

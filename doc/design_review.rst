@@ -596,3 +596,10 @@ run that covers it.
      - minor
      - CAL runs the loop slow, as in finding 35.
      - As finding 35.
+   * - 41
+     - At code 0 the VGA tails' mismatch outran the balancing loop's 200 uA
+       steer and railed its integrator.
+     - serious
+     - 248-fin VGA tails over 110 ohm, 400 uA steer.
+     - Bench ``offset``, VGA tail case at every code (row
+       ``offset_loop_range``).
