@@ -92,7 +92,7 @@ transistor.
 | threshold DAC ripple at the sampling instant (mV differential) | 0.031 | 0.041 | 0.048 | 1 or less | schematic, dac |
 | threshold DAC time constant in the characterisation / gain DAC (ns) | 6.13 / 8.42 | 8.10 / 8.94 | 4.43 / 7.68 | | schematic, lane (characterisation) |
 | gain DAC top tap below vdd (mV) | 226 | 194 | 240 | 50 or more at ss with R at -15 % (plan) | schematic, vga |
-| level-spacing ratio at 300 mVppd, slicer inputs | | 0.952 | | 0.90 or more at ss | schematic, levels |
+| level-spacing ratio (smallest spacing over the mean spacing) at 300 mVppd, slicer inputs | | 0.952 | | 0.90 or more at ss | schematic, levels |
 | CTLE peaking at 8 GHz into VGA1 (dB) | 5.70 | 5.88 | 4.51 | | schematic, ctle |
 | trace loss at 8 GHz (dB) | 6.02 | 6.02 | 6.02 | 5.8 to 6.2 | schematic, channel |
 | pulse against FFT of S21 (%) | 0.05 | 0.05 | 0.05 | 5 or less | schematic, channel |
