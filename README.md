@@ -161,7 +161,7 @@ every failing item stands in `signoff/pending` with its reason.
 | `make plots`, `make training-plots` | the eye plots from the last lane run and the training plots from the last model run at `CORNER` |
 | `make check` | the tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make lane CORNER=ss` | the lane at another corner (likewise `make model`, `make offset`, `make trim`, `make kickback`, `make vga`, `make levels`, `make channel`, `make ctle`, `make clocks`, `make slicer`) |
-| `make offset`, `make trim` | the mismatch benches, 20 fixed seeds each: chain output offset with the loop closed, and slicer thresholds after trim and calibration |
+| `make offset`, `make trim` | the mismatch benches, 20 fixed seeds each: chain output offset with the loop closed, with the VGA tail case of `tests/cases/offset` at every gain code and the balancing integrator's state of every run, and slicer thresholds after trim and calibration |
 | `make dac` | the threshold DAC bench: settling of a full-scale and a one-code step, code steps with the other DACs loading the taps, cross moves, DNL, INL and ripple |
 | `make phase-sweep` | the transistor lane at ss with the sampling phase moved by -0.3 to +0.3 UI in steps of 0.1 UI from the model's choice, four runs at a time, printing each eye's opening around its trained threshold, the errors of each slicer and the usable width |
 | `make eye-scan` | the transistor lane at tt once for each of twelve error slicer codes over the upper eye, four runs at a time, with each run's rx words scanned through the logic; the table goes to `doc/eye_scan_tt.txt` and its plot to `doc/plots/eye_scan_tt.png` |
