@@ -1281,6 +1281,24 @@ same cases over eight seeds each, built from the same RTL.
      - A transient that stops on its time step runs once more at a 4 ps
        largest step, and the bench prints retried_runs. This is a retry,
        not a mend, and stands in the pending list.
+   * - In the CI run of the VGA tail change, bench ``trim`` at ss failed
+       seed 11: slicer o2 held code 207.97 at period 30 where the bench's
+       readings of its decisions called for 205. The trim decks hold no
+       block of the chain, but the bus common mode that sets up each
+       corner moved by tens of microvolts.
+     - At period 24 the slicer resolved late from an input at its trip:
+       q crossed mid-swing at 75.5 ps after the edge. The bench read q at
+       75 ps (0) while the fixture's hold, which follows q from 66 to
+       78 ps, took 1.
+     - The bench reads each decision at 78 ps, where the holds close. Bench
+       ``trim`` at ss then reads 20 runs, worst 6.54 mV.
+   * - In the same run, seed 1's DAC preset check at tt failed its first
+       operating point ("timestep too small" in the transient operating
+       point), so the bench reported no figure at tt.
+     - The check's operating points start from the seed's own nodesets,
+       without the 1e12 ohm node shunt that the transient deck carries.
+     - The check carries the same shunt. The failed deck, run again with
+       it, found its three operating points.
 
 1.15 Threshold DAC against the blank
 ------------------------------------

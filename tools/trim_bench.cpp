@@ -37,7 +37,6 @@ constexpr double      mismatch_sigma = 0.025;   // V, one fin
 constexpr std::size_t workers        = 3;
 
 constexpr double      crossing      = 20e-12;   // bench clock's first rising crossing
-constexpr double      read_delay    = 75e-12;   // edge to the decision read at q
 constexpr double      edge_slack    = 8e-12;    // a run's edges against the corner's timing run
 // A trip whose last 0 and 1 lie further apart than the closure, up to this,
 // is kept with its half gap added to its residual as a bound
@@ -59,6 +58,12 @@ constexpr int         curve_points  = 8;        // each side of zero, every 25 m
 // evaluation phase (62.5 ps), and the next edge is at 125 ps.
 constexpr double track_start = 66e-12;   // decision holds follow q
 constexpr double track_end   = 78e-12;
+
+// Each decision is read at q where the holds close, so that a slicer that
+// resolves late reads alike in the bench and in the fixture. At 75 ps, seed
+// 11 at ss read 0 from a decision that crossed mid-swing at 75.5 ps, which
+// the hold took as 1.
+constexpr double read_delay = track_end;
 constexpr double switch_at   = 80e-12;   // code phases and trials move on
 
 constexpr double hold_farads = 1e-12;    // input accumulators
@@ -774,14 +779,15 @@ void run_plan(Run& run, const Plan& plan, const Setup& setup) {
 
 // Settled DAC outputs at the checked codes of one run from the DACs' own
 // operating points with the run's own mismatch, against the preset values.
-// Each operating point starts from the seed's own at code 128: from scratch,
-// seed 9's failed at tt.
+// Each operating point starts from the seed's own at code 128 (from scratch,
+// seed 9's failed at tt) and carries the transient's 1e12 ohm node shunt
+// (without it, seed 1's first one failed at tt).
 double dac_preset_error(const Run& run, const Setup& setup) {
     const Corner folder = subfolder(run.corner, "dac_check");
     write_driver(folder, "");
     std::ostringstream deck;
     deck << lead_blocks(folder, setup.cells) << fixed_codes(run.checked_codes.front()) << buffer_lines
-         << source_lines(setup.common_mode) << klu_option;
+         << source_lines(setup.common_mode) << ".option klu rshunt=1e12\n";
     deck << nodesets(run.point, lead_nodes) << ".control\n";
     std::array<int, trim::slots> present = run.checked_codes.front();
     for (std::size_t c = 0; c < run.checked_codes.size(); ++c) {
