@@ -44,76 +44,78 @@ transistor.
 |---|---|---|---|---|---|
 | bit errors in 528 bits | 0 | 0 | 0 | 0 | schematic, lane |
 | bits compared | 528 | 528 | 528 | 500 or more | schematic, lane |
-| eye height lower / middle / upper (mV) | 76.8 / 90.1 / 77.3 | 74.2 / 84.9 / 74.1 | 75.9 / 87.4 / 74.2 | 30 or more at ss | schematic, lane |
-| eye width lower / middle / upper (UI) | 0.72 / 0.72 / 0.72 | 0.64 / 0.65 / 0.65 | 0.75 / 0.75 / 0.74 | 0.30 or more at ss | schematic, lane |
-| energy (pJ/bit) | 0.252 | 0.206 | 0.318 | 0.6 or less at tt | schematic, lane |
-| middle eye, model against transistors (%) | 2.43 | 3.67 | 2.24 | 20 or less | model and schematic, lane |
-| trained phase from the transistor eye centre, at the effective sampling instant (UI) | 0.010 | 0.022 | 0.012 | under 0.05 (plan) | schematic, lane |
+| eye height lower / middle / upper (mV) | 76.2 / 88.6 / 76.7 | 71.9 / 81.8 / 71.8 | 76.8 / 87.5 / 74.5 | 30 or more at ss | schematic, lane |
+| eye width lower / middle / upper (UI) | 0.73 / 0.73 / 0.73 | 0.65 / 0.66 / 0.65 | 0.76 / 0.76 / 0.75 | 0.30 or more at ss | schematic, lane |
+| energy (pJ/bit) | 0.252 | 0.206 | 0.317 | 0.6 or less at tt | schematic, lane |
+| middle eye, model against transistors (%) | 2.55 | 3.26 | 1.66 | 20 or less | model and schematic, lane |
+| trained phase from the transistor eye centre, at the effective sampling instant (UI) | 0.009 | 0.021 | 0.010 | under 0.05 (plan) | schematic, lane |
 | aperture delay after the clock crossing, even / odd bank (ps) | 7.1 / 7.9 | 8.3 / 10.0 | 5.6 / 6.7 |  | schematic, lane (characterisation) |
-| phase range with no error and every eye open around its threshold (UI) | | 0.4 or more, -0.2 and +0.2 both clean | | | schematic, phase_sweep (three steps) |
-| upper eye opening of the even bank, the logic's eye scan at twelve codes (mV) | 57.7 (54.0 to 57.7 for a scan of every code) | | | | schematic and RTL, eye_scan |
+| phase range with no error and every eye open around its threshold (UI) | | 0.4 or more, -0.2 and +0.2 both clean | | | schematic, phase_sweep (three steps, earlier chain) |
+| upper eye opening of the even bank, the logic's eye scan at twelve codes (mV) | 57.7 (54.0 to 57.7 for a scan of every code) | | | | schematic and RTL, eye_scan (earlier chain) |
 | rx bits replayed through the logic, bit errors | 0 in 384 | 0 in 384 | 0 in 384 |  | schematic and RTL, lane |
-| trained gain code | 40 | 46 | 42 |  | model, lane |
-| chain gain at code 63, bench source to even buffer at 125 MHz (dB) | 5.62 | 3.75 | 5.69 | 9 or less at every corner (plan) | schematic, model |
-| word clocks to train at 300 mVppd | 20,838 | 19,873 | 19,278 | 50,000 or less | model, lane |
+| trained gain code | 41 | 46 | 45 |  | model, lane |
+| chain gain at code 63, bench source to even buffer at 125 MHz (dB) | 5.34 | 3.48 | 5.19 | 9 or less at every corner (plan) | schematic, lane (characterisation) |
+| word clocks to train at 300 mVppd | 19,482 | 18,585 | 18,514 | 50,000 or less | model, lane |
 | trained at 300 mVppd / time-out flag at 60 mVppd | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | model, lane |
-| margin at 1e-12, estimate (mV) | 25.5 | 28.9 | 30.8 | 15 or more (stretch) | model, lane |
-| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 1.99, 0.7, 2.11 | 1.88, 0.7, 2.01 | 2.08, 0.7, 2.20 | 1.5 (plan, pending) | model, lane |
-| bathtub width at 1e-12, narrowest eye (UI) | 0.49 |  |  |  | model, make bathtub |
-| PRBS15 baseline wander, slow loop (mVpp) | 1.71 | 1.20 | 2.66 | 3 or less (plan) | model, lane |
-| model speed around the Verilated logic (symbols a second of the thread's CPU time) | 4.32 M | 3.64 M | 4.17 M | 1 M or more (plan) | model, lane |
+| margin at 1e-12, estimate (mV) | 24.3 | 27.4 | 31.0 | 15 or more (stretch) | model, lane |
+| noise assumed: chain and buffers (.noise), slicer, total sigma (mV rms) | 1.97, 0.7, 2.09 | 1.89, 0.7, 2.01 | 2.00, 0.7, 2.12 | 1.5 (plan, pending) | model, lane |
+| bathtub width at 1e-12, narrowest eye (UI) | 0.50 |  |  |  | model, make bathtub |
+| PRBS15 baseline wander, slow loop (mVpp) | 1.70 | 1.17 | 2.70 | 3 or less (plan) | model, lane |
+| model speed around the Verilated logic (symbols a second of the thread's CPU time) | 3.83 M | 4.25 M | 4.69 M | 1 M or more (plan) | model, lane |
 | logic bench failures / cases / unknown outputs after reset | 0 / 17 / 0 |  |  | 0 / 3 or more / 0 | model and RTL, logic |
-| logic after place and route: setup / hold slack at slow, at fast (ps) | +22.2 / +20.9, +77.9 / +19.0 | | | 0 or more, 5 % derate | flow (OpenROAD, each corner alone) |
-| route violations / cells / flow time (minutes) | 0 / 9,121 / 59.7 | | | 0 / - / about 10 (plan, pending) | flow |
+| logic after place and route: setup / hold slack at slow, at fast (ps) | +17.4 / +18.7, +86.2 / +18.7 | | | 0 or more, 5 % derate | flow (OpenROAD, each corner alone) |
+| route violations / cells / flow time (minutes) | 0 / 10,591 / 20.2 | | | 0 / - / about 10 (plan, pending) | flow |
 | kickback at a slicer input (mV) | 3.35 | 1.84 | 4.66 | 5 or less (own row) | schematic, kickback |
 | bank buffer bandwidth, bank in precharge (GHz) | 30.2 | 27.0 | 34.6 | 25 or more (own row) | schematic, kickback |
-| odd against even main cursor (%) | 0.29 | 0.25 | 0.32 | 1 or less (own row) | schematic, lane |
-| chain output offset, loop closed, untrimmed, worst of 20 seeds (mV) | 7.95 | 8.70 | 8.00 | 15 or less | schematic, offset |
-| chain output offset, sigma over the 20 seeds (mV) | 3.51 | 3.55 | 3.52 | 4.3 or less (plan) | schematic, offset |
-| bank buffer output offset, worst of 20 seeds (mV) | 17.9 | 12.9 | 19.8 | part of the raw slicer offset | schematic, offset |
-| output common mode, sigma over 20 seeds, largest of CTLE and VGAs / bank buffers (mV) | 9.40 / 2.48 | 7.50 / 2.29 | 10.5 / 2.58 | 18 or less (plan) | schematic, offset |
-| threshold ladder span, sigma over 20 seeds (%) | 1.05 | 0.90 | 1.11 | 3 or less (plan) | schematic, offset |
-| raw slicer offset with the bank buffer, sigma over 20 seeds (mV) | 11.8 | 12.2 | 12.0 | 13 or less (plan) | schematic, trim (ff: bench trim once after the CI run, with the retry) |
-| data-slicer offset after trim and calibration, worst of 20 seeds (mV) | 4.88 | 6.54 | 4.93 | 10 or less | schematic, trim (ff: bench trim once after the CI run, with the retry) |
+| odd against even main cursor (%) | 0.25 | 0.22 | 0.27 | 1 or less (own row) | schematic, lane |
+| chain output offset, loop closed, untrimmed, worst of 20 seeds at codes 0 and 63 and the VGA tail case at every code (mV) | 7.95 | 8.68 | 8.00 | 15 or less | schematic, offset |
+| chain output offset, sigma over the 20 seeds (mV) | 3.51 | 3.56 | 3.52 | 4.3 or less (plan) | schematic, offset |
+| balancing injection steer, largest of the VGA tail case / of the seeds (%) | 81.5 / 46.7 | 72.1 / 39.4 | 81.3 / 47.9 | under 100 | schematic, offset |
+| offset runs with the balancing integrator within 50 mV of a rail | 0 | 0 | 0 | 0 (own row) | schematic, offset |
+| bank buffer output offset, worst of 20 seeds (mV) | 18.0 | 12.8 | 20.0 | part of the raw slicer offset | schematic, offset |
+| output common mode, sigma over 20 seeds, largest of CTLE and VGAs / bank buffers (mV) | 8.06 / 1.89 | 6.41 / 1.84 | 8.93 / 1.95 | 18 or less (plan) | schematic, offset |
+| threshold ladder span, sigma over 20 seeds (%) | 1.98 | 1.87 | 2.04 | 3 or less (plan) | schematic, offset |
+| raw slicer offset with the bank buffer, sigma over 20 seeds (mV) | 11.8 | 12.2 | 12.1 | 13 or less (plan) | schematic, trim |
+| data-slicer offset after trim and calibration, worst of 20 seeds (mV) | 4.88 | 6.54 | 4.93 | 10 or less | schematic, trim |
 | thresholds mapped from the error slicer's levels without calibration, worst of 20 seeds (mV) | 21.9 | 16.7 | 24.1 | for comparison | schematic, trim |
-| data slicers' threshold gain against the error slicer's, sigma over 20 seeds (%) | 2.8 to 7.5 | 2.9 to 7.1 | 2.7 to 8.0 | 2 or less (plan, pending) | schematic, trim (calibrated bench, gains fitted over a curved transfer) |
+| data slicers' threshold gain against the error slicer's, sigma over 20 seeds (%) | 2.8 to 7.5 | 2.9 to 7.1 | 2.6 to 8.0 | 2 or less (plan, pending) | schematic, trim (calibrated bench, gains fitted over a curved transfer) |
 | odd data slicers against the error slicer without mismatch (%) | 0.87 | 0.83 | 0.90 | 0.5 or less (plan, pending) | schematic, trim (earlier bench, before calibration) |
-| bank buffer common mode against thr_mid, worst of 20 seeds, even / odd (mV) | +2.05 / +2.53 | +3.25 / +4.30 | -3.66 / -4.15 | 5 or less (plan) | schematic, trim (ff: bench trim once after the CI run) |
+| bank buffer common mode against thr_mid, worst of 20 seeds, even / odd (mV) | +2.05 / +2.53 | +3.25 / +4.30 | -3.66 / -4.15 | 5 or less (plan) | schematic, trim |
 | in-situ threshold gain | 0.966 | 0.936 | 0.966 | 1 (plan, pending) | schematic, slicer |
 | threshold gain against the pairs' common-mode difference (% a mV) | 0.78 | 0.77 | 0.81 | 0.15 or less (plan, pending) | schematic, slicer |
 | slicer clock-to-output at 1 mV (ps) | 40.8 | 52.1 | 32.7 | 55 or less at ss (plan) | schematic, slicer |
 | q to the demux first-rank edge at 1 mV (ps) | 48.9 | 45.5 | 52.3 | 10 or more (plan) | schematic, slicer |
 | demux setup / hold at clk2g (ps) | 197 / 224 | 177 / 237 | 209 / 216 | 100 / 50 or more (plan) | schematic, clocks |
-| VGA gain span (dB) | 16.5 | 16.2 | 16.1 | 12 or more | schematic, vga |
-| smallest VGA gain step (dB) | 0.172 | 0.152 | 0.177 | 0.01 or more | schematic, vga |
-| VGA3 bandwidth at code 63 (GHz) | 36.1 | 32.2 | 40.9 | 25 or more (plan) | schematic, vga |
+| VGA gain span (dB) | 16.9 | 16.2 | 16.7 | 12 or more | schematic, vga |
+| smallest VGA gain step (dB) | 0.173 | 0.151 | 0.182 | 0.01 or more | schematic, vga |
+| VGA3 bandwidth at code 63 (GHz) | 38.8 | 34.1 | 44.1 | 25 or more (plan) | schematic, vga |
 | threshold DAC time constant, full-scale and one-code step (ns) | 6.25 | 8.22 | 4.56 | 10 or less at ss | schematic, dac |
 | threshold DAC worst code step with the other DACs loading the taps / cross move of another DAC's sweep | 0.28 LSB / 0.019 mV | 0.36 LSB / 0.040 mV | 0.25 LSB / 0.016 mV | 0.5 LSB / 0.5 mV | schematic, dac |
 | threshold DAC ripple at the sampling instant (mV differential) | 0.031 | 0.041 | 0.048 | 1 or less | schematic, dac |
-| threshold DAC time constant in the characterisation / gain DAC (ns) | 6.13 / 8.42 | 8.10 / 8.94 | 4.43 / 7.68 | | schematic, lane (characterisation) |
+| threshold DAC time constant in the characterisation / gain DAC (ns) | 6.13 / 8.42 | 8.10 / 8.94 | 4.43 / 7.64 | | schematic, lane (characterisation) |
 | gain DAC top tap below vdd (mV) | 226 | 194 | 240 | 50 or more at ss with R at -15 % (plan) | schematic, vga |
-| level-spacing ratio (smallest spacing over the mean spacing) at 300 mVppd, slicer inputs | | 0.952 | | 0.90 or more at ss | schematic, levels |
-| CTLE peaking at 8 GHz into VGA1 (dB) | 5.70 | 5.88 | 4.51 | | schematic, ctle |
+| level-spacing ratio (smallest spacing over the mean spacing) at 300 mVppd, slicer inputs | | 0.950 | | 0.90 or more at ss | schematic, levels |
+| CTLE peaking at 8 GHz into VGA1 (dB) | 5.88 | 6.13 | 4.67 | | schematic, ctle |
 | trace loss at 8 GHz (dB) | 6.02 | 6.02 | 6.02 | 5.8 to 6.2 | schematic, channel |
 | pulse against FFT of S21 (%) | 0.05 | 0.05 | 0.05 | 5 or less | schematic, channel |
-| input short isolation at 8 GHz (dB) | | 52.7 | 71.4 | 40 or more (plan) | schematic, short_isolation |
-| balancing loop, fast time constant at code 63 (ns) | | 174 | 38 | 300 or less (plan) | schematic, chain_ac |
+| input short isolation at 8 GHz (dB) | | 53.4 | 72.2 | 40 or more (plan) | schematic, short_isolation |
+| balancing loop, fast time constant at code 63 (ns) | | 181 | 39 | 300 or less (plan) | schematic, chain_ac |
 
-The lane, model, offset, trim, kickback, vga, levels, channel, logic and DAC
-rows come from the CI run of the datasheet, section 12, on the final
-netlists, a run whose flow and faults check did not finish (the trim row at ff
-from bench trim once after it, with its retry). The flow rows are from the
-earlier CI run, on the logic before CAL. The slicer rows come from bench slicer once at each corner
-after the slicer's tail resistors and before the divider flops' output stages
-grew to 2 fins, which adds one fin of gate to each ring flop on the slicer
-clocks; the clocks rows from bench clocks after it. The ctle,
-short_isolation and chain_ac rows come from one run of each bench at each
-corner before the aperture delay and the balancing amplifier's larger pair.
-The phase range is from three steps of the phase sweep at ss with the
-aperture delay (datasheet, section 9), the eye scan from `make eye-scan`
-before the aperture delay (datasheet, section 13), the bathtub from `make
-bathtub` (datasheet, section 5.5), and the margins with doubled wire loads are
-in the datasheet, section 10. The model's speed is taken on the CPU time of
+The lane, model, offset, trim, kickback, vga, levels, channel, logic, flow
+and DAC rows come from the CI run of the datasheet, section 12, on the final
+netlists. The ctle, short_isolation and chain_ac rows come from one run of
+each bench at each corner on the same chain, the bathtub from `make bathtub`
+on the committed characterisation made from it (datasheet, section 5.5), and
+the margins with doubled wire loads (datasheet, section 10) from one `make
+wire-loads` run on it. The slicer rows come from bench slicer once at each
+corner after the slicer's tail resistors and before the divider flops'
+output stages grew to 2 fins, which adds one fin of gate to each ring flop
+on the slicer clocks, and the clocks rows from bench clocks after it. Neither
+bench holds a block that changed since. The phase range is from three steps
+of the phase sweep at ss (datasheet, section 9) and the eye scan from `make
+eye-scan` (datasheet, section 13), both on the chain before its 248-fin VGA
+tails and 400 uA injection steer, and neither was run again on it.
+The model's speed is taken on the CPU time of
 the thread that runs it. A 528-bit run proves no low error rate.
 ngspice's devices carry no noise in transient, so the bit counts above are
 noiseless, and the model's margin is an estimate with the noise and jitter
