@@ -218,6 +218,18 @@ fix. Entries are grouped by block and kept in the order they were met.
        other slicers' DAC outputs at their operating point as well cut it to
        about two thirds but was not taken, because it took away the kickback
        through their threshold pairs and moved the instants by 0.4 and 0.8 ps.
+   * - ``make eye-scan`` at tt on the chain with the 248-fin VGA tails
+       failed at every code: the scan through the logic did not finish on
+       eleven codes, and the lane of code 184 stopped on its first operating
+       point (lane_state). The target's earlier run passed, before the
+       logic's BLANK register and CAL.
+     - Likely the blank: the logic drops samples for BLANK words after a
+       code change and twice that after a jump, and the scan's start is a
+       jump, so 128 words now pass before its first sample against a scan
+       window of about 33 words in the bench. Not tested. The operating
+       point was not looked into.
+     - None yet. The failure stands in ``signoff/pending`` (eye-scan-deck),
+       and the datasheet's eye scan is the earlier run's.
 
 1.3 Termination, bias and CTLE
 ------------------------------

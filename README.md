@@ -50,7 +50,7 @@ transistor.
 | middle eye, model against transistors (%) | 2.55 | 3.26 | 1.66 | 20 or less | model and schematic, lane |
 | trained phase from the transistor eye centre, at the effective sampling instant (UI) | 0.009 | 0.021 | 0.010 | under 0.05 (plan) | schematic, lane |
 | aperture delay after the clock crossing, even / odd bank (ps) | 7.1 / 7.9 | 8.3 / 10.0 | 5.6 / 6.7 |  | schematic, lane (characterisation) |
-| phase range with no error and every eye open around its threshold (UI) | | 0.4 or more, -0.2 and +0.2 both clean | | | schematic, phase_sweep (three steps, earlier chain) |
+| phase range with no error and every eye open around its threshold (UI) | | 0.4, from -0.2 to +0.2 (errors at -0.3 and +0.3) | | | schematic, phase_sweep |
 | upper eye opening of the even bank, the logic's eye scan at twelve codes (mV) | 57.7 (54.0 to 57.7 for a scan of every code) | | | | schematic and RTL, eye_scan (earlier chain) |
 | rx bits replayed through the logic, bit errors | 0 in 384 | 0 in 384 | 0 in 384 |  | schematic and RTL, lane |
 | trained gain code | 41 | 46 | 45 |  | model, lane |
@@ -111,10 +111,12 @@ wire-loads` run on it. The slicer rows come from bench slicer once at each
 corner after the slicer's tail resistors and before the divider flops'
 output stages grew to 2 fins, which adds one fin of gate to each ring flop
 on the slicer clocks, and the clocks rows from bench clocks after it. Neither
-bench holds a block that changed since. The phase range is from three steps
-of the phase sweep at ss (datasheet, section 9) and the eye scan from `make
-eye-scan` (datasheet, section 13), both on the chain before its 248-fin VGA
-tails and 400 uA injection steer, and neither was run again on it.
+bench holds a block that changed since. The phase range is from one `make
+phase-sweep` run of seven steps at ss on the same chain (datasheet, section 9).
+The eye scan is from `make eye-scan` on the chain before its 248-fin VGA
+tails and 400 uA injection steer and before the logic's BLANK register and
+CAL (datasheet, section 13); a run on the present lane failed at every code
+and stands in `signoff/pending`.
 The model's speed is taken on the CPU time of
 the thread that runs it. A 528-bit run proves no low error rate.
 ngspice's devices carry no noise in transient, so the bit counts above are
@@ -134,8 +136,9 @@ of the SDC, which stops the flow script at its constraint check.
 
 Not met, and listed in `signoff/pending` with their best figures: the CI's
 CPU budget and its run on two cores, the flow's time, the trim bench's retry
-of a stopped time step at ff, the DAC blank deck's own check, the slicer's
-common-mode gain sensitivity and the other budgets of the plan named there.
+of a stopped time step at ff, the DAC blank deck's own check, the eye scan
+target's failed run on the present lane, the slicer's common-mode gain
+sensitivity and the other budgets of the plan named there.
 No release run of the sign-off has been made. The
 crossed corners, the phase sweep and the margins with every wire load doubled
 are in the datasheet, sections 8, 9 and 10.
