@@ -228,8 +228,9 @@ fix. Entries are grouped by block and kept in the order they were met.
        jump, so 128 words now pass before its first sample against a scan
        window of about 33 words in the bench. Not tested. The operating
        point was not looked into.
-     - None yet. The failure stands in ``signoff/pending`` (eye-scan-deck),
-       and the datasheet's eye scan is the earlier run's.
+     - None yet. ``doc/eye_scan_tt.txt`` holds the failed run, the failure
+       stands in ``signoff/pending`` (eye-scan-deck), and the datasheet's eye
+       scan is the earlier run's.
 
 1.3 Termination, bias and CTLE
 ------------------------------
