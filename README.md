@@ -51,7 +51,7 @@ transistor.
 | trained phase from the transistor eye centre, at the effective sampling instant (UI) | 0.009 | 0.021 | 0.010 | under 0.05 (plan) | schematic, lane |
 | aperture delay after the clock crossing, even / odd bank (ps) | 7.1 / 7.9 | 8.3 / 10.0 | 5.6 / 6.7 |  | schematic, lane (characterisation) |
 | phase range with no error and every eye open around its threshold (UI) | | 0.4, from -0.2 to +0.2 (errors at -0.3 and +0.3) | | | schematic, phase_sweep |
-| upper eye opening of the even bank, the logic's eye scan at twelve codes (mV) | 57.7 (54.0 to 57.7 for a scan of every code) | | | | schematic and RTL, eye_scan (earlier chain) |
+| upper eye opening of the even bank, the logic's eye scan at twelve codes (mV) | 57.7 (54.0 to 57.7 for a scan of every code) | | | | schematic and RTL, eye_scan (earlier chain and logic) |
 | rx bits replayed through the logic, bit errors | 0 in 384 | 0 in 384 | 0 in 384 |  | schematic and RTL, lane |
 | trained gain code | 41 | 46 | 45 |  | model, lane |
 | chain gain at code 63, bench source to even buffer at 125 MHz (dB) | 5.34 | 3.48 | 5.19 | 9 or less at every corner (plan) | schematic, lane (characterisation) |
